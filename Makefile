@@ -1,0 +1,48 @@
+# ocaclk7 make targets. `make test` is the project's test command; `make loop` runs the main job,
+# the closed loop at the typical corner; `make signoff` is the sign-off (its last line decides).
+# Every run writes under build/ (ignored by git); the plots under docs/ are made from those runs.
+
+PYTHON ?= python3
+CORNER ?= tt
+CORNERS = tt ss ff
+
+.PHONY: all deps test vco loop loop-full signoff pending plots clean
+
+all: test
+
+deps:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+# The project's own tests: its measuring code, the behavioural loop, the divider's count.
+test:
+	$(PYTHON) -m pytest -q tests
+
+# One bench at one corner, as signoff runs it (while designing).
+vco loop:
+	signoff sim signoff/ocaclk7.toml $@ --corner $(CORNER)
+
+# The same benches by hand, with their run folders kept under build/runs/ for plots.
+build/runs/vco-%/done:
+	$(PYTHON) model/measure.py vco --corner $* --dir build/runs/vco-$* | tee build/runs/vco-$*.txt
+	touch $@
+
+build/runs/loop-%/done:
+	$(PYTHON) model/measure.py loop --corner $* --dir build/runs/loop-$* | tee build/runs/loop-$*.txt
+	touch $@
+
+# The whole transistor loop (every block on transistors, settling from the 100 ps step), for its
+# run time against DR-11's 30 minutes; a long run, recorded in the README.
+loop-full:
+	$(PYTHON) model/measure.py loop-full --corner $(CORNER) --dir build/runs/loopfull-$(CORNER) | tee build/runs/loopfull-$(CORNER).txt
+
+plots: build/runs/vco-tt/done build/runs/loop-tt/done
+	$(PYTHON) model/plots.py build/runs docs
+
+signoff:
+	signoff run signoff/ocaclk7.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

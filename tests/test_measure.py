@@ -1,0 +1,88 @@
+"""Tests of ocaclk7's own measuring code (model/) and of the behavioural loop it is checked against."""
+
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import corners  # noqa: E402
+import measure  # noqa: E402
+import mismatch  # noqa: E402
+
+
+def test_rises_finds_each_rising_crossing():
+    t = np.linspace(0, 10e-9, 20001)
+    v = 0.35 + 0.35 * np.sin(2 * np.pi * 1e9 * t)
+    edges = measure.rises(t, v, 0.35)
+    assert len(edges) == 9  # t = 1..9 ns; t = 0 starts at the level and is not a crossing
+    assert np.allclose(edges, np.arange(1, 10) * 1e-9, atol=1e-14)
+
+
+def test_cubic_fit_and_solve_recover_a_known_curve():
+    true = np.array([5e9, 4e9, 1e9, -2e9])
+    points = np.linspace(0.20, 0.45, 4)
+    fit = measure.cubic_through(points, [measure.cubic(true, v) for v in points])
+    assert np.allclose(fit, true, rtol=1e-6)
+    v = measure.solve(fit, 5.2e9)
+    assert measure.cubic(fit, v) == pytest.approx(5.2e9, rel=1e-9)
+
+
+def test_solve_refuses_a_target_outside_the_window():
+    with pytest.raises(measure.Failed):
+        measure.solve(np.array([5e9, 4e9, 0, 0]), 9e9)
+
+
+def test_band_search_keeps_the_nearer_bracketing_band(monkeypatch):
+    # Equal 8 % steps in log f, code 0 fastest: 8.5 GHz at code 0.
+    table = {code: 8.5e9 / 1.08 ** code for code in range(16)}
+    monkeypatch.setattr(measure, "ring_sweep", lambda runner, code, points, tag: np.array([table[code]]))
+    for target in (5.0e9, 4.2e9, 6.9e9, 3.0e9):
+        chosen, _ = measure.find_band(None, target)
+        best = min(table, key=lambda code: abs(table[code] - target))
+        assert chosen == best, target
+
+
+def test_controls_program_the_divider_for_each_n():
+    for n, ext, program in ((12, 0, 4), (15, 0, 7), (16, 1, 0), (20, 1, 4)):
+        text = measure.controls(None, 3, n=n)
+        assert f"vext ext 0 {{{ext}*vdd}}" in text
+        for bit in range(4):
+            assert f"vp{bit} p{bit} 0 {{{(program >> bit) & 1}*vdd}}" in text
+
+
+def test_mismatch_offsets_every_transistor_and_only_them():
+    text = ("Nm1 d g s vss nmos_lvt nfin=2 l=40n\n"
+            "Nm2 d g s vdd pmos_slvt nfin=4 l=20n m=2\n"
+            "R1 a b {8k*rscale}\nC1 a vss {1p*cscale}\nxsub a b vdd vss inv\n")
+    once, count = mismatch.apply(text, seed=3)
+    again, _ = mismatch.apply(text, seed=3)
+    other, _ = mismatch.apply(text, seed=4)
+    assert count == 2 and once == again and once != other
+    assert once.count("delvtrand=") == 2
+    assert "R1 a b {8k*rscale}\n" in once and "xsub a b vdd vss inv" in once
+
+
+def test_behavioural_loop_locks_after_a_phase_step(tmp_path):
+    folder = corners.write("tt", tmp_path)
+    deck = tmp_path / "deck.sp"
+    parts = ["benches/behav/pfd_b.sp", "benches/behav/cp_b.sp", "benches/behav/vcodiv_b.sp", "cells/lpf.sp",
+             "tests/cases/loop_behavioural.sp"]
+    deck.write_text("* behavioural loop test\n.include header.spice\n"
+                    + "".join(f'.include "{ROOT / part}"\n' for part in parts) + ".end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env={**__import__("os").environ, "SPICE_USERINIT_DIR": str(folder)})
+    assert done.returncode == 0 and not measure.ERRORS.search(done.stdout), done.stdout[-2000:]
+    t, (ref, fb, vctrl) = measure.wrdata(folder / "loop_behavioural.txt", 3)
+
+    class Corner:
+        vdd = 0.7
+
+    locked, mean, spread, move, t_ref, errors = measure.lock_figures(Corner, t, ref, fb, vctrl)
+    assert locked and abs(mean) < 5e-12
+    step = measure.phase_errors(t_ref, measure.rises(t, fb, 0.35))
+    assert step.min() < -90e-12  # the step was seen: fb led the delayed reference by about 100 ps
