@@ -1,6 +1,7 @@
 """ocaclk7's measuring script: it writes the block and loop decks, runs them in ngspice and prints figures.
 
     python3 model/measure.py vco   [--corner C --dir D]
+    python3 model/measure.py vcomm [--corner C --dir D]
     python3 model/measure.py loop  [--corner C --dir D]
 
 Under signoff (a command bench) the corner comes from $SIGNOFF_HEADER (models, temperature, vdd,
@@ -27,6 +28,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import corners  # noqa: E402
+import mismatch  # noqa: E402
 
 FREF = 250e6           # reference frequency (specification)
 N_LOOP = 20            # the loop bench's division ratio: 5 GHz
@@ -67,16 +69,16 @@ class Runner:
         self.dir.mkdir(parents=True, exist_ok=True)
         self.seconds = {}
 
-    def deck(self, name, body, includes=()):
+    def deck(self, name, body, includes=(), cells=None):
         lines = [f"* ocaclk7 {name} at corner {self.corner} (written by model/measure.py)",
-                 f'.include "{self.header}"', f'.include "{self.cells}"']
+                 f'.include "{self.header}"', f'.include "{cells or self.cells}"']
         lines += [f'.include "{ROOT / part}"' for part in includes]
         return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
-    def run(self, name, body, includes=()):
+    def run(self, name, body, includes=(), cells=None):
         """Run one deck; return its log text. Raises Failed on any ngspice error."""
         path = self.dir / f"{name}.sp"
-        path.write_text(self.deck(name, body, includes))
+        path.write_text(self.deck(name, body, includes, cells))
         start = time.time()
         done = subprocess.run(["ngspice", "-b", path.name], cwd=self.dir, env=self.env,
                               capture_output=True, text=True)
@@ -136,23 +138,23 @@ Cwp outp 0 {{0.5f*wlscale*cscale}}
 Cwn outn 0 {{0.5f*wlscale*cscale}}
 Cwc clk 0 {{2f*wlscale*cscale}}
 Ctree clk 0 20f
-Ckick outp 0 1f
-ikick 0 outp PULSE(0 20u 10p 5p 5p 20p 1)
+.ic v(outp)=0 v(outn)={{vdd}}
 .options method=trap
 """
 
 
-def ring_deck(code, points, settle_ns=1.5, cycles=12):
-    """One ngspice run that measures the ring at one band for each vctrl in points.
+def ring_deck(pairs, vdd, settle_ns=1.5, cycles=12):
+    """One ngspice run that measures the ring at each (band code, vctrl) of pairs, in turn.
 
-    The ring is kicked at t = 0, settles for settle_ns, then `cycles` periods of the differential
-    output are timed; the step is at most a fiftieth of the period at the band's fastest point."""
-    bands = "\n".join(f"vb{bit} b{bit} 0 {{{bit_value}*vdd}}" for bit, bit_value in enumerate(code_bits(code)))
-    body = RING_BODY.format(vctrl=points[0], bands=bands)
-    stop = settle_ns + cycles * 1.0 / 0.9 + 0.5  # ns: room for 12 cycles down to 0.9 GHz
+    Each transient starts from an imbalance of the two phases, settles for settle_ns, then times
+    `cycles` periods of the differential output; the step is 2 ps, a fiftieth of the period at 10 GHz."""
+    bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(pairs[0][0])))
+    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands)
+    stop = settle_ns + cycles / 0.9 + 0.5  # ns: room for the cycles down to 0.9 GHz
     control = [".control", "set noaskquit"]
-    for k, v in enumerate(points):
-        control += [f"alter vvc dc={v}",
+    for k, (code, v) in enumerate(pairs):
+        control += [f"alter vb{bit} dc={value * vdd:.6g}" for bit, value in enumerate(code_bits(code))]
+        control += [f"alter vvc dc={v:.6g}",
                     f"tran 2p {stop:.3f}n",
                     f"meas tran ta when v(outp,outn)=0 rise=2 from={settle_ns}n",
                     f"meas tran tb when v(outp,outn)=0 rise={2 + cycles} from={settle_ns}n",
@@ -163,10 +165,15 @@ def ring_deck(code, points, settle_ns=1.5, cycles=12):
     return body + "\n".join(control)
 
 
-def ring_sweep(runner, code, points, tag):
-    log = runner.run(f"ring_{tag}_b{code}", ring_deck(code, points))
-    found = runner.values(log, [f"f{k}" for k in range(len(points))])
-    return np.array([found[f"f{k}"] for k in range(len(points))])
+def ring_sweep(runner, code, points, tag, cells=None):
+    """The ring's frequency at one band for each vctrl in points (Hz)."""
+    return ring_pairs(runner, [(code, v) for v in points], f"ring_{tag}_b{code}", cells)
+
+
+def ring_pairs(runner, pairs, name, cells=None):
+    log = runner.run(name, ring_deck(pairs, runner.vdd), cells=cells)
+    found = runner.values(log, [f"f{k}" for k in range(len(pairs))])
+    return np.array([found[f"f{k}"] for k in range(len(pairs))])
 
 
 def cubic_through(points, freqs):
@@ -278,6 +285,30 @@ def divider_limit(runner, f_top, steps=7):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if good(middle) else (low, middle)
     return low
+
+
+def vco_mismatch(runner, seeds=20):
+    """The range under mismatch (second review of the plan, case 2): the bias's current feeds the ring's
+    fixed leg, so a threshold offset in the bias moves every band. For fixed seeds 1..seeds, every
+    transistor of the bias, ring and buffer gets its own 10 mV-sigma offset, and the ring's two range
+    ends are measured: the fastest band at the window's top, the slowest at its bottom."""
+    text = runner.cells.read_text()
+    highs, lows = [], []
+    for seed in range(1, seeds + 1):
+        sample, count = mismatch.apply(text, seed)
+        if count == 0:
+            raise Failed("the netlist has no transistor to give an offset to")
+        path = runner.dir / f"cells_mm{seed}.spice"
+        path.write_text(sample)
+        high, low = ring_pairs(runner, [(0, WINDOW[1]), (BANDS - 1, WINDOW[0])], f"ring_mm{seed}", cells=path)
+        highs.append(high)
+        lows.append(low)
+    highs, lows = np.array(highs), np.array(lows)
+    emit("mm_devices", count, "transistors given an offset in each sample")
+    emit("f_high_mm_min_ghz", highs.min() / 1e9, f"fastest band at 0.45 V, least of {seeds} seeds")
+    emit("f_high_mm_sigma_pct", 100 * highs.std(ddof=1) / highs.mean(), "its spread, 1 sigma")
+    emit("f_low_mm_max_ghz", lows.max() / 1e9, f"slowest band at 0.20 V, greatest of {seeds} seeds")
+    emit("f_low_mm_sigma_pct", 100 * lows.std(ddof=1) / lows.mean(), "its spread, 1 sigma")
 
 
 # ---- The loop ---------------------------------------------------------------------------------
@@ -486,16 +517,34 @@ def loop_bench(runner):
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
 
 
+def loop_full(runner, cycles=150, step_edge=10):
+    """The whole transistor loop (every block on transistors) from the preset with the 100 ps step,
+    judged by the same lock test; a long run, made by hand to measure its run time (DR-11)."""
+    code, _ = find_band(runner, F_TARGET)
+    points = np.linspace(WINDOW[0], WINDOW[1], 4)
+    fit = cubic_through(points, ring_sweep(runner, code, points, "fit"))
+    v, edges = free_run(runner, code, solve(fit, F_TARGET), fit)
+    start = time.time()
+    t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "full", code, v, reference(edges[0], STEP_PS * 1e-12, step_edge),
+                                                  edges[0] + cycles * 4e-9)
+    locked, mean, spread, move, t_ref, errors = lock_figures(runner, t, ref, fb, vctrl)
+    print("the whole transistor loop: every block on transistors, 100 ps step after edge 10")
+    emit("full_locked", int(locked), "whole transistor loop")
+    emit("full_spe_ps", abs(mean) * 1e12, "whole transistor loop")
+    emit("full_spread_ps", spread * 1e12, "whole transistor loop")
+    emit("full_run_minutes", (time.time() - start) / 60, f"{cycles} reference cycles, one thread")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("bench", choices=["vco", "loop"])
+    parser.add_argument("bench", choices=["vco", "vcomm", "loop", "loop-full"])
     parser.add_argument("--corner")
     parser.add_argument("--dir")
     parser.add_argument("--wire", help="the wire-load header, for runs by hand")
     args = parser.parse_args()
     runner = Runner(args)
     try:
-        {"vco": vco_bench, "loop": loop_bench}[args.bench](runner)
+        {"vco": vco_bench, "vcomm": vco_mismatch, "loop": loop_bench, "loop-full": loop_full}[args.bench](runner)
     except Failed as error:
         print(f"measure.py {args.bench} at {runner.corner}: FAILED: {error}", file=sys.stderr)
         return 1

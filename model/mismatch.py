@@ -11,7 +11,9 @@ import re
 import numpy as np
 
 SIGMA_V = 0.010  # the specification: 1-sigma threshold offset of 10 mV per device
-DEVICE = re.compile(r"(?im)^(n\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_\w+\b[^\n]*)$")
+# A transistor line: name, four nodes, model, its values; then perhaps a `$` comment, before which the
+# offset must go (ngspice reads nothing after the `$`).
+DEVICE = re.compile(r"(?im)^(n\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_\w+\b[^$\n]*?)(\s+\$[^\n]*)?$")
 
 
 def apply(text, seed, sigma=SIGMA_V):
@@ -25,6 +27,6 @@ def apply(text, seed, sigma=SIGMA_V):
     def offset(match):
         nonlocal count
         count += 1
-        return f"{match[1]} delvtrand={rng.normal(0.0, sigma):.6f}"
+        return f"{match[1]} delvtrand={rng.normal(0.0, sigma):.6f}{match[2] or ''}"
 
     return DEVICE.sub(offset, text), count

@@ -67,6 +67,16 @@ def test_mismatch_offsets_every_transistor_and_only_them():
     assert "R1 a b {8k*rscale}\n" in once and "xsub a b vdd vss inv" in once
 
 
+def test_mismatch_offset_goes_before_a_trailing_comment():
+    # ngspice reads nothing after `$`, so an offset written after the comment would be lost.
+    text = "Nm1 d g s vss nmos_lvt nfin=2 l=40n $ mirror: l=40n for matching\nNm2 d g s vss nmos_lvt nfin=2 l=40n\n"
+    out, count = mismatch.apply(text, seed=1)
+    first, second = out.split("\n")[:2]
+    assert count == 2
+    assert first.index("delvtrand=") < first.index("$") and first.endswith("$ mirror: l=40n for matching")
+    assert "delvtrand=" in second
+
+
 def test_behavioural_loop_locks_after_a_phase_step(tmp_path):
     folder = corners.write("tt", tmp_path)
     deck = tmp_path / "deck.sp"
