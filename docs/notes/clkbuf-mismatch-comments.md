@@ -14,3 +14,8 @@ swallows it, with no warning.
 ends in `l=..`. Rerun with all 18 devices offset: spread 0.56 % at ss (mean 49.71 %, seeds range
 48.77..50.78 %), 0.49 % at ss with 0..vdd inputs, 0.48 % at tt, 0.45 % at ff. Any cell with
 trailing `$` comments on its device lines is under-sampled in the same way.
+
+**Fix at the cause, in the tool.** model/mismatch.py now writes the offset before a trailing `$`
+comment, so every transistor line of every cell gets its offset whatever its comments
+(tests/test_measure.py holds the case); a count over cells/ after the change: every transistor
+line of bias, clkbuf, cp, div23, pfd and vco offset, none after a comment.
