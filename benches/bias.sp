@@ -1,0 +1,74 @@
+* bias bench: I_REF, power and start-up of the constant-gm bias (cells/bias.sp)
+*
+* Three copies of the cell, each on its own supply source so each supply current is the cell's own:
+*   x1  supply at vdd, en rises at 20 ns (25 ps edge): I_REF, power, start-up from en.
+*   x2  supply ramps 0 -> vdd in 10 ns from 20 ns, en tied to that supply: start-up from power-up.
+*   x3  supply at vdd, en low: the stopped cell's current.
+* Each output carries 10 fF of gate load (the pump's and ring's mirror gates) and an nfin=2 l=40n test
+* mirror of the project's unit, saturated at vdd/2, which reads I_REF.
+* Prints: iref_ua (x1, nbias test mirror), iref_p_ua (x1, pbias test mirror), p_uw (x1 supply power,
+* test mirrors excluded), t_start_ns (x1, en rising to I_REF within 5 % for good), t_supply_ns (x2,
+* supply ramp start to I_REF within 5 % for good), p_off_nw (x3), and the output levels.
+.include ../cells/bias.sp
+
+* ---- x1: enable step
+vs1 vdd1 0 {vdd}
+ven1 en1 0 pwl(0 0 20n 0 20.025n {vdd})
+x1 en1 pbias1 nbias1 vdd1 0 bias
+cn1 nbias1 0 10f
+cp1 pbias1 0 10f
+vtn1 dn1 0 {vdd/2}
+vtp1 dp1 0 {vdd/2}
+vtps1 sp1 0 {vdd}
+Ntn1 dn1 nbias1 0 0 nmos_lvt nfin=2 l=40n
+Ntp1 dp1 pbias1 sp1 sp1 pmos_lvt nfin=2 l=40n
+
+* ---- x2: supply ramp with en high
+vs2 vdd2 0 pwl(0 0 20n 0 30n {vdd})
+x2 vdd2 pbias2 nbias2 vdd2 0 bias
+cn2 nbias2 0 10f
+cp2 pbias2 0 10f
+vtn2 dn2 0 {vdd/2}
+Ntn2 dn2 nbias2 0 0 nmos_lvt nfin=2 l=40n
+
+* ---- x3: stopped
+vs3 vdd3 0 {vdd}
+x3 0 pbias3 nbias3 vdd3 0 bias
+
+.options method=trap
+.control
+set num_threads=1
+tran 20p 220n 0 50p
+let in1 = -i(vtn1)
+let ip1 = i(vtp1)
+let in2 = -i(vtn2)
+meas tran iref_ua_a avg in1 from=200n to=220n
+meas tran iref_p_ua_a avg ip1 from=200n to=220n
+meas tran iref2_a avg in2 from=200n to=220n
+meas tran i_vdd avg i(vs1) from=200n to=220n
+meas tran i_off avg i(vs3) from=200n to=220n
+meas tran vsup avg v(vdd1) from=200n to=220n
+meas tran vnb avg v(nbias1) from=200n to=220n
+meas tran vpb avg v(pbias1) from=200n to=220n
+let e1 = abs(in1/iref_ua_a - 1)
+let e2 = abs(in2/iref2_a - 1)
+meas tran t1 when e1=0.05 cross=last
+meas tran t2 when e2=0.05 cross=last
+let iref_ua = iref_ua_a*1e6
+let iref_p_ua = iref_p_ua_a*1e6
+let p_uw = -i_vdd*vsup*1e6
+let p_off_nw = -i_off*vsup*1e9
+let t_start_ns = (t1 - 20e-9)*1e9
+let t_supply_ns = (t2 - 20e-9)*1e9
+let vnbias_mv = vnb*1e3
+let vpbias_mv = vpb*1e3
+echo "iref_ua = $&iref_ua"
+echo "iref_p_ua = $&iref_p_ua"
+echo "p_uw = $&p_uw"
+echo "t_start_ns = $&t_start_ns"
+echo "t_supply_ns = $&t_supply_ns"
+echo "p_off_nw = $&p_off_nw"
+echo "vnbias_mv = $&vnbias_mv"
+echo "vpbias_mv = $&vpbias_mv"
+.endc
+.end

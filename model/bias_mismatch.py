@@ -1,0 +1,155 @@
+"""Threshold mismatch of the constant-gm bias: I_REF over 20 fixed seeds at one corner.
+
+The cell's netlist text (cells/bias.sp) gets a seeded delvtrand on every transistor (model/mismatch.py,
+sigma 10 mV, seeds 1..20); each sample is one ngspice operating point, run one after another. I_REF is
+the current the cell drives into its two output diodes (nbias: NMOS diode, pbias: PMOS diode), read by
+a 0 V sense source put in series with each diode's drain. Both outputs are counted as samples.
+
+    python3 model/bias_mismatch.py CORNER [--cell cells/bias.sp] [--seeds 20] [--sigma 0.010]
+
+prints, as `name = number` lines:
+    iref_nom_ua     I_REF with no mismatch (mean of the two outputs)
+    iref_mean_ua    mean over seeds (mean of the two outputs)
+    iref_sigma_pct  sample standard deviation / mean, in %, the larger of the two outputs
+    iref_worst_pct  the largest |I - mean| / mean over seeds, in %, the larger of the two outputs
+each output taken against its own mean (their small nominal gap is a systematic offset, not mismatch),
+then the same figures output by output (nbias_*, pbias_*), and for the record the spread seen by an
+offset-free nfin=2 l=40n test mirror on each output (*_mirror_sigma_pct): it adds the output diode's
+own offset, which a consumer's mirror device sees as a pair mismatch.
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import corners  # noqa: E402
+import mismatch  # noqa: E402
+
+# The two output diodes are found by name; a sense source goes in series with each drain.
+DIODES = {"Nnb": ("nbias", "vsnb"), "Npb": ("pbias", "vspb")}
+
+BENCH = """\
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xdut en pbias nbias vdd 0 bias
+* offset-free test mirrors, saturated at vdd/2, 10 fF of gate load on each output
+vtn dn 0 {vdd/2}
+vtp dp 0 {vdd/2}
+Ntn dn nbias 0 0 nmos_lvt nfin=2 l=40n
+Ntp dp pbias vdd vdd pmos_lvt nfin=2 l=40n
+cln nbias 0 10f
+clp pbias 0 10f
+.options method=trap
+.control
+op
+print i(v.xdut.vsnb) i(v.xdut.vspb) i(vtn) i(vtp)
+.endc
+.end
+"""
+
+# If the operating point does not converge (it can fail at ff, -40 C), the sample is found by a
+# transient from a 10 ns supply ramp instead, reading the currents at its last point.
+RAMP_CONTROL = """\
+tran 20p 300n 0 100p
+let last = length(time) - 1
+let a = i(v.xdut.vsnb)[last]
+let b = i(v.xdut.vspb)[last]
+let c = i(vtn)[last]
+let d = i(vtp)[last]
+echo "i(v.xdut.vsnb) = $&a"
+echo "i(v.xdut.vspb) = $&b"
+echo "i(vtn) = $&c"
+echo "i(vtp) = $&d"
+"""
+BENCH_RAMP = (BENCH.replace("vdd vdd 0 {vdd}", "vdd vdd 0 pwl(0 0 10n {vdd})")
+              .replace("ven en 0 {vdd}", "ven en 0 pwl(0 0 10n {vdd})")
+              .replace("op\nprint i(v.xdut.vsnb) i(v.xdut.vspb) i(vtn) i(vtp)\n", RAMP_CONTROL))
+
+
+def sensed(cell):
+    """The cell with a 0 V source in series with each output diode's drain."""
+    out = []
+    for line in cell.splitlines():
+        name = line.split()[0] if line.split() else ""
+        if name in DIODES:
+            node, src = DIODES[name]
+            parts = line.split()
+            parts[1] = node + "_s"
+            out.append(" ".join(parts))
+            out.append(f"{src} {node} {node}_s 0")
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def run(folder, cell_text, bench=BENCH):
+    deck = folder / "sample.sp"
+    deck.write_text(f"* bias mismatch sample\n.include {folder}/header.spice\n{cell_text}\n{bench}")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    log = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, env=env).stdout
+    values = {}
+    for key, value in re.findall(r"(i\([\w.]+\))\s*=\s*([-+0-9.eE]+|-?nan)", log, re.I):
+        if "nan" not in value.lower():
+            values[key] = abs(float(value))
+    need = ["i(v.xdut.vsnb)", "i(v.xdut.vspb)", "i(vtn)", "i(vtp)"]
+    failed = any(key not in values for key in need) or "rror" in log
+    if failed and bench is BENCH:
+        return run(folder, cell_text, BENCH_RAMP)
+    if failed:
+        raise SystemExit("bias_mismatch.py: a sample failed; log:\n" + log[-2000:])
+    return [values[key] * 1e6 for key in need]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("corner")
+    parser.add_argument("--cell", default=str(ROOT / "cells" / "bias.sp"))
+    parser.add_argument("--seeds", type=int, default=20)
+    parser.add_argument("--sigma", type=float, default=mismatch.SIGMA_V)
+    args = parser.parse_args()
+
+    cell = sensed(pathlib.Path(args.cell).read_text())
+    with tempfile.TemporaryDirectory(prefix="bias_mismatch_") as tmp:
+        folder = corners.write(args.corner, tmp)
+        nominal = run(folder, cell)
+        diode, mirror = [], []
+        for seed in range(1, args.seeds + 1):
+            text, _count = mismatch.apply(cell, seed, args.sigma)
+            sample = run(folder, text)
+            diode += sample[:2]
+            mirror += sample[2:]
+    # columns: nbias, pbias (each output against its own mean: their nominal gap is not mismatch)
+    diode, mirror = np.array(diode).reshape(-1, 2), np.array(mirror).reshape(-1, 2)
+
+    def spread(values):
+        mean = values.mean(axis=0)
+        return (mean, 100 * values.std(axis=0, ddof=1) / mean,
+                100 * np.abs(values - mean).max(axis=0) / mean)
+
+    mean, sigma, worst = spread(diode)
+    _, msigma, mworst = spread(mirror)
+    nominal = np.array(nominal[:2])
+    print(f"corner = {args.corner}")
+    print(f"devices = {_count}")
+    print(f"iref_nom_ua = {nominal.mean():.4f}")
+    print(f"iref_mean_ua = {mean.mean():.4f}")
+    print(f"iref_sigma_pct = {sigma.max():.3f}")
+    print(f"iref_worst_pct = {worst.max():.3f}")
+    for i, name in enumerate(["nbias", "pbias"]):
+        print(f"{name}_nom_ua = {nominal[i]:.4f}")
+        print(f"{name}_mean_ua = {mean[i]:.4f}")
+        print(f"{name}_sigma_pct = {sigma[i]:.3f}")
+        print(f"{name}_worst_pct = {worst[i]:.3f}")
+        print(f"{name}_mirror_sigma_pct = {msigma[i]:.3f}")
+
+
+if __name__ == "__main__":
+    main()
