@@ -38,6 +38,10 @@ V_MID = 0.325          # its middle, where hold parks vctrl
 BANDS = 16
 ICP_CODE = 22          # pump DAC code at N = 20 (architecture: 22 uA)
 STEP_PS = 100.0        # the reference phase step of the loop bench (specification's check)
+# Every transient: ngspice's default charge tolerance (1e-14 C) is 10 to 100 times an ASAP7 node's
+# charge, so its truncation-error control never cut the step and runs aborted ("timestep too small")
+# just after the PFD fired; 1e-18 C restores the control (docs/notes/loop-chgtol.md).
+OPTIONS = ".options method=trap chgtol=1e-18"
 
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|singular matrix|"
                     r"no such vector|unable to open|could not find|too (few|many) parameters|unknown subckt|"
@@ -137,43 +141,60 @@ xbuf outp outn clk vdd 0 clkbuf
 Cwp outp 0 {{0.5f*wlscale*cscale}}
 Cwn outn 0 {{0.5f*wlscale*cscale}}
 Cwc clk 0 {{2f*wlscale*cscale}}
-Ctree clk 0 20f
-.ic v(outp)=0 v(outn)={{vdd}}
-.options method=trap
+Ctree clk 0 {{20f}}
+Cdiv clk 0 1f
+* start: a 30 ps kick pulls the two phases apart off the balanced DC point
+ikp 0 outp PULSE(0 200u 10p 5p 5p 30p 1)
+ikn outn 0 PULSE(0 200u 10p 5p 5p 30p 1)
+* 1 GOhm from every node: the ring's balanced DC point needs it to converge at ff (docs/notes/vco-dc-point.md)
+.options rshunt=1e9
+{options}
 """
+SETTLE_NS = 1.0    # the ring's start, before any period is timed
+CYCLES = 8         # periods timed a point
 
 
-def ring_deck(pairs, vdd, settle_ns=1.5, cycles=12):
+def ring_deck(pairs, guesses, vdd):
     """One ngspice run that measures the ring at each (band code, vctrl) of pairs, in turn.
 
-    Each transient starts from an imbalance of the two phases, settles for settle_ns, then times
-    `cycles` periods of the differential output; the step is 2 ps, a fiftieth of the period at 10 GHz."""
+    Each transient starts with the kick, settles for SETTLE_NS, then times CYCLES periods of the
+    differential output. Its length comes from a low guess of the frequency (CYCLES + 2 periods
+    after the settling) and its largest step from twice that guess (50 steps a period, 1..5 ps)."""
     bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(pairs[0][0])))
-    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands)
-    stop = settle_ns + cycles / 0.9 + 0.5  # ns: room for the cycles down to 0.9 GHz
+    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS)
     control = [".control", "set noaskquit"]
-    for k, (code, v) in enumerate(pairs):
+    for k, ((code, v), guess) in enumerate(zip(pairs, guesses)):
+        stop = SETTLE_NS * 1e-9 + (CYCLES + 2) / guess
+        step = min(5e-12, max(1e-12, 1.0 / (100 * guess)))
         control += [f"alter vb{bit} dc={value * vdd:.6g}" for bit, value in enumerate(code_bits(code))]
         control += [f"alter vvc dc={v:.6g}",
-                    f"tran 2p {stop:.3f}n",
-                    f"meas tran ta when v(outp,outn)=0 rise=2 from={settle_ns}n",
-                    f"meas tran tb when v(outp,outn)=0 rise={2 + cycles} from={settle_ns}n",
-                    f"let f{k} = {cycles}/(tb-ta)",
+                    f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+                    "let vd = v(outp) - v(outn)",
+                    f"meas tran ta when vd=0 rise=1 from={SETTLE_NS}n",
+                    f"meas tran tb when vd=0 rise={1 + CYCLES} from={SETTLE_NS}n",
+                    f"let f{k} = {CYCLES}/(tb-ta)",
                     f"print f{k}",
                     "destroy all"]
     control += [".endc"]
     return body + "\n".join(control)
 
 
-def ring_sweep(runner, code, points, tag, cells=None):
+def ring_pairs(runner, pairs, name, cells=None, guess=2e9):
+    """The ring's frequency (Hz) at each (code, vctrl) pair, from one run; a guess of the lowest
+    frequency sizes the run, and a run too short for its cycles is made once more, twice as long."""
+    for attempt, low in enumerate((guess, guess / 2)):
+        try:
+            log = runner.run(name if attempt == 0 else f"{name}_long", ring_deck(pairs, [low] * len(pairs), runner.vdd), cells=cells)
+            found = runner.values(log, [f"f{k}" for k in range(len(pairs))])
+            return np.array([found[f"f{k}"] for k in range(len(pairs))])
+        except Failed:
+            if attempt == 1:
+                raise
+
+
+def ring_sweep(runner, code, points, tag, cells=None, guess=2e9):
     """The ring's frequency at one band for each vctrl in points (Hz)."""
-    return ring_pairs(runner, [(code, v) for v in points], f"ring_{tag}_b{code}", cells)
-
-
-def ring_pairs(runner, pairs, name, cells=None):
-    log = runner.run(name, ring_deck(pairs, runner.vdd), cells=cells)
-    found = runner.values(log, [f"f{k}" for k in range(len(pairs))])
-    return np.array([found[f"f{k}"] for k in range(len(pairs))])
+    return ring_pairs(runner, [(code, v) for v in points], f"ring_{tag}_b{code}", cells, guess)
 
 
 def cubic_through(points, freqs):
@@ -198,7 +219,11 @@ def vco_bench(runner):
     """Every band over the fine window: range, overlap, Kv/f at both edges, the ring's top speed and
     the first divider's headroom over it (DR-3, DR-4, DR-9)."""
     points = np.linspace(WINDOW[0], WINDOW[1], 4)  # a cubic through four points a band
-    table = np.array([ring_sweep(runner, code, points, "band") for code in range(BANDS)])
+    rows, guess = [], 3e9
+    for code in range(BANDS):  # fastest band first; each band's guess is the last one's low end less a step
+        rows.append(ring_sweep(runner, code, points, "band", guess=guess))
+        guess = 0.8 * rows[-1].min()
+    table = np.array(rows)
     with open(runner.dir / "vco_table.csv", "w") as stream:
         stream.write("code," + ",".join(f"f_at_{v:.4f}V_hz" for v in points) + "\n")
         for code, row in enumerate(table):
@@ -223,7 +248,7 @@ def vco_bench(runner):
     emit("kvf_low_edge_max", max(kvf_low), "Kv/f at 0.20 V, greatest over bands, 1/V")
     emit("kvf_high_edge_min", min(kvf_high), "Kv/f at 0.45 V, least over bands, 1/V")
     emit("kvf_high_edge_max", max(kvf_high), "Kv/f at 0.45 V, greatest over bands, 1/V")
-    f_top = ring_sweep(runner, 0, [runner.vdd], "top")[0]
+    f_top = ring_sweep(runner, 0, [runner.vdd], "top", guess=0.8 * table[0, -1])[0]
     emit("f_top_ghz", f_top / 1e9, "the ring's highest frequency: code 0, vctrl at the rail")
     f_div = divider_limit(runner, f_top)
     emit("div_fmax_ghz", f_div / 1e9, "highest clock the first div23 divides by 2 and 3, clocked from clkbuf")
@@ -242,7 +267,7 @@ Ctree clk 0 20f
 xdiv clk mi p mo co vdd 0 div23
 Cwco co 0 {{0.5f*wlscale*cscale}}
 xnext co vdd 0 mo2 co2 vdd 0 div23
-.options method=trap
+{options}
 .tran {tstep} {stop}
 .control
 run
@@ -260,7 +285,8 @@ def divides(runner, f, ratio, cycles=24):
     name = f"div_{ratio}_{f / 1e9:.3f}g"
     stop = (cycles + 8) * ratio * period
     body = DIV_BODY.format(p=1 if ratio == 3 else 0, edge=f"{period / 5:.4e}", high=f"{period * 0.3:.4e}",
-                           period=f"{period:.4e}", tstep=f"{period / 50:.3e}", stop=f"{stop:.4e}", name=name)
+                           period=f"{period:.4e}", tstep=f"{period / 50:.3e}", stop=f"{stop:.4e}", name=name,
+                           options=OPTIONS)
     runner.run(name, body)
     t, (clk, co) = wrdata(runner.dir / f"{name}.txt", 2)
     edges_in, edges_out = rises(t, clk, runner.vdd / 2), rises(t, co, runner.vdd / 2)
@@ -300,7 +326,7 @@ def vco_mismatch(runner, seeds=20):
             raise Failed("the netlist has no transistor to give an offset to")
         path = runner.dir / f"cells_mm{seed}.spice"
         path.write_text(sample)
-        high, low = ring_pairs(runner, [(0, WINDOW[1]), (BANDS - 1, WINDOW[0])], f"ring_mm{seed}", cells=path)
+        high, low = ring_pairs(runner, [(0, WINDOW[1]), (BANDS - 1, WINDOW[0])], f"ring_mm{seed}", cells=path, guess=1.2e9)
         highs.append(high)
         lows.append(low)
     highs, lows = np.array(highs), np.array(lows)
@@ -387,7 +413,7 @@ vsup vdd 0 {{vdd}}
 xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl pbias vdd 0 ocaclk7_front
 xring vctrl fb vdd 0 vcodiv_b f0={fit[0]:.6e} k1={fit[1]:.6e} k2={fit[2]:.6e} k3={fit[3]:.6e} vm={V_MID} n={N_LOOP} fref={FREF:.6e} ph0={ph0:.9f} cin=1f
 .ic v(vctrl)={v_start:.6f} v(xfront.xlpf.vz)={v_start:.6f}
-.options method=trap reltol=1e-4
+{OPTIONS}
 .tran 5p {stop_ns}n 0 5p
 .control
 run
@@ -421,7 +447,8 @@ vsup vdd 0 {{vdd}}
 xcore ref_in b0 b1 b2 b3 i0 i1 i2 i3 i4 i5 p0 p1 p2 p3 ext cpen hold ben clk_out fb vctrl vdd 0 ocaclk7_core
 Ctree clk_out 0 20f
 .ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f} v(xcore.outp)=0 v(xcore.outn)={{vdd}}
-.options method=trap reltol=1e-4
+.options rshunt=1e9
+{options}
 .tran 2p {stop:.4e} 0 2p
 .control
 run
@@ -432,7 +459,8 @@ CORE_INCLUDES = ["cells/mmd.sp", "cells/ocaclk7_core.sp"]
 
 
 def core_run(runner, name, code, v, reference_text, stop, cp_en=1):
-    body = CORE_BODY.format(controls=controls(runner, code, cp_en=cp_en), reference=reference_text, v=v, stop=stop, name=name)
+    body = CORE_BODY.format(controls=controls(runner, code, cp_en=cp_en), reference=reference_text, v=v, stop=stop, name=name,
+                            options=OPTIONS)
     runner.run(name, body, CORE_INCLUDES)
     t, columns = wrdata(runner.dir / f"{name}.txt", 6)
     return t, columns
@@ -483,7 +511,7 @@ def loop_bench(runner):
     """The closed loop at N = 20 by the specification's two runs (DR-11), and the figures of each."""
     code, searched = find_band(runner, F_TARGET)
     points = np.linspace(WINDOW[0], WINDOW[1], 4)
-    freqs = ring_sweep(runner, code, points, "fit")
+    freqs = ring_sweep(runner, code, points, "fit", guess=3e9)
     fit = cubic_through(points, freqs)
     v_lock = solve(fit, F_TARGET)
     print(f"preset: band {code} (searched {sorted(searched)}), vctrl {v_lock:.4f} V from the ring measured at this corner")
@@ -522,7 +550,7 @@ def loop_full(runner, cycles=150, step_edge=10):
     judged by the same lock test; a long run, made by hand to measure its run time (DR-11)."""
     code, _ = find_band(runner, F_TARGET)
     points = np.linspace(WINDOW[0], WINDOW[1], 4)
-    fit = cubic_through(points, ring_sweep(runner, code, points, "fit"))
+    fit = cubic_through(points, ring_sweep(runner, code, points, "fit", guess=3e9))
     v, edges = free_run(runner, code, solve(fit, F_TARGET), fit)
     start = time.time()
     t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "full", code, v, reference(edges[0], STEP_PS * 1e-12, step_edge),
