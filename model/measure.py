@@ -72,6 +72,13 @@ class Runner:
             self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.dir))
         self.dir.mkdir(parents=True, exist_ok=True)
         self.seconds = {}
+        self.vpb = None
+
+    def set_vpb(self, value):
+        """The corner's bias operating point, once found, for every ring run of this bench."""
+        self.vpb = value
+        emit("pbias_v", value, "the transistor bias's operating point, loaded by the ring")
+        return value
 
     def deck(self, name, body, includes=(), cells=None):
         lines = [f"* ocaclk7 {name} at corner {self.corner} (written by model/measure.py)",
@@ -130,10 +137,43 @@ def code_bits(code):
 
 # ---- The ring ---------------------------------------------------------------------------------
 
+BIAS_BODY = """
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+xbias en pbias nbias vdd 0 bias
+vvc vctrl 0 0.325
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 {vdd}
+xvco vctrl b0 b1 b2 b3 pbias outp outn vdd 0 vco
+xbuf outp outn clk vdd 0 clkbuf
+.options rshunt=1e9
+.op
+.control
+run
+print v(pbias)
+.endc
+"""
+
+
+def bias_point(runner, cells=None, name="bias_op"):
+    """The bias cell's pbias at this corner, loaded by the ring (code 8, mid-window): an operating
+    point of the transistor bias, ring and buffer. The ring's frequency runs hold pbias there: the
+    bias reaches the ring's mirror through its RC of about 100 kHz (DR-8), so over a run of a few ns
+    the ring sees the bias's operating point, and the 145 transistors of the bias are spared the
+    transient's every step."""
+    log = runner.run(name, BIAS_BODY, cells=cells)
+    match = re.findall(r"(?im)^v\(pbias\)\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise Failed("the bias's operating point printed no v(pbias)")
+    return float(match[-1])
+
+
 RING_BODY = """
 vsup vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-xbias en pbias nbias vdd 0 bias
+* pbias held at the transistor bias's operating point (see bias_point)
+vpb pbias 0 {vpb:.6f}
 vvc vctrl 0 {vctrl}
 {bands}
 xvco vctrl b0 b1 b2 b3 pbias outp outn vdd 0 vco
@@ -154,18 +194,18 @@ SETTLE_NS = 1.0    # the ring's start, before any period is timed
 CYCLES = 8         # periods timed a point
 
 
-def ring_deck(pairs, guesses, vdd):
+def ring_deck(pairs, guesses, vdd, vpb, largest=2e-12):
     """One ngspice run that measures the ring at each (band code, vctrl) of pairs, in turn.
 
     Each transient starts with the kick, settles for SETTLE_NS, then times CYCLES periods of the
     differential output. Its length comes from a low guess of the frequency (CYCLES + 2 periods
     after the settling) and its largest step from twice that guess (50 steps a period, 1..5 ps)."""
     bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(pairs[0][0])))
-    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS)
+    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS, vpb=vpb)
     control = [".control", "set noaskquit"]
     for k, ((code, v), guess) in enumerate(zip(pairs, guesses)):
         stop = SETTLE_NS * 1e-9 + (CYCLES + 2) / guess
-        step = min(5e-12, max(1e-12, 1.0 / (100 * guess)))
+        step = min(largest, max(1e-12, 1.0 / (100 * guess)))  # 2 ps at most: a 5 ps step aborted (docs/notes/loop-chgtol.md)
         control += [f"alter vb{bit} dc={value * vdd:.6g}" for bit, value in enumerate(code_bits(code))]
         control += [f"alter vvc dc={v:.6g}",
                     f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
@@ -179,12 +219,17 @@ def ring_deck(pairs, guesses, vdd):
     return body + "\n".join(control)
 
 
-def ring_pairs(runner, pairs, name, cells=None, guess=2e9):
+def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None):
     """The ring's frequency (Hz) at each (code, vctrl) pair, from one run; a guess of the lowest
-    frequency sizes the run, and a run too short for its cycles is made once more, twice as long."""
-    for attempt, low in enumerate((guess, guess / 2)):
+    frequency sizes the run, and a run too short for its cycles, or stopped short, is made once more,
+    twice as long and with a 1 ps largest step.
+    pbias is held at vpb, by default the corner's bias operating point (bias_point)."""
+    if vpb is None:
+        vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(bias_point(runner))
+    for attempt, (low, largest) in enumerate(((guess, 2e-12), (guess / 2, 1e-12))):
         try:
-            log = runner.run(name if attempt == 0 else f"{name}_long", ring_deck(pairs, [low] * len(pairs), runner.vdd), cells=cells)
+            log = runner.run(name if attempt == 0 else f"{name}_long", ring_deck(pairs, [low] * len(pairs), runner.vdd, vpb, largest),
+                             cells=cells)
             found = runner.values(log, [f"f{k}" for k in range(len(pairs))])
             return np.array([found[f"f{k}"] for k in range(len(pairs))])
         except Failed:
@@ -326,7 +371,8 @@ def vco_mismatch(runner, seeds=20):
             raise Failed("the netlist has no transistor to give an offset to")
         path = runner.dir / f"cells_mm{seed}.spice"
         path.write_text(sample)
-        high, low = ring_pairs(runner, [(0, WINDOW[1]), (BANDS - 1, WINDOW[0])], f"ring_mm{seed}", cells=path, guess=1.2e9)
+        vpb = bias_point(runner, cells=path, name=f"bias_op_mm{seed}")
+        high, low = ring_pairs(runner, [(0, WINDOW[1]), (BANDS - 1, WINDOW[0])], f"ring_mm{seed}", cells=path, guess=1.2e9, vpb=vpb)
         highs.append(high)
         lows.append(low)
     highs, lows = np.array(highs), np.array(lows)
@@ -414,15 +460,30 @@ xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl pbias vdd 0 ocaclk7_front
 xring vctrl fb vdd 0 vcodiv_b f0={fit[0]:.6e} k1={fit[1]:.6e} k2={fit[2]:.6e} k3={fit[3]:.6e} vm={V_MID} n={N_LOOP} fref={FREF:.6e} ph0={ph0:.9f} cin=1f
 .ic v(vctrl)={v_start:.6f} v(xfront.xlpf.vz)={v_start:.6f}
 {OPTIONS}
-.tran 5p {stop_ns}n 0 5p
+.tran STEP {stop_ns}n 0 STEP
 .control
 run
 wrdata settle.txt v(ref_in) v(fb) v(vctrl) v(xfront.xlpf.vz)
 .endc
 """
-    runner.run("settle", body, ["benches/behav/vcodiv_b.sp", "cells/ocaclk7_core.sp"])
-    t, (ref, fb, vctrl, vz) = wrdata(runner.dir / "settle.txt", 4)
+    name = ladder(runner, "settle", body, ["benches/behav/vcodiv_b.sp", "cells/ocaclk7_core.sp"], ("5p", "2p", "1p"))
+    t, (ref, fb, vctrl, vz) = wrdata(runner.dir / f"{name}.txt", 4)
     return t, ref, fb, vctrl, vz
+
+
+def ladder(runner, name, body, includes, steps):
+    """Run a deck at the first largest step of `steps` with which it runs to its end: a run that
+    aborts ("timestep too small", docs/notes/loop-chgtol.md) is made again with the next, smaller
+    step; the last one's failure stands. Returns the name of the run that ended well."""
+    for k, step in enumerate(steps):
+        tag = name if k == 0 else f"{name}_{step}"
+        try:
+            runner.run(tag, body.replace("STEP", step).replace(f"wrdata {name}.txt", f"wrdata {tag}.txt"), includes)
+            return tag
+        except Failed as error:
+            if k == len(steps) - 1:
+                raise
+            print(f"run {tag} stopped short at a {step} step ({str(error)[:120]}); again with {steps[k + 1]}")
 
 
 def lock_figures(runner, t, ref, fb, vctrl, cycles=40):
@@ -449,7 +510,7 @@ Ctree clk_out 0 20f
 .ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f} v(xcore.outp)=0 v(xcore.outn)={{vdd}}
 .options rshunt=1e9
 {options}
-.tran 2p {stop:.4e} 0 2p
+.tran STEP {stop:.4e} 0 STEP
 .control
 run
 wrdata {name}.txt v(ref_in) v(fb) v(vctrl) v(xcore.xfront.xlpf.vz) v(clk_out) i(vsup)
@@ -461,8 +522,8 @@ CORE_INCLUDES = ["cells/mmd.sp", "cells/ocaclk7_core.sp"]
 def core_run(runner, name, code, v, reference_text, stop, cp_en=1):
     body = CORE_BODY.format(controls=controls(runner, code, cp_en=cp_en), reference=reference_text, v=v, stop=stop, name=name,
                             options=OPTIONS)
-    runner.run(name, body, CORE_INCLUDES)
-    t, columns = wrdata(runner.dir / f"{name}.txt", 6)
+    done = ladder(runner, name, body, CORE_INCLUDES, ("2p", "1p"))
+    t, columns = wrdata(runner.dir / f"{done}.txt", 6)
     return t, columns
 
 
