@@ -312,7 +312,10 @@ Ctree clk 0 20f
 xdiv clk mi p mo co vdd 0 div23
 Cwco co 0 {{0.5f*wlscale*cscale}}
 xnext co vdd 0 mo2 co2 vdd 0 div23
-{options}
+* the TSPC nodes and the buffer's AC-coupled inputs have no DC path of their own; trapezoidal runs
+* of the divider aborted (docs/notes/div-trap-abort.md), so this deck runs gear
+.options rshunt=1e9
+.options method=gear chgtol=1e-18
 .tran {tstep} {stop}
 .control
 run
@@ -321,29 +324,28 @@ wrdata {name}.txt v(clk) v(co)
 """
 
 
-def divides(runner, f, ratio, cycles=24):
+def divides(runner, f, ratio, cycles=12, settle=4):
     """Whether the first div23, clocked from clkbuf at f, gives `cycles` outputs of exactly `ratio` inputs each.
 
     clkbuf is driven by ideal complementary rail-to-rail edges (a fifth of the period each), the
-    cell's own load is the second cell of the chain, and the first 6 output periods are let settle."""
+    cell's own load is the second cell of the chain, and the first `settle` output periods are let settle."""
     period = 1.0 / f
     name = f"div_{ratio}_{f / 1e9:.3f}g"
-    stop = (cycles + 8) * ratio * period
+    stop = (cycles + settle + 2) * ratio * period
     body = DIV_BODY.format(p=1 if ratio == 3 else 0, edge=f"{period / 5:.4e}", high=f"{period * 0.3:.4e}",
-                           period=f"{period:.4e}", tstep=f"{period / 50:.3e}", stop=f"{stop:.4e}", name=name,
-                           options=OPTIONS)
+                           period=f"{period:.4e}", tstep=f"{period / 50:.3e}", stop=f"{stop:.4e}", name=name)
     runner.run(name, body)
     t, (clk, co) = wrdata(runner.dir / f"{name}.txt", 2)
     edges_in, edges_out = rises(t, clk, runner.vdd / 2), rises(t, co, runner.vdd / 2)
-    edges_out = edges_out[edges_out > 6 * ratio * period]
+    edges_out = edges_out[edges_out > settle * ratio * period]
     if len(edges_out) < cycles // 2:
         return False
     counts = [np.count_nonzero((edges_in > a) & (edges_in <= b)) for a, b in zip(edges_out[:-1], edges_out[1:])]
     return all(count == ratio for count in counts)
 
 
-def divider_limit(runner, f_top, steps=7):
-    """The highest clock (within 1.5 %) at which the first div23 divides by both 2 and 3, by bisection in
+def divider_limit(runner, f_top, steps=6):
+    """The highest clock (within 3 %) at which the first div23 divides by both 2 and 3, by bisection in
     log f between half and three times the ring's top frequency."""
     def good(f):
         return divides(runner, f, 2) and divides(runner, f, 3)
@@ -426,20 +428,22 @@ def controls(runner, code, icode=ICP_CODE, n=N_LOOP, cp_en=1):
 
 
 REFERENCE = """
-* The reference: 0..vdd, 25 ps edges, behind 50 Ohm; its phase steps by {step} at tstep, between edges.
-vr1 r1 0 PULSE(0 {{vdd}} {td} 25p 25p {high} 4n)
-vr2 r2 0 PULSE(0 {{vdd}} {td_late} 25p 25p {high} 4n)
-bref rsrc 0 V=time < {tstep} ? v(r1) : v(r2)
+* The reference: a 0..vdd square at 250 MHz with 25 ps edges (10..90 %, tanh-shaped), behind 50 Ohm;
+* its phase steps later by {step} in the middle of a low half-period, where the wave is flat. A
+* B-source with no breakpoints: a PULSE source's breakpoints stopped runs at ff
+* (docs/notes/loop-reference-breakpoint.md).
+bref rsrc 0 V={{vdd}}/2*(1 + tanh({sharp}*sin(2*pi*({fref:.6e}*(time - {t0}) - (time > {tstep} ? {shift} : 0)))))
 rs rsrc ref_in 50
 """
+EDGE_SHARPNESS = 56.0  # tanh(g sin): 10..90 % in 2.197/(2 pi fref g) = 25 ps at 250 MHz
 
 
 def reference(first_edge, step_s, step_after_edges):
-    """A reference whose rising edge crosses vdd/2 at first_edge, period 4 ns, delayed by step_s after
-    `step_after_edges` edges."""
-    td = first_edge - 12.5e-12
-    return REFERENCE.format(step=f"{step_s * 1e12:.0f} ps", td=f"{td:.6e}", td_late=f"{td + step_s:.6e}",
-                            high=f"{2e-9 - 25e-12:.6e}", tstep=f"{td + (step_after_edges - 0.5) * 4e-9:.6e}")
+    """A reference whose rising edges cross vdd/2 at first_edge + k 4 ns, delayed by step_s from the
+    edge after the `step_after_edges`-th on."""
+    tstep = first_edge + (step_after_edges - 1) * 4e-9 + 3e-9
+    return REFERENCE.format(step=f"{step_s * 1e12:.0f} ps", sharp=EDGE_SHARPNESS, fref=FREF, t0=f"{first_edge:.6e}",
+                            tstep=f"{tstep:.6e}", shift=f"{step_s * FREF:.6e}")
 
 
 def phase_errors(t_ref, t_fb):
@@ -527,7 +531,7 @@ def core_run(runner, name, code, v, reference_text, stop, cp_en=1):
     return t, columns
 
 
-def free_run(runner, code, v, fit, tries=3, cycles=4):
+def free_run(runner, code, v, fit, tries=3, cycles=3):
     """Pass 1 of run B: the transistor core with its pump off and no reference edges, vctrl held by the
     filter at v; the divided clock's edges give the phase to start the reference at. If its period is
     off 4 ns by more than 2 ps, v is corrected by the fitted slope and the pass run again (at most
@@ -540,10 +544,10 @@ def free_run(runner, code, v, fit, tries=3, cycles=4):
         if len(edges) < 3:
             raise Failed("the transistor divider gave too few edges with the ring free-running")
         period = float(np.diff(edges[-3:]).mean())
-        error = 1.0 / period - FREF
         if abs(period - 4e-9) <= 2e-12:
             return v, edges
-        v = float(np.clip(v + error * N_LOOP / cubic_slope(fit, v), *WINDOW))
+        # the ring runs at N / period; move vctrl by the fitted slope to bring it to N fref
+        v = float(np.clip(v + (FREF - 1.0 / period) * N_LOOP / cubic_slope(fit, v), *WINDOW))
     raise Failed(f"the free-running transistor loop stayed {period * 1e12 - 4000:.1f} ps a period off after {tries} runs")
 
 

@@ -96,3 +96,25 @@ def test_behavioural_loop_locks_after_a_phase_step(tmp_path):
     assert locked and abs(mean) < 5e-12
     step = measure.phase_errors(t_ref, measure.rises(t, fb, 0.35))
     assert step.min() < -90e-12  # the step was seen: fb led the delayed reference by about 100 ps
+
+
+def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch):
+    # A ring 0.65 % slow at the fitted vctrl: the correction must raise vctrl (frequency rises with it).
+    fit = np.array([5e9, 4.8e9, 0, 0])
+    seen = []
+
+    def fake_core_run(runner, name, code, v, reference_text, stop, cp_en=1):
+        seen.append(v)
+        f_ring = 0.9935 * measure.cubic(fit, v)
+        period = measure.N_LOOP / f_ring
+        t = np.linspace(0, stop, 200001)
+        fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1.3e-9) / period)
+        return t, [fb, fb, fb, fb, fb, fb]
+
+    class Runner:
+        vdd = 0.7
+
+    monkeypatch.setattr(measure, "core_run", fake_core_run)
+    v, edges = measure.free_run(Runner, 5, measure.V_MID, fit)
+    assert seen[1] > seen[0]
+    assert abs(0.9935 * measure.cubic(fit, v) / measure.N_LOOP - measure.FREF) < 0.02e6
