@@ -42,6 +42,9 @@ STEP_PS = 100.0        # the reference phase step of the loop bench (specificati
 # charge, so its truncation-error control never cut the step and runs aborted ("timestep too small")
 # just after the PFD fired; 1e-18 C restores the control (docs/notes/loop-chgtol.md).
 OPTIONS = ".options method=trap chgtol=1e-18"
+# The settling run (no transistor oscillator in it): gear, whose damping the stiff 50 Ohm reference
+# pin needs; trapezoidal runs of it stopped short at ff at 5 and 2 ps (docs/notes/loop-reference-breakpoint.md).
+SETTLE_OPTIONS = ".options method=gear chgtol=1e-18"
 
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|singular matrix|"
                     r"no such vector|unable to open|could not find|too (few|many) parameters|unknown subckt|"
@@ -463,7 +466,7 @@ vsup vdd 0 {{vdd}}
 xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl pbias vdd 0 ocaclk7_front
 xring vctrl fb vdd 0 vcodiv_b f0={fit[0]:.6e} k1={fit[1]:.6e} k2={fit[2]:.6e} k3={fit[3]:.6e} vm={V_MID} n={N_LOOP} fref={FREF:.6e} ph0={ph0:.9f} cin=1f
 .ic v(vctrl)={v_start:.6f} v(xfront.xlpf.vz)={v_start:.6f}
-{OPTIONS}
+{SETTLE_OPTIONS}
 .tran STEP {stop_ns}n 0 STEP
 .control
 run
@@ -512,6 +515,7 @@ vsup vdd 0 {{vdd}}
 xcore ref_in b0 b1 b2 b3 i0 i1 i2 i3 i4 i5 p0 p1 p2 p3 ext cpen hold ben clk_out fb vctrl vdd 0 ocaclk7_core
 Ctree clk_out 0 20f
 .ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f} v(xcore.outp)=0 v(xcore.outn)={{vdd}}
+{divider}
 .options rshunt=1e9
 {options}
 .tran STEP {stop:.4e} 0 STEP
@@ -523,9 +527,53 @@ wrdata {name}.txt v(ref_in) v(fb) v(vctrl) v(xcore.xfront.xlpf.vz) v(clk_out) i(
 CORE_INCLUDES = ["cells/mmd.sp", "cells/ocaclk7_core.sp"]
 
 
+def subcircuits(text):
+    """{name: (ports, nodes, [(instance, subcircuit)])} of a netlist text's subcircuits."""
+    found, current = {}, None
+    for line in text.replace("\n+", " ").split("\n"):
+        words = re.sub(r"\s\$.*|;.*", "", line).split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = found.setdefault(words[1].lower(), ([w.lower() for w in words[2:] if "=" not in w], set(), []))
+        elif head.startswith(".ends"):
+            current = None
+        elif current is not None and head[0] in "nrcx":
+            nodes = [w.lower() for w in words[1:] if "=" not in w]
+            if head[0] == "x":
+                current[1].update(nodes[:-1])
+                current[2].append((head, nodes[-1]))
+            else:
+                current[1].update(nodes[:4] if head[0] == "n" else nodes[:2])
+    return found
+
+
+def inner_nodes(parts, name, prefix):
+    """Every node inside subcircuit `name` and below it, as prefix.node, less its ports and supplies."""
+    ports, nodes, instances = parts[name]
+    found = [prefix + node for node in sorted(nodes - set(ports) - {"vdd", "vss", "0"})]
+    for instance, model in instances:
+        if model in parts:
+            found += inner_nodes(parts, model, f"{prefix}{instance}.")
+    return found
+
+
+def divider_start(runner):
+    """An .ic of 0 V on every node inside the core's divider. Its TSPC nodes have no DC path, and at ss
+    the core's operating point failed on them even with rshunt (docs/notes/loop-core-op.md); held at
+    0 V through the operating point, they are released at the start and the divider falls into its
+    cycle within a few clocks, as it does at power-up (it has no reset)."""
+    parts = subcircuits(runner.cells.read_text() + "\n" + (ROOT / "cells" / "mmd.sp").read_text())
+    nodes = inner_nodes(parts, "mmd", "xcore.xmmd.")
+    if not nodes:
+        raise Failed("no node was found inside the divider")
+    return "\n".join(".ic " + " ".join(f"v({node})=0" for node in nodes[k:k + 8]) for k in range(0, len(nodes), 8))
+
+
 def core_run(runner, name, code, v, reference_text, stop, cp_en=1):
     body = CORE_BODY.format(controls=controls(runner, code, cp_en=cp_en), reference=reference_text, v=v, stop=stop, name=name,
-                            options=OPTIONS)
+                            options=OPTIONS, divider=divider_start(runner))
     done = ladder(runner, name, body, CORE_INCLUDES, ("2p", "1p"))
     t, columns = wrdata(runner.dir / f"{done}.txt", 6)
     return t, columns
@@ -559,7 +607,7 @@ def transistor_run(runner, code, v, fit, spe, cycles=10, step_edge=4):
     stop = start + cycles * 4e-9 + 0.5e-9
     t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "transistor", code, v, reference(start, STEP_PS * 1e-12, step_edge), stop)
     t_ref, t_fb, t_clk = rises(t, ref, runner.vdd / 2), rises(t, fb, runner.vdd / 2), rises(t, clk, runner.vdd / 2)
-    t_fb = t_fb[t_fb > start - 1e-9]
+    t_fb = t_fb[t_fb > start - 0.1e-9]  # from the divided edge the reference starts against
     counts = [np.count_nonzero((t_clk > a) & (t_clk <= b)) for a, b in zip(t_fb[:-1], t_fb[1:])]
     if len(t_ref) < cycles or len(counts) < cycles - 1:
         raise Failed(f"run B gave {len(t_ref)} reference and {len(t_fb)} divided edges in {cycles} cycles")

@@ -18,4 +18,4 @@ switching edge is accepted with a wrong state, from which no smaller step conver
 The same swap-2 deck then ran the full 600 ns at the 5 ps ceiling and locked: mean phase error
 3.05 ps, spread 0.73 ps over the last 40 cycles, vctrl still to 0.01 mV (8.6 min of CPU); with
 `chgtol=1e-17`, 3.23 ps, 0.64 ps, 7.9 min. The deck is kept as `tests/cases/loop_swap2_pfd_cp.sp`
-(run by hand after a corner header and the cells; about 9 minutes of CPU).
+(`make case-loop_swap2_pfd_cp CORNER=tt`, about 9 minutes of CPU).

@@ -17,3 +17,12 @@ integration method does not matter; the breakpoint does.
 of a low half-period, where the wave is flat (model/measure.py, `reference`). A run that still stops
 short is made again with a smaller largest step (5, 2, 1 ps for the settling run; 2, 1 ps for the
 transistor runs), and the last one's failure stands.
+
+**Then.** With the breakpoint-free reference, the trapezoidal settling run at ff still stopped at a
+5 ps step (36.96 ns, just before the tenth reference edge, node `ref_in`: the reference pin is
+50 Ohm on about a femtofarad, a very stiff node that trapezoidal integration rings on). The same
+deck with gear integration at 5 ps ran to its end and locked: mean phase error 1.58 ps, spread
+0.30 ps over the last 40 cycles (19 min of CPU), while the trapezoidal 2 ps retry was still running
+after 26 min. The settling run has no transistor oscillator (its ring is the behavioural phase
+integrator), so it now runs gear at every corner; the transistor runs, with the real ring, stay
+trapezoidal.
