@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS = tt ss ff
 
-.PHONY: all deps test vco loop loop-full signoff pending plots clean
+.PHONY: all deps test vco loop loop-full signoff pending plots clean case-%
 
 all: test
 
@@ -34,6 +34,14 @@ build/runs/loop-%/done:
 # run time against DR-11's 30 minutes; a long run, recorded in the README.
 loop-full:
 	$(PYTHON) model/measure.py loop-full --corner $(CORNER) --dir build/runs/loopfull-$(CORNER) | tee build/runs/loopfull-$(CORNER).txt
+
+# A deck of tests/cases/ run by hand at one corner, after the corner's header:
+#   make case-mmd_count CORNER=ss     (the divider's count at N = 12..20, about 10 minutes)
+case-%:
+	$(PYTHON) model/corners.py $(CORNER) build/cases/$*-$(CORNER) > /dev/null
+	printf '* ocaclk7 case %s at corner %s\n.include header.spice\n.include $(CURDIR)/tests/cases/%s.sp\n.end\n' $* $(CORNER) $* > build/cases/$*-$(CORNER)/deck.sp
+	cd build/cases/$*-$(CORNER) && SPICE_USERINIT_DIR=. ngspice -b deck.sp > run.log 2>&1; grep -E '^[a-z_0-9]+ *= ' run.log || true
+	! grep -qiE 'error|aborted|too small' build/cases/$*-$(CORNER)/run.log
 
 plots: build/runs/vco-tt/done build/runs/loop-tt/done
 	$(PYTHON) model/plots.py build/runs docs

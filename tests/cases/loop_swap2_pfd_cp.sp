@@ -1,4 +1,8 @@
-* ocaclk7 bring-up case, step 2: transistor pfd and cp (ideal 4 uA bias stand-in), behavioural ring and divider, ideal-part lpf, N = 20, tt, 100 ps reference step; include a corner header and the cells before it
+* ocaclk7 bring-up case, step 2: transistor pfd and cp (ideal 4 uA bias stand-in), behavioural ring and divider, ideal-part lpf, N = 20, tt, 100 ps reference step; run by make case-loop_swap2_pfd_cp
+.include ../../cells/pfd.sp
+.include ../../cells/cp.sp
+.include ../../cells/lpf.sp
+.include ../../benches/behav/vcodiv_b.sp
 .param tr0=1n step=100p tstep={1n-12.5p+9.5*4n}
 vdd vdd 0 {vdd}
 vr1 r1 0 PULSE(0 {vdd} {tr0-12.5p} 25p 25p {2n-25p} 4n)

@@ -17,3 +17,11 @@ nodes, found from the divider's netlists): held through the operating point, rel
 The divider has no reset and falls into its cycle within a few clocks, as at power-up; run B starts
 its reference at a divided edge after the first nanosecond. With it, the first pass at ss ran
 (3.6 min of CPU): divided periods of 4021..4027 ps, 20 clocks each.
+
+**Still open at ff.** At ff the core's operating point fails in the same way with the divider held:
+also with an `.ic` on the bias's thirteen nodes at its own operating point at ff, and with
+`rshunt = 1e8`. The pieces converge on their own at ff (the settling run's bias, pfd, cp and lpf;
+the `vco` bench's bias, ring and buffer with `rshunt = 1e9`). Not tried yet: starting the core from
+the joined operating points of its two halves (they meet only at gates and behind the 1.5 MOhm of the
+ring's bias filter) with `uic`. Until then run B, and so the `loop` bench, stops at ff, and the row
+`lock` is open there (`signoff/pending`).
