@@ -46,7 +46,9 @@ OPTIONS = ".options method=trap chgtol=1e-18"
 # pin needs; trapezoidal runs of it stopped short at ff at 5 and 2 ps (docs/notes/loop-reference-breakpoint.md).
 SETTLE_OPTIONS = ".options method=gear chgtol=1e-18"
 
-ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|singular matrix|"
+# A "singular matrix" warning during gmin stepping is not among these: ngspice goes on to source
+# stepping, and a solve that then fails ends in one of the messages below.
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|could not find|too (few|many) parameters|unknown subckt|"
                     r"is not a valid .* line")
 
