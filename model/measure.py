@@ -318,7 +318,9 @@ xdiv clk mi p mo co vdd 0 div23
 Cwco co 0 {{0.5f*wlscale*cscale}}
 xnext co vdd 0 mo2 co2 vdd 0 div23
 * the TSPC nodes and the buffer's AC-coupled inputs have no DC path of their own; trapezoidal runs
-* of the divider aborted (docs/notes/div-trap-abort.md), so this deck runs gear
+* of the divider aborted (docs/notes/div-trap-abort.md), so this deck runs gear, and the cells' inner
+* nodes are held at 0 V through the operating point (docs/notes/loop-core-op.md)
+{hold}
 .options rshunt=1e9
 .options method=gear chgtol=1e-18
 .tran {tstep} {stop}
@@ -337,7 +339,10 @@ def divides(runner, f, ratio, cycles=12, settle=4):
     period = 1.0 / f
     name = f"div_{ratio}_{f / 1e9:.3f}g"
     stop = (cycles + settle + 2) * ratio * period
-    body = DIV_BODY.format(p=1 if ratio == 3 else 0, edge=f"{period / 5:.4e}", high=f"{period * 0.3:.4e}",
+    parts = subcircuits(runner.cells.read_text())
+    hold = "\n".join(".ic " + " ".join(f"v({node})=0" for node in inner_nodes(parts, "div23", f"{cell}."))
+                     for cell in ("xdiv", "xnext"))
+    body = DIV_BODY.format(hold=hold, p=1 if ratio == 3 else 0, edge=f"{period / 5:.4e}", high=f"{period * 0.3:.4e}",
                            period=f"{period:.4e}", tstep=f"{period / 50:.3e}", stop=f"{stop:.4e}", name=name)
     runner.run(name, body)
     t, (clk, co) = wrdata(runner.dir / f"{name}.txt", 2)
