@@ -521,11 +521,10 @@ vsup vdd 0 {{vdd}}
 {reference}
 xcore ref_in b0 b1 b2 b3 i0 i1 i2 i3 i4 i5 p0 p1 p2 p3 ext cpen hold ben clk_out fb vctrl vdd 0 ocaclk7_core
 Ctree clk_out 0 20f
-.ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f} v(xcore.outp)=0 v(xcore.outn)={{vdd}}
-{divider}
+{start}
 .options rshunt=1e9
 {options}
-.tran STEP {stop:.4e} 0 STEP
+.tran STEP {stop:.4e} 0 STEP{uic}
 .control
 run
 wrdata {name}.txt v(ref_in) v(fb) v(vctrl) v(xcore.xfront.xlpf.vz) v(clk_out) i(vsup)
@@ -578,12 +577,94 @@ def divider_start(runner):
     return "\n".join(".ic " + " ".join(f"v({node})=0" for node in nodes[k:k + 8]) for k in range(0, len(nodes), 8))
 
 
+FRONT_OP = """
+vsup vdd 0 {{vdd}}
+{controls}
+vref ref_in 0 0
+vfb fb 0 0
+vvc vctrl 0 {v:.6f}
+xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl pbias vdd 0 ocaclk7_front
+Cw_pbias_ring pbias 0 {{0.5f*wlscale*cscale}}
+.options rshunt=1e9
+.op
+.control
+run
+print all
+.endc
+"""
+RING_OP = """
+vsup vdd 0 {{vdd}}
+{controls}
+vvc vctrl 0 {v:.6f}
+vpb pbias 0 {pbias:.6f}
+xvco vctrl b0 b1 b2 b3 pbias outp outn vdd 0 vco
+xbuf outp outn clk_out vdd 0 clkbuf
+Cw_outp outp 0 {{0.5f*wlscale*cscale}}
+Cw_outn outn 0 {{0.5f*wlscale*cscale}}
+Cw_clk_out clk_out 0 {{2f*wlscale*cscale}}
+Ctree clk_out 0 20f
+.options rshunt=1e9
+.op
+.control
+run
+print all
+.endc
+"""
+
+
+def node_voltages(log):
+    """{node: volts} of a `print all` after an operating point (branch currents left out)."""
+    return {name: float(value) for name, value in re.findall(r"(?m)^([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log)
+            if "#" not in name}
+
+
+def joined_start(runner, code, v, cp_en, name):
+    """.ic lines for every node of the core from the operating points of its two halves, solved
+    apart: the front (bias, pfd, cp, lpf) with vctrl held at v, and the ring and buffer with pbias at
+    the front's value. The halves meet only at gates and behind the ring's 1.5 MOhm bias filter, so
+    together they are the core's operating point but for the divider, which starts at 0 V
+    (docs/notes/loop-core-op.md)."""
+    front = node_voltages(runner.run(f"{name}_front_op", FRONT_OP.format(controls=controls(runner, code, cp_en=cp_en), v=v),
+                                     ["cells/ocaclk7_core.sp"]))
+    if "pbias" not in front:
+        raise Failed("the front's operating point printed no pbias")
+    ring = node_voltages(runner.run(f"{name}_ring_op", RING_OP.format(controls=controls(runner, code, cp_en=cp_en), v=v,
+                                                                         pbias=front["pbias"])))
+    values = {}
+    for node, volts in front.items():
+        if node.startswith("xfront."):
+            values[f"xcore.{node}"] = volts
+    values["xcore.pbias"] = front["pbias"]
+    for node, volts in ring.items():
+        if node.startswith(("xvco.", "xbuf.")) or node in ("outp", "outn"):
+            values[f"xcore.{node}"] = volts
+    values["clk_out"] = ring["clk_out"]
+    values["xcore.outp"], values["xcore.outn"] = 0.0, runner.vdd  # the kick that starts the ring
+    values["vctrl"] = values["xcore.xfront.xlpf.vz"] = v
+    lines = [f"v({node})={volts:.6g}" for node, volts in values.items()]
+    return "\n".join(".ic " + " ".join(lines[k:k + 8]) for k in range(0, len(lines), 8)) + "\n" + divider_start(runner)
+
+
 def core_run(runner, name, code, v, reference_text, stop, cp_en=1):
-    body = CORE_BODY.format(controls=controls(runner, code, cp_en=cp_en), reference=reference_text, v=v, stop=stop, name=name,
-                            options=OPTIONS, divider=divider_start(runner))
-    done = ladder(runner, name, body, CORE_INCLUDES, ("2p", "1p"))
-    t, columns = wrdata(runner.dir / f"{done}.txt", 6)
-    return t, columns
+    """One transient of the whole transistor core. Its start is the first of: the core's operating
+    point with vctrl held at v; the same with the divider's inner nodes held at 0 V; the joined
+    operating points of its two halves (uic). Each start is run at a 2 ps and then a 1 ps largest
+    step; the last failure stands (docs/notes/loop-core-op.md)."""
+    plain = f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f} v(xcore.outp)=0 v(xcore.outn)={{vdd}}"
+    starts = [("", plain, ""), ("_held", plain + "\n" + divider_start(runner), ""), ("_joined", None, " uic")]
+    for k, (tag, start, uic) in enumerate(starts):
+        try:
+            if start is None:
+                start = joined_start(runner, code, v, cp_en, name + tag)
+            body = CORE_BODY.format(controls=controls(runner, code, cp_en=cp_en), reference=reference_text, stop=stop,
+                                    name=name + tag, options=OPTIONS, start=start, uic=uic)
+            done = ladder(runner, name + tag, body, CORE_INCLUDES, ("2p", "1p"))
+            t, columns = wrdata(runner.dir / f"{done}.txt", 6)
+            return t, columns
+        except Failed as error:
+            if k == len(starts) - 1:
+                raise
+            print(f"run {name}{tag} found no start ({str(error)[:100]}); next start")
 
 
 def free_run(runner, code, v, fit, tries=3, cycles=3):

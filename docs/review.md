@@ -29,4 +29,4 @@ part exists.
 | Case | Where | What was done | State |
 |---|---|---|---|
 | 1. Lock stays high with the clock up to 1.5 % off | Logic: lock and loss of lock | The case holds for the plan: per-window sums restart at zero, so a steady error under 2/128 is never seen. The rule (a running account of `fb` minus reference counts from lock, `lol` when it moves by more than 2) is written into the logic's description, `rtl/README.md`, with its bench case | Not built yet: the logic comes in the next issue (`signoff/pending`: `case-steady-error`) |
-| 2. Bias mismatch can take 5 GHz out of reach | Blocks `bias`, `vco`; benches | STATE_CASE2 | STATE_CASE2B |
+| 2. Bias mismatch can take 5 GHz out of reach | Blocks `bias`, `vco`, `cp`; benches | The case holds for the plan. Runs: the bias alone over 20 fixed seeds (`model/bias_mismatch.py`, 10 mV sigma on every device): a plain beta multiplier gave I_REF a sigma of 29.5 % at ss (48.7 % tt, 67 % ff); rebuilt of averaging banks of 16 separate devices with degenerated mirrors, 2.0 % at ss (3.7 % tt, 4.9 % ff; `docs/notes/bias-mismatch.md`). A new bench, `vcomm` (bias, ring and buffer, 20 fixed seeds, each seed's own bias operating point), with two rows of the project's own configuration: `range_high_mismatch` (fastest band at 0.45 V, ss, ≥ 5.0 GHz) and `range_low_mismatch` (slowest band at 0.20 V, ff, ≤ 3.0 GHz). By hand: at ss the fastest band was no lower than 5.89 GHz over the 20 seeds (sigma 4.9 %); at ff seed 7 put the slowest band at 3.27 GHz. The pump's DAC under the same mismatch spreads Icp from 10.6 to 36.4 µA (`docs/notes/cp-random-mismatch.md`) | In part: the top of the range holds at ss; the bottom at ff does not (`range_low_mismatch` open in `signoff/pending`, `docs/notes/vco-range-mismatch-ff.md`); bandwidth and window under mismatch need the model (`case-mismatch-bandwidth` in `signoff/pending`) |
