@@ -38,6 +38,7 @@ V_MID = 0.325          # its middle, where hold parks vctrl
 BANDS = 16
 ICP_CODE = 22          # pump DAC code at N = 20 (architecture: 22 uA)
 STEP_PS = 100.0        # the reference phase step of the loop bench (specification's check)
+START_TOLERANCE_PS = 20.0  # run B "started in lock": every edge before the step within this of run A's mean
 # Every transient: ngspice's default charge tolerance (1e-14 C) is 10 to 100 times an ASAP7 node's
 # charge, so its truncation-error control never cut the step and runs aborted ("timestep too small")
 # just after the PFD fired; 1e-18 C restores the control (docs/notes/loop-chgtol.md).
@@ -704,7 +705,8 @@ def transistor_run(runner, code, v, fit, spe, cycles=10, step_edge=4):
     window = (t >= t_ref[0]) & (t <= t_ref[step_edge - 1])
     power = float(np.trapezoid(-isup[window], t[window]) / (t[window][-1] - t[window][0]) * runner.vdd)
     vz_before, vz_end = np.interp([t_ref[step_edge - 1] - 0.5e-9, t_ref[-1] - 0.5e-9], t, vz)
-    return {"counts": counts, "before": before, "after": after, "end": end, "power": power,
+    start_error = float(np.abs(errors[:step_edge]).max())  # from the first reference edge to the step
+    return {"counts": counts, "before": before, "after": after, "end": end, "power": power, "start_error": start_error,
             "dvz": vz_end - vz_before, "v": v, "t": t, "vctrl": vctrl, "errors": errors, "t_ref": t_ref}
 
 
@@ -734,15 +736,18 @@ def loop_bench(runner):
     b = transistor_run(runner, code, v_locked, fit, mean)
     count_ok = all(count == N_LOOP for count in b["counts"])
     sign_ok = (b["after"] < -0.5 * STEP_PS * 1e-12) and (b["end"] > b["after"]) and (b["dvz"] < 0)
+    started_ok = b["start_error"] <= START_TOLERANCE_PS * 1e-12
     print("run B = ten reference cycles on transistors alone, every block, started in lock, 100 ps step after edge 4")
     emit("tran_count_min", min(b["counts"]), "run B: output clocks per divided period, least")
     emit("tran_count_max", max(b["counts"]), "run B: output clocks per divided period, greatest")
     emit("tran_err_after_step_ps", b["after"] * 1e12, "run B: fb minus ref, first edge after the step, less the run-A mean")
     emit("tran_err_end_ps", b["end"] * 1e12, "run B: the same at the last edge (the correction)")
     emit("tran_dvz_mv", b["dvz"] * 1e3, "run B: the integrating capacitor's change after the step (down is right)")
+    emit("tran_start_err_ps", b["start_error"] * 1e12, f"run B: largest fb minus ref before the step, less the run-A mean (in lock: <= {START_TOLERANCE_PS:g})")
     emit("tran_sign_ok", int(sign_ok), "run B")
     emit("p_mw", b["power"] * 1e3, "run B: supply power in lock, before the step, every block on transistors")
-    emit("locked", int(locked_a and count_ok and sign_ok), "run A locked, and run B counts 20 and corrects with the right sign")
+    emit("locked", int(locked_a and count_ok and sign_ok and started_ok),
+         "run A locked, and run B started in lock, counts 20 and corrects with the right sign")
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
 
 

@@ -35,7 +35,7 @@ def tuning(runs, docs):
     axis.set_ylabel("frequency (GHz)")
     axis.set_title("ocaclk7 ring, 16 bands (code 0 top), tt", fontsize=10)
     axis.legend(loc="upper left", fontsize=8)
-    fig.text(0.01, 0.01, "run: model/measure.py vco --corner tt (transistor ring, bias and buffer)", fontsize=6)
+    fig.text(0.01, 0.01, "run: the vco bench at tt (model/measure.py vco; transistor ring and buffer, the bias at its operating point)", fontsize=6)
     fig.tight_layout()
     fig.savefig(docs / "tuning_tt.png")
 
@@ -53,7 +53,7 @@ def lock(runs, docs):
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (ns)")
     top.set_title("ocaclk7 loop at N = 20, tt: 100 ps reference step (settling run)", fontsize=10)
-    fig.text(0.01, 0.01, "run: model/measure.py loop --corner tt, run A (pfd, cp, lpf, bias on transistors; "
+    fig.text(0.01, 0.01, "run: the loop bench at tt (model/measure.py loop), run A (pfd, cp, lpf, bias on transistors; "
              "ring and divider behavioural, fitted)", fontsize=6)
     fig.tight_layout()
     fig.savefig(docs / "lock_tt.png")

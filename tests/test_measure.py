@@ -118,3 +118,25 @@ def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch):
     v, edges = measure.free_run(Runner, 5, measure.V_MID, fit)
     assert seen[1] > seen[0]
     assert abs(0.9935 * measure.cubic(fit, v) / measure.N_LOOP - measure.FREF) < 0.02e6
+
+
+def test_run_b_must_start_in_lock(monkeypatch, tmp_path):
+    # Run B's figures: a start 104 ps off lock fails `locked` even with the right count and sign.
+    def fake_parts(b):
+        monkeypatch.setattr(measure, "find_band", lambda runner, target: (5, {5: 5e9}))
+        monkeypatch.setattr(measure, "ring_sweep", lambda *a, **k: np.array([4.4e9, 4.8e9, 5.2e9, 5.6e9]))
+        t = np.linspace(0, 600e-9, 1000)
+        monkeypatch.setattr(measure, "settling_run", lambda runner, fit, v: (t, t, t, t * 0 + v, t * 0 + v))
+        monkeypatch.setattr(measure, "lock_figures", lambda runner, *a: (True, 2e-12, 1e-12, 1e-5, np.linspace(440e-9, 599e-9, 40), np.zeros(40)))
+        monkeypatch.setattr(measure.np, "savetxt", lambda *a, **k: None)
+        monkeypatch.setattr(measure, "transistor_run", lambda *a, **k: b)
+
+    base = {"counts": [20] * 9, "before": -2e-12, "after": -98e-12, "end": -30e-12, "power": 7e-4, "dvz": -4e-4, "v": 0.3}
+    class Runner:
+        vdd, seconds, dir = 0.7, {}, tmp_path
+    for start_error, expected in ((8e-12, 1), (104e-12, 0)):
+        fake_parts(dict(base, start_error=start_error))
+        printed = []
+        monkeypatch.setattr(measure, "emit", lambda name, value, note="": printed.append((name, value)))
+        measure.loop_bench(Runner)
+        assert dict(printed)["locked"] == expected

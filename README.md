@@ -24,7 +24,33 @@ logic, the models and the datasheet follow (see `signoff/pending`).
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification (the locked `signoff/ocaclk7.limits.toml`) and the project's own
+rows (`signoff/ocaclk7.toml`), as the sign-off run of this commit gave them: `signoff run
+signoff/ocaclk7.toml` from `.ci/run` on a clean clone, 2026-12-22, on this workplace's 8-core
+machine. "Pending" rows stand in `signoff/pending` with their reasons; "not built" rows wait for the
+logic, the models and the later benches.
+
+TABLE
+
+How the loop bench works (DR-11): the whole transistor core runs at about 15 s of CPU a simulated
+nanosecond, and settling from the 100 ps step takes about 600 ns, so the whole loop as one run would
+take about 2.5 hours a corner. The bench therefore makes the specification's two runs, and each
+printed figure names its run:
+- **Run A, settling:** `bias`, `pfd`, `cp` and `lpf` on transistors, closed on the behavioural ring,
+  buffer and divider (`benches/behav/vcodiv_b.sp`), whose tuning curve is a cubic fitted to the
+  transistor ring measured by the same bench at the same corner, at the band its own binary search
+  finds; from lock, a 100 ps step of the reference's phase, 600 ns. It gives `settle_locked` (over
+  the last 40 reference cycles the phase error at the PFD inputs stays within ±5 ps of its mean and
+  vctrl moves less than 2 mV) and `spe_ps`.
+- **Run B, ten reference cycles on transistors alone:** the whole core (`cells/ocaclk7_core.sp`), started
+  in lock from run A's vctrl and phase, with the same 100 ps step after the fourth edge; it gives the
+  divider's count of output clocks a divided period (`tran_count_min/max`, 20 at N = 20), the
+  correction's sign (the phase error shrinks and the integrating capacitor goes down after the step)
+  and the supply power in lock (`p_mw`).
+- `locked` is 1 only when run A locks and run B counts 20 and corrects with the right sign.
+
+![tuning curves at tt](docs/tuning_tt.png)
+![lock transient at tt](docs/lock_tt.png)
 
 ## On a fresh machine
 
@@ -43,7 +69,8 @@ for each and stops with a message where one is missing.
 CI (`.ci/run`) installs the pinned packages, runs `make test`, runs `signoff run` whole on each
 configuration in `signoff/`, and prints `signoff/pending`.
 
-TIMES
+Run times, from the sign-off run named above (one thread a ngspice run; the benches of all corners
+run side by side): TIMES_FILL
 
 ## Repository
 

@@ -18,7 +18,7 @@ means the test or run exists and is run by CI; a figure names the run that made 
 | DR-8 | The bias is an unfiltered tuning port | RC on the ring's bias gates, pole ≤ 300 kHz at every corner; bypass while `hold` is high; a bias line in the jitter budget | In part. Built: the RC on the ring's bias gate inside `cells/vco.sp` (1.5 MΩ·rscale, 1 pF·cscale to vdd: pole 106 kHz at tt, 166 kHz at ff, ≤ 300 kHz at every corner by its values). Not built: its bypass while `hold` is high (the plan gives the vco no `hold` port; it comes with the logic), and the bias line of the jitter budget (the model) |
 | DR-9 | The divider loads one ring phase | The divider is clocked from `clk_out` (in `cells/ocaclk7_core.sp`); `vco` bench `div_headroom_pct` at every corner; `duty` bench with the divider load | In part. Built: the divider is clocked from `clk_out` after `clkbuf` (`cells/ocaclk7_core.sp`); the `vco` bench's `div_headroom_pct` (stretch row `divider_headroom`): at tt the first div23, clocked from clkbuf, divides by 2 and 3 up to 17.2 GHz, 86 % over the ring's 9.21 GHz top (by hand; CI prints every corner). Not built: the `duty` bench with the divider load (`signoff/pending`) |
 | DR-10 | An Icp(N) table set at tt cannot hold the bandwidth at ss | 6-bit pump DAC (0..63 µA); the logic's table of N and band; `model` bench bandwidth and phase-margin rows over N, bands and crossed R/C | In part. Built: the 6-bit pump DAC, 1 µA a step (code 22 gives 22.95 / 23.17 / 23.03 µA at tt / ss / ff, `benches/cp.sp`; codes 8 and 63 work). Not built: the logic's table of N and band, and the model's bandwidth and phase-margin rows (`signoff/pending`) |
-| DR-11 | The whole transistor loop does not fit CI | `loop` bench by the two runs (settling with behavioural ring and dividers fitted at the corner; ten reference cycles on transistors alone), each figure naming its run; the whole loop's run time at tt recorded | Built: the `loop` bench runs the two runs at every corner, each figure naming its run. The whole transistor core runs at about 15 s of CPU a simulated ns at tt (run B's ten cycles: 601 s for 41 ns; each free-running pass 270..290 s for 15.5 ns; one thread, by hand on a shared machine); settling from the 100 ps step needs about 600 ns (run A: within ±5 ps of its mean from about 400 ns), so the whole loop as one run would take about 2.5 hours a corner, over the 30 minutes: hence the two runs. Run A takes about 14 minutes at tt. The whole loop as one run is `make loop-full` (not run). At ff run B stops: no operating point for the whole core (`docs/notes/loop-core-op.md`, `signoff/pending`) |
+| DR-11 | The whole transistor loop does not fit CI | `loop` bench by the two runs (settling with behavioural ring and dividers fitted at the corner; ten reference cycles on transistors alone), each figure naming its run; the whole loop's run time at tt recorded | Built: the `loop` bench runs the two runs at every corner, each figure naming its run. The whole transistor core runs at about 15 s of CPU a simulated ns at tt (run B's ten cycles: 601 s for 41 ns; each free-running pass 270..290 s for 15.5 ns; one thread, by hand on a shared machine); settling from the 100 ps step needs about 600 ns (run A: within ±5 ps of its mean from about 400 ns), so the whole loop as one run would take about 2.5 hours a corner, over the 30 minutes: hence the two runs. Run A takes about 14 minutes at tt. The whole loop as one run is `make loop-full` (not run). Run B's start needed a ladder (the core's operating point, or with the divider held, or joined from its halves: `docs/notes/loop-core-op.md`); at ff it does not start in lock (the PFD's initial state, `docs/notes/loop-run-b-start.md`), so `lock` is open there (`signoff/pending`) |
 | DR-12 | The noise budget had no FinFET flicker | `model` bench prints the 1/f³ corner and each source of the jitter budget; starving devices stacked at twice the minimum length | In part. Built: the ring's fixed and fine legs and their mirrors at twice the minimum length (l = 40 nm), the bias's devices at 40..320 nm. Not built: the 1/f³ corner and the sources of the jitter budget (the model) |
 
 ## Second review of the plan

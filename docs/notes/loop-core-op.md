@@ -18,10 +18,16 @@ The divider has no reset and falls into its cycle within a few clocks, as at pow
 its reference at a divided edge after the first nanosecond. With it, the first pass at ss ran
 (3.6 min of CPU): divided periods of 4021..4027 ps, 20 clocks each.
 
-**Still open at ff.** At ff the core's operating point fails in the same way with the divider held:
-also with an `.ic` on the bias's thirteen nodes at its own operating point at ff, and with
-`rshunt = 1e8`. The pieces converge on their own at ff (the settling run's bias, pfd, cp and lpf;
-the `vco` bench's bias, ring and buffer with `rshunt = 1e9`). Not tried yet: starting the core from
-the joined operating points of its two halves (they meet only at gates and behind the 1.5 MOhm of the
-ring's bias filter) with `uic`. Until then run B, and so the `loop` bench, stops at ff, and the row
-`lock` is open there (`signoff/pending`).
+**Then.** Held that way at every corner, the core found no operating point at tt under signoff
+(run B's first pass, the clean-clone sign-off run of commit adb10d7), where it had converged by hand
+without the hold; and at ff the held start failed too, also with an `.ic` on the bias's thirteen
+nodes at its own operating point and with `rshunt = 1e8`. A plain operating point, tried at ff for
+the first time, converged (by hand: run B's two free passes at ff).
+
+**Fix, as it stands.** Run B's core runs take the first start that works, in this order: the core's
+own operating point (tt and ff); the same with the divider's 99 inner nodes held at 0 V (ss); and,
+last, a start with `uic` from the operating points of the core's two halves solved apart (the front
+with vctrl held, the ring and buffer with pbias at the front's value; they meet only at gates and
+behind the ring's 1.5 MOhm bias filter), the divider at 0 V. Each start is run at a 2 ps and then a
+1 ps largest step (model/measure.py, `core_run`). The ngspice options, the stepping limits and the
+shunt were left as they were: the cause inside Newton's homotopy at each corner is not found.
