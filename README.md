@@ -25,12 +25,41 @@ logic, the models and the datasheet follow (see `signoff/pending`).
 ## Results
 
 Every row of the specification (the locked `signoff/ocaclk7.limits.toml`) and the project's own
-rows (`signoff/ocaclk7.toml`), as the sign-off run of this commit gave them: `signoff run
-signoff/ocaclk7.toml` from `.ci/run` on a clean clone, 2026-12-22, on this workplace's 8-core
-machine. "Pending" rows stand in `signoff/pending` with their reasons; "not built" rows wait for the
-logic, the models and the later benches.
+rows (`signoff/ocaclk7.toml`), from one sign-off run: `.ci/run` on a clean clone of commit fac3b12,
+2026-12-22, on this workplace's 8-core machine. Its code is this commit's but for one test that was
+added after it: run B must start in lock (every divided edge before the step within 20 ps of run A's
+mean). Applied to that run's own data, the test turns `locked` at ff from 1 to 0 (the table gives 0)
+and changes nothing else. That run ended SIGNOFF FAIL on the row `lock` alone (at ss), which
+`signoff/pending` now lists; every other failure was already pending. "Pending" rows stand in
+`signoff/pending` with their reasons; "not built" rows wait for the logic, the models and the later
+benches.
 
-TABLE
+| Row | Limit | Value at tt / ss / ff (or the row's corner) | Status | Run that made it |
+|---|---|---|---|---|
+| `range_low`: slowest band at vctrl 0.20 V | ≤ 3.0 GHz | 2.078 / 1.639 / 2.668 | met | `vco` bench: transistor ring and buffer, bias at its operating point |
+| `range_high`: fastest band at vctrl 0.45 V | ≥ 5.0 GHz | 8.226 / 6.468 / 10.331 | met | `vco` bench |
+| `band_overlap`: least adjacent-band overlap | ≥ 20 % | 67.9 / 49.1 / 77.8 | met | `vco` bench |
+| `duty_low`, `duty_high` | 44..56 % (ss) | not measured | not built, pending | the `duty` bench comes later |
+| `lock_tt` | locked (tt) | 1 | met | `loop` bench, runs A and B |
+| `lock` | locked, every corner | 1 / 0 / 0 | unmet at ss and ff, pending | `loop` bench: run B does not start in lock at ss and ff (`docs/notes/loop-run-b-start.md`) |
+| `static_phase_error` | ≤ 40 ps (ss) | 5.60 (tt: 2.73, ff: 1.58) | met | `loop` bench, run A (settling) |
+| `step_agreement` | ≤ 20 % | not measured | not built, pending | needs the Python loop model |
+| `power` | ≤ 12 mW (tt) | 0.733 | met | `loop` bench, run B (ten cycles, every block on transistors) |
+| `bandwidth_low`, `bandwidth_high`, `phase_margin`, `jitter`, `cold_lock`, `fine_window` | as locked | not measured | not built, pending | the `model` bench comes with the model and the logic |
+| `ref_spur` | ≤ -30 dBc | not measured | not built, pending | the `pump` bench comes later |
+| `logic_bench`, `logic_reset`, `flow_setup`, `flow_hold`, `flow_route` | as locked | not measured | not built, pending | the logic and its flow come next |
+| `divider_headroom` (stretch) | ≥ 20 % | 86.4 / 114.4 / 114.4 | met | `vco` bench: the first div23, clocked from clkbuf, against the ring's top (9.21 / 6.85 / 12.27 GHz) |
+| `power_stretch` (stretch) | ≤ 10 mW (tt) | 0.733 | met | `loop` bench, run B |
+| `jitter_stretch`, `fine_window_drift` (stretch) | as locked | not measured | not built | the `model` bench |
+| `range_high_mismatch` (project's row) | ≥ 5.0 GHz (ss) | 5.560, least of 20 seeds | met | `vcomm` bench: 10 mV sigma on every transistor of bias, ring and buffer |
+| `range_low_mismatch` (project's row) | ≤ 3.0 GHz (ff) | 3.747, greatest of 20 seeds | unmet, pending | `vcomm` bench (`docs/notes/vco-range-mismatch-ff.md`) |
+
+Other figures of the same run, not rows: the ring's Kv/f (1/V) at the 0.20 V / 0.45 V window
+edges, least..greatest over bands, is 0.94..0.99 / 0.76..0.80 at tt, 0.67..0.72 / 0.47..0.51 at ss
+and 1.24..1.30 / 0.99..1.04 at ff (target 0.8 ± 15 %, DR-3: open); the band step is at most
+8.4 / 8.7 / 8.0 %; at N = 20 the loop bench's own band search chose bands 5 / 2 / 9 with vctrl
+0.292 / 0.272 / 0.337 V for 5 GHz; run B counted 20 output clocks in every divided period at every
+corner; at tt it corrected the 100 ps step from -95.0 to -28.8 ps in six cycles.
 
 How the loop bench works (DR-11): the whole transistor core runs at about 15 s of CPU a simulated
 nanosecond, and settling from the 100 ps step takes about 600 ns, so the whole loop as one run would
@@ -70,7 +99,11 @@ CI (`.ci/run`) installs the pinned packages, runs `make test`, runs `signoff run
 configuration in `signoff/`, and prints `signoff/pending`.
 
 Run times, from the sign-off run named above (one thread a ngspice run; the benches of all corners
-run side by side): TIMES_FILL
+run side by side): the whole of `.ci/run` took 52.6 minutes of wall time on
+this 8-core machine (262 minutes of CPU). The `loop` bench took 46 / 44 / 52 minutes at tt / ss / ff
+(of which run A 22 / 21 / 24 and run B, with its free-running passes, 21 / 20 / 24), the `vco` bench
+25 / 23 / 25 minutes, and the `vcomm` bench 25 (ss) and 40 (ff) minutes. That is over the 30 minutes
+CI aims at; the benches run side by side, so the wall time is the `loop` bench's at ff.
 
 ## Repository
 

@@ -8,6 +8,11 @@ run stopped at seed 7 (the bench's own error pattern then took a gmin-stepping w
 failure; mended), so seeds 8..20 were not run by hand. At ss the same bench gave, over all 20
 seeds, a fastest band no lower than 5.89 GHz (limit ≥ 5.0, matched 6.47 GHz), 1-sigma 4.9 %.
 
+**In the sign-off run** (clean clone of commit fac3b12, signoff's netlist of the bench's three cells,
+206 transistors each with its own offset, so other draws than by hand): at ff the slowest band reached
+3.747 GHz (seeds 7, 17, 18 and 19 over 3.0 GHz; sigma 19.9 %, the fastest band's 14.1 %); at ss the
+fastest band was no lower than 5.560 GHz (sigma 5.3 %), which meets its row.
+
 **Cause (by reading the cells, not yet simulated apart).** The averaged banks hold the bias's own
 current to 2 % sigma at ss (`docs/notes/bias-mismatch.md`), but the interface is one diode each way,
 and the ring mirrors it with single instances: the fixed leg (`m=165` on one line, so one offset)
