@@ -76,7 +76,8 @@ printed figure names its run:
   divider's count of output clocks a divided period (`tran_count_min/max`, 20 at N = 20), the
   correction's sign (the phase error shrinks and the integrating capacitor goes down after the step)
   and the supply power in lock (`p_mw`).
-- `locked` is 1 only when run A locks and run B counts 20 and corrects with the right sign.
+- `locked` is 1 only when run A locks and run B starts in lock (every divided edge before the step
+  within 20 ps of run A's mean), counts 20 and corrects with the right sign.
 
 ![tuning curves at tt](docs/tuning_tt.png)
 ![lock transient at tt](docs/lock_tt.png)
