@@ -1,6 +1,6 @@
 # ocaclk7 make targets. `make test` is the project's test command; `make loop` runs the main job,
 # the closed loop at the typical corner; `make signoff` is the sign-off (its last line decides).
-# Every run writes under build/ (ignored by git); the plots under docs/ are made from those runs.
+# Every run writes under build/ (ignored by git); the plots under doc/ are made from those runs.
 
 PYTHON ?= python3
 CORNER ?= tt
@@ -44,7 +44,7 @@ case-%:
 	! grep -qiE 'error|aborted|too small' build/cases/$*-$(CORNER)/run.log
 
 plots: build/runs/vco-tt/done build/runs/loop-tt/done
-	$(PYTHON) model/plots.py build/runs docs
+	$(PYTHON) model/plots.py build/runs doc
 
 signoff:
 	signoff run signoff/ocaclk7.toml

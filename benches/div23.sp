@@ -19,7 +19,7 @@ Cw_co  co  0 {0.5f*wlscale*cscale}
 Cw_mo  mo  0 {0.5f*wlscale*cscale}
 Cw_co2 co2 0 {0.5f*wlscale*cscale}
 Cw_mo2 mo2 0 {0.5f*wlscale*cscale}
-* gear, not trap: trap aborts this circuit at ff (docs/notes/div-trap-abort.md)
+* gear, not trap: trap aborts this circuit at ff (doc/notes/div-trap-abort.md)
 .options method=gear
 .control
 set num_threads=1

@@ -35,7 +35,7 @@ Cw_vctrl vctrl vss {2f*wlscale*cscale}
 .subckt ocaclk7_core ref_in b0 b1 b2 b3 i0 i1 i2 i3 i4 i5 p0 p1 p2 p3 ext cp_en hold bias_en
 + clk_out fb vctrl vdd vss
 xfront ref_in fb i0 i1 i2 i3 i4 i5 cp_en hold bias_en vctrl pbias vdd vss ocaclk7_front
-xvco vctrl b0 b1 b2 b3 pbias outp outn vdd vss vco
+xvco vctrl b0 b1 b2 b3 hold pbias outp outn vdd vss vco
 xbuf outp outn clk_out vdd vss clkbuf
 xmmd clk_out p0 p1 p2 p3 ext fb vdd vss mmd
 Cw_outp outp vss {0.5f*wlscale*cscale}

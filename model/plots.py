@@ -1,9 +1,9 @@
-"""ocaclk7's plots for the docs, made from the runs that `make plots` keeps under build/runs/.
+"""ocaclk7's plots for the doc, made from the runs that `make plots` keeps under build/runs/.
 
-    python3 model/plots.py build/runs docs
+    python3 model/plots.py build/runs doc
 
-docs/tuning_tt.png: the ring's 16 bands over the fine window at tt (from the vco bench's table,
-four points a band and the cubic through them). docs/lock_tt.png: the settling run at tt (run A of
+doc/tuning_tt.png: the ring's 16 bands over the fine window at tt (from the vco bench's table,
+four points a band and the cubic through them). doc/lock_tt.png: the settling run at tt (run A of
 the loop bench): vctrl and the phase error at the PFD inputs against time, after the 100 ps step.
 Each plot names the run that made it.
 """
@@ -21,7 +21,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 
-def tuning(runs, docs):
+def tuning(runs, doc):
     table = np.loadtxt(runs / "vco-tt" / "vco_table.csv", delimiter=",", skiprows=1)
     points = np.linspace(*measure.WINDOW, 4)
     v = np.linspace(*measure.WINDOW, 60)
@@ -37,10 +37,10 @@ def tuning(runs, docs):
     axis.legend(loc="upper left", fontsize=8)
     fig.text(0.01, 0.01, "run: the vco bench at tt (model/measure.py vco; transistor ring and buffer, the bias at its operating point)", fontsize=6)
     fig.tight_layout()
-    fig.savefig(docs / "tuning_tt.png")
+    fig.savefig(doc / "tuning_tt.png")
 
 
-def lock(runs, docs):
+def lock(runs, doc):
     t, (ref, fb, vctrl, vz) = measure.wrdata(runs / "loop-tt" / "settle.txt", 4)
     t_ref, t_fb = measure.rises(t, ref, 0.35), measure.rises(t, fb, 0.35)
     errors = measure.phase_errors(t_ref, t_fb)
@@ -56,10 +56,10 @@ def lock(runs, docs):
     fig.text(0.01, 0.01, "run: the loop bench at tt (model/measure.py loop), run A (pfd, cp, lpf, bias on transistors; "
              "ring and divider behavioural, fitted)", fontsize=6)
     fig.tight_layout()
-    fig.savefig(docs / "lock_tt.png")
+    fig.savefig(doc / "lock_tt.png")
 
 
 if __name__ == "__main__":
-    runs, docs = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
-    tuning(runs, docs)
-    lock(runs, docs)
+    runs, doc = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
+    tuning(runs, doc)
+    lock(runs, doc)

@@ -20,7 +20,7 @@ NPL fbl fb vdd vdd pmos_lvt nfin=2 l=20n
 NNL fbl fb 0   0   nmos_lvt nfin=2 l=20n
 Cw_fbl fbl 0 {0.15f*wlscale*cscale}
 Cw_clk clk 0 {0.5f*wlscale*cscale}
-* gear, not trap, and a 1 ps step: see docs/notes/div-trap-abort.md
+* gear, not trap, and a 1 ps step: see doc/notes/div-trap-abort.md
 .options method=gear
 .control
 set num_threads=1

@@ -1,0 +1,294 @@
+"""The ring's benches: every band over the fine window (`vco`), the range under mismatch (`vcomm`),
+the first divider against the ring's top, and the band search that the loop starts from."""
+
+import math
+import re
+
+import numpy as np
+
+from spice import (BANDS, OPTIONS, V_MID, WINDOW, Failed, code_bits, emit, inner_nodes, rises, subcircuits,
+                   wrdata)
+import mismatch
+
+
+BIAS_BODY = """
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+xbias en pbias nbias vdd 0 bias
+vvc vctrl 0 0.325
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 {vdd}
+xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
+xbuf outp outn clk vdd 0 clkbuf
+.options rshunt=1e9
+.op
+.control
+run
+print v(pbias)
+.endc
+"""
+
+
+def bias_point(runner, cells=None, name="bias_op"):
+    """The bias cell's pbias at this corner, loaded by the ring (code 8, mid-window): an operating
+    point of the transistor bias, ring and buffer. The ring's frequency runs hold pbias there: the
+    bias reaches the ring's mirror through its RC of about 100 kHz (DR-8), so over a run of a few ns
+    the ring sees the bias's operating point, and the 145 transistors of the bias are spared the
+    transient's every step."""
+    log = runner.run(name, BIAS_BODY, cells=cells)
+    match = re.findall(r"(?im)^v\(pbias\)\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise Failed("the bias's operating point printed no v(pbias)")
+    return float(match[-1])
+
+
+RING_BODY = """
+vsup vdd 0 {{vdd}}
+* pbias held at the transistor bias's operating point (see bias_point)
+vpb pbias 0 {vpb:.6f}
+vvc vctrl 0 {vctrl}
+{bands}
+xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
+xbuf outp outn clk vdd 0 clkbuf
+Cwp outp 0 {{0.5f*wlscale*cscale}}
+Cwn outn 0 {{0.5f*wlscale*cscale}}
+Cwc clk 0 {{2f*wlscale*cscale}}
+Ctree clk 0 {{20f}}
+Cdiv clk 0 1f
+* start: a 30 ps kick pulls the two phases apart off the balanced DC point
+ikp 0 outp PULSE(0 200u 10p 5p 5p 30p 1)
+ikn outn 0 PULSE(0 200u 10p 5p 5p 30p 1)
+* 1 GOhm from every node: the ring's balanced DC point needs it to converge at ff (doc/notes/vco-dc-point.md)
+.options rshunt=1e9
+{options}
+"""
+SETTLE_NS = 1.0    # the ring's start, before any period is timed
+CYCLES = 8         # periods timed a point
+
+
+def ring_deck(pairs, guesses, vdd, vpb, largest=2e-12):
+    """One ngspice run that measures the ring at each (band code, vctrl) of pairs, in turn.
+
+    Each transient starts with the kick, settles for SETTLE_NS, then times CYCLES periods of the
+    differential output. Its length comes from a low guess of the frequency (CYCLES + 2 periods
+    after the settling) and its largest step from twice that guess (50 steps a period, 1..5 ps)."""
+    bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(pairs[0][0])))
+    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS, vpb=vpb)
+    control = [".control", "set noaskquit"]
+    for k, ((code, v), guess) in enumerate(zip(pairs, guesses)):
+        stop = SETTLE_NS * 1e-9 + (CYCLES + 2) / guess
+        step = min(largest, max(1e-12, 1.0 / (100 * guess)))  # 2 ps at most: a 5 ps step aborted (doc/notes/loop-chgtol.md)
+        control += [f"alter vb{bit} dc={value * vdd:.6g}" for bit, value in enumerate(code_bits(code))]
+        control += [f"alter vvc dc={v:.6g}",
+                    f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+                    "let vd = v(outp) - v(outn)",
+                    f"meas tran ta when vd=0 rise=1 from={SETTLE_NS}n",
+                    f"meas tran tb when vd=0 rise={1 + CYCLES} from={SETTLE_NS}n",
+                    f"let f{k} = {CYCLES}/(tb-ta)",
+                    f"print f{k}",
+                    "destroy all"]
+    control += [".endc"]
+    return body + "\n".join(control)
+
+
+def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None):
+    """The ring's frequency (Hz) at each (code, vctrl) pair, from one run; a guess of the lowest
+    frequency sizes the run, and a run too short for its cycles, or stopped short, is made once more,
+    twice as long and with a 1 ps largest step.
+    pbias is held at vpb, by default the corner's bias operating point (bias_point)."""
+    if vpb is None:
+        vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(bias_point(runner))
+    for attempt, (low, largest) in enumerate(((guess, 2e-12), (guess / 2, 1e-12))):
+        try:
+            log = runner.run(name if attempt == 0 else f"{name}_long", ring_deck(pairs, [low] * len(pairs), runner.vdd, vpb, largest),
+                             cells=cells)
+            found = runner.values(log, [f"f{k}" for k in range(len(pairs))])
+            return np.array([found[f"f{k}"] for k in range(len(pairs))])
+        except Failed:
+            if attempt == 1:
+                raise
+
+
+def ring_sweep(runner, code, points, tag, cells=None, guess=2e9):
+    """The ring's frequency at one band for each vctrl in points (Hz)."""
+    return ring_pairs(runner, [(code, v) for v in points], f"ring_{tag}_b{code}", cells, guess)
+
+
+def cubic_through(points, freqs):
+    """Coefficients (f0, k1, k2, k3) of f(v) = f0 + k1 x + k2 x^2 + k3 x^3, x = v - V_MID."""
+    x = np.asarray(points) - V_MID
+    degree = min(3, len(points) - 1)
+    coefficients = np.polyfit(x, freqs, degree)[::-1]
+    return np.concatenate([coefficients, np.zeros(4 - len(coefficients))])
+
+
+def cubic(c, v):
+    x = v - V_MID
+    return c[0] + c[1] * x + c[2] * x ** 2 + c[3] * x ** 3
+
+
+def cubic_slope(c, v):
+    x = v - V_MID
+    return c[1] + 2 * c[2] * x + 3 * c[3] * x ** 2
+
+
+def vco_bench(runner):
+    """Every band over the fine window: range, overlap, Kv/f at both edges, the ring's top speed and
+    the first divider's headroom over it (DR-3, DR-4, DR-9)."""
+    points = np.linspace(WINDOW[0], WINDOW[1], 4)  # a cubic through four points a band
+    rows, guess = [], 3e9
+    for code in range(BANDS):  # fastest band first; each band's guess is the last one's low end less a step
+        rows.append(ring_sweep(runner, code, points, "band", guess=guess))
+        guess = 0.8 * rows[-1].min()
+    table = np.array(rows)
+    with open(runner.dir / "vco_table.csv", "w") as stream:
+        stream.write("code," + ",".join(f"f_at_{v:.4f}V_hz" for v in points) + "\n")
+        for code, row in enumerate(table):
+            stream.write(f"{code}," + ",".join(f"{f:.6e}" for f in row) + "\n")
+    fits = [cubic_through(points, row) for row in table]
+    low, high = table[:, 0], table[:, -1]
+    if not (np.all(high > low) and np.all(np.diff(table[:, 1]) < 0)):
+        raise Failed("the tuning curves are not monotonic: frequency must rise with vctrl and fall with the code")
+    overlaps = []
+    for code in range(BANDS - 1):
+        shared = min(high[code], high[code + 1]) - max(low[code], low[code + 1])
+        narrower = min(high[code] - low[code], high[code + 1] - low[code + 1])
+        overlaps.append(100.0 * shared / narrower)
+    steps = 100.0 * (table[:-1, 1] / table[1:, 1] - 1.0)
+    kvf_low = [cubic_slope(c, WINDOW[0]) / cubic(c, WINDOW[0]) for c in fits]
+    kvf_high = [cubic_slope(c, WINDOW[1]) / cubic(c, WINDOW[1]) for c in fits]
+    emit("f_low_ghz", low.min() / 1e9, "slowest band at vctrl = 0.20 V")
+    emit("f_high_ghz", high.max() / 1e9, "fastest band at vctrl = 0.45 V")
+    emit("overlap_min_pct", min(overlaps), f"least adjacent-band overlap, between codes {int(np.argmin(overlaps))} and {int(np.argmin(overlaps)) + 1}")
+    emit("step_max_pct", steps.max(), "largest band step at mid-window")
+    emit("kvf_low_edge_min", min(kvf_low), "Kv/f at 0.20 V, least over bands, 1/V")
+    emit("kvf_low_edge_max", max(kvf_low), "Kv/f at 0.20 V, greatest over bands, 1/V")
+    emit("kvf_high_edge_min", min(kvf_high), "Kv/f at 0.45 V, least over bands, 1/V")
+    emit("kvf_high_edge_max", max(kvf_high), "Kv/f at 0.45 V, greatest over bands, 1/V")
+    f_top = ring_sweep(runner, 0, [runner.vdd], "top", guess=0.8 * table[0, -1])[0]
+    emit("f_top_ghz", f_top / 1e9, "the ring's highest frequency: code 0, vctrl at the rail")
+    f_div = divider_limit(runner, f_top)
+    emit("div_fmax_ghz", f_div / 1e9, "highest clock the first div23 divides by 2 and 3, clocked from clkbuf")
+    emit("div_headroom_pct", 100.0 * (f_div / f_top - 1.0), "over the ring's highest frequency, less 1")
+
+
+DIV_BODY = """
+vsup vdd 0 {{vdd}}
+vp p 0 {{{p}*vdd}}
+vmi mi 0 {{vdd}}
+vinp inp 0 PULSE(0 {{vdd}} 0 {edge} {edge} {high} {period})
+vinn inn 0 PULSE({{vdd}} 0 0 {edge} {edge} {high} {period})
+xbuf inp inn clk vdd 0 clkbuf
+Cwc clk 0 {{2f*wlscale*cscale}}
+Ctree clk 0 20f
+xdiv clk mi p mo co vdd 0 div23
+Cwco co 0 {{0.5f*wlscale*cscale}}
+xnext co vdd 0 mo2 co2 vdd 0 div23
+* the TSPC nodes and the buffer's AC-coupled inputs have no DC path of their own; trapezoidal runs
+* of the divider aborted (doc/notes/div-trap-abort.md), so this deck runs gear, and the cells' inner
+* nodes are held at 0 V through the operating point (doc/notes/loop-core-op.md)
+{hold}
+.options rshunt=1e9
+.options method=gear chgtol=1e-18
+.tran {tstep} {stop}
+.control
+run
+wrdata {name}.txt v(clk) v(co)
+.endc
+"""
+
+
+def divides(runner, f, ratio, cycles=12, settle=4):
+    """Whether the first div23, clocked from clkbuf at f, gives `cycles` outputs of exactly `ratio` inputs each.
+
+    clkbuf is driven by ideal complementary rail-to-rail edges (a fifth of the period each), the
+    cell's own load is the second cell of the chain, and the first `settle` output periods are let settle."""
+    period = 1.0 / f
+    name = f"div_{ratio}_{f / 1e9:.3f}g"
+    stop = (cycles + settle + 2) * ratio * period
+    parts = subcircuits(runner.cells.read_text())
+    hold = "\n".join(".ic " + " ".join(f"v({node})=0" for node in inner_nodes(parts, "div23", f"{cell}."))
+                     for cell in ("xdiv", "xnext"))
+    body = DIV_BODY.format(hold=hold, p=1 if ratio == 3 else 0, edge=f"{period / 5:.4e}", high=f"{period * 0.3:.4e}",
+                           period=f"{period:.4e}", tstep=f"{period / 50:.3e}", stop=f"{stop:.4e}", name=name)
+    runner.run(name, body)
+    t, (clk, co) = wrdata(runner.dir / f"{name}.txt", 2)
+    edges_in, edges_out = rises(t, clk, runner.vdd / 2), rises(t, co, runner.vdd / 2)
+    edges_out = edges_out[edges_out > settle * ratio * period]
+    if len(edges_out) < cycles // 2:
+        return False
+    counts = [np.count_nonzero((edges_in > a) & (edges_in <= b)) for a, b in zip(edges_out[:-1], edges_out[1:])]
+    return all(count == ratio for count in counts)
+
+
+def divider_limit(runner, f_top, steps=6):
+    """The highest clock (within 3 %) at which the first div23 divides by both 2 and 3, by bisection in
+    log f between half and three times the ring's top frequency."""
+    def good(f):
+        return divides(runner, f, 2) and divides(runner, f, 3)
+    low, high = 0.5 * f_top, 3.0 * f_top
+    if not good(low):
+        raise Failed(f"the first div23 fails already at {low / 1e9:.2f} GHz")
+    if good(high):
+        return high
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if good(middle) else (low, middle)
+    return low
+
+
+def vco_mismatch(runner, seeds=20):
+    """The range under mismatch (second review of the plan, case 2): the bias's current feeds the ring's
+    fixed leg, so a threshold offset in the bias moves every band. For fixed seeds 1..seeds, every
+    transistor of the bias, ring and buffer gets its own 10 mV-sigma offset, and the ring's two range
+    ends are measured: the fastest band at the window's top, the slowest at its bottom."""
+    text = runner.cells.read_text()
+    highs, lows = [], []
+    for seed in range(1, seeds + 1):
+        sample, count = mismatch.apply(text, seed)
+        if count == 0:
+            raise Failed("the netlist has no transistor to give an offset to")
+        path = runner.dir / f"cells_mm{seed}.spice"
+        path.write_text(sample)
+        vpb = bias_point(runner, cells=path, name=f"bias_op_mm{seed}")
+        high, low = ring_pairs(runner, [(0, WINDOW[1]), (BANDS - 1, WINDOW[0])], f"ring_mm{seed}", cells=path, guess=1.2e9, vpb=vpb)
+        highs.append(high)
+        lows.append(low)
+    highs, lows = np.array(highs), np.array(lows)
+    emit("mm_devices", count, "transistors given an offset in each sample")
+    emit("f_high_mm_min_ghz", highs.min() / 1e9, f"fastest band at 0.45 V, least of {seeds} seeds")
+    emit("f_high_mm_sigma_pct", 100 * highs.std(ddof=1) / highs.mean(), "its spread, 1 sigma")
+    emit("f_low_mm_max_ghz", lows.max() / 1e9, f"slowest band at 0.20 V, greatest of {seeds} seeds")
+    emit("f_low_mm_sigma_pct", 100 * lows.std(ddof=1) / lows.mean(), "its spread, 1 sigma")
+
+
+def find_band(runner, target):
+    """The band the logic's search would keep (architecture, DR-2): binary, MSB first, at vctrl = 0.325 V
+    (hold's level); a bit stays set while the ring is still too fast; then the nearer of the two
+    bracketing bands."""
+    measured = {}
+
+    def f(code):
+        if code not in measured:
+            measured[code] = ring_sweep(runner, code, [V_MID], "search")[0]
+        return measured[code]
+
+    code = 0
+    for bit in (3, 2, 1, 0):
+        if f(code | (1 << bit)) > target:
+            code |= 1 << bit
+    chosen = min([c for c in (code, code + 1) if c < BANDS], key=lambda c: abs(f(c) - target))
+    return chosen, measured
+
+
+def solve(c, target):
+    """vctrl in the window where the fitted curve gives target; Failed if out of reach."""
+    low, high = WINDOW
+    if not cubic(c, low) <= target <= cubic(c, high):
+        raise Failed(f"{target / 1e9:.3f} GHz is outside this band's reach {cubic(c, low) / 1e9:.3f}..{cubic(c, high) / 1e9:.3f} GHz")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if cubic(c, middle) < target else (low, middle)
+    return 0.5 * (low + high)

@@ -41,7 +41,7 @@ benches.
 | `band_overlap`: least adjacent-band overlap | ≥ 20 % | 67.9 / 49.1 / 77.8 | met | `vco` bench |
 | `duty_low`, `duty_high` | 44..56 % (ss) | not measured | not built, pending | the `duty` bench comes later |
 | `lock_tt` | locked (tt) | 1 | met | `loop` bench, runs A and B |
-| `lock` | locked, every corner | 1 / 0 / 0 | unmet at ss and ff, pending | `loop` bench: run B does not start in lock at ss and ff (`docs/notes/loop-run-b-start.md`) |
+| `lock` | locked, every corner | 1 / 0 / 0 | unmet at ss and ff, pending | `loop` bench: run B does not start in lock at ss and ff (`doc/notes/loop-run-b-start.md`) |
 | `static_phase_error` | ≤ 40 ps (ss) | 5.60 (tt: 2.73, ff: 1.58) | met | `loop` bench, run A (settling) |
 | `step_agreement` | ≤ 20 % | not measured | not built, pending | needs the Python loop model |
 | `power` | ≤ 12 mW (tt) | 0.733 | met | `loop` bench, run B (ten cycles, every block on transistors) |
@@ -52,7 +52,7 @@ benches.
 | `power_stretch` (stretch) | ≤ 10 mW (tt) | 0.733 | met | `loop` bench, run B |
 | `jitter_stretch`, `fine_window_drift` (stretch) | as locked | not measured | not built | the `model` bench |
 | `range_high_mismatch` (project's row) | ≥ 5.0 GHz (ss) | 5.560, least of 20 seeds | met | `vcomm` bench: 10 mV sigma on every transistor of bias, ring and buffer |
-| `range_low_mismatch` (project's row) | ≤ 3.0 GHz (ff) | 3.747, greatest of 20 seeds | unmet, pending | `vcomm` bench (`docs/notes/vco-range-mismatch-ff.md`) |
+| `range_low_mismatch` (project's row) | ≤ 3.0 GHz (ff) | 3.747, greatest of 20 seeds | unmet, pending | `vcomm` bench (`doc/notes/vco-range-mismatch-ff.md`) |
 
 Other figures of the same run, not rows: the ring's Kv/f (1/V) at the 0.20 V / 0.45 V window
 edges, least..greatest over bands, is 0.94..0.99 / 0.76..0.80 at tt, 0.67..0.72 / 0.47..0.51 at ss
@@ -79,8 +79,8 @@ printed figure names its run:
 - `locked` is 1 only when run A locks and run B starts in lock (every divided edge before the step
   within 20 ps of run A's mean), counts 20 and corrects with the right sign.
 
-![tuning curves at tt](docs/tuning_tt.png)
-![lock transient at tt](docs/lock_tt.png)
+![tuning curves at tt](doc/tuning_tt.png)
+![lock transient at tt](doc/lock_tt.png)
 
 ## On a fresh machine
 
@@ -116,4 +116,4 @@ CI aims at; the benches run side by side, so the wall time is the `loop` bench's
 | `signoff/` | `ocaclk7.toml` (the configuration, kind models), the locked `ocaclk7.limits.toml`, the wire-load headers `wire1.sp`/`wire2.sp`, and `pending` |
 | `rtl/` | The logic's description (`rtl/README.md`); the logic is the next issue |
 | `tests/` | `test_measure.py`; `cases/` the decks the project wrote for its tests |
-| `docs/` | `review.md` (the review table), `notes/` (one note a design failure), the plots |
+| `doc/` | `review.md` (the review table), `notes/` (one note a design failure), the plots |

@@ -14,7 +14,7 @@ seeds, a fastest band no lower than 5.89 GHz (limit ≥ 5.0, matched 6.47 GHz), 
 fastest band was no lower than 5.560 GHz (sigma 5.3 %), which meets its row.
 
 **Cause (by reading the cells, not yet simulated apart).** The averaged banks hold the bias's own
-current to 2 % sigma at ss (`docs/notes/bias-mismatch.md`), but the interface is one diode each way,
+current to 2 % sigma at ss (`doc/notes/bias-mismatch.md`), but the interface is one diode each way,
 and the ring mirrors it with single instances: the fixed leg (`m=165` on one line, so one offset)
 against the bias's one pbias diode, and the fine leg's slvt mirror pair. At -40 C these run near weak
 inversion, where 10 mV moves a current ratio by tens of percent (the bias's note measured 7..16 %

@@ -8,7 +8,7 @@ gmin stepping failed, by source stepping); the core with the divider failed gmin
 stepping, with `rshunt = 1e9`, with gminsteps and srcsteps of 200 and itl1 of 2000, and with a
 `.nodeset` of the bias's thirteen nodes from its own operating point. At tt the same core converged.
 
-**Cause.** The divider's TSPC nodes have no DC path but the 1 GOhm shunt (`docs/notes/div-trap-abort.md`
+**Cause.** The divider's TSPC nodes have no DC path but the 1 GOhm shunt (`doc/notes/div-trap-abort.md`
 found the same for the divider alone); at ss, with the rest of the core, that left Newton without a
 solution. The bias node named in the message is where the failure showed, not its cause.
 

@@ -10,7 +10,7 @@ clocks in every period; the integrating capacitor went down 1.1 mV after the ste
 errors before the step stayed within 8 ps of run A's mean.
 
 **Then, in the sign-off run** (the clean-clone `signoff run` of commit fac3b12): at ss run B took
-the start with the divider held (`docs/notes/loop-core-op.md`); the errors before the step, less run
+the start with the divider held (`doc/notes/loop-core-op.md`); the errors before the step, less run
 A's mean, were 30.5, 162.6, 202.1, 199.8 ps, and after the step 79.9 ps falling to 8.5 ps, so the
 integrating capacitor went up 0.58 mV and the sign test failed. At tt they were 0.0, 8.4, 7.7, 6.2 ps,
 then -95.0 ps after the step and -28.8 ps at the end: tt starts in lock and locks.
