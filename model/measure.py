@@ -7,30 +7,42 @@ run them in ngspice and print figures.
 
 Under signoff the corner comes from its header and netlist (model/spice.py); by hand, --corner and
 --dir write the same kind of header. Figures are printed as `name = number`; a failed run exits
-non-zero. The benches live in their own modules: ring.py (vco, vcomm), loopruns.py (loop).
+non-zero. Each bench lives in a module of its own (BENCHES below): ring.py (vco, vcomm), loopruns.py
+(loop), modelbench.py (model), pump.py (pump), duty.py (duty).
 """
 
 import argparse
+import importlib
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from spice import Failed, Runner  # noqa: E402
-from ring import vco_bench, vco_mismatch  # noqa: E402
-from loopruns import loop_bench, loop_full  # noqa: E402
+
+# Each bench: (module of model/, its function of one Runner).
+BENCHES = {
+    "vco": ("ring", "vco_bench"),
+    "vcomm": ("ring", "vco_mismatch"),
+    "loop": ("loopruns", "loop_bench"),
+    "loop-full": ("loopruns", "loop_full"),
+    "model": ("modelbench", "model_bench"),
+    "pump": ("pump", "pump_bench"),
+    "duty": ("duty", "duty_bench"),
+}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("bench", choices=["vco", "vcomm", "loop", "loop-full"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner")
     parser.add_argument("--dir")
     parser.add_argument("--wire", help="the wire-load header, for runs by hand")
     args = parser.parse_args()
     runner = Runner(args)
+    module, function = BENCHES[args.bench]
     try:
-        {"vco": vco_bench, "vcomm": vco_mismatch, "loop": loop_bench, "loop-full": loop_full}[args.bench](runner)
+        getattr(importlib.import_module(module), function)(runner)
     except Failed as error:
         print(f"measure.py {args.bench} at {runner.corner}: FAILED: {error}", file=sys.stderr)
         return 1
