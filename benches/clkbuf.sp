@@ -1,8 +1,6 @@
 * clkbuf bench: ideal complementary ring phases, 5 GHz, 0..0.45 V trapezoids, into the clock-tree load
-* Prints duty_pct (out at vdd/2), p_uw (the buffer's supply, five whole periods), delay_ps (inp at
-* mid-swing to out at vdd/2, mean of rising and falling edges), out_hi_v and out_lo_v (the swing at
-* out), and cin_inp_ff, cin_inn_ff: the charge each ring phase delivers into the cell per edge over
-* its swing (large-signal input capacitance; the 0.5 fF wire on each input is taken off).
+* cin_inp_ff and cin_inn_ff are the charge each ring phase delivers into the cell per edge over its
+* swing (large-signal input capacitance, the 0.5 fF wire on each input taken off).
 .include ../cells/clkbuf.sp
 
 .param fclk=5g per={1/fclk} vlo=0 vhi=0.45 vmid={(vlo+vhi)/2}

@@ -1,7 +1,6 @@
 * div23 bench: the first 2/3 cell from an ideal rail-to-rail clock (15 ps edges), co loading a second cell
-* Prints fmax_ghz (highest clock divided correctly by 2 and by 3, bisection over 7 steps in 4..32 GHz,
-* every step checked by transient; 32 GHz is the most a 15 ps-edge pulse can carry), p_uw and p3_uw
-* (the cell alone at 5 GHz dividing by 2 and by 3), fck_ok_5g (1 when both modes are right at 5 GHz).
+* fmax_ghz is found by bisection over 7 steps in 4..32 GHz, each step checked by a transient (32 GHz is
+* the most a 15 ps-edge pulse carries).
 .include ../cells/div23.sp
 .param tper=200p pv=0
 * the cell under test has its own supply, so that its power is read alone

@@ -1,10 +1,6 @@
 * pfd bench: reset pulse, ref->up and fb->dn delays, transfer through zero phase, power at 250 MHz
-* ref: 0..vdd square, 25 ps edges, behind 50 ohm; fb: rail-to-rail, 25 ps edges, behind 50 ohm
-* (the divider's output stage). Cycles 0..2 are 4 ns (250 MHz), in phase: 0 settles, 1 gives the
-* delays and the reset pulse, 1 and 2 the power. Cycles 3..12 are 2 ns (the PFD is idle after
-* 200 ps, so the period does not matter to them), with fb at -40 -20 -10 -5 -2 +2 +5 +10 +20 +40 ps
-* from ref (positive: ref leads, up is the wider). Each output carries the pump's switch gates
-* and its wire, 2.5 fF; ref and fb carry 0.5 fF of wire.
+* Cycles 0..2 are 4 ns and in phase (settling; delays and reset pulse; power); cycles 3..12 are 2 ns
+* (the PFD is idle 200 ps after an edge) with fb at -40..+40 ps from ref (positive: ref leads).
 .include ../cells/pfd.sp
 
 Vdd vdd 0 {vdd}

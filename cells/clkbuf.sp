@@ -1,21 +1,8 @@
-* clkbuf: the ocaclk7 output buffer. The ring's two complementary phases (inp, inn) in, one
-* rail-to-rail clock out into the 20 fF clock tree, its 2 fF of wire and the first div23 (1 fF).
-* Budget (architecture, block table): duty 50 +- 2 % systematic at 5 GHz at every corner and
-* +- 3 % at 3-sigma mismatch; passes the ring's highest frequency (about 9 GHz tt, 7 ss, 12 ff);
-* <= 0.6 mW at 5 GHz tt.
-*
-* Topology. Each phase is AC-coupled through Cc* into an inverter held at its own trip point by a
-* feedback resistor Rf* (a self-biased receiver): the ring's levels (low 0..0.1 V, high
-* 0.45 V..vdd) and the receiver's own threshold offset drop out, so both swings give the same
-* crossing and a 10 mV device offset in the first stage does not move the duty. The two receiver
-* outputs drive a second inverter pair whose outputs ya, yb are cross-coupled by weak inverters
-* (sharpening, and pulling the two paths into antiphase). ya then drives a two-stage taper (10,
-* then 40/42 fins) into out; yb drives an equal dummy of the first taper stage so that both paths,
-* and so both ring phases, see the same load (DR-9). inp -> out is non-inverting. The ring sees Cc in series with the receiver's gate.
-*
-* Corner scaling: Cc and Rf are ideal and scale with cscale and rscale; their product sets the
-* large-signal time constant (2.4 ns at tt; the duty settles within 0.02 % in about 30 periods
-* at 5 GHz, 6 ns, from a start at the mean level), slow against the 1.7 GHz lowest ring frequency.
+* clkbuf: the ocaclk7 output buffer, both ring phases into one rail-to-rail clock.
+* Each phase is AC-coupled (Cc) into an inverter held at its own trip point by Rf: the ring's levels
+* and the receiver's own threshold offset drop out, so a 10 mV device offset in the first stage does
+* not move the duty. yb drives a dummy of ya's first taper stage, so both ring phases see the same
+* load (DR-9). Rf*Cc (2.4 ns at tt) is slow against the ring's lowest frequency.
 
 .subckt clkbuf inp inn out vdd vss
 * (The reason for each size stands on the line above its device: the mismatch tool appends

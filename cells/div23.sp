@@ -1,24 +1,10 @@
-* div23: Vaucher 2/3 divider cell in TSPC logic, for the ocaclk7 multi-modulus divider.
-*
-* ci clocks the cell (rising edges); co = !Q1 clocks the next cell; mi comes from the next cell's
-* mo; mo goes to the previous cell's mi; p is the program bit (static).
-* State, both registers on the rising edge of ci:
-*   Q1+ = !(Q1 | S),  S = p & M        (toggles: divide by 2; S holds Q1 low one extra ci period)
-*   M+  = Q1 & mi,    mo = M           (M is high for one ci period once per output cycle of the
-*                                       next cell; then, with p = 1, this cell divides by 3 once)
-* M samples mi at the ci edge where Q1 falls, the same edge that clocks the next cell (co rises):
-* the next cell's mo moves only a clock-to-output delay later, so mi holds, and it has a whole co
-* period (2 or 3 ci periods) to settle; mo changes one clock-to-output delay after a ci edge.
-* Each register is a TSPC flip-flop: stage 1 a static gate clocked in its pull-up (transparent
-* while ci is low, the logic embedded there so that it only sees inputs that are quiet in that
-* phase), stage 2 precharged while ci is low, stage 3 the output stage; Z = !D.
-* Budget (architecture, DR-9): divides at >= 1.2x the ring's highest frequency at every corner
-* (aim >= 11 GHz tt, 8.5 GHz ss, 14.5 GHz ff) when clocked from clkbuf; the chain of four cells
-* <= 0.5 mW at 5 GHz tt. Flavour lvt throughout: with it the cell already divides at more than
-* twice the aim at ss (benches/div23.sp), so slvt, with more leakage on the dynamic nodes, is not
-* needed; the same cell serves all four places in cells/mmd.sp (the later ones could be smaller).
-* Dynamic nodes: the cell divides right from 0.2 GHz (ss, 125 C) upward.
-* Devices: 34. Supplies vdd, vss.
+* div23: Vaucher 2/3 divider cell in TSPC logic (ocaclk7's multi-modulus divider).
+* Both registers clock on the rising edge of ci:  Q1+ = !(Q1 | S), S = p & M;  M+ = Q1 & mi, mo = M;
+* co = !Q1 clocks the next cell. M samples mi on the edge where Q1 falls, the same edge that clocks
+* the next cell, so mi holds and has a whole co period to settle.
+* Each register is a TSPC flip-flop: stage 1 a static gate clocked in its pull-up (transparent while
+* ci is low, its logic seeing only inputs that are quiet in that phase), stage 2 precharged while ci
+* is low, stage 3 the output; Z = !D. The dynamic nodes still divide at 0.2 GHz at ss, 125 C.
 .subckt div23 ci mi p mo co vdd vss
 * --- Q1 register: D = Q1 | S, stage 1 a clocked NOR ------------------------------------------
 * stage 1 pull-up is three PMOS in series, the clocked one next to x1 so that no stack node can

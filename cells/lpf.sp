@@ -1,7 +1,5 @@
-* ocaclk7 lpf: the loop filter, series R + C1 from vctrl to vss with the ripple capacitor C2 across.
-* Budget (architecture, loop at N = 20, tt): R 8 kOhm, C1 22 pF, C2 0.44 pF (C1/C2 = 50). With
-* Kv 4 GHz/V and Icp 22 uA this gives a 5.5 MHz crossover, a 7.9 MHz -3 dB bandwidth and 70 deg of
-* phase margin. Ideal parts, scaled by the corner's rscale and cscale (+-20 %).
+* lpf: ocaclk7's loop filter, series R + C1 from vctrl to vss with the ripple capacitor C2 across.
+* Ideal parts, scaled by the corner's rscale and cscale (+-20 %).
 .subckt lpf vctrl vss
 R1 vctrl vz {8k*rscale}      $ the zero: 1/(2 pi R C1) = 0.90 MHz, under the 5.5 MHz crossover for the phase margin
 C1 vz vss {22p*cscale}       $ the integrating capacitor: holds vctrl between reference edges

@@ -1,15 +1,9 @@
-* mmd: ocaclk7 multi-modulus divider, four div23 cells (Vaucher chain) with range extension and a
-* retimed, widened output. A level above the leaves: .include it after cells/div23.sp.
-*
+* mmd: ocaclk7's multi-modulus divider, four div23 cells with range extension and a retimed output.
+* A level above the leaves: .include it after cells/div23.sp.
 *   ext = 0: cell 3 bypassed (mi of cell 2 held high), N = 8 + 4*p2 + 2*p1 + p0       (8..15)
 *   ext = 1: four cells,                                N = 16 + 8*p3 + 4*p2 + 2*p1 + p0 (16..31)
-*   ocaclk7 uses N = 12..20.
-* fb: cell 0's mo is one clk period wide, once per N periods, and already registered on clk. Two
-* TSPC flip-flops on clk give A = mo0 delayed one period and fb = (mo0 | A) delayed one period: a
-* rail-to-rail pulse two clk periods wide whose rising edge is one clock-to-output delay (plus a
-* two-inverter buffer) after a clk edge, not the chain's accumulated delay.
-* Budget: the chain of four cells <= 0.5 mW at 5 GHz tt (architecture); clocked from clkbuf.
-* Devices: 4 x 34 (cells) + 6 (range extension) + 28 (retiming and output buffer) = 170.
+* fb is cell 0's mo retimed by two TSPC flip-flops on clk and widened to two clk periods, so its
+* edge is one clock-to-output delay after a clk edge, not the chain's accumulated delay.
 .subckt mmd clk p0 p1 p2 p3 ext fb vdd vss
 * --- the chain: ci, mi, p, mo, co -------------------------------------------------------------
 xc0 clk mi0 p0 mo0 c1 vdd vss div23

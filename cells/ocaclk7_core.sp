@@ -1,12 +1,7 @@
 * ocaclk7 core: every analog block of the PLL and the stated wire loads between them.
-* A level above the leaves: it is .included by the loop benches (with cells/mmd.sp), never listed as
-* a cell. Wire loads (architecture): 0.5 fF on every net between blocks, 2 fF on vctrl and on clk_out
-* before the 20 fF tree (the tree itself is the bench's load); each scales by {wlscale*cscale}.
-*
-* ocaclk7_front holds the blocks that stay transistors in the settling run (bias, pfd, cp, lpf); the
-* settling run closes it on the behavioural ring and divider (benches/behav/vcodiv_b.sp), and
+* A level above the leaves: .included by the loop benches with cells/mmd.sp, never listed as a cell.
+* ocaclk7_front holds the blocks that stay transistors in the settling run (bias, pfd, cp, lpf);
 * ocaclk7_core closes it on the transistor ring, buffer and divider, so both runs share one netlist.
-
 .subckt ocaclk7_front ref_in fb i0 i1 i2 i3 i4 i5 cp_en hold bias_en vctrl pbias vdd vss
 xbias bias_en pbias nbias vdd vss bias
 xpfd ref_in fb up upb dn dnb vdd vss pfd

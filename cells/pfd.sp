@@ -1,18 +1,9 @@
-* pfd -- tri-state phase-frequency detector of ocaclk7 (ASAP7, 0.7 V).
-* Two static resettable flip-flops with D tied high (a master that arms while the clock is low,
-* a slave that sets on its rising edge), clocked by `ref` and `fb` through two-inverter receivers;
-* a NAND of both flip-flops resets them through a reset delay, so that up and dn overlap for a
-* short pulse even at zero phase (no dead zone). `up`/`upb` and `dn`/`dnb` come from one node
-* through an inverter on one side and a pass gate plus inverter on the other, with a weak
-* cross-coupled pair on the outputs, so that each pair crosses near mid-rail.
-* Budget (architecture): reset pulse 40..80 ps at every corner; ref->up and fb->dn matched
-* within 5 ps; each output drives the pump's switch gates (about 2 fF plus 0.5 fF of wire).
-* Reset delay: one inverter starved by an nmos_lvt whose gate sits near 0.23 V (a resistor
-* divider of vdd, 0.33 vdd). Below about 0.3 V the lvt current rises with temperature, so the
-* hot slow corner starves less and the cold fast corner more, which offsets the ordinary gates' spread
-* and keeps the pulse inside 40..80 ps from ss to ff.
-* Measured (benches/pfd.sp, ff / tt / ss): reset pulse 52 / 60 / 72 ps; ref->up 31 / 41 / 56 ps,
-* fb->dn the same within 0.02 ps; 5.7 / 4.6 / 4.1 uW at 250 MHz. 75 transistors, 2 R, 1 C.
+* pfd: the tri-state phase-frequency detector of ocaclk7 (two resettable flip-flops, D high).
+* The reset delay is one inverter starved by an nmos_lvt whose gate sits near 0.23 V: below about
+* 0.3 V the lvt current rises with temperature, so the hot slow corner starves less and the cold
+* fast corner more, and the reset pulse stays inside its window from ss to ff.
+* up/upb and dn/dnb each come from one node (an inverter on one side, a pass gate and an inverter on
+* the other, a weak cross-coupled pair on the outputs), so that each pair crosses near mid-rail.
 .subckt pfd ref fb up upb dn dnb vdd vss
 
 * ---- reset-delay bias: vb = vdd * 115k/(235k+115k), 0.23 V at tt; 2 uA from vdd ----
