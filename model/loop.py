@@ -1,0 +1,199 @@
+"""ocaclk7's linear phase-domain loop, written as its equations.
+
+    reference phase --(+)-- Icp/2pi --- Z(s) --- 2 pi Kv / s ---+--- output phase
+                     -|                                          |
+                      +---- exp(-s Tref/2) <--- 1/N <------------+
+
+The pump gives a mean current Icp/2pi per radian of phase error; the filter is R in series with C1,
+with C2 across both, Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)), Cs = C1 C2 / (C1 + C2); the
+ring turns volts into output phase, 2 pi Kv / s (Kv in Hz/V); the divider divides by N; the phase
+detector samples once a reference period, which the continuous loop carries as half a period of
+delay. The open-loop gain is
+
+    G(s) = (Icp/2pi) Z(s) (2 pi Kv / s) (1/N) exp(-s Tref/2),
+
+and above the zero its crossover is Icp R Kv / (2 pi N) = Icp R (Kv/f) fref / (2 pi) at f = N fref:
+for a given Kv/f it has no N in it (DR-18). The step response (step_errors) is the sampled loop itself, period by period: the pump's
+charge Icp e_k at each reference edge, the filter and ring between edges solved exactly.
+
+A loop is a Loop(icp, r, c1, c2, kv, n, fref); every function raises Failed on a value that is not
+a finite positive number.
+"""
+
+import dataclasses
+import math
+
+import numpy as np
+from scipy.linalg import expm
+from scipy.optimize import brentq
+
+from spice import FREF, Failed
+
+F_LOW, F_HIGH = 1e3, 1e10  # the search range (Hz) for crossover and bandwidth
+
+
+@dataclasses.dataclass(frozen=True)
+class Loop:
+    icp: float      # pump current, A
+    r: float        # filter resistor, Ohm
+    c1: float       # integrating capacitor, F
+    c2: float       # ripple capacitor, F
+    kv: float       # ring gain at the lock point, Hz/V
+    n: float        # division ratio
+    fref: float = FREF
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise Failed(f"loop parameter {field.name} = {value!r} is not a finite positive number")
+
+
+def filter_impedance(p, f):
+    """Z(j 2 pi f) of R + C1 in series, C2 across (Ohm)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    cs = p.c1 * p.c2 / (p.c1 + p.c2)
+    return (1 + s * p.r * p.c1) / (s * (p.c1 + p.c2) * (1 + s * p.r * cs))
+
+
+def open_loop(p, f):
+    """G(j 2 pi f): pump, filter, ring, divider and the sampling delay."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return (p.icp / (2 * np.pi)) * filter_impedance(p, f) * (2 * np.pi * p.kv / s) / p.n * np.exp(-s / (2 * p.fref))
+
+
+def open_loop_phase_deg(p, f):
+    """arg G in degrees, unwrapped as its equation: two integrators, the zero, the ripple pole, the delay."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    cs = p.c1 * p.c2 / (p.c1 + p.c2)
+    return np.degrees(-np.pi + np.arctan(w * p.r * p.c1) - np.arctan(w * p.r * cs) - w / (2 * p.fref))
+
+
+def closed_loop(p, f):
+    """G / (1 + G): output phase over N times the reference phase (1 at low frequency)."""
+    g = open_loop(p, f)
+    return g / (1 + g)
+
+
+# ---- Transfers to the output phase (rad of the output), for the noise budget ------------------------
+
+def reference_to_output(p, f):
+    """Reference, PFD and divider phase (rad at the reference) to output phase: N G / (1 + G), low-pass."""
+    return p.n * closed_loop(p, f)
+
+
+def pump_to_output(p, f):
+    """Pump current noise (A, at vctrl) to output phase (rad): (2 pi N / Icp) G / (1 + G)."""
+    return (2 * np.pi * p.n / p.icp) * closed_loop(p, f)
+
+
+def ring_to_output(p, f):
+    """The ring's own phase (rad) to output phase: 1 / (1 + G), high-pass."""
+    return 1 / (1 + open_loop(p, f))
+
+
+def fm_to_output(p, f):
+    """A frequency modulation of the ring (Hz, e.g. the bias into the fixed leg as s df/f) to output
+    phase (rad): 2 pi / (j 2 pi f) through the loop, (2 pi / s) / (1 + G)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return (2 * np.pi / s) * ring_to_output(p, f)
+
+
+def tune_to_output(p, f):
+    """A voltage at the tuning port vctrl (V) to output phase (rad): Kv (2 pi / s) / (1 + G)."""
+    return p.kv * fm_to_output(p, f)
+
+
+def resistor_to_output(p, f):
+    """The filter resistor's noise voltage (V, in series with R) to output phase (rad): it reaches vctrl
+    through C2 against C1, C1 / (C1 + C2) / (1 + s R Cs), then the tuning port. Above the crossover
+    this is 2kTR (Kv/f_offset)^2 of the specification's relation."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    cs = p.c1 * p.c2 / (p.c1 + p.c2)
+    return p.c1 / (p.c1 + p.c2) / (1 + s * p.r * cs) * tune_to_output(p, f)
+
+
+# ---- Figures -------------------------------------------------------------------------------------
+
+def crossover(p):
+    """The unity-gain frequency of G (Hz). |G| falls monotonically for this loop."""
+    h = lambda lf: math.log(abs(open_loop(p, 10 ** lf)))  # noqa: E731
+    if h(math.log10(F_LOW)) <= 0 or h(math.log10(F_HIGH)) >= 0:
+        raise Failed("the loop gain does not cross unity between 1 kHz and 10 GHz")
+    return 10 ** brentq(h, math.log10(F_LOW), math.log10(F_HIGH), xtol=1e-9)
+
+
+def phase_margin(p):
+    """(phase margin in degrees, crossover in Hz): 180 + arg G at |G| = 1."""
+    fc = crossover(p)
+    return 180.0 + float(open_loop_phase_deg(p, fc)), fc
+
+
+def bandwidth(p):
+    """The closed loop's -3 dB bandwidth (Hz): the highest frequency at which |G/(1+G)| falls through
+    1/sqrt(2), past any peaking."""
+    grid = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 2001)
+    level = np.abs(closed_loop(p, grid)) - 1 / math.sqrt(2)
+    above = np.nonzero(level > 0)[0]
+    if len(above) == 0 or above[-1] == len(grid) - 1:
+        raise Failed("the closed loop has no -3 dB point between 1 kHz and 10 GHz")
+    k = above[-1]
+    h = lambda lf: abs(closed_loop(p, 10 ** lf)) - 1 / math.sqrt(2)  # noqa: E731
+    return 10 ** brentq(h, math.log10(grid[k]), math.log10(grid[k + 1]), xtol=1e-10)
+
+
+def figures(p):
+    """{bw_hz, pm_deg, fc_hz} of one loop."""
+    pm, fc = phase_margin(p)
+    return {"bw_hz": bandwidth(p), "pm_deg": pm, "fc_hz": fc}
+
+
+# ---- The sampled loop: the response to a reference phase step at the reference edges ---------------
+
+def sampled_matrices(p):
+    """The loop's state from one reference edge to the next, x = (v1, v2, d): v1 on C1, v2 = vctrl
+    on C2 (deviations from the lock point, V), d the divided edge's time shift (s, later is positive).
+    Between edges: C1 v1' = (v2 - v1)/R, C2 v2' = (v1 - v2)/R, d' = -Kv v2 / (N fref) (the ring runs
+    Kv v2 faster, so its N-th edge comes earlier). At an edge the pump's charge Icp e lands on C2
+    (e = fb minus ref, s; a late fb gives up current). Returns (A over one period, kick vector)."""
+    a = np.array([[-1 / (p.r * p.c1), 1 / (p.r * p.c1), 0.0],
+                  [1 / (p.r * p.c2), -1 / (p.r * p.c2), 0.0],
+                  [0.0, -p.kv / (p.n * p.fref), 0.0]])
+    return expm(a / p.fref), np.array([0.0, p.icp / p.c2, 0.0])
+
+
+def step_errors(p, step_s, n_edges):
+    """fb minus ref (s) at each of n_edges reference edges, the first being the first edge that the
+    step delays: the loop is in lock (no error) before it, and every reference edge from then on comes
+    step_s later. A delayed reference gives e_0 = -step_s (fb early), the pump pulls vctrl down and
+    the error goes back to zero. The pump's pulse is taken as an impulse of charge at the edge (its
+    width, the error itself, is short against R Cs and Tref)."""
+    if not (isinstance(n_edges, int) and n_edges > 0) or not math.isfinite(step_s):
+        raise Failed(f"step_errors needs a finite step and a positive whole number of edges, not {step_s!r}, {n_edges!r}")
+    period, kick = sampled_matrices(p)
+    x = np.zeros(3)
+    errors = []
+    for _ in range(n_edges):
+        e = x[2] - step_s
+        errors.append(e)
+        x = period @ (x + kick * e)
+    return np.array(errors)
+
+
+def step_agreement_pct(p, step_s, measured_errors):
+    """The largest difference between measured errors (fb minus ref, s, at the reference edges from the
+    first delayed one, less the error in lock before the step) and this model's, as a share of the step."""
+    measured = np.asarray(measured_errors, dtype=float)
+    if measured.ndim != 1 or len(measured) == 0 or not np.all(np.isfinite(measured)):
+        raise Failed("no measured step errors to compare with")
+    model = step_errors(p, step_s, len(measured))
+    return float(100.0 * np.max(np.abs(measured - model)) / abs(step_s))
+
+
+if __name__ == "__main__":
+    # The architecture's loop at N = 20, tt: Kv 4 GHz/V, Icp 22 uA, R 8 kOhm, C1 22 pF, C2 0.44 pF.
+    loop = Loop(icp=22e-6, r=8e3, c1=22e-12, c2=0.44e-12, kv=4e9, n=20)
+    got = figures(loop)
+    print(f"crossover {got['fc_hz'] / 1e6:.2f} MHz, -3 dB {got['bw_hz'] / 1e6:.2f} MHz, phase margin {got['pm_deg']:.1f} deg")
+    print("step 100 ps, fb minus ref (ps):", np.round(step_errors(loop, 100e-12, 12) * 1e12, 1))
