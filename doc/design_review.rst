@@ -1,0 +1,184 @@
+ocaclk7 design review table
+===========================
+
+Every fault found in the plan's reviews (DR-1 to DR-12: the review of the plan; DR-13 to DR-20:
+the review of the first loop) and both cases of the second review of the plan, each with its
+failing case, its severity, the fix (or the reason for none), the test or run that covers it and
+where it stands. A state names the run that gave its figure; "open" rows stand in
+``signoff/pending`` with their reasons. Severity: *high* breaks a binding row or the product's
+function; *medium* spends a margin or hides a fault from the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 6 25 20 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR-1
+     - In lock, ``fb`` edges sit within the static phase error of ``ref``; a window started and
+       stopped through synchronisers reads 31..33 at random and ``lol`` fires.
+     - high
+     - Free-running Gray counter on ``fb_clk``, sampled on ``ref_clk``'s falling edge; counts are
+       differences of samples; ``lol`` needs two bad sums in a row.
+     - ``logic`` bench case: the ``fb`` edge swept through ±50 ps of ``ref``, 10 000 cycles in
+       lock, no ``lol``.
+     - @DR1@
+   * - DR-2
+     - W = 32 resolves 3.1 %; the nearer-band choice could keep a band 7.6 % off.
+     - medium
+     - Four binary steps at W = 32, then both bracketing bands counted over 128 cycles, ties to
+       the lower code.
+     - ``model`` bench ``window_margin_mv`` (row ``fine_window``) over every N at every corner.
+     - @DR2@
+   * - DR-3
+     - A gate-driven fine leg is exponential near threshold: Kv/f 0.1..1.4 /V across the window.
+     - high
+     - ``vctrl`` across a degenerated transconductor, mirrored into the ring's supply node.
+     - ``vco`` bench: Kv/f at both window edges, least and greatest over bands.
+     - @DR3@
+   * - DR-4
+     - The bank's capacitors scale with ``cscale`` on top of the devices' spread: the span
+       misses 3.0 GHz at ff.
+     - high
+     - Span at tt set from the measured ss and ff ends; steps ≤ 10 %.
+     - ``vco`` bench rows ``range_low``, ``range_high``, ``band_overlap`` at every corner.
+     - @DR4@
+   * - DR-5
+     - The reference stops: the logic, clocked by ``ref_clk``, freezes with ``lock`` high.
+     - high
+     - A ``ref_clk``/2 toggle watched on ``fb_clk``; 8 ``fb`` cycles without it clear ``lock``
+       and set ``lol``; a search whose ``fb`` side never answers ends in ``cal_fail``.
+     - ``logic`` bench cases "reference stops in lock" and "divided clock absent during the
+       search".
+     - @DR5@
+   * - DR-6
+     - Calibrated cold, the die heats; the ring slows at a fixed code and ``vctrl`` walks out of
+       its window.
+     - medium
+     - A temperature share in the bias so that f at a fixed code moves ≤ 1.5 % over 20 °C
+       (DR-20).
+     - ``model`` bench ``drift_margin_mv`` (stretch row ``fine_window_drift``).
+     - @DR6@
+   * - DR-7
+     - One 32-cycle count at an end stop raises ``cal_fail`` for a reachable N; an unreachable N
+       reruns the search for ever.
+     - high
+     - End stops judged on the 128-cycle count against the measured reach; ``cal_fail`` sticky,
+       code parked, ``lock`` low, auto relock stopped.
+     - ``logic`` bench cases: N beyond reach at both ends (flags steady 20 µs), reachable N just
+       inside each end.
+     - @DR7@
+   * - DR-8
+     - The fixed leg carries most of the ring current from the bias mirror, unfiltered: its noise
+       alone breaks 5 ps.
+     - high
+     - RC on the ring's bias gate, pole ≤ 300 kHz, bypassed while ``hold`` is high; a bias line in
+       the jitter budget.
+     - ``model`` bench: the bias line of the jitter budget.
+     - @DR8@
+   * - DR-9
+     - The first divider and its wire on one ring phase skew the phases by several ps.
+     - medium
+     - The divider is clocked from ``clk_out`` after ``clkbuf``; the duty bench includes the
+       first ``div23``.
+     - ``duty`` bench with the divider load; ``vco`` bench ``div_headroom_pct``.
+     - @DR9@
+   * - DR-10
+     - An Icp(N) table set at tt cannot restore the bandwidth at ss with crossed R and C.
+     - high
+     - 6-bit pump DAC (0..63 µA); the table takes N and the found band.
+     - ``model`` bench rows ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` over N and the
+       crossed R/C extremes at every corner.
+     - @DR10@
+   * - DR-11
+     - The whole transistor loop takes 25 min to 2 h a corner.
+     - medium
+     - Over 30 minutes a corner, the specification's two runs (settling with behavioural ring and
+       dividers fitted at the corner; ten reference cycles on transistors alone).
+     - ``loop`` bench run time per corner (README).
+     - @DR11@
+   * - DR-12
+     - FinFET flicker in the starving legs and bias mirror gives a 1/f³ corner of 6..12 MHz.
+     - high
+     - Budget the ring through its ISF with flicker from ``.noise``; starving and mirror devices
+       at twice the minimum length; the bias RC of DR-8.
+     - ``model`` bench: the 1/f³ corner and each source of the jitter budget.
+     - @DR12@
+   * - DR-13
+     - The sign-off took 262 CPU-minutes with three of its eight benches; it cannot land on a
+       2-core machine.
+     - high
+     - The whole ``.ci/run`` within 75 % of that CPU time on the same machine: fast ring runs,
+       shorter settling run, one free-running pass, mismatch on DC operating points, short
+       faults.
+     - The README's run-time table, both runs measured in one sitting.
+     - @DR13@
+   * - DR-14
+     - Run B starts in an arbitrary PFD state at ss and ff; ``lock`` fails there.
+     - high
+     - An ``.ic`` that resets the PFD's flip-flops at the start of runs A and B.
+     - Row ``lock`` at every corner.
+     - @DR14@
+   * - DR-15
+     - The band search counts a ring whose fixed leg is still starting behind its 1.5 µs filter.
+     - high
+     - A ``hold`` port on ``vco`` whose switch bypasses the filter's resistor while ``hold`` is
+       high; the logic holds ``hold`` high from reset until the search ends.
+     - A short transistor start-up run at every corner: the ring within 0.5 % of its final
+       frequency by the first search window; the real-number ring carries filter and bypass.
+     - @DR15@
+   * - DR-16
+     - Mismatch spreads Icp over 10.6..36.4 µA and lifts the slowest band at ff to 3.75 GHz: the
+       loop gain runs 0.45..2.07 of its plan.
+     - high
+     - Banks of separate instances in the pump's DAC and the ring's mirrors, degenerated only
+       where V_DS ≥ 4·VT at ss; a wider bank ratio.
+     - ``vcomm`` rows; the project's rows ``bandwidth_mm_low``/``bandwidth_mm_high``.
+     - @DR16@
+   * - DR-17
+     - The lock test passes a loop whose pump does nothing.
+     - high
+     - Run A's correction ≥ 75 % of the step; run B's correction ≥ half of run A's over the same
+       cycles and the integrating capacitor moving at least half as far; both runs start with the
+       PFD reset; run A ≥ 450 ns.
+     - ``loop`` bench figures; the dead-pump case in ``tests/cases/`` with its recorded result.
+     - @DR17@
+   * - DR-18
+     - A pump current that scales as N breaks the bandwidth at low N.
+     - high
+     - The table follows the ring's Kv/f at each N's lock point in the found band, never Icp ∝ N.
+     - ``model`` bench rows ``bandwidth_low``, ``bandwidth_high`` at every N and corner.
+     - @DR18@
+   * - DR-19
+     - The search counted at 0.325 V while ``hold`` parks ``vctrl`` at 0.4643·vdd, and ``hold``'s
+       level has a σ of about 20 mV under mismatch: the window at ss is thin.
+     - medium
+     - The search counts at ``hold``'s real level, in the benches and the model; A3 of averaged
+       banks; 3σ of the hold level's offset carried in ``fine_window``.
+     - ``model`` bench ``fine_window`` and ``fine_window_drift``; the window margin per corner.
+     - @DR19@
+   * - DR-20
+     - The ring speeds up with temperature: at ff, 0.735 V, 125 °C N = 12 is out of reach; the
+       sign-off corners pair the mild ends.
+     - high
+     - A CTAT share beside the bias's PTAT core so that f at a fixed code moves ≤ ±1.5 % over any
+       20 °C, the flat level and the bank's span chosen together.
+     - The range at both temperature ends at ss and ff, rows of the project's configuration on a
+       short two-point deck.
+     - @DR20@
+   * - Second review, case 1
+     - Lock stays high with the clock up to 1.5 % off: window sums restart at zero.
+     - high
+     - A running phase account from lock; ``lol`` when it moves by more than 2.
+     - ``logic`` bench case: a steady 1 % frequency error in lock raises ``lol``.
+     - @C1@
+   * - Second review, case 2
+     - Bias mismatch can take 5 GHz out of reach.
+     - high
+     - The bias of averaging banks; the ring's mirrors of separate instances (DR-16).
+     - ``vcomm`` rows ``range_high_mismatch`` (ss) and ``range_low_mismatch`` (ff).
+     - @C2@
