@@ -123,10 +123,19 @@ comments in the generated file.
 
 ## Tests
 
-- `tb/reset_test.sv` (Icarus, from an all-X start): every output known with reset held and with it
-  released, with both clocks, with `fb_clk` never running and with `ref_clk` stopped; prints
-  `reset_unknowns`. `tb/reset.py` runs it for the `logic` bench; `tests/test_rtl.py` runs the lint
-  and the reset test, and shows that the test catches a flop without reset.
+- `tb/reset_test.sv` (Icarus, from an all-X start; its command lines open the file): every output
+  known with reset held and after its release, with both clocks, with `fb_clk` never running and
+  with `ref_clk` stopped; prints `reset_unknowns` and ends in `$fatal` on any unknown.
+  `tb/reset.py` (`run(workdir)`) runs it for the `logic` bench.
+- `tests/test_rtl.py`: Verilator's lint with `-Wall`; the reset test (0 unknowns; a copy of the
+  logic with one flop's reset removed gives 4); and `tests/cases/ctrl_ideal_ring.sv`, the logic
+  around an idealised ring (equal band steps, a loop that follows the reference 300 ns after the
+  release when N is within the end stops' reach), one line a rule: cold start and lock at every N
+  with the nearest band, the fb edge swept through ±50 ps for 10 000 cycles without `lol`, refused
+  writes, a steady 1 % error, the reference stopping in lock, no auto relock, N beyond and just
+  inside each end stop with the flags steady for 20 µs, no divided clock in the search, both
+  overrides, reset and N written mid-search. Copies of the logic with the search's comparison
+  reversed, or without the phase account, are shown to fail it.
 - The self-checking bench around the real-number models (`tb/`, the `logic` bench) carries the cases
   of DR-1, DR-5, DR-7, case 1 of the second review, N written and reset mid-search, a refused N and
-  the overrides.
+  the overrides, with the specification's two invariants as assertions.
