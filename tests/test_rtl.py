@@ -18,7 +18,7 @@ import reset  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "ctrl_ideal_ring.sv"
 EXPECTED_CASES = {
-    "cold_start_n20", *(f"lock_n{n}" for n in range(12, 21)), "edge_sweep_no_lol",
+    "cold_start_n20", "sequence_cycles", *(f"lock_n{n}" for n in range(12, 21)), "edge_sweep_no_lol",
     "n_out_of_range_refused", "tol_3_refused", "steady_error_raises_lol", "control_write_clears_lol",
     "ref_stops_in_lock", "ref_back_relocks", "no_auto_relock_keeps_loop",
     "no_auto_relock_locks_again", "beyond_fast_end", "beyond_fast_end_steady_20us",
@@ -93,6 +93,13 @@ def test_a_search_of_the_wrong_sense_is_caught(tmp_path):
     folder = logic_copy(tmp_path, "if (cnt <= W) code_n = code & ~mask;", "if (cnt > W) code_n = code & ~mask;")
     cases, failures = ideal_ring(tmp_path, folder)
     assert failures > 0 and not cases["lock_n12"] and not cases["lock_n20"]
+
+
+def test_a_longer_park_is_caught(tmp_path):
+    # 128 cycles of park instead of 64: the sequence's cycle counts move, nothing else.
+    folder = logic_copy(tmp_path, "PARK = 8'd64;", "PARK = 8'd128;")
+    cases, failures = ideal_ring(tmp_path, folder)
+    assert not cases["sequence_cycles"] and cases["cold_start_n20"] and failures >= 1
 
 
 def test_a_lock_without_the_phase_account_misses_the_steady_error(tmp_path):

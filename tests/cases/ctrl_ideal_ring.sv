@@ -27,7 +27,7 @@ module ctrl_ideal_ring;
   int offset_ps = 20;  // fb edge after the ref edge in lock
   bit ref_on = 1'b1, fb_dead = 1'b0;
   int nval = 20;
-  longint t_cp = 0;
+  longint t_pump = 0;
 
   function automatic real fband(input int code);
     return f0 / (step ** code);
@@ -48,7 +48,7 @@ module ctrl_ideal_ring;
   endfunction
 
   always #2000 if (ref_on) ref_clk = ~ref_clk;
-  always @(posedge cp_en) t_cp = $time;
+  always @(posedge cp_en) t_pump = $time;
 
   real fv, target;
   bit follow = 1'b0;
@@ -70,7 +70,7 @@ module ctrl_ideal_ring;
     if (cp_en) begin
       if (target > fv * (1.0 + up)) fv = fv * (1.0 + up);
       else if (target < fv * (1.0 - dn)) fv = fv * (1.0 - dn);
-      else if ($time - t_cp < 300000) fv = target * 1.05;  // settling
+      else if ($time - t_pump < 300000) fv = target * 1.05;  // settling
       else if (err != 0.0) fv = target * (1.0 + err);
       else if (ref_on) follow = 1'b1;
     end
@@ -108,12 +108,23 @@ module ctrl_ideal_ring;
   bit watch = 1'b0;
   always @(cal_fail, lock, lol, band) if (watch) changes++;
 
+  // The cold start's first rises, in reference edges after the release (the edge at 10 ns is 0).
+  longint t_bias = -1, t_cp = -1, t_lock = -1;
+  always @(posedge bias_en) if (t_bias < 0) t_bias = ($time - 10000) / 4000;
+  always @(posedge cp_en) if (t_cp < 0) t_cp = ($time - 10000) / 4000;
+  always @(posedge lock) if (t_lock < 0) t_lock = ($time - 10000) / 4000;
+
   initial begin
     up = 128.0 / dut.REACH_FAST_MIN - 1.0;
     dn = 1.0 - 128.0 / dut.REACH_SLOW_MAX;
-    #10000 rst_n = 1'b1;
+    #11000 rst_n = 1'b1;  // between the edges at 10 and 14 ns
     wait_lock(5000);
     check("cold_start_n20", lock && !lol && !cal_fail && band == 4'(nearest(20)) && p == 4'd4 && ext);
+    // Two edges of the reset synchroniser, then bias_en; 64 + 4 x 40 + 2 x 136 cycles later the
+    // release; the loop (settled in 75 cycles) locks at the end of the second block of 128.
+    $display("cold start: bias_en at edge %0d, release at %0d, lock at %0d", t_bias, t_cp, t_lock);
+    check("sequence_cycles",
+          t_bias == 3 && t_cp == 3 + 64 + 160 + 272 && t_lock == t_cp + 256);
     for (int n = 12; n <= 20; n++) begin
       nval = n;
       wr(3'd1, 8'(n));

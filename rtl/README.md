@@ -130,12 +130,13 @@ comments in the generated file.
 - `tests/test_rtl.py`: Verilator's lint with `-Wall`; the reset test (0 unknowns; a copy of the
   logic with one flop's reset removed gives 4); and `tests/cases/ctrl_ideal_ring.sv`, the logic
   around an idealised ring (equal band steps, a loop that follows the reference 300 ns after the
-  release when N is within the end stops' reach), one line a rule: cold start and lock at every N
-  with the nearest band, the fb edge swept through ±50 ps for 10 000 cycles without `lol`, refused
+  release when N is within the end stops' reach), one line a rule: cold start, with `bias_en`,
+  the release and `lock` at edges 3, 499 and 755 after the reset's release; lock at every N with
+  the nearest band, the fb edge swept through ±50 ps for 10 000 cycles without `lol`, refused
   writes, a steady 1 % error, the reference stopping in lock, no auto relock, N beyond and just
   inside each end stop with the flags steady for 20 µs, no divided clock in the search, both
   overrides, reset and N written mid-search. Copies of the logic with the search's comparison
-  reversed, or without the phase account, are shown to fail it.
+  reversed, a park of 128 cycles, or no phase account are shown to fail it.
 - The self-checking bench around the real-number models (`tb/`, the `logic` bench) carries the cases
   of DR-1, DR-5, DR-7, case 1 of the second review, N written and reset mid-search, a refused N and
   the overrides, with the specification's two invariants as assertions.
