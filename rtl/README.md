@@ -70,9 +70,10 @@ A write of control or N does not clear `lol` while the watchdog's handshake runs
    at the end of the first block whose sum is within ±tol of 128. No lock by the end of the fourth
    block (512 cycles) reruns the search (from step 2).
 
-**Cold-start estimate (from the cycle counts above, not a run):** `lock` rises at 2.00 µs plus
-128 cycles (0.51 µs) for each block up to and including the first block that starts after the
-loop has settled to within a count in 128: 3.02 µs for a loop settled within 0.51 µs of the
+**Cold-start estimate** (from the cycle counts above, which the ideal-ring case `sequence_cycles`
+of `tests/test_rtl.py` checks edge for edge; the loop's own settling is not modelled there): `lock`
+rises at the release (2.00 µs) plus 128 cycles (0.51 µs) for each block up to the first one that
+the loop spends settled within a count in 128: 3.02 µs for a loop settled within 0.51 µs of the
 release, 3.53 µs within 1.02 µs, 4.04 µs at most before the 512-cycle rerun. The loop's settling
 time is the model bench's (`cold_lock`), not this page's.
 
