@@ -6,9 +6,13 @@ icp: the pump's up and down currents into vctrl held at v, at a DAC code, from o
 up or dn held on (the mismatch rows take these per seed, DR-13, DR-16).
 """
 
+import math
+
 import numpy as np
 
-from spice import Failed
+import mismatch
+import ring
+from spice import F_TARGET, FREF, ICP_CODE, OPTIONS, V_MID, WINDOW, Failed, emit, ladder, wrdata
 
 # The bias cell and the pump, as the core joins them (cells/ocaclk7_core.sp, ocaclk7_front).
 FRONT = """
@@ -41,9 +45,8 @@ def hold_level(runner, cells=None, name="cp_hold_op", code=22):
     the loop filter: an operating point of bias + cp + lpf at the corner."""
     body = front(code, en=0, hold=1) + """
 xlpf vctrl 0 lpf
-.op
 .control
-run
+op
 print v(vctrl) v(pbias)
 .endc
 """
@@ -54,31 +57,211 @@ print v(vctrl) v(pbias)
     return level
 
 
+def front_op(runner, code, v, cells=None, name=None):
+    """One operating point of the bias and two pumps at DAC code `code`, vctrl of both held at v: one
+    pump with up held on, one with dn held on (a seeded netlist gives both the same offsets, since
+    they are lines of one subcircuit). Returns {iu, id (A, into and out of vctrl), pbias, nbias (V)}."""
+    name = name or f"cp_op_c{int(code)}"
+    body = f"""
+vsup vdd 0 {{vdd}}
+vben ben 0 {{vdd}}
+xbias ben pbias nbias vdd 0 bias
+von on 0 {{vdd}}
+voff off 0 0
+{code_lines(code)}
+* xu: up held on, dn off; xd: dn held on, up off; en high, hold low
+xu on off off on i0 i1 i2 i3 i4 i5 on off vcu pbias nbias vdd 0 cp
+xd off on on off i0 i1 i2 i3 i4 i5 on off vcd pbias nbias vdd 0 cp
+vmu vcu vvc 0
+vmd vcd vvc 0
+vvc vvc 0 {float(v):.6f}
+.control
+op
+* ngspice counts a source's current from + through it to -: the pump's current into vcu is
+* +vmu#branch, its current out of vcd is -vmd#branch
+let iu = vmu#branch
+let id = -vmd#branch
+let vpbias = v(pbias)
+let vnbias = v(nbias)
+print iu id vpbias vnbias
+.endc
+"""
+    log = runner.run(name, body, cells=cells)
+    found = runner.values(log, ["iu", "id", "vpbias", "vnbias"])
+    return {"iu": found["iu"], "id": found["id"], "pbias": found["vpbias"], "nbias": found["vnbias"]}
+
+
 def icp(runner, code, v, cells=None, name=None):
     """(i_up, i_dn) in A: the pump's current into vctrl with up held on, and out of it with dn held on,
-    vctrl held at v (a volt value or a sequence of them), DAC code `code`, en high, hold low.
-    Operating points of bias + cp, one run."""
-    points = np.atleast_1d(np.asarray(v, dtype=float))
-    name = name or f"cp_icp_c{int(code)}"
-    control = [".control"]
-    for k, volts in enumerate(points):
-        control += [f"alter vvc dc={volts:.6f}",
-                    "alter vup dc={:.6f}".format(runner.vdd), "alter vupb dc=0",
-                    "alter vdn dc=0", "alter vdnb dc={:.6f}".format(runner.vdd), "op",
-                    "alter vup dc=0", "alter vupb dc={:.6f}".format(runner.vdd),
-                    "alter vdn dc={:.6f}".format(runner.vdd), "alter vdnb dc=0", "op"]
-    # each op is a plot of its own (op1, op2, ...): up held on in the odd ones, dn in the even ones
-    for k in range(len(points)):
-        control += [f"let iu{k} = op{2 * k + 1}.vvc#branch", f"let id{k} = -op{2 * k + 2}.vvc#branch",
-                    f"print iu{k} id{k}"]
-    control += [".endc"]
-    # vvc holds vctrl; ngspice counts its current from + through it to -, so the pump's current into
-    # vctrl is +vvc#branch and its current out of vctrl -vvc#branch
-    body = front(code) + f"vvc vctrl 0 {points[0]:.6f}\n" + "\n".join(control)
-    log = runner.run(name, body, cells=cells)
-    found = runner.values(log, [f"{p}{k}" for k in range(len(points)) for p in ("iu", "id")])
-    i_up = np.array([found[f"iu{k}"] for k in range(len(points))])
-    i_dn = np.array([found[f"id{k}"] for k in range(len(points))])
+    vctrl held at v, DAC code `code`, en high, hold low (front_op). A sequence of v gives arrays."""
     if np.ndim(v) == 0:
-        return float(i_up[0]), float(i_dn[0])
-    return i_up, i_dn
+        point = front_op(runner, code, v, cells, name)
+        return point["iu"], point["id"]
+    found = [front_op(runner, code, volts, cells, f"{name or f'cp_op_c{int(code)}'}_{k}") for k, volts in enumerate(v)]
+    return np.array([f["iu"] for f in found]), np.array([f["id"] for f in found])
+
+
+def seed_cells(runner, seed):
+    """The corner's netlist with seed `seed`'s threshold offsets (model/mismatch.py), as a file."""
+    path = runner.dir / f"cells_mm{seed}.spice"
+    sample, count = mismatch.apply(runner.cells.read_text(), seed)
+    if count == 0:
+        raise Failed("the netlist has no transistor to give an offset to")
+    path.write_text(sample)
+    return path
+
+
+def icp_seeds(runner, code=ICP_CODE, v=V_MID, seeds=20):
+    """(i_up, i_dn) arrays over fixed seeds 1..seeds of the specification's mismatch on every
+    transistor (bias and pump alike), vctrl held at v: one operating point a seed."""
+    found = [icp(runner, code, v, cells=seed_cells(runner, seed), name=f"cp_icp_c{code}_mm{seed}")
+             for seed in range(1, seeds + 1)]
+    return np.array([f[0] for f in found]), np.array([f[1] for f in found])
+
+
+def hold_sigma(runner, seeds=20):
+    """The hold level's spread under the specification's mismatch (V, 1 sigma over fixed seeds
+    1..seeds): one operating point of bias + cp + lpf a seed (hold_level). The model bench's
+    fine_window takes 3 sigma of it from the window margin (DR-19)."""
+    levels = np.array([hold_level(runner, cells=seed_cells(runner, seed), name=f"cp_hold_op_mm{seed}")
+                       for seed in range(1, seeds + 1)])
+    return float(levels.std(ddof=1))
+
+
+# ---- the pump bench: the reference spur in lock ------------------------------------------------
+
+def lock_point(runner, target=F_TARGET, delta=0.010):
+    """The ring at its lock point for `target`: the band the search keeps (ring.find_band, at hold's
+    level), vctrl there by a straight line through the search point and the window edge beyond the
+    target, then Kv (Hz/V) from two ring points delta either side of it, and vctrl again from them.
+    Returns (band, v_lock, kv, f_search)."""
+    v_search = hold_level(runner)
+    emit("hold_v", v_search, "hold's level of vctrl, where the search counts (DC)")
+    band, measured = ring.find_band(runner, target, v_search=v_search)
+    f_search = measured[band]
+    v_edge = WINDOW[1] if f_search < target else WINDOW[0]
+    f_edge = ring.ring_sweep(runner, band, [v_edge], "lock_edge", guess=0.85 * min(f_search, target))[0]
+    if not min(f_search, f_edge) <= target <= max(f_search, f_edge):
+        raise Failed(f"band {band} does not reach {target / 1e9:.3f} GHz between {v_search:.3f} and {v_edge:.3f} V")
+    v0 = v_search + (target - f_search) * (v_edge - v_search) / (f_edge - f_search)
+    f1, f2 = ring.ring_sweep(runner, band, [v0 - delta, v0 + delta], "lock_kv", guess=0.85 * target)
+    kv = (f2 - f1) / (2 * delta)
+    if not kv > 0:
+        raise Failed(f"the ring's gain at the lock point is not positive ({kv:.4g} Hz/V)")
+    v_lock = v0 - delta + (target - f1) / kv
+    if not WINDOW[0] <= v_lock <= WINDOW[1]:
+        raise Failed(f"the lock point {v_lock:.4f} V is outside the window")
+    return band, v_lock, kv, f_search
+
+
+def fundamental(t, v, f, start, periods):
+    """Amplitude (V) of v's component at f, over `periods` whole periods from `start`: v resampled on
+    a uniform grid (400 points a period), its drift removed first (a steady slope a, taken from
+    v(t + (periods - 1)/f) - v(t) over a period: p(t) + a t has exactly that difference), then the
+    Fourier sum 2 |mean(v e^(-j 2 pi f t))|. Failed if the record does not cover the span."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 8 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise Failed("fundamental: a record of increasing times and finite values is needed")
+    if periods < 2 or f <= 0:
+        raise Failed("fundamental: at least two whole periods of a positive frequency")
+    period = 1.0 / f
+    if start < t[0] or start + periods * period > t[-1] * (1 + 1e-12):
+        raise Failed("fundamental: the record does not cover the periods asked for")
+    grid = start + np.arange(periods * 400) * period / 400
+    u = np.interp(grid, t, v).reshape(periods, 400)
+    slope = np.mean(u[-1] - u[0]) / ((periods - 1) * period)
+    u = u.ravel() - slope * (grid - start)
+    return float(2.0 * abs(np.mean(u * np.exp(-2j * np.pi * f * (grid - start)))))
+
+
+def spur_dbc(kv, v1, fref=FREF):
+    """Reference spur (dBc) of a ripple of amplitude v1 (V) at fref on a ring of gain kv (Hz/V):
+    vctrl = V1 cos(w t) moves the frequency by Kv V1 cos(w t), a phase modulation of index
+    beta = Kv V1 / fref, whose first sidebands stand at beta/2 of the carrier each:
+    spur = 20 log10(Kv V1 / (2 fref))."""
+    if not (kv > 0 and v1 > 0 and fref > 0):
+        raise Failed(f"spur_dbc: gain, ripple and reference must be positive (kv {kv}, v1 {v1}, fref {fref})")
+    return 20.0 * math.log10(kv * v1 / (2.0 * fref))
+
+
+PUMP_DECK = """
+vsup vdd 0 {{vdd}}
+* the bias's operating point at the lock point (front_op), held: the pump's transient is run on it
+vpb pbias 0 {pbias:.6f}
+vnb nbias 0 {nbias:.6f}
+* ideal edges at 250 MHz, 20 ps ramps; fb follows ref by the static phase offset tau
+vref ref 0 PULSE(0 {{vdd}} {t_ref:.4e} 20p 20p {high:.4e} {period:.4e})
+vfb fb 0 PULSE(0 {{vdd}} {t_fb:.4e} 20p 20p {high:.4e} {period:.4e})
+Cwref ref 0 {{0.5f*wlscale*cscale}}
+Cwfb fb 0 {{0.5f*wlscale*cscale}}
+xpfd ref fb up upb dn dnb vdd 0 pfd
+{code}
+ven en 0 {{vdd}}
+vhold hold 0 0
+xcp up upb dn dnb i0 i1 i2 i3 i4 i5 en hold vcp pbias nbias vdd 0 cp
+* vm: the pump's current into the filter
+vm vcp vctrl 0
+xlpf vctrl 0 lpf
+Cwv vctrl 0 {{2f*wlscale*cscale}}
+.ic v(vctrl)={v:.6f} v(xlpf.vz)={v:.6f}
+.ic v(xpfd.rq)=0 v(xpfd.fq)=0 v(xpfd.rqb)={{vdd}} v(xpfd.fqb)={{vdd}}
+{options}
+.tran STEP {stop:.4e} 0 STEP
+.control
+run
+meas tran qnet integ i(vm) from={q_from:.4e} to={q_to:.4e}
+let qcycle = qnet/{q_cycles}
+print qcycle
+wrdata {name}.txt v(vctrl)
+.endc
+"""
+FIRST_EDGE = 1e-9     # the first reference edge (the PFD's flip-flops start cleared)
+SETTLE_CYCLES = 3     # before the ripple is read: R (C1 || C2 in series) is about 3.5 ns
+SPUR_CYCLES = 4       # whole reference periods read
+STEPS = ("10p", "4p", "2p")  # largest steps: the truncation-error control cuts them at every edge
+
+
+def pump_run(runner, name, point, v, tau, cycles, q_from_cycle):
+    """One transient of PFD, pump and filter in lock: `cycles` reference periods with fb tau after ref,
+    vctrl and the filter's capacitor starting at v. Returns (run name, net charge a cycle into the
+    filter from cycle q_from_cycle on, C)."""
+    period = 1.0 / FREF
+    stop = FIRST_EDGE + (cycles - 0.5) * period
+    q_from = FIRST_EDGE + (q_from_cycle - 0.5) * period
+    body = PUMP_DECK.format(pbias=point["pbias"], nbias=point["nbias"], t_ref=FIRST_EDGE, t_fb=FIRST_EDGE + tau,
+                            high=period / 2 - 20e-12, period=period, code=code_lines(ICP_CODE), v=v,
+                            options=OPTIONS, stop=stop, q_from=q_from, q_to=stop, q_cycles=cycles - q_from_cycle,
+                            name=name)
+    tag = ladder(runner, name, body, [], STEPS)
+    q = runner.values((runner.dir / f"{tag}.log").read_text(), ["qcycle"])["qcycle"]
+    return tag, q
+
+
+def pump_bench(runner):
+    """The reference spur (row ref_spur): the ring's lock point and gain at 5 GHz, the pump at code 22 on
+    the bias's operating point there, the static phase offset that makes the pump's net charge a cycle
+    zero (lock), and vctrl's ripple at fref over whole periods after settling, through spur_dbc."""
+    band, v_lock, kv, f_search = lock_point(runner)
+    emit("band", band, "the band the search keeps for 5 GHz")
+    emit("v_lock", v_lock, "vctrl at 5 GHz in that band, V")
+    emit("kv_ghz_per_v", kv / 1e9, "the ring's gain there, from two points 20 mV apart")
+    emit("kvf", kv / F_TARGET, "Kv/f there, 1/V")
+    point = front_op(runner, ICP_CODE, v_lock, name="cp_op_lock")
+    icp_mean = 0.5 * (point["iu"] + point["id"])
+    emit("icp_ua", icp_mean * 1e6, "code 22 at the lock point, mean of up and dn (DC)")
+    emit("updn_mismatch_pct", 100 * (point["iu"] - point["id"]) / icp_mean, "up less dn at the lock point (DC)")
+    # lock: the offset of fb after ref at which the pump's net charge a cycle is zero; the charge is
+    # linear in the offset with slope Icp while up and dn overlap
+    _, q0 = pump_run(runner, "pump_q", point, v_lock, 0.0, 3, 1)
+    tau = -q0 / icp_mean
+    tag, q1 = pump_run(runner, "pump_lock", point, v_lock, tau, SETTLE_CYCLES + SPUR_CYCLES + 1, SETTLE_CYCLES)
+    emit("q_offset0_fc", q0 * 1e15, "net charge a cycle into the filter with fb on ref (run pump_q)")
+    emit("spo_ps", tau * 1e12, "static phase offset of lock: fb after ref (from pump_q)")
+    emit("q_lock_fc", q1 * 1e15, f"net charge a cycle left in lock (run {tag})")
+    t, (vctrl,) = wrdata(runner.dir / f"{tag}.txt", 1)
+    start = FIRST_EDGE + (SETTLE_CYCLES - 0.5) / FREF
+    v1 = fundamental(t, vctrl, FREF, start, SPUR_CYCLES)
+    emit("ripple_v1_uv", v1 * 1e6, f"vctrl's fundamental at fref over {SPUR_CYCLES} periods (run {tag})")
+    emit("spur_dbc", spur_dbc(kv, v1), "20 log10(Kv V1 / (2 fref))")
+    emit("pump_cpu_s", sum(runner.seconds.values()), "the bench's ngspice seconds")
+    print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))

@@ -1,0 +1,147 @@
+"""The `duty` bench: the ring, clkbuf and the first div23 at 5 GHz under the specification's mismatch
+at the slow corner (rows duty_low, duty_high).
+
+The lock point (band, vctrl for 5 GHz) is found once at the corner on the matched netlist. Each of 20
+fixed seeds then gets its own bias operating point (ring.bias_point with the seed's cells) and one
+short transient: the ring started inside its cycle, clkbuf into the 20 fF tree and the first div23
+clocked from clk_out as in DR-9, a few periods, each period's duty of clk_out read at vdd/2.
+
+clkbuf's receivers are AC-coupled and self-biased (Rf Cc about 2.4 ns, twelve periods at 5 GHz,
+doc/notes/clkbuf-bench-settling.md), so a start from the operating point would read a drifting duty.
+The coupling capacitors therefore start charged as a settled run has them: a long matched run gives
+each receiver gate's settled offset from its own trip level at the start's instant, and each seed's
+gates start at that seed's trip levels (from its bias operating point) plus that offset.
+"""
+
+import re
+
+import numpy as np
+
+import ring
+from spice import F_TARGET, SETTLE_OPTIONS, Failed, code_bits, emit, inner_nodes, rises, subcircuits, wrdata
+import pump
+
+SEEDS = 20
+LONG_PERIODS = 40   # the matched run that settles clkbuf's coupling (doc/notes/clkbuf-bench-settling.md)
+SKIP = 2            # periods let go in a seed's run
+READ = 4            # periods of clk_out read in a seed's run
+STEP = 2e-12        # largest step: 100 a period at 5 GHz; edges are read to a small part of it
+
+DECK = """
+vsup vdd 0 {{vdd}}
+* pbias held at the seed's bias operating point (ring.bias_point)
+vpb pbias 0 {vpb:.6f}
+vvc vctrl 0 {vctrl:.6f}
+{bands}
+xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
+xbuf outp outn clk vdd 0 clkbuf
+Cwp outp 0 {{0.5f*wlscale*cscale}}
+Cwn outn 0 {{0.5f*wlscale*cscale}}
+Cwc clk 0 {{2f*wlscale*cscale}}
+Ctree clk 0 20f
+* the first div23 of the divider, clocked from clk_out (DR-9), dividing by 2, loaded by the second
+xdiv clk vdd 0 mo co vdd 0 div23
+Cwco co 0 {{0.5f*wlscale*cscale}}
+xnext co vdd 0 mo2 co2 vdd 0 div23
+{start}
+{receivers}
+{hold}
+.options rshunt=1e9
+{options}
+.tran {step:.3e} {stop:.4e} 0 {step:.3e}
+.control
+run
+wrdata {name}.txt v(clk) v(outp) v(outn) v(xbuf.ga) v(xbuf.gb)
+.endc
+"""
+
+
+def duties(t, v, level, start=None):
+    """Duty (%) of each whole period of v from its first rise through `level` after `start`: the time
+    above the level over the period, from rise to rise. Failed with fewer than two whole periods."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 4 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise Failed("duties: a record of increasing times and finite values is needed")
+    up = rises(t, v, level)
+    down = rises(t, -v, -level)
+    if start is not None:
+        up, down = up[up >= start], down[down >= start]
+    found = []
+    for a, b in zip(up[:-1], up[1:]):
+        fall = down[(down > a) & (down < b)]
+        if len(fall) != 1:
+            raise Failed(f"duties: the period from {a:.4e} s has {len(fall)} falls through the level")
+        found.append(100.0 * (fall[0] - a) / (b - a))
+    if len(found) < 2:
+        raise Failed("duties: fewer than two whole periods")
+    return np.array(found)
+
+
+def extremes(per_seed):
+    """(least, its seed, greatest, its seed) over {seed: array of duties}; seeds as given."""
+    if not per_seed:
+        raise Failed("extremes: no seeds")
+    low = min(per_seed, key=lambda s: np.min(per_seed[s]))
+    high = max(per_seed, key=lambda s: np.max(per_seed[s]))
+    return float(np.min(per_seed[low])), low, float(np.max(per_seed[high])), high
+
+
+def bias_and_trips(runner, cells, name):
+    """pbias (ring.bias_point) and the clkbuf receivers' trip levels: the same operating point, in
+    which each AC-coupled gate sits at its own inverter's trip (Rf carries no DC)."""
+    vpb = ring.bias_point(runner, cells=cells, name=name)
+    log = (runner.dir / f"{name}.log").read_text()
+    found = {}
+    for node in ("xbuf.ga", "xbuf.gb"):
+        match = re.findall(rf"(?im)^\s*{re.escape(node)}\s+([-+0-9.eE]+)\s*$", log)
+        if not match:
+            raise Failed(f"the operating point {name} printed no {node}")
+        found[node] = float(match[-1])
+    return vpb, found
+
+
+def run(runner, name, band, vctrl, vpb, gates, periods, cells=None):
+    """One ring + clkbuf + div23 transient of `periods` periods at 5 GHz; gates: {node: volts} that the
+    receivers' gates start at (None: left to the operating point)."""
+    parts = subcircuits(runner.cells.read_text())
+    hold = "\n".join(".ic " + " ".join(f"v({node})=0" for node in inner_nodes(parts, "div23", f"{cell}."))
+                     for cell in ("xdiv", "xnext"))
+    receivers = ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in gates.items()) if gates else ""
+    bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(band)))
+    body = DECK.format(vpb=vpb, vctrl=vctrl, bands=bands, start=ring.ring_start(band, runner.vdd), receivers=receivers,
+                       hold=hold, options=SETTLE_OPTIONS, step=STEP, stop=periods / F_TARGET, name=name)
+    runner.run(name, body, cells=cells)
+    return wrdata(runner.dir / f"{name}.txt", 5)
+
+
+def duty_bench(runner, seeds=SEEDS):
+    band, v_lock, kv, _ = pump.lock_point(runner)
+    emit("band", band, "the band the search keeps for 5 GHz (matched netlist)")
+    emit("v_lock", v_lock, "vctrl at 5 GHz in that band, V")
+    # the matched run: clkbuf's coupling settled over LONG_PERIODS; each gate's level at the start's
+    # instant (outp - outn rising through zero, as the ring's start has it) less its trip level
+    vpb, trips = bias_and_trips(runner, None, "duty_bias_op")
+    t, (clk, outp, outn, ga, gb) = run(runner, "duty_long", band, v_lock, vpb, None, LONG_PERIODS)
+    zero = rises(t, outp - outn, 0.0)
+    late = zero[zero > (LONG_PERIODS - 6) / F_TARGET]
+    if len(late) < 3:
+        raise Failed("the matched run has too few periods to read the settled gates")
+    offset = {"xbuf.ga": float(np.mean(np.interp(late, t, ga))) - trips["xbuf.ga"],
+              "xbuf.gb": float(np.mean(np.interp(late, t, gb))) - trips["xbuf.gb"]}
+    settled = duties(t, clk, runner.vdd / 2, start=(LONG_PERIODS - 8) / F_TARGET)
+    emit("duty_matched_pct", float(np.mean(settled)), f"matched netlist, settled (run duty_long, last periods)")
+    short = run(runner, "duty_short0", band, v_lock, vpb, {n: trips[n] + offset[n] for n in offset}, SKIP + READ + 1)
+    check = duties(short[0], short[1][0], runner.vdd / 2, start=SKIP / F_TARGET)
+    emit("duty_short_matched_pct", float(np.mean(check)), "matched netlist, the seeds' short start (run duty_short0)")
+    per_seed = {}
+    for seed in range(1, seeds + 1):
+        cells = pump.seed_cells(runner, seed)
+        vpb_s, trips_s = bias_and_trips(runner, cells, f"duty_bias_op_mm{seed}")
+        t, (clk, *_) = run(runner, f"duty_mm{seed}", band, v_lock, vpb_s,
+                           {n: trips_s[n] + offset[n] for n in offset}, SKIP + READ + 1, cells=cells)
+        per_seed[seed] = duties(t, clk, runner.vdd / 2, start=SKIP / F_TARGET)
+    low, s_low, high, s_high = extremes(per_seed)
+    emit("duty_min_pct", low, f"least period's duty of clk_out over {seeds} seeds (seed {s_low})")
+    emit("duty_max_pct", high, f"greatest period's duty of clk_out over {seeds} seeds (seed {s_high})")
+    emit("duty_cpu_s", sum(runner.seconds.values()), "the bench's ngspice seconds")
+    print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
