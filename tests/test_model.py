@@ -1,0 +1,351 @@
+"""Tests of the linear loop (model/loop.py), the pump table (model/icp_table.py) and the model bench's
+own figures (model/modelbench.py): known answers, worsts picked in both orders, garbled inputs."""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import icp_table  # noqa: E402
+import loop  # noqa: E402
+import spice  # noqa: E402
+
+ARCH = loop.Loop(icp=22e-6, r=8e3, c1=22e-12, c2=0.44e-12, kv=4e9, n=20)
+
+
+def test_architecture_loop_figures():
+    # architecture, the loop at N = 20, tt: crossover 5.5 MHz, -3 dB 7.9 MHz, 70 degrees with Tref/2
+    got = loop.figures(ARCH)
+    assert got["fc_hz"] == pytest.approx(5.53e6, rel=0.01)
+    assert got["bw_hz"] == pytest.approx(7.85e6, rel=0.01)
+    assert got["pm_deg"] == pytest.approx(69.9, abs=0.3)
+
+
+def test_crossover_is_icp_r_kv_over_2pi_n_well_above_the_zero():
+    # with C2 tiny and the zero far below, |G| = Icp R Kv / (N f): crossover at Icp R Kv / (2 pi N)
+    p = loop.Loop(icp=10e-6, r=10e3, c1=1e-9, c2=1e-16, kv=1e9, n=10, fref=1e12)
+    assert loop.crossover(p) == pytest.approx(10e-6 * 10e3 * 1e9 / (2 * math.pi * 10), rel=1e-3)
+
+
+def test_bandwidth_scales_with_the_loop_gain_and_catches_a_factor_of_two():
+    # a first-order-like loop (zero far below, ripple pole and delay far above): -3 dB at the crossover
+    p = loop.Loop(icp=10e-6, r=10e3, c1=100e-9, c2=1e-16, kv=1e9, n=10, fref=1e12)
+    expected = 10e-6 * 10e3 * 1e9 / (2 * math.pi * 10)
+    assert loop.bandwidth(p) == pytest.approx(expected, rel=0.002)
+    doubled = loop.Loop(icp=20e-6, r=10e3, c1=100e-9, c2=1e-16, kv=1e9, n=10, fref=1e12)
+    assert loop.bandwidth(doubled) == pytest.approx(2 * expected, rel=0.002)
+
+
+def test_phase_margin_of_a_known_loop():
+    # zero, ripple pole and delay by their equations at the crossover
+    pm, fc = loop.phase_margin(ARCH)
+    w = 2 * math.pi * fc
+    cs = ARCH.c1 * ARCH.c2 / (ARCH.c1 + ARCH.c2)
+    expected = math.degrees(math.atan(w * ARCH.r * ARCH.c1) - math.atan(w * ARCH.r * cs) - w * 2e-9)
+    assert pm == pytest.approx(expected, abs=1e-6)
+    assert abs(loop.open_loop(ARCH, fc)) == pytest.approx(1.0, rel=1e-6)
+    # the sampling delay costs 360 fc Tref/2 degrees: about 4 at 5.5 MHz
+    slow_ref = loop.Loop(icp=22e-6, r=8e3, c1=22e-12, c2=0.44e-12, kv=4e9, n=20, fref=125e6)
+    assert pm - loop.phase_margin(slow_ref)[0] == pytest.approx(360 * fc * 2e-9, abs=0.3)
+
+
+def test_phase_formula_matches_the_complex_gain():
+    f = np.logspace(4, 8, 50)
+    direct = np.degrees(np.angle(loop.open_loop(ARCH, f) * np.exp(1j * np.pi)))  # less the -180
+    assert np.allclose(((loop.open_loop_phase_deg(ARCH, f) + 180 - direct) + 180) % 360 - 180, 0, atol=1e-6)
+
+
+def test_bandwidth_is_that_of_negative_feedback():
+    # at the -3 dB point |G/(1+G)| is 1/sqrt(2); a loop read with the sign swapped, G/(1-G), is not
+    bw = loop.bandwidth(ARCH)
+    g = loop.open_loop(ARCH, bw)
+    assert abs(g / (1 + g)) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert abs(abs(g / (1 - g)) - 1 / math.sqrt(2)) > 0.1
+    assert abs(loop.closed_loop(ARCH, 1e3)) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_noise_transfers_have_their_limits():
+    lo, hi = 1e3, 1e9
+    assert abs(loop.reference_to_output(ARCH, lo)) == pytest.approx(ARCH.n, rel=1e-3)   # in band: x N
+    assert abs(loop.reference_to_output(ARCH, hi)) < 0.01 * ARCH.n
+    assert abs(loop.ring_to_output(ARCH, lo)) < 1e-3                                     # high-pass
+    assert abs(loop.ring_to_output(ARCH, hi)) == pytest.approx(1.0, rel=1e-2)
+    # above the loop, the resistor reaches the output as Kv/f_offset times C1/(C1+C2), before the ripple pole
+    f = 300e6
+    approx = ARCH.kv / f * ARCH.c1 / (ARCH.c1 + ARCH.c2) / math.hypot(1, 2 * math.pi * f * ARCH.r * ARCH.c1 * ARCH.c2 / (ARCH.c1 + ARCH.c2))
+    assert abs(loop.resistor_to_output(ARCH, f)) == pytest.approx(approx, rel=0.1)
+    assert abs(loop.pump_to_output(ARCH, lo)) == pytest.approx(2 * math.pi * ARCH.n / ARCH.icp, rel=1e-3)
+
+
+def test_step_first_period_by_hand():
+    # e0 = -step; the dn charge Icp*step lands on C2 and shares with C1 through R; the ring's N-th edge
+    # moves by Kv/(N fref) times the integral of vctrl over the period
+    p, step = ARCH, 100e-12
+    e = loop.step_errors(p, step, 3)
+    t, tau = 1 / p.fref, p.r * p.c1 * p.c2 / (p.c1 + p.c2)
+    q = p.icp * step
+    integral = q * t / (p.c1 + p.c2) + q * (1 / p.c2 - 1 / (p.c1 + p.c2)) * tau * (1 - math.exp(-t / tau))
+    assert e[0] == pytest.approx(-step, rel=1e-12)
+    assert e[1] == pytest.approx(-step + p.kv / (p.n * p.fref) * integral, rel=1e-6)
+    assert e[1] > e[0]  # corrected towards zero, not away
+
+
+def test_step_response_settles_to_zero_and_scales_with_the_step():
+    e = loop.step_errors(ARCH, 100e-12, 600)
+    assert abs(e[-1]) < 1e-16
+    assert np.allclose(loop.step_errors(ARCH, -50e-12, 600), -0.5 * e, atol=1e-18)
+    # twice the loop gain corrects faster: its error after 4 edges is smaller
+    fast = loop.Loop(icp=44e-6, r=8e3, c1=22e-12, c2=0.44e-12, kv=4e9, n=20)
+    assert abs(loop.step_errors(fast, 100e-12, 5)[4]) < abs(e[4])
+
+
+def test_step_response_of_a_known_discrete_loop():
+    # R tiny: vctrl is the shared charge on C1 + C2 at once, and the loop is the difference equations
+    # v_k = v_{k-1} + Icp e_k / C, e_{k+1} = e_k - Kv v_k / (N fref^2)
+    p = loop.Loop(icp=20e-6, r=1e-3, c1=20e-12, c2=1e-12, kv=5e9, n=20)
+    e_model = loop.step_errors(p, 100e-12, 30)
+    e, v, expect = -100e-12, 0.0, []
+    for _ in range(30):
+        expect.append(e)
+        v += p.icp * e / (p.c1 + p.c2)
+        e -= p.kv * v / (p.n * p.fref ** 2)
+    assert np.allclose(e_model, expect, atol=1e-15)
+
+
+def test_step_agreement_picks_the_largest_difference():
+    model = loop.step_errors(ARCH, 100e-12, 6)
+    for k in (1, 4):
+        measured = model.copy()
+        measured[k] += 7e-12
+        measured[5 - k] += 3e-12
+        assert loop.step_agreement_pct(ARCH, 100e-12, measured) == pytest.approx(7.0, rel=1e-9)
+    with pytest.raises(spice.Failed):
+        loop.step_agreement_pct(ARCH, 100e-12, [])
+    with pytest.raises(spice.Failed):
+        loop.step_agreement_pct(ARCH, 100e-12, [float("nan")])
+
+
+@pytest.mark.parametrize("field,value", [("icp", 0.0), ("r", -8e3), ("kv", float("nan")), ("n", None),
+                                         ("c1", "22p"), ("c2", float("inf"))])
+def test_garbled_loop_parameters_fail(field, value):
+    values = dict(icp=22e-6, r=8e3, c1=22e-12, c2=0.44e-12, kv=4e9, n=20)
+    values[field] = value
+    with pytest.raises(spice.Failed):
+        loop.Loop(**values)
+
+
+def test_step_errors_refuse_a_garbled_count():
+    with pytest.raises(spice.Failed):
+        loop.step_errors(ARCH, 100e-12, 0)
+    with pytest.raises(spice.Failed):
+        loop.step_errors(ARCH, float("nan"), 5)
+
+
+# ---- icp_table.py -------------------------------------------------------------------------------
+
+def band_csv(path, kvf=0.9, step=1.08, top=8.0e9):
+    points = np.linspace(0.20, 0.45, 4)
+    lines = ["code," + ",".join(f"f_at_{v:.4f}V_hz" for v in points)]
+    for code in range(16):
+        f_mid = top / step ** code
+        lines.append(f"{code}," + ",".join(f"{f_mid * math.exp(kvf * (v - 0.325)):.6e}" for v in points))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_icp_table_holds_the_bandwidth_with_no_n_in_it(tmp_path):
+    points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv"))
+    found = icp_table.entries(points, table)
+    codes = {entry[0] for entry in found.values()}
+    assert max(codes) - min(codes) <= 1   # Kv/f flat over bands: the same code for every N, not prop. to N
+    assert all(5e6 <= entry[3] <= 10e6 and entry[4] >= 60 for entry in found.values())
+    # half the Kv/f asks for about twice the current
+    _, table2 = icp_table.read_band_table(band_csv(tmp_path / "t2.csv", kvf=0.45))
+    found2 = icp_table.entries(points, table2)
+    assert found2[(20, 8)][0] == pytest.approx(2 * found[(20, 8)][0], rel=0.1)
+
+
+def test_icp_table_reach_counts(tmp_path):
+    points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv", kvf=0.9))
+    fast_min, slow_max = icp_table.reach(points, table, 0.325)
+    assert fast_min == math.floor(128 * math.exp(-0.9 * 0.125) + 1e-9)   # about 10 % of reach up
+    assert slow_max == math.ceil(128 * math.exp(0.9 * 0.125) - 1e-9)     # and down
+    assert fast_min < 128 < slow_max
+
+
+def test_icp_table_file_is_marked_generated_and_covers_every_entry(tmp_path):
+    points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv"))
+    found = icp_table.entries(points, table)
+    text = icp_table.svh(found, 116, 141, "a test table", 0.325, 1e-6)
+    assert text.startswith("// GENERATED FILE")
+    assert text.count("4'd") == 9 * 16
+    assert "function automatic logic [5:0] icp_table(input logic [4:0] n, input logic [3:0] band);" in text
+    assert "REACH_FAST_MIN = 116" in text and "REACH_SLOW_MAX = 141" in text
+
+
+@pytest.mark.parametrize("garble", ["missing", "short", "text", "order"])
+def test_icp_table_refuses_a_garbled_band_table(tmp_path, garble):
+    path = band_csv(tmp_path / "t.csv")
+    lines = path.read_text().split("\n")
+    if garble == "missing":
+        path = tmp_path / "none.csv"
+    elif garble == "short":
+        path.write_text("\n".join(lines[:10]))
+    elif garble == "text":
+        lines[3] = lines[3].replace("e+09", "GHz", 1)
+        path.write_text("\n".join(lines))
+    else:
+        lines[2], lines[5] = lines[5].replace(lines[5].split(",")[0], "1", 1), lines[2].replace("1,", "4,", 1)
+        path.write_text("\n".join(lines))
+    with pytest.raises(spice.Failed):
+        icp_table.read_band_table(path)
+
+
+# ---- modelbench.py: its own figures ----------------------------------------------------------------
+
+import modelbench  # noqa: E402
+
+LPF = """.subckt lpf vctrl vss
+R1 vctrl vz {8k*rscale}      $ the zero
+C1 vz vss {22p*cscale}       $ integrating
+C2 vctrl vss {0.44p*cscale}  $ ripple
+Cw_vz vz vss {0.15f*wlscale*cscale} $ wire load
+.ends lpf
+"""
+
+
+def test_filter_values_read_the_netlist_at_the_corner():
+    r, c1, c2 = modelbench.filter_values(LPF, {"rscale": 1.2, "cscale": 0.8, "wlscale": 1.0})
+    assert (r, c1, c2) == pytest.approx((9.6e3, 17.6e-12, 0.352e-12))
+    r, c1, c2 = modelbench.filter_values(LPF.replace("{8k*rscale}", "{1k*rscale}"), {"rscale": 1.0, "cscale": 1.0})
+    assert r == pytest.approx(1e3)
+
+
+@pytest.mark.parametrize("garble", ["{8q*rscale}", "{8k*tscale}", "gone"])
+def test_filter_values_refuse_a_garbled_filter(garble):
+    text = LPF.replace("{8k*rscale}", garble) if garble != "gone" else LPF.replace("C2 vctrl", "*C2 vctrl")
+    with pytest.raises(spice.Failed):
+        modelbench.filter_values(text, {"rscale": 1.0, "cscale": 1.0, "wlscale": 1.0})
+    with pytest.raises(spice.Failed):
+        modelbench.filter_values("* no filter here\n", {"rscale": 1.0, "cscale": 1.0})
+
+
+def test_search_keeps_the_nearer_band_and_judges_the_end_stops():
+    f = [8.5e9 / 1.08 ** code for code in range(16)]
+    for n in range(12, 21):
+        band, fail = icp_table.search(f, n, (116, 141))
+        best = min(range(16), key=lambda c: (abs(math.floor(128 * f[c] / (n * 250e6)) - 128), c))
+        assert band == best and not fail
+    # a ring too slow for N = 20 even at code 0: the search ends at code 0 and fails there
+    slow = [4.2e9 / 1.08 ** code for code in range(16)]
+    assert icp_table.search(slow, 20, (116, 141)) == (0, True)
+    assert icp_table.search(slow, 20, (100, 141)) == (0, False)
+    # too fast for N = 12 even at code 15
+    fast = [12e9 / 1.08 ** code for code in range(16)]
+    assert icp_table.search(fast, 12, (116, 141)) == (15, True)
+
+
+def test_worst_picks_in_both_orders():
+    rows = [{"n": 12, "bw": 5.0}, {"n": 20, "bw": 9.0}]
+    for order in (rows, rows[::-1]):
+        assert modelbench.worst(order, "bw", min) == ({"n": 12, "bw": 5.0}, 5.0)
+        assert modelbench.worst(order, "bw", max) == ({"n": 20, "bw": 9.0}, 9.0)
+    with pytest.raises(spice.Failed):
+        modelbench.worst([], "bw", min)
+
+
+def test_window_margin_from_either_edge_less_three_sigma():
+    assert modelbench.window_margin(0.30, 0.0) == pytest.approx(0.10)
+    assert modelbench.window_margin(0.40, 0.0) == pytest.approx(0.05)
+    assert modelbench.window_margin(0.40, 0.015) == pytest.approx(0.035)
+    assert modelbench.window_margin(0.19, 0.0) < 0   # outside the window is negative, not folded
+
+
+def test_kvf_from_leg_currents():
+    # f = k I^0.8 and I = I0 exp(1.2 v): Kv/f = 0.8 * 1.2
+    v = [0.30, 0.32]
+    current = [1e-4 * math.exp(1.2 * x) for x in v]
+    assert modelbench.kvf_from_currents(0.8, v, current) == pytest.approx(0.96, rel=1e-9)
+    assert modelbench.kvf_from_currents(0.8, v[::-1], current[::-1]) == pytest.approx(0.96, rel=1e-9)
+
+
+def test_band_fits_recover_a_shared_shape():
+    shape = lambda v: math.exp(0.9 * (v - 0.325))  # noqa: E731
+    f_hold = np.array([8.5e9 / 1.08 ** c for c in range(16)])
+    samples = [(c, v, f_hold[c] * shape(v) / shape(0.325)) for c, v in ((3, 0.20), (3, 0.45), (5, 0.28), (9, 0.36), (12, 0.31))]
+    fits, _ = modelbench.band_fits(f_hold, 0.325, samples)
+    for c in (0, 7, 15):
+        for v in (0.2, 0.3, 0.45):
+            assert ring_cubic(fits[c], v) == pytest.approx(f_hold[c] * shape(v) / shape(0.325), rel=2e-3)
+
+
+def ring_cubic(c, v):
+    x = v - 0.325
+    return c[0] + c[1] * x + c[2] * x ** 2 + c[3] * x ** 3
+
+
+def fake_ring(code, v):
+    return 8.5e9 / 1.08 ** code * math.exp(0.9 * (v - 0.325))
+
+
+class FakeRunner:
+    def __init__(self, folder):
+        self.dir = folder
+        self.header = folder / "header.spice"
+        self.cells = folder / "cells.spice"
+        self.header.write_text(".temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
+        self.cells.write_text(LPF + ".subckt vco a b\nRpb pbias pbf {1.5meg*rscale}\nCpb pbf vdd {1p*cscale}\n"
+                              "Nm1 d g s vss nmos_lvt nfin=2 l=20n\n.ends vco\n")
+        self.corner, self.vdd, self.seconds, self.vpb = "tt", 0.7, {}, 0.36
+
+
+def test_model_bench_on_fakes_prints_its_rows_and_fails_on_what_is_missing(tmp_path, monkeypatch, capsys):
+    runner = FakeRunner(tmp_path)
+    monkeypatch.delenv("SIGNOFF_RSCALE", raising=False)
+    monkeypatch.delenv("SIGNOFF_CSCALE", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv", kvf=0.9, top=8.5e9))
+    found = icp_table.entries(points, table)
+    svh = tmp_path / "tables.svh"
+    svh.write_text(icp_table.svh(found, 116, 141, "fake", 0.325, 1e-6))
+    monkeypatch.setattr(icp_table, "OUT", svh)
+    monkeypatch.setattr(modelbench.pump, "hold_level", lambda runner, cells=None, name=None: 0.325)
+    monkeypatch.delattr(modelbench.pump, "hold_sigma", raising=False)
+    monkeypatch.setattr(modelbench.pump, "icp", lambda runner, code, v, cells=None, name=None:
+                        (np.full(np.shape(v), code * 1e-6), np.full(np.shape(v), code * 1e-6)) if np.ndim(v) else (code * 1e-6, code * 1e-6))
+    monkeypatch.setattr(modelbench, "ring_pairs", lambda runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=None:
+                        np.array([fake_ring(c, v) for c, v in pairs]))
+    monkeypatch.setattr(modelbench, "temp_shift", lambda runner, code, v, temp, name: fake_ring(code, v) * (1 + 0.0005 * (temp - 25)))
+    monkeypatch.setattr(modelbench, "ring_currents", lambda runner, code, volts, cells=None, name="":
+                        np.array([1e-3 * math.exp(0.9 / 0.8 * v) for v in volts]))
+    monkeypatch.setattr(modelbench, "bypass_tau", lambda runner: 5e-9)
+    monkeypatch.setattr(modelbench, "bias_start", lambda runner: 50e-9)
+    monkeypatch.setattr(modelbench, "pfd_reset", lambda runner: 60e-12)
+    monkeypatch.setitem(sys.modules, "rnmrun", None)
+    monkeypatch.setitem(sys.modules, "noise", None)
+    with pytest.raises(spice.Failed) as failed:
+        modelbench.model_bench(runner)
+    out = capsys.readouterr().out
+    values = {name: float(v) for name, v in __import__("re").findall(r"(?m)^(\w+) = ([-+0-9.eE]+)", out)}
+    assert 5 < values["bw_min_mhz"] <= values["bw_max_mhz"] < 11
+    assert values["pm_min_deg"] > 55
+    assert values["bw_mm_min_mhz"] == pytest.approx(values["bw_mm_max_mhz"])   # no spread in the fake
+    assert values["drift_hot_pct"] == pytest.approx(1.0, rel=1e-6) and values["drift_cold_pct"] == pytest.approx(-1.0, rel=1e-6)
+    assert "window_margin_mv" not in values and "lock_us" not in values and "jitter_ps" not in values
+    message = str(failed.value)
+    assert "rnmrun" in message and "noise" in message and "sigma" in message
+    assert (tmp_path / "ocaclk7_params.svh").is_file()
+    # with the hold level's sigma, the window margins print: 3 sigma less than the raw margin
+    monkeypatch.setattr(modelbench.pump, "hold_sigma", lambda runner: 0.005, raising=False)
+    with pytest.raises(spice.Failed) as failed:
+        modelbench.model_bench(runner)
+    out = capsys.readouterr().out
+    values = {name: float(v) for name, v in __import__("re").findall(r"(?m)^(\w+) = ([-+0-9.eE]+)", out)}
+    assert values["window_margin_mv"] == pytest.approx(values["window_margin_raw_mv"] - 15.0, abs=1e-6)
+    assert values["drift_margin_mv"] < values["window_margin_mv"]
+    assert "sigma" not in str(failed.value)
