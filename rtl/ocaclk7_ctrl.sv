@@ -151,10 +151,10 @@ module ocaclk7_ctrl (
   logic lock_d, lol_q, lol_d, cal_fail_q, cal_fail_n;
 
   wire [CW-1:0] cnt = fbc - mark;  // edges counted since the mark
-  wire [3:0] wr_ctl_bits = wr_data[3:0];
-  wire [4:0] wr_n_bits = wr_data[4:0];
-  wire [5:0] wr_i_bits = wr_data[5:0];
-  wire [1:0] wr_t_bits = wr_data[1:0];
+  wire [3:0] wr_d4 = wr_data[3:0];  // the write's low bits (whole selects keep Icarus quiet)
+  wire [4:0] wr_d5 = wr_data[4:0];
+  wire [5:0] wr_d6 = wr_data[5:0];
+  wire [1:0] wr_d2 = wr_data[1:0];
   wire [1:0] step_bit = step[1:0];
   wire n_ok = wr_data >= 8'd12 && wr_data <= 8'd20;
   wire wr_ctl = wr_en && wr_addr == 3'd0;
@@ -176,11 +176,11 @@ module ocaclk7_ctrl (
     tol_n = tol_q;
     if (wr_en)
       case (wr_addr)
-        3'd0: {ctl_iovr_n, ctl_bovr_n, ctl_auto_n, ctl_en_n} = wr_ctl_bits;
-        3'd1: if (n_ok) n_n = wr_n_bits;
-        3'd2: iovr_n = wr_i_bits;
-        3'd3: bovr_n = wr_ctl_bits;
-        3'd4: if (wr_data <= 8'd2) tol_n = wr_t_bits;
+        3'd0: {ctl_iovr_n, ctl_bovr_n, ctl_auto_n, ctl_en_n} = wr_d4;
+        3'd1: if (n_ok) n_n = wr_d5;
+        3'd2: iovr_n = wr_d6;
+        3'd3: bovr_n = wr_d4;
+        3'd4: if (wr_data <= 8'd2) tol_n = wr_d2;
         default: ;
       endcase
 
