@@ -194,6 +194,7 @@ module ocaclk7_tb;
       while (now_us() < stop_us && !(lock_us() > 0.0 && now_us() - lock_us() >= 1.0)) @(posedge ref_ctl);
     else wait_us(stop_us - now_us());
     t_lock = lock_us();
+    check(searches >= 1, "a search judged by the invariants' checker");
     check(t_lock > 0.0, "locked");
     check(t_lock > 0.0 && t_lock <= COLD_LOCK_US, $sformatf("lock within %.1f us (%.3f us)", COLD_LOCK_US, t_lock));
     if (lock === 1'b1) check_locked(n_set, "at the end");
@@ -217,6 +218,8 @@ module ocaclk7_tb;
       disable fork;
       t_fail = now_us();
       check(cal_fail === 1'b1, "cal_fail rises");
+      repeat (2) @(posedge ref_ctl);  // the checker judges the search on the next edge
+      check(searches >= 1, "the search judged by the invariants' checker");
       band_fail = band;
       lock_at = lock;
       lol_at = lol;
@@ -239,6 +242,7 @@ module ocaclk7_tb;
       wait_lock(COLD_LOCK_US, waited);
       wait_us(6.0 - now_us());
       t_lock = lock_us();
+      check(searches >= 1, "the search judged by the invariants' checker");
       check(t_lock > 0.0 && t_lock <= COLD_LOCK_US, $sformatf("lock within %.1f us (%.3f us)", COLD_LOCK_US, t_lock));
       if (lock === 1'b1) check_locked(n_set, "just inside the reach");
       $display("result case=reach n=%0d scale=%.4f expect=lock lock_us=%.3f vctrl_v=%.4f band=%0d cal_fail=%0d fails=%0d",
@@ -318,6 +322,8 @@ module ocaclk7_tb;
     join_any
     disable fork;
     check(cal_fail === 1'b1, "cal_fail rises");
+    repeat (2) @(posedge ref_ctl);  // the checker judges the search on the next edge
+    check(searches >= 1, "the search judged by the invariants' checker");
     check(lock === 1'b0 && locks == 0, "lock never high");
     $display("result case=fbabsent n=%0d cal_fail=%0d cal_fail_us=%.3f locks=%0d fails=%0d", n_set, cal_fail, now_us(), locks,
              fails + chk_errors);
