@@ -1,0 +1,22 @@
+# Real-number models of ocaclk7's blocks
+
+One block a file, SystemVerilog with `real` signals, run in Verilator 5 (`--binary --timing`) and
+Icarus 13 (`-g2012`). Each reads its parameters from the package `ocaclk7_params`
+(`ocaclk7_params.svh`), written by `model/rnmparams.py` from the `model` bench's measurements at a
+corner; the tt copy that the `logic` bench uses is `tb/ocaclk7_params_tt.svh`. Times in ns
+(`timescale 1ns / 1fs`).
+
+| File | Module | Ports | Equation |
+|---|---|---|---|
+| `bias.sv` | `rnm_bias` | `en` → `ibias` (over its settled value) | first order after `en`, τ = `BIAS_START_S`/3 (95 % at `BIAS_START_S`) |
+| `pfd.sv` | `rnm_pfd` | `ref_clk fb_clk` → `up dn` | two flip-flops set by the rising edges, reset by their AND after `PFD_RESET_S`; an edge during the reset is lost |
+| `cp.sv` | `rnm_cp` | `up dn i[5:0] en hold vctrl ibias` → `icp park vpark` | Icp = code × `ICP_LSB` × ibias, up/dn in the ratio `ICP_UPDN_RATIO` about that mean; off within 50 mV of a rail; `hold`: pump off, vctrl parked at `V_HOLD` |
+| `lpf.sv` | `rnm_lpf` | `icp park vpark` → `vctrl` | R + C1 with C2 across, solved exactly at each change of the current (charge grows as I·t, the difference of the capacitors' voltages relaxes to I·R·C1/(C1+C2) with τ = R·C1·C2/(C1+C2)); parked: C2 at the level, C1 follows through R; sampled every 50 ps between events |
+| `vco.sv` | `rnm_vco` | `vctrl b[3:0] hold ibias band_scale dtemp` → `outp outn` | f = band cubic in vctrl − `V_MID` (`band_fit`), on along the edge slope outside the window, × (0.95·leg + 0.05), the fixed leg's share (DR-8); leg follows ibias with `BIAS_TAU_S`, or `BYPASS_TAU_S` while `hold` is high (DR-15), from 0 (pbf starts at vdd); × (1 + `FINE_DRIFT_PCT_PER_20C`/100 · dtemp/20); `band_scale` moves the whole table for a bench |
+| `clkbuf.sv` | `rnm_clkbuf` | `inp inn` → `out` | out = inp > inn; its constant delay sits inside the loop and moves no edge the PFD sees in lock |
+| `mmd.sv` | `rnm_mmd` | `clk p[3:0] ext` → `fb` | N = 16 + p (ext = 1) or 8 + p[2:0]; fb rises every N clock edges, two clocks wide; N taken at each period's start |
+
+`tb/rnm_unit_tb.sv` drives each model alone with inputs whose answers are known (tests/test_rnm.py).
+The loop around the real logic, its cases and the specification's two invariants as assertions are
+in `tb/` (`tb/logic.py`, the `logic` bench); `model/rnmrun.py` runs the cold start at each N for the
+`model` bench.
