@@ -1,9 +1,7 @@
-* cp bench: pump currents, up/dn mismatch, leakage, power and charge per lock cycle
-* Bias stand-in: ideal 4 uA into the diodes the bias cell will hold (own supply, not counted).
-* DC: vctrl is an ideal source swept 0.200..0.450 V in 25 mV steps; up = 1 then dn = 1, codes
-* 22, 8 and 63. Leakage: en low with up or dn held high, and en high/hold low with up = dn = 0.
-* Transient: 60 ps up and dn pulses every 4 ns (lock, ideal edges) into 22 pF + 8 kOhm, 0.44 pF.
-* Hold: from vctrl = 0 V, hold high for 1.5 us, then released (filter and pump as above, pump idle).
+* cp bench: pump currents, up/dn mismatch, leakage, power, charge per lock cycle, and hold
+* The bias is a stand-in: ideal 4 uA into the two interface diodes on a supply of their own, so its
+* power is not counted. vctrl is held by an ideal source through rsrc (1 mOhm) for the DC sweeps;
+* the transients raise rsrc to 1 TOhm and let the pump drive the filter.
 .include ../cells/cp.sp
 vdd vdd 0 {vdd}
 vdb vdb 0 {vdd}
@@ -11,7 +9,8 @@ ib1 pbias 0 4u
 Nbp pbias pbias vdb vdb pmos_lvt nfin=2 l=40n
 ib2 vdb nbias 4u
 Nbn nbias nbias 0 0 nmos_lvt nfin=2 l=40n
-* logic levels: s* are 0/1 controls, scaled to 0/vdd
+* logic levels: s* are 0/1 controls, scaled to 0/vdd; up and dn pulse for 50 ps every 4 ns in the
+* lock transient (ideal edges, in phase)
 vsup sup 0 dc 0 pulse(0 1 1n 10p 10p 50p 4n)
 vsdn sdn 0 dc 0 pulse(0 1 1n 10p 10p 50p 4n)
 vsen sen 0 dc 1

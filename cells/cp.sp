@@ -1,9 +1,8 @@
 * cp: current-steering charge pump with a 6-bit current DAC (ocaclk7)
-* Each DAC bit and reference is a bank of separate 1-unit instances, because a device's threshold
-* offset does not shrink with its size here: a bank of n averages n offsets, a single m=2^k instance
-* keeps one. The replica servo (A1) equalises only the replica's source and sink, so the main branch
-* matches it through those banks alone. en low or hold high steers both currents into the dump node
-* with the sources kept running (the servo stays settled); hold also parks vctrl through A3.
+* A device's threshold offset does not shrink with its size here, so every DAC bit and reference is
+* a bank of separate unit instances (a bank of n averages n offsets; one m=2^k line keeps one). The
+* replica servo A1 equalises only the replica's source and sink: the main branch matches it through
+* those banks alone. en low or hold high steers both currents into dump, the sources kept running.
 .subckt cp up upb dn dnb i0 i1 i2 i3 i4 i5 en hold vctrl pbias nbias vdd vss
 
 * ---- control: act = en & !hold ---------------------------------------------------------------

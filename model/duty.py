@@ -22,10 +22,14 @@ from spice import F_TARGET, SETTLE_OPTIONS, Failed, code_bits, emit, inner_nodes
 import pump
 
 SEEDS = 20
-LONG_PERIODS = 40   # the matched run that settles clkbuf's coupling (doc/notes/clkbuf-bench-settling.md)
+LONG_PERIODS = 32   # the matched run that settles clkbuf's coupling (doc/notes/clkbuf-bench-settling.md)
 SKIP = 2            # periods let go in a seed's run
-READ = 4            # periods of clk_out read in a seed's run
-STEP = 2e-12        # largest step: 100 a period at 5 GHz; edges are read to a small part of it
+READ = 3            # periods of clk_out read in a seed's run (the divider's load alternates)
+STEP = 4e-12        # largest step: 50 a period at 5 GHz (the truncation-error control cuts it at edges)
+# gear: trapezoidal runs of the divider aborted (doc/notes/div-trap-abort.md); a charge tolerance of
+# 1e-16 C halves the run against 1e-18 and moved the duty by 0.03 % (tt); a run that stops short is
+# made again at 1e-18
+DUTY_OPTIONS = (".options method=gear chgtol=1e-16", SETTLE_OPTIONS)
 
 DECK = """
 vsup vdd 0 {{vdd}}
@@ -86,6 +90,22 @@ def extremes(per_seed):
     return float(np.min(per_seed[low])), low, float(np.max(per_seed[high])), high
 
 
+def settled(series, first=8, width=3):
+    """The value a series settling as one decaying exponential (one value a period) tends to: the
+    means of three windows of `width` values, equally spaced from index `first`, through Aitken's
+    delta-squared, c - (c - b)^2 / ((c - b) - (b - a)). A series that no longer shrinks its steps
+    (settled, or noise) gives its last window's mean. Failed if too short for three windows."""
+    x = np.asarray(series, dtype=float)
+    spacing = (len(x) - width - first) // 2
+    if x.ndim != 1 or spacing < width or not np.all(np.isfinite(x)):
+        raise Failed("settled: too short a series for three windows")
+    a, b, c = (x[first + k * spacing:first + k * spacing + width].mean() for k in range(3))
+    d1, d2 = b - a, c - b
+    if d1 == 0 or d2 / d1 <= 0 or d2 / d1 >= 1:
+        return float(c)
+    return float(c - d2 ** 2 / (d2 - d1))
+
+
 def bias_and_trips(runner, cells, name):
     """pbias (ring.bias_point) and the clkbuf receivers' trip levels: the same operating point, in
     which each AC-coupled gate sits at its own inverter's trip (Rf carries no DC)."""
@@ -109,36 +129,54 @@ def run(runner, name, band, vctrl, vpb, gates, periods, cells=None):
     receivers = ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in gates.items()) if gates else ""
     bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(band)))
     body = DECK.format(vpb=vpb, vctrl=vctrl, bands=bands, start=ring.ring_start(band, runner.vdd), receivers=receivers,
-                       hold=hold, options=SETTLE_OPTIONS, step=STEP, stop=periods / F_TARGET, name=name)
-    runner.run(name, body, cells=cells)
-    return wrdata(runner.dir / f"{name}.txt", 5)
+                       hold=hold, options="OPTIONS", step=STEP, stop=periods / F_TARGET, name=name)
+    for k, options in enumerate(DUTY_OPTIONS):
+        tag = name if k == 0 else f"{name}_fine"
+        try:
+            runner.run(tag, body.replace("OPTIONS", options).replace(f"wrdata {name}.txt", f"wrdata {tag}.txt"), cells=cells)
+            return wrdata(runner.dir / f"{tag}.txt", 5)
+        except Failed as error:
+            if k == len(DUTY_OPTIONS) - 1:
+                raise
+            print(f"run {tag} stopped short ({str(error)[:100]}); again with {DUTY_OPTIONS[k + 1]}")
+
+
+HOLD_SHARE = 130.0 / 280.0  # hold's divider in cells/cp.sp (R2 / (R1 + R2)): the search's level by design
 
 
 def duty_bench(runner, seeds=SEEDS):
-    band, v_lock, kv, _ = pump.lock_point(runner)
+    # the search's level by design: the duty bench's netlist holds the ring's cells, not the pump
+    band, v_lock, kv, _ = pump.lock_point(runner, v_search=HOLD_SHARE * runner.vdd)
     emit("band", band, "the band the search keeps for 5 GHz (matched netlist)")
     emit("v_lock", v_lock, "vctrl at 5 GHz in that band, V")
-    # the matched run: clkbuf's coupling settled over LONG_PERIODS; each gate's level at the start's
-    # instant (outp - outn rising through zero, as the ring's start has it) less its trip level
+    # the matched run from the operating point, LONG_PERIODS long; each coupling capacitor's voltage
+    # (ring phase less receiver gate) at the instants outp - outn rises through zero, as the ring's
+    # start has it, against the receiver's trip level (its gate's operating point)
     vpb, trips = bias_and_trips(runner, None, "duty_bias_op")
     t, (clk, outp, outn, ga, gb) = run(runner, "duty_long", band, v_lock, vpb, None, LONG_PERIODS)
     zero = rises(t, outp - outn, 0.0)
-    late = zero[zero > (LONG_PERIODS - 6) / F_TARGET]
-    if len(late) < 3:
-        raise Failed("the matched run has too few periods to read the settled gates")
-    offset = {"xbuf.ga": float(np.mean(np.interp(late, t, ga))) - trips["xbuf.ga"],
-              "xbuf.gb": float(np.mean(np.interp(late, t, gb))) - trips["xbuf.gb"]}
-    settled = duties(t, clk, runner.vdd / 2, start=(LONG_PERIODS - 8) / F_TARGET)
-    emit("duty_matched_pct", float(np.mean(settled)), f"matched netlist, settled (run duty_long, last periods)")
-    short = run(runner, "duty_short0", band, v_lock, vpb, {n: trips[n] + offset[n] for n in offset}, SKIP + READ + 1)
+    start = ring.start_levels(band, runner.vdd)
+    # at ss the coupling is still moving after LONG_PERIODS (Rf Cc is longer there): each capacitor's
+    # voltage and the duty are taken where their exponential settling tends (settled)
+    cap = {"xbuf.ga": settled(np.interp(zero, t, outp - ga)), "xbuf.gb": settled(np.interp(zero, t, outn - gb))}
+    offset = {"xbuf.ga": start["outp"] - cap["xbuf.ga"] - trips["xbuf.ga"],
+              "xbuf.gb": start["outn"] - cap["xbuf.gb"] - trips["xbuf.gb"]}
+    long_duty = duties(t, clk, runner.vdd / 2)
+    settled_duty = settled(long_duty)
+    emit("duty_matched_pct", settled_duty, f"matched netlist, settled (run duty_long: {long_duty[-1]:.3f} % at its last period, "
+                                           "the rest of its exponential settling added)")
+    short = run(runner, "duty_short0", band, v_lock, vpb, {n: trips[n] + offset[n] for n in offset}, SKIP + READ + 1.5)
     check = duties(short[0], short[1][0], runner.vdd / 2, start=SKIP / F_TARGET)
     emit("duty_short_matched_pct", float(np.mean(check)), "matched netlist, the seeds' short start (run duty_short0)")
+    if abs(np.mean(check) - settled_duty) > 0.25:
+        raise Failed(f"the seeds' short start gives {np.mean(check):.2f} % on the matched netlist against "
+                     f"{settled_duty:.2f} % settled: their duties would not be the settled ones")
     per_seed = {}
     for seed in range(1, seeds + 1):
         cells = pump.seed_cells(runner, seed)
         vpb_s, trips_s = bias_and_trips(runner, cells, f"duty_bias_op_mm{seed}")
         t, (clk, *_) = run(runner, f"duty_mm{seed}", band, v_lock, vpb_s,
-                           {n: trips_s[n] + offset[n] for n in offset}, SKIP + READ + 1, cells=cells)
+                           {n: trips_s[n] + offset[n] for n in offset}, SKIP + READ + 1.5, cells=cells)
         per_seed[seed] = duties(t, clk, runner.vdd / 2, start=SKIP / F_TARGET)
     low, s_low, high, s_high = extremes(per_seed)
     emit("duty_min_pct", low, f"least period's duty of clk_out over {seeds} seeds (seed {s_low})")

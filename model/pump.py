@@ -130,13 +130,14 @@ def hold_sigma(runner, seeds=20):
 
 # ---- the pump bench: the reference spur in lock ------------------------------------------------
 
-def lock_point(runner, target=F_TARGET, delta=0.010):
+def lock_point(runner, target=F_TARGET, delta=0.010, v_search=None):
     """The ring at its lock point for `target`: the band the search keeps (ring.find_band, at hold's
-    level), vctrl there by a straight line through the search point and the window edge beyond the
+    level: hold_level's operating point unless v_search is given), vctrl there by a straight line through the search point and the window edge beyond the
     target, then Kv (Hz/V) from two ring points delta either side of it, and vctrl again from them.
     Returns (band, v_lock, kv, f_search)."""
-    v_search = hold_level(runner)
-    emit("hold_v", v_search, "hold's level of vctrl, where the search counts (DC)")
+    if v_search is None:
+        v_search = hold_level(runner)
+        emit("hold_v", v_search, "hold's level of vctrl, where the search counts (DC)")
     band, measured = ring.find_band(runner, target, v_search=v_search)
     f_search = measured[band]
     v_edge = WINDOW[1] if f_search < target else WINDOW[0]
@@ -265,3 +266,27 @@ def pump_bench(runner):
     emit("spur_dbc", spur_dbc(kv, v1), "20 log10(Kv V1 / (2 fref))")
     emit("pump_cpu_s", sum(runner.seconds.values()), "the bench's ngspice seconds")
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
+
+
+def spread(runner, seeds=20):
+    """Icp at code 22 and the hold level over fixed seeds of the specification's mismatch (DR-16,
+    DR-19), operating points only; run by hand (python3 model/pump.py --corner C --dir D), its
+    figures recorded in doc/notes/cp-bank-averaging.md."""
+    i_up, i_dn = icp_seeds(runner, seeds=seeds)
+    mean = 0.5 * (i_up + i_dn)
+    emit("icp_mm_min_ua", mean.min() * 1e6, f"code 22 at {V_MID} V, mean of up and dn, least of {seeds} seeds")
+    emit("icp_mm_max_ua", mean.max() * 1e6, f"greatest of {seeds} seeds")
+    emit("icp_mm_sigma_pct", 100 * mean.std(ddof=1) / mean.mean(), "1 sigma")
+    emit("updn_mm_max_pct", 100 * np.max(np.abs(i_up - i_dn) / mean), f"worst |up - dn| / mean of {seeds} seeds")
+    emit("hold_v", hold_level(runner), "hold's level, no mismatch")
+    emit("hold_mm_sigma_mv", hold_sigma(runner, seeds) * 1e3, f"its spread over {seeds} seeds, 1 sigma")
+
+
+if __name__ == "__main__":
+    import argparse
+    from spice import Runner
+    parser = argparse.ArgumentParser(description="Icp and the hold level under mismatch at one corner")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--dir", required=True)
+    parser.add_argument("--wire")
+    spread(Runner(parser.parse_args()))

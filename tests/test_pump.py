@@ -111,3 +111,17 @@ def test_garbled_duty_inputs_fail():
         duty.duties(t, bad, 0.35)
     with pytest.raises(Failed):
         duty.extremes({})
+
+
+def test_settled_finds_where_an_exponential_tends():
+    k = np.arange(32)
+    assert duty.settled(50.0 + 2.0 * 0.9 ** k) == pytest.approx(50.0, abs=1e-6)
+    assert duty.settled(50.0 - 2.0 * 0.9 ** k) == pytest.approx(50.0, abs=1e-6)  # from below too
+    assert duty.settled(50.0 + 2.0 * 0.9 ** k) != pytest.approx(50.0 + 2.0 * 0.9 ** 31, abs=1e-3)  # not its last value
+
+
+def test_settled_of_a_settled_or_noisy_series_is_its_last_window():
+    x = np.array([50.2, 50.1] * 16)
+    assert duty.settled(x) == pytest.approx(np.mean(x[28:31]), abs=1e-9)  # windows at 8, 18, 28
+    with pytest.raises(Failed):
+        duty.settled(np.ones(12))

@@ -1,4 +1,4 @@
-# cp: up/dn mismatch under the specification's device mismatch (open)
+# cp: up/dn mismatch under the specification's device mismatch
 
 **Seen.** Scratch script `mc.py`: `cells/cp.sp` with a seeded delvtrand (σ 10 mV, seeds 1..20) on
 every transistor, DC sweep of `dc.sp` (code 22, vctrl 0.20..0.45 V). Worst |Iup − Idn| / mean over
@@ -15,11 +15,10 @@ not the main branch against the replica. Everything else is small: reference dio
 move Iup and Idn together (±25 %, which is Icp's absolute error, not mismatch); A1's devices
 ±0.5 %; the switches ±0.1 %.
 
-**Fix.** Open. Strong inversion is not available in 0.20 V of headroom (with ideal resistor
-degeneration the floor is about σVt / 0.15 V ≈ 7 % a source). What removes the main-to-replica term
-is a servo that uses the main source and sink themselves (their balance into the dump node while
-both are steered there), which needs a way to keep its trim when one side is held on (DC tests,
-long acquisition pulses); or a trim. The absolute spread of Icp (about ±25 % σ at tt) enters the
-loop's Icp·R·Kv/N window.
-Note: `model/mismatch.py` appends delvtrand at the end of the line, after an inline `$` comment,
-where ngspice ignores it; these runs strip the comments first.
+**Fix.** Strong inversion is not available in 0.20 V of headroom; the bits and references became
+banks of separate instances, the NMOS side lightly degenerated (cp-bank-averaging.md). The
+main-to-replica term now averages over each bit's units: worst |up − dn| over 20 seeds at tt went
+from 79.5 % to 18.8 % of the mean (pump and bias mismatch together); a servo on the main branch
+itself, or a trim, would remove it and is not built.
+Note: at the time `model/mismatch.py` appended delvtrand after an inline `$` comment, where ngspice
+ignores it; these runs stripped the comments first (the tool now puts it before the comment).
