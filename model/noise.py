@@ -11,19 +11,26 @@ n, fref Hz) or a dict:
     "pll_power_w" the PLL's power at 5 GHz (W), for the PLL's figure of merit (default: ring and buffer only)
 The dict returned holds every printed figure (name: number) and the spectra (f, L by source).
 
+.noise runs on ngspice's default sparse solver (KLU breaks .noise).
+
 Sources, each as its single-sideband phase noise L(f) at the output (rad^2/Hz / 2, printed as dBc/Hz):
 - ring: Hajimiri's relation through the impulse sensitivity function (ISF). One transient of the
-  ring at the corner's band and vctrl kicks outp with K small charges of alternating sign spread
-  over one period, three periods apart; each kick's phase step comes from the zero crossings of
-  outp - outn 1.5 to 3 periods after it, against a smooth fit of the free ring's slow drift (the
-  alternating sign keeps the ISF's mean apart from that drift). With g(x) = dphi/dq (rad/C):
+  ring at the corner's band and vctrl kicks outp with 24 charges of 2 fC, alternating in sign, spread
+  over one period and three periods apart. The zero crossings of outp - outn from 1.8 periods after
+  each kick are fitted as the kicks' steps, a Fourier series of the kick's phase (mean and six
+  harmonics) times its sign, on top of a smooth polynomial of the free ring's slow drift; the
+  alternating sign keeps the ISF's mean apart from that drift. (Checked once at tt against a second,
+  kick-free run: the fitted steps' rms within 2 %, their mean within 5 %.) With g(x) = dphi/dq (rad/C):
       dphi/dt = g(w0 t) i(t)  ->  S_dphi(f) = mean(g^2 S_w) - mean(g sqrt(S_w))^2 + mean(g sqrt(S(f)))^2
   where S(x, f) is the node's short-circuit noise current (A^2/Hz) from .noise with the ring's nodes
   held at phase x of the cycle (S_w its white part, at 1 GHz), summed over the six ring nodes (each
   sees the same ISF a sixth of a period on). The ring's supply node vring sees the two legs' noise
   and the stages' supply current: a current into vring is a frequency modulation, dw/dI = 2 pi Kv /
-  (dI_fine/dvctrl). L = S_dphi / (2 (2 pi f)^2), shaped by the loop's 1/(1+G).
+  (dI_fine/dvctrl). L = S_dphi / (2 (2 pi f)^2), shaped by the loop's 1/(1+G). The 1/f^3 corner is
+  where S_dphi reaches twice its value at 100 MHz.
   Gamma(x) = g(x) q_max, q_max = C_node V_swing (C_node from an AC solve at the same held points).
+- Rpb, the bias filter's own resistor: 4kTR in series with pbias, into vring through Cpb and the
+  fixed leg (the AC transfer from pbias), taken out of vring's .noise and printed as a line of its own.
 - filter resistor: 4kTR through the loop's transfer; free-running, L = 2kTR (Kv/f)^2.
 - pump: its noise current into vctrl with both halves on (.noise), times the share of the reference
   period both are on in lock, through (2 pi N / Icp) G/(1+G).
@@ -41,7 +48,7 @@ import re
 
 import numpy as np
 
-from spice import F_TARGET, FREF, OPTIONS, Failed, code_bits, emit, wrdata
+from spice import F_TARGET, OPTIONS, Failed, code_bits, emit, wrdata
 
 K_BOLTZMANN = 1.380649e-23
 F_LO, F_HI = 100e3, 100e6          # the specification's integration band (Hz)
@@ -308,6 +315,13 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
+def sparse_only(log, name):
+    """A .noise run must not have used KLU (it breaks .noise); ngspice names its solver in the log."""
+    if re.search(r"(?i)using\s+klu", log):
+        raise Failed(f"{name} ran .noise on KLU, which breaks .noise: use the default sparse solver")
+    return log
+
+
 def printed(log, name):
     match = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
     if not match:
@@ -391,7 +405,7 @@ def ring_noise(runner, code, vctrl, vpb, kv):
     swing = float(wave["outp"][span].max() - wave["outp"][span].min())
 
     rpb = filter_resistor(runner)
-    log = runner.run("noise_held", held_deck(code, vctrl, vpb, points))
+    log = sparse_only(runner.run("noise_held", held_deck(code, vctrl, vpb, points)), "noise_held")
     c_node = np.array([printed(log, f"c_node_{j}") for j in range(POINTS)])
     if not np.all(c_node > 0):
         raise Failed(f"outp's capacitance came out {c_node} F at the held points")
@@ -447,14 +461,14 @@ def jitter_budget(runner, loop_params):
 
     ring = ring_noise(runner, code, vctrl, vpb, p.kv)
     fz, yz = pbias_to_vring(runner)
-    log = runner.run("noise_bias", held_deck(code, vctrl, vpb, ring["points"][:1], with_bias=True))
+    log = sparse_only(runner.run("noise_bias", held_deck(code, vctrl, vpb, ring["points"][:1], with_bias=True)), "noise_bias")
     pbias, nbias = printed(log, "v(pbias)"), printed(log, "v(nbias)")
     fb, vb = read_spectrum(runner.dir / "bias_pbias.txt")
     icode = int(round(params.get("icode", p.icp / 1e-6)))
     if not 0 < icode < 64:
         raise Failed(f"pump code {icode} out of 1..63")
     codes = "\n".join(f"vi{k} i{k} 0 {{{(icode >> k) & 1}*vdd}}" for k in range(6))
-    runner.run("noise_pump", PUMP.format(pbias=pbias, nbias=nbias, codes=codes, vctrl=vctrl, grid=NOISE_GRID))
+    sparse_only(runner.run("noise_pump", PUMP.format(pbias=pbias, nbias=nbias, codes=codes, vctrl=vctrl, grid=NOISE_GRID)), "noise_pump")
     fp, ip = read_spectrum(runner.dir / "pump_noise.txt")
 
     f = np.logspace(math.log10(F_LO), math.log10(F_HI), 601)
@@ -552,9 +566,11 @@ def plot(csv_path, png_path, title=""):
     if data.ndim != 2 or data.shape[1] != len(header) or header[0] != "f_hz":
         raise Failed(f"{csv_path} is not a phase-noise CSV of this module")
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    assumed = ("reference_dbc", "pfd_dbc", "divider_dbc")
     for k, name in enumerate(header[1:], start=1):
-        style = dict(color="k", lw=2) if name == "total_dbc" else dict(ls=":" if name == "ring_free_dbc" else "-", lw=1)
-        ax.semilogx(data[:, 0], data[:, k], label=name.replace("_dbc", ""), **style)
+        style = dict(color="k", lw=2) if name == "total_dbc" else dict(ls=":" if name == "ring_free_dbc" else "--" if name in assumed else "-", lw=1)
+        label = name.replace("_dbc", "") + (" (assumed)" if name in assumed else "")
+        ax.semilogx(data[:, 0], data[:, k], label=label, **style)
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("L(f) at 5 GHz (dBc/Hz)")
     ax.set_ylim(-170, -70)

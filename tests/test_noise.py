@@ -168,3 +168,9 @@ def test_budget_refuses_a_loop_not_at_5_ghz():
         noise.unpack({"loop": loop.Loop(icp=22e-6, r=8e3, c1=22e-12, c2=0.44e-12, kv=4e9, n=16)})
     with pytest.raises(Failed):
         noise.unpack({"band": 6})
+
+
+def test_a_noise_run_on_klu_is_refused():
+    assert noise.sparse_only("Using SPARSE 1.3 as Direct Linear Solver", "x")
+    with pytest.raises(Failed):
+        noise.sparse_only("Using KLU as Direct Linear Solver", "x")
