@@ -257,3 +257,33 @@ def test_band_fit_from_table(tmp_path):
     (tmp_path / "v.csv").write_text(text.replace("f_at_0.2000V_hz", "f_at_xV_hz"))
     with pytest.raises(ValueError):
         rnmparams.band_fit_from_table(tmp_path / "v.csv")
+
+
+# ---- the invariants' checker: a sound search passes, each broken one is caught ----------------
+
+@pytest.fixture(scope="module")
+def checks(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("checks")
+    params = rnmparams.write(folder / "ocaclk7_params.svh", known())
+    vvp = folder / "c.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "checks_stimulus", "-o", str(vvp), str(params),
+                    str(ROOT / "tb" / "ocaclk7_checks.sv"), str(ROOT / "tests" / "cases" / "checks_stimulus.sv")],
+                   check=True, capture_output=True, text=True, timeout=60)
+
+    def run_case(case):
+        done = subprocess.run(["vvp", "-n", str(vvp), f"+case={case}"], capture_output=True, text=True, timeout=60)
+        found = [line.split() for line in done.stdout.splitlines() if line.startswith("errors = ")]
+        assert done.returncode == 0 and len(found) == 1, done.stdout + done.stderr
+        return int(found[0][2]), int(found[0][5])
+    return run_case
+
+
+@pytest.mark.parametrize("case", ["good", "failgood"])
+def test_checks_sound_search_passes(checks, case):
+    assert checks(case) == (0, 1)
+
+
+@pytest.mark.parametrize("case", ["uneven", "notbinary", "kept", "wrap", "failunexpected", "failmissed", "window"])
+def test_checks_broken_invariant_caught(checks, case):
+    errors, searches = checks(case)
+    assert errors >= 1 and searches == 1
