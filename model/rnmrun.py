@@ -6,9 +6,9 @@ bench, tb/ocaclk7_tb.sv: the builds and runs that tb/logic.py and the model benc
 
 A cold start from reset at each N with the parameters of params_path (a file of rnmparams.write), in
 Icarus (a build takes a second, each N a few): lock_s is the later of the last rise of `lock` and the
-last reference edge whose phase error at the PFD was 20 ps or more, from the release of reset;
-float("inf") when the loop is not locked after 8 us. vctrl_v, band, cal_fail and icode are the
-state 1 us after lock (or at 8 us). Raises spice.Failed when a build or run fails or prints no result.
+last divided edge whose phase error at the PFD was 20 ps or more, from the release of reset;
+float("inf") when the loop is not locked after 8 us. A run ends 1 us after that time (the models are
+noiseless) or at 8 us; vctrl_v, band, cal_fail and icode are the state at its end. Raises spice.Failed when a build or run fails or prints no result.
 """
 
 import math

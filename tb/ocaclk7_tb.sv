@@ -207,7 +207,6 @@ module ocaclk7_tb;
   task automatic case_reach();
     real waited, t_lock, t_fail;
     logic [3:0] band_fail;
-    logic lock_at, lol_at;
     int changes;
     start(n_set);
     if (expect_fail_i != 0) begin
@@ -221,8 +220,6 @@ module ocaclk7_tb;
       repeat (2) @(posedge ref_ctl);  // the checker judges the search on the next edge
       check(searches >= 1, "the search judged by the invariants' checker");
       band_fail = band;
-      lock_at = lock;
-      lol_at = lol;
       check(band_fail == (n_set >= 16 ? 4'd0 : 4'd15), $sformatf("code parked at the end stop (%0d)", band_fail));
       changes = 0;
       fork
