@@ -136,12 +136,16 @@ def lock_points(runner, f_hold, v_hold, bands, shape_band, name="ring_lock"):
     locks = {}
     for k, n in enumerate(N_RANGE):
         (b, v1), (_, v2) = pairs[2 * k], pairs[2 * k + 1]
-        f1, f2 = freqs[2 * k], freqs[2 * k + 1]
-        kv = (f2 - f1) / (v2 - v1)
-        if not kv > 0:
-            raise Failed(f"N = {n}: the ring does not speed up with vctrl in band {b} ({f1:.4e}, {f2:.4e} Hz)")
-        locks[n] = (v1 + (n * FREF - f1) / kv, kv)
+        locks[n] = lock_from(n, b, v1, v2, freqs[2 * k], freqs[2 * k + 1])
     return locks, [(b, v, f) for (b, v), f in zip(pairs, freqs)]
+
+
+def lock_from(n, band, v1, v2, f1, f2):
+    """(v_lock, Kv): the straight line through two ring points of one band, at n f_ref."""
+    kv = (f2 - f1) / (v2 - v1)
+    if not kv > 0:
+        raise Failed(f"N = {n}: the ring does not speed up with vctrl in band {band} ({f1:.4e}, {f2:.4e} Hz)")
+    return v1 + (n * FREF - f1) / kv, kv
 
 
 def measure_pairs(runner, pairs, f_about, name):
@@ -269,19 +273,14 @@ def model_bench(runner):
     locks, samples = lock_points(runner, f_hold, v_hold, bands, bands[16])
     fits, shape = band_fits(f_hold, v_hold, samples)
 
-    # the pump at each code the table gives, at each N's lock point
-    icp = {}
-    for code in sorted({table[(n, bands[n])] for n in N_RANGE}):
-        ns = [n for n in N_RANGE if table[(n, bands[n])] == code]
-        i_up, i_dn = pump.icp(runner, code, [locks[n][0] for n in ns], name=f"cp_icp_c{code}")
-        for n, up, dn in zip(ns, i_up, i_dn):
-            icp[n] = (up, dn)
+    # the pump's unit and up/down ratio for the models, at N = 20's code and lock point
     typical = table[(20, bands[20])]
-    lsb = 0.5 * (icp[20][0] + icp[20][1]) / typical
+    up20, dn20 = pump.icp(runner, typical, locks[20][0], name=f"cp_icp_c{typical}_n20")
+    lsb = 0.5 * (up20 + dn20) / typical
 
     # the real-number models' parameters, then the cold start around the real logic
     m = {"corner": runner.corner, "vdd": runner.vdd, "fref": FREF, "window": WINDOW, "v_mid": V_MID,
-         "band_fit": fits, "v_hold": v_hold, "icp_lsb": lsb, "icp_updn_ratio": icp[20][0] / icp[20][1],
+         "band_fit": fits, "v_hold": v_hold, "icp_lsb": lsb, "icp_updn_ratio": up20 / dn20,
          "r": r, "c1": c1, "c2": c2}
     m.update(block_timing(runner, text, scales))
     drift = drift_pct(runner, bands[20], locks[20][0], temp)
@@ -308,13 +307,21 @@ def model_bench(runner):
             raise Failed("the real logic's pump codes differ from rtl/ocaclk7_tables.svh")
         locks, samples = relock(runner, f_hold, v_hold, bands, locks, samples)
 
+    # the pump at each code the table gives for the bands kept, at each N's lock point
+    icp = {}
+    for code in sorted({table[(n, bands[n])] for n in N_RANGE}):
+        ns = [n for n in N_RANGE if table[(n, bands[n])] == code]
+        i_up, i_dn = pump.icp(runner, code, [locks[n][0] for n in ns], name=f"cp_icp_c{code}")
+        for n, up, dn in zip(ns, np.atleast_1d(i_up), np.atleast_1d(i_dn)):
+            icp[n] = (float(up), float(dn))
+
     # the loop at every N, at the corner's R and C and the crossed extremes
     base = {"r": r / scales["rscale"], "c": 1.0 / scales["cscale"]}
     rows = []
     for n in N_RANGE:
         v, kv = locks[n]
         i = 0.5 * (icp[n][0] + icp[n][1])
-        for label, rr, cc in [("corner", r, 1.0)] + [(f"R{rs:+.0%} C{cs - 1:+.0%}".replace("+-", "-"), base["r"] * rs, base["c"] * cs)
+        for label, rr, cc in [("corner", r, 1.0)] + [(f"R {rs - 1:+.0%}, C {cs - 1:+.0%} of nominal", base["r"] * rs, base["c"] * cs)
                                                       for rs, cs in CROSSED]:
             got = loop_figures(i, rr, c1 * cc, c2 * cc, kv, n)
             rows.append({"n": n, "rc": label, "band": bands[n], "code": table[(n, bands[n])], "v": v, "kvf": kv / (n * FREF),
@@ -358,7 +365,7 @@ def model_bench(runner):
         else:
             missing.append(f"the real-number cold start at N = {slowest} did not lock within {8} us")
 
-    mismatch_rows(runner, table, bands, locks, r, c1, c2)
+    mismatch_rows(runner, table, bands, locks, icp, r, c1, c2)
     p20 = loop.Loop(icp=0.5 * (icp[20][0] + icp[20][1]), r=r, c1=c1, c2=c2, kv=locks[20][1], n=20)
     noise_budget(runner, p20, bands[20], locks[20][0], m["pfd_reset_s"], missing)
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
@@ -367,12 +374,24 @@ def model_bench(runner):
 
 
 def relock(runner, f_hold, v_hold, bands, locks, samples):
-    """The lock points again for any N whose band the real logic chose differently from this bench."""
-    redo = [n for n in N_RANGE if samples[2 * (n - 12)][0] != bands[n]]
+    """The lock points again, two ring points each, for the N whose band the real logic chose
+    differently from this bench's search."""
+    measured = {n: samples[2 * k][0] for k, n in enumerate(N_RANGE)}
+    redo = [n for n in N_RANGE if measured[n] != bands[n]]
     if not redo:
         return locks, samples
-    fresh, new = lock_points(runner, f_hold, v_hold, bands, bands[16], name="ring_relock")
-    return fresh, new
+    pairs, about = [], []
+    for n in redo:
+        v = v_hold + math.log(n * FREF / f_hold[bands[n]]) / KVF_GUESS
+        v = min(max(v, WINDOW[0] + LOCK_SPAN), WINDOW[1] - LOCK_SPAN)
+        pairs += [(bands[n], v - LOCK_SPAN), (bands[n], v + LOCK_SPAN)]
+        about += [n * FREF * (1 - KVF_GUESS * LOCK_SPAN)] * 2
+    freqs = measure_pairs(runner, pairs, about, "ring_relock")
+    locks = dict(locks)
+    for k, n in enumerate(redo):
+        (b, v1), (_, v2) = pairs[2 * k], pairs[2 * k + 1]
+        locks[n] = lock_from(n, b, v1, v2, freqs[2 * k], freqs[2 * k + 1])
+    return locks, samples + [(b, v, f) for (b, v), f in zip(pairs, freqs)]
 
 
 def drift_pct(runner, code, v, temp):
@@ -500,18 +519,23 @@ def cold_starts(runner, params, missing):
     return rnmrun.cold_start(params, runner.dir / "rnm", N_RANGE)
 
 
-def mismatch_rows(runner, table, bands, locks, r, c1, c2):
+def mismatch_rows(runner, table, bands, locks, icp, r, c1, c2):
     """bw_mm_min_mhz, bw_mm_max_mhz (DR-16): the bandwidth at N = 12 and 20 over the fixed seeds, from each
-    seed's pump Icp and ring Kv/f (leg current and its slope in vctrl at the lock point)."""
+    seed's pump Icp and ring Kv/f (leg current and its slope in vctrl at the lock point), one ring run
+    and one or two pump runs a seed. The ring's DC current does not depend on the band (the bank's
+    switches carry none), so one run at N = 20's band holds both N's points. Where both N have the same
+    pump code, the seed's Icp at N = 12 is its Icp at N = 20 times the matched pump's ratio of the two
+    (the output's slope in vctrl), icp the matched pump's {n: (i_up, i_dn)}."""
     ends = (12, 20)
     dv = 0.01
-    volts = {n: [locks[n][0] - dv, locks[n][0] + dv] for n in ends}
+    volts = [locks[n][0] + side * dv for n in ends for side in (-1, 1)]
     # the exponent of f in the ring's current, on the matched ring at N = 20's band: measured Kv/f over
     # the DC current's d ln I / dv
-    current = ring_currents(runner, bands[20], volts[20], name="ring_dc_nom")
-    per_ln_i = (math.log(current[1]) - math.log(current[0])) / (2 * dv)
-    exponent = locks[20][1] / (20 * FREF) / per_ln_i
+    current = ring_currents(runner, bands[20], volts, name="ring_dc_nom")
+    exponent = locks[20][1] / (20 * FREF) / kvf_from_currents(1.0, volts[2:], current[2:])
     emit("ring_f_current_exponent", exponent, "d ln f / d ln I of the matched ring at N = 20's lock point")
+    same_code = table[(12, bands[12])] == table[(20, bands[20])]
+    ratio = sum(icp[12]) / sum(icp[20])
     figures = []
     for seed in SEEDS:
         sample, count = mismatch.apply(runner.cells.read_text(), seed)
@@ -519,12 +543,17 @@ def mismatch_rows(runner, table, bands, locks, r, c1, c2):
             raise Failed("the netlist has no transistor to give an offset to")
         path = runner.dir / f"cells_mm{seed}.spice"
         path.write_text(sample)
-        for n in ends:
-            kvf = kvf_from_currents(exponent, volts[n], ring_currents(runner, bands[n], volts[n], cells=path,
-                                                                    name=f"ring_dc_mm{seed}_n{n}"))
+        current = ring_currents(runner, bands[20], volts, cells=path, name=f"ring_dc_mm{seed}")
+        i_seed = {}
+        for n in ((20,) if same_code else ends):
             up, dn = pump.icp(runner, table[(n, bands[n])], locks[n][0], cells=path, name=f"cp_icp_mm{seed}_n{n}")
-            got = loop_figures(0.5 * (up + dn), r, c1, c2, kvf * n * FREF, n)
-            figures.append({"seed": seed, "n": n, "bw_hz": got["bw_hz"], "kvf": kvf, "icp": 0.5 * (up + dn)})
+            i_seed[n] = 0.5 * (up + dn)
+        if same_code:
+            i_seed[12] = i_seed[20] * ratio
+        for k, n in enumerate(ends):
+            kvf = kvf_from_currents(exponent, volts[2 * k:2 * k + 2], current[2 * k:2 * k + 2])
+            got = loop_figures(i_seed[n], r, c1, c2, kvf * n * FREF, n)
+            figures.append({"seed": seed, "n": n, "bw_hz": got["bw_hz"], "kvf": kvf, "icp": i_seed[n]})
     low, bw_min = worst(figures, "bw_hz", min)
     high, bw_max = worst(figures, "bw_hz", max)
     emit("bw_mm_min_mhz", bw_min / 1e6, f"seed {low['seed']}, N = {low['n']}: Icp {low['icp'] * 1e6:.2f} uA, Kv/f {low['kvf']:.3f} /V")
