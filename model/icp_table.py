@@ -1,23 +1,27 @@
 """The pump's table of N and found band, and the band search's end stops, for the logic:
 writes rtl/ocaclk7_tables.svh from a band table of the transistor ring at tt.
 
-    python3 model/icp_table.py TABLE.csv --source "vco bench, tt, <run folder>" [--icp-lsb A] [--out PATH]
+    python3 model/icp_table.py TABLE.csv --source "RUN" [--v-hold V] [--icp-lsb A]
+                               [--corner-params ss/ocaclk7_params.svh --corner-params ff/...] [--out PATH]
 
-TABLE.csv is the vco bench's vco_table.csv: a header, then for each band code 0..15 its frequency (Hz)
-at four vctrl points across the window (columns named f_at_<v>V_hz). Each band becomes the cubic of
+TABLE.csv is the vco bench's vco_table.csv at tt: a header, then for each band code 0..15 its frequency
+(Hz) at four vctrl points across the window (columns named f_at_<v>V_hz). Each band becomes the cubic of
 ring.cubic_through.
 
 The loop gain Icp R (Kv/f) fref has no N in it (DR-18), so each entry follows the ring's Kv/f at that
 N's lock point in that band, never Icp prop. to N: the code is the one whose bandwidth by loop.py's
 equations (R, C1, C2 at their tt values) comes nearest the 8 MHz aim with a phase margin of at least 60
-degrees (DR-10). A band that cannot reach N f_ref within the window takes its Kv/f at the window edge
-nearest to it: the search only keeps such a band at another corner, where the band's offset from its
-tt value stands for the corner.
+degrees (DR-10). The band tt's search keeps for N takes tt's Kv/f at its lock point. The other bands
+are kept for N only at other corners, and the band's offset from tt's tells them apart: with the model
+bench's parameter files of ss and ff, the band each corner keeps for N takes that corner's Kv/f at its
+lock point, and the bands between take Kv/f interpolated in the offset; with tt alone, a band takes
+tt's Kv/f at N's lock point, or at the window edge nearest to it.
 
 End stops (DR-7), judged on the 128-cycle count of fb edges at hold's level of vctrl, c = 128 f(v_hold) /
 (N f_ref): N is within code 0's reach while f(0.45 V) >= N f_ref, i.e. c >= 128 f0(v_hold) / f0(0.45 V);
 REACH_FAST_MIN is that bound, rounded down (a count one short is still read as reachable). Likewise N is
-within code 15's reach while c <= 128 f15(v_hold) / f15(0.20 V): REACH_SLOW_MAX, rounded up.
+within code 15's reach while c <= 128 f15(v_hold) / f15(0.20 V): REACH_SLOW_MAX, rounded up. With other
+corners, the most lenient bound over all of them.
 """
 
 import argparse
@@ -44,6 +48,7 @@ ICP_LSB = 1e-6        # the DAC's unit (architecture); the pump bench measures i
 SEARCH_W = 32         # the search's binary steps' window (DR-2)
 COUNT_WINDOW = 128    # the search's final count (DR-2)
 OUT = ROOT / "rtl" / "ocaclk7_tables.svh"
+V_HOLD_TT = 0.4643 * 0.70  # hold's level by design; the pump's operating point gives the measured one
 
 
 def read_band_table(path):
@@ -133,7 +138,7 @@ def kvf_at_lock(fit, n):
     return kvf, v
 
 
-def entries(points, table, icp_lsb=ICP_LSB, corners=()):
+def entries(points, table, icp_lsb=ICP_LSB, corners=(), v_hold=V_HOLD_TT):
     """{(n, band): (code, kvf, v_lock, bw, pm)} for every N of 12..20 and every band.
 
     With tt alone, each band's Kv/f is tt's at N's lock point (at the nearer window edge where the band
@@ -142,10 +147,9 @@ def entries(points, table, icp_lsb=ICP_LSB, corners=()):
     search keeps for N carries that corner's Kv/f at its lock point, and the bands between tt's band and
     it take Kv/f interpolated in the band's offset from tt's; bands beyond the farthest corner keep its."""
     fits = [cubic_through(points, row) for row in table]
-    v_hold_tt = 0.4643 * 0.70
     found = {}
     for n in N_RANGE:
-        home = search([cubic(fit, v_hold_tt) for fit in fits], n)[0]
+        home = search([cubic(fit, v_hold) for fit in fits], n)[0]
         anchors = {0: kvf_at_lock(fits[home], n)[0]}
         for corner_fits, v_hold in corners:
             band = search([cubic(fit, v_hold) for fit in corner_fits], n)[0]
@@ -164,11 +168,13 @@ def entries(points, table, icp_lsb=ICP_LSB, corners=()):
     return found
 
 
-def reach(points, table, v_hold):
-    """(REACH_FAST_MIN, REACH_SLOW_MAX) in counts of 128 reference cycles (see the module's text)."""
-    fast, slow = cubic_through(points, table[0]), cubic_through(points, table[-1])
-    fast_min = math.floor(COUNT_WINDOW * cubic(fast, v_hold) / cubic(fast, WINDOW[1]))
-    slow_max = math.ceil(COUNT_WINDOW * cubic(slow, v_hold) / cubic(slow, WINDOW[0]))
+def reach(points, table, v_hold, corners=()):
+    """(REACH_FAST_MIN, REACH_SLOW_MAX) in counts of 128 reference cycles (see the module's text). With
+    other corners' (band cubics, v_hold), the most lenient bound of all: the logic's end stops are fixed,
+    and a false cal_fail for a reachable N at any corner is the failure DR-7 names."""
+    rings = [([cubic_through(points, row) for row in table], v_hold)] + list(corners)
+    fast_min = min(math.floor(COUNT_WINDOW * cubic(fits[0], vh) / cubic(fits[0], WINDOW[1])) for fits, vh in rings)
+    slow_max = max(math.ceil(COUNT_WINDOW * cubic(fits[-1], vh) / cubic(fits[-1], WINDOW[0])) for fits, vh in rings)
     return fast_min, slow_max
 
 
@@ -220,14 +226,24 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("table", help="the vco bench's vco_table.csv at tt")
     parser.add_argument("--source", required=True, help="the run that made the table (bench, corner, folder, commit)")
-    parser.add_argument("--v-hold", type=float, default=0.4643 * 0.70, help="hold's level of vctrl at tt (V)")
+    parser.add_argument("--v-hold", type=float, default=V_HOLD_TT, help="hold's level of vctrl at tt (V)")
     parser.add_argument("--icp-lsb", type=float, default=ICP_LSB, help="the pump DAC's unit at tt (A)")
+    parser.add_argument("--corner-params", action="append", default=[],
+                        help="the model bench's ocaclk7_params.svh at another corner (ss, ff): its band cubics and hold level")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args()
     try:
         points, table = read_band_table(args.table)
-        found = entries(points, table, args.icp_lsb)
-        fast_min, slow_max = reach(points, table, args.v_hold)
+        corners = []
+        for path in args.corner_params:
+            import rnmparams
+            try:
+                m = rnmparams.read(path)
+            except (OSError, ValueError) as error:
+                raise Failed(f"{path}: {error}") from None
+            corners.append(([np.array(row) for row in m["band_fit"]], m["v_hold"]))
+        found = entries(points, table, args.icp_lsb, corners, args.v_hold)
+        fast_min, slow_max = reach(points, table, args.v_hold, corners)
     except Failed as error:
         print(f"icp_table.py: FAILED: {error}", file=sys.stderr)
         return 1

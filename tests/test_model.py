@@ -350,3 +350,58 @@ def test_model_bench_on_fakes_prints_its_rows_and_fails_on_what_is_missing(tmp_p
     assert values["window_margin_mv"] == pytest.approx(values["window_margin_raw_mv"] - 15.0, abs=1e-6)
     assert values["drift_margin_mv"] < values["window_margin_mv"]
     assert "sigma" not in str(failed.value)
+
+
+def test_icp_table_follows_a_corner_with_lower_kv_over_f(tmp_path):
+    # ss's ring 20 % slower with half the Kv/f: N's band there is three codes faster, and its entry asks
+    # for about twice tt's current; bands between take codes between
+    points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv", kvf=0.9))
+    ss = [np.array(ring_fit(0.8 * 8.0e9 / 1.08 ** code, 0.45)) for code in range(16)]
+    plain = icp_table.entries(points, table, v_hold=0.325)
+    found = icp_table.entries(points, table, corners=[(ss, 0.325)], v_hold=0.325)
+    home = icp_table.search([8.0e9 / 1.08 ** c for c in range(16)], 20)[0]
+    away = icp_table.search([0.8 * 8.0e9 / 1.08 ** c for c in range(16)], 20)[0]
+    assert away == home - 3
+    assert found[(20, home)][0] == plain[(20, home)][0]
+    assert found[(20, away)][0] == pytest.approx(2 * plain[(20, home)][0], rel=0.12)
+    assert plain[(20, home)][0] < found[(20, home - 1)][0] < found[(20, away)][0]
+    assert found[(20, home + 2)][0] == plain[(20, home + 2)][0]   # the slow side keeps tt's, no ff given
+
+
+def test_icp_table_end_stops_take_the_most_lenient_corner(tmp_path):
+    points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv", kvf=0.9))
+    wide = [np.array(ring_fit(8.0e9 / 1.08 ** code, 1.2)) for code in range(16)]
+    narrow = [np.array(ring_fit(8.0e9 / 1.08 ** code, 0.6)) for code in range(16)]
+    alone = icp_table.reach(points, table, 0.325)
+    for corners in ([(wide, 0.325), (narrow, 0.325)], [(narrow, 0.325), (wide, 0.325)]):
+        fast_min, slow_max = icp_table.reach(points, table, 0.325, corners)
+        assert fast_min < alone[0] and slow_max > alone[1]
+        import ring
+        assert fast_min == math.floor(128 * ring.cubic(wide[0], 0.325) / ring.cubic(wide[0], 0.45))
+        assert slow_max == math.ceil(128 * ring.cubic(wide[15], 0.325) / ring.cubic(wide[15], 0.20))
+
+
+def ring_fit(f_mid, kvf):
+    """A cubic (x = v - 0.325) through f_mid exp(kvf x) at four window points."""
+    import ring
+    points = np.linspace(0.20, 0.45, 4)
+    return ring.cubic_through(points, [f_mid * math.exp(kvf * (v - 0.325)) for v in points])
+
+
+def test_read_svh_refuses_a_partial_table(tmp_path):
+    points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv"))
+    text = icp_table.svh(icp_table.entries(points, table), 116, 141, "test", 0.325, 1e-6)
+    whole = tmp_path / "whole.svh"
+    whole.write_text(text)
+    found, fast_min, slow_max = icp_table.read_svh(whole)
+    assert len(found) == 144 and (fast_min, slow_max) == (116, 141)
+    import re
+    zero = re.sub(r"code = 6'd\d+;", "code = 6'd0;", text, count=1)
+    for bad in (text.replace("{5'd17, 4'd3}", "{5'd17, 4'd3 ", 1), text.replace("unsigned REACH_SLOW_MAX", "unsigned REACH_SLOW", 1), zero):
+        assert bad != text
+        path = tmp_path / "bad.svh"
+        path.write_text(bad)
+        with pytest.raises(spice.Failed):
+            icp_table.read_svh(path)
+    with pytest.raises(spice.Failed):
+        icp_table.read_svh(tmp_path / "none.svh")
