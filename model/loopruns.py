@@ -1,7 +1,9 @@
 """The loop bench's transistor runs (DR-11): run A, the settling run (bias, pfd, cp, lpf on transistors,
 ring and dividers behavioural, fitted at the corner), and run B, ten reference cycles on transistors
-alone, started in lock; and the whole transistor loop, run by hand for its run time."""
+alone, started in lock; the lock test over both (DR-14, DR-17), the comparison of run A's step with
+model/loop.py (step_agreement); and the whole transistor loop, run by hand for its run time."""
 
+import re
 import time
 
 import numpy as np
@@ -9,7 +11,8 @@ import numpy as np
 from spice import (F_TARGET, FREF, ICP_CODE, N_LOOP, OPTIONS, ROOT, SETTLE_OPTIONS, START_TOLERANCE_PS, STEP_PS,
                    V_MID, WINDOW, Failed, code_bits, emit, inner_nodes, ladder, node_voltages, rises, subcircuits,
                    wrdata)
-from ring import cubic_slope, cubic_through, find_band, ring_sweep, solve
+from ring import (cubic_slope, cubic_through, find_band, hold_level, ic_lines, ring_start, ring_sweep, solve,
+                  start_levels)
 
 
 def controls(runner, code, icode=ICP_CODE, n=N_LOOP, cp_en=1):
@@ -46,18 +49,36 @@ def phase_errors(t_ref, t_fb):
     return np.array([t_fb[np.argmin(np.abs(t_fb - x))] - x for x in t_ref])
 
 
-def settling_run(runner, fit, v_start, step_edge=10, stop_ns=600):
+def pfd_reset(prefix):
+    """.ic that starts the PFD's flip-flops cleared, as the PFD's own bench does (benches/pfd.sp):
+    left to the operating point, they sit anywhere, and a set one fires the pump before the first
+    edge (DR-14, doc/notes/loop-run-b-start.md)."""
+    return (f".ic v({prefix}xpfd.rq)=0 v({prefix}xpfd.fq)=0 v({prefix}xpfd.rqb)={{vdd}} "
+            f"v({prefix}xpfd.fqb)={{vdd}}")
+
+
+SETTLE_NS = 450     # run A's length: the filter's slow pole leaves about 5 ps of tail at 400 ns (DR-17)
+STEP_EDGE_A = 10    # run A steps after its tenth reference edge
+# Run A's largest steps: 20 ps between pump events (the behavioural ring and divider are smooth, the
+# transistor front is quiet there; the truncation-error control cuts the step at every edge), then
+# the ladder of smaller steps behind it (doc/notes/loop-run-a-steps.md).
+SETTLE_STEPS = ("20p", "5p", "2p", "1p")
+
+
+def settling_run(runner, fit, v_start, step_edge=STEP_EDGE_A, stop_ns=SETTLE_NS, cp_en=1, steps=SETTLE_STEPS):
     """Run A (DR-11): bias, pfd, cp and lpf on transistors, closed on the behavioural ring and divider
-    fitted at this corner; from lock at v_start, a 100 ps reference phase step after `step_edge` edges."""
+    fitted at this corner; from lock at v_start with the PFD cleared, a 100 ps reference phase step
+    after `step_edge` edges. cp_en = 0 disables the pump (the dead-pump case, tests/cases/)."""
     first = 1e-9
     ph0 = (-(first) * FREF) % 1.0
     body = f"""
 vsup vdd 0 {{vdd}}
-{controls(runner, 0)}
+{controls(runner, 0, cp_en=cp_en)}
 {reference(first, STEP_PS * 1e-12, step_edge)}
 xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl pbias vdd 0 ocaclk7_front
 xring vctrl fb vdd 0 vcodiv_b f0={fit[0]:.6e} k1={fit[1]:.6e} k2={fit[2]:.6e} k3={fit[3]:.6e} vm={V_MID} n={N_LOOP} fref={FREF:.6e} ph0={ph0:.9f} cin=1f
 .ic v(vctrl)={v_start:.6f} v(xfront.xlpf.vz)={v_start:.6f}
+{pfd_reset("xfront.")}
 {SETTLE_OPTIONS}
 .tran STEP {stop_ns}n 0 STEP
 .control
@@ -65,7 +86,8 @@ run
 wrdata settle.txt v(ref_in) v(fb) v(vctrl) v(xfront.xlpf.vz)
 .endc
 """
-    name = ladder(runner, "settle", body, ["benches/behav/vcodiv_b.sp", "cells/ocaclk7_core.sp"], ("5p", "2p", "1p"))
+    name = ladder(runner, "settle", body, ["benches/behav/vcodiv_b.sp", "cells/ocaclk7_core.sp"], steps)
+    print(f"run A = {name}")
     t, (ref, fb, vctrl, vz) = wrdata(runner.dir / f"{name}.txt", 4)
     return t, ref, fb, vctrl, vz
 
@@ -83,6 +105,58 @@ def lock_figures(runner, t, ref, fb, vctrl, cycles=40):
     samples = np.interp(t_ref[-cycles:] - 0.5e-9, t, vctrl)
     move = float(samples.max() - samples.min())
     return (spread <= 5e-12 and move < 2e-3), mean, spread, move, t_ref, errors
+
+
+CORRECTION_A = 0.75   # run A's lock needs at least this share of the step corrected (DR-17)
+SHARE_B = 0.5         # run B's correction and capacitor move, at least this share of run A's (DR-17)
+
+
+def step_figures(t, ref, fb, vz, vdd, step_edge, start=0.0):
+    """Each reference edge's phase error (fb minus ref, s) from `start` on, and the integrating
+    capacitor (vz) half a nanosecond before each edge and 3.5 ns after it (between pump pulses).
+    Edge `step_edge` is the first that the step delays."""
+    t_ref, t_fb = rises(t, ref, vdd / 2), rises(t, fb, vdd / 2)
+    t_ref = t_ref[(t_ref > start - 0.1e-9) & (t_ref + 3.5e-9 <= t[-1])]
+    t_fb = t_fb[t_fb > start - 0.5e-9]
+    if len(t_ref) <= step_edge + 1 or len(t_fb) < len(t_ref):
+        raise Failed(f"the run gave {len(t_ref)} reference and {len(t_fb)} divided edges: too few to judge the step")
+    errors = phase_errors(t_ref, t_fb)
+    return {"t_ref": t_ref, "errors": errors, "vz_before": np.interp(t_ref - 0.5e-9, t, vz),
+            "vz_after": np.interp(t_ref + 3.5e-9, t, vz), "k0": step_edge}
+
+
+def correction(fig, count):
+    """Over the first `count` edges from the first delayed one: how far the phase error came back
+    (last minus first, s; positive is towards lock) and how far the integrating capacitor moved
+    (V, from before the first of those pump pulses to after the last)."""
+    k0 = fig["k0"]
+    if count < 2 or k0 + count > len(fig["errors"]):
+        raise Failed(f"a run has not the {count} edges after its step that the comparison needs")
+    return (float(fig["errors"][k0 + count - 1] - fig["errors"][k0]),
+            float(fig["vz_after"][k0 + count - 1] - fig["vz_before"][k0]))
+
+
+def lock_test(a, b, a_locked, counts, n=N_LOOP, step_s=STEP_PS * 1e-12):
+    """The lock test over runs A and B (DR-14, DR-17). a, b: step_figures of the two runs; a_locked:
+    run A's spread and vctrl test over its last cycles; counts: run B's output clocks a divided period.
+    Returns {name: value} with `locked` and each part of it."""
+    k0a, k0b = a["k0"], b["k0"]
+    tail = a["errors"][-40:]
+    mean_a = float(tail.mean())
+    corr_a = mean_a - float(a["errors"][k0a])            # run A: how much of the step it took back
+    count = len(b["errors"]) - k0b                       # run B's edges from its first delayed one
+    corr_b, dvz_b = correction(b, count)
+    corr_a_same, dvz_a_same = correction(a, count)       # run A over the same edges after its step
+    start_err = float(np.abs(b["errors"][:k0b] - mean_a).max())
+    got = {"corr_a": corr_a, "corr_b": corr_b, "corr_a_same": corr_a_same, "dvz_b": dvz_b, "dvz_a_same": dvz_a_same,
+           "start_err": start_err, "mean_a": mean_a, "edges_b": count}
+    got["settle_locked"] = bool(a_locked and corr_a >= CORRECTION_A * step_s)
+    got["count_ok"] = bool(len(counts) > 0 and all(c == n for c in counts))
+    got["started_ok"] = bool(start_err <= START_TOLERANCE_PS * 1e-12)
+    got["corr_ok"] = bool(corr_a_same > 0 and corr_b >= SHARE_B * corr_a_same)
+    got["dvz_ok"] = bool(dvz_a_same < 0 and dvz_b <= SHARE_B * dvz_a_same)
+    got["locked"] = all(got[k] for k in ("settle_locked", "count_ok", "started_ok", "corr_ok", "dvz_ok"))
+    return got
 
 
 CORE_BODY = """
@@ -171,18 +245,23 @@ def joined_start(runner, code, v, cp_en, name):
         if node.startswith(("xvco.", "xbuf.")) or node in ("outp", "outn"):
             values[f"xcore.{node}"] = volts
     values["clk_out"] = ring["clk_out"]
-    values["xcore.outp"], values["xcore.outn"] = 0.0, runner.vdd  # the kick that starts the ring
+    values.update(start_levels(code, runner.vdd, "xcore."))  # the ring inside its cycle
+    values.update({"xcore.xfront.xpfd.rq": 0.0, "xcore.xfront.xpfd.fq": 0.0,       # the PFD cleared
+                   "xcore.xfront.xpfd.rqb": runner.vdd, "xcore.xfront.xpfd.fqb": runner.vdd})
     values["vctrl"] = values["xcore.xfront.xlpf.vz"] = v
-    lines = [f"v({node})={volts:.6g}" for node, volts in values.items()]
-    return "\n".join(".ic " + " ".join(lines[k:k + 8]) for k in range(0, len(lines), 8)) + "\n" + divider_start(runner)
+    return ic_lines(values) + "\n" + divider_start(runner)
+
+
+CORE_STEPS = ("2p", "1p")  # the core's largest steps: a 4 ps pass stopped at tt (node xbias.ng, doc/notes/loop-core-op.md)
 
 
 def core_run(runner, name, code, v, reference_text, stop, cp_en=1):
-    """One transient of the whole transistor core. Its start is the first of: the core's operating
-    point with vctrl held at v; the same with the divider's inner nodes held at 0 V; the joined
-    operating points of its two halves (uic). Each start is run at a 2 ps and then a 1 ps largest
-    step; the last failure stands (doc/notes/loop-core-op.md)."""
-    plain = f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f} v(xcore.outp)=0 v(xcore.outn)={{vdd}}"
+    """One transient of the whole transistor core, with the PFD cleared and the ring started inside
+    its cycle. Its start is the first of: the core's operating point with vctrl held at v; the same
+    with the divider's inner nodes held at 0 V; the joined operating points of its two halves (uic).
+    Each start is run down the ladder CORE_STEPS; the last failure stands (doc/notes/loop-core-op.md)."""
+    plain = "\n".join([f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring_start(code, runner.vdd, "xcore."),
+                       pfd_reset("xcore.xfront.")])
     starts = [("", plain, ""), ("_held", plain + "\n" + divider_start(runner), ""), ("_joined", None, " uic")]
     for k, (tag, start, uic) in enumerate(starts):
         try:
@@ -190,108 +269,221 @@ def core_run(runner, name, code, v, reference_text, stop, cp_en=1):
                 start = joined_start(runner, code, v, cp_en, name + tag)
             body = CORE_BODY.format(controls=controls(runner, code, cp_en=cp_en), reference=reference_text, stop=stop,
                                     name=name + tag, options=OPTIONS, start=start, uic=uic)
-            done = ladder(runner, name + tag, body, CORE_INCLUDES, ("2p", "1p"))
+            done = ladder(runner, name + tag, body, CORE_INCLUDES, CORE_STEPS)
             t, columns = wrdata(runner.dir / f"{done}.txt", 6)
-            return t, columns
+            return done, t, columns
         except Failed as error:
             if k == len(starts) - 1:
                 raise
             print(f"run {name}{tag} found no start ({str(error)[:100]}); next start")
 
 
-def free_run(runner, code, v, fit, tries=3, cycles=3):
-    """Pass 1 of run B: the transistor core with its pump off and no reference edges, vctrl held by the
-    filter at v; the divided clock's edges give the phase to start the reference at. If its period is
-    off 4 ns by more than 2 ps, v is corrected by the fitted slope and the pass run again (at most
-    `tries` runs). Returns (v, fb edges)."""
-    for attempt in range(tries):
-        quiet = "vrq ref_in 0 0"
-        t, (_, fb, *_rest) = core_run(runner, f"free{attempt}", code, v, quiet, (cycles + 0.5) * 4e-9 + 1.5e-9, cp_en=0)
-        edges = rises(t, fb, runner.vdd / 2)
-        edges = edges[edges > 1.0e-9]
-        if len(edges) < 3:
-            raise Failed("the transistor divider gave too few edges with the ring free-running")
-        period = float(np.diff(edges[-3:]).mean())
-        if abs(period - 4e-9) <= 2e-12:
-            return v, edges
-        # the ring runs at N / period; move vctrl by the fitted slope to bring it to N fref
-        v = float(np.clip(v + (FREF - 1.0 / period) * N_LOOP / cubic_slope(fit, v), *WINDOW))
-    raise Failed(f"the free-running transistor loop stayed {period * 1e12 - 4000:.1f} ps a period off after {tries} runs")
+FREE_NS = 6.0  # run B's free pass: two divided edges and about 25 ring periods after the first nanosecond
 
 
-def transistor_run(runner, code, v, fit, spe, cycles=10, step_edge=4):
-    """Run B (DR-11): ten reference cycles on transistors alone, started in lock, with the 100 ps step
+def free_run(runner, code, v, fit, cp_en=0):
+    """Run B's one free-running pass (DR-13): the transistor core with its pump off and no reference
+    edges, vctrl held by the filter at v. Its clock gives the ring's own frequency in the core, and
+    vctrl is moved by the fitted slope to bring it to N fref (the core's ring is loaded and fed a
+    little differently from its bench, doc/notes/loop-free-run.md); its divided edges, rescaled to that
+    frequency (the ring starts at t = 0 in both passes), give the phase to start the reference at.
+    Returns (v, the divided edges expected at v, the pass's ring frequency)."""
+    done, t, (_, fb, _v, _vz, clk, _i) = core_run(runner, "free", code, v, "vrq ref_in 0 0", FREE_NS * 1e-9, cp_en=cp_en)
+    edges = rises(t, fb, runner.vdd / 2)
+    ticks = rises(t, clk, runner.vdd / 2)
+    ticks = ticks[ticks > 1.0e-9]
+    if len(edges) < 1 or len(ticks) < 10:
+        raise Failed(f"run {done}: the transistor ring and divider gave too few edges free-running")
+    f_ring = (len(ticks) - 1) / (ticks[-1] - ticks[0])
+    v_new = float(np.clip(v + (F_TARGET - f_ring) / cubic_slope(fit, v), *WINDOW))
+    f_new = f_ring + cubic_slope(fit, v) * (v_new - v)
+    print(f"run B's free pass = {done}: the ring runs at {f_ring / 1e9:.4f} GHz at vctrl {v:.4f} V; "
+          f"vctrl {v_new:.4f} V for {F_TARGET / 1e9:.3f} GHz")
+    return v_new, edges * f_ring / f_new, f_ring
+
+
+STEP_EDGE_B = 4  # run B steps after its fourth reference edge
+
+
+def transistor_run(runner, code, v, fit, spe, cycles=10, step_edge=STEP_EDGE_B, cp_en=1):
+    """Run B (DR-11): ten reference cycles on transistors alone, started in lock (the reference's first
+    edge where the free pass puts the divided edge, less run A's mean error), with the 100 ps step
     after `step_edge` edges. Returns its figures."""
-    v, edges = free_run(runner, code, v, fit)
-    start = edges[0] - spe  # the reference edge that the free-running fb edge would meet in lock
+    v, edges, f_free = free_run(runner, code, v, fit)
+    edges = edges[edges > 0.5e-9]
+    start = edges[0] - spe  # the reference edge that the divided edge would meet in lock
     stop = start + cycles * 4e-9 + 0.5e-9
-    t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "transistor", code, v, reference(start, STEP_PS * 1e-12, step_edge), stop)
-    t_ref, t_fb, t_clk = rises(t, ref, runner.vdd / 2), rises(t, fb, runner.vdd / 2), rises(t, clk, runner.vdd / 2)
-    t_fb = t_fb[t_fb > start - 0.1e-9]  # from the divided edge the reference starts against
+    done, t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "transistor", code, v,
+                                                        reference(start, STEP_PS * 1e-12, step_edge), stop, cp_en=cp_en)
+    fig = step_figures(t, ref, fb, vz, runner.vdd, step_edge, start)
+    t_fb, t_clk = rises(t, fb, runner.vdd / 2), rises(t, clk, runner.vdd / 2)
+    t_fb = t_fb[t_fb > start - 0.5e-9]
     counts = [np.count_nonzero((t_clk > a) & (t_clk <= b)) for a, b in zip(t_fb[:-1], t_fb[1:])]
-    if len(t_ref) < cycles or len(counts) < cycles - 1:
-        raise Failed(f"run B gave {len(t_ref)} reference and {len(t_fb)} divided edges in {cycles} cycles")
-    errors = phase_errors(t_ref, t_fb) - spe
-    before, after, end = errors[step_edge - 1], errors[step_edge], errors[-1]
+    t_ref = fig["t_ref"]
     window = (t >= t_ref[0]) & (t <= t_ref[step_edge - 1])
     power = float(np.trapezoid(-isup[window], t[window]) / (t[window][-1] - t[window][0]) * runner.vdd)
-    vz_before, vz_end = np.interp([t_ref[step_edge - 1] - 0.5e-9, t_ref[-1] - 0.5e-9], t, vz)
-    start_error = float(np.abs(errors[:step_edge]).max())  # from the first reference edge to the step
-    return {"counts": counts, "before": before, "after": after, "end": end, "power": power, "start_error": start_error,
-            "dvz": vz_end - vz_before, "v": v, "t": t, "vctrl": vctrl, "errors": errors, "t_ref": t_ref}
+    return dict(fig, counts=counts, power=power, v=v, f_free=f_free, t=t, vctrl=vctrl, run=done)
 
 
-def loop_bench(runner):
-    """The closed loop at N = 20 by the specification's two runs (DR-11), and the figures of each."""
-    code, searched = find_band(runner, F_TARGET)
+NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$", re.I)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def header_params(text):
+    """{name: value} of the numeric .param lines of a header."""
+    found = {}
+    for line in text.split("\n"):
+        if line.strip().lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", line):
+                found[name.lower()] = float(value)
+    return found
+
+
+def spice_value(text, params):
+    """A netlist value: a number with its SPICE scale, or {a*b*...} of such numbers and parameters."""
+    value = 1.0
+    for factor in text.strip().strip("{}").split("*"):
+        factor = factor.strip().lower()
+        match = NUMBER.match(factor)
+        if match:
+            value *= float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+        elif factor in params:
+            value *= params[factor]
+        else:
+            raise Failed(f"the netlist value {text!r} has a factor {factor!r} that is neither a number nor a parameter of the header")
+    return value
+
+
+def filter_values(runner):
+    """(R, C1, C2) of cells/lpf.sp as the corner's netlist and header give them (rscale, cscale)."""
+    params = header_params(runner.header.read_text())
+    for name in ("rscale", "cscale"):
+        if name not in params:
+            raise Failed(f"the corner's header sets no {name}")
+    text = runner.cells.read_text().replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+lpf\b.*?^\.ends", text)
+    if not body:
+        raise Failed("the netlist has no lpf subcircuit")
+    values = {}
+    for line in body.group(0).split("\n"):
+        words = re.sub(r"\s\$.*|;.*", "", line).split()
+        if len(words) >= 4 and words[0].upper() in ("R1", "C1", "C2"):
+            values[words[0].upper()] = spice_value(words[3], params)
+    if set(values) != {"R1", "C1", "C2"}:
+        raise Failed(f"the lpf subcircuit gave {sorted(values)}, not R1, C1 and C2")
+    return values["R1"], values["C1"], values["C2"]
+
+
+def step_agreement(runner, a, kv, v_lock, icode=ICP_CODE):
+    """Run A's phase error after the step, edge by edge, against model/loop.py's response to the same
+    step: the loop at the corner's measured Kv at the lock point, the pump's Icp at the code used
+    (pump.icp, an operating point at the lock vctrl) and R, C1, C2 of the netlist at the corner.
+    Returns (largest difference as a share of the step, %, the loop's parameters, model errors)."""
+    try:
+        import loop as loopmodel
+        import pump
+    except ImportError as error:
+        raise Failed(f"step_agreement needs model/loop.py and model/pump.py: {error}") from error
+    i_up, i_dn = pump.icp(runner, icode, v_lock, name="cp_icp_lock")
+    r, c1, c2 = filter_values(runner)
+    p = loopmodel.Loop(icp=0.5 * (abs(i_up) + abs(i_dn)), r=r, c1=c1, c2=c2, kv=kv, n=N_LOOP, fref=FREF)
+    k0 = a["k0"]
+    baseline = float(a["errors"][k0 - 4:k0].mean())  # in lock before the step: its last four edges
+    measured = a["errors"][k0:] - baseline
+    pct = loopmodel.step_agreement_pct(p, STEP_PS * 1e-12, measured)
+    return pct, p, (i_up, i_dn), baseline, loopmodel.step_errors(p, STEP_PS * 1e-12, len(measured))
+
+
+def loop_bench(runner, cp_en=1):
+    """The closed loop at N = 20 by the specification's two runs (DR-11), the lock test over both
+    (DR-14, DR-17), the step against the Python loop model, and the figures of each. cp_en = 0 runs
+    the same bench with the pump disabled in both runs (the dead-pump case, tests/cases/)."""
+    v_hold = hold_level(runner)
+    code, searched = find_band(runner, F_TARGET, v_search=v_hold)
     points = np.linspace(WINDOW[0], WINDOW[1], 4)
-    freqs = ring_sweep(runner, code, points, "fit", guess=3e9)
+    freqs = ring_sweep(runner, code, points, "fit", guess=0.75 * searched[code])
     fit = cubic_through(points, freqs)
     v_lock = solve(fit, F_TARGET)
-    print(f"preset: band {code} (searched {sorted(searched)}), vctrl {v_lock:.4f} V from the ring measured at this corner")
-    emit("preset_band", code, "found by this bench's own binary search of the transistor ring")
+    kv = cubic_slope(fit, v_lock)
+    print(f"preset: band {code} (searched {sorted(searched)} at hold's level {v_hold:.4f} V), vctrl {v_lock:.4f} V "
+          f"from the ring measured at this corner")
+    emit("v_hold_v", v_hold, "hold's real level of vctrl (cp's A3, operating point): where the search counts")
+    emit("preset_band", code, "found by this bench's own binary search of the transistor ring at hold's level")
+    emit("search_f_ghz", searched[code] / 1e9, "the found band's ring at hold's level")
     emit("preset_vctrl_v", v_lock, "where the fitted transistor tuning curve gives 5 GHz")
-    emit("kv_ghz_per_v", cubic_slope(fit, v_lock) / 1e9, "the ring's gain at the preset, from the same fit")
+    emit("window_margin_low_mv", (v_lock - WINDOW[0]) * 1e3, "lock vctrl above the window's bottom, 0.20 V")
+    emit("window_margin_high_mv", (WINDOW[1] - v_lock) * 1e3, "lock vctrl below the window's top, 0.45 V")
+    emit("window_margin_mv", min(v_lock - WINDOW[0], WINDOW[1] - v_lock) * 1e3, "the nearer window edge (mismatch not included)")
+    emit("kv_ghz_per_v", kv / 1e9, "the ring's gain at the preset, from the same fit")
+    emit("kvf_per_v", kv / F_TARGET, "Kv/f at the preset")
 
-    t, ref, fb, vctrl, vz = settling_run(runner, fit, v_lock)
+    t, ref, fb, vctrl, vz = settling_run(runner, fit, v_lock, cp_en=cp_en)
     locked_a, mean, spread, move, t_ref, errors = lock_figures(runner, t, ref, fb, vctrl)
-    np.savetxt(runner.dir / "settle_errors.csv", np.column_stack([t_ref[-len(errors):], errors]), delimiter=",",
-               header="t_ref_s,fb_minus_ref_s (last cycles of run A)")
-    print("run A = settling run: bias, pfd, cp, lpf on transistors; ring, buffer and divider behavioural, fitted at this corner")
-    emit("settle_locked", int(locked_a), "run A")
+    a = step_figures(t, ref, fb, vz, runner.vdd, STEP_EDGE_A)
+    np.savetxt(runner.dir / "settle_errors.csv", np.column_stack([a["t_ref"], a["errors"]]), delimiter=",",
+               header="t_ref_s,fb_minus_ref_s (run A, every reference edge)")
+    print("run A = settling run: bias, pfd, cp, lpf on transistors; ring, buffer and divider behavioural, fitted at "
+          f"this corner; PFD cleared at the start; step after edge {STEP_EDGE_A}, {SETTLE_NS} ns")
     emit("settle_spread_ps", spread * 1e12, "run A: largest phase error off its mean, last 40 cycles")
     emit("settle_vctrl_move_mv", move * 1e3, "run A: vctrl's movement over the last 40 cycles")
     emit("spe_ps", abs(mean) * 1e12, "run A: magnitude of the mean phase error at the PFD inputs in lock")
+    emit("settle_err_after_step_ps", a["errors"][STEP_EDGE_A] * 1e12, "run A: fb minus ref at the first delayed edge")
     v_locked = float(np.interp(t_ref[-1] - 0.5e-9, t, vz))
 
-    b = transistor_run(runner, code, v_locked, fit, mean)
-    count_ok = all(count == N_LOOP for count in b["counts"])
-    sign_ok = (b["after"] < -0.5 * STEP_PS * 1e-12) and (b["end"] > b["after"]) and (b["dvz"] < 0)
-    started_ok = b["start_error"] <= START_TOLERANCE_PS * 1e-12
-    print("run B = ten reference cycles on transistors alone, every block, started in lock, 100 ps step after edge 4")
+    b = transistor_run(runner, code, v_locked, fit, mean, cp_en=cp_en)
+    got = lock_test(a, b, locked_a, b["counts"])
+    emit("settle_correction_pct", 100 * got["corr_a"] / (STEP_PS * 1e-12),
+         f"run A: the step taken back, last 40 cycles' mean less the first delayed edge (lock needs >= {100 * CORRECTION_A:g})")
+    emit("settle_locked", int(got["settle_locked"]), "run A: spread, vctrl and correction")
+    print(f"run B = {b['run']}: ten reference cycles on transistors alone, every block, PFD cleared, started in lock "
+          f"from one free pass, 100 ps step after edge {STEP_EDGE_B}")
+    emit("tran_f_free_ghz", b["f_free"] / 1e9, "run B's free pass: the ring in the core at run A's vctrl")
+    emit("tran_vctrl_v", b["v"], "run B: vctrl it starts at")
     emit("tran_count_min", min(b["counts"]), "run B: output clocks per divided period, least")
     emit("tran_count_max", max(b["counts"]), "run B: output clocks per divided period, greatest")
-    emit("tran_err_after_step_ps", b["after"] * 1e12, "run B: fb minus ref, first edge after the step, less the run-A mean")
-    emit("tran_err_end_ps", b["end"] * 1e12, "run B: the same at the last edge (the correction)")
-    emit("tran_dvz_mv", b["dvz"] * 1e3, "run B: the integrating capacitor's change after the step (down is right)")
-    emit("tran_start_err_ps", b["start_error"] * 1e12, f"run B: largest fb minus ref before the step, less the run-A mean (in lock: <= {START_TOLERANCE_PS:g})")
-    emit("tran_sign_ok", int(sign_ok), "run B")
+    emit("tran_start_err_ps", got["start_err"] * 1e12,
+         f"run B: largest fb minus ref before the step, less run A's mean (in lock: <= {START_TOLERANCE_PS:g})")
+    emit("tran_err_after_step_ps", (b["errors"][STEP_EDGE_B] - got["mean_a"]) * 1e12,
+         "run B: fb minus ref at the first delayed edge, less run A's mean")
+    emit("tran_err_end_ps", (b["errors"][-1] - got["mean_a"]) * 1e12, "run B: the same at its last edge")
+    emit("tran_correction_ps", got["corr_b"] * 1e12, f"run B: the error taken back over its {got['edges_b']} edges from the step")
+    emit("settle_correction_same_ps", got["corr_a_same"] * 1e12, "run A: the same over the same edges after its step")
+    emit("tran_dvz_mv", got["dvz_b"] * 1e3, "run B: the integrating capacitor's move over those edges (down is right)")
+    emit("settle_dvz_same_mv", got["dvz_a_same"] * 1e3, "run A: the same over the same edges after its step")
+    emit("tran_correction_ok", int(got["corr_ok"] and got["dvz_ok"]),
+         f"run B corrects and moves C1 at least {SHARE_B:g} of run A over the same edges")
     emit("p_mw", b["power"] * 1e3, "run B: supply power in lock, before the step, every block on transistors")
-    emit("locked", int(locked_a and count_ok and sign_ok and started_ok),
-         "run A locked, and run B started in lock, counts 20 and corrects with the right sign")
+    emit("locked", int(got["locked"]), "run A locked with >= 75 % of the step corrected; run B started in lock, "
+         "counts 20, corrects and moves C1 at least half as much as run A over the same edges")
+
+    pct, p, (i_up, i_dn), baseline, model = step_agreement(runner, a, kv, v_lock)
+    np.savetxt(runner.dir / "step_compare.csv",
+               np.column_stack([a["t_ref"][STEP_EDGE_A:], a["errors"][STEP_EDGE_A:] - baseline, model]), delimiter=",",
+               header="t_ref_s,run_A_fb_minus_ref_less_before_s,loop_py_s")
+    print(f"step agreement: run A against model/loop.py with Kv {p.kv / 1e9:.4f} GHz/V, Icp {p.icp * 1e6:.3f} uA "
+          f"(up {i_up * 1e6:.3f}, dn {i_dn * 1e6:.3f}, code {ICP_CODE}), R {p.r:.0f} Ohm, C1 {p.c1 * 1e12:.3f} pF, "
+          f"C2 {p.c2 * 1e12:.4f} pF; run A's error before the step {baseline * 1e12:.2f} ps")
+    emit("step_err_pct", pct, "run A against model/loop.py: largest edge-by-edge difference after the step, share of the step")
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
+    print(f"ngspice seconds in all: {sum(runner.seconds.values()):.0f}")
+
+
+def loop_dead_pump(runner):
+    """The loop bench with the pump disabled (cp_en low) in both runs: its lock test must read 0 (DR-17)."""
+    print("dead-pump case: cp_en held low in runs A and B")
+    loop_bench(runner, cp_en=0)
 
 
 def loop_full(runner, cycles=150, step_edge=10):
     """The whole transistor loop (every block on transistors) from the preset with the 100 ps step,
     judged by the same lock test; a long run, made by hand to measure its run time (DR-11)."""
-    code, _ = find_band(runner, F_TARGET)
+    code, searched = find_band(runner, F_TARGET)
     points = np.linspace(WINDOW[0], WINDOW[1], 4)
-    fit = cubic_through(points, ring_sweep(runner, code, points, "fit", guess=3e9))
-    v, edges = free_run(runner, code, solve(fit, F_TARGET), fit)
+    fit = cubic_through(points, ring_sweep(runner, code, points, "fit", guess=0.75 * searched[code]))
+    v, edges, _ = free_run(runner, code, solve(fit, F_TARGET), fit)
     start = time.time()
-    t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "full", code, v, reference(edges[0], STEP_PS * 1e-12, step_edge),
-                                                  edges[0] + cycles * 4e-9)
+    done, t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "full", code, v, reference(edges[0], STEP_PS * 1e-12, step_edge),
+                                                        edges[0] + cycles * 4e-9)
     locked, mean, spread, move, t_ref, errors = lock_figures(runner, t, ref, fb, vctrl)
     print("the whole transistor loop: every block on transistors, 100 ps step after edge 10")
     emit("full_locked", int(locked), "whole transistor loop")

@@ -4,6 +4,7 @@ run them in ngspice and print figures.
     python3 model/measure.py vco   [--corner C --dir D]
     python3 model/measure.py vcomm [--corner C --dir D]
     python3 model/measure.py loop  [--corner C --dir D]
+    python3 model/measure.py loop-deadpump --corner C --dir D   (the loop bench, pump disabled: a test case)
 
 Under signoff the corner comes from its header and netlist (model/spice.py); by hand, --corner and
 --dir write the same kind of header. Figures are printed as `name = number`; a failed run exits
@@ -26,6 +27,7 @@ BENCHES = {
     "vcomm": ("ring", "vco_mismatch"),
     "loop": ("loopruns", "loop_bench"),
     "loop-full": ("loopruns", "loop_full"),
+    "loop-deadpump": ("loopruns", "loop_dead_pump"),
     "model": ("modelbench", "model_bench"),
     "pump": ("pump", "pump_bench"),
     "duty": ("duty", "duty_bench"),

@@ -50,42 +50,78 @@ vsup vdd 0 {{vdd}}
 vpb pbias 0 {vpb:.6f}
 vvc vctrl 0 {vctrl}
 {bands}
-xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
+* hold low as in lock; high as in the band search, where its switch bypasses the bias filter's Rpb
+vhold hold 0 {{{hold}*vdd}}
+xvco vctrl b0 b1 b2 b3 hold pbias outp outn vdd 0 vco
 xbuf outp outn clk vdd 0 clkbuf
 Cwp outp 0 {{0.5f*wlscale*cscale}}
 Cwn outn 0 {{0.5f*wlscale*cscale}}
 Cwc clk 0 {{2f*wlscale*cscale}}
 Ctree clk 0 {{20f}}
 Cdiv clk 0 1f
-* start: a 30 ps kick pulls the two phases apart off the balanced DC point
-ikp 0 outp PULSE(0 200u 10p 5p 5p 30p 1)
-ikn outn 0 PULSE(0 200u 10p 5p 5p 30p 1)
+* start inside the cycle: the ring's nodes held through the operating point where a running ring
+* has them just before outp - outn rises through zero, and the bank's off units with no charge on
+* their capacitors, as they run; released, the ring is in its cycle from the first period
+{start}
 * 1 GOhm from every node: the ring's balanced DC point needs it to converge at ff (doc/notes/vco-dc-point.md)
 .options rshunt=1e9
 {options}
 """
-SETTLE_NS = 1.0    # the ring's start, before any period is timed
-CYCLES = 8         # periods timed a point
+# One instant of the running ring (tt, code 8, mid-window), in parts of its supply node vring: stage
+# 3's outputs crossing, stage 1 high/low, stage 2 low/high (outp -> r1p -> r2p -> outp inverts).
+SNAPSHOT = {"outp": 0.45, "outn": 0.55, "xvco.r1p": 1.0, "xvco.r1n": 0.0, "xvco.r2p": 0.0, "xvco.r2n": 1.0}
+BANK = {"xvco.r1p": "xk1a", "xvco.r1n": "xk1b", "xvco.r2p": "xk2a", "xvco.r2n": "xk2b", "outp": "xk3a", "outn": "xk3b"}
+VRING_OF_VDD = 0.7  # vring / vdd, about (0.48 V at tt); the operating point solves vring itself
+SKIP = 1           # periods let go after the start (the supply node's first settling)
+CYCLES = 4         # periods timed a point: a noiseless run needs no averaging
+STEPS = (4e-12, 2e-12, 1e-12)  # largest steps: 4 ps (50 a period at 5 GHz), the ladder behind it
 
 
-def ring_deck(pairs, guesses, vdd, vpb, largest=2e-12):
-    """One ngspice run that measures the ring at each (band code, vctrl) of pairs, in turn.
+def start_levels(code, vdd, prefix=""):
+    """{node: volts} that start the ring inside its cycle at band `code`: the ring's six nodes from
+    SNAPSHOT, and each unit of the bank that the code leaves off (units code+1..15) with its switch
+    node at its ring node's level, so its capacitor starts with no charge, as it runs (a start from
+    the balanced operating point leaves those nodes at 0 V, and they pump up over nanoseconds).
+    prefix names the instance that holds the ring's outputs and xvco (\"xcore.\" in the core)."""
+    level = {prefix + node: part * VRING_OF_VDD * vdd for node, part in SNAPSHOT.items()}
+    found = dict(level)
+    for node, bank in BANK.items():
+        found.update({f"{prefix}xvco.{bank}.x{unit}": level[prefix + node] for unit in range(code + 1, BANDS)})
+    return found
 
-    Each transient starts with the kick, settles for SETTLE_NS, then times CYCLES periods of the
-    differential output. Its length comes from a low guess of the frequency (CYCLES + 2 periods
-    after the settling) and its largest step from twice that guess (50 steps a period, 1..5 ps)."""
-    bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(pairs[0][0])))
-    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS, vpb=vpb)
+
+def ic_lines(levels):
+    """.ic lines, eight nodes a line, of a {node: volts} map."""
+    ic = [f"v({node})={volts:.4f}" for node, volts in levels.items()]
+    return "\n".join(".ic " + " ".join(ic[k:k + 8]) for k in range(0, len(ic), 8))
+
+
+def ring_start(code, vdd, prefix=""):
+    return ic_lines(start_levels(code, vdd, prefix))
+
+
+def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0):
+    """One ngspice run that measures the ring at each (band code, vctrl) of pairs, in turn; every pair
+    has the same code (the start's .ic depends on it).
+
+    Each transient starts inside the cycle (ring_start), lets SKIP periods go and times CYCLES
+    periods of the differential output. Its length comes from a low guess of the frequency
+    (SKIP + CYCLES + 1.5 periods of it) and its largest step is `largest`, at most a fiftieth of the
+    guessed period."""
+    code = pairs[0][0]
+    if any(c != code for c, _ in pairs):
+        raise Failed("ring_deck: one run holds one band code")
+    bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
+    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS, vpb=vpb, start=ring_start(code, vdd), hold=int(hold))
     control = [".control", "set noaskquit"]
-    for k, ((code, v), guess) in enumerate(zip(pairs, guesses)):
-        stop = SETTLE_NS * 1e-9 + (CYCLES + 2) / guess
-        step = min(largest, max(1e-12, 1.0 / (100 * guess)))  # 2 ps at most: a 5 ps step aborted (doc/notes/loop-chgtol.md)
-        control += [f"alter vb{bit} dc={value * vdd:.6g}" for bit, value in enumerate(code_bits(code))]
+    for k, ((_, v), guess) in enumerate(zip(pairs, guesses)):
+        stop = (SKIP + CYCLES + 1.5) / guess
+        step = min(largest, 1.0 / (50 * guess))
         control += [f"alter vvc dc={v:.6g}",
                     f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
                     "let vd = v(outp) - v(outn)",
-                    f"meas tran ta when vd=0 rise=1 from={SETTLE_NS}n",
-                    f"meas tran tb when vd=0 rise={1 + CYCLES} from={SETTLE_NS}n",
+                    f"meas tran ta when vd=0 rise={1 + SKIP}",
+                    f"meas tran tb when vd=0 rise={1 + SKIP + CYCLES}",
                     f"let f{k} = {CYCLES}/(tb-ta)",
                     f"print f{k}",
                     "destroy all"]
@@ -93,27 +129,46 @@ def ring_deck(pairs, guesses, vdd, vpb, largest=2e-12):
     return body + "\n".join(control)
 
 
-def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None):
-    """The ring's frequency (Hz) at each (code, vctrl) pair, from one run; a guess of the lowest
-    frequency sizes the run, and a run too short for its cycles, or stopped short, is made once more,
-    twice as long and with a 1 ps largest step.
-    pbias is held at vpb, by default the corner's bias operating point (bias_point)."""
+def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=None, hold=0):
+    """The ring's frequency (Hz) at each (code, vctrl) pair: one run for each run of pairs with the same
+    code. A guess of each point's lowest frequency (guesses, one a pair, or guess for all) sizes its
+    run; a run stopped short, or too short for its cycles, is made again with the next largest step
+    of STEPS and twice as long; the last one's failure stands.
+    pbias is held at vpb, by default the corner's bias operating point (bias_point); hold is low (in
+    lock) or high (the band search: Rpb bypassed, so pbf sits at pbias, without the drop that the
+    filter node's leakage makes across Rpb in lock)."""
     if vpb is None:
         vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(bias_point(runner))
-    for attempt, (low, largest) in enumerate(((guess, 2e-12), (guess / 2, 1e-12))):
-        try:
-            log = runner.run(name if attempt == 0 else f"{name}_long", ring_deck(pairs, [low] * len(pairs), runner.vdd, vpb, largest),
-                             cells=cells)
-            found = runner.values(log, [f"f{k}" for k in range(len(pairs))])
-            return np.array([found[f"f{k}"] for k in range(len(pairs))])
-        except Failed:
-            if attempt == 1:
-                raise
+    guesses = [guess] * len(pairs) if guesses is None else list(guesses)
+    if len(guesses) != len(pairs):
+        raise Failed("ring_pairs: one guess a pair")
+    found, start = [], 0
+    while start < len(pairs):
+        end = start
+        while end < len(pairs) and pairs[end][0] == pairs[start][0]:
+            end += 1
+        group, low = pairs[start:end], guesses[start:end]
+        tag = name if (start, end) == (0, len(pairs)) else f"{name}_{start}"
+        for attempt, largest in enumerate(STEPS):
+            scale = 1.0 if attempt == 0 else 0.5
+            try:
+                log = runner.run(tag if attempt == 0 else f"{tag}_{largest * 1e12:.0f}p",
+                                 ring_deck(group, [g * scale for g in low], runner.vdd, vpb, largest, hold), cells=cells)
+                values = runner.values(log, [f"f{k}" for k in range(len(group))])
+                found += [values[f"f{k}"] for k in range(len(group))]
+                break
+            except Failed as error:
+                if attempt == len(STEPS) - 1:
+                    raise
+                print(f"ring run {tag} failed at a {largest * 1e12:.0f} ps step ({str(error)[:100]}); "
+                      f"again at {STEPS[attempt + 1] * 1e12:.0f} ps, twice as long")
+        start = end
+    return np.array(found)
 
 
-def ring_sweep(runner, code, points, tag, cells=None, guess=2e9):
-    """The ring's frequency at one band for each vctrl in points (Hz)."""
-    return ring_pairs(runner, [(code, v) for v in points], f"ring_{tag}_b{code}", cells, guess)
+def ring_sweep(runner, code, points, tag, cells=None, guess=2e9, guesses=None, hold=0):
+    """The ring's frequency at one band for each vctrl in points (Hz), from one run."""
+    return ring_pairs(runner, [(code, v) for v in points], f"ring_{tag}_b{code}", cells, guess, guesses=guesses, hold=hold)
 
 
 def cubic_through(points, freqs):
@@ -138,10 +193,10 @@ def vco_bench(runner):
     """Every band over the fine window: range, overlap, Kv/f at both edges, the ring's top speed and
     the first divider's headroom over it (DR-3, DR-4, DR-9)."""
     points = np.linspace(WINDOW[0], WINDOW[1], 4)  # a cubic through four points a band
-    rows, guess = [], 3e9
-    for code in range(BANDS):  # fastest band first; each band's guess is the last one's low end less a step
-        rows.append(ring_sweep(runner, code, points, "band", guess=guess))
-        guess = 0.8 * rows[-1].min()
+    rows, guesses = [], [4e9] * len(points)
+    for code in range(BANDS):  # fastest band first; each point's guess is the last band's there less a step
+        rows.append(ring_sweep(runner, code, points, "band", guesses=guesses))
+        guesses = list(0.85 * rows[-1])
     table = np.array(rows)
     with open(runner.dir / "vco_table.csv", "w") as stream:
         stream.write("code," + ",".join(f"f_at_{v:.4f}V_hz" for v in points) + "\n")
@@ -167,11 +222,12 @@ def vco_bench(runner):
     emit("kvf_low_edge_max", max(kvf_low), "Kv/f at 0.20 V, greatest over bands, 1/V")
     emit("kvf_high_edge_min", min(kvf_high), "Kv/f at 0.45 V, least over bands, 1/V")
     emit("kvf_high_edge_max", max(kvf_high), "Kv/f at 0.45 V, greatest over bands, 1/V")
-    f_top = ring_sweep(runner, 0, [runner.vdd], "top", guess=0.8 * table[0, -1])[0]
+    f_top = ring_sweep(runner, 0, [runner.vdd], "top", guess=0.9 * table[0, -1])[0]
     emit("f_top_ghz", f_top / 1e9, "the ring's highest frequency: code 0, vctrl at the rail")
     f_div = divider_limit(runner, f_top)
     emit("div_fmax_ghz", f_div / 1e9, "highest clock the first div23 divides by 2 and 3, clocked from clkbuf")
     emit("div_headroom_pct", 100.0 * (f_div / f_top - 1.0), "over the ring's highest frequency, less 1")
+    print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
 
 
 DIV_BODY = """
@@ -200,7 +256,7 @@ wrdata {name}.txt v(clk) v(co)
 """
 
 
-def divides(runner, f, ratio, cycles=12, settle=4):
+def divides(runner, f, ratio, cycles=6, settle=2):
     """Whether the first div23, clocked from clkbuf at f, gives `cycles` outputs of exactly `ratio` inputs each.
 
     clkbuf is driven by ideal complementary rail-to-rail edges (a fifth of the period each), the
@@ -217,21 +273,24 @@ def divides(runner, f, ratio, cycles=12, settle=4):
     t, (clk, co) = wrdata(runner.dir / f"{name}.txt", 2)
     edges_in, edges_out = rises(t, clk, runner.vdd / 2), rises(t, co, runner.vdd / 2)
     edges_out = edges_out[edges_out > settle * ratio * period]
-    if len(edges_out) < cycles // 2:
+    if len(edges_out) < cycles - 1:
         return False
     counts = [np.count_nonzero((edges_in > a) & (edges_in <= b)) for a, b in zip(edges_out[:-1], edges_out[1:])]
     return all(count == ratio for count in counts)
 
 
-def divider_limit(runner, f_top, steps=6):
+def divider_limit(runner, f_top, steps=5, ceiling=2.5):
     """The highest clock (within 3 %) at which the first div23 divides by both 2 and 3, by bisection in
-    log f between half and three times the ring's top frequency."""
+    log f between the ring's top frequency and `ceiling` times it (a divider that still divides there
+    is reported at the ceiling); one that fails at the ring's top is searched down to half of it."""
     def good(f):
         return divides(runner, f, 2) and divides(runner, f, 3)
-    low, high = 0.5 * f_top, 3.0 * f_top
+    low, high = f_top, ceiling * f_top
     if not good(low):
-        raise Failed(f"the first div23 fails already at {low / 1e9:.2f} GHz")
-    if good(high):
+        low, high = 0.5 * f_top, f_top
+        if not good(low):
+            raise Failed(f"the first div23 fails already at {low / 1e9:.2f} GHz")
+    elif good(high):
         return high
     for _ in range(steps):
         middle = math.sqrt(low * high)
@@ -243,7 +302,13 @@ def vco_mismatch(runner, seeds=20):
     """The range under mismatch (second review of the plan, case 2): the bias's current feeds the ring's
     fixed leg, so a threshold offset in the bias moves every band. For fixed seeds 1..seeds, every
     transistor of the bias, ring and buffer gets its own 10 mV-sigma offset, and the ring's two range
-    ends are measured: the fastest band at the window's top, the slowest at its bottom."""
+    ends are measured: the fastest band at the window's top, the slowest at its bottom. The figure is
+    a frequency, which the ring's own devices move besides the leg current, so each seed takes the
+    bias's operating point and two short ring runs (started inside the cycle, four periods timed)."""
+    ends = [(0, WINDOW[1]), (BANDS - 1, WINDOW[0])]
+    nominal = ring_pairs(runner, ends, "ring_mm0")  # sizes the seeds' runs
+    emit("f_high_nom_ghz", nominal[0] / 1e9, "fastest band at 0.45 V, no mismatch")
+    emit("f_low_nom_ghz", nominal[1] / 1e9, "slowest band at 0.20 V, no mismatch")
     text = runner.cells.read_text()
     highs, lows = [], []
     for seed in range(1, seeds + 1):
@@ -253,26 +318,46 @@ def vco_mismatch(runner, seeds=20):
         path = runner.dir / f"cells_mm{seed}.spice"
         path.write_text(sample)
         vpb = bias_point(runner, cells=path, name=f"bias_op_mm{seed}")
-        high, low = ring_pairs(runner, [(0, WINDOW[1]), (BANDS - 1, WINDOW[0])], f"ring_mm{seed}", cells=path, guess=1.2e9, vpb=vpb)
+        high, low = ring_pairs(runner, ends, f"ring_mm{seed}", cells=path, vpb=vpb, guesses=list(0.7 * nominal))
         highs.append(high)
         lows.append(low)
     highs, lows = np.array(highs), np.array(lows)
     emit("mm_devices", count, "transistors given an offset in each sample")
-    emit("f_high_mm_min_ghz", highs.min() / 1e9, f"fastest band at 0.45 V, least of {seeds} seeds")
+    emit("f_high_mm_min_ghz", highs.min() / 1e9, f"fastest band at 0.45 V, least of {seeds} seeds (seed {int(highs.argmin()) + 1})")
     emit("f_high_mm_sigma_pct", 100 * highs.std(ddof=1) / highs.mean(), "its spread, 1 sigma")
-    emit("f_low_mm_max_ghz", lows.max() / 1e9, f"slowest band at 0.20 V, greatest of {seeds} seeds")
+    emit("f_low_mm_max_ghz", lows.max() / 1e9, f"slowest band at 0.20 V, greatest of {seeds} seeds (seed {int(lows.argmax()) + 1})")
     emit("f_low_mm_sigma_pct", 100 * lows.std(ddof=1) / lows.mean(), "its spread, 1 sigma")
+    print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
 
 
-def find_band(runner, target):
-    """The band the logic's search would keep (architecture, DR-2): binary, MSB first, at vctrl = 0.325 V
-    (hold's level); a bit stays set while the ring is still too fast; then the nearer of the two
-    bracketing bands."""
+def hold_level(runner):
+    """hold's real level of vctrl at the corner (DR-19): the pump helper's operating point of bias, cp
+    (A3 driving, pump off) and filter (model/pump.py). Without it the search has no level to count
+    at, and the bench fails."""
+    try:
+        import pump
+    except ImportError as error:
+        raise Failed("model/pump.py (hold_level) is missing: the band search cannot count at hold's real level") from error
+    return pump.hold_level(runner)
+
+
+def find_band(runner, target, v_search=None, guess=2e9):
+    """The band the logic's search would keep (architecture, DR-2): binary, MSB first, at vctrl =
+    v_search, by default hold's real level at the corner (hold_level, DR-19); a bit stays set while
+    the ring is still too fast; then the nearer of the two bracketing bands. Returns (code, {code: Hz}).
+    The ring runs with hold high, as in the search (Rpb bypassed, DR-15). The first run is sized by
+    `guess`, each later one by the nearest code measured (8.5 % a step)."""
+    if v_search is None:
+        v_search = hold_level(runner)
     measured = {}
 
     def f(code):
         if code not in measured:
-            measured[code] = ring_sweep(runner, code, [V_MID], "search")[0]
+            low = guess
+            if measured:
+                near = min(measured, key=lambda c: abs(c - code))
+                low = 0.85 * measured[near] / 1.1 ** max(0, code - near)
+            measured[code] = ring_sweep(runner, code, [v_search], "search", guess=low, hold=1)[0]
         return measured[code]
 
     code = 0

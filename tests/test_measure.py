@@ -1,6 +1,7 @@
 """Tests of ocaclk7's own measuring code (model/) and of the behavioural loop it is checked against."""
 
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -42,11 +43,99 @@ def test_solve_refuses_a_target_outside_the_window():
 def test_band_search_keeps_the_nearer_bracketing_band(monkeypatch):
     # Equal 8 % steps in log f, code 0 fastest: 8.5 GHz at code 0.
     table = {code: 8.5e9 / 1.08 ** code for code in range(16)}
-    monkeypatch.setattr(ring, "ring_sweep", lambda runner, code, points, tag: np.array([table[code]]))
+    monkeypatch.setattr(ring, "ring_sweep", lambda runner, code, points, tag, **k: np.array([table[code]]))
     for target in (5.0e9, 4.2e9, 6.9e9, 3.0e9):
-        chosen, _ = ring.find_band(None, target)
+        chosen, _ = ring.find_band(None, target, v_search=0.325)
         best = min(table, key=lambda code: abs(table[code] - target))
         assert chosen == best, target
+
+
+def test_band_search_counts_at_holds_level(monkeypatch):
+    # DR-19: the search counts at hold's real level, not at the window's middle.
+    seen = []
+
+    def sweep(runner, code, points, tag, **k):
+        seen.extend(points)
+        return np.array([5e9 / 1.08 ** (code - 6)])
+
+    monkeypatch.setattr(ring, "ring_sweep", sweep)
+    monkeypatch.setattr(ring, "hold_level", lambda runner: 0.3091)
+    ring.find_band(None, 5e9)
+    assert seen and all(v == 0.3091 for v in seen)
+
+
+def test_band_search_fails_without_the_pumps_hold_level(monkeypatch):
+    monkeypatch.setitem(sys.modules, "pump", None)  # import pump raises ImportError
+    with pytest.raises(spice.Failed):
+        ring.hold_level(None)
+
+
+def test_ring_start_presets_only_the_banks_off_units():
+    levels = ring.start_levels(13, 0.7, "xcore.")
+    units = sorted({int(node.rsplit(".x", 1)[1]) for node in levels if ".xk" in node})
+    assert units == [14, 15]  # code 13 switches units 1..13 on
+    assert levels["xcore.xvco.xk1a.x14"] == levels["xcore.xvco.r1p"] > 0.3
+    assert levels["xcore.xvco.xk1b.x15"] == levels["xcore.xvco.r1n"] == 0.0
+    assert levels["xcore.outp"] < levels["xcore.outn"]  # just before outp - outn rises through zero
+    assert not [node for node in ring.start_levels(15, 0.7) if ".xk" in node]
+
+
+class FakeRingRunner:
+    """Answers ring decks with each pair's frequency; the first `fail` runs stop short."""
+    vdd, vpb = 0.7, 0.36
+
+    def __init__(self, table, fail=0):
+        self.table, self.fail, self.runs = table, fail, []
+
+    def run(self, name, deck, cells=None):
+        self.runs.append((name, deck))
+        if len(self.runs) <= self.fail:
+            raise spice.Failed("timestep too small")
+        code = int(re.search(r"vb0 b0 0 \{(\d)", deck).group(1)) + 2 * int(re.search(r"vb1 b1 0 \{(\d)", deck).group(1))
+        volts = [float(v) for v in re.findall(r"alter vvc dc=([0-9.]+)", deck)]
+        return "\n".join(f"f{k} = {self.table[(code, v)]:.6e}" for k, v in enumerate(volts))
+
+    values = spice.Runner.values
+
+
+def test_ring_pairs_runs_one_band_a_run_in_order():
+    table = {(0, 0.45): 8e9, (0, 0.2): 6e9, (3, 0.2): 4e9}
+    fake = FakeRingRunner(table)
+    got = ring.ring_pairs(fake, [(0, 0.45), (0, 0.2), (3, 0.2)], "t", guess=3e9)
+    assert list(got) == [8e9, 6e9, 4e9]
+    assert len(fake.runs) == 2
+    assert "tran 4.000e-12" in fake.runs[0][1]  # the largest step where the run holds
+
+
+def test_ring_pairs_goes_down_the_step_ladder_and_longer():
+    fake = FakeRingRunner({(0, 0.45): 8e9}, fail=1)
+    assert ring.ring_pairs(fake, [(0, 0.45)], "t", guess=4e9)[0] == 8e9
+    first, second = fake.runs[0][1], fake.runs[1][1]
+    assert "tran 4.000e-12" in first and "tran 2.000e-12" in second
+    stop = [float(re.search(r"tran \S+ (\S+)", deck).group(1)) for deck in (first, second)]
+    assert stop[1] == pytest.approx(2 * stop[0], rel=1e-3)
+    with pytest.raises(spice.Failed):
+        ring.ring_pairs(FakeRingRunner({(0, 0.45): 8e9}, fail=3), [(0, 0.45)], "t")
+
+
+def test_ring_deck_times_four_cycles_after_one():
+    deck = ring.ring_deck([(2, 0.3)], [5e9], 0.7, 0.36)
+    assert "rise=2" in deck and "rise=6" in deck and "4/(tb-ta)" in deck
+    assert "ikp" not in deck and ".ic v(outp)=" in deck
+    with pytest.raises(spice.Failed):
+        ring.ring_deck([(2, 0.3), (3, 0.3)], [5e9, 5e9], 0.7, 0.36)
+
+
+def test_divider_limit_bisects_to_within_three_percent(monkeypatch):
+    for limit in (7.3e9, 11.0e9, 4.1e9):  # above, well above, and below the ring's top (5 GHz)
+        monkeypatch.setattr(ring, "divides", lambda runner, f, ratio: f <= limit)
+        got = ring.divider_limit(None, 5e9)
+        assert got <= limit and got >= limit / 1.03, limit
+    monkeypatch.setattr(ring, "divides", lambda runner, f, ratio: True)
+    assert ring.divider_limit(None, 5e9) == pytest.approx(12.5e9)  # still dividing at the ceiling
+    monkeypatch.setattr(ring, "divides", lambda runner, f, ratio: f < 2e9)
+    with pytest.raises(spice.Failed):
+        ring.divider_limit(None, 5e9)
 
 
 def test_controls_program_the_divider_for_each_n():
@@ -101,44 +190,162 @@ def test_behavioural_loop_locks_after_a_phase_step(tmp_path):
 
 
 def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch):
-    # A ring 0.65 % slow at the fitted vctrl: the correction must raise vctrl (frequency rises with it).
+    # A ring 0.65 % slow at the fitted vctrl: the one free pass must raise vctrl (frequency rises with it)
+    # to where the core's ring gives N fref, and rescale its divided edges to that frequency.
     fit = np.array([5e9, 4.8e9, 0, 0])
-    seen = []
 
     def fake_core_run(runner, name, code, v, reference_text, stop, cp_en=1):
-        seen.append(v)
         f_ring = 0.9935 * ring.cubic(fit, v)
-        period = spice.N_LOOP / f_ring
-        t = np.linspace(0, stop, 200001)
-        fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1.3e-9) / period)
-        return t, [fb, fb, fb, fb, fb, fb]
+        t = np.linspace(0, stop, 400001)
+        clk = 0.35 + 0.35 * np.sin(2 * np.pi * f_ring * t)
+        fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1.3e-9) * f_ring / spice.N_LOOP)
+        return name, t, [fb, fb, fb, fb, clk, fb]
 
     class Runner:
         vdd = 0.7
 
     monkeypatch.setattr(loopruns, "core_run", fake_core_run)
-    v, edges = loopruns.free_run(Runner, 5, spice.V_MID, fit)
-    assert seen[1] > seen[0]
+    v, edges, f_free = loopruns.free_run(Runner, 5, spice.V_MID, fit)
+    assert v > spice.V_MID
+    assert f_free == pytest.approx(0.9935 * 5e9, rel=1e-4)
     assert abs(0.9935 * ring.cubic(fit, v) / spice.N_LOOP - spice.FREF) < 0.02e6
+    assert edges[1] - edges[0] == pytest.approx(4e-9, rel=1e-4)  # rescaled to the corrected frequency
 
 
-def test_run_b_must_start_in_lock(monkeypatch, tmp_path):
-    # Run B's figures: a start 104 ps off lock fails `locked` even with the right count and sign.
-    def fake_parts(b):
-        monkeypatch.setattr(loopruns, "find_band", lambda runner, target: (5, {5: 5e9}))
-        monkeypatch.setattr(loopruns, "ring_sweep", lambda *a, **k: np.array([4.4e9, 4.8e9, 5.2e9, 5.6e9]))
-        t = np.linspace(0, 600e-9, 1000)
-        monkeypatch.setattr(loopruns, "settling_run", lambda runner, fit, v: (t, t, t, t * 0 + v, t * 0 + v))
-        monkeypatch.setattr(loopruns, "lock_figures", lambda runner, *a: (True, 2e-12, 1e-12, 1e-5, np.linspace(440e-9, 599e-9, 40), np.zeros(40)))
-        monkeypatch.setattr(loopruns.np, "savetxt", lambda *a, **k: None)
-        monkeypatch.setattr(loopruns, "transistor_run", lambda *a, **k: b)
+# ---- The lock test over runs A and B (DR-14, DR-17) ---------------------------------------------------
 
-    base = {"counts": [20] * 9, "before": -2e-12, "after": -98e-12, "end": -30e-12, "power": 7e-4, "dvz": -4e-4, "v": 0.3}
+def fake_run(errors_ps, vz_mv, step_edge):
+    """step_figures of a run, made by hand: each edge's fb minus ref (ps) and the integrating
+    capacitor before and after each edge (mV): vz_mv[k] before edge k, vz_mv[k + 1] after it."""
+    errors = np.array(errors_ps) * 1e-12
+    vz = np.array(vz_mv) * 1e-3
+    return {"t_ref": np.arange(len(errors)) * 4e-9, "errors": errors, "vz_before": vz[:-1], "vz_after": vz[1:],
+            "k0": step_edge}
+
+
+def working_a(pump=1.0):
+    # Run A: 10 edges in lock at 3 ps, then a 100 ps step taken back as exp(-k/6), C1 going down with it.
+    k = np.arange(100)
+    errors = [3.0] * 10 + list(3.0 - 100 * np.exp(-pump * k / 6) if pump else [3.0 - 100] * 100)
+    vz = [300.0] * 11 + list(300.0 - (2.0 * (1 - np.exp(-k / 6)) if pump else np.zeros(100)))
+    return fake_run(errors, vz, 10)
+
+
+def working_b(pump=1.0, start_ps=3.0, vz_sign=1.0):
+    k = np.arange(7)
+    errors = [start_ps, 3.0, 4.0, 3.5] + list(3.0 - 100 * np.exp(-pump * k / 6))
+    vz = [300.0] * 5 + list(300.0 - vz_sign * pump * 2.0 * (1 - np.exp(-k / 6)))
+    return fake_run(errors, vz, 4)
+
+
+def test_lock_test_passes_a_working_loop():
+    got = loopruns.lock_test(working_a(), working_b(), True, [20] * 9)
+    assert got["locked"] and got["settle_locked"] and got["corr_ok"] and got["dvz_ok"]
+    assert got["corr_a"] == pytest.approx(100e-12, rel=1e-3)
+    assert got["edges_b"] == 7 and got["corr_b"] == pytest.approx(got["corr_a_same"], rel=1e-9)
+
+
+def test_lock_test_fails_a_dead_pump():
+    # DR-17: with the pump dead, run A stays 100 ps off after the step yet its spread and vctrl are
+    # quiet (a_locked True); the correction test must still read locked = 0.
+    got = loopruns.lock_test(working_a(pump=0), working_b(pump=0), True, [20] * 9)
+    assert not got["locked"] and not got["settle_locked"]
+    assert got["corr_a"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_lock_test_fails_a_run_b_that_corrects_too_little_or_the_wrong_way():
+    a = working_a()
+    slow = loopruns.lock_test(a, working_b(pump=0.3), True, [20] * 9)  # a third of run A's rate
+    assert not slow["corr_ok"] and not slow["locked"]
+    wrong = loopruns.lock_test(a, working_b(vz_sign=-1.0), True, [20] * 9)  # C1 goes up
+    assert wrong["corr_ok"] and not wrong["dvz_ok"] and not wrong["locked"]
+    late = loopruns.lock_test(a, working_b(start_ps=30.0), True, [20] * 9)  # 27 ps off lock at the start
+    assert not late["started_ok"] and not late["locked"]
+    miscount = loopruns.lock_test(a, working_b(), True, [20] * 8 + [21])
+    assert not miscount["count_ok"] and not miscount["locked"]
+    spread = loopruns.lock_test(a, working_b(), False, [20] * 9)  # run A's own spread or vctrl test failed
+    assert not spread["locked"]
+
+
+def test_lock_test_needs_the_edges_it_compares():
+    short = fake_run([3.0] * 10 + [-97.0, -80.0], [300.0] * 13, 10)
+    with pytest.raises(spice.Failed):
+        loopruns.lock_test(short, working_b(), True, [20] * 9)
+
+
+def test_step_figures_reads_edges_and_capacitor_from_waveforms():
+    # ref edges every 4 ns from 1 ns; fb 3 ps late, then 97 ps early from edge 10 on; vz a ramp.
+    t = np.arange(0, 80e-9, 1e-12)
+    ref = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1e-9) / 4e-9)
+    shift = np.where(t > 38e-9, -100e-12, 0.0) + 3e-12
+    fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1e-9 - shift) / 4e-9)
+    vz = 0.3 - 1e6 * np.maximum(t - 40e-9, 0)  # 1 mV a ns after 40 ns
+    got = loopruns.step_figures(t, ref, fb, vz, 0.7, 10)
+    assert np.allclose(got["errors"][:9] * 1e12, 3.0, atol=0.05)
+    assert np.allclose(got["errors"][10:] * 1e12, -97.0, atol=0.05)
+    assert got["vz_after"][10] - got["vz_before"][10] == pytest.approx(-4e-3, rel=1e-3)
+    with pytest.raises(spice.Failed):
+        loopruns.step_figures(t[:20000], ref[:20000], fb[:20000], vz[:20000], 0.7, 10)
+
+
+# ---- The step against model/loop.py: the filter's values at the corner ------------------------------
+
+def test_filter_values_follow_the_corners_scales(tmp_path):
     class Runner:
-        vdd, seconds, dir = 0.7, {}, tmp_path
-    for start_error, expected in ((8e-12, 1), (104e-12, 0)):
-        fake_parts(dict(base, start_error=start_error))
+        header = tmp_path / "header.spice"
+        cells = tmp_path / "cells.spice"
+
+    Runner.header.write_text(".temp 25\n.param vdd=0.7\n.param rscale=0.8\n.param cscale=1.2\n")
+    Runner.cells.write_text((ROOT / "cells" / "lpf.sp").read_text())
+    r, c1, c2 = loopruns.filter_values(Runner)
+    assert r == pytest.approx(8e3 * 0.8) and c1 == pytest.approx(22e-12 * 1.2) and c2 == pytest.approx(0.44e-12 * 1.2)
+    Runner.header.write_text(".param vdd=0.7\n.param cscale=1.2\n")
+    with pytest.raises(spice.Failed):
+        loopruns.filter_values(Runner)
+
+
+def test_spice_values_and_garbled_ones():
+    params = {"rscale": 1.25}
+    assert loopruns.spice_value("{8k*rscale}", params) == pytest.approx(1e4)
+    assert loopruns.spice_value("1.5meg", params) == pytest.approx(1.5e6)
+    assert loopruns.spice_value("0.44p", params) == pytest.approx(0.44e-12)
+    for bad in ("{8k*wscale}", "{8q}", "{}"):
+        with pytest.raises(spice.Failed):
+            loopruns.spice_value(bad, params)
+
+
+def test_loop_bench_prints_lock_and_step_agreement(monkeypatch, tmp_path):
+    # The loop bench end to end on made-up runs: a run A whose waveforms step and settle, a run B of
+    # hand-made figures; `locked` and `step_err_pct` come out, and a dead pump reads locked = 0.
+    import loop as loopmodel
+    import pump
+
+    t = np.arange(0, 450e-9, 2e-12)
+    ref = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1e-9) / 4e-9)
+    for pumping, expected in ((True, 1), (False, 0)):
+        k_after = np.clip((t - 41e-9) / 4e-9, 0, None)
+        shift = np.where(t > 38e-9, -100e-12 * (np.exp(-k_after / 6) if pumping else 1.0), 0.0)
+        fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1e-9 - shift) / 4e-9)
+        vz = 0.3 - (2e-3 * (1 - np.exp(-k_after / 6)) if pumping else 0 * t)
+        b = dict(working_b(pump=1.0 if pumping else 0.0), counts=[20] * 9, power=7e-4, v=0.3, f_free=5e9, run="transistor")
+        monkeypatch.setattr(loopruns, "hold_level", lambda runner: 0.309)
+        monkeypatch.setattr(loopruns, "find_band", lambda runner, target, v_search=None: (5, {5: 5.1e9}))
+        monkeypatch.setattr(loopruns, "ring_sweep", lambda *a, **k: np.array([4.4e9, 4.8e9, 5.2e9, 5.6e9]))
+        monkeypatch.setattr(loopruns, "settling_run", lambda runner, fit, v, cp_en=1: (t, ref, fb, vz * 0 + v, vz))
+        monkeypatch.setattr(loopruns, "transistor_run", lambda *a, **k: b)
+        monkeypatch.setattr(pump, "icp", lambda runner, code, v, name=None: (22e-6, 22e-6))
+
+        class Runner:
+            vdd, seconds, dir = 0.7, {}, tmp_path
+            header = tmp_path / "header.spice"
+            cells = ROOT / "cells" / "lpf.sp"
+
+        Runner.header.write_text(".param rscale=1.0\n.param cscale=1.0\n")
         printed = []
         monkeypatch.setattr(loopruns, "emit", lambda name, value, note="": printed.append((name, value)))
         loopruns.loop_bench(Runner)
-        assert dict(printed)["locked"] == expected
+        got = dict(printed)
+        assert got["locked"] == expected and got["settle_locked"] == expected
+        assert got["window_margin_mv"] == pytest.approx(min(got["preset_vctrl_v"] - 0.2, 0.45 - got["preset_vctrl_v"]) * 1e3)
+        assert 0 <= got["step_err_pct"] < 200
+    assert loopmodel.step_errors  # the model's interface that the bench uses
