@@ -64,7 +64,7 @@ Nib5_p ib5 i5 vdd vdd pmos_lvt nfin=1 l=20n
 Nib5_n ib5 i5 vss vss nmos_lvt nfin=1 l=20n
 
 * ---- NMOS sink DAC: 0.5 uA a fin; every unit and resistor drop 30 mV (room at ss, vctrl 0.20 V) ----
-Nnf0a nfs0 pbias vdd vdd pmos_lvt nfin=1 l=40n              $ pbias copy: 8 stacked pairs, ~0.93 uA each, 16 offsets
+Nnf0a nfs0 pbias vdd vdd pmos_lvt nfin=1 l=40n              $ pbias copy: 8 stacked pairs, ~0.95 uA each, 16 offsets
 Nnf0b nr pbias nfs0 vdd pmos_lvt nfin=1 l=40n               $ a pair halves a 1-fin copy (2 uA)
 Nnf1a nfs1 pbias vdd vdd pmos_lvt nfin=1 l=40n
 Nnf1b nr pbias nfs1 vdd pmos_lvt nfin=1 l=40n

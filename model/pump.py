@@ -216,26 +216,28 @@ print qcycle
 wrdata {name}.txt v(vctrl)
 .endc
 """
-FIRST_EDGE = 1e-9     # the first reference edge (the PFD's flip-flops start cleared)
-SETTLE_CYCLES = 3     # before the ripple is read: R (C1 || C2 in series) is about 3.5 ns
-SPUR_CYCLES = 4       # whole reference periods read
-STEPS = ("10p", "4p", "2p")  # largest steps: the truncation-error control cuts them at every edge
+FIRST_EDGE = 1e-9     # the first edge of ref or fb (the PFD's flip-flops start cleared)
+SETTLE_CYCLES = 3     # before the ripple is read: R with C2 (C1 in series) settles in about 3.5 ns
+SPUR_CYCLES = 3       # whole reference periods read (4 gave the same V1 within 1 % at tt)
+STEPS = ("20p", "5p", "2p")  # largest steps: the truncation-error control cuts them at every edge
 
 
 def pump_run(runner, name, point, v, tau, cycles, q_from_cycle):
     """One transient of PFD, pump and filter in lock: `cycles` reference periods with fb tau after ref,
-    vctrl and the filter's capacitor starting at v. Returns (run name, net charge a cycle into the
-    filter from cycle q_from_cycle on, C)."""
+    vctrl and the filter's capacitor starting at v. Returns (run name, the first reference edge (s),
+    net charge a cycle into the filter from cycle q_from_cycle on (C)); a cycle runs from half a
+    period before its reference edge."""
     period = 1.0 / FREF
-    stop = FIRST_EDGE + (cycles - 0.5) * period
-    q_from = FIRST_EDGE + (q_from_cycle - 0.5) * period
-    body = PUMP_DECK.format(pbias=point["pbias"], nbias=point["nbias"], t_ref=FIRST_EDGE, t_fb=FIRST_EDGE + tau,
+    first = FIRST_EDGE + max(0.0, -tau)  # an fb edge before ref's first stays after t = 0
+    end = first + (cycles - 0.5) * period
+    q_from = first + (q_from_cycle - 0.5) * period
+    body = PUMP_DECK.format(pbias=point["pbias"], nbias=point["nbias"], t_ref=first, t_fb=first + tau,
                             high=period / 2 - 20e-12, period=period, code=code_lines(ICP_CODE), v=v,
-                            options=OPTIONS, stop=stop, q_from=q_from, q_to=stop, q_cycles=cycles - q_from_cycle,
+                            options=OPTIONS, stop=end + 20e-12, q_from=q_from, q_to=end, q_cycles=cycles - q_from_cycle,
                             name=name)
     tag = ladder(runner, name, body, [], STEPS)
     q = runner.values((runner.dir / f"{tag}.log").read_text(), ["qcycle"])["qcycle"]
-    return tag, q
+    return tag, first, q
 
 
 def pump_bench(runner):
@@ -251,16 +253,26 @@ def pump_bench(runner):
     icp_mean = 0.5 * (point["iu"] + point["id"])
     emit("icp_ua", icp_mean * 1e6, "code 22 at the lock point, mean of up and dn (DC)")
     emit("updn_mismatch_pct", 100 * (point["iu"] - point["id"]) / icp_mean, "up less dn at the lock point (DC)")
-    # lock: the offset of fb after ref at which the pump's net charge a cycle is zero; the charge is
-    # linear in the offset with slope Icp while up and dn overlap
-    _, q0 = pump_run(runner, "pump_q", point, v_lock, 0.0, 3, 1)
-    tau = -q0 / icp_mean
-    tag, q1 = pump_run(runner, "pump_lock", point, v_lock, tau, SETTLE_CYCLES + SPUR_CYCLES + 1, SETTLE_CYCLES)
+    # lock: the offset tau of fb after ref at which the pump's net charge a cycle is zero. While up
+    # and dn overlap the charge is linear in tau, with slope Iup for tau > 0 and Idn for tau < 0: a
+    # first guess from the DC currents, then, if the long run still leaves more than 1 % of the
+    # first charge (or 0.01 fC), a secant step and the long run again at it
+    _, _, q0 = pump_run(runner, "pump_q", point, v_lock, 0.0, 2, 1)
+    slope = point["iu"] if q0 < 0 else point["id"]
+    if not slope > 0:
+        raise Failed(f"the pump gives no current at the lock point (up {point['iu']:.3g} A, dn {point['id']:.3g} A)")
+    limit = 0.75 / FREF  # the PFD's range is a period: keep fb's edge inside it
+    tau = float(np.clip(-q0 / slope, -limit, limit))
+    cycles = SETTLE_CYCLES + SPUR_CYCLES  # the run ends where the read periods do
+    tag, first, q1 = pump_run(runner, "pump_lock", point, v_lock, tau, cycles, SETTLE_CYCLES)
+    if abs(q1) > max(0.01 * abs(q0), 1e-17) and q1 != q0 and tau != 0:
+        tau = float(np.clip(tau - q1 * tau / (q1 - q0), -limit, limit))
+        tag, first, q1 = pump_run(runner, "pump_lock2", point, v_lock, tau, cycles, SETTLE_CYCLES)
     emit("q_offset0_fc", q0 * 1e15, "net charge a cycle into the filter with fb on ref (run pump_q)")
-    emit("spo_ps", tau * 1e12, "static phase offset of lock: fb after ref (from pump_q)")
+    emit("spo_ps", tau * 1e12, f"static phase offset of lock: fb after ref (run {tag})")
     emit("q_lock_fc", q1 * 1e15, f"net charge a cycle left in lock (run {tag})")
     t, (vctrl,) = wrdata(runner.dir / f"{tag}.txt", 1)
-    start = FIRST_EDGE + (SETTLE_CYCLES - 0.5) / FREF
+    start = first + (SETTLE_CYCLES - 0.5) / FREF
     v1 = fundamental(t, vctrl, FREF, start, SPUR_CYCLES)
     emit("ripple_v1_uv", v1 * 1e6, f"vctrl's fundamental at fref over {SPUR_CYCLES} periods (run {tag})")
     emit("spur_dbc", spur_dbc(kv, v1), "20 log10(Kv V1 / (2 fref))")
