@@ -349,3 +349,38 @@ def test_loop_bench_prints_lock_and_step_agreement(monkeypatch, tmp_path):
         assert got["window_margin_mv"] == pytest.approx(min(got["preset_vctrl_v"] - 0.2, 0.45 - got["preset_vctrl_v"]) * 1e3)
         assert 0 <= got["step_err_pct"] < 200
     assert loopmodel.step_errors  # the model's interface that the bench uses
+
+
+def test_vco_and_vcomm_benches_run_on_made_up_rings(monkeypatch, tmp_path, capsys):
+    # The two ring benches end to end on a made-up ring (8 % band steps, Kv/f about 0.9 /V), so that
+    # their bookkeeping (guesses, table, figures) is exercised without ngspice.
+    def f(code, v):
+        return 8e9 / 1.08 ** code * (1 + 0.9 * (v - 0.325))
+
+    seen = []
+
+    def sweep(runner, code, points, tag, cells=None, guess=2e9, guesses=None, hold=0):
+        seen.append(guesses if guesses is not None else [guess] * len(points))
+        return np.array([f(code, v) for v in points])
+
+    class Runner:
+        vdd, dir, vpb, seconds = 0.7, tmp_path, 0.36, {}
+        cells = tmp_path / "cells.spice"
+
+    monkeypatch.setattr(ring, "ring_sweep", sweep)
+    monkeypatch.setattr(ring, "divides", lambda runner, freq, ratio: freq < 1.9 * f(0, 0.7))
+    ring.vco_bench(Runner)
+    out = capsys.readouterr().out
+    assert "div_headroom_pct = " in out and "f_low_ghz = " in out
+    for guesses, code in zip(seen[1:16], range(1, 16)):  # each band's guesses lie under its frequencies
+        assert all(g < f(code, v) for g, v in zip(guesses, np.linspace(0.2, 0.45, 4)))
+    headroom = float(out.split("div_headroom_pct = ")[1].split()[0])
+    assert 84 < headroom <= 90
+
+    Runner.cells.write_text("Nm1 d g s vss nmos_lvt nfin=2 l=40n\n")
+    monkeypatch.setattr(ring, "bias_point", lambda runner, cells=None, name="": 0.36)
+    monkeypatch.setattr(ring, "ring_pairs", lambda runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=None:
+                        np.array([f(c, v) * (1 + 0.01 * (hash(name) % 7 - 3)) for c, v in pairs]))
+    ring.vco_mismatch(Runner, seeds=4)
+    out = capsys.readouterr().out
+    assert "f_high_mm_min_ghz = " in out and "f_low_mm_max_ghz = " in out
