@@ -8,7 +8,8 @@ n, fref Hz) or a dict:
     "band"        the band code the search keeps at 5 GHz  } found here with ring.find_band and a
     "vctrl"       vctrl (V) where that band gives 5 GHz    } cubic fit when absent (about 4 CPU-minutes more)
     "pfd_reset_s" the PFD's reset pulse (s), the time both pump halves are on in lock (default 60 ps, stated)
-    "pll_power_w" the PLL's power at 5 GHz (W), for the PLL's figure of merit (default: ring and buffer only)
+    "pll_power_w" the PLL's power at 5 GHz (W), for the PLL's figure of merit (default: the ring's alone)
+    "icode"       the pump's DAC code at N = 20 (default: Icp / 1 uA, rounded)
 The dict returned holds every printed figure (name: number) and the spectra (f, L by source).
 
 .noise runs on ngspice's default sparse solver (KLU breaks .noise).
