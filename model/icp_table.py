@@ -142,19 +142,21 @@ def entries(points, table, icp_lsb=ICP_LSB, corners=(), v_hold=V_HOLD_TT):
     """{(n, band): (code, kvf, v_lock, bw, pm)} for every N of 12..20 and every band.
 
     With tt alone, each band's Kv/f is tt's at N's lock point (at the nearer window edge where the band
-    cannot reach N). corners, a sequence of (band cubics, v_hold) of other corners' rings (the model
+    cannot reach N). corners, a sequence of (band cubics, v_hold, icp_lsb) of other corners (the model
     bench's parameter files at ss and ff), set the bands that tt does not reach: the band a corner's
-    search keeps for N carries that corner's Kv/f at its lock point, and the bands between tt's band and
-    it take Kv/f interpolated in the band's offset from tt's; bands beyond the farthest corner keep its."""
+    search keeps for N carries that corner's loop gain a code unit, its Kv/f times its pump unit, at
+    its lock point; the bands between tt's band and it take that gain interpolated in the band's offset
+    from tt's, and bands beyond the farthest corner keep its. kvf is then the Kv/f that, with tt's
+    pump unit, gives that gain."""
     fits = [cubic_through(points, row) for row in table]
     found = {}
     for n in N_RANGE:
         home = search([cubic(fit, v_hold) for fit in fits], n)[0]
-        anchors = {0: kvf_at_lock(fits[home], n)[0]}
-        for corner_fits, v_hold in corners:
-            band = search([cubic(fit, v_hold) for fit in corner_fits], n)[0]
+        anchors = {0: kvf_at_lock(fits[home], n)[0] * icp_lsb}
+        for corner_fits, corner_hold, corner_lsb in corners:
+            band = search([cubic(fit, corner_hold) for fit in corner_fits], n)[0]
             if band != home:
-                anchors[band - home] = kvf_at_lock(corner_fits[band], n)[0]
+                anchors[band - home] = kvf_at_lock(corner_fits[band], n)[0] * corner_lsb
         offsets = sorted(anchors)
         for band, fit in enumerate(fits):
             kvf_tt, v = kvf_at_lock(fit, n)
@@ -162,7 +164,7 @@ def entries(points, table, icp_lsb=ICP_LSB, corners=(), v_hold=V_HOLD_TT):
             if len(offsets) == 1 or offset == 0:
                 kvf = kvf_tt
             else:
-                kvf = float(np.interp(offset, offsets, [anchors[o] for o in offsets]))
+                kvf = float(np.interp(offset, offsets, [anchors[o] for o in offsets])) / icp_lsb
             code, bw, pm = pick_code(kvf, n, icp_lsb)
             found[(n, band)] = (code, kvf, v, bw, pm)
     return found
@@ -170,9 +172,9 @@ def entries(points, table, icp_lsb=ICP_LSB, corners=(), v_hold=V_HOLD_TT):
 
 def reach(points, table, v_hold, corners=()):
     """(REACH_FAST_MIN, REACH_SLOW_MAX) in counts of 128 reference cycles (see the module's text). With
-    other corners' (band cubics, v_hold), the most lenient bound of all: the logic's end stops are fixed,
+    other corners' (band cubics, v_hold, ...), the most lenient bound of all: the logic's end stops are fixed,
     and a false cal_fail for a reachable N at any corner is the failure DR-7 names."""
-    rings = [([cubic_through(points, row) for row in table], v_hold)] + list(corners)
+    rings = [([cubic_through(points, row) for row in table], v_hold)] + [corner[:2] for corner in corners]
     fast_min = min(math.floor(COUNT_WINDOW * cubic(fits[0], vh) / cubic(fits[0], WINDOW[1])) for fits, vh in rings)
     slow_max = max(math.ceil(COUNT_WINDOW * cubic(fits[-1], vh) / cubic(fits[-1], WINDOW[0])) for fits, vh in rings)
     return fast_min, slow_max
@@ -182,8 +184,9 @@ def svh(found, fast_min, slow_max, source, v_hold, icp_lsb):
     lines = [
         "// GENERATED FILE, do not edit: written by model/icp_table.py (committed with it); rerun it to change this file.",
         f"// Source: {source}.",
-        f"// Pump table of N and found band (DR-10, DR-18): each code sets Icp = code x {icp_lsb * 1e6:.3g} uA so that the",
-        "// loop's -3 dB bandwidth by model/loop.py, at the ring's Kv/f at N's lock point in that band, comes nearest",
+        f"// Pump table of N and found band (DR-10, DR-18): each code sets Icp = code x {icp_lsb * 1e6:.4g} uA (tt) so that the",
+        "// loop's -3 dB bandwidth by model/loop.py, at the ring's Kv/f at N's lock point in that band (for a band",
+        "// tt does not keep for N, the gain a code unit of the corner that keeps it, as an equivalent Kv/f), comes nearest",
         f"// {BW_AIM / 1e6:g} MHz with at least {PM_MIN:g} degrees of margin. End stops (DR-7) on the 128-cycle count at hold's",
         f"// level ({v_hold:.4f} V): below REACH_FAST_MIN at code 0, or above REACH_SLOW_MAX at code 15, N is out of reach.",
         "",
@@ -241,7 +244,7 @@ def main():
                 m = rnmparams.read(path)
             except (OSError, ValueError) as error:
                 raise Failed(f"{path}: {error}") from None
-            corners.append(([np.array(row) for row in m["band_fit"]], m["v_hold"]))
+            corners.append(([np.array(row) for row in m["band_fit"]], m["v_hold"], m["icp_lsb"]))
         found = entries(points, table, args.icp_lsb, corners, args.v_hold)
         fast_min, slow_max = reach(points, table, args.v_hold, corners)
     except Failed as error:

@@ -358,7 +358,7 @@ def test_icp_table_follows_a_corner_with_lower_kv_over_f(tmp_path):
     points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv", kvf=0.9))
     ss = [np.array(ring_fit(0.8 * 8.0e9 / 1.08 ** code, 0.45)) for code in range(16)]
     plain = icp_table.entries(points, table, v_hold=0.325)
-    found = icp_table.entries(points, table, corners=[(ss, 0.325)], v_hold=0.325)
+    found = icp_table.entries(points, table, corners=[(ss, 0.325, 1e-6)], v_hold=0.325)
     home = icp_table.search([8.0e9 / 1.08 ** c for c in range(16)], 20)[0]
     away = icp_table.search([0.8 * 8.0e9 / 1.08 ** c for c in range(16)], 20)[0]
     assert away == home - 3
@@ -366,6 +366,9 @@ def test_icp_table_follows_a_corner_with_lower_kv_over_f(tmp_path):
     assert found[(20, away)][0] == pytest.approx(2 * plain[(20, home)][0], rel=0.12)
     assert plain[(20, home)][0] < found[(20, home - 1)][0] < found[(20, away)][0]
     assert found[(20, home + 2)][0] == plain[(20, home + 2)][0]   # the slow side keeps tt's, no ff given
+    # a corner whose pump unit is 20 % low asks for 1/0.8 more codes still
+    low_unit = icp_table.entries(points, table, corners=[(ss, 0.325, 0.8e-6)], v_hold=0.325)
+    assert low_unit[(20, away)][0] == pytest.approx(found[(20, away)][0] / 0.8, abs=1)
 
 
 def test_icp_table_end_stops_take_the_most_lenient_corner(tmp_path):
@@ -373,7 +376,7 @@ def test_icp_table_end_stops_take_the_most_lenient_corner(tmp_path):
     wide = [np.array(ring_fit(8.0e9 / 1.08 ** code, 1.2)) for code in range(16)]
     narrow = [np.array(ring_fit(8.0e9 / 1.08 ** code, 0.6)) for code in range(16)]
     alone = icp_table.reach(points, table, 0.325)
-    for corners in ([(wide, 0.325), (narrow, 0.325)], [(narrow, 0.325), (wide, 0.325)]):
+    for corners in ([(wide, 0.325, 1e-6), (narrow, 0.325, 1e-6)], [(narrow, 0.325, 1e-6), (wide, 0.325, 1e-6)]):
         fast_min, slow_max = icp_table.reach(points, table, 0.325, corners)
         assert fast_min < alone[0] and slow_max > alone[1]
         import ring
