@@ -2,8 +2,9 @@
 
 The cell's netlist text (cells/bias.sp) gets a seeded delvtrand on every transistor (model/mismatch.py,
 sigma 10 mV, seeds 1..20); each sample is one ngspice operating point, run one after another. I_REF is
-the current the cell drives into its two output diodes (nbias: NMOS diode, pbias: PMOS diode), read by
-a 0 V sense source put in series with each diode's drain. Both outputs are counted as samples.
+the current the cell drives into its two output diodes (nbias: an NMOS diode; pbias: a bank of PMOS
+diode units at four times I_REF, read as a quarter of it), read by a 0 V sense source in series with
+each output's drains. Both outputs are counted as samples.
 
     python3 model/bias_mismatch.py CORNER [--cell cells/bias.sp] [--seeds 20] [--sigma 0.010]
 
@@ -33,8 +34,18 @@ sys.path.insert(0, str(ROOT / "model"))
 import corners  # noqa: E402
 import mismatch  # noqa: E402
 
-# The two output diodes are found by name; a sense source goes in series with each drain.
-DIODES = {"Nnb": ("nbias", "vsnb"), "Npb": ("pbias", "vspb")}
+# The two output diodes are found by name (pbias's is a bank, Npbd0, Npbd1, ...); one sense source goes
+# in series with each output's drains.
+DIODES = {"Nnb": ("nbias", "vsnb"), "Npbd": ("pbias", "vspb")}
+PBIAS_BANK = 4  # the pbias bank carries four times I_REF (8 fins at the density of 2 fins at I_REF)
+
+
+def diode(name):
+    """The output (node, sense source) of a device name, or None: Nnb, or a unit of the Npbd bank."""
+    if name in DIODES:
+        return DIODES[name]
+    match = re.fullmatch(r"(Npbd)\d+", name)
+    return DIODES[match[1]] if match else None
 
 BENCH = """\
 vdd vdd 0 {vdd}
@@ -76,17 +87,22 @@ BENCH_RAMP = (BENCH.replace("vdd vdd 0 {vdd}", "vdd vdd 0 pwl(0 0 10n {vdd})")
 
 def sensed(cell):
     """The cell with a 0 V source in series with each output diode's drain."""
-    out = []
+    out, sensed_nodes = [], set()
     for line in cell.splitlines():
         name = line.split()[0] if line.split() else ""
-        if name in DIODES:
-            node, src = DIODES[name]
+        found = diode(name)
+        if found:
+            node, src = found
             parts = line.split()
             parts[1] = node + "_s"
             out.append(" ".join(parts))
-            out.append(f"{src} {node} {node}_s 0")
+            if node not in sensed_nodes:
+                out.append(f"{src} {node} {node}_s 0")
+                sensed_nodes.add(node)
         else:
             out.append(line)
+    if len(sensed_nodes) != len(DIODES):
+        raise SystemExit(f"bias_mismatch.py: the cell's output diodes were not all found (found {sorted(sensed_nodes)})")
     return "\n".join(out) + "\n"
 
 
@@ -105,7 +121,8 @@ def run(folder, cell_text, bench=BENCH):
         return run(folder, cell_text, BENCH_RAMP)
     if failed:
         raise SystemExit("bias_mismatch.py: a sample failed; log:\n" + log[-2000:])
-    return [values[key] * 1e6 for key in need]
+    scale = {"i(v.xdut.vspb)": 1.0 / PBIAS_BANK}
+    return [values[key] * 1e6 * scale.get(key, 1.0) for key in need]
 
 
 def main():
