@@ -7,9 +7,10 @@ build/noise/fresh-tt and fresh-ss, by hand through a driver of jitter_budget): t
 and 3.86 ps at ss. Source by source (tt / ss, ps): Rpb 3.55 / 2.26, ring 2.82 / 2.95, filter
 resistor 0.90 / 0.89, bias cell 0.47 / 0.37, pump 0.40 / 0.43, reference 0.10 / 0.10, PFD and
 divider (assumed floors) 0.03 each. The ss limit (5 ps) is met; the tt stretch (4 ps) and the
-architecture's 3.1 ps sum are not. The ring before that rework (165-copy fixed leg, runs
-build/noise/budget-tt-search and budget-ss) gave 4.77 / 3.88 ps, Rpb 3.88 / 2.50 ps; at ff
-(-40 C) it gave 6.55 ps with Rpb 5.98 ps (build/noise/budget-ff).
+architecture's 3.1 ps sum are not. At ff (-40 C, no row there) the same cells give 6.27 ps, Rpb
+5.52 ps, ring 2.76 ps (build/noise/fresh-ff). The ring before that rework (165-copy fixed leg, runs
+build/noise/budget-tt-search, budget-ss, budget-ff) gave 4.77 / 3.88 / 6.55 ps, Rpb 3.88 / 2.50 /
+5.98 ps.
 
 **Cause.** Rpb (1.5 MOhm) has a thermal noise of sqrt(4kTR) = 157 nV/rtHz at 25 C, in series with
 the fixed leg's gate. Below the Rpb-Cpb pole (about 100 kHz) the fixed leg's gm (several mS) turns it
