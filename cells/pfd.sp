@@ -1,15 +1,10 @@
 * pfd: the tri-state phase-frequency detector of ocaclk7 (two resettable flip-flops, D high).
-* The reset delay is one inverter starved by an nmos_lvt whose gate sits near 0.23 V: below about
-* 0.3 V the lvt current rises with temperature, so the hot slow corner starves less and the cold
-* fast corner more, and the reset pulse stays inside its window from ss to ff.
+* The reset delay is a plain inverter into dummy gates, not a starved stage: a subthreshold starving
+* device holds its window only where the corners pair ss with 125 C and ff with -40 C, and at ss and
+* -40 C it tripled the pulse. Gate load, unlike wire, does not scale with cscale.
 * up/upb and dn/dnb each come from one node (an inverter on one side, a pass gate and an inverter on
 * the other, a weak cross-coupled pair on the outputs), so that each pair crosses near mid-rail.
 .subckt pfd ref fb up upb dn dnb vdd vss
-
-* ---- reset-delay bias: vb = vdd * 115k/(235k+115k), 0.23 V at tt; 2 uA from vdd ----
-Rvbt vdd vb {235k*rscale}              $ divider top; the ratio, not the value, sets vb
-Rvbb vb vss {115k*rscale}              $ divider bottom
-Cvb vb vss {20f*cscale}                $ holds vb against gate kicks of the starving device (tau 1.5 ns)
 
 * ---- ref side (sets up) ----
 Nrr1p rb ref vdd vdd pmos_lvt nfin=2 l=20n    $ receiver: 2 fins keep the ref pin load small (~0.2 fF)
@@ -82,23 +77,23 @@ Nfx1n dn dnb vss vss nmos_lvt nfin=1 l=20n    $ weak cross pair
 Nfx2p dnb dn vdd vdd pmos_lvt nfin=1 l=20n    $ weak cross pair
 Nfx2n dnb dn vss vss nmos_lvt nfin=1 l=20n    $ weak cross pair
 
-* ---- reset: NAND of both q, an inverter, the starved inverter, two inverters to rstb ----
+* ---- reset: NAND of both q, an inverter, the loaded delay inverter, two inverters to rstb ----
 Nna1 na rq vdd vdd pmos_lvt nfin=1 l=20n      $ NAND pull-up
 Nna2 na fq vdd vdd pmos_lvt nfin=1 l=20n      $ NAND pull-up
 Nna3 na rq nax vss nmos_lvt nfin=2 l=20n      $ NAND pull-down: 2 fins for the 2-stack
 Nna4 nax fq vss vss nmos_lvt nfin=2 l=20n     $ NAND pull-down
-Nnb1 nb na vdd vdd pmos_lvt nfin=1 l=20n      $ inverter into the starved stage
+Nnb1 nb na vdd vdd pmos_lvt nfin=1 l=20n      $ inverter into the delay stage
 Nnb2 nb na vss vss nmos_lvt nfin=1 l=20n      $ inverter
-Nnc1 nc nb vdd vdd pmos_lvt nfin=1 l=20n      $ starved stage: fast pull-up releases the reset
-Nnc2 nc nb ncs vss nmos_lvt nfin=1 l=20n      $ starved stage switch
-Nnc3 ncs vb vss vss nmos_lvt nfin=14 l=40n     $ starving device at 0.23 V: 14 fins set the pulse to 60 ps at tt (52 ff .. 72 ss)
+Nnc1 nc nb vdd vdd pmos_lvt nfin=1 l=20n      $ delay stage: 1 fin into the gate load below
+Nnc2 nc nb vss vss nmos_lvt nfin=1 l=20n      $ delay stage: 1 fin, its falling edge starts the reset
+Nnl1 vss nc vss vss nmos_lvt nfin=11 l=20n    $ gate load: 11 fins centre the pulse in its window from ff to ss
+Nnl2 vdd nc vdd vdd pmos_lvt nfin=11 l=20n    $ gate load: the pmos half holds the load steady over the swing
 Nnd1 nd nc vdd vdd pmos_lvt nfin=1 l=20n      $ restores the slow edge
 Nnd2 nd nc vss vss nmos_lvt nfin=1 l=20n      $ restores the slow edge
 Nne1 rstb nd vdd vdd pmos_lvt nfin=4 l=20n    $ rstb driver: 4 fins for ~16 fins of reset gates
 Nne2 rstb nd vss vss nmos_lvt nfin=4 l=20n    $ rstb driver
 
 * ---- wire loads on every internal net ----
-Cw_vb vb vss {0.15f*wlscale*cscale}
 Cw_rb rb vss {0.15f*wlscale*cscale}
 Cw_rc rc vss {0.15f*wlscale*cscale}
 Cw_rmb rmb vss {0.15f*wlscale*cscale}
@@ -125,7 +120,6 @@ Cw_na na vss {0.15f*wlscale*cscale}
 Cw_nax nax vss {0.15f*wlscale*cscale}
 Cw_nb nb vss {0.15f*wlscale*cscale}
 Cw_nc nc vss {0.15f*wlscale*cscale}
-Cw_ncs ncs vss {0.15f*wlscale*cscale}
 Cw_nd nd vss {0.15f*wlscale*cscale}
 Cw_rstb rstb vss {0.15f*wlscale*cscale}
 .ends pfd
