@@ -29,25 +29,25 @@ Ngd_p2 gd actb gd_m vdd pmos_lvt nfin=3 l=20n
 Ngd_n1 gd upb vss vss nmos_lvt nfin=2 l=20n
 Ngd_n2 gd actb vss vss nmos_lvt nfin=2 l=20n
 * hn = NOR(dnb,actb) = dn & act: gate of the NMOS switch from vctrl
-Nhn_p1 hn_m dnb vdd vdd pmos_lvt nfin=3 l=20n
-Nhn_p2 hn actb hn_m vdd pmos_lvt nfin=3 l=20n
-Nhn_n1 hn dnb vss vss nmos_lvt nfin=2 l=20n
-Nhn_n2 hn actb vss vss nmos_lvt nfin=2 l=20n
+Nhn_p1 hn_m dnb vdd vdd pmos_lvt nfin=5 l=20n     $ NMOS drivers 1.5x the PMOS ones: a 16-fin gate
+Nhn_p2 hn actb hn_m vdd pmos_lvt nfin=5 l=20n
+Nhn_n1 hn dnb vss vss nmos_lvt nfin=3 l=20n
+Nhn_n2 hn actb vss vss nmos_lvt nfin=3 l=20n
 * hd = NAND(dn,act): gate of the NMOS dump switch (on otherwise)
-Nhd_p1 hd dn vdd vdd pmos_lvt nfin=2 l=20n
-Nhd_p2 hd act vdd vdd pmos_lvt nfin=2 l=20n
-Nhd_n1 hd dn hd_m vss nmos_lvt nfin=3 l=20n
-Nhd_n2 hd_m act vss vss nmos_lvt nfin=3 l=20n
+Nhd_p1 hd dn vdd vdd pmos_lvt nfin=3 l=20n
+Nhd_p2 hd act vdd vdd pmos_lvt nfin=3 l=20n
+Nhd_n1 hd dn hd_m vss nmos_lvt nfin=5 l=20n
+Nhd_n2 hd_m act vss vss nmos_lvt nfin=5 l=20n
 
-* ---- steering switches: PMOS 10 fins, NMOS 8 fins (63 uA at ss with <= 0.1 V drop where the source
-* has least headroom; 6 fins left the PMOS source in triode at ss, code 63, 0.45 V) ------------------
+* ---- steering switches: PMOS 10 fins (6 left the source in triode at ss, code 63, 0.45 V); NMOS 16
+* fins (8 dropped 60 mV at ss, code 63, 0.20 V, leaving the degenerated sink units under 4 VT) ----
 Nsu cpm gu vctrl vdd pmos_lvt nfin=10 l=20n        $ source -> vctrl while up
 Nsd cpm gd dump vdd pmos_lvt nfin=10 l=20n        $ source -> dump otherwise
-Nsn cnm hn vctrl vss nmos_lvt nfin=8 l=20n        $ vctrl -> sink while dn
-Nse cnm hd dump vss nmos_lvt nfin=8 l=20n         $ dump -> sink otherwise
+Nsn cnm hn vctrl vss nmos_lvt nfin=16 l=20n       $ vctrl -> sink while dn
+Nse cnm hd dump vss nmos_lvt nfin=16 l=20n        $ dump -> sink otherwise
 * replica switches: always on, same size and gate drive as the main ones
 Nrsp cpr vss x vdd pmos_lvt nfin=10 l=20n
-Nrsn cnr vdd x vss nmos_lvt nfin=8 l=20n
+Nrsn cnr vdd x vss nmos_lvt nfin=16 l=20n
 
 * ---- code bits -------------------------------------------------------------------------------
 Nib0_p ib0 i0 vdd vdd pmos_lvt nfin=1 l=20n       $ static, minimum size
@@ -63,7 +63,7 @@ Nib4_n ib4 i4 vss vss nmos_lvt nfin=1 l=20n
 Nib5_p ib5 i5 vdd vdd pmos_lvt nfin=1 l=20n
 Nib5_n ib5 i5 vss vss nmos_lvt nfin=1 l=20n
 
-* ---- NMOS sink DAC: 0.5 uA a fin; every unit and resistor drop 30 mV (room at ss, vctrl 0.20 V) ----
+* ---- NMOS sink DAC: 0.5 uA a fin; every unit over a resistor of 25 mV (room at ss, vctrl 0.20 V) ---
 Nnf0a nfs0 pbias vdd vdd pmos_lvt nfin=1 l=40n              $ pbias copy: 8 stacked pairs, ~0.95 uA each, 16 offsets
 Nnf0b nr pbias nfs0 vdd pmos_lvt nfin=1 l=40n               $ a pair halves a 1-fin copy (2 uA)
 Nnf1a nfs1 pbias vdd vdd pmos_lvt nfin=1 l=40n
@@ -95,7 +95,7 @@ Nnd11 nr nr snd vss nmos_lvt nfin=1 l=40n
 Nnd12 nr nr snd vss nmos_lvt nfin=1 l=40n
 Nnd13 nr nr snd vss nmos_lvt nfin=1 l=40n
 Nnd14 nr nr snd vss nmos_lvt nfin=1 l=40n
-Rnd snd vss {4k*rscale}                                     $ 30 mV at 7.5 uA, as a sink unit's 30k at 1 uA
+Rnd snd vss {3.333k*rscale}                                 $ 25 mV at 7.6 uA, as a sink unit's 25k at 1 uA
 Ngn0_s gn0 i0 nr vss nmos_lvt nfin=1 l=20n                  $ bit gate passes nr (static)
 Ngn0_o gn0 ib0 vss vss nmos_lvt nfin=1 l=20n                $ bit off: gate to vss
 Ngn1_s gn1 i1 nr vss nmos_lvt nfin=1 l=20n
@@ -108,17 +108,17 @@ Ngn4_s gn4 i4 nr vss nmos_lvt nfin=1 l=20n
 Ngn4_o gn4 ib4 vss vss nmos_lvt nfin=1 l=20n
 Ngn5_s gn5 i5 nr vss nmos_lvt nfin=1 l=20n
 Ngn5_o gn5 ib5 vss vss nmos_lvt nfin=1 l=20n
-* main sink: bit k is 2^k separate 1 uA units over one resistor of 30k/2^k
+* main sink: bit k is 2^k separate 1 uA units over one resistor of 25k/2^k
 Nn0_0 cnm gn0 snm0 vss nmos_lvt nfin=2 l=40n                $ 1 uA unit (2 fins); the bank averages its offsets
-Rsnm0 snm0 vss {30k*rscale}                                 $ 30 mV: bits keep V_DS >= 4 VT at ss, 0.20 V, code 63
+Rsnm0 snm0 vss {25k*rscale}                                 $ 25 mV: units keep V_DS >= 4 VT at ss, 0.20 V, code 63
 Nn1_0 cnm gn1 snm1 vss nmos_lvt nfin=2 l=40n
 Nn1_1 cnm gn1 snm1 vss nmos_lvt nfin=2 l=40n
-Rsnm1 snm1 vss {15k*rscale}
+Rsnm1 snm1 vss {12.5k*rscale}
 Nn2_0 cnm gn2 snm2 vss nmos_lvt nfin=2 l=40n
 Nn2_1 cnm gn2 snm2 vss nmos_lvt nfin=2 l=40n
 Nn2_2 cnm gn2 snm2 vss nmos_lvt nfin=2 l=40n
 Nn2_3 cnm gn2 snm2 vss nmos_lvt nfin=2 l=40n
-Rsnm2 snm2 vss {7.5k*rscale}
+Rsnm2 snm2 vss {6.25k*rscale}
 Nn3_0 cnm gn3 snm3 vss nmos_lvt nfin=2 l=40n
 Nn3_1 cnm gn3 snm3 vss nmos_lvt nfin=2 l=40n
 Nn3_2 cnm gn3 snm3 vss nmos_lvt nfin=2 l=40n
@@ -127,7 +127,7 @@ Nn3_4 cnm gn3 snm3 vss nmos_lvt nfin=2 l=40n
 Nn3_5 cnm gn3 snm3 vss nmos_lvt nfin=2 l=40n
 Nn3_6 cnm gn3 snm3 vss nmos_lvt nfin=2 l=40n
 Nn3_7 cnm gn3 snm3 vss nmos_lvt nfin=2 l=40n
-Rsnm3 snm3 vss {3.75k*rscale}
+Rsnm3 snm3 vss {3.125k*rscale}
 Nn4_0 cnm gn4 snm4 vss nmos_lvt nfin=2 l=40n
 Nn4_1 cnm gn4 snm4 vss nmos_lvt nfin=2 l=40n
 Nn4_2 cnm gn4 snm4 vss nmos_lvt nfin=2 l=40n
@@ -144,7 +144,7 @@ Nn4_12 cnm gn4 snm4 vss nmos_lvt nfin=2 l=40n
 Nn4_13 cnm gn4 snm4 vss nmos_lvt nfin=2 l=40n
 Nn4_14 cnm gn4 snm4 vss nmos_lvt nfin=2 l=40n
 Nn4_15 cnm gn4 snm4 vss nmos_lvt nfin=2 l=40n
-Rsnm4 snm4 vss {1.875k*rscale}
+Rsnm4 snm4 vss {1.5625k*rscale}
 Nn5_0 cnm gn5 snm5 vss nmos_lvt nfin=2 l=40n
 Nn5_1 cnm gn5 snm5 vss nmos_lvt nfin=2 l=40n
 Nn5_2 cnm gn5 snm5 vss nmos_lvt nfin=2 l=40n
@@ -177,18 +177,18 @@ Nn5_28 cnm gn5 snm5 vss nmos_lvt nfin=2 l=40n
 Nn5_29 cnm gn5 snm5 vss nmos_lvt nfin=2 l=40n
 Nn5_30 cnm gn5 snm5 vss nmos_lvt nfin=2 l=40n
 Nn5_31 cnm gn5 snm5 vss nmos_lvt nfin=2 l=40n
-Rsnm5 snm5 vss {0.9375k*rscale}
-* replica sink: bit k is 2^k separate 1 uA units over one resistor of 30k/2^k
+Rsnm5 snm5 vss {781.25*rscale}
+* replica sink: bit k is 2^k separate 1 uA units over one resistor of 25k/2^k
 Nnr0_0 cnr gn0 snr0 vss nmos_lvt nfin=2 l=40n               $ a copy of the main sink
-Rsnr0 snr0 vss {30k*rscale}
+Rsnr0 snr0 vss {25k*rscale}
 Nnr1_0 cnr gn1 snr1 vss nmos_lvt nfin=2 l=40n
 Nnr1_1 cnr gn1 snr1 vss nmos_lvt nfin=2 l=40n
-Rsnr1 snr1 vss {15k*rscale}
+Rsnr1 snr1 vss {12.5k*rscale}
 Nnr2_0 cnr gn2 snr2 vss nmos_lvt nfin=2 l=40n
 Nnr2_1 cnr gn2 snr2 vss nmos_lvt nfin=2 l=40n
 Nnr2_2 cnr gn2 snr2 vss nmos_lvt nfin=2 l=40n
 Nnr2_3 cnr gn2 snr2 vss nmos_lvt nfin=2 l=40n
-Rsnr2 snr2 vss {7.5k*rscale}
+Rsnr2 snr2 vss {6.25k*rscale}
 Nnr3_0 cnr gn3 snr3 vss nmos_lvt nfin=2 l=40n
 Nnr3_1 cnr gn3 snr3 vss nmos_lvt nfin=2 l=40n
 Nnr3_2 cnr gn3 snr3 vss nmos_lvt nfin=2 l=40n
@@ -197,7 +197,7 @@ Nnr3_4 cnr gn3 snr3 vss nmos_lvt nfin=2 l=40n
 Nnr3_5 cnr gn3 snr3 vss nmos_lvt nfin=2 l=40n
 Nnr3_6 cnr gn3 snr3 vss nmos_lvt nfin=2 l=40n
 Nnr3_7 cnr gn3 snr3 vss nmos_lvt nfin=2 l=40n
-Rsnr3 snr3 vss {3.75k*rscale}
+Rsnr3 snr3 vss {3.125k*rscale}
 Nnr4_0 cnr gn4 snr4 vss nmos_lvt nfin=2 l=40n
 Nnr4_1 cnr gn4 snr4 vss nmos_lvt nfin=2 l=40n
 Nnr4_2 cnr gn4 snr4 vss nmos_lvt nfin=2 l=40n
@@ -214,7 +214,7 @@ Nnr4_12 cnr gn4 snr4 vss nmos_lvt nfin=2 l=40n
 Nnr4_13 cnr gn4 snr4 vss nmos_lvt nfin=2 l=40n
 Nnr4_14 cnr gn4 snr4 vss nmos_lvt nfin=2 l=40n
 Nnr4_15 cnr gn4 snr4 vss nmos_lvt nfin=2 l=40n
-Rsnr4 snr4 vss {1.875k*rscale}
+Rsnr4 snr4 vss {1.5625k*rscale}
 Nnr5_0 cnr gn5 snr5 vss nmos_lvt nfin=2 l=40n
 Nnr5_1 cnr gn5 snr5 vss nmos_lvt nfin=2 l=40n
 Nnr5_2 cnr gn5 snr5 vss nmos_lvt nfin=2 l=40n
@@ -247,7 +247,7 @@ Nnr5_28 cnr gn5 snr5 vss nmos_lvt nfin=2 l=40n
 Nnr5_29 cnr gn5 snr5 vss nmos_lvt nfin=2 l=40n
 Nnr5_30 cnr gn5 snr5 vss nmos_lvt nfin=2 l=40n
 Nnr5_31 cnr gn5 snr5 vss nmos_lvt nfin=2 l=40n
-Rsnr5 snr5 vss {0.9375k*rscale}
+Rsnr5 snr5 vss {781.25*rscale}
 
 * ---- PMOS source DAC: 0.5 uA a fin; no degeneration (0.115 V at ss, vctrl 0.45 V) ----------------
 Npf0a pfs0 nbias vss vss nmos_lvt nfin=1 l=40n              $ fixed part of the reference: a stacked pair, ~1 uA

@@ -15,11 +15,14 @@ copy of pbias by 8 stacked pairs (16 offsets) into a 15-unit diode bank; bit k o
 branches (main and replica, source and sink) is 2^k separate 1 µA units. The NMOS diode and sink
 bits carry 30 mV of degeneration (per bit, R = 30k/2^k), which divides their offsets by about 1.9 and
 still leaves each sink unit V_DS ≥ 4·VT at ss, vctrl 0.20 V, code 63; the PMOS bits have about
-0.115 V there and no resistor. Same script, tt, after the fix (16-unit diode, figures within 1 %
-of the 15-unit one): Icp 18.1..27.8 µA, σ 11.9 %, of which the pump's own devices give 7.7 % (only
-cp's lines given offsets) and the bias 10.0 % (only the bias's lines: its single interface
-diodes). The corners' figures are in the pump helper's report of issue 6 and the datasheet.
+0.115 V there and no resistor. Same script, tt, after the fix (16-unit diode): Icp 18.1..27.8 µA,
+σ 11.9 %, of which the pump's own devices gave 7.7 % (only cp's lines given offsets) and the bias
+10.0 % (only the bias's lines: then its single interface diodes). With the bias's pbias diode a bank
+too (the bias cell's own change) and the 15-unit diode (a 1.02 µA step at tt), `python3
+model/pump.py` at code 22, 0.325 V, seeds 1..20 gives Icp 18.8..24.4 µA (σ 6.6 %) at tt,
+15.6..19.3 µA (σ 5.4 %) at ss and 23.2..31.8 µA (σ 7.9 %) at ff; the corners' means follow
+1/rscale, as the filter's R does, so Icp·R holds.
 
-**Left.** The bias's single-line interface diodes (Npb, Nnb) now set most of Icp's spread; they are
-the bias cell's. Up/dn mismatch under mismatch (main branch against the replica, through the bit
-banks) stays near 10 % σ: it moves the static phase offset, not the loop gain.
+**Left.** Up/dn mismatch under mismatch (main branch against the replica, through the bit
+banks) stays: its worst over 20 seeds is 14 % (ss) to 23 % (ff) of the mean; it moves the static
+phase offset, not the loop gain.
