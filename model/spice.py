@@ -144,8 +144,8 @@ def ladder(runner, name, body, includes, steps):
             runner.run(tag, body.replace("STEP", step).replace(f"wrdata {name}.txt", f"wrdata {tag}.txt"), includes)
             return tag
         except Failed as error:
-            if k == len(steps) - 1:
-                raise
+            if k == len(steps) - 1 or "Transient op failed" in str(error):
+                raise  # the operating point does not depend on the step: a smaller one would fail the same
             print(f"run {tag} stopped short at a {step} step ({str(error)[:120]}); again with {steps[k + 1]}")
 
 

@@ -384,3 +384,22 @@ def test_vco_and_vcomm_benches_run_on_made_up_rings(monkeypatch, tmp_path, capsy
     ring.vco_mismatch(Runner, seeds=4)
     out = capsys.readouterr().out
     assert "f_high_mm_min_ghz = " in out and "f_low_mm_max_ghz = " in out
+
+
+def test_ladder_goes_down_its_steps_but_not_for_an_operating_point():
+    class Runner:
+        def __init__(self, message):
+            self.message, self.runs = message, []
+
+        def run(self, name, body, includes=()):
+            self.runs.append(name)
+            if len(self.runs) < 3:
+                raise spice.Failed(self.message)
+
+    aborted = Runner("ngspice run x failed (exit 1): doAnalyses: TRAN:  Timestep too small")
+    assert spice.ladder(aborted, "x", ".tran STEP 1n", (), ("4p", "2p", "1p")) == "x_1p"
+    assert aborted.runs == ["x", "x_2p", "x_1p"]
+    no_op = Runner("ngspice run x failed (exit 1): Error: Transient op failed, timestep too small")
+    with pytest.raises(spice.Failed):
+        spice.ladder(no_op, "x", ".tran STEP 1n", (), ("4p", "2p", "1p"))
+    assert no_op.runs == ["x"]

@@ -16,3 +16,11 @@ vctrl went down, where it must go up.
 (tests/test_measure.py); the pass is repeated until the divided period is within 2 ps of 4 ns (at
 most three passes), so run B starts from the core's own frequency, not the fit's. Each pass is
 three reference cycles after the start.
+
+**Then (DR-13, 2026-12-22).** Run B makes one free pass, not up to three: 6 ns of the core with the
+pump off, the ring started inside its cycle (doc/notes/loop-ring-start.md). The ring's own
+frequency comes from its clock over the last 5 ns (about 25 periods, where the divided period gave
+one number a pass), vctrl is moved once by the fitted slope, and the divided edges of the pass,
+rescaled to the corrected frequency, place the reference (model/loopruns.py, `free_run`). Part of
+the 0.65 % above was the kick start itself: the kick pulled the ring's filtered bias node and the
+bench's ring read fast, so the core looked slow against it.

@@ -26,3 +26,9 @@ and the sign.
 mean (`tran_start_err_ps`), as the specification's "started in lock" asks; at ss and ff this fails, so the
 row `lock` is open there (`signoff/pending`). (2) To do: start the core with the PFD's flip-flops
 reset, by an `.ic` on their four nodes as the PFD's own bench does (`benches/pfd.sp`).
+
+**Then (DR-14, 2026-12-22).** Fix (2) is in: runs A and B start with the PFD's four flip-flop nodes
+cleared by `.ic` (model/loopruns.py, `pfd_reset`, as `benches/pfd.sp`), and the lock test follows
+DR-17 (run A corrects at least 75 % of the step; run B corrects, and moves the integrating
+capacitor, at least half as much as run A over the same edges). Runs at ss and ff by hand: see the
+loop bench's figures below.
