@@ -1,14 +1,7 @@
-* bias bench: I_REF, power and start-up of the constant-gm bias (cells/bias.sp)
-*
-* Three copies of the cell, each on its own supply source so each supply current is the cell's own:
-*   x1  supply at vdd, en rises at 20 ns (25 ps edge): I_REF, power, start-up from en.
-*   x2  supply ramps 0 -> vdd in 10 ns from 20 ns, en tied to that supply: start-up from power-up.
-*   x3  supply at vdd, en low: the stopped cell's current.
-* Each output carries 10 fF of gate load (the pump's and ring's mirror gates) and an nfin=2 l=40n test
-* mirror of the project's unit, saturated at vdd/2, which reads I_REF.
-* Prints: iref_ua (x1, nbias test mirror), iref_p_ua (x1, pbias test mirror), p_uw (x1 supply power,
-* test mirrors excluded), t_start_ns (x1, en rising to I_REF within 5 % for good), t_supply_ns (x2,
-* supply ramp start to I_REF within 5 % for good), p_off_nw (x3), and the output levels.
+* bias bench: I_REF, power and start-up of the constant-gm bias with its CTAT share (cells/bias.sp)
+* Three copies, each on its own supply so each supply current is the cell's own: x1 en steps at 20 ns
+* (I_REF, power, start-up), x2 its supply ramps in 10 ns with en tied to it, x3 stays stopped.
+* I_REF is read by offset-free nfin=2 l=40n test mirrors at vdd/2 (the consumers' unit), outside p_uw.
 .include ../cells/bias.sp
 
 * ---- x1: enable step

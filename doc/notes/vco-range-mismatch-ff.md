@@ -25,3 +25,13 @@ margin at the fast corner (2.67 GHz matched against 3.0).
 separate instances, as in the bias), and widen the bank's ratio so that the slowest band at ff sits
 near 2.4 GHz matched, keeping the ≥ 20 % overlap. Until then the row stays open in `signoff/pending`
 with this figure.
+
+**Fix, as built (issue 6, DR-16 and DR-20 together).** The ring's mirrors are banks of separate
+instances: the fixed leg 12 x (nfin=2, m=10), the fine leg's transconductor 8 x m=2, its diode 6 x 1 and
+its copy 12 x m=4; the bias's pbias diode is a bank of 8 one-fin units at 2 uA a fin (the density the
+consumers assume). No degeneration: the legs have ~0.12 V at ss, 0.45 V. With the flat bias the fixed
+leg is 120 x I_REF and the bank ratio r = 1.097 (`bias-ctat-ring-span.md`). By hand
+(build/ring/mm.py: every transistor of the leaf cells with its own 10 mV offset, seeds 1..20, each
+seed's bias operating point, then the ring at code 15, vctrl 0.20 V, ff): greatest 2.651 GHz (seed 10),
+least 2.013 GHz, sigma 6.7 % (was 19.9 %); matched 2.428 GHz. The `vcomm` bench itself was not rerun
+here.
