@@ -2,8 +2,12 @@
 
 hold_level: vctrl parked by `hold` (cp's amplifier A3), from an operating point of the transistor
 bias and pump with vctrl loaded only by the loop filter; the band search counts at this level (DR-19).
+hold_sigma: that level's 1-sigma spread over fixed mismatch seeds (the model's fine_window takes 3 of it).
 icp: the pump's up and down currents into vctrl held at v, at a DAC code, from operating points with
 up or dn held on (the mismatch rows take these per seed, DR-13, DR-16).
+pump_bench: PFD, pump and filter on transistors in lock at 5 GHz's lock point, with the ring's gain
+there: the reference spur (row ref_spur). The bias enters as its operating point held by ideal
+sources, so the kick of the pump's edges back into pbias and nbias is left out of the ripple.
 """
 
 import math
