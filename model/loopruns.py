@@ -49,12 +49,16 @@ def phase_errors(t_ref, t_fb):
     return np.array([t_fb[np.argmin(np.abs(t_fb - x))] - x for x in t_ref])
 
 
+PFD_CLEAR = {"rq": 0, "fq": 0, "rqb": 1, "fqb": 1, "rm": 0, "fm": 0, "rmb": 1, "fmb": 1}  # parts of vdd
+
+
 def pfd_reset(prefix):
-    """.ic that starts the PFD's flip-flops cleared, as the PFD's own bench does (benches/pfd.sp):
-    left to the operating point, they sit anywhere, and a set one fires the pump before the first
-    edge (DR-14, doc/notes/loop-run-b-start.md)."""
-    return (f".ic v({prefix}xpfd.rq)=0 v({prefix}xpfd.fq)=0 v({prefix}xpfd.rqb)={{vdd}} "
-            f"v({prefix}xpfd.fqb)={{vdd}}")
+    """.ic that starts the PFD's flip-flops cleared, slaves as the PFD's own bench does (benches/pfd.sp)
+    and masters too: left to the operating point, they sit anywhere, and a set one fires the pump
+    before the first edge (DR-14). A master left armed with its clock high (the divider's output
+    starts high from the core's held start) sets its slave as soon as the .ic lets go: at ss the pump
+    pulled vctrl down 36 mV before the first reference edge (doc/notes/loop-run-b-start.md)."""
+    return ".ic " + " ".join(f"v({prefix}xpfd.{node})={{{part}*vdd}}" for node, part in PFD_CLEAR.items())
 
 
 SETTLE_NS = 450     # run A's length: the filter's slow pole leaves about 5 ps of tail at 400 ns (DR-17)
@@ -246,8 +250,7 @@ def joined_start(runner, code, v, cp_en, name):
             values[f"xcore.{node}"] = volts
     values["clk_out"] = ring["clk_out"]
     values.update(start_levels(code, runner.vdd, "xcore."))  # the ring inside its cycle
-    values.update({"xcore.xfront.xpfd.rq": 0.0, "xcore.xfront.xpfd.fq": 0.0,       # the PFD cleared
-                   "xcore.xfront.xpfd.rqb": runner.vdd, "xcore.xfront.xpfd.fqb": runner.vdd})
+    values.update({f"xcore.xfront.xpfd.{node}": part * runner.vdd for node, part in PFD_CLEAR.items()})  # the PFD cleared
     values["vctrl"] = values["xcore.xfront.xlpf.vz"] = v
     return ic_lines(values) + "\n" + divider_start(runner)
 
@@ -263,7 +266,10 @@ def core_run(runner, name, code, v, reference_text, stop, cp_en=1):
     plain = "\n".join([f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring_start(code, runner.vdd, "xcore."),
                        pfd_reset("xcore.xfront.")])
     starts = [("", plain, ""), ("_held", plain + "\n" + divider_start(runner), ""), ("_joined", None, " uic")]
+    first = getattr(runner, "core_start", 0)  # the start that served this corner's last core run
     for k, (tag, start, uic) in enumerate(starts):
+        if k < first:
+            continue
         try:
             if start is None:
                 start = joined_start(runner, code, v, cp_en, name + tag)
@@ -271,6 +277,7 @@ def core_run(runner, name, code, v, reference_text, stop, cp_en=1):
                                     name=name + tag, options=OPTIONS, start=start, uic=uic)
             done = ladder(runner, name + tag, body, CORE_INCLUDES, CORE_STEPS)
             t, columns = wrdata(runner.dir / f"{done}.txt", 6)
+            runner.core_start = k
             return done, t, columns
         except Failed as error:
             if k == len(starts) - 1:
