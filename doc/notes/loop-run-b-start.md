@@ -27,8 +27,22 @@ mean (`tran_start_err_ps`), as the specification's "started in lock" asks; at ss
 row `lock` is open there (`signoff/pending`). (2) To do: start the core with the PFD's flip-flops
 reset, by an `.ic` on their four nodes as the PFD's own bench does (`benches/pfd.sp`).
 
-**Then (DR-14, 2026-12-22).** Fix (2) is in: runs A and B start with the PFD's four flip-flop nodes
-cleared by `.ic` (model/loopruns.py, `pfd_reset`, as `benches/pfd.sp`), and the lock test follows
-DR-17 (run A corrects at least 75 % of the step; run B corrects, and moves the integrating
-capacitor, at least half as much as run A over the same edges). Runs at ss and ff by hand: see the
-loop bench's figures below.
+**Then (DR-14, 2026-12-22).** Runs A and B start with the PFD's four slave nodes cleared by `.ic`
+(as `benches/pfd.sp`), and the lock test follows DR-17 (run A takes back at least 75 % of the step;
+run B takes back, and moves the integrating capacitor, at least half as much as run A over the same
+edges). At ss (build/loop/runs/loop-ss, cells of commit 37661d2) run A locked (spread 2.20 ps,
+correction 101.6 %, step_err_pct 2.49), but run B still started 166 ps off: vctrl fell from 274.0 mV
+at t = 0 to 237.9 mV at 1 ns, about 14 uA out of C2 before the first reference edge at 1.48 ns, and
+came back over the next cycles (errors 24.9, 130.9, 169.4, 174.6 ps before the step). The free pass,
+with the pump off, held vctrl flat at 278.3 mV.
+
+**Cause.** Clearing the slaves is not enough in the core. The core's held start leaves the
+divider's output high, so the fb side's clock is high at t = 0; its master, left by the operating
+point in the armed state, sets the slave as soon as the `.ic` lets go, and `dn` runs until the first
+reference edge resets both. In benches/pfd.sp and in run A both inputs start low, so the masters
+never matter there.
+
+**Fix.** The masters are cleared too (`rm`, `fm` low, `rmb`, `fmb` high; model/loopruns.py,
+`PFD_CLEAR`): a cleared master arms only while its input is low, so the first flip-flop to set is the
+one a real rising edge sets. Run B at ss and ff made again with it on the same run A: figures in the
+loop bench's output (build/loop/runs/loop-ss-b2, loop-ff-b2).
