@@ -11,11 +11,11 @@ ring.cubic_through.
 The loop gain Icp R (Kv/f) fref has no N in it (DR-18), so each entry follows the ring's Kv/f at that
 N's lock point in that band, never Icp prop. to N: the code is the one whose bandwidth by loop.py's
 equations (R, C1, C2 at their tt values) comes nearest the 8 MHz aim with a phase margin of at least 60
-degrees (DR-10). The band tt's search keeps for N takes tt's Kv/f at its lock point. The other bands
-are kept for N only at other corners, and the band's offset from tt's tells them apart: with the model
-bench's parameter files of ss and ff, the band each corner keeps for N takes that corner's Kv/f at its
-lock point, and the bands between take Kv/f interpolated in the offset; with tt alone, a band takes
-tt's Kv/f at N's lock point, or at the window edge nearest to it.
+degrees (DR-10). The two bands of tt's final count for N take tt's Kv/f at N's lock point. The other
+bands are kept for N only at other corners, and the band's offset from tt's tells them apart: with the
+model bench's parameter files of ss and ff, the band each corner keeps for N takes that corner's loop
+gain a code unit (Kv/f times its pump unit) at its lock point, and the bands between take it
+interpolated; with tt alone, a band takes tt's Kv/f at N's lock point, or at the window edge nearest.
 
 End stops (DR-7), judged on the 128-cycle count of fb edges at hold's level of vctrl, c = 128 f(v_hold) /
 (N f_ref): N is within code 0's reach while f(0.45 V) >= N f_ref, i.e. c >= 128 f0(v_hold) / f0(0.45 V);
@@ -112,15 +112,21 @@ def counts(f, n, window):
     return int(math.floor(window * f / (n * FREF)))
 
 
-def search(f_hold, n, reach=None):
-    """The logic's band search on the ring's frequencies at hold's level (rtl/README.md): binary, MSB
-    first, a count above W = 32 keeps the bit (too fast); then both bracketing bands over 128 cycles,
-    the nearer kept, ties to the lower code. Returns (band, cal_fail) with reach = (fast_min, slow_max)."""
+def bracket(f_hold, n):
+    """The two bands the search's binary steps leave for its final counts: the last one still too fast
+    over W = 32 and the next slower one (one band at the slowest end)."""
     code = 0
     for bit in (3, 2, 1, 0):
         if counts(f_hold[code | 1 << bit], n, SEARCH_W) > SEARCH_W:
             code |= 1 << bit
-    pair = [c for c in (code, code + 1) if c < BANDS]
+    return [c for c in (code, code + 1) if c < BANDS]
+
+
+def search(f_hold, n, reach=None):
+    """The logic's band search on the ring's frequencies at hold's level (rtl/README.md): binary, MSB
+    first, a count above W = 32 keeps the bit (too fast); then both bracketing bands over 128 cycles,
+    the nearer kept, ties to the lower code. Returns (band, cal_fail) with reach = (fast_min, slow_max)."""
+    pair = bracket(f_hold, n)
     band = min(pair, key=lambda c: (abs(counts(f_hold[c], n, COUNT_WINDOW) - COUNT_WINDOW), c))
     fail = False
     if reach is not None:
@@ -141,30 +147,30 @@ def kvf_at_lock(fit, n):
 def entries(points, table, icp_lsb=ICP_LSB, corners=(), v_hold=V_HOLD_TT):
     """{(n, band): (code, kvf, v_lock, bw, pm)} for every N of 12..20 and every band.
 
-    With tt alone, each band's Kv/f is tt's at N's lock point (at the nearer window edge where the band
-    cannot reach N). corners, a sequence of (band cubics, v_hold, icp_lsb) of other corners (the model
-    bench's parameter files at ss and ff), set the bands that tt does not reach: the band a corner's
-    search keeps for N carries that corner's loop gain a code unit, its Kv/f times its pump unit, at
-    its lock point; the bands between tt's band and it take that gain interpolated in the band's offset
-    from tt's, and bands beyond the farthest corner keep its. kvf is then the Kv/f that, with tt's
-    pump unit, gives that gain."""
+    tt's search may keep either band of its final pair for N (their 128-cycle counts can differ by a
+    count or two from the model's), so both take tt's Kv/f at N's lock point. With tt alone, every
+    other band takes tt's Kv/f at N's lock point too, or at the window edge nearest to it. corners, a
+    sequence of (band cubics, v_hold, icp_lsb) of other corners (the model bench's parameter files at
+    ss and ff), set the bands that tt does not keep: the band a corner's search keeps for N carries
+    that corner's loop gain a code unit, its Kv/f times its measured pump unit, at its lock point; the
+    bands between take that gain interpolated in the band code, and bands beyond the farthest corner
+    keep its. kvf is then the Kv/f that, with tt's pump unit, gives that gain."""
     fits = [cubic_through(points, row) for row in table]
     found = {}
     for n in N_RANGE:
-        home = search([cubic(fit, v_hold) for fit in fits], n)[0]
-        anchors = {0: kvf_at_lock(fits[home], n)[0] * icp_lsb}
+        pair = bracket([cubic(fit, v_hold) for fit in fits], n)
+        anchors = {band: kvf_at_lock(fits[band], n)[0] * icp_lsb for band in pair}
         for corner_fits, corner_hold, corner_lsb in corners:
             band = search([cubic(fit, corner_hold) for fit in corner_fits], n)[0]
-            if band != home:
-                anchors[band - home] = kvf_at_lock(corner_fits[band], n)[0] * corner_lsb
-        offsets = sorted(anchors)
+            if band not in pair:
+                anchors[band] = kvf_at_lock(corner_fits[band], n)[0] * corner_lsb
+        keys = sorted(anchors)
         for band, fit in enumerate(fits):
             kvf_tt, v = kvf_at_lock(fit, n)
-            offset = band - home
-            if len(offsets) == 1 or offset == 0:
+            if band in pair or not corners:
                 kvf = kvf_tt
             else:
-                kvf = float(np.interp(offset, offsets, [anchors[o] for o in offsets])) / icp_lsb
+                kvf = float(np.interp(band, keys, [anchors[k] for k in keys])) / icp_lsb
             code, bw, pm = pick_code(kvf, n, icp_lsb)
             found[(n, band)] = (code, kvf, v, bw, pm)
     return found

@@ -364,8 +364,10 @@ def test_icp_table_follows_a_corner_with_lower_kv_over_f(tmp_path):
     assert away == home - 3
     assert found[(20, home)][0] == plain[(20, home)][0]
     assert found[(20, away)][0] == pytest.approx(2 * plain[(20, home)][0], rel=0.12)
-    assert plain[(20, home)][0] < found[(20, home - 1)][0] < found[(20, away)][0]
-    assert found[(20, home + 2)][0] == plain[(20, home + 2)][0]   # the slow side keeps tt's, no ff given
+    pair = icp_table.bracket([8.0e9 / 1.08 ** c for c in range(16)], 20)
+    assert home in pair and all(found[(20, b)][0] == plain[(20, b)][0] for b in pair)   # tt may keep either
+    assert plain[(20, home)][0] < found[(20, away + 1)][0] < found[(20, away)][0]
+    assert found[(20, home + 2)][0] == found[(20, max(pair))][0]   # the slow side keeps tt's, no ff given
     # a corner whose pump unit is 20 % low asks for 1/0.8 more codes still
     low_unit = icp_table.entries(points, table, corners=[(ss, 0.325, 0.8e-6)], v_hold=0.325)
     assert low_unit[(20, away)][0] == pytest.approx(found[(20, away)][0] / 0.8, abs=1)
