@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS = tt ss ff
 
-.PHONY: all deps test vco loop loop-full signoff pending plots clean case-%
+.PHONY: all deps test vco vcomm vco_ends startup loop model pump duty logic loop-full signoff pending plots clean case-%
 
 all: test
 
@@ -17,9 +17,12 @@ deps:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# One bench at one corner, as signoff runs it (while designing).
-vco loop:
-	signoff sim signoff/ocaclk7.toml $@ --corner $(CORNER)
+# One bench at one corner, as signoff runs it (while designing); `logic` has no corners.
+vco vcomm vco_ends startup loop model pump duty:
+	signoff sim signoff/ocaclk7.toml $@ --corner $(CORNER) --out build/sim-$@-$(CORNER)
+
+logic:
+	signoff sim signoff/ocaclk7.toml logic --out build/sim-logic
 
 # The same benches by hand, with their run folders kept under build/runs/ for plots.
 build/runs/vco-%/done:
