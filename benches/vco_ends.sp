@@ -1,0 +1,68 @@
+* vco_ends: the ring's two range ends from the transistor bias, for the crossings kept as rows
+* The bias runs only to its operating point: its pbias is then copied onto the source that feeds the
+* ring (over a few ns the ring sees the bias's operating point through its 1.5 us filter). The slowest
+* band is timed at vctrl = 0.20 V and the fastest at 0.45 V, one period let go and four timed.
+vsup vdd 0 {vdd}
+xbias vdd pbias_b nbias vdd 0 bias
+Cnb nbias 0 10f
+vpb pbias 0 0.35
+vvc vctrl 0 0.2
+vb0 b0 0 {vdd}
+vb1 b1 0 {vdd}
+vb2 b2 0 {vdd}
+vb3 b3 0 {vdd}
+xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
+xbuf outp outn clk vdd 0 clkbuf
+Cwp outp 0 {0.5f*wlscale*cscale}
+Cwn outn 0 {0.5f*wlscale*cscale}
+Cwc clk 0 {2f*wlscale*cscale}
+Ctree clk 0 20f
+* each ring starts inside its cycle (as model/ring.py starts it): its six nodes where a running ring has
+* them as outp - outn rises through zero (vring ~0.49 V), and every bank unit's switch node at its ring
+* node's level, so an off unit's capacitor starts uncharged as it runs (from 0 V it pumps up over ns)
+.ic v(outp)=0.22 v(outn)=0.27 v(xvco.r1p)=0.49 v(xvco.r1n)=0.0 v(xvco.r2p)=0.0 v(xvco.r2n)=0.49 v(xvco.xk1a.x1)=0.49 v(xvco.xk1a.x2)=0.49
+.ic v(xvco.xk1a.x3)=0.49 v(xvco.xk1a.x4)=0.49 v(xvco.xk1a.x5)=0.49 v(xvco.xk1a.x6)=0.49 v(xvco.xk1a.x7)=0.49 v(xvco.xk1a.x8)=0.49 v(xvco.xk1a.x9)=0.49 v(xvco.xk1a.x10)=0.49
+.ic v(xvco.xk1a.x11)=0.49 v(xvco.xk1a.x12)=0.49 v(xvco.xk1a.x13)=0.49 v(xvco.xk1a.x14)=0.49 v(xvco.xk1a.x15)=0.49 v(xvco.xk1b.x1)=0.0 v(xvco.xk1b.x2)=0.0 v(xvco.xk1b.x3)=0.0
+.ic v(xvco.xk1b.x4)=0.0 v(xvco.xk1b.x5)=0.0 v(xvco.xk1b.x6)=0.0 v(xvco.xk1b.x7)=0.0 v(xvco.xk1b.x8)=0.0 v(xvco.xk1b.x9)=0.0 v(xvco.xk1b.x10)=0.0 v(xvco.xk1b.x11)=0.0
+.ic v(xvco.xk1b.x12)=0.0 v(xvco.xk1b.x13)=0.0 v(xvco.xk1b.x14)=0.0 v(xvco.xk1b.x15)=0.0 v(xvco.xk2a.x1)=0.0 v(xvco.xk2a.x2)=0.0 v(xvco.xk2a.x3)=0.0 v(xvco.xk2a.x4)=0.0
+.ic v(xvco.xk2a.x5)=0.0 v(xvco.xk2a.x6)=0.0 v(xvco.xk2a.x7)=0.0 v(xvco.xk2a.x8)=0.0 v(xvco.xk2a.x9)=0.0 v(xvco.xk2a.x10)=0.0 v(xvco.xk2a.x11)=0.0 v(xvco.xk2a.x12)=0.0
+.ic v(xvco.xk2a.x13)=0.0 v(xvco.xk2a.x14)=0.0 v(xvco.xk2a.x15)=0.0 v(xvco.xk2b.x1)=0.49 v(xvco.xk2b.x2)=0.49 v(xvco.xk2b.x3)=0.49 v(xvco.xk2b.x4)=0.49 v(xvco.xk2b.x5)=0.49
+.ic v(xvco.xk2b.x6)=0.49 v(xvco.xk2b.x7)=0.49 v(xvco.xk2b.x8)=0.49 v(xvco.xk2b.x9)=0.49 v(xvco.xk2b.x10)=0.49 v(xvco.xk2b.x11)=0.49 v(xvco.xk2b.x12)=0.49 v(xvco.xk2b.x13)=0.49
+.ic v(xvco.xk2b.x14)=0.49 v(xvco.xk2b.x15)=0.49 v(xvco.xk3a.x1)=0.22 v(xvco.xk3a.x2)=0.22 v(xvco.xk3a.x3)=0.22 v(xvco.xk3a.x4)=0.22 v(xvco.xk3a.x5)=0.22 v(xvco.xk3a.x6)=0.22
+.ic v(xvco.xk3a.x7)=0.22 v(xvco.xk3a.x8)=0.22 v(xvco.xk3a.x9)=0.22 v(xvco.xk3a.x10)=0.22 v(xvco.xk3a.x11)=0.22 v(xvco.xk3a.x12)=0.22 v(xvco.xk3a.x13)=0.22 v(xvco.xk3a.x14)=0.22
+.ic v(xvco.xk3a.x15)=0.22 v(xvco.xk3b.x1)=0.27 v(xvco.xk3b.x2)=0.27 v(xvco.xk3b.x3)=0.27 v(xvco.xk3b.x4)=0.27 v(xvco.xk3b.x5)=0.27 v(xvco.xk3b.x6)=0.27 v(xvco.xk3b.x7)=0.27
+.ic v(xvco.xk3b.x8)=0.27 v(xvco.xk3b.x9)=0.27 v(xvco.xk3b.x10)=0.27 v(xvco.xk3b.x11)=0.27 v(xvco.xk3b.x12)=0.27 v(xvco.xk3b.x13)=0.27 v(xvco.xk3b.x14)=0.27 v(xvco.xk3b.x15)=0.27
+* 1 GOhm from every node: the ring's balanced DC point needs it at ff (doc/notes/vco-dc-point.md)
+.options rshunt=1e9 method=trap chgtol=1e-18
+.control
+set num_threads=1
+op
+let vpbias = v(pbias_b)
+alter vpb dc = $&vpbias
+* each figure is kept in a variable: a vector lives only in the plot that made it
+let pbias_mv = vpbias*1e3
+set pbias_mv = "$&pbias_mv"
+* slowest band (code 15) at the window's bottom: 8 ns hold 6 periods down to 0.75 GHz
+tran 2p 8n 0 2p
+let vd = v(outp) - v(outn)
+meas tran ta when vd=0 rise=2
+meas tran tb when vd=0 rise=6
+let f_low_ghz = 4/(tb-ta)/1e9
+set f_low_ghz = "$&f_low_ghz"
+* fastest band (code 0) at the window's top
+alter vb0 dc=0
+alter vb1 dc=0
+alter vb2 dc=0
+alter vb3 dc=0
+alter vvc dc=0.45
+* fastest band: 2 ps is 50 steps a period at 10 GHz; 2.5 ns hold 6 periods down to 2.4 GHz
+tran 2p 2.5n 0 2p
+let vd = v(outp) - v(outn)
+meas tran tc when vd=0 rise=2
+meas tran td when vd=0 rise=6
+let f_high_ghz = 4/(td-tc)/1e9
+echo "pbias_mv = $pbias_mv"
+echo "f_low_ghz = $f_low_ghz"
+echo "f_high_ghz = $&f_high_ghz"
+.endc
+.end
