@@ -44,5 +44,7 @@ never matter there.
 
 **Fix.** The masters are cleared too (`rm`, `fm` low, `rmb`, `fmb` high; model/loopruns.py,
 `PFD_CLEAR`): a cleared master arms only while its input is low, so the first flip-flop to set is the
-one a real rising edge sets. Run B at ss and ff made again with it on the same run A: figures in the
-loop bench's output (build/loop/runs/loop-ss-b2, loop-ff-b2).
+one a real rising edge sets. Run B at ss made again with it on the same run A (build/loop/runs/loop-ss-b2,
+run `transistor_held`): errors before the step within 3.2 ps of run A's mean, 20 clocks in every
+divided period, the step taken back by 38.7 ps over its six edges against run A's 49.7 ps over the
+same edges, the integrating capacitor down 0.354 mV against run A's 0.310 mV: locked = 1.
