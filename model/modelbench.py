@@ -2,13 +2,17 @@
 with the band the search finds and the pump code the table gives, the window margins, the bandwidth
 under mismatch, the real-number cold start and the noise budget.
 
-The ring is measured where the loop uses it, and no more: every band at hold's real level of vctrl
-(what the search counts, DR-19), then two points around each N's lock point in its band (its Kv and
-lock point) and the window's two edges in one band; the bands' cubics for the real-number models share
-the shape of those points. The pump's current and hold level come from pump.py's operating points; R,
-C1 and C2 from the netlist's loop filter with the corner's rscale and cscale. Mismatch (DR-16) takes
-each seed's DC operating points: the pump's Icp, and the ring's leg current and its slope in vctrl,
-turned into Kv/f by the exponent of f in that current measured on the matched ring.
+The ring's transients are the bench's cost, so the ring is measured where the loop uses it, and no
+more: every band at hold's real level of vctrl (what the search counts, DR-19), then one point beyond
+each N's lock point in its band and the window's two edges in one band. The bands share one tuning
+shape S(v) fitted through all of them (the real-number models' cubics); each N's lock point and Kv come
+from its band's two points, the hold level and the one beyond, on that shape bent to pass through both
+(a secant on the shape). The pump's currents and hold's level are DC operating points; R, C1 and C2
+come from the netlist's loop filter with the corner's rscale and cscale. Mismatch (DR-16) takes each
+seed's DC operating points: one of the pumps at N = 12 and 20 and hold's pump on one bias, started
+from the matched netlist's (a few Newton steps in place of gmin stepping), and one DC sweep of the
+ring's leg current, whose slope in vctrl gives Kv/f by the exponent of f in that current measured on
+the matched ring.
 """
 
 import math
@@ -23,14 +27,18 @@ import mismatch
 import pump
 from ring import BIAS_BODY, cubic, cubic_slope, ring_deck, ring_pairs
 from icp_table import search
-from spice import BANDS, FREF, V_MID, WINDOW, Failed, code_bits, emit
+from spice import BANDS, FREF, V_MID, WINDOW, Failed, code_bits, emit, node_voltages, wrdata
 
 N_RANGE = range(12, 21)
-KVF_GUESS = 0.85                 # /V, only to place the two points around a lock point
-LOCK_SPAN = 0.015                # V, each side of the estimated lock point
+KVF_GUESS = 0.85                 # /V, only to place the point beyond a lock point
+LOCK_BEYOND = 0.010              # V, the point taken this far beyond the estimated lock point
+LOCK_SPAN = 0.025                # V, and at least this far from hold's level (a secant long against the timing's error)
+SWEEP_STEP = 0.002               # V, the DC sweep of the ring's current (ln I bends by far less than 1e-6 over it)
 CROSSED = ((1.2, 0.8), (0.8, 1.2))  # R and C against their nominal values, crossed (DR-10)
 SEEDS = range(1, 21)             # the mismatch rows' fixed seeds (DR-16)
+HOLD_CODE = 22                   # the pump's code while hold parks vctrl (pump.hold_level's; the pump is off then)
 DRIFT_C = 20.0                   # DR-6
+DRIFT_GUESS = 0.85               # the drift's runs sized by this part of the lock frequency (20 C moves it by about 1 %)
 TEMP_RANGE = (-40.0, 125.0)
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -107,45 +115,89 @@ def bias_filter(text, scales):
 # ---- The ring -----------------------------------------------------------------------------------
 
 def hold_row(runner, v_hold):
-    """Every band's frequency at hold's level (Hz), in four runs of four bands; each point's run is sized
-    by a low guess: the last band measured, less 12 % a band step (steps are at most 10 %)."""
+    """Every band's frequency at hold's level (Hz), one run a band; each run is sized by a low guess:
+    the band before, less 12 % (a band step is at most 10 %)."""
     row = []
-    for first in range(0, BANDS, 4):
-        last = row[-1] if row else 5.0e9   # below the fastest band at hold's level at ss
-        guesses = [last * 0.88 ** (k + 1) for k in range(4)]
-        row += list(ring_pairs(runner, [(code, v_hold) for code in range(first, first + 4)], f"ring_hold_{first}",
-                               guesses=guesses))
+    for code in range(BANDS):
+        guess = 0.88 * row[-1] if row else 5.0e9 * 0.88   # below the fastest band at hold's level at ss
+        row += list(ring_pairs(runner, [(code, v_hold)], f"ring_hold_{code}", guesses=[guess]))
     row = np.array(row)
     if not np.all(np.diff(row) < 0):
         raise Failed(f"the bands at hold's level do not slow with the code: {np.round(row / 1e9, 3)} GHz")
     return row
 
 
+def beyond(n, f_band, v_hold):
+    """(v, f_about): the point measured for N in a band whose hold-level frequency is f_band: LOCK_BEYOND
+    past the lock point that KVF_GUESS puts, on its side of hold's level and at least LOCK_SPAN from it,
+    inside the window; f_about the frequency expected there."""
+    v_est = v_hold + math.log(n * FREF / f_band) / KVF_GUESS
+    side = 1.0 if v_est >= v_hold else -1.0
+    v = v_est + side * LOCK_BEYOND
+    if side * (v - v_hold) < LOCK_SPAN:
+        v = v_hold + side * LOCK_SPAN
+    v = min(max(v, WINDOW[0]), WINDOW[1])
+    return v, f_band * math.exp(KVF_GUESS * (v - v_hold))
+
+
 def lock_points(runner, f_hold, v_hold, bands, shape_band, name="ring_lock"):
-    """{n: (v_lock, kv Hz/V)} from two points around each N's estimated lock point in its band, and the
-    window edges in shape_band; returns (locks, samples [(band, v, f)])."""
+    """{n: (v_lock, kv Hz/V)} from one ring point beyond each N's lock point in its band and the window
+    edges in shape_band; returns (locks, samples [(band, v, f)], shape)."""
     pairs, about = [], []
     for n in N_RANGE:
-        v = v_hold + math.log(n * FREF / f_hold[bands[n]]) / KVF_GUESS
-        v = min(max(v, WINDOW[0] + LOCK_SPAN), WINDOW[1] - LOCK_SPAN)
-        pairs += [(bands[n], v - LOCK_SPAN), (bands[n], v + LOCK_SPAN)]
-        about += [n * FREF * (1 - KVF_GUESS * LOCK_SPAN)] * 2
+        v, f = beyond(n, f_hold[bands[n]], v_hold)
+        pairs.append((bands[n], v))
+        about.append(f)
     pairs += [(shape_band, WINDOW[0]), (shape_band, WINDOW[1])]
-    about += [f_hold[shape_band] * (1 - KVF_GUESS * (v_hold - WINDOW[0]))] * 2
+    about += [f_hold[shape_band] * math.exp(KVF_GUESS * (w - v_hold)) for w in WINDOW]
     freqs = measure_pairs(runner, pairs, about, name)
+    samples = [(b, v, f) for (b, v), f in zip(pairs, freqs)]
+    return locks_on_shape(f_hold, v_hold, bands, samples)
+
+
+def locks_on_shape(f_hold, v_hold, bands, samples):
+    """(locks, samples, shape): the shared shape through every sample, then each N's lock point and Kv
+    on its band's secant (lock_on_shape) through hold's level and its band's sample nearest the lock."""
+    _, shape = band_fits(f_hold, v_hold, samples)
     locks = {}
-    for k, n in enumerate(N_RANGE):
-        (b, v1), (_, v2) = pairs[2 * k], pairs[2 * k + 1]
-        locks[n] = lock_from(n, b, v1, v2, freqs[2 * k], freqs[2 * k + 1])
-    return locks, [(b, v, f) for (b, v), f in zip(pairs, freqs)]
+    for n in N_RANGE:
+        own = [(v, f) for b, v, f in samples if b == bands[n]]
+        if not own:
+            raise Failed(f"N = {n}: no ring point measured in band {bands[n]}")
+        v_lock0 = v_hold + math.log(n * FREF / f_hold[bands[n]]) / KVF_GUESS
+        apart = [p for p in own if abs(p[0] - v_hold) >= 0.5 * LOCK_SPAN] or own
+        v1, f1 = min(apart, key=lambda p: abs(p[0] - v_lock0))
+        locks[n] = lock_on_shape(n, bands[n], shape, v_hold, f_hold[bands[n]], v1, f1)
+    return locks, samples, shape
 
 
-def lock_from(n, band, v1, v2, f1, f2):
-    """(v_lock, Kv): the straight line through two ring points of one band, at n f_ref."""
-    kv = (f2 - f1) / (v2 - v1)
+def lock_on_shape(n, band, shape, v_hold, f_h, v1, f1):
+    """(v_lock, Kv): the band's curve f(v) = f_h S(v) (1 + a (v - v_hold)), the shared shape S (S(v_hold)
+    = 1) bent by a straight factor through the band's second point (v1, f1); vctrl where it gives
+    n f_ref, by bisection, and its slope there."""
+    if abs(v1 - v_hold) < 1e-4:
+        raise Failed(f"N = {n}: band {band}'s second point is at hold's level")
+    a = (f1 / (f_h * cubic(shape, v1)) - 1.0) / (v1 - v_hold)
+
+    def f(v):
+        return f_h * cubic(shape, v) * (1.0 + a * (v - v_hold))
+
+    def slope(v):
+        return f_h * (cubic_slope(shape, v) * (1.0 + a * (v - v_hold)) + cubic(shape, v) * a)
+
+    target = n * FREF
+    low, high = WINDOW[0] - 0.1, WINDOW[1] + 0.1
+    if not f(low) < target < f(high) or not f1 > 0:
+        raise Failed(f"N = {n}: band {band} does not reach {target / 1e9:.3f} GHz within 0.1 V of the window "
+                     f"(hold level {f_h / 1e9:.3f} GHz, {f1 / 1e9:.3f} GHz at {v1:.3f} V)")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if f(middle) < target else (low, middle)
+    v = 0.5 * (low + high)
+    kv = slope(v)
     if not kv > 0:
-        raise Failed(f"N = {n}: the ring does not speed up with vctrl in band {band} ({f1:.4e}, {f2:.4e} Hz)")
-    return v1 + (n * FREF - f1) / kv, kv
+        raise Failed(f"N = {n}: the ring does not speed up with vctrl in band {band} at {v:.3f} V")
+    return v, kv
 
 
 def measure_pairs(runner, pairs, f_about, name):
@@ -170,12 +222,12 @@ def band_fits(f_hold, v_hold, samples):
     return [list(f * shape) for f in f_hold], shape
 
 
-def temp_shift(runner, code, v, temp, name):
+def temp_shift(runner, code, v, temp, name, guess=2.5e9):
     """The ring's frequency (Hz) at (code, v) with the die at `temp`: the bias's operating point and the
-    ring both at that temperature."""
+    ring both at that temperature; the run sized by guess, again at half of it if that fails."""
     log = runner.run(f"{name}_bias", f".temp {temp:g}\n" + BIAS_BODY)
     vpb = float(re.findall(r"(?im)^v\(pbias\)\s*=\s*([-+0-9.eE]+)", log)[-1])
-    for attempt, guess in enumerate((2.5e9, 1.2e9)):
+    for attempt, guess in enumerate((guess, 0.5 * guess)):
         try:
             log = runner.run(f"{name}_ring" + ("_long" if attempt else ""), f".temp {temp:g}\n" +
                              ring_deck([(code, v)], [guess], runner.vdd, vpb))
@@ -185,37 +237,98 @@ def temp_shift(runner, code, v, temp, name):
                 raise
 
 
-# ---- Mismatch (DR-16): each seed's DC operating points -----------------------------------------------
+# ---- DC operating points: the pump, hold's level and the ring's current, one bias --------------------
 
-RING_DC = """
-vsup vdd 0 {{vdd}}
-vsupr vddr 0 {{vdd}}
-ven en 0 {{vdd}}
-xbias en pbias nbias vdd 0 bias
-vvc vctrl 0 {v0:.6f}
-{bands}
-vhold hold 0 0
-* the ring alone on its own supply: at its balanced DC point its current is that of its starving legs
-xvco vctrl b0 b1 b2 b3 hold pbias outp outn vddr 0 vco
-.options rshunt=1e9
-.control
-{ops}
-{prints}
-.endc
-"""
+def dc_deck(pumps, ring=None, hold_code=None, nodeset=None, dump=False):
+    """One deck of the bias and, sharing it (its outputs drive only gates): for each (code, v) of pumps
+    two pumps with vctrl held at v, up held on in one and dn in the other (as pump.front_op); with
+    ring = (band, v_from, v_to) the ring on its own supply, its vctrl swept from v_from to v_to (one DC
+    sweep: each point starts from the last, so only the first needs the full operating point); with
+    hold_code a pump with hold high and cp_en low, loaded only by the loop filter (as pump.hold_level).
+    The operating point's Newton steps start from nodeset ({node: V}, inner nodes of a like deck's
+    operating point, as of the matched netlist), where it converges in a few steps; without one they
+    go straight to gmin stepping (noopiter: the plain start fails on the pump's 413 devices anyway).
+    dump prints every node of the operating point (for the next deck's nodeset)."""
+    first = "[0]" if ring is not None else ""   # a sweep's values are vectors: the pumps' are its first point
+    lines = ["vsup vdd 0 {vdd}", "ven en 0 {vdd}", "xbias en pbias nbias vdd 0 bias", "von on 0 {vdd}", "voff off 0 0"]
+    prints = []
+    for k, (code, v) in enumerate(pumps):
+        if not 0 <= int(code) <= 63:
+            raise Failed(f"pump code {code} is outside 0..63")
+        lines += [f"vc{k}i{bit} c{k}i{bit} 0 {{{(int(code) >> bit) & 1}*vdd}}" for bit in range(6)]
+        bits = " ".join(f"c{k}i{bit}" for bit in range(6))
+        lines += [f"xu{k} on off off on {bits} on off vcu{k} pbias nbias vdd 0 cp",
+                  f"xd{k} off on on off {bits} on off vcd{k} pbias nbias vdd 0 cp",
+                  f"vmu{k} vcu{k} vv{k} 0", f"vmd{k} vcd{k} vv{k} 0", f"vv{k} vv{k} 0 {float(v):.6f}"]
+        # ngspice counts a source's current from + to -: into vcu is +vmu#branch, out of vcd -vmd#branch
+        prints += [f"let iu{k} = vmu{k}#branch{first}", f"let id{k} = -vmd{k}#branch{first}", f"print iu{k} id{k}"]
+    if hold_code is not None:
+        bits = " ".join(f"hi{bit}" for bit in range(6))
+        lines += [f"vhi{bit} hi{bit} 0 {{{(int(hold_code) >> bit) & 1}*vdd}}" for bit in range(6)]
+        lines += [f"xh off on off on {bits} off on vh pbias nbias vdd 0 cp", "xlpf vh 0 lpf"]
+        prints += [f"let vhold = v(vh){first}", "print vhold"]
+    if ring is not None:
+        band, v_from, v_to = ring
+        lines += ["vsupr vddr 0 {vdd}", f"vvr vctrl 0 {v_from:.5f}", "vhr hold 0 0"]
+        lines += [f"vb{k} b{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(code_bits(band))]
+        lines += ["* the ring alone on its own supply: at its balanced DC point its current is that of its starving legs",
+                  "xvco vctrl b0 b1 b2 b3 hold pbias outp outn vddr 0 vco"]
+        start = math.floor(v_from * 1e5) / 1e5   # as written in the deck: never above v_from
+        steps = max(1, int(math.ceil((v_to - start) / SWEEP_STEP)))
+        analysis = f"dc vvr {start:.5f} {start + steps * SWEEP_STEP:.5f} {SWEEP_STEP}"
+        prints += ["let iring = -vsupr#branch", "wrdata {wrdata} iring"]
+    else:
+        analysis = "op" + ("\nprint all" if dump else "")
+    if nodeset:
+        found = [f"v({node})={volts:.6g}" for node, volts in nodeset.items()]
+        lines += [".nodeset " + " ".join(found[k:k + 8]) for k in range(0, len(found), 8)]
+    # 1 GOhm from every node only with the ring (its balanced DC point needs it, doc/notes/vco-dc-point.md);
+    # the pump's decks are pump.py's, without it
+    options = [".options rshunt=1e9"] if ring is not None else []
+    options += [] if nodeset else [".options noopiter"]
+    return "\n".join(lines + options + [".control", analysis] + prints + [".endc"])
 
 
-def ring_currents(runner, code, volts, cells=None, name="ring_dc"):
-    """The ring's supply current (A) at each vctrl of volts, band code, from DC operating points."""
-    bands = "\n".join(f"vb{k} b{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(code_bits(code)))
-    ops = "\n".join(f"alter vvc dc={v:.6f}\nop" for v in volts)
-    prints = "\n".join(f"let i{k} = -op{k + 1}.vsupr#branch\nprint i{k}" for k in range(len(volts)))
-    log = runner.run(name, RING_DC.format(v0=volts[0], bands=bands, ops=ops, prints=prints), cells=cells)
-    found = runner.values(log, [f"i{k}" for k in range(len(volts))])
-    current = np.array([found[f"i{k}"] for k in range(len(volts))])
-    if not np.all(current > 0):
-        raise Failed(f"run {name}: the ring draws no current ({current})")
-    return current
+def operating_points(runner, pumps, ring=None, hold_code=None, cells=None, name="dc_points", nodeset=None, dump=False):
+    """dc_deck's run: {"icp": [(i_up, i_dn) A for each of pumps], "hold": V or None, "ring": (v, I A)
+    arrays of the sweep, or None, "nodes": the inner nodes' voltages {node: V} of an operating point
+    with dump, for nodeset}."""
+    if dump and ring is not None:
+        raise Failed("operating_points: a sweep prints no single operating point")
+    body = dc_deck(pumps, ring, hold_code, nodeset, dump).replace("{wrdata}", f"{name}.txt")
+    log = runner.run(name, body, cells=cells)
+    found = runner.values(log, [f"i{side}{k}" for k in range(len(pumps)) for side in "ud"] +
+                          (["vhold"] if hold_code is not None else []))
+    out = {"icp": [(found[f"iu{k}"], found[f"id{k}"]) for k in range(len(pumps))], "hold": found.get("vhold"), "ring": None}
+    if dump:
+        # a nodeset holds inner nodes only (and the bias's outputs and hold's node): the others are set
+        # by sources, and may differ in the next deck (its codes, its vctrl)
+        out["nodes"] = {node: volts for node, volts in node_voltages(log).items()
+                        if "." in node or node in ("pbias", "nbias", "vh")}
+        if len(out["nodes"]) < 10:
+            raise Failed(f"run {name}: print all gave no operating point to start the next runs from")
+    for k, (up, dn) in enumerate(out["icp"]):
+        if not (up > 0 and dn > 0):
+            raise Failed(f"run {name}: pump {k} at code {pumps[k][0]} gives no current ({up:.3e}, {dn:.3e} A)")
+    if hold_code is not None and not 0.05 < out["hold"] < runner.vdd - 0.05:
+        raise Failed(f"run {name}: hold level {out['hold']:.4f} V is not a parked level")
+    if ring is not None:
+        v, (current,) = wrdata(runner.dir / f"{name}.txt", 1)
+        if len(v) < 2 or not np.all(np.diff(v) > 0) or v[0] > ring[1] + 1e-9 or v[-1] < ring[2] - 1e-9:
+            raise Failed(f"run {name}: the ring's sweep does not cover {ring[1]:.4f}..{ring[2]:.4f} V")
+        if not np.all(current > 0):
+            raise Failed(f"run {name}: the ring draws no current")
+        out["ring"] = (v, current)
+    return out
+
+
+def ring_currents(points, volts):
+    """The ring's current (A) at each vctrl of volts, from a sweep's (v, I): ln I between its points."""
+    v, current = points
+    volts = np.asarray(volts, dtype=float)
+    if np.any(volts < v[0] - 1e-9) or np.any(volts > v[-1] + 1e-9):
+        raise Failed(f"{volts} is not inside the ring's sweep {v[0]:.4f}..{v[-1]:.4f} V")
+    return np.exp(np.interp(volts, v, np.log(current)))
 
 
 def kvf_from_currents(exponent, v, current):
@@ -242,14 +355,6 @@ def window_margin(v_lock, sigma3):
     return min(v_lock - WINDOW[0], WINDOW[1] - v_lock) - sigma3
 
 
-def hold_sigma(runner):
-    """pump.py's 1-sigma offset of hold's level under mismatch (V), if the pump helper provides it."""
-    for name in ("hold_sigma", "hold_level_sigma"):
-        if hasattr(pump, name):
-            return float(getattr(pump, name)(runner))
-    return None
-
-
 # ---- The bench ------------------------------------------------------------------------------------
 
 def model_bench(runner):
@@ -270,12 +375,13 @@ def model_bench(runner):
     print("ring at hold's level, GHz by band: " + " ".join(f"{f / 1e9:.3f}" for f in f_hold))
     found = {n: search(f_hold, n, (fast_min, slow_max)) for n in N_RANGE}
     bands = {n: found[n][0] for n in N_RANGE}
-    locks, samples = lock_points(runner, f_hold, v_hold, bands, bands[16])
+    locks, samples, _ = lock_points(runner, f_hold, v_hold, bands, bands[16])
     fits, shape = band_fits(f_hold, v_hold, samples)
 
     # the pump's unit and up/down ratio for the models, at N = 20's code and lock point
     typical = table[(20, bands[20])]
-    up20, dn20 = pump.icp(runner, typical, locks[20][0], name=f"cp_icp_c{typical}_n20")
+    first = operating_points(runner, [(typical, locks[20][0])], name=f"cp_icp_c{typical}_n20", dump=True)
+    (up20, dn20), = first["icp"]
     lsb = 0.5 * (up20 + dn20) / typical
 
     # the real-number models' parameters, then the cold start around the real logic
@@ -283,7 +389,7 @@ def model_bench(runner):
          "band_fit": fits, "v_hold": v_hold, "icp_lsb": lsb, "icp_updn_ratio": up20 / dn20,
          "r": r, "c1": c1, "c2": c2}
     m.update(block_timing(runner, text, scales))
-    drift = drift_pct(runner, bands[20], locks[20][0], temp)
+    drift = drift_pct(runner, bands[20], locks[20][0], temp, 20 * FREF)
     m["fine_drift_pct_per_20c"] = max(drift.values(), key=abs)
     params = runner.dir / "ocaclk7_params.svh"
     try:
@@ -307,13 +413,15 @@ def model_bench(runner):
             raise Failed("the real logic's pump codes differ from rtl/ocaclk7_tables.svh")
         locks, samples = relock(runner, f_hold, v_hold, bands, locks, samples)
 
-    # the pump at each code the table gives for the bands kept, at each N's lock point
-    icp = {}
-    for code in sorted({table[(n, bands[n])] for n in N_RANGE}):
-        ns = [n for n in N_RANGE if table[(n, bands[n])] == code]
-        i_up, i_dn = pump.icp(runner, code, [locks[n][0] for n in ns], name=f"cp_icp_c{code}")
-        for n, up, dn in zip(ns, np.atleast_1d(i_up), np.atleast_1d(i_dn)):
-            icp[n] = (float(up), float(dn))
+    # the pump at the code the table gives for the band kept, at each N's lock point: an operating point
+    # each, started from the last one's at that code (another code's would not serve: its DAC's bits differ)
+    icp, starts = {}, {typical: first["nodes"]}
+    for n in N_RANGE:
+        code = table[(n, bands[n])]
+        got = operating_points(runner, [(code, locks[n][0])], name=f"cp_icp_c{code}_n{n}", nodeset=starts.get(code),
+                               dump=code not in starts)
+        starts.setdefault(code, got.get("nodes"))
+        icp[n], = got["icp"]
 
     # the loop at every N, at the corner's R and C and the crossed extremes
     base = {"r": r / scales["rscale"], "c": 1.0 / scales["cscale"]}
@@ -338,14 +446,16 @@ def model_bench(runner):
     emit("bw_max_mhz", bw_max / 1e6, f"N = {high['n']}, {high['rc']}")
     emit("pm_min_deg", pm_min, f"N = {least['n']}, {least['rc']}")
 
+    # the bandwidth under mismatch and hold's level over the same seeds' operating points (DR-16, DR-19)
+    sigma = mismatch_rows(runner, table, bands, locks, icp, r, c1, c2)
+
     # the fine window (DR-19, DR-6)
-    sigma = hold_sigma(runner)
     raw = min(window_margin(locks[n][0], 0.0) for n in N_RANGE)
     emit("window_margin_raw_mv", raw * 1e3, "least distance of the locked vctrl from the window's edges over N, before the hold offset")
     if sigma is None:
-        missing.append("pump.py gives no sigma of hold's level under mismatch (DR-19): window margins not printed")
+        missing.append("no sigma of hold's level under mismatch (DR-19): window margins not printed")
     else:
-        emit("hold_sigma_mv", sigma * 1e3, "hold's level under mismatch, 1 sigma (pump.py)")
+        emit("hold_sigma_mv", sigma * 1e3, f"hold's level under mismatch, 1 sigma over seeds {SEEDS[0]}..{SEEDS[-1]}")
         worst_n = min(N_RANGE, key=lambda n: window_margin(locks[n][0], 3 * sigma))
         emit("window_margin_mv", window_margin(locks[worst_n][0], 3 * sigma) * 1e3,
              f"at {runner.corner}: N = {worst_n}, less 3 sigma of hold's level")
@@ -365,7 +475,6 @@ def model_bench(runner):
         else:
             missing.append(f"the real-number cold start at N = {slowest} did not lock within {8} us")
 
-    mismatch_rows(runner, table, bands, locks, icp, r, c1, c2)
     p20 = loop.Loop(icp=0.5 * (icp[20][0] + icp[20][1]), r=r, c1=c1, c2=c2, kv=locks[20][1], n=20)
     noise_budget(runner, p20, bands[20], locks[20][0], m["pfd_reset_s"], missing)
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
@@ -374,34 +483,35 @@ def model_bench(runner):
 
 
 def relock(runner, f_hold, v_hold, bands, locks, samples):
-    """The lock points again, two ring points each, for the N whose band the real logic chose
-    differently from this bench's search."""
-    measured = {n: samples[2 * k][0] for k, n in enumerate(N_RANGE)}
-    redo = [n for n in N_RANGE if measured[n] != bands[n]]
+    """The lock points again, for the bands the real logic chose: one ring point more for each N whose
+    band has no point on its lock point's side of hold's level, then every N on the shape refitted."""
+    redo = []
+    for n in N_RANGE:
+        v, _ = beyond(n, f_hold[bands[n]], v_hold)
+        if not any(b == bands[n] and (s - v_hold) * (v - v_hold) > 0 for b, s, _ in samples):
+            redo.append(n)
     if not redo:
         return locks, samples
     pairs, about = [], []
     for n in redo:
-        v = v_hold + math.log(n * FREF / f_hold[bands[n]]) / KVF_GUESS
-        v = min(max(v, WINDOW[0] + LOCK_SPAN), WINDOW[1] - LOCK_SPAN)
-        pairs += [(bands[n], v - LOCK_SPAN), (bands[n], v + LOCK_SPAN)]
-        about += [n * FREF * (1 - KVF_GUESS * LOCK_SPAN)] * 2
+        v, f = beyond(n, f_hold[bands[n]], v_hold)
+        pairs.append((bands[n], v))
+        about.append(f)
     freqs = measure_pairs(runner, pairs, about, "ring_relock")
-    locks = dict(locks)
-    for k, n in enumerate(redo):
-        (b, v1), (_, v2) = pairs[2 * k], pairs[2 * k + 1]
-        locks[n] = lock_from(n, b, v1, v2, freqs[2 * k], freqs[2 * k + 1])
-    return locks, samples + [(b, v, f) for (b, v), f in zip(pairs, freqs)]
+    locks, samples, _ = locks_on_shape(f_hold, v_hold, bands, samples + [(b, v, f) for (b, v), f in zip(pairs, freqs)])
+    return locks, samples
 
 
-def drift_pct(runner, code, v, temp):
-    """The ring's frequency change (%) at a fixed code and vctrl for 20 C either way inside -40..125 C."""
-    f0 = ring_pairs(runner, [(code, v)], "ring_drift_ref")[0]
+def drift_pct(runner, code, v, temp, f_lock):
+    """The ring's frequency change (%) at a fixed code and vctrl for 20 C either way inside -40..125 C;
+    each run sized by DRIFT_GUESS of f_lock, the frequency there."""
+    f0 = ring_pairs(runner, [(code, v)], "ring_drift_ref", guesses=[DRIFT_GUESS * f_lock])[0]
     out = {}
     for sign in (-1, +1):
         t = temp + sign * DRIFT_C
         if TEMP_RANGE[0] <= t <= TEMP_RANGE[1]:
-            out[f"{t:g} C"] = 100.0 * (temp_shift(runner, code, v, t, f"drift_{'cold' if sign < 0 else 'hot'}") / f0 - 1)
+            out[f"{t:g} C"] = 100.0 * (temp_shift(runner, code, v, t, f"drift_{'cold' if sign < 0 else 'hot'}",
+                                                  DRIFT_GUESS * f_lock) / f0 - 1)
     for label, pct in out.items():
         emit(f"drift_{'cold' if float(label.split()[0]) < temp else 'hot'}_pct", pct, f"ring at band {code}, {v:.3f} V, die at {label}")
     return out
@@ -521,43 +631,45 @@ def cold_starts(runner, params, missing):
 
 def mismatch_rows(runner, table, bands, locks, icp, r, c1, c2):
     """bw_mm_min_mhz, bw_mm_max_mhz (DR-16): the bandwidth at N = 12 and 20 over the fixed seeds, from each
-    seed's pump Icp and ring Kv/f (leg current and its slope in vctrl at the lock point), one ring run
-    and one or two pump runs a seed. The ring's DC current does not depend on the band (the bank's
-    switches carry none), so one run at N = 20's band holds both N's points. Where both N have the same
-    pump code, the seed's Icp at N = 12 is its Icp at N = 20 times the matched pump's ratio of the two
-    (the output's slope in vctrl), icp the matched pump's {n: (i_up, i_dn)}."""
+    seed's pump Icp at both N's codes and lock points and its ring Kv/f (leg current and its slope in
+    vctrl at each lock point): a DC sweep of the ring and one operating point of the pumps and hold's
+    pump a seed, that one started from the matched netlist's. The ring's DC current does not depend on the band (the bank's switches carry none), so one
+    sweep at N = 20's band holds both N's points. Returns the 1-sigma spread of hold's level over the
+    same seeds (V), from the same decks. icp is the matched pump's {n: (i_up, i_dn)} (unused here: each
+    seed has its own)."""
     ends = (12, 20)
     dv = 0.01
     volts = [locks[n][0] + side * dv for n in ends for side in (-1, 1)]
+    ring = (bands[20], min(volts), max(volts))
+    pumps = [(table[(n, bands[n])], locks[n][0]) for n in ends]
     # the exponent of f in the ring's current, on the matched ring at N = 20's band: measured Kv/f over
     # the DC current's d ln I / dv
-    current = ring_currents(runner, bands[20], volts, name="ring_dc_nom")
+    matched = operating_points(runner, [], ring=ring, name="ring_dc_nom")
+    current = ring_currents(matched["ring"], volts)
+    # the matched pumps and hold's pump: the operating point every seed's starts from
+    start = operating_points(runner, pumps, hold_code=HOLD_CODE, name="cp_dc_nom", dump=True)["nodes"]
     exponent = locks[20][1] / (20 * FREF) / kvf_from_currents(1.0, volts[2:], current[2:])
     emit("ring_f_current_exponent", exponent, "d ln f / d ln I of the matched ring at N = 20's lock point")
-    same_code = table[(12, bands[12])] == table[(20, bands[20])]
-    ratio = sum(icp[12]) / sum(icp[20])
-    figures = []
+    figures, holds = [], []
     for seed in SEEDS:
         sample, count = mismatch.apply(runner.cells.read_text(), seed)
         if count == 0:
             raise Failed("the netlist has no transistor to give an offset to")
         path = runner.dir / f"cells_mm{seed}.spice"
         path.write_text(sample)
-        current = ring_currents(runner, bands[20], volts, cells=path, name=f"ring_dc_mm{seed}")
-        i_seed = {}
-        for n in ((20,) if same_code else ends):
-            up, dn = pump.icp(runner, table[(n, bands[n])], locks[n][0], cells=path, name=f"cp_icp_mm{seed}_n{n}")
-            i_seed[n] = 0.5 * (up + dn)
-        if same_code:
-            i_seed[12] = i_seed[20] * ratio
+        current = ring_currents(operating_points(runner, [], ring=ring, cells=path, name=f"ring_dc_mm{seed}")["ring"], volts)
+        got = operating_points(runner, pumps, hold_code=HOLD_CODE, cells=path, name=f"cp_dc_mm{seed}", nodeset=start)
+        holds.append(got["hold"])
         for k, n in enumerate(ends):
             kvf = kvf_from_currents(exponent, volts[2 * k:2 * k + 2], current[2 * k:2 * k + 2])
-            got = loop_figures(i_seed[n], r, c1, c2, kvf * n * FREF, n)
-            figures.append({"seed": seed, "n": n, "bw_hz": got["bw_hz"], "kvf": kvf, "icp": i_seed[n]})
+            i_seed = 0.5 * sum(got["icp"][k])
+            figures.append({"seed": seed, "n": n, "bw_hz": loop_figures(i_seed, r, c1, c2, kvf * n * FREF, n)["bw_hz"],
+                            "kvf": kvf, "icp": i_seed})
     low, bw_min = worst(figures, "bw_hz", min)
     high, bw_max = worst(figures, "bw_hz", max)
     emit("bw_mm_min_mhz", bw_min / 1e6, f"seed {low['seed']}, N = {low['n']}: Icp {low['icp'] * 1e6:.2f} uA, Kv/f {low['kvf']:.3f} /V")
     emit("bw_mm_max_mhz", bw_max / 1e6, f"seed {high['seed']}, N = {high['n']}: Icp {high['icp'] * 1e6:.2f} uA, Kv/f {high['kvf']:.3f} /V")
+    return float(np.std(holds, ddof=1))
 
 
 def noise_budget(runner, p, band, vctrl, pfd_reset_s, missing):

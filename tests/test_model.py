@@ -293,6 +293,20 @@ def fake_ring(code, v):
     return 8.5e9 / 1.08 ** code * math.exp(0.9 * (v - 0.325))
 
 
+def fake_points(runner, pumps, ring=None, hold_code=None, cells=None, name="", nodeset=None, dump=False):
+    """operating_points on fakes: Icp = code uA, hold's level 0.325 V +-2 mV by the seed's parity, the
+    ring's current exp(0.9/0.8 v) (so Kv/f = 0.9 /V with the exponent 0.8)."""
+    seed = int(__import__("re").search(r"mm(\d+)", str(cells)).group(1)) if cells else 0
+    out = {"icp": [(code * 1e-6, code * 1e-6) for code, _ in pumps], "ring": None,
+           "hold": 0.325 + (0.002 * (-1) ** seed if seed else 0.0) if hold_code is not None else None}
+    if ring is not None:
+        v = np.arange(ring[1], ring[2] + 0.002, 0.002)
+        out["ring"] = (v, 1e-3 * np.exp(0.9 / 0.8 * v))
+    if dump:
+        out["nodes"] = {"xbias.n1": 0.3}
+    return out
+
+
 class FakeRunner:
     def __init__(self, folder):
         self.dir = folder
@@ -315,14 +329,11 @@ def test_model_bench_on_fakes_prints_its_rows_and_fails_on_what_is_missing(tmp_p
     svh.write_text(icp_table.svh(found, 116, 141, "fake", 0.325, 1e-6))
     monkeypatch.setattr(icp_table, "OUT", svh)
     monkeypatch.setattr(modelbench.pump, "hold_level", lambda runner, cells=None, name=None: 0.325)
-    monkeypatch.delattr(modelbench.pump, "hold_sigma", raising=False)
-    monkeypatch.setattr(modelbench.pump, "icp", lambda runner, code, v, cells=None, name=None:
-                        (np.full(np.shape(v), code * 1e-6), np.full(np.shape(v), code * 1e-6)) if np.ndim(v) else (code * 1e-6, code * 1e-6))
+    monkeypatch.setattr(modelbench, "operating_points", fake_points)
     monkeypatch.setattr(modelbench, "ring_pairs", lambda runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=None:
                         np.array([fake_ring(c, v) for c, v in pairs]))
-    monkeypatch.setattr(modelbench, "temp_shift", lambda runner, code, v, temp, name: fake_ring(code, v) * (1 + 0.0005 * (temp - 25)))
-    monkeypatch.setattr(modelbench, "ring_currents", lambda runner, code, volts, cells=None, name="":
-                        np.array([1e-3 * math.exp(0.9 / 0.8 * v) for v in volts]))
+    monkeypatch.setattr(modelbench, "temp_shift", lambda runner, code, v, temp, name, guess=2.5e9:
+                        fake_ring(code, v) * (1 + 0.0005 * (temp - 25)))
     monkeypatch.setattr(modelbench, "bypass_tau", lambda runner: 5e-9)
     monkeypatch.setattr(modelbench, "bias_start", lambda runner: 50e-9)
     monkeypatch.setattr(modelbench, "pfd_reset", lambda runner: 60e-12)
@@ -336,20 +347,17 @@ def test_model_bench_on_fakes_prints_its_rows_and_fails_on_what_is_missing(tmp_p
     assert values["pm_min_deg"] > 55
     assert values["bw_mm_min_mhz"] == pytest.approx(values["bw_mm_max_mhz"])   # no spread in the fake
     assert values["drift_hot_pct"] == pytest.approx(1.0, rel=1e-6) and values["drift_cold_pct"] == pytest.approx(-1.0, rel=1e-6)
-    assert "window_margin_mv" not in values and "lock_us" not in values and "jitter_ps" not in values
+    assert "lock_us" not in values and "jitter_ps" not in values
     message = str(failed.value)
-    assert "noise" in message and "sigma" in message
+    assert "noise" in message and "sigma" not in message
     assert "rnmrun" in message or "rnmparams" in message
     assert (tmp_path / "ocaclk7_params.svh").is_file() or "rnmparams" in message
-    # with the hold level's sigma, the window margins print: 3 sigma less than the raw margin
-    monkeypatch.setattr(modelbench.pump, "hold_sigma", lambda runner: 0.005, raising=False)
-    with pytest.raises(spice.Failed) as failed:
-        modelbench.model_bench(runner)
-    out = capsys.readouterr().out
-    values = {name: float(v) for name, v in __import__("re").findall(r"(?m)^(\w+) = ([-+0-9.eE]+)", out)}
-    assert values["window_margin_mv"] == pytest.approx(values["window_margin_raw_mv"] - 15.0, abs=1e-6)
+    # hold's level over the seeds: +-2 mV alternately, 1 sigma 2.052 mV; the margin is 3 sigma less than the raw one
+    assert values["hold_sigma_mv"] == pytest.approx(2.0 * math.sqrt(20 / 19), rel=1e-4)
+    assert values["window_margin_mv"] == pytest.approx(values["window_margin_raw_mv"] - 3 * values["hold_sigma_mv"], abs=1e-3)
     assert values["drift_margin_mv"] < values["window_margin_mv"]
-    assert "sigma" not in str(failed.value)
+    # the fake ring is f_h exp(0.9 (v - 0.325)): each lock point and its Kv/f come back
+    assert "Kv/f 0.900 /V" in out
 
 
 def test_icp_table_follows_a_corner_with_lower_kv_over_f(tmp_path):
@@ -410,3 +418,63 @@ def test_read_svh_refuses_a_partial_table(tmp_path):
             icp_table.read_svh(path)
     with pytest.raises(spice.Failed):
         icp_table.read_svh(tmp_path / "none.svh")
+
+
+def test_lock_on_shape_recovers_a_bent_band_and_its_slope():
+    # the shared shape S (S(v_hold) = 1) and a band bent by (1 + a (v - v_hold)): both points lie on it
+    v_hold, f_h, a = 0.32, 4.0e9, 0.3
+    shape = np.array([1.0, 0.9, 0.4, -0.5])
+    shape = shape / modelbench.cubic(shape, v_hold)
+    band = lambda v: f_h * modelbench.cubic(shape, v) * (1 + a * (v - v_hold))  # noqa: E731
+    slope = lambda v, h=1e-6: (band(v + h) - band(v - h)) / (2 * h)  # noqa: E731
+    for n, v1 in ((15, 0.36), (17, 0.27)):
+        v, kv = modelbench.lock_on_shape(n, 3, shape, v_hold, f_h, v1, band(v1))
+        assert band(v) == pytest.approx(n * 250e6, rel=1e-9)
+        assert kv == pytest.approx(slope(v), rel=1e-6)
+    # a straight secant would be off by the shape's bend: the known answer is not a secant's
+    v, kv = modelbench.lock_on_shape(15, 3, shape, v_hold, f_h, 0.36, band(0.36))
+    assert kv != pytest.approx((band(0.36) - f_h) / (0.36 - v_hold), rel=1e-3)
+
+
+def test_lock_on_shape_refuses_a_ring_that_slows_or_a_point_at_hold():
+    shape = np.array([1.0, 0.9, 0.0, 0.0])
+    slows = np.array([1.0, -0.9, 0.0, 0.0])
+    with pytest.raises(spice.Failed):
+        modelbench.lock_on_shape(17, 3, slows, 0.32, 4e9, 0.36, 3.85e9)   # slows with vctrl: no lock point
+    with pytest.raises(spice.Failed):
+        modelbench.lock_on_shape(20, 3, shape, 0.32, 4e9, 0.32, 4e9)
+    with pytest.raises(spice.Failed):
+        modelbench.lock_on_shape(40, 3, shape, 0.32, 4e9, 0.36, 4.1e9)    # 10 GHz out of the band's reach
+
+
+def test_beyond_lies_past_the_lock_point_away_from_hold():
+    for n, f_band in ((20, 4.6e9), (20, 5.4e9), (20, 5.0e9)):
+        v, f = modelbench.beyond(n, f_band, 0.32)
+        est = 0.32 + math.log(n * 250e6 / f_band) / modelbench.KVF_GUESS
+        assert abs(v - 0.32) >= modelbench.LOCK_SPAN - 1e-12
+        assert (v - 0.32) * (est - 0.32) >= 0 and abs(v - 0.32) >= abs(est - 0.32)
+        assert f == pytest.approx(f_band * math.exp(modelbench.KVF_GUESS * (v - 0.32)))
+    assert modelbench.beyond(20, 3.0e9, 0.32)[0] == pytest.approx(0.45)   # clamped to the window
+
+
+def test_ring_currents_between_sweep_points():
+    v = np.arange(0.26, 0.32, 0.002)
+    current = 4e-4 * np.exp(1.3 * v)
+    got = modelbench.ring_currents((v, current), [0.2711, 0.3001])
+    assert got == pytest.approx(4e-4 * np.exp(1.3 * np.array([0.2711, 0.3001])), rel=1e-9)
+    assert modelbench.kvf_from_currents(0.8, [0.2711, 0.3001], got) == pytest.approx(0.8 * 1.3, rel=1e-6)
+    with pytest.raises(spice.Failed):
+        modelbench.ring_currents((v, current), [0.25, 0.30])   # outside the sweep
+
+
+def test_dc_deck_starts_from_a_nodeset_or_goes_to_gmin_stepping():
+    plain = modelbench.dc_deck([(17, 0.288)], hold_code=22, dump=True)
+    assert "noopiter" in plain and ".nodeset" not in plain and "print all" in plain
+    assert "vc0i0 c0i0 0 {1*vdd}" in plain and "vc0i1 c0i1 0 {0*vdd}" in plain and "vc0i4 c0i4 0 {1*vdd}" in plain
+    started = modelbench.dc_deck([(17, 0.288)], nodeset={"xu0.a": 0.31, "pbias": 0.36})
+    assert ".nodeset v(xu0.a)=0.31 v(pbias)=0.36" in started and "noopiter" not in started
+    swept = modelbench.dc_deck([], ring=(3, 0.276, 0.298))
+    assert "dc vvr 0.27600 0.29800 0.002" in swept
+    assert "dc vvr 0.27617 0.29817 0.002" in modelbench.dc_deck([], ring=(3, 0.276174, 0.298162))
+    with pytest.raises(spice.Failed):
+        modelbench.dc_deck([(64, 0.3)])
