@@ -116,4 +116,4 @@ CI aims at; the benches run side by side, so the wall time is the `loop` bench's
 | `signoff/` | `ocaclk7.toml` (the configuration, kind models), the locked `ocaclk7.limits.toml`, the wire-load headers `wire1.sp`/`wire2.sp`, and `pending` |
 | `rtl/` | The logic's description (`rtl/README.md`); the logic is the next issue |
 | `tests/` | `test_measure.py`; `cases/` the decks the project wrote for its tests |
-| `doc/` | `review.md` (the review table), `notes/` (one note a design failure), the plots |
+| `doc/` | `design_review.rst` (the review table), `notes/` (one note a design failure), the plots |
