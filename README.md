@@ -24,7 +24,15 @@ and the datasheet follow (`signoff/pending`).
                  p[3:0], ext, band, icode, hold, cp_en, bias_en from the logic (rtl/)
 ```
 
-@RESULTS@
+## Results
+
+The last clean-clone CI run (commit 17124a5, 2026-12-22, on 4 pinned cores of this 8-core machine)
+ended **SIGNOFF FAIL**: at ff, ring transients in the `vco`, `vcomm`, `model` and `pump` benches
+aborted at the 4 ps step and the ladder did not retry them, so those rows gave no figure; `lock` read
+0 at tt; two faults could not be judged for that reason. Every one of these stands in
+`signoff/pending` with its reason and the figures measured by hand; the block figures are in the
+table below. Met in that run where a figure came: the logic bench (0 failures, 0 unknowns), the duty
+rows, the stretch and project rows of the ring's temperature ends, and the logic fault was caught.
 
 ## How the benches work
 
@@ -103,7 +111,14 @@ message where another is missing.
 CI (`.ci/run`) installs the pinned packages, runs `make test`, runs `signoff run` whole on each
 configuration in `signoff/`, and prints `signoff/pending`.
 
-@RUNTIMES@
+## Run times
+
+Measured in one sitting on this machine, each on 4 pinned cores (`taskset`), user plus system time
+from `/usr/bin/time -v`: the first loop's sign-off (commit 677cc0c) took 291.1 CPU-minutes and 1:32
+of wall time; this issue's `.ci/run` (commit 17124a5) took 287.4 CPU-minutes and 1:29 of wall time,
+against the 218 that DR-13 allows (75 %): over, and listed (`cost-signoff`, `cost-loop`). Bench wall
+times a corner in that run (one thread each, so about their CPU): `vco` 10..15 min, `loop` 29..42,
+`model` 7..9, `pump` 2.5, `duty` 7.7 (ss), `vcomm` 1..1 (both stopped early at ff), `logic` 0.8.
 
 ## Repository
 
