@@ -6,7 +6,9 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS = tt ss ff
 
-.PHONY: all deps test vco vcomm vco_ends startup loop model pump duty logic loop-full signoff pending plots clean case-%
+SOURCE ?= make tables, build/tables
+
+.PHONY: all deps tables test vco vcomm vco_ends startup loop model pump duty logic loop-full signoff pending plots clean case-%
 
 all: test
 
@@ -45,6 +47,17 @@ case-%:
 	printf '* ocaclk7 case %s at corner %s\n.include header.spice\n.include $(CURDIR)/tests/cases/%s.sp\n.end\n' $* $(CORNER) $* > build/cases/$*-$(CORNER)/deck.sp
 	cd build/cases/$*-$(CORNER) && SPICE_USERINIT_DIR=. ngspice -b deck.sp > run.log 2>&1; grep -E '^[a-z_0-9]+ *= ' run.log || true
 	! grep -qiE 'error|aborted|too small' build/cases/$*-$(CORNER)/run.log
+
+# The pump table and end stops of the logic (rtl/ocaclk7_tables.svh, generated, committed): the vco
+# bench's band table at tt and the model bench's parameter files at tt, ss and ff, on today's cells.
+# The model benches read the table they regenerate only for their loop figures, not for the
+# parameters used here. About 25 CPU-minutes; rerun after any change to the ring, bias or pump.
+tables:
+	$(PYTHON) model/measure.py vco --corner tt --dir build/tables/vco-tt > build/tables-vco-tt.txt
+	for c in tt ss ff; do $(PYTHON) model/measure.py model --corner $$c --dir build/tables/model-$$c > build/tables-model-$$c.txt || exit 1; done
+	$(PYTHON) model/icp_table.py build/tables/vco-tt/vco_table.csv --tt-params build/tables/model-tt/ocaclk7_params.svh \
+	  --corner-params build/tables/model-ss/ocaclk7_params.svh --corner-params build/tables/model-ff/ocaclk7_params.svh \
+	  --source "$(SOURCE)"
 
 plots: build/runs/vco-tt/done build/runs/loop-tt/done
 	$(PYTHON) model/plots.py build/runs doc

@@ -18,7 +18,7 @@ import re
 import numpy as np
 
 import ring
-from spice import F_TARGET, SETTLE_OPTIONS, Failed, code_bits, emit, inner_nodes, rises, subcircuits, wrdata
+from spice import F_TARGET, SETTLE_OPTIONS, Failed, short_stop, code_bits, emit, inner_nodes, rises, subcircuits, wrdata
 import pump
 
 SEEDS = 20
@@ -138,7 +138,7 @@ def run(runner, name, band, vctrl, vpb, gates, periods, cells=None):
         except Failed as error:
             if k == len(DUTY_OPTIONS) - 1:
                 raise
-            print(f"run {tag} stopped short ({str(error)[:100]}); again with {DUTY_OPTIONS[k + 1]}")
+            print(f"run {tag} stopped short ({short_stop(tag, error)}); again with {DUTY_OPTIONS[k + 1]}")
 
 
 HOLD_SHARE = 130.0 / 280.0  # hold's divider in cells/cp.sp (R2 / (R1 + R2)): the search's level by design

@@ -87,6 +87,15 @@ def lock_point(fit, target):
     return 0.5 * (low + high)
 
 
+def icp_for_aim(kvf, n, r=R, c1=C1, c2=C2, aim=BW_AIM):
+    """The pump current (A) whose loop, by loop.py's equations, has its -3 dB bandwidth at the aim for a
+    ring of this Kv/f (1/V) locked at n f_ref, with these R, C1 and C2."""
+    def bw(icp):
+        return loop.figures(loop.Loop(icp=icp, r=r, c1=c1, c2=c2, kv=kvf * n * FREF, n=n))["bw_hz"]
+
+    return math.exp(brentq(lambda x: math.log(bw(math.exp(x)) / aim), math.log(1e-9), math.log(1e-3), xtol=1e-6))
+
+
 def pick_code(kvf, n, icp_lsb=ICP_LSB, r=R, c1=C1, c2=C2, aim=BW_AIM, pm_min=PM_MIN):
     """(code, bandwidth Hz, phase margin deg): the pump code whose loop comes nearest the aim with
     at least pm_min of margin, for a ring of this Kv/f (1/V) locked at n f_ref. The loop depends on
@@ -95,7 +104,7 @@ def pick_code(kvf, n, icp_lsb=ICP_LSB, r=R, c1=C1, c2=C2, aim=BW_AIM, pm_min=PM_
     def at(icp):
         return loop.figures(loop.Loop(icp=icp, r=r, c1=c1, c2=c2, kv=kvf * n * FREF, n=n))
 
-    icp_aim = math.exp(brentq(lambda x: math.log(at(math.exp(x))["bw_hz"] / aim), math.log(1e-9), math.log(1e-3), xtol=1e-6))
+    icp_aim = icp_for_aim(kvf, n, r, c1, c2, aim)
     best = None
     for code in sorted({max(CODES[0], min(CODES[-1], c)) for c in (math.floor(icp_aim / icp_lsb), math.ceil(icp_aim / icp_lsb))}):
         got = at(code * icp_lsb)
@@ -154,7 +163,9 @@ def entries(points, table, icp_lsb=ICP_LSB, corners=(), v_hold=V_HOLD_TT):
     ss and ff), set the bands that tt does not keep: the band a corner's search keeps for N carries
     that corner's loop gain a code unit, its Kv/f times its measured pump unit, at its lock point; the
     bands between take that gain interpolated in the band code, and bands beyond the farthest corner
-    keep its. kvf is then the Kv/f that, with tt's pump unit, gives that gain."""
+    keep its. kvf is then the Kv/f that, with tt's pump unit, gives that gain. Every code aims at tt's
+    R and C: the filter's parts spread apart from the transistors (the rows cross them at every
+    corner), so a corner's own R and C are not the die's (doc/notes/model-icp-table-corners.md)."""
     fits = [cubic_through(points, row) for row in table]
     found = {}
     for n in N_RANGE:
@@ -237,12 +248,23 @@ def main():
     parser.add_argument("--source", required=True, help="the run that made the table (bench, corner, folder, commit)")
     parser.add_argument("--v-hold", type=float, default=V_HOLD_TT, help="hold's level of vctrl at tt (V)")
     parser.add_argument("--icp-lsb", type=float, default=ICP_LSB, help="the pump DAC's unit at tt (A)")
+    parser.add_argument("--tt-params", help="the model bench's ocaclk7_params.svh at tt: hold's level and the pump unit "
+                        "(in place of --v-hold and --icp-lsb)")
     parser.add_argument("--corner-params", action="append", default=[],
                         help="the model bench's ocaclk7_params.svh at another corner (ss, ff): its band cubics and hold level")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args()
     try:
         points, table = read_band_table(args.table)
+        if args.tt_params:
+            import rnmparams
+            try:
+                m = rnmparams.read(args.tt_params)
+            except (OSError, ValueError) as error:
+                raise Failed(f"{args.tt_params}: {error}") from None
+            if m["corner"] != "tt":
+                raise Failed(f"{args.tt_params} is of corner {m['corner']}, not tt")
+            args.v_hold, args.icp_lsb = m["v_hold"], m["icp_lsb"]
         corners = []
         for path in args.corner_params:
             import rnmparams

@@ -9,7 +9,7 @@ import time
 import numpy as np
 
 from spice import (F_TARGET, FREF, ICP_CODE, N_LOOP, OPTIONS, ROOT, SETTLE_OPTIONS, START_TOLERANCE_PS, STEP_PS,
-                   V_MID, WINDOW, Failed, code_bits, emit, inner_nodes, ladder, node_voltages, rises, subcircuits,
+                   V_MID, WINDOW, Failed, code_bits, short_stop, emit, inner_nodes, ladder, node_voltages, rises, subcircuits,
                    wrdata)
 from ring import (cubic_slope, cubic_through, find_band, hold_level, ic_lines, ring_start, ring_sweep, solve,
                   start_levels)
@@ -176,6 +176,7 @@ Ctree clk_out 0 20f
 .control
 run
 wrdata {name}.txt v(ref_in) v(fb) v(vctrl) v(xcore.xfront.xlpf.vz) v(clk_out) i(vsup)
+{extra}
 .endc
 """
 CORE_INCLUDES = ["cells/mmd.sp", "cells/ocaclk7_core.sp"]
@@ -228,7 +229,7 @@ print all
 """
 
 
-def joined_start(runner, code, v, cp_en, name):
+def joined_start(runner, code, v, cp_en, name, state=None):
     """.ic lines for every node of the core from the operating points of its two halves, solved
     apart: the front (bias, pfd, cp, lpf) with vctrl held at v, and the ring and buffer with pbias at
     the front's value. The halves meet only at gates and behind the ring's 1.5 MOhm bias filter, so
@@ -249,79 +250,128 @@ def joined_start(runner, code, v, cp_en, name):
         if node.startswith(("xvco.", "xbuf.")) or node in ("outp", "outn"):
             values[f"xcore.{node}"] = volts
     values["clk_out"] = ring["clk_out"]
-    values.update(start_levels(code, runner.vdd, "xcore."))  # the ring inside its cycle
+    values.update(state or start_levels(code, runner.vdd, "xcore."))  # the ring inside its cycle
     values.update({f"xcore.xfront.xpfd.{node}": part * runner.vdd for node, part in PFD_CLEAR.items()})  # the PFD cleared
     values["vctrl"] = values["xcore.xfront.xlpf.vz"] = v
-    return ic_lines(values) + "\n" + divider_start(runner)
+    return ic_lines(values) + ("" if state else "\n" + divider_start(runner))
 
 
-CORE_STEPS = ("2p", "1p")  # the core's largest steps: a 4 ps pass stopped at tt (node xbias.ng, doc/notes/loop-core-op.md)
+# The core's largest steps. With reference edges, 2 ps: a 4 ps run B stopped at the 50 Ohm reference pin at
+# tt (doc/notes/loop-core-op.md); the free pass, with no reference edges, holds at 4 ps.
+CORE_STEPS = ("2p", "1p")
+FREE_STEPS = ("4p", "2p", "1p")
 
 
-def core_run(runner, name, code, v, reference_text, stop, cp_en=1):
+def core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, extra="", steps=CORE_STEPS):
     """One transient of the whole transistor core, with the PFD cleared and the ring started inside
     its cycle. Its start is the first of: the core's operating point with vctrl held at v; the same
     with the divider's inner nodes held at 0 V; the joined operating points of its two halves (uic).
+    Given a `state` ({node: volts} of the ring, buffer and divider, from the free pass), the ring and
+    divider start from it in place of the ring's snapshot and the divider's 0 V (run B).
     Each start is run down the ladder CORE_STEPS; the last failure stands (doc/notes/loop-core-op.md)."""
-    plain = "\n".join([f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring_start(code, runner.vdd, "xcore."),
-                       pfd_reset("xcore.xfront.")])
+    ring = ic_lines(state) if state else ring_start(code, runner.vdd, "xcore.")
+    plain = "\n".join([f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring, pfd_reset("xcore.xfront.")])
     starts = [("", plain, ""), ("_held", plain + "\n" + divider_start(runner), ""), ("_joined", None, " uic")]
-    first = getattr(runner, "core_start", 0)  # the start that served this corner's last core run
+    if state:
+        starts = [starts[0], starts[2]]
+    first = 0 if state else getattr(runner, "core_start", 0)  # the start that served this corner's last core run
     for k, (tag, start, uic) in enumerate(starts):
         if k < first:
             continue
         try:
             if start is None:
-                start = joined_start(runner, code, v, cp_en, name + tag)
+                start = joined_start(runner, code, v, cp_en, name + tag, state)
             body = CORE_BODY.format(controls=controls(runner, code, cp_en=cp_en), reference=reference_text, stop=stop,
-                                    name=name + tag, options=OPTIONS, start=start, uic=uic)
-            done = ladder(runner, name + tag, body, CORE_INCLUDES, CORE_STEPS)
+                                    name=name + tag, options=OPTIONS, start=start, uic=uic,
+                                    extra=extra)
+            done = ladder(runner, name + tag, body, CORE_INCLUDES, steps)
             t, columns = wrdata(runner.dir / f"{done}.txt", 6)
-            runner.core_start = k
+            if not state:
+                runner.core_start = k
             return done, t, columns
         except Failed as error:
             if k == len(starts) - 1:
                 raise
-            print(f"run {name}{tag} found no start ({str(error)[:100]}); next start")
+            print(f"run {name}{tag} found no start ({short_stop(name + tag, error)}); next start")
 
 
 FREE_NS = 6.0  # run B's free pass: two divided edges and about 25 ring periods after the first nanosecond
+STATE_AFTER_EDGE = 0.5e-9  # run B starts from the free pass's state this long after its first full divided edge
+
+
+def state_nodes(runner):
+    """The nodes that hold the ring's, buffer's and divider's state in the core: their inner nodes and
+    the nets between them (run B starts from the free pass's values of these)."""
+    parts = subcircuits(runner.cells.read_text() + "\n" + (ROOT / "cells" / "mmd.sp").read_text())
+    for cell in ("vco", "clkbuf", "mmd"):
+        if cell not in parts:
+            raise Failed(f"the netlist has no {cell} subcircuit")
+    nodes = inner_nodes(parts, "vco", "xcore.xvco.") + inner_nodes(parts, "clkbuf", "xcore.xbuf.")
+    return nodes + inner_nodes(parts, "mmd", "xcore.xmmd.") + ["xcore.outp", "xcore.outn", "clk_out", "fb"]
+
+
+def free_pass(runner, code, v, name, cp_en=0):
+    """One free-running pass of the transistor core (pump off, no reference edges, vctrl held by the
+    filter at v). Returns (its ring frequency, its divided edges after 0.5 ns, the state of its ring,
+    buffer and divider 0.5 ns after the first of those edges, the run's name)."""
+    nodes = state_nodes(runner)
+    extra = "\n".join(f"wrdata {name}_state{k // 40}.txt " + " ".join(f"v({node})" for node in nodes[k:k + 40])
+                      for k in range(0, len(nodes), 40))
+    done, t, (_, fb, _v, _vz, clk, _i) = core_run(runner, name, code, v, "vrq ref_in 0 0", FREE_NS * 1e-9, cp_en=cp_en,
+                                                  extra=extra, steps=FREE_STEPS)
+    edges = rises(t, fb, runner.vdd / 2)
+    edges = edges[edges > 0.5e-9]
+    ticks = rises(t, clk, runner.vdd / 2)
+    ticks = ticks[ticks > 1.0e-9]
+    if len(edges) < 2 or len(ticks) < 10:
+        raise Failed(f"run {done}: the transistor ring and divider gave too few edges free-running")
+    at = edges[0] + STATE_AFTER_EDGE
+    state = {}
+    for k in range(0, len(nodes), 40):  # each file written last by the rung that ended well
+        ts, columns = wrdata(runner.dir / f"{name}_state{k // 40}.txt", len(nodes[k:k + 40]))
+        state.update({node: float(np.interp(at, ts, column)) for node, column in zip(nodes[k:k + 40], columns)})
+    return (len(ticks) - 1) / (ticks[-1] - ticks[0]), edges, at, state, done
 
 
 def free_run(runner, code, v, fit, cp_en=0):
-    """Run B's one free-running pass (DR-13): the transistor core with its pump off and no reference
-    edges, vctrl held by the filter at v. Its clock gives the ring's own frequency in the core, and
-    vctrl is moved by the fitted slope to bring it to N fref (the core's ring is loaded and fed a
-    little differently from its bench, doc/notes/loop-free-run.md); its divided edges, rescaled to that
-    frequency (the ring starts at t = 0 in both passes), give the phase to start the reference at.
-    Returns (v, the divided edges expected at v, the pass's ring frequency)."""
-    done, t, (_, fb, _v, _vz, clk, _i) = core_run(runner, "free", code, v, "vrq ref_in 0 0", FREE_NS * 1e-9, cp_en=cp_en)
-    edges = rises(t, fb, runner.vdd / 2)
-    ticks = rises(t, clk, runner.vdd / 2)
-    ticks = ticks[ticks > 1.0e-9]
-    if len(edges) < 1 or len(ticks) < 10:
-        raise Failed(f"run {done}: the transistor ring and divider gave too few edges free-running")
-    f_ring = (len(ticks) - 1) / (ticks[-1] - ticks[0])
-    v_new = float(np.clip(v + (F_TARGET - f_ring) / cubic_slope(fit, v), *WINDOW))
-    f_new = f_ring + cubic_slope(fit, v) * (v_new - v)
-    print(f"run B's free pass = {done}: the ring runs at {f_ring / 1e9:.4f} GHz at vctrl {v:.4f} V; "
-          f"vctrl {v_new:.4f} V for {F_TARGET / 1e9:.3f} GHz")
-    return v_new, edges * f_ring / f_new, f_ring
+    """Run B's two free-running passes: the transistor core with its pump off and no reference edges.
+    The first, at run A's vctrl, gives the ring's own frequency in the core (loaded and fed a little
+    differently from its bench, doc/notes/loop-free-run.md); vctrl moves by the fitted slope towards N
+    fref, and the second pass there gives the core's own slope, by which vctrl takes its last move (one
+    pass left run B 0.18 % off frequency at ss, doc/notes/loop-run-b-divider-edge.md). Run B starts from
+    the second pass's state of the ring, buffer and divider half a nanosecond after its first full divided
+    edge: a divider started from 0 V gives an early edge that fires the pump's dn before the first
+    reference edge. The pass's next divided edge, rescaled to the last frequency, gives the phase to start
+    the reference at. Returns (vctrl, the first divided edge expected in run B, the first pass's ring
+    frequency, the state)."""
+    f1, _, _, _, done1 = free_pass(runner, code, v, "free", cp_en)
+    v2 = float(np.clip(v + (F_TARGET - f1) / cubic_slope(fit, v), *WINDOW))
+    f2, edges, at, state, done2 = free_pass(runner, code, v2, "free2", cp_en)
+    slope = (f2 - f1) / (v2 - v) if abs(v2 - v) > 1e-4 else cubic_slope(fit, v2)
+    if not slope > 0:
+        raise Failed(f"runs {done1} and {done2}: the core's ring did not speed up with vctrl ({f1 / 1e9:.4f} GHz at "
+                     f"{v:.4f} V, {f2 / 1e9:.4f} GHz at {v2:.4f} V)")
+    v3 = float(np.clip(v2 + (F_TARGET - f2) / slope, *WINDOW))
+    f3 = f2 + slope * (v3 - v2)
+    print(f"run B's free passes = {done1}, {done2}: the ring runs at {f1 / 1e9:.4f} GHz at vctrl {v:.4f} V and "
+          f"{f2 / 1e9:.4f} GHz at {v2:.4f} V; vctrl {v3:.4f} V for {F_TARGET / 1e9:.3f} GHz; run B starts from "
+          f"the second pass's state at {at * 1e9:.3f} ns")
+    return v3, (edges[1] - at) * f2 / f3, f1, state
 
 
 STEP_EDGE_B = 4  # run B steps after its fourth reference edge
 
 
 def transistor_run(runner, code, v, fit, spe, cycles=10, step_edge=STEP_EDGE_B, cp_en=1):
-    """Run B (DR-11): ten reference cycles on transistors alone, started in lock (the reference's first
-    edge where the free pass puts the divided edge, less run A's mean error), with the 100 ps step
-    after `step_edge` edges. Returns its figures."""
-    v, edges, f_free = free_run(runner, code, v, fit)
-    edges = edges[edges > 0.5e-9]
-    start = edges[0] - spe  # the reference edge that the divided edge would meet in lock
+    """Run B (DR-11): ten reference cycles on transistors alone, started in lock (the ring and divider
+    from the free pass's state, the reference's first edge where the pass puts the next divided edge,
+    less run A's mean error), with the 100 ps step after `step_edge` edges. Returns its figures."""
+    v, edge, f_free, state = free_run(runner, code, v, fit)
+    start = edge - spe  # the reference edge that the divided edge would meet in lock
     stop = start + cycles * 4e-9 + 0.5e-9
     done, t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "transistor", code, v,
-                                                        reference(start, STEP_PS * 1e-12, step_edge), stop, cp_en=cp_en)
+                                                        reference(start, STEP_PS * 1e-12, step_edge), stop, cp_en=cp_en,
+                                                        state=state)
     fig = step_figures(t, ref, fb, vz, runner.vdd, step_edge, start)
     t_fb, t_clk = rises(t, fb, runner.vdd / 2), rises(t, clk, runner.vdd / 2)
     t_fb = t_fb[t_fb > start - 0.5e-9]
@@ -487,10 +537,10 @@ def loop_full(runner, cycles=150, step_edge=10):
     code, searched = find_band(runner, F_TARGET)
     points = np.linspace(WINDOW[0], WINDOW[1], 4)
     fit = cubic_through(points, ring_sweep(runner, code, points, "fit", guess=0.75 * searched[code]))
-    v, edges, _ = free_run(runner, code, solve(fit, F_TARGET), fit)
+    v, edge, _, state = free_run(runner, code, solve(fit, F_TARGET), fit)
     start = time.time()
-    done, t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "full", code, v, reference(edges[0], STEP_PS * 1e-12, step_edge),
-                                                        edges[0] + cycles * 4e-9)
+    done, t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "full", code, v, reference(edge, STEP_PS * 1e-12, step_edge),
+                                                        edge + cycles * 4e-9, state=state)
     locked, mean, spread, move, t_ref, errors = lock_figures(runner, t, ref, fb, vctrl)
     print("the whole transistor loop: every block on transistors, 100 ps step after edge 10")
     emit("full_locked", int(locked), "whole transistor loop")

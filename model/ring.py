@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from spice import (BANDS, OPTIONS, V_MID, WINDOW, Failed, code_bits, emit, inner_nodes, rises, subcircuits,
+from spice import (BANDS, OPTIONS, short_stop, V_MID, WINDOW, Failed, code_bits, emit, inner_nodes, rises, subcircuits,
                    wrdata)
 import mismatch
 
@@ -160,7 +160,8 @@ def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=Non
             except Failed as error:
                 if attempt == len(STEPS) - 1:
                     raise
-                print(f"ring run {tag} failed at a {largest * 1e12:.0f} ps step ({str(error)[:100]}); "
+                rung = tag if attempt == 0 else f"{tag}_{largest * 1e12:.0f}p"
+                print(f"ring run {rung} stopped short at a {largest * 1e12:.0f} ps step ({short_stop(rung, error)}); "
                       f"again at {STEPS[attempt + 1] * 1e12:.0f} ps, twice as long")
         start = end
     return np.array(found)

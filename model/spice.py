@@ -35,7 +35,7 @@ START_TOLERANCE_PS = 20.0  # run B "started in lock": every edge before the step
 # Every transient: ngspice's default charge tolerance (1e-14 C) is 10 to 100 times an ASAP7 node's
 # charge, so its truncation-error control never cut the step and runs aborted ("timestep too small")
 # just after the PFD fired; 1e-18 C restores the control (doc/notes/loop-chgtol.md).
-OPTIONS = ".options method=trap chgtol=1e-18"
+OPTIONS = ".options method=trap chgtol=1e-18 vntol=1e-7"
 # The settling run (no transistor oscillator in it): gear, whose damping the stiff 50 Ohm reference
 # pin needs; trapezoidal runs of it stopped short at ff at 5 and 2 ps (doc/notes/loop-reference-breakpoint.md).
 SETTLE_OPTIONS = ".options method=gear chgtol=1e-18"
@@ -45,6 +45,44 @@ SETTLE_OPTIONS = ".options method=gear chgtol=1e-18"
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|could not find|too (few|many) parameters|unknown subckt|"
                     r"is not a valid .* line")
+
+
+# A transistor line of the kit: name, drain, gate, source, bulk, model, then its values.
+TRANSISTOR = re.compile(r"(?i)^(n\S*)\s+(\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_\w+)\b(.*)$")
+
+
+def merge_parallel(text):
+    """The netlist with each set of identical transistors in parallel written as one line: within a
+    subcircuit, lines with the same four nodes, model and values (m aside) become the first of them
+    with m = the sum of their m. At a corner without mismatch they are one device m times over, so the
+    circuit's equations are the same with fewer device loads (doc/notes/bench-parallel-merge.md);
+    mismatch runs take the netlist as written, where each instance keeps its own offset.
+    Returns (text, transistor lines before, after)."""
+    out, groups, before = [], {}, 0
+    for line in text.replace("\n+", " ").split("\n"):
+        bare = re.sub(r"\s\$.*|;.*", "", line).strip()
+        head = bare.split()[0].lower() if bare else ""
+        if head.startswith((".subckt", ".ends")):
+            groups = {}
+        match = TRANSISTOR.match(bare)
+        if not match:
+            out.append(line)
+            continue
+        before += 1
+        m, rest = 1.0, []
+        for value in match.group(3).split():
+            if value.lower().startswith("m="):
+                m *= float(value[2:])
+            else:
+                rest.append(value)
+        key = (" ".join(match.group(2).lower().split()), tuple(sorted(v.lower() for v in rest)))
+        if key in groups:
+            groups[key][1] += m
+        else:
+            groups[key] = [f"{match.group(1)} {match.group(2)} {' '.join(rest)}".rstrip(), m]
+            out.append(groups[key])
+    lines = [item if isinstance(item, str) else item[0] + (f" m={item[1]:g}" if item[1] != 1 else "") for item in out]
+    return "\n".join(lines), before, sum(not isinstance(item, str) for item in out)
 
 
 class Failed(Exception):
@@ -70,6 +108,12 @@ class Runner:
             self.corner, self.vdd = args.corner, float(corners.corner(args.corner)["vdd"])
             self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.dir))
         self.dir.mkdir(parents=True, exist_ok=True)
+        # Runs without mismatch take the netlist with its parallel identical transistors merged;
+        # a run given its own cells (a mismatch seed) takes those as written.
+        text, before, after = merge_parallel(self.cells.read_text())
+        self.nominal = self.dir / "cells_merged.spice"
+        self.nominal.write_text(f"* {self.cells.name} with parallel identical transistors merged (model/spice.py, "
+                                f"merge_parallel): {before} transistor lines written as {after}\n" + text + "\n")
         self.seconds = {}
         self.vpb = None
 
@@ -81,7 +125,7 @@ class Runner:
 
     def deck(self, name, body, includes=(), cells=None):
         lines = [f"* ocaclk7 {name} at corner {self.corner} (written by model/measure.py)",
-                 f'.include "{self.header}"', f'.include "{cells or self.cells}"']
+                 f'.include "{self.header}"', f'.include "{cells or self.nominal}"']
         lines += [f'.include "{ROOT / part}"' for part in includes]
         return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
@@ -134,6 +178,15 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
+def short_stop(tag, error):
+    """Where a rung of a ladder stopped, for the bench's output: the time ngspice reached and the rung's
+    own log, which keeps ngspice's words (the output names the rung; its figures come from the rung
+    that ran to its end)."""
+    reached = re.search(r"time = ([-+0-9.eE]+)", str(error))
+    where = f"at {float(reached.group(1)) * 1e9:.3f} ns" if reached else "before its end"
+    return f"{where}; its log {tag}.log"
+
+
 def ladder(runner, name, body, includes, steps):
     """Run a deck at the first largest step of `steps` with which it runs to its end: a run that
     aborts ("timestep too small", doc/notes/loop-chgtol.md) is made again with the next, smaller
@@ -146,7 +199,7 @@ def ladder(runner, name, body, includes, steps):
         except Failed as error:
             if k == len(steps) - 1 or "Transient op failed" in str(error):
                 raise  # the operating point does not depend on the step: a smaller one would fail the same
-            print(f"run {tag} stopped short at a {step} step ({str(error)[:120]}); again with {steps[k + 1]}")
+            print(f"run {tag} stopped short at a {step} step ({short_stop(tag, error)}); again with {steps[k + 1]}")
 
 
 def subcircuits(text):

@@ -189,27 +189,42 @@ def test_behavioural_loop_locks_after_a_phase_step(tmp_path):
     assert step.min() < -90e-12  # the step was seen: fb led the delayed reference by about 100 ps
 
 
-def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch):
-    # A ring 0.65 % slow at the fitted vctrl: the one free pass must raise vctrl (frequency rises with it)
-    # to where the core's ring gives N fref, and rescale its divided edges to that frequency.
+def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch, tmp_path):
+    # A core ring 0.65 % slow at the fitted vctrl, and with a slope 20 % above the fit's: the first pass
+    # moves vctrl up by the fit's slope, the second finds the core's own slope, and vctrl lands where the
+    # core gives N fref. The time to the next divided edge is rescaled to that frequency, and the state
+    # handed on is the second pass's, half a nanosecond after its first divided edge.
     fit = np.array([5e9, 4.8e9, 0, 0])
+    nodes = ["xcore.xvco.a", "fb", "clk_out"]
 
-    def fake_core_run(runner, name, code, v, reference_text, stop, cp_en=1):
-        f_ring = 0.9935 * ring.cubic(fit, v)
+    def core(v):
+        return 0.9935 * 5e9 + 1.2 * 4.8e9 * (v - spice.V_MID)
+
+    def fake_core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, extra="", steps=()):
+        f_ring = core(v)
         t = np.linspace(0, stop, 400001)
         clk = 0.35 + 0.35 * np.sin(2 * np.pi * f_ring * t)
         fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1.3e-9) * f_ring / spice.N_LOOP)
+        assert f"wrdata {name}_state0.txt v(xcore.xvco.a) v(fb) v(clk_out)" in extra
+        marker = 1e9 * t if name == "free2" else 0 * t
+        np.savetxt(runner.dir / f"{name}_state0.txt", np.column_stack([t, marker, t, fb, t, clk]))  # wrdata's columns
         return name, t, [fb, fb, fb, fb, clk, fb]
 
     class Runner:
         vdd = 0.7
+        dir = tmp_path
 
     monkeypatch.setattr(loopruns, "core_run", fake_core_run)
-    v, edges, f_free = loopruns.free_run(Runner, 5, spice.V_MID, fit)
+    monkeypatch.setattr(loopruns, "state_nodes", lambda runner: nodes)
+    v, edge, f_free, state = loopruns.free_run(Runner, 5, spice.V_MID, fit)
     assert v > spice.V_MID
     assert f_free == pytest.approx(0.9935 * 5e9, rel=1e-4)
-    assert abs(0.9935 * ring.cubic(fit, v) / spice.N_LOOP - spice.FREF) < 0.02e6
-    assert edges[1] - edges[0] == pytest.approx(4e-9, rel=1e-4)  # rescaled to the corrected frequency
+    assert core(v) == pytest.approx(spice.F_TARGET, rel=2e-4)
+    v2 = spice.V_MID + (spice.F_TARGET - 0.9935 * 5e9) / 4.8e9  # where the second pass ran
+    period = spice.N_LOOP / core(v2)  # its divided period
+    assert state["xcore.xvco.a"] == pytest.approx((1.3e-9 + 0.5e-9) * 1e9, rel=1e-4)  # the second pass's state
+    assert edge == pytest.approx((period - 0.5e-9) * core(v2) / spice.F_TARGET, rel=1e-3)
+    assert set(state) == set(nodes)
 
 
 # ---- The lock test over runs A and B (DR-14, DR-17) ---------------------------------------------------
@@ -403,3 +418,40 @@ def test_ladder_goes_down_its_steps_but_not_for_an_operating_point():
     with pytest.raises(spice.Failed):
         spice.ladder(no_op, "x", ".tran STEP 1n", (), ("4p", "2p", "1p"))
     assert no_op.runs == ["x"]
+
+
+def test_merge_parallel_joins_identical_transistors_within_a_subcircuit():
+    text = "\n".join([
+        ".subckt a x y vdd vss",
+        "N1 x y vss vss nmos_lvt nfin=1 l=20n   $ unit",
+        "N2 x y vss vss nmos_lvt nfin=1 l=20n",
+        "N3 x y vss vss nmos_lvt nfin=1 l=20n m=2",
+        "N4 x y vss vss nmos_lvt nfin=2 l=20n",      # other values: kept apart
+        "N5 y x vss vss nmos_lvt nfin=1 l=20n",      # other nodes: kept apart
+        "R1 x y 1k",
+        ".ends a",
+        ".subckt b x y vdd vss",
+        "N1 x y vss vss nmos_lvt nfin=1 l=20n",      # the same line in another subcircuit: its own
+        "Nq x y vdd vdd pmos_lvt",
+        "+ nfin=3 l=20n",
+        "Nr x y vdd vdd pmos_lvt nfin=3 l=20n",
+        ".ends b"])
+    merged, before, after = spice.merge_parallel(text)
+    lines = [line.strip() for line in merged.split("\n")]
+    assert (before, after) == (8, 5)
+    assert "N1 x y vss vss nmos_lvt nfin=1 l=20n m=4" in lines
+    assert not any(line.startswith(("N2 ", "N3 ", "Nr ")) for line in lines)
+    assert "N4 x y vss vss nmos_lvt nfin=2 l=20n" in lines and "N5 y x vss vss nmos_lvt nfin=1 l=20n" in lines
+    assert "Nq x y vdd vdd pmos_lvt nfin=3 l=20n m=2" in lines
+    assert lines.count("N1 x y vss vss nmos_lvt nfin=1 l=20n") == 1  # subcircuit b's own
+    assert "R1 x y 1k" in lines and lines.index(".ends a") < lines.index(".subckt b x y vdd vss")
+    again, _, same = spice.merge_parallel(merged)
+    assert same == after and again.count(" m=4") == 1
+
+
+def test_merge_parallel_keeps_a_mismatch_sample_apart():
+    text = ".subckt a x y vss\nN1 x y vss vss nmos_lvt nfin=1\nN2 x y vss vss nmos_lvt nfin=1\n.ends a"
+    sample, count = mismatch.apply(text, seed=3)
+    assert count == 2
+    _, before, after = spice.merge_parallel(sample)
+    assert (before, after) == (2, 2)

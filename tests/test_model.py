@@ -478,3 +478,22 @@ def test_dc_deck_starts_from_a_nodeset_or_goes_to_gmin_stepping():
     assert "dc vvr 0.27617 0.29817 0.002" in modelbench.dc_deck([], ring=(3, 0.276174, 0.298162))
     with pytest.raises(spice.Failed):
         modelbench.dc_deck([(64, 0.3)])
+
+
+def test_icp_table_takes_holds_level_and_pump_unit_from_the_tt_parameters(tmp_path, monkeypatch):
+    import rnmparams
+    table = band_csv(tmp_path / "t.csv")
+    fits = rnmparams.band_fit_from_table(table)
+    tt = rnmparams.write(tmp_path / "tt.svh", dict(rnmparams.DESIGN, band_fit=fits, v_hold=0.33, icp_lsb=0.5e-6))
+    out = tmp_path / "tables.svh"
+    monkeypatch.setattr(sys, "argv", ["icp_table.py", str(table), "--source", "test", "--tt-params", str(tt), "--out", str(out)])
+    assert icp_table.main() == 0
+    half = icp_table.read_svh(out)[0]
+    monkeypatch.setattr(sys, "argv", ["icp_table.py", str(table), "--source", "test", "--icp-lsb", "1e-6", "--v-hold", "0.33",
+                                      "--out", str(tmp_path / "full.svh")])
+    assert icp_table.main() == 0
+    full = icp_table.read_svh(tmp_path / "full.svh")[0]
+    assert half[(20, 8)] == pytest.approx(2 * full[(20, 8)], abs=1)   # half the unit, twice the code
+    ss = rnmparams.write(tmp_path / "ss.svh", dict(rnmparams.DESIGN, band_fit=fits, corner="ss"))
+    monkeypatch.setattr(sys, "argv", ["icp_table.py", str(table), "--source", "test", "--tt-params", str(ss), "--out", str(out)])
+    assert icp_table.main() == 1   # a file of another corner is refused

@@ -21,3 +21,16 @@ a code unit (its Kv/f at the lock point times its measured pump unit), the bands
 and it take that gain interpolated in the offset, and the code follows it. The end stops take the
 most lenient bound over the corners, so that no corner raises a false `cal_fail` (DR-7). The
 regenerated table's source line names the runs it came from.
+
+**Then (issue 6, 2026-12-22).** At ss the model bench gave `bandwidth_mm_high` 12.60 MHz (seed 12, N = 20,
+band 0, code 29; limit 12) and 11.31 MHz at the corner's R and C without mismatch. The table's ss and ff
+entries came from parameter files of older cells (work tree of about 831dd37 and 466e0a2): band 0 at
+N = 20 carried an ss Kv/f of 0.607 /V at the window's bottom, where today's ss ring locks at 0.322 V with
+0.815 /V, so its code was a third too high. Regenerated with `make tables` from today's cells (the `vco`
+bench at tt, the `model` bench at tt, ss and ff; `--tt-params` now takes hold's level and the pump unit
+from the tt file), codes 12..26: (20, 0) went to 25, (12, 6) to 26. The model bench then gave at ss
+bandwidth 5.96..10.70 MHz, `bandwidth_mm` 8.33..10.61 MHz, margin 67.7 degrees; at tt 6.20..10.24 and
+6.79..9.29 MHz; at ff 5.92..10.25 and 5.61..7.30 MHz (by hand, `build/try/model2-*`). Aiming the corners'
+codes at their own R and C instead was tried on paper: it centres ss but lifts ff's codes by a quarter,
+and ff's crossed extreme (R +20 %, C -20 %) would then pass 12 MHz; the parts spread apart from the
+transistors, so every code keeps aiming at tt's R and C.
