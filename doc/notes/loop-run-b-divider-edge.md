@@ -24,3 +24,11 @@ divided edge falls, rescaled to the frequency at the new `vctrl`, less run A's m
 **Result** (by hand at tt, `build/try/loop-tt`, 2026-12-22): run B started within 10.1 ps of run A's
 mean, counted 20 in every period, took back 60.3 ps over its six edges after the step against run A's
 64.4 ps, and moved the integrating capacitor 0.457 mV down against run A's 0.356 mV: `locked = 1`.
+
+**Then, at ss** (by hand, `build/try/loop-ss`): with that start and one free pass, run B started 19.94 ps off
+run A's mean, against the 20 allowed: the pass's move of `vctrl` by the fitted slope left the core's ring
+at 5.0088 GHz, 0.18 % fast, 7 ps a reference cycle. **Fix:** a second free pass at the moved `vctrl` gives
+the core's own slope (the core's ring at ss rose 12 % more steeply than its bench's fit), and `vctrl`
+takes its last move by it; run B starts from the second pass's state. At ss (`build/try/loop2-ss`): passes
+at 4.9274 GHz (0.3221 V) and 5.0057 GHz (0.3399 V), run B at 0.3386 V started within 9.1 ps, took back
+38.4 ps against run A's 50.7 ps over the same edges: `locked = 1`. Each pass costs 40..90 s of CPU.
