@@ -8,7 +8,7 @@ CORNERS = tt ss ff
 
 SOURCE ?= make tables, build/tables
 
-.PHONY: all deps tables test vco vcomm vco_ends startup loop model pump duty logic loop-full signoff pending plots clean case-%
+.PHONY: all deps tables test vco vcomm vco_ends startup loop model pump duty logic flow loop-full signoff pending plots clean case-% wire2 area
 
 all: test
 
@@ -25,6 +25,11 @@ vco vcomm vco_ends startup loop model pump duty:
 
 logic:
 	signoff sim signoff/ocaclk7.toml logic --out build/sim-logic
+
+# The logic's place and route: the stock OpenROAD flow on asap7 (flow/), once, timing the slow and
+# fast library corners itself; about 6 CPU-minutes.
+flow:
+	signoff sim signoff/ocaclk7.toml flow --out build/sim-flow
 
 # The same benches by hand, with their run folders kept under build/runs/ for plots.
 build/runs/vco-%/done:
@@ -59,11 +64,22 @@ tables:
 	  --corner-params build/tables/model-ss/ocaclk7_params.svh --corner-params build/tables/model-ff/ocaclk7_params.svh \
 	  --source "$(SOURCE)"
 
+# The area estimate (doc/area.md, generated, never gated): devices, metal capacitors and the logic's cells.
+area:
+	$(PYTHON) model/area.py --out doc/area.md > /dev/null
+
 plots: build/runs/vco-tt/done build/runs/loop-tt/done
 	$(PYTHON) model/plots.py build/runs doc
 
 signoff:
 	signoff run signoff/ocaclk7.toml
+
+# The doubled-wire-load study: the whole sign-off, every corner, with signoff/wire2.sp in place of
+# wire1.sp, in its own folder. A long sweep outside CI (its results are in doc/wire-loads.md);
+# its verdict is printed, not acted on, since it judges the doubled loads against the same list.
+wire2:
+	mkdir -p build
+	-signoff run signoff/ocaclk7.toml -D wire=wire2 --out build/signoff/ocaclk7-wire2 | tee build/wire2.txt
 
 pending:
 	@cat signoff/pending

@@ -497,3 +497,38 @@ def test_icp_table_takes_holds_level_and_pump_unit_from_the_tt_parameters(tmp_pa
     ss = rnmparams.write(tmp_path / "ss.svh", dict(rnmparams.DESIGN, band_fit=fits, corner="ss"))
     monkeypatch.setattr(sys, "argv", ["icp_table.py", str(table), "--source", "test", "--tt-params", str(ss), "--out", str(out)])
     assert icp_table.main() == 1   # a file of another corner is refused
+
+
+# ---- results_table.py ------------------------------------------------------------------------------
+
+import results_table  # noqa: E402
+
+
+def test_results_table_places_signoffs_table_between_the_markers(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("| row | tt |\n|---|---|\n| range_low | 1.6 |\n\nnotes after the table\n")
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n{results_table.BEGIN}\nold\n{results_table.END}\nafter\n")
+    assert results_table.main([str(table), "--run", "the run", "--readme", str(readme)]) == 0
+    assert readme.read_text() == (f"# x\n{results_table.BEGIN}\nsignoff's table of the run:\n\n"
+                                  f"| row | tt |\n|---|---|\n| range_low | 1.6 |\n{results_table.END}\nafter\n")
+
+
+def test_results_table_refuses_a_missing_or_garbled_table_and_readme(tmp_path):
+    with pytest.raises(results_table.Garbled):
+        results_table.read_table(tmp_path / "none.md")
+    bad = tmp_path / "bad.md"
+    bad.write_text("no table here\n")
+    with pytest.raises(results_table.Garbled):
+        results_table.read_table(bad)
+    bad.write_text("| row | tt |\n|---|---|\n")          # a header with no rows
+    with pytest.raises(results_table.Garbled):
+        results_table.read_table(bad)
+    bad.write_text("| row | tt |\n| range_low | 1.6 |\n")  # no |---| line
+    with pytest.raises(results_table.Garbled):
+        results_table.read_table(bad)
+    readme = tmp_path / "README.md"
+    readme.write_text("# x\nno markers\n")
+    with pytest.raises(results_table.Garbled):
+        results_table.replace_in(readme, "| t |", "run")
+    assert results_table.main([str(bad), "--run", "r"]) == 1
