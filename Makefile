@@ -27,7 +27,7 @@ logic:
 	signoff sim signoff/ocaclk7.toml logic --out build/sim-logic
 
 # The logic's place and route: the stock OpenROAD flow on asap7 (flow/), once, timing the slow and
-# fast library corners itself; about 6 CPU-minutes.
+# fast library corners itself; about 7 CPU-minutes.
 flow:
 	signoff sim signoff/ocaclk7.toml flow --out build/sim-flow
 
@@ -73,6 +73,14 @@ plots: build/runs/vco-tt/done build/runs/loop-tt/done
 
 signoff:
 	signoff run signoff/ocaclk7.toml
+
+# The datasheet's tables (doc/datasheet.md, between its markers) and plots from a sign-off run's folder,
+# named by RUN: make signoff, then  make datasheet RUN="the CI run of commit X (date)"
+.PHONY: datasheet
+RUN ?=
+datasheet:
+	$(PYTHON) model/datasheet.py build/signoff/ocaclk7 --run "$(RUN)"
+	$(PYTHON) model/plots.py --signoff build/signoff/ocaclk7 --run "$(RUN)" doc
 
 # The doubled-wire-load study: the whole sign-off, every corner, with signoff/wire2.sp in place of
 # wire1.sp, in its own folder. A long sweep outside CI (its results are in doc/wire-loads.md);

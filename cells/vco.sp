@@ -64,12 +64,12 @@ Cdec vring vss {1p*cscale}   $ holds vring through the cycle; with the ring's ~0
 X1 outp outn r1p r1n vring vdd vss vco_stage
 X2 r1p r1n r2p r2n vring vdd vss vco_stage
 X3 r2p r2n outp outn vring vdd vss vco_stage
-Cf1a r1p vss {16.0f*cscale}  $ fixed node cap: sets the fastest band with the device and off-switch load
-Cf1b r1n vss {16.0f*cscale}
-Cf2a r2p vss {16.0f*cscale}
-Cf2b r2n vss {16.0f*cscale}
-Cf3a outp vss {14.0f*cscale} $ 2 fF less: the buffer input and its wire sit on outp/outn outside
-Cf3b outn vss {14.0f*cscale}
+Cf1a r1p vss {14.0f*cscale}  $ fixed node cap: sets the fastest band with the device and off-switch load; 2 fF
+Cf1b r1n vss {14.0f*cscale}  $ kept back for the drawn bank's inner nets (doubled wire loads, doc/wire-loads.md)
+Cf2a r2p vss {14.0f*cscale}
+Cf2b r2n vss {14.0f*cscale}
+Cf3a outp vss {12.0f*cscale} $ 2 fF less: the buffer input and its wire sit on outp/outn outside
+Cf3b outn vss {12.0f*cscale}
 * --- band bank on the six ring nodes ---
 Xk1a r1p t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss vco_bank
 Xk1b r1n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss vco_bank
@@ -148,7 +148,7 @@ Nxpb ob oa vring vdd pmos_rvt nfin=22 l=20n
 
 * Graded bank on one ring node: unit k is C_k (fF) through a switch of about 4 fins per fF.
 .subckt vco_bank n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss
-Cu1 n x1 {2.939f*cscale} $ unit 1: C0 (r - 1), C0 = 30.3 fF the code-0 node total, r = 1.097 (steps ~9 %)
+Cu1 n x1 {2.939f*cscale} $ unit 1: C0 (r - 1), C0 = 30.3 fF the code-0 node total with 16 fF fixed, r = 1.097 (steps ~9 %; 14 fF fixed today: <= 9.9 % at ss)
 Ns1 x1 t1 vss vss nmos_lvt nfin=11 l=20n $ switch: Ron*C_k small at 3 GHz; off, ~0.01 fF a fin
 Cu2 n x2 {3.224f*cscale} $ each unit r times the last: equal log-f steps
 Ns2 x2 t2 vss vss nmos_lvt nfin=12 l=20n

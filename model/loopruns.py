@@ -296,6 +296,7 @@ def core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, e
 
 
 FREE_NS = 6.0  # run B's free pass: two divided edges and about 25 ring periods after the first nanosecond
+FREE_LONG_NS = 10.0  # a pass whose divider started late (one edge in 6 ns): two full divided periods more
 STATE_AFTER_EDGE = 0.5e-9  # run B starts from the free pass's state this long after its first full divided edge
 
 
@@ -310,19 +311,23 @@ def state_nodes(runner):
     return nodes + inner_nodes(parts, "mmd", "xcore.xmmd.") + ["xcore.outp", "xcore.outn", "clk_out", "fb"]
 
 
-def free_pass(runner, code, v, name, cp_en=0):
+def free_pass(runner, code, v, name, cp_en=0, stop_ns=FREE_NS):
     """One free-running pass of the transistor core (pump off, no reference edges, vctrl held by the
     filter at v). Returns (its ring frequency, its divided edges after 0.5 ns, the state of its ring,
-    buffer and divider 0.5 ns after the first of those edges, the run's name)."""
+    buffer and divider 0.5 ns after the first of those edges, the run's name). A pass whose divider
+    gave one edge in FREE_NS (it started late in its count) runs again, FREE_LONG_NS long."""
     nodes = state_nodes(runner)
     extra = "\n".join(f"wrdata {name}_state{k // 40}.txt " + " ".join(f"v({node})" for node in nodes[k:k + 40])
                       for k in range(0, len(nodes), 40))
-    done, t, (_, fb, _v, _vz, clk, _i) = core_run(runner, name, code, v, "vrq ref_in 0 0", FREE_NS * 1e-9, cp_en=cp_en,
+    done, t, (_, fb, _v, _vz, clk, _i) = core_run(runner, name, code, v, "vrq ref_in 0 0", stop_ns * 1e-9, cp_en=cp_en,
                                                   extra=extra, steps=FREE_STEPS)
     edges = rises(t, fb, runner.vdd / 2)
     edges = edges[edges > 0.5e-9]
     ticks = rises(t, clk, runner.vdd / 2)
     ticks = ticks[ticks > 1.0e-9]
+    if len(edges) < 2 and len(ticks) >= 10 and stop_ns < FREE_LONG_NS:
+        print(f"run {done} gave {len(edges)} divided edge(s) in {stop_ns:g} ns; again, {FREE_LONG_NS:g} ns long")
+        return free_pass(runner, code, v, name, cp_en, FREE_LONG_NS)
     if len(edges) < 2 or len(ticks) < 10:
         raise Failed(f"run {done}: the transistor ring and divider gave too few edges free-running")
     at = edges[0] + STATE_AFTER_EDGE
@@ -493,7 +498,7 @@ def loop_bench(runner, cp_en=1):
          f"run A: the step taken back, last 40 cycles' mean less the first delayed edge (lock needs >= {100 * CORRECTION_A:g})")
     emit("settle_locked", int(got["settle_locked"]), "run A: spread, vctrl and correction")
     print(f"run B = {b['run']}: ten reference cycles on transistors alone, every block, PFD cleared, started in lock "
-          f"from one free pass, 100 ps step after edge {STEP_EDGE_B}")
+          f"from the second of two free passes, 100 ps step after edge {STEP_EDGE_B}")
     emit("tran_f_free_ghz", b["f_free"] / 1e9, "run B's free pass: the ring in the core at run A's vctrl")
     emit("tran_vctrl_v", b["v"], "run B: vctrl it starts at")
     emit("tran_count_min", min(b["counts"]), "run B: output clocks per divided period, least")

@@ -299,19 +299,32 @@ def divider_limit(runner, f_top, steps=5, ceiling=2.5):
     return low
 
 
+# The range end that each corner's row judges (second review, case 2): the top of the range is least at
+# ss and its bottom highest at ff, so the seeds run the fastest band at ss and the slowest at ff alone;
+# another corner (by hand) runs both.
+MISMATCH_ENDS = {"ss": ("high",), "ff": ("low",)}
+
+
 def vco_mismatch(runner, seeds=20):
     """The range under mismatch (second review of the plan, case 2): the bias's current feeds the ring's
     fixed leg, so a threshold offset in the bias moves every band. For fixed seeds 1..seeds, every
-    transistor of the bias, ring and buffer gets its own 10 mV-sigma offset, and the ring's two range
-    ends are measured: the fastest band at the window's top, the slowest at its bottom. The figure is
-    a frequency, which the ring's own devices move besides the leg current, so each seed takes the
-    bias's operating point and two short ring runs (started inside the cycle, four periods timed)."""
-    ends = [(0, WINDOW[1]), (BANDS - 1, WINDOW[0])]
+    transistor of the bias, ring and buffer gets its own 10 mV-sigma offset, and the ring's range end
+    that the corner's row judges is measured (MISMATCH_ENDS): the fastest band at the window's top, the
+    slowest at its bottom. The figure is a frequency, which the ring's own devices move besides the leg
+    current, so each seed takes the bias's operating point and a short ring run (started inside the
+    cycle, four periods timed)."""
+    which = MISMATCH_ENDS.get(getattr(runner, "corner", None), ("high", "low"))
+    ends = [end for end, key in (((0, WINDOW[1]), "high"), ((BANDS - 1, WINDOW[0]), "low")) if key in which]
+    if len(which) < 2:
+        other = "slowest band at 0.20 V" if which == ("high",) else "fastest band at 0.45 V"
+        print(f"corner {runner.corner}: the {other} under mismatch is not run here (its row sits at the other corner)")
     nominal = ring_pairs(runner, ends, "ring_mm0")  # sizes the seeds' runs
-    emit("f_high_nom_ghz", nominal[0] / 1e9, "fastest band at 0.45 V, no mismatch")
-    emit("f_low_nom_ghz", nominal[1] / 1e9, "slowest band at 0.20 V, no mismatch")
+    names = {"high": ("f_high", "fastest band at 0.45 V", "least", np.argmin, np.min),
+             "low": ("f_low", "slowest band at 0.20 V", "greatest", np.argmax, np.max)}
+    for key, value in zip(which, nominal):
+        emit(f"{names[key][0]}_nom_ghz", value / 1e9, f"{names[key][1]}, no mismatch")
     text = runner.cells.read_text()
-    highs, lows = [], []
+    found = {key: [] for key in which}
     for seed in range(1, seeds + 1):
         sample, count = mismatch.apply(text, seed)
         if count == 0:
@@ -319,15 +332,16 @@ def vco_mismatch(runner, seeds=20):
         path = runner.dir / f"cells_mm{seed}.spice"
         path.write_text(sample)
         vpb = bias_point(runner, cells=path, name=f"bias_op_mm{seed}")
-        high, low = ring_pairs(runner, ends, f"ring_mm{seed}", cells=path, vpb=vpb, guesses=list(0.7 * nominal))
-        highs.append(high)
-        lows.append(low)
-    highs, lows = np.array(highs), np.array(lows)
+        values = ring_pairs(runner, ends, f"ring_mm{seed}", cells=path, vpb=vpb, guesses=list(0.7 * nominal))
+        for key, value in zip(which, values):
+            found[key].append(value)
     emit("mm_devices", count, "transistors given an offset in each sample")
-    emit("f_high_mm_min_ghz", highs.min() / 1e9, f"fastest band at 0.45 V, least of {seeds} seeds (seed {int(highs.argmin()) + 1})")
-    emit("f_high_mm_sigma_pct", 100 * highs.std(ddof=1) / highs.mean(), "its spread, 1 sigma")
-    emit("f_low_mm_max_ghz", lows.max() / 1e9, f"slowest band at 0.20 V, greatest of {seeds} seeds (seed {int(lows.argmax()) + 1})")
-    emit("f_low_mm_sigma_pct", 100 * lows.std(ddof=1) / lows.mean(), "its spread, 1 sigma")
+    for key in which:
+        prefix, what, pick, arg, worst = names[key]
+        values = np.array(found[key])
+        tail = "min" if key == "high" else "max"
+        emit(f"{prefix}_mm_{tail}_ghz", worst(values) / 1e9, f"{what}, {pick} of {seeds} seeds (seed {int(arg(values)) + 1})")
+        emit(f"{prefix}_mm_sigma_pct", 100 * values.std(ddof=1) / values.mean(), "its spread, 1 sigma")
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
 
 

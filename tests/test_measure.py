@@ -227,6 +227,41 @@ def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch, tmp_p
     assert set(state) == set(nodes)
 
 
+def test_free_pass_runs_again_longer_when_the_divider_started_late(monkeypatch, tmp_path):
+    # A divider that starts late in its count gives its first edge at 4.7 ns: one edge in the 6 ns pass,
+    # so the pass runs again 10 ns long and hands on the second edge's period; a pass with no ring at
+    # all still fails.
+    nodes = ["xcore.xvco.a"]
+    stops = []
+
+    def fake_core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, extra="", steps=()):
+        stops.append(stop)
+        t = np.linspace(0, stop, 200001)
+        clk = 0.35 + 0.35 * np.sin(2 * np.pi * 5e9 * t)
+        fb = np.where(t > 4.7e-9, 0.35 - 0.35 * np.cos(2 * np.pi * (t - 4.7e-9) * 5e9 / 20), 0.0)
+        np.savetxt(runner.dir / f"{name}_state0.txt", np.column_stack([t, t]))
+        return name, t, [fb, fb, fb, fb, clk, fb]
+
+    class Runner:
+        vdd = 0.7
+        dir = tmp_path
+
+    monkeypatch.setattr(loopruns, "core_run", fake_core_run)
+    monkeypatch.setattr(loopruns, "state_nodes", lambda runner: nodes)
+    f, edges, at, state, done = loopruns.free_pass(Runner, 5, 0.3, "free")
+    assert stops == [pytest.approx(6e-9), pytest.approx(10e-9)]
+    assert len(edges) >= 2 and edges[1] - edges[0] == pytest.approx(4e-9, rel=1e-3)
+    assert f == pytest.approx(5e9, rel=1e-3)
+
+    def dead_core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, extra="", steps=()):
+        t = np.linspace(0, stop, 1001)
+        return name, t, [0 * t] * 6
+
+    monkeypatch.setattr(loopruns, "core_run", dead_core_run)
+    with pytest.raises(loopruns.Failed):
+        loopruns.free_pass(Runner, 5, 0.3, "free")
+
+
 # ---- The lock test over runs A and B (DR-14, DR-17) ---------------------------------------------------
 
 def fake_run(errors_ps, vz_mv, step_edge):
@@ -399,6 +434,17 @@ def test_vco_and_vcomm_benches_run_on_made_up_rings(monkeypatch, tmp_path, capsy
     ring.vco_mismatch(Runner, seeds=4)
     out = capsys.readouterr().out
     assert "f_high_mm_min_ghz = " in out and "f_low_mm_max_ghz = " in out
+    # at ss and ff the seeds run only the end that the corner's row judges, and pick its worst
+    Runner.corner = "ss"
+    ring.vco_mismatch(Runner, seeds=4)
+    out = capsys.readouterr().out
+    assert "f_high_mm_min_ghz = " in out and "f_low_mm" not in out
+    Runner.corner = "ff"
+    ring.vco_mismatch(Runner, seeds=4)
+    out = capsys.readouterr().out
+    assert "f_low_mm_max_ghz = " in out and "f_high_mm" not in out
+    lows = [f(15, 0.2) * (1 + 0.01 * (hash(f"ring_mm{k}") % 7 - 3)) for k in range(1, 5)]
+    assert float(out.split("f_low_mm_max_ghz = ")[1].split()[0]) == pytest.approx(max(lows) / 1e9, rel=1e-5)
 
 
 def test_ladder_goes_down_its_steps_but_not_for_an_operating_point():

@@ -9,8 +9,9 @@ with a small, steady gain. The IP is pre-layout: hand-written SPICE on the kit's
 models, with ideal resistors and capacitors that spread ±20 % over corners and a stated wire load on
 every net. This repository holds the transistor blocks and their benches, the control logic
 (SystemVerilog), real-number models of every block with the logic's self-checking bench around them,
-and the Python loop model and noise budget. The logic's OpenROAD flow, the doubled-wire-load study
-and the datasheet follow (`signoff/pending`).
+the Python loop model and noise budget, the logic's stock OpenROAD flow (`flow/`), the
+doubled-wire-load study (`doc/wire-loads.md`), an area estimate (`doc/area.md`) and the datasheet
+(`doc/datasheet.md`).
 
 ```
  ref_in ──Rs──► ┌─────┐ up,upb ┌──────┐ icp ┌─────┐ vctrl ┌──────────────┐ outp,outn ┌────────┐ clk_out
@@ -93,7 +94,8 @@ its figures come from the run that reached its end.
   levels), let one period go and time four, at a largest step of 4 ps with 2 and 1 ps behind it
   (`doc/notes/loop-ring-start.md`).
 - **`vcomm`** (ss, ff): 20 fixed seeds of the specification's mismatch (σ 10 mV on every transistor
-  of the bias, ring and buffer), each seed's own bias operating point, then the two range ends.
+  of the bias, ring and buffer), each seed's own bias operating point, then the range end that the
+  corner's row judges: the fastest band at the window's top at ss, the slowest at its bottom at ff.
 - **`vco_ends`** (ss, ff at -40 and 125 °C): a two-point deck for the range ends at both ends of
   temperature (DR-20).
 - **`startup`** (every corner): bias, pump in hold, filter and ring from `bias_en` with `hold` high;
@@ -123,6 +125,13 @@ its figures come from the run that reached its end.
 - **`logic`** (no corners): the logic's self-checking bench around the real-number models in
   Verilator (and a cold start in Icarus), and its reset test in Icarus from an all-X start.
 - **`pfd`** (ss, ff at -40 and 125 °C): the reset pulse, kept as a row from the crossings.
+- **`flow`** (no corners): `rtl/ocaclk7_ctrl.sv` through the stock OpenROAD flow on asap7
+  (`flow/config.mk`, `flow/constraints.sdc`, run by `flow/run.py` in the run's folder): synthesis with
+  `read_slang`, floorplan, placement, clock tree, routing and the final report at the slow and fast
+  library corners with a 5 % derate; `ref_clk` at 250 MHz, `fb_clk` at the ring's top at ff over
+  N = 12 (1185.6 ps), and each clock-domain crossing of `rtl/README.md` declared at its first
+  synchroniser flop. Prints the detailed router's violations and the worst setup and hold slack over
+  both corners, read from the flow's own reports.
 
 The dead-pump case (`tests/cases/loop_dead_pump.txt`) is the loop bench with the pump disabled; its
 lock test must read 0 (DR-17). Crossings of the specification's ranges, run outside CI, are in
@@ -163,6 +172,12 @@ message where another is missing.
 CI (`.ci/run`) installs the pinned packages, runs `make test`, runs `signoff run` whole on each
 configuration in `signoff/`, and prints `signoff/pending`.
 
+Outside CI, each with its results recorded: `make wire2` (the whole sign-off with every wire load
+doubled, about 110 CPU-minutes; `doc/wire-loads.md`), `make tables` (the pump table and end stops
+from the `vco` and `model` benches, about 25 CPU-minutes, after any change to the ring, bias or pump),
+`make area` (`doc/area.md`), `make datasheet RUN="..."` (the datasheet's tables and plots from the
+sign-off run in `build/signoff/ocaclk7`), `make flow` (the logic's flow alone, about 5.5 CPU-minutes).
+
 ## Run times
 
 Measured in one sitting on this machine (8 cores), each run pinned to 4 cores (`taskset`), user plus
@@ -199,10 +214,11 @@ The three faults took 12.0 minutes of wall time (signoff's `faults` check), the 
 |---|---|
 | `cells/` | One leaf block a file (`bias`, `pfd`, `cp`, `lpf`, `vco`, `div23`, `clkbuf`), each a hand-written subcircuit with the reasons for its sizes beside the devices; the levels above, `mmd.sp` and `ocaclk7_core.sp` |
 | `benches/` | Plain ngspice decks (`bias`, `pfd`, `cp`, `div23`, `clkbuf`, `vco_ends`); `benches/behav/` the behavioural PFD, pump and ring-plus-divider that the loop was first closed on, and that the settling run keeps (DR-11) |
-| `model/` | `measure.py` (the entry of the command benches), `spice.py` (runs and their checks), `ring.py` (`vco`, `vcomm`, the band search), `loopruns.py` (`loop`), `modelbench.py` (`model`), `loop.py` (the linear loop), `noise.py` (the jitter budget), `pump.py` (`pump`, the pump's DC figures), `duty.py`, `startup.py`, `icp_table.py` (writes `rtl/ocaclk7_tables.svh`), `rnmparams.py` and `rnmrun.py` (the real-number models' parameters and cold start), `corners.py`, `mismatch.py`, `bias_mismatch.py`, `plots.py` |
+| `model/` | `measure.py` (the entry of the command benches), `spice.py` (runs and their checks), `ring.py` (`vco`, `vcomm`, the band search), `loopruns.py` (`loop`), `modelbench.py` (`model`), `loop.py` (the linear loop), `noise.py` (the jitter budget), `pump.py` (`pump`, the pump's DC figures), `duty.py`, `startup.py`, `icp_table.py` (writes `rtl/ocaclk7_tables.svh`), `rnmparams.py` and `rnmrun.py` (the real-number models' parameters and cold start), `corners.py`, `mismatch.py`, `bias_mismatch.py`, `plots.py`; the report builders `datasheet.py` (the datasheet's tables), `results_table.py` (this README's table), `wire_table.py` (`doc/wire-loads.md`'s table) and `area.py` (`doc/area.md`) |
 | `rtl/` | `ocaclk7_ctrl.sv` (the logic), `ocaclk7_tables.svh` (generated pump table and end stops), `README.md` (ports, registers, sequence) |
 | `rnm/` | Real-number models of each block (`README.md` gives their equations) |
 | `tb/` | The logic bench (`logic.py`, `ocaclk7_tb.sv`, `ocaclk7_checks.sv`), the reset test, the models' tt parameters (generated) |
 | `signoff/` | `ocaclk7.toml` (the configuration, kind models), the locked `ocaclk7.limits.toml`, the wire-load headers `wire1.sp`/`wire2.sp`, and `pending` |
 | `tests/` | pytest files; `cases/` inputs the project wrote; `faults/` the planted faults (patches) |
-| `doc/` | `design_review.rst` (the review table), `crossings.md`, `crossings_blocks.md`, `notes/` (one note a design failure), the plots |
+| `flow/` | The logic's stock OpenROAD flow: `config.mk`, `constraints.sdc`, `run.py` (the `flow` bench), `corner_slack.tcl` |
+| `doc/` | `datasheet.md`, `design_review.rst` (the review table), `wire-loads.md` (the doubled-wire-load study), `area.md` (the area estimate, generated), `crossings.md`, `crossings_blocks.md`, `notes/` (one note a design failure), the plots |
