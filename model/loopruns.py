@@ -90,7 +90,20 @@ run
 wrdata settle.txt v(ref_in) v(fb) v(vctrl) v(xfront.xlpf.vz)
 .endc
 """
-    name = ladder(runner, "settle", body, ["benches/behav/vcodiv_b.sp", "cells/ocaclk7_core.sp"], steps)
+    includes = ["benches/behav/vcodiv_b.sp", "cells/ocaclk7_core.sp"]
+    try:
+        name = ladder(runner, "settle", body, includes, steps)
+    except Failed as error:
+        if "Transient op failed" not in str(error):
+            raise
+        # seen at ff with every wire load doubled (doc/wire-loads.md): gmin and source stepping both
+        # failed; a 1 TOhm shunt from every node to ground (0.7 pA at most, 0.03 mV/us on C1) lets the
+        # operating point converge
+        print(f"run settle found no operating point ({short_stop('settle', error)}); again with a 1 TOhm shunt "
+              "on every node (rshunt)")
+        shunted = body.replace(SETTLE_OPTIONS, SETTLE_OPTIONS + " rshunt=1e12").replace("wrdata settle.txt",
+                                                                                       "wrdata settle_shunt.txt")
+        name = ladder(runner, "settle_shunt", shunted, includes, steps)
     print(f"run A = {name}")
     t, (ref, fb, vctrl, vz) = wrdata(runner.dir / f"{name}.txt", 4)
     return t, ref, fb, vctrl, vz

@@ -262,6 +262,36 @@ def test_free_pass_runs_again_longer_when_the_divider_started_late(monkeypatch, 
         loopruns.free_pass(Runner, 5, 0.3, "free")
 
 
+def test_settling_run_takes_a_shunt_when_its_operating_point_fails(monkeypatch, tmp_path):
+    # Run A whose operating point does not converge runs again with rshunt on every node; a run that
+    # fails otherwise is not retried that way.
+    seen = []
+
+    def fake_ladder(runner, name, body, includes, steps):
+        seen.append((name, "rshunt=1e12" in body, f"wrdata {name}.txt" in body))
+        if name == "settle":
+            raise loopruns.Failed("ngspice run settle failed (exit 1): Error: Transient op failed, timestep too small")
+        t = np.linspace(0, 1e-9, 11)
+        np.savetxt(runner.dir / f"{name}.txt", np.column_stack([t, t, t, t, t, t, t, t]))
+        return name
+
+    class Runner:
+        vdd = 0.7
+        dir = tmp_path
+
+    monkeypatch.setattr(loopruns, "ladder", fake_ladder)
+    monkeypatch.setattr(loopruns, "controls", lambda runner, code, cp_en=1: "")
+    t, ref, fb, vctrl, vz = loopruns.settling_run(Runner, [5e9, 4.8e9, 0, 0], 0.3)
+    assert seen == [("settle", False, True), ("settle_shunt", True, True)] and len(t) == 11
+
+    def aborting_ladder(runner, name, body, includes, steps):
+        raise loopruns.Failed("ngspice run settle failed (exit 1): Error: timestep too small at 3 ns")
+
+    monkeypatch.setattr(loopruns, "ladder", aborting_ladder)
+    with pytest.raises(loopruns.Failed):
+        loopruns.settling_run(Runner, [5e9, 4.8e9, 0, 0], 0.3)
+
+
 # ---- The lock test over runs A and B (DR-14, DR-17) ---------------------------------------------------
 
 def fake_run(errors_ps, vz_mv, step_edge):

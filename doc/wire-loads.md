@@ -153,9 +153,10 @@ Read from the netlists (`cells/vco.sp`, `cells/pfd.sp`, `cells/ocaclk7_core.sp`)
   loads 5.623 GHz; the band steps stay at most 9.88 % (DR-3's 10 %), and the slowest band at ff moved
   from 2.429 to 2.470 GHz against 3 GHz (`doc/notes/wire2-ring-top-attempt-1.md`). The pump table, end
   stops and the logic bench's parameters were made again on the new cells (`make tables`).
-- **The PFD's reset pulse at ss** (`pfd_reset`, a project row): no attempt yet. Its mend is the delay
-  inverter's strength against the pulse's 40 ps floor at ff, −40 °C (42.2 ps at the stated loads,
-  49.4 ps doubled).
+- **The PFD's reset pulse at ss** (`pfd_reset`, a project row): attempt 1, on paper: with the doubled
+  loads the pulse's longest end over its shortest is 100.0 / 49.4 = 2.02, over the window's 80 / 40, so
+  no rescaling of the delay stage fits; the mend needs a delay that spreads less over process and
+  temperature (`doc/notes/wire2-pfd-reset-attempt-1.md`).
 - **The duty bench at ss** (`duty_low`, `duty_high`): the block's duty is not what failed; the bench's
   own check of its seeds' short start held (49.80 % against 50.09 % settled, 0.25 % allowed). No
   attempt yet: a longer let-go in the seeds' runs costs CI time (DR-13).
