@@ -22,7 +22,8 @@ from spice import F_TARGET, SETTLE_OPTIONS, Failed, short_stop, code_bits, emit,
 import pump
 
 SEEDS = 20
-LONG_PERIODS = 32   # the matched run that settles clkbuf's coupling (doc/notes/clkbuf-bench-settling.md)
+LONG_PERIODS = 48   # the matched run that settles clkbuf's coupling (doc/notes/clkbuf-bench-settling.md); 32 left the
+                    # short start 0.29 % off with the doubled wire loads (doc/wire-loads.md)
 SKIP = 2            # periods let go in a seed's run
 READ = 3            # periods of clk_out read in a seed's run (the divider's load alternates)
 STEP = 4e-12        # largest step: 50 a period at 5 GHz (the truncation-error control cuts it at edges)
