@@ -79,7 +79,7 @@ function; *medium* spends a margin or hides a fault from the benches.
      - RC on the ring's bias gate, pole ≤ 300 kHz, bypassed while ``hold`` is high; a bias line in
        the jitter budget.
      - ``model`` bench: the bias line of the jitter budget.
-     - Built: the RC on the ring's bias gate (1.5 MΩ·rscale, 1 pF·cscale), its bypass while ``hold`` is high (DR-15), and the bias line of the jitter budget: 0.56 ps at tt (``model`` bench, CI run of 8cd99c5). The budget found a further source the plan did not list: the filter's own resistor Rpb through the fixed leg, 4.22 ps at tt, 7.90 ps at ff, the largest line (``doc/notes/noise-bias-filter-resistor.md``; a larger RC, tried in ``doc/notes/noise-rpb-cpb-attempt-1.md``, slowed the ring's start at ss past DR-15's bound). ``stretch-jitter-tt`` in ``signoff/pending``.
+     - Built: the RC on the ring's bias gate (1.5 MΩ·rscale, 1 pF·cscale), its bypass while ``hold`` is high (DR-15), and the bias line of the jitter budget: 0.56 ps at tt (``model`` bench, CI run of 8cd99c5). The budget found a further source the plan did not list: the filter's own resistor Rpb through the fixed leg, 4.22 ps at tt, 7.90 ps at ff, the largest line (``doc/notes/noise-bias-filter-resistor.md``; a larger RC and a larger Cpb alone, tried in ``doc/notes/noise-rpb-cpb-attempt-1.md`` and ``doc/notes/noise-cpb-attempt-2.md``, each slowed the ring's start at ss past DR-15's bound). ``stretch-jitter-tt`` in ``signoff/pending``.
    * - DR-9
      - The first divider and its wire on one ring phase skew the phases by several ps.
      - medium

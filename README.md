@@ -34,8 +34,10 @@ positive setup and hold slack at the slow and fast corners, and the four faults 
 row `jitter_stretch` (4 ps at tt) is missed at 5.32 ps; stretch rows gate nothing. The project's own
 open figures stand in `signoff/pending` under keys with no colon, which signoff does not judge: the
 jitter estimate at ff is 8.64 ps (the specification binds jitter at ss, 3.96 ps), its largest line
-the ring's bias-filter resistor Rpb (7.90 ps; `doc/notes/noise-bias-filter-resistor.md`,
-`doc/notes/noise-rpb-cpb-attempt-1.md`); Kv/f spans 0.65..1.10 /V over corners and window edges
+the ring's bias-filter resistor Rpb (7.90 ps; `doc/notes/noise-bias-filter-resistor.md`; a filter
+capacitor of twice the size meets the 4 ps at tt and gives 5.30 ps at ff, but slows the ring's start at
+ss past DR-15's bound, so two attempts were not kept: `doc/notes/noise-rpb-cpb-attempt-1.md`,
+`doc/notes/noise-cpb-attempt-2.md`); Kv/f spans 0.65..1.10 /V over corners and window edges
 against DR-3's 0.8 /V ± 15 %; and the rows that break when every wire load doubles
 (`doc/wire-loads.md`). `signoff run --release` was run once outside CI (below, "Release run").
 
