@@ -303,6 +303,9 @@ def divider_limit(runner, f_top, steps=5, ceiling=2.5):
 # ss and its bottom highest at ff, so the seeds run the fastest band at ss and the slowest at ff alone;
 # another corner (by hand) runs both.
 MISMATCH_ENDS = {"ss": ("high",), "ff": ("low",)}
+# each end: (band, vctrl), its figures' prefix, words, and the worst of the seeds (the name's tail, the pick)
+RANGE_ENDS = {"high": ((0, WINDOW[1]), "f_high", "fastest band at 0.45 V", "min", "least"),
+              "low": ((BANDS - 1, WINDOW[0]), "f_low", "slowest band at 0.20 V", "max", "greatest")}
 
 
 def vco_mismatch(runner, seeds=20):
@@ -314,17 +317,15 @@ def vco_mismatch(runner, seeds=20):
     current, so each seed takes the bias's operating point and a short ring run (started inside the
     cycle, four periods timed)."""
     which = MISMATCH_ENDS.get(getattr(runner, "corner", None), ("high", "low"))
-    ends = [end for end, key in (((0, WINDOW[1]), "high"), ((BANDS - 1, WINDOW[0]), "low")) if key in which]
+    ends = [RANGE_ENDS[key][0] for key in which]
     if len(which) < 2:
-        other = "slowest band at 0.20 V" if which == ("high",) else "fastest band at 0.45 V"
+        other = RANGE_ENDS["low" if which == ("high",) else "high"][2]
         print(f"corner {runner.corner}: the {other} under mismatch is not run here (its row sits at the other corner)")
     nominal = ring_pairs(runner, ends, "ring_mm0")  # sizes the seeds' runs
-    names = {"high": ("f_high", "fastest band at 0.45 V", "least", np.argmin, np.min),
-             "low": ("f_low", "slowest band at 0.20 V", "greatest", np.argmax, np.max)}
     for key, value in zip(which, nominal):
-        emit(f"{names[key][0]}_nom_ghz", value / 1e9, f"{names[key][1]}, no mismatch")
+        emit(f"{RANGE_ENDS[key][1]}_nom_ghz", value / 1e9, f"{RANGE_ENDS[key][2]}, no mismatch")
     text = runner.cells.read_text()
-    found = {key: [] for key in which}
+    found = []
     for seed in range(1, seeds + 1):
         sample, count = mismatch.apply(text, seed)
         if count == 0:
@@ -332,15 +333,12 @@ def vco_mismatch(runner, seeds=20):
         path = runner.dir / f"cells_mm{seed}.spice"
         path.write_text(sample)
         vpb = bias_point(runner, cells=path, name=f"bias_op_mm{seed}")
-        values = ring_pairs(runner, ends, f"ring_mm{seed}", cells=path, vpb=vpb, guesses=list(0.7 * nominal))
-        for key, value in zip(which, values):
-            found[key].append(value)
+        found.append(ring_pairs(runner, ends, f"ring_mm{seed}", cells=path, vpb=vpb, guesses=list(0.7 * nominal)))
     emit("mm_devices", count, "transistors given an offset in each sample")
-    for key in which:
-        prefix, what, pick, arg, worst = names[key]
-        values = np.array(found[key])
-        tail = "min" if key == "high" else "max"
-        emit(f"{prefix}_mm_{tail}_ghz", worst(values) / 1e9, f"{what}, {pick} of {seeds} seeds (seed {int(arg(values)) + 1})")
+    for values, key in zip(np.array(found).T, which):
+        _, prefix, what, tail, pick = RANGE_ENDS[key]
+        worst = int(values.argmin() if tail == "min" else values.argmax())
+        emit(f"{prefix}_mm_{tail}_ghz", values[worst] / 1e9, f"{what}, {pick} of {seeds} seeds (seed {worst + 1})")
         emit(f"{prefix}_mm_sigma_pct", 100 * values.std(ddof=1) / values.mean(), "its spread, 1 sigma")
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
 
