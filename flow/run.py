@@ -40,7 +40,7 @@ class FlowError(Exception):
 
 
 def parse_corner_slack(text, corners=CORNERS, source="6_finish_corners.rpt"):
-    """{corner: (setup_ns, hold_ns)} from flow/corner_slack.tcl's report: a line
+    """({corner: (setup_ns, hold_ns)}, unit_s) from flow/corner_slack.tcl's report: a line
     `time_unit_s U`, then one line `CORNER setup X hold Y` a corner, in the unit U. Comment
     lines start with #. Every corner in `corners` must be there, once; any other line fails."""
     unit = None
@@ -72,7 +72,7 @@ def parse_corner_slack(text, corners=CORNERS, source="6_finish_corners.rpt"):
     extra = [c for c in found if c not in corners]
     if extra:
         raise FlowError(f"{source}: corner {', '.join(extra)} not among {', '.join(corners)}")
-    return found
+    return found, unit
 
 
 def worst_slack(by_corner):
@@ -119,23 +119,14 @@ def check_agreement(setup_ns, hold_ns, metrics_text, unit_s, source="6_report.js
                             f"corners' worst {ours:.6f} ns")
 
 
-def corner_unit(text, source="6_finish_corners.rpt"):
-    """The time unit (s) that the corner report states."""
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0] == "time_unit_s":
-            return _number(words[1], source)
-    raise FlowError(f"{source}: no time unit")
-
-
 def figures(work_home):
     """(route_violations, setup_slack_ns, hold_slack_ns) from a finished run's reports."""
     reports = work_home / "reports" / "asap7" / DESIGN / "base"
     logs = work_home / "logs" / "asap7" / DESIGN / "base"
     corner_text = _read(reports / "6_finish_corners.rpt")
-    by_corner = parse_corner_slack(corner_text, source=str(reports / "6_finish_corners.rpt"))
+    by_corner, unit = parse_corner_slack(corner_text, source=str(reports / "6_finish_corners.rpt"))
     setup, hold = worst_slack(by_corner)
-    check_agreement(setup, hold, _read(logs / "6_report.json"), corner_unit(corner_text),
+    check_agreement(setup, hold, _read(logs / "6_report.json"), unit,
                     source=str(logs / "6_report.json"))
     violations = parse_route_violations(_read(logs / "5_2_route.json"), source=str(logs / "5_2_route.json"))
     return violations, setup, hold

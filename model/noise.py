@@ -554,37 +554,3 @@ def write_csv(path, f, sources, total, ring_free):
         for k in range(len(f)):
             row = [sources[n][k] for n in names] + [total[k], ring_free[k]]
             stream.write(f"{f[k]:.6e}," + ",".join(f"{db(v):.3f}" for v in row) + "\n")
-
-
-def plot(csv_path, png_path, title=""):
-    """Phase noise by source from a budget's CSV, a small PNG for doc/ (run by hand)."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    with open(csv_path) as stream:
-        header = stream.readline().strip().split(",")
-    data = np.loadtxt(csv_path, delimiter=",", skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(header) or header[0] != "f_hz":
-        raise Failed(f"{csv_path} is not a phase-noise CSV of this module")
-    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    assumed = ("reference_dbc", "pfd_dbc", "divider_dbc")
-    for k, name in enumerate(header[1:], start=1):
-        style = dict(color="k", lw=2) if name == "total_dbc" else dict(ls=":" if name == "ring_free_dbc" else "--" if name in assumed else "-", lw=1)
-        label = name.replace("_dbc", "") + (" (assumed)" if name in assumed else "")
-        ax.semilogx(data[:, 0], data[:, k], label=label, **style)
-    ax.set_xlabel("offset (Hz)")
-    ax.set_ylabel("L(f) at 5 GHz (dBc/Hz)")
-    ax.set_ylim(-170, -70)
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=6, ncol=2)
-    ax.set_title(title or "Phase noise by source (estimate)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(png_path)
-    plt.close(fig)
-
-
-if __name__ == "__main__":
-    import sys
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: python3 model/noise.py CSV PNG TITLE")
-    plot(sys.argv[1], sys.argv[2], sys.argv[3])

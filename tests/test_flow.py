@@ -74,7 +74,8 @@ def test_flow_route_count():
     (["fast setup 10.0000 hold -2.0000", "slow setup 20.0000 hold 5.0000"], 10.0, -2.0),  # fast worse in both
 ])
 def test_flow_worst_of_unequal_corners(lines, setup_ps, hold_ps):
-    by_corner = flow_run.parse_corner_slack(corner_text(lines))
+    by_corner, unit = flow_run.parse_corner_slack(corner_text(lines))
+    assert unit == PS
     assert set(by_corner) == {"slow", "fast"}
     setup, hold = flow_run.worst_slack(by_corner)
     assert setup == pytest.approx(setup_ps * PS * 1e9, abs=1e-12)

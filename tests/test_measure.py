@@ -189,6 +189,27 @@ def test_behavioural_loop_locks_after_a_phase_step(tmp_path):
     assert step.min() < -90e-12  # the step was seen: fb led the delayed reference by about 100 ps
 
 
+def runner_in(folder):
+    """A stand-in for spice.Runner: the supply and the run folder are all the loop's runs read of it."""
+    class Runner:
+        vdd = 0.7
+        dir = folder
+    return Runner
+
+
+def fake_core(monkeypatch, tmp_path, nodes, wave):
+    """Put a made-up core in place of loopruns.core_run: wave(name, v, stop, extra) gives (t, fb, clk,
+    the state file's columns) for each run. Returns the runner to hand to the loop's runs."""
+    def fake_core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, extra="", steps=()):
+        t, fb, clk, state_columns = wave(name, v, stop, extra)
+        np.savetxt(runner.dir / f"{name}_state0.txt", state_columns)
+        return name, t, [fb, fb, fb, fb, clk, fb]
+
+    monkeypatch.setattr(loopruns, "core_run", fake_core_run)
+    monkeypatch.setattr(loopruns, "state_nodes", lambda runner: nodes)
+    return runner_in(tmp_path)
+
+
 def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch, tmp_path):
     # A core ring 0.65 % slow at the fitted vctrl, and with a slope 20 % above the fit's: the first pass
     # moves vctrl up by the fit's slope, the second finds the core's own slope, and vctrl lands where the
@@ -200,23 +221,17 @@ def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch, tmp_p
     def core(v):
         return 0.9935 * 5e9 + 1.2 * 4.8e9 * (v - spice.V_MID)
 
-    def fake_core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, extra="", steps=()):
+    def wave(name, v, stop, extra):
         f_ring = core(v)
         t = np.linspace(0, stop, 400001)
         clk = 0.35 + 0.35 * np.sin(2 * np.pi * f_ring * t)
         fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1.3e-9) * f_ring / spice.N_LOOP)
         assert f"wrdata {name}_state0.txt v(xcore.xvco.a) v(fb) v(clk_out)" in extra
         marker = 1e9 * t if name == "free2" else 0 * t
-        np.savetxt(runner.dir / f"{name}_state0.txt", np.column_stack([t, marker, t, fb, t, clk]))  # wrdata's columns
-        return name, t, [fb, fb, fb, fb, clk, fb]
+        return t, fb, clk, np.column_stack([t, marker, t, fb, t, clk])  # wrdata's columns
 
-    class Runner:
-        vdd = 0.7
-        dir = tmp_path
-
-    monkeypatch.setattr(loopruns, "core_run", fake_core_run)
-    monkeypatch.setattr(loopruns, "state_nodes", lambda runner: nodes)
-    v, edge, f_free, state = loopruns.free_run(Runner, 5, spice.V_MID, fit)
+    runner = fake_core(monkeypatch, tmp_path, nodes, wave)
+    v, edge, f_free, state = loopruns.free_run(runner, 5, spice.V_MID, fit)
     assert v > spice.V_MID
     assert f_free == pytest.approx(0.9935 * 5e9, rel=1e-4)
     assert core(v) == pytest.approx(spice.F_TARGET, rel=2e-4)
@@ -231,35 +246,28 @@ def test_free_pass_runs_again_longer_when_the_divider_started_late(monkeypatch, 
     # A divider that starts late in its count gives its first edge at 4.7 ns: one edge in the 6 ns pass,
     # so the pass runs again 10 ns long and hands on the second edge's period; a pass with no ring at
     # all still fails.
-    nodes = ["xcore.xvco.a"]
     stops = []
 
-    def fake_core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, extra="", steps=()):
+    def late(name, v, stop, extra):
         stops.append(stop)
         t = np.linspace(0, stop, 200001)
         clk = 0.35 + 0.35 * np.sin(2 * np.pi * 5e9 * t)
         fb = np.where(t > 4.7e-9, 0.35 - 0.35 * np.cos(2 * np.pi * (t - 4.7e-9) * 5e9 / 20), 0.0)
-        np.savetxt(runner.dir / f"{name}_state0.txt", np.column_stack([t, t]))
-        return name, t, [fb, fb, fb, fb, clk, fb]
+        return t, fb, clk, np.column_stack([t, t])
 
-    class Runner:
-        vdd = 0.7
-        dir = tmp_path
-
-    monkeypatch.setattr(loopruns, "core_run", fake_core_run)
-    monkeypatch.setattr(loopruns, "state_nodes", lambda runner: nodes)
-    f, edges, at, state, done = loopruns.free_pass(Runner, 5, 0.3, "free")
+    runner = fake_core(monkeypatch, tmp_path, ["xcore.xvco.a"], late)
+    f, edges, at, state, done = loopruns.free_pass(runner, 5, 0.3, "free")
     assert stops == [pytest.approx(6e-9), pytest.approx(10e-9)]
     assert len(edges) >= 2 and edges[1] - edges[0] == pytest.approx(4e-9, rel=1e-3)
     assert f == pytest.approx(5e9, rel=1e-3)
 
-    def dead_core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, extra="", steps=()):
+    def dead(name, v, stop, extra):
         t = np.linspace(0, stop, 1001)
-        return name, t, [0 * t] * 6
+        return t, 0 * t, 0 * t, np.column_stack([t, 0 * t])
 
-    monkeypatch.setattr(loopruns, "core_run", dead_core_run)
+    runner = fake_core(monkeypatch, tmp_path, ["xcore.xvco.a"], dead)
     with pytest.raises(loopruns.Failed):
-        loopruns.free_pass(Runner, 5, 0.3, "free")
+        loopruns.free_pass(runner, 5, 0.3, "free")
 
 
 def test_settling_run_takes_a_shunt_when_its_operating_point_fails(monkeypatch, tmp_path):
@@ -275,10 +283,7 @@ def test_settling_run_takes_a_shunt_when_its_operating_point_fails(monkeypatch, 
         np.savetxt(runner.dir / f"{name}.txt", np.column_stack([t, t, t, t, t, t, t, t]))
         return name
 
-    class Runner:
-        vdd = 0.7
-        dir = tmp_path
-
+    Runner = runner_in(tmp_path)
     monkeypatch.setattr(loopruns, "ladder", fake_ladder)
     monkeypatch.setattr(loopruns, "controls", lambda runner, code, cp_en=1: "")
     t, ref, fb, vctrl, vz = loopruns.settling_run(Runner, [5e9, 4.8e9, 0, 0], 0.3)

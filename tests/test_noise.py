@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import loop  # noqa: E402
 import noise  # noqa: E402
+import plots  # noqa: E402
 from spice import Failed  # noqa: E402
 
 T = 200e-12  # a 5 GHz period
@@ -160,7 +161,7 @@ def test_read_spectrum_and_plot_refuse_garbled_files(tmp_path):
     csv = tmp_path / "bad.csv"
     csv.write_text("freq,ring_dbc\n1e5,-90\n1e6,-100\n")
     with pytest.raises(Failed):
-        noise.plot(csv, tmp_path / "x.png")
+        plots.phase_noise(csv, tmp_path / "x.png", "tt", "a made-up budget")
 
 
 def test_budget_refuses_a_loop_not_at_5_ghz():
