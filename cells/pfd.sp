@@ -1,7 +1,9 @@
 * pfd: the tri-state phase-frequency detector of ocaclk7 (two resettable flip-flops, D high).
-* The reset delay is a plain inverter into dummy gates, not a starved stage: a subthreshold starving
-* device holds its window only where the corners pair ss with 125 C and ff with -40 C, and at ss and
-* -40 C it tripled the pulse. Gate load, unlike wire, does not scale with cscale.
+* The reset delay is the NAND itself discharging nmos gates of its own, not a starved stage (a
+* subthreshold starving device tripled the pulse at ss, -40 C) and not a separate inverter into n+p
+* gates (with every wire load doubled that one read 100 ps at ss, 125 C). An nmos gate's charge
+* above threshold falls at ss and rises at ff with the stack's current, so the delay spreads less
+* over the ends than into n+p gates; gate load, unlike wire, does not scale with cscale or wlscale.
 * up/upb and dn/dnb each come from one node (an inverter on one side, a pass gate and an inverter on
 * the other, a weak cross-coupled pair on the outputs), so that each pair crosses near mid-rail.
 .subckt pfd ref fb up upb dn dnb vdd vss
@@ -26,7 +28,7 @@ Nrs1 rqb rc rs1 vss nmos_lvt nfin=3 l=20n     $ clock on top (arrives last); 3 f
 Nrs2 rs1 rm rs2 vss nmos_lvt nfin=3 l=20n     $ armed
 Nrs3 rs2 rstb vss vss nmos_lvt nfin=3 l=20n   $ reset foot, shared with the hold branch
 Nrs4 rqb rq rs2 vss nmos_lvt nfin=1 l=20n     $ hold q high: weak is enough
-Nrs5 rqb rstb vdd vdd pmos_lvt nfin=3 l=20n   $ reset: part of the reset loop, 3 fins
+Nrs5 rqb rstb vdd vdd pmos_slvt nfin=5 l=20n  $ reset: 5 slvt fins raise qb in ~5 ps at ss; 3 lvt fins took 10, a part of the pulse that spread 2:1 ss to ff
 Nrs6 rsp rc vdd vdd pmos_lvt nfin=1 l=20n     $ hold q low: 1 fin
 Nrs7 rsp rm vdd vdd pmos_lvt nfin=1 l=20n     $ hold q low
 Nrs8 rqb rq rsp vdd pmos_lvt nfin=1 l=20n     $ hold q low
@@ -60,7 +62,7 @@ Nfs1 fqb fc fs1 vss nmos_lvt nfin=3 l=20n     $ slave, as ref
 Nfs2 fs1 fm fs2 vss nmos_lvt nfin=3 l=20n     $ slave
 Nfs3 fs2 rstb vss vss nmos_lvt nfin=3 l=20n   $ slave
 Nfs4 fqb fq fs2 vss nmos_lvt nfin=1 l=20n     $ slave
-Nfs5 fqb rstb vdd vdd pmos_lvt nfin=3 l=20n   $ slave reset
+Nfs5 fqb rstb vdd vdd pmos_slvt nfin=5 l=20n  $ slave reset, as ref
 Nfs6 fsp fc vdd vdd pmos_lvt nfin=1 l=20n     $ slave
 Nfs7 fsp fm vdd vdd pmos_lvt nfin=1 l=20n     $ slave
 Nfs8 fqb fq fsp vdd pmos_lvt nfin=1 l=20n     $ slave
@@ -77,21 +79,17 @@ Nfx1n dn dnb vss vss nmos_lvt nfin=1 l=20n    $ weak cross pair
 Nfx2p dnb dn vdd vdd pmos_lvt nfin=1 l=20n    $ weak cross pair
 Nfx2n dnb dn vss vss nmos_lvt nfin=1 l=20n    $ weak cross pair
 
-* ---- reset: NAND of both q, an inverter, the loaded delay inverter, two inverters to rstb ----
-Nna1 na rq vdd vdd pmos_lvt nfin=1 l=20n      $ NAND pull-up
+* ---- reset: the NAND of both q is the delay stage (its falling edge into nmos gates), a restoring
+* inverter, the rstb driver: three nets where there were five, so fewer wire loads to double ----
+Nna1 na rq vdd vdd pmos_lvt nfin=1 l=20n      $ NAND pull-up: 1 fin; its edge only ends the reset (rstb low ~72 ps at ss, as before)
 Nna2 na fq vdd vdd pmos_lvt nfin=1 l=20n      $ NAND pull-up
-Nna3 na rq nax vss nmos_lvt nfin=2 l=20n      $ NAND pull-down: 2 fins for the 2-stack
-Nna4 nax fq vss vss nmos_lvt nfin=2 l=20n     $ NAND pull-down
-Nnb1 nb na vdd vdd pmos_lvt nfin=1 l=20n      $ inverter into the delay stage
-Nnb2 nb na vss vss nmos_lvt nfin=1 l=20n      $ inverter
-Nnc1 nc nb vdd vdd pmos_lvt nfin=1 l=20n      $ delay stage: 1 fin into the gate load below
-Nnc2 nc nb vss vss nmos_lvt nfin=1 l=20n      $ delay stage: 1 fin, its falling edge starts the reset
-Nnl1 vss nc vss vss nmos_lvt nfin=11 l=20n    $ gate load: 11 fins centre the pulse in its window from ff to ss
-Nnl2 vdd nc vdd vdd pmos_lvt nfin=11 l=20n    $ gate load: the pmos half holds the load steady over the swing
-Nnd1 nd nc vdd vdd pmos_lvt nfin=1 l=20n      $ restores the slow edge
-Nnd2 nd nc vss vss nmos_lvt nfin=1 l=20n      $ restores the slow edge
-Nne1 rstb nd vdd vdd pmos_lvt nfin=4 l=20n    $ rstb driver: 4 fins for ~16 fins of reset gates
-Nne2 rstb nd vss vss nmos_lvt nfin=4 l=20n    $ rstb driver
+Nna3 na rq nax vss nmos_slvt nfin=2 l=20n     $ delay: the 2-fin slvt stack discharges the load below; slvt spreads least over the ends
+Nna4 nax fq vss vss nmos_slvt nfin=2 l=20n    $ delay: 2 fins keep the rq and fq pin loads as they were
+Nnl1 vss na vss vss nmos_slvt nfin=80 l=20n   $ gate load, nmos only: tracks the stack over process; 80 fins centre the pulse in 40..80 ps at both wire loads
+Nnb1 nb na vdd vdd pmos_slvt nfin=3 l=20n     $ restores the slow edge: a strong slvt pull-up trips early on the falling na
+Nnb2 nb na vss vss nmos_lvt nfin=1 l=20n      $ restorer pull-down: 1 fin, keeps the trip point high
+Nne1 rstb nb vdd vdd pmos_lvt nfin=4 l=20n    $ rstb driver pull-up: releases the flip-flops
+Nne2 rstb nb vss vss nmos_slvt nfin=6 l=20n   $ rstb driver: 6 slvt fins give a sharp edge into ~20 fins of reset gates
 
 * ---- wire loads on every internal net ----
 Cw_rb rb vss {0.15f*wlscale*cscale}
@@ -119,7 +117,5 @@ Cw_fqd fqd vss {0.15f*wlscale*cscale}
 Cw_na na vss {0.15f*wlscale*cscale}
 Cw_nax nax vss {0.15f*wlscale*cscale}
 Cw_nb nb vss {0.15f*wlscale*cscale}
-Cw_nc nc vss {0.15f*wlscale*cscale}
-Cw_nd nd vss {0.15f*wlscale*cscale}
 Cw_rstb rstb vss {0.15f*wlscale*cscale}
 .ends pfd
