@@ -423,8 +423,27 @@ Cd dump vss {1p*cscale}                           $ dump sags Idn*t/Cd in a one-
 Nhsw hdt holdb vdd vdd pmos_lvt nfin=2 l=20n      $ divider on only in hold (2.5 uA)
 R1 hdt vh {150k*rscale}                           $ 150k/130k: 0.325 V at tt
 R2 vh vss {130k*rscale}
-Nhbp pbh holdb pbias vdd pmos_lvt nfin=1 l=20n    $ passes pbias to A3 in hold
-Nhbo pbh hold vdd vdd pmos_lvt nfin=1 l=20n       $ A3 off otherwise
+* A3's bias, pbh: a local PMOS diode fed from nbias, on in hold only. Not pbias: in hold the ring's
+* bypass (DR-15) ties its bias filter Cpb onto pbias, which then falls from vdd at the bias's 16 uA into
+* Cpb, and A3 (tail, pull-up) would start vctrl only that much later; nbias carries no filter.
+Nhbs pbh hold hbd vss nmos_lvt nfin=4 l=20n       $ switch, on in hold; 4 fins: a small drop, so the copies' Vds stays near the diode's
+Nhbm0 hbd nbias vss vss nmos_lvt nfin=1 l=40n     $ copies of the nbias diode at its density (2 uA a fin):
+Nhbm1 hbd nbias vss vss nmos_lvt nfin=1 l=40n     $ 8 separate units, 16 uA, 8 offsets averaged
+Nhbm2 hbd nbias vss vss nmos_lvt nfin=1 l=40n
+Nhbm3 hbd nbias vss vss nmos_lvt nfin=1 l=40n
+Nhbm4 hbd nbias vss vss nmos_lvt nfin=1 l=40n
+Nhbm5 hbd nbias vss vss nmos_lvt nfin=1 l=40n
+Nhbm6 hbd nbias vss vss nmos_lvt nfin=1 l=40n
+Nhbm7 hbd nbias vss vss nmos_lvt nfin=1 l=40n
+Nhbd0 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n       $ the diode: 8 separate units at 2 uA a fin, the density
+Nhbd1 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n       $ of the pbias bank, so Na3t and Nhld carry what they did
+Nhbd2 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n       $ from pbias; pbh's ~20 fins of gates settle in a few ns
+Nhbd3 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n
+Nhbd4 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n
+Nhbd5 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n
+Nhbd6 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n
+Nhbd7 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n
+Nhbo pbh hold vdd vdd pmos_lvt nfin=1 l=20n       $ A3 off otherwise (the switch open, no current)
 Na3t a3s pbh vdd vdd pmos_lvt nfin=1 l=40n        $ tail 2 uA
 Na3a0 a3d vctrl a3s vdd pmos_slvt nfin=1 l=20n   $ input pair: 12 units a side, 12 offsets averaged
 Na3a1 a3d vctrl a3s vdd pmos_slvt nfin=1 l=20n
@@ -539,6 +558,7 @@ Cw_a2d a2d vss {0.15f*wlscale*cscale}
 Cw_hdt hdt vss {0.15f*wlscale*cscale}
 Cw_vh vh vss {0.15f*wlscale*cscale}
 Cw_pbh pbh vss {0.15f*wlscale*cscale}
+Cw_hbd hbd vss {0.15f*wlscale*cscale}
 Cw_a3s a3s vss {0.15f*wlscale*cscale}
 Cw_a3d a3d vss {0.15f*wlscale*cscale}
 Cw_o3 o3 vss {0.15f*wlscale*cscale}

@@ -8,7 +8,7 @@
 .subckt vco vctrl b0 b1 b2 b3 hold pbias outp outn vdd vss
 * --- bias filter and fixed leg (DR-8) ---
 Rpb pbias pbf {1.5meg*rscale}   $ with Cpb: pole <= 300 kHz at ff (rscale*cscale 0.64), DR-8
-Cpb pbf vdd {1p*cscale}      $ to vdd: the mirror is a PMOS, its gate rides on vdd
+Cpb pbf vdd {2p*cscale}      $ to vdd: the mirror is a PMOS, its gate rides on vdd; 2 pF: Rpb's own noise at pbf goes as 1/Cpb above the pole
 * --- hold bypass of Rpb (DR-15): a transmission gate, on while hold is high ---
 Nbyn pbias hold pbf vss nmos_lvt nfin=4 l=20n  $ pbias sits ~0.3..0.45 V: the NMOS half conducts with Vgs ~0.3 V
 Nbyp pbias holdb pbf vdd pmos_lvt nfin=4 l=20n $ the PMOS half covers the upper part; ~1.5 kOhm together: pbf follows the bias's slew (4 uA into Cpb) within ~6 mV
