@@ -437,7 +437,7 @@ Nhbm6 hbd nbias vss vss nmos_lvt nfin=1 l=40n
 Nhbm7 hbd nbias vss vss nmos_lvt nfin=1 l=40n
 Nhbd0 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n       $ the diode: 8 separate units at 2 uA a fin, the density
 Nhbd1 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n       $ of the pbias bank, so Na3t and Nhld carry what they did
-Nhbd2 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n       $ from pbias; pbh's ~20 fins of gates settle in a few ns
+Nhbd2 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n       $ from pbias; pbh (26 fins of gates) follows nbias within ns
 Nhbd3 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n
 Nhbd4 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n
 Nhbd5 pbh pbh vdd vdd pmos_lvt nfin=1 l=40n

@@ -11,7 +11,7 @@ Rpb pbias pbf {1.5meg*rscale}   $ with Cpb: pole <= 300 kHz at ff (rscale*cscale
 Cpb pbf vdd {2p*cscale}      $ to vdd: the mirror is a PMOS, its gate rides on vdd; 2 pF: Rpb's own noise at pbf goes as 1/Cpb above the pole
 * --- hold bypass of Rpb (DR-15): a transmission gate, on while hold is high ---
 Nbyn pbias hold pbf vss nmos_lvt nfin=4 l=20n  $ pbias sits ~0.3..0.45 V: the NMOS half conducts with Vgs ~0.3 V
-Nbyp pbias holdb pbf vdd pmos_lvt nfin=4 l=20n $ the PMOS half covers the upper part; ~1.5 kOhm together: pbf follows the bias's slew (4 uA into Cpb) within ~6 mV
+Nbyp pbias holdb pbf vdd pmos_lvt nfin=4 l=20n $ the PMOS half covers the upper part; ~1.5 kOhm together: pbf trails pbias's fall by up to ~40 mV (ss, 2 pF) and is within 0.1 mV of it by 200 ns
 Nhbn holdb hold vss vss nmos_lvt nfin=2 l=20n  $ local inverter for the PMOS gate: static, minimum
 Nhbp holdb hold vdd vdd pmos_lvt nfin=2 l=20n
 * fixed leg: 12 separate instances of 10 two-fin copies of the pbias diode's density (120 x I_REF, ~480 uA),
