@@ -13,8 +13,7 @@ figures (the prediction for tt and ss came within 0.01 /V of the bench).
 
 Runs: `taskset -c 4,5 signoff sim signoff/ocaclk7.toml vco --corner {tt,ss,ff} --out build/k2-vco-<corner>`,
 on 655d2a3 with cells/vco.sp changed as above, 2026-12-22 (the cell's comments were reworded after
-the runs; no device line changed). Not run: `vcomm`, `vco_ends`, `startup`, `model`, `pump`,
-`duty`, `loop`.
+the runs and committed as 401efd4; no device line changed). Not run: `model`, `pump`, `loop`.
 
 | Corner | Kv/f at 0.20 V | Kv/f at 0.45 V | range ends (GHz) | overlap / step / div headroom |
 |---|---|---|---|---|
@@ -30,19 +29,34 @@ with every vco row met (range_low 2.395 GHz at ff, range_high 5.581 GHz at ss, o
 steps <= 9.96 %, the ring's top 12.2 GHz at ff with the divider 82 % above it; 53.7 % at ss, where
 the bisection's grid moved with the ring's top). Kept in cells/vco.sp.
 
+The range rows that the leg moves, on 401efd4 (the kept cell), 2026-12-22, by
+`taskset -c 4,5 signoff sim signoff/ocaclk7.toml vcomm --corner {ss,ff} --out build/k2-vcomm-<corner>` and
+`... vco_ends --corner {ss,ff} --at temp={-40,125} --out build/k2-ends-<corner><temp>`:
+
+| Row | 038cdf7 (CI) | attempt 2 |
+|---|---:|---:|
+| `range_high_mismatch`, ss, least of 20 seeds (>= 5.0 GHz) | 5.623 | 5.288 (sigma 2.5 %) |
+| `range_low_mismatch`, ff, greatest of 20 seeds (<= 3.0 GHz) | 2.596 | 2.495 (sigma 5.5 %) |
+| `range_high_temp`, ss, -40 / 125 C (>= 5.0 GHz) | 5.884 / 5.964 | 5.608 / 5.671 |
+| `range_low_temp`, ff, -40 / 125 C (<= 3.0 GHz) | 2.461 / 2.641 | 2.385 / 2.495 |
+| `ring_start`, tt / ss / ff (<= 0.5 %) | 0.118 / 0.416 / 0.019 | 0.112 / 0.402 / 0.015 |
+| `duty_low` / `duty_high`, ss, 20 seeds (44..56 %) | 48.71 / 51.73 | 48.02 / 51.61 |
+
+(`startup` at tt, ss, ff and `duty` at ss, the same way, into build/k2-startup-<corner>, build/k2-duty-ss.)
+
 **What the margin is.** 0.6 % at each end: the least figure is code 0 at 0.45 V at ss, the greatest
 code 15 at 0.45 V at ff. The ring's own exponent sets most of the spread: n = 0.62 / 0.68 / 0.71 at
 code 0 and 0.72 / 0.77 / 0.79 at code 15 (ss / tt / ff), so the slowest band reads 1.12..1.16x the
 fastest at every corner and edge, and the transconductor's knee, earlier at ss (125 C) than at ff
-(-40 C), tilts Kv/f down across the window at ss and up at ff. With the window's 1.353 the legs have
-1.17..1.20 left for shape and corner together; this fine leg uses 1.336 / 1.14 of it. So the target
-is reachable with this ring, but only just: a change that moves the ring's exponent or the knee by a
-percent (the doubled wire loads, a bias temperature share moved for DR-6/DR-20) can take it out again.
+(-40 C), tilts Kv/f down across the window at ss and up at ff. Of the window's 1.353 the bands take
+1.12..1.16, leaving 1.17..1.20 for the window's shape and the corners together; the whole spread here
+is 1.336. So the target is reachable with this ring, but only just: a change that moves the ring's
+exponent or the knee by a percent (the doubled wire loads, a bias temperature share moved for
+DR-6/DR-20) can take it out again; the doubled loads were not run.
 
 **Still to do (not done here).** The pump table, the loop's tables and the datasheet follow Kv/f
 and must be regenerated (`make tables`, DR-18): against 038cdf7, Kv/f moved by -16..-24 % at
-0.20 V, -3..+5 % at 0.45 V and -2..-8 % at mid-window, so each lock point's entry moves differently. Then the
-rows that this leg can move and that were not run: `vcomm` (the fastest band at ss now 5.58 GHz
-matched, against 5.88 GHz with 5.62 GHz least over the seeds before), `vco_ends` at both
-temperature ends, `startup`, `duty`, and `model` (bandwidth over N and bands, and the jitter budget,
-whose fine-leg line now comes from a smaller, longer device at 1.8x the resistor).
+0.20 V, -3..+5 % at 0.45 V and -2..-8 % at mid-window, so each lock point's entry moves
+differently. Then the rows that this leg can move and that were not run: `model` (bandwidth over N and bands, and the
+jitter budget, whose fine-leg line now comes from a smaller, longer device at 1.8x the
+resistor).
