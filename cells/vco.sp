@@ -1,6 +1,6 @@
 * ocaclk7 vco: the banded ring oscillator, three pseudo-differential stages, current-fed.
 * Both legs feed one ring supply node, vring; f ~ I / (6 C vring): the legs set I, the bank sets C.
-* The fixed leg carries ~80 % of the current: the bias's current, not vctrl, sets most of f, which
+* The fixed leg carries 65..95 % of the current over the fine window: the bias's current, not vctrl, sets most of f, which
 * is why the bias is flattened over temperature and its mirror banked against mismatch.
 * The bank's unit k is C0 (r - 1) r^(k-1) on every ring node, so the code steps equal ratios of f.
 * hold high shorts the bias filter's Rpb (the fixed leg follows the bias within ns at start-up).
@@ -8,10 +8,10 @@
 .subckt vco vctrl b0 b1 b2 b3 hold pbias outp outn vdd vss
 * --- bias filter and fixed leg (DR-8) ---
 Rpb pbias pbf {1.5meg*rscale}   $ with Cpb: pole <= 300 kHz at ff (rscale*cscale 0.64), DR-8
-Cpb pbf vdd {2p*cscale}      $ to vdd: the mirror is a PMOS, its gate rides on vdd; 2 pF: Rpb's own noise at pbf goes as 1/Cpb above the pole
+Cpb pbf vdd {3p*cscale}      $ to vdd: the mirror is a PMOS, its gate rides on vdd; 3 pF: Rpb's own noise at pbf goes as 1/Cpb above the pole (jitter at ff, doc/notes/noise-cpb-3p-ff-attempt-3.md)
 * --- hold bypass of Rpb (DR-15): a transmission gate, on while hold is high ---
 Nbyn pbias hold pbf vss nmos_lvt nfin=4 l=20n  $ pbias sits ~0.3..0.45 V: the NMOS half conducts with Vgs ~0.3 V
-Nbyp pbias holdb pbf vdd pmos_lvt nfin=4 l=20n $ the PMOS half covers the upper part; ~1.5 kOhm together: pbf trails pbias's fall by up to ~40 mV (ss, 2 pF) and is within 0.1 mV of it by 200 ns
+Nbyp pbias holdb pbf vdd pmos_lvt nfin=4 l=20n $ the PMOS half covers the upper part; ~1.5 kOhm together: pbf trails pbias's fall by up to ~40 mV (ss, 2 pF) and is within 0.3 mV of it by 288 ns with 3 pF (ss)
 Nhbn holdb hold vss vss nmos_lvt nfin=2 l=20n  $ local inverter for the PMOS gate: static, minimum
 Nhbp holdb hold vdd vdd pmos_lvt nfin=2 l=20n
 * fixed leg: 12 separate instances of 10 two-fin copies of the pbias diode's density (120 x I_REF, ~480 uA),
