@@ -1,6 +1,6 @@
 * ocaclk7 vco: the banded ring oscillator, three pseudo-differential stages, current-fed.
 * Both legs feed one ring supply node, vring; f ~ I / (6 C vring): the legs set I, the bank sets C.
-* The fixed leg carries 65..95 % of the current over the fine window: the bias's current, not vctrl, sets most of f, which
+* The fixed leg carries ~80 % of the current: the bias's current, not vctrl, sets most of f, which
 * is why the bias is flattened over temperature and its mirror banked against mismatch.
 * The bank's unit k is C0 (r - 1) r^(k-1) on every ring node, so the code steps equal ratios of f.
 * hold high shorts the bias filter's Rpb (the fixed leg follows the bias within ns at start-up).
@@ -29,28 +29,16 @@ Nfix9 vring pbf vdd vdd pmos_lvt nfin=2 l=40n m=10
 Nfix10 vring pbf vdd vdd pmos_lvt nfin=2 l=40n m=10
 Nfix11 vring pbf vdd vdd pmos_lvt nfin=2 l=40n m=10
 * --- fine leg: degenerated transconductor and mirror (DR-3) ---
-* Kv/f = n (dI/dV) / I with f ~ I^n: a constant slope reads 1.4x higher at 0.20 V than at 0.45 V, since I
-* rises 1.4x across the window; the slope must rise with I (doc/notes/vco-kvf-attempt-2.md, DR-3).
-* Ngm: 16 separate one-fin slvt, l=80n: narrow, so its 1/gm (weak to moderate inversion, 0.2..1.1 uA a
-* device over the window at tt) is a large part of Rdeg + 1/gm at 0.20 V and a small one at 0.45 V, and
-* the slope rises with I; twice the length spreads that knee over more of the window than l=40n
-Ngm0 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm1 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm2 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm3 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm4 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm5 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm6 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm7 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm8 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm9 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm10 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm11 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm12 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm13 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm14 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Ngm15 dfine vctrl sfine vss nmos_slvt nfin=1 l=80n
-Rdeg sfine vss {12.3k*rscale}   $ slope ~ 1/(Rdeg + 1/gm): with the x13.3 copy, Kv/f 0.68..0.92 /V at every corner
+* Ngm: wide slvt, near weak inversion, Vgs small, so Rdeg sets the slope; 8 separate instances
+Ngm0 dfine vctrl sfine vss nmos_slvt nfin=4 l=40n m=2
+Ngm1 dfine vctrl sfine vss nmos_slvt nfin=4 l=40n m=2
+Ngm2 dfine vctrl sfine vss nmos_slvt nfin=4 l=40n m=2
+Ngm3 dfine vctrl sfine vss nmos_slvt nfin=4 l=40n m=2
+Ngm4 dfine vctrl sfine vss nmos_slvt nfin=4 l=40n m=2
+Ngm5 dfine vctrl sfine vss nmos_slvt nfin=4 l=40n m=2
+Ngm6 dfine vctrl sfine vss nmos_slvt nfin=4 l=40n m=2
+Ngm7 dfine vctrl sfine vss nmos_slvt nfin=4 l=40n m=2
+Rdeg sfine vss {7k*rscale}   $ degeneration: slope ~ 1/(Rdeg + 1/gm) sets Kv/f
 * Npd: mirror diode, slvt for a low Vsg (keeps Ngm out of triode at vctrl = 0.45 V, ss); 6 separate instances
 Npd0 dfine dfine vdd vdd pmos_slvt nfin=4 l=40n
 Npd1 dfine dfine vdd vdd pmos_slvt nfin=4 l=40n
@@ -58,8 +46,7 @@ Npd2 dfine dfine vdd vdd pmos_slvt nfin=4 l=40n
 Npd3 dfine dfine vdd vdd pmos_slvt nfin=4 l=40n
 Npd4 dfine dfine vdd vdd pmos_slvt nfin=4 l=40n
 Npd5 dfine dfine vdd vdd pmos_slvt nfin=4 l=40n
-* Npm: x13.3 copy into vring beside the fixed leg (30..270 uA over the window), 20 separate instances of 4;
-* no degeneration (no headroom at ss)
+* Npm: x8 copy into vring beside the fixed leg, 12 separate instances of 4; no degeneration (no headroom at ss)
 Npm0 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
 Npm1 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
 Npm2 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
@@ -72,14 +59,6 @@ Npm8 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
 Npm9 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
 Npm10 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
 Npm11 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
-Npm12 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
-Npm13 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
-Npm14 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
-Npm15 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
-Npm16 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
-Npm17 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
-Npm18 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
-Npm19 vring dfine vdd vdd pmos_slvt nfin=4 l=40n m=4
 Cdec vring vss {1p*cscale}   $ holds vring through the cycle; with the ring's ~0.2 kOhm a pole near 1 GHz
 * --- ring: stage k drives stage k+1, stage 3 closes on stage 1 (odd: each half-ring oscillates) ---
 X1 outp outn r1p r1n vring vdd vss vco_stage

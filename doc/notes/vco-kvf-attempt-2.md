@@ -1,4 +1,4 @@
-# vco: Kv/f against DR-3, attempt 2: a long narrow transconductor, recentred (met, kept)
+# vco: Kv/f against DR-3, attempt 2: a long narrow transconductor, recentred (met at the vco bench, not kept)
 
 **Row.** `vco-kvf` in `signoff/pending` (the project's own key): Kv/f 0.8 /V +-15 % (0.68..0.92 /V)
 at both window edges, least and greatest over the 16 bands, at every corner (DR-3). Attempt 1
@@ -27,7 +27,8 @@ the runs and committed as 401efd4; no device line changed). Not run: `model`, `p
 **Met.** 0.684..0.914 /V over corners, edges and bands, inside 0.68..0.92 at all three corners,
 with every vco row met (range_low 2.395 GHz at ff, range_high 5.581 GHz at ss, overlap >= 53.2 %,
 steps <= 9.96 %, the ring's top 12.2 GHz at ff with the divider 82 % above it; 53.7 % at ss, where
-the bisection's grid moved with the ring's top). Kept in cells/vco.sp.
+the bisection's grid moved with the ring's top). Committed on its own branch as 401efd4; taken out
+again after the runs below (see "Why not kept").
 
 The range rows that the leg moves, on 401efd4 (the kept cell), 2026-12-22, by
 `taskset -c 4,5 signoff sim signoff/ocaclk7.toml vcomm --corner {ss,ff} --out build/k2-vcomm-<corner>` and
@@ -54,9 +55,35 @@ is 1.336. So the target is reachable with this ring, but only just: a change tha
 exponent or the knee by a percent (the doubled wire loads, a bias temperature share moved for
 DR-6/DR-20) can take it out again; the doubled loads were not run.
 
-**Still to do (not done here).** The pump table, the loop's tables and the datasheet follow Kv/f
+**What the leg would have needed.** The pump table, the loop's tables and the datasheet follow Kv/f
 and must be regenerated (`make tables`, DR-18): against 038cdf7, Kv/f moved by -16..-24 % at
 0.20 V, -3..+5 % at 0.45 V and -2..-8 % at mid-window, so each lock point's entry moves
 differently. Then the rows that this leg can move and that were not run: `model` (bandwidth over N and bands, and the
 jitter budget, whose fine-leg line now comes from a smaller, longer device at 1.8x the
 resistor).
+
+**Why not kept.** With the leg merged beside the other changes of the day (the pump's hold amplifier
+off pbias, Cpb 3 pF, the PFD's reset path: the cells of commit b36a3b9), the `model` bench by `make
+tables`' own commands (`python3 model/measure.py model --corner C --dir build/tables/model-C`, cores
+1..3, 2026-12-22) and `vcomm` at ss with every wire load doubled (`signoff sim signoff/ocaclk7.toml
+vcomm --corner ss -D wire=wire2`) gave, against the same cells with the former fine leg (4dc76ba's
+cells with Cpb 3 pF: `signoff sim ... model` at tt and ff, make tables' command at ss, the same day;
+doc/notes/noise-cpb-3p-ff-attempt-3.md):
+
+| Figure | former fine leg | attempt 2's leg |
+|---|---:|---:|
+| jitter at tt (estimate; `jitter_stretch` at most 4 ps) / its ring line | 3.65 / 3.17 ps | **5.00** / 4.50 ps |
+| jitter at ff (estimate) / its ring line | 4.30 / 3.12 ps | 4.88 / 3.69 ps |
+| jitter at ss (`jitter`, at most 5 ps) / its ring line | 3.46 / 3.19 ps | 3.86 / 3.59 ps |
+| `range_high_mismatch` at ss, doubled wire loads (at least 5 GHz) | 5.214 (8cd99c5, make wire2) | **4.8925** |
+
+The ring line is the ISF budget of the whole vco cell's device noise with vctrl held, and it takes
+in the fine leg: sixteen one-fin devices at 0.2..1.1 uA each, near weak inversion, copied 13.3 times
+into vring (8 times before) put more current noise on the ring's supply than the former wide leg.
+The stretch row at tt, met since attempt 3 of the jitter rows, would be missed again (5.00 against
+4 ps), and the ring's top at ss under mismatch with doubled wire loads falls under 5 GHz (the ring's
+top lost 5 % at ss to the smaller fine current at 0.45 V; the fixed node capacitors cannot give it
+back, since the band steps at ss are already 9.96 % against DR-3's 10 %). DR-3's target bounds the
+loop gain's spread, which the pump table already absorbs (DR-18); the jitter and the range are the
+user's figures. So cells/vco.sp keeps the former fine leg, and `vco-kvf` stays in `signoff/pending`
+with its three attempts.

@@ -31,7 +31,8 @@ on 401efd4 with cells/vco.sp changed as above (not committed), 2026-12-22. Not r
 attempt 2's (1.337 against 1.336): the top edge at ss rose by 0.5 % against the rest, and the
 recentring took it back, leaving 0.02 % at the bottom instead of 0.6 %. The fine mirror's headroom
 is not a term that matters any more, and four times the mirror's gate area on `dfine` would lower
-that node's pole about four times (an estimate; not simulated) for nothing. Attempt 2 stays.
+that node's pole about four times (an estimate; not simulated) for nothing. Not kept; nor, in the
+end, is attempt 2 (its note: the leg's noise and the ring's top at ss, doubled wire loads).
 
 **What the three attempts show.** The target is reachable with this ring, with a margin of about
 0.6 % at each end and no more from the fine leg: the ring's exponent n (f against its current, ring
