@@ -13,14 +13,14 @@ Wire capacitors (the plan's wire loads) take no area. `div23` is counted four ti
 | Block | Transistors (units) | Fins | Transistor area (µm²) | Capacitance (pF) | Capacitor area (µm²) | Resistance (MΩ) | Resistor area (µm², assumed) | Total (µm²) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
 | `bias` | 187 | 559 | 14.0 | 0.060 | 5.5 | 2.882 | 115.3 | 134.8 |
-| `pfd` | 76 | 156 | 1.8 | 0.000 | 0.0 | 0.000 | 0.0 | 1.8 |
-| `cp` | 413 | 838 | 13.2 | 5.200 | 473.3 | 0.622 | 24.9 | 511.4 |
+| `pfd` | 71 | 218 | 2.1 | 0.000 | 0.0 | 0.000 | 0.0 | 2.1 |
+| `cp` | 429 | 857 | 13.7 | 5.200 | 473.3 | 0.622 | 24.9 | 511.8 |
 | `lpf` | 0 | 0 | 0.0 | 22.440 | 2042.4 | 0.008 | 0.3 | 2042.8 |
-| `vco` | 394 | 4124 | 31.3 | 2.627 | 239.1 | 1.507 | 60.3 | 330.7 |
+| `vco` | 394 | 4124 | 31.3 | 4.627 | 421.2 | 1.507 | 60.3 | 512.7 |
 | `div23 x4` | 136 | 240 | 3.0 | 0.000 | 0.0 | 0.000 | 0.0 | 3.0 |
 | `clkbuf` | 18 | 142 | 1.0 | 0.006 | 0.5 | 1.600 | 64.0 | 65.6 |
 | `mmd extension` | 34 | 50 | 0.7 | 0.000 | 0.0 | 0.000 | 0.0 | 0.7 |
-| logic (`ocaclk7_ctrl`, 1082 cells) | | | 134.7 (cells) | | | | | 192.5 |
-| **all** | | | | | | | | **3283** |
+| logic (`ocaclk7_ctrl`, 1049 cells) | | | 133.4 (cells) | | | | | 190.5 |
+| **all** | | | | | | | | **3464** |
 
-In all about 3283 µm², a square of 57 µm a side before the blocks' spacing and the supply rails. The loop filter's integrating capacitor C1 (22 pF) is the largest single item; a thin-oxide MOS capacitor there would be several times denser but leaks through its gate, which the kit's models do not carry, so this estimate keeps metal capacitors throughout.
+In all about 3464 µm², a square of 59 µm a side before the blocks' spacing and the supply rails. The loop filter's integrating capacitor C1 (22 pF) is the largest single item; a thin-oxide MOS capacitor there would be several times denser but leaks through its gate, which the kit's models do not carry, so this estimate keeps metal capacitors throughout.
