@@ -295,8 +295,18 @@ def operating_points(runner, pumps, ring=None, hold_code=None, cells=None, name=
     with dump, for nodeset}."""
     if dump and ring is not None:
         raise Failed("operating_points: a sweep prints no single operating point")
-    body = dc_deck(pumps, ring, hold_code, nodeset, dump).replace("{wrdata}", f"{name}.txt")
-    log = runner.run(name, body, cells=cells)
+    deck = dc_deck(pumps, ring, hold_code, nodeset, dump)
+    try:
+        log = runner.run(name, deck.replace("{wrdata}", f"{name}.txt"), cells=cells)
+    except Failed as error:
+        if nodeset or "operating point could not be simulated" not in str(error):
+            raise
+        # gmin stepping alone (noopiter) ended on the bias's start-up node at ff in the CI run of 59e3041
+        # (pump codes 12 and 12, doc/notes/model-cp-dc-op-ff.md); the plain start (Newton from zero, then
+        # gmin and source stepping) converges there, to the same currents within 0.03 nA in 16 uA
+        print(f"run {name} found no operating point by gmin stepping; again from the plain start")
+        name = f"{name}_plain"
+        log = runner.run(name, deck.replace(".options noopiter\n", "").replace("{wrdata}", f"{name}.txt"), cells=cells)
     found = runner.values(log, [f"i{side}{k}" for k in range(len(pumps)) for side in "ud"] +
                           (["vhold"] if hold_code is not None else []))
     out = {"icp": [(found[f"iu{k}"], found[f"id{k}"]) for k in range(len(pumps))], "hold": found.get("vhold"), "ring": None}

@@ -480,6 +480,45 @@ def test_dc_deck_starts_from_a_nodeset_or_goes_to_gmin_stepping():
         modelbench.dc_deck([(64, 0.3)])
 
 
+class OpRunner:
+    """A stand-in for spice.Runner whose first runs find no operating point: it keeps each deck it is
+    given and prints the pumps' currents and hold's level once `fails` runs have failed."""
+    vdd = 0.7
+
+    def __init__(self, fails, error="Error: The operating point could not be simulated successfully."):
+        self.fails, self.error, self.decks = fails, error, []
+
+    def run(self, name, body, cells=None):
+        self.decks.append((name, body))
+        if len(self.decks) <= self.fails:
+            raise spice.Failed(f"ngspice run {name} failed (exit 1): {self.error}")
+        return "iu0 = 1.6e-05\nid0 = 1.6e-05\nvhold = 3.38e-01\n"
+
+    def values(self, log, names):
+        found = dict(line.split(" = ") for line in log.splitlines())
+        return {name: float(found[name]) for name in names}
+
+
+def test_operating_points_start_plain_when_gmin_stepping_fails():
+    # gmin stepping alone finds no operating point: the deck runs once more without noopiter, under a
+    # name of its own; the second failure, or any other error, is not retried
+    runner = OpRunner(fails=1)
+    got = modelbench.operating_points(runner, [(12, 0.3746)], hold_code=22, name="cp_dc_nom")
+    assert [name for name, _ in runner.decks] == ["cp_dc_nom", "cp_dc_nom_plain"]
+    assert "noopiter" in runner.decks[0][1] and "noopiter" not in runner.decks[1][1]
+    assert runner.decks[0][1].replace(".options noopiter\n", "") == runner.decks[1][1]
+    assert got["icp"] == [(1.6e-05, 1.6e-05)] and got["hold"] == pytest.approx(0.338)
+    with pytest.raises(spice.Failed, match="cp_dc_nom_plain"):
+        modelbench.operating_points(OpRunner(fails=2), [(12, 0.3746)], hold_code=22, name="cp_dc_nom")
+    with pytest.raises(spice.Failed, match="timestep too small"):
+        modelbench.operating_points(OpRunner(fails=1, error="Error: timestep too small at 3 ns"), [(12, 0.3746)],
+                                    hold_code=22, name="cp_dc_nom")
+    seeded = OpRunner(fails=1)   # a run from a nodeset has no gmin-only start to leave
+    with pytest.raises(spice.Failed):
+        modelbench.operating_points(seeded, [(12, 0.3746)], hold_code=22, name="cp_dc_mm1", nodeset={"pbias": 0.36})
+    assert len(seeded.decks) == 1
+
+
 def test_icp_table_takes_holds_level_and_pump_unit_from_the_tt_parameters(tmp_path, monkeypatch):
     import rnmparams
     table = band_csv(tmp_path / "t.csv")

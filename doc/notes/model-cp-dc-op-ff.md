@@ -1,0 +1,21 @@
+# model bench: the pumps' DC operating point at ff found by gmin stepping alone failed
+
+**Seen.** The clean-clone CI run of 59e3041 (2026-12-22) ended SIGNOFF FAIL: the `model` bench at ff
+stopped at its run `cp_dc_nom` (the bias, the two matched pumps of N = 12 and 20 at their lock points,
+and hold's pump, one DC operating point) with "Timestep too small; trouble with node xbias.ng", so
+seven rows had no figure at ff. The same cells had passed the same bench at ff by hand an hour
+before (`make tables`' own command); between the two, `make tables` had written a new pump table, and
+the deck's pump codes became 12 and 12.
+
+**Cause.** The deck has no starting point of its own (it is the one that makes the nodeset for the
+twenty mismatch seeds), and with `.options noopiter` ngspice skips the plain Newton start and goes
+straight to gmin stepping, which here stalls on the bias's start-up node. The comment beside
+`noopiter` said the plain start fails on the pump's devices anyway; it no longer does.
+
+**Fix.** `operating_points` (model/modelbench.py) runs a deck with no nodeset that finds no operating
+point once more without `noopiter`, under the name `<name>_plain`; any other failure, and a second
+one, still fails the bench (tests/test_model.py). By hand, on the CI run's own deck at ff with the
+run's header and cells (ngspice 45, 2026-12-22): without `noopiter` it converges to iu0 = 15.930 uA,
+id0 = 15.940 uA, iu1 = 15.739 uA, id1 = 15.746 uA, vhold = 337.78 mV; with a 1 TOhm shunt on every
+node instead, to the same figures within 0.03 nA and 0.01 uV. The plain start needs no change to the
+circuit, so it is the one kept.
