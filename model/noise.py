@@ -221,9 +221,9 @@ def bands(code):
     return "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
 
 
-def isf_deck(code, vctrl, vpb, period):
+def isf_deck(code, vctrl, vpb, period, name="noise_isf"):
     """The ISF transient: the ring started by a kick on both phases, then KICKS triangular charge kicks
-    of alternating sign into outp, KICK_SPACING periods and a 1/KICKS period apart."""
+    of alternating sign into outp, KICK_SPACING periods and a 1/KICKS period apart; written to name.txt."""
     kicks = [START_S + k * (KICK_SPACING + 1.0 / KICKS) * period for k in range(KICKS)]
     signs = [(-1) ** k for k in range(KICKS)]
     peak = 2 * KICK_Q / KICK_WIDTH
@@ -243,7 +243,7 @@ ikick 0 outp PWL({' '.join(pwl)})
 .tran {STEP} {stop:.6e} 0 {STEP}
 .control
 run
-wrdata noise_isf.txt {saves} i(vsup)
+wrdata {name}.txt {saves} i(vsup)
 .endc
 """
     return body, np.array(kicks), np.array(signs, float)
@@ -377,21 +377,36 @@ def filter_resistor(runner):
 
 def ring_noise(runner, code, vctrl, vpb, kv):
     """The ring's free-running phase noise: its ISF, the held points' .noise, Hajimiri's relation."""
-    period = 1.0 / F0
-    body, kicks, signs = isf_deck(code, vctrl, vpb, period)
-    runner.run("noise_isf", body)
+    def kicked(name, spacing):
+        body, kicks, signs = isf_deck(code, vctrl, vpb, spacing, name)
+        runner.run(name, body)
+        t, columns = wrdata(runner.dir / f"{name}.txt", len(names) + 1)
+        wave = dict(zip(names, columns[:-1]))
+        vd = wave["outp"] - wave["outn"]
+        rise, _ = crossings(t, vd)
+        before = rise[(rise > kicks[0] - (LEAD + 1) * spacing) & (rise < kicks[0])]
+        if len(before) < LEAD:
+            raise Failed("the ring did not oscillate before the first kick")
+        period = float(np.mean(np.diff(before)))
+        if abs(1 / period - F0) > 0.03 * F0:
+            raise Failed(f"the ring runs at {1e-9 / period:.3f} GHz in band {code} at vctrl {vctrl:.4f} V, not near 5 GHz")
+        return t, columns, wave, vd, kicks, signs, before, period
+
     names = list(RING_NODES) + ["xvco.vring"]
-    t, columns = wrdata(runner.dir / "noise_isf.txt", len(names) + 1)
-    wave = dict(zip(names, columns[:-1]))
-    vd = wave["outp"] - wave["outn"]
-    rise, _ = crossings(t, vd)
-    before = rise[(rise > kicks[0] - (LEAD + 1) * period) & (rise < kicks[0])]
-    if len(before) < LEAD:
-        raise Failed("the ring did not oscillate before the first kick")
-    period = float(np.mean(np.diff(before)))
-    if abs(1 / period - F0) > 0.03 * F0:
-        raise Failed(f"the ring runs at {1e-9 / period:.3f} GHz in band {code} at vctrl {vctrl:.4f} V, not near 5 GHz")
-    x, steps, resid, _ = isf_steps(t, vd, kicks, signs, period)
+    t, columns, wave, vd, kicks, signs, before, period = kicked("noise_isf", 1.0 / F0)
+    try:
+        x, steps, resid, _ = isf_steps(t, vd, kicks, signs, period)
+    except Failed as error:
+        if "too few crossings" not in str(error):
+            raise
+        # kicks spaced by (3 + 1/24) periods of 5 GHz step round the cycle only if the ring runs near
+        # 5 GHz: about 1 % slower they land within half a radian of one phase and the ISF's harmonics
+        # cannot be told apart (tt with every wire load doubled, doc/notes/noise-isf-kick-phases.md);
+        # spaced by the ring's own period they step 1/24 of it again
+        print(f"isf: the kicks, spaced for 5 GHz, do not step round the ring's cycle at {1e-9 / period:.4f} GHz "
+              f"({error}); again spaced by the ring's own period")
+        t, columns, wave, vd, kicks, signs, before, period = kicked("noise_isf_own", period)
+        x, steps, resid, _ = isf_steps(t, vd, kicks, signs, period)
     if resid > 0.15 * np.sqrt(np.mean(steps ** 2)):
         raise Failed(f"the ISF's crossing fit leaves {resid * 1e15:.0f} fs, too much against its steps")
     g = -2 * math.pi * steps / period / KICK_Q   # rad/C: a later crossing is a phase lag

@@ -63,6 +63,26 @@ def test_isf_steps_recover_known_phase_steps_under_drift():
         assert resid < 5e-15
 
 
+def test_isf_kicks_spaced_for_another_period_cannot_tell_the_steps():
+    # kicks spaced for a ring 1.3 % faster than this one step only 0.08/24 of its cycle each and land
+    # within half a radian, so the ISF's harmonics cannot be told apart (as the model bench's ISF run at
+    # tt with every wire load doubled); spaced by the ring's own period they step 1/24 of it and the
+    # steps come back
+    k = 24
+    signs = np.array([(-1) ** j for j in range(k)], float)
+    gamma = lambda x: 0.004 + 0.01 * np.cos(x) - 0.003 * np.sin(2 * x)  # noqa: E731  rad a kick
+    other = 2e-9 + np.arange(k) * (3 + 1 / k) * T / 1.0128
+    t, v, x, _ = kicked_wave(gamma, other, signs)
+    assert np.ptp(x) < 0.5
+    with pytest.raises(Failed, match="too few crossings"):
+        noise.isf_steps(t, v, other, signs, T)
+    own = 2e-9 + np.arange(k) * (3 + 1 / k) * T
+    t, v, x, _ = kicked_wave(gamma, own, signs)
+    _, steps, _, _ = noise.isf_steps(t, v, own, signs, T)
+    want = -gamma(x) * T / (2 * math.pi)
+    assert np.allclose(steps, want, rtol=0, atol=0.01 * np.abs(want).max())
+
+
 def test_isf_mean_survives_a_drift_that_mimics_it():
     # all steps equal: their sum grows like a frequency offset; the alternating signs keep it apart
     k = 20
