@@ -26,27 +26,27 @@ function; *medium* spends a margin or hides a fault from the benches.
        differences of samples; ``lol`` needs two bad sums in a row.
      - ``logic`` bench case: the ``fb`` edge swept through ±50 ps of ``ref``, 10 000 cycles in
        lock, no ``lol``.
-     - Built, met: the logic bench's case reads 0 ``lol`` or unlock events over 10 000 cycles (``logic`` bench, 0 failures in the CI run of 038cdf7). The simulators have no metastability, so the case checks the sampling scheme, not a synchroniser's failure rate.
+     - Built, met: the logic bench's case reads 0 ``lol`` or unlock events over 10 000 cycles (``logic`` bench, 0 failures in the CI run of 954818c). The simulators have no metastability, so the case checks the sampling scheme, not a synchroniser's failure rate.
    * - DR-2
      - W = 32 resolves 3.1 %; the nearer-band choice could keep a band 7.6 % off.
      - medium
      - Four binary steps at W = 32, then both bracketing bands counted over 128 cycles, ties to
        the lower code.
      - ``model`` bench ``window_margin_mv`` (row ``fine_window``) over every N at every corner.
-     - Built, met: ``fine_window`` least 45.9 mV (ss) over N and corners (``model`` bench, CI run of 038cdf7).
+     - Built, met: ``fine_window`` least 44.9 mV (ss) over N and corners (``model`` bench, CI run of 954818c).
    * - DR-3
      - A gate-driven fine leg is exponential near threshold: Kv/f 0.1..1.4 /V across the window.
      - high
      - ``vctrl`` across a degenerated transconductor, mirrored into the ring's supply node.
      - ``vco`` bench: Kv/f at both window edges, least and greatest over bands.
-     - Built, target open: Kv/f 0.65..1.10 /V over corners and window edges (``vco`` bench, CI run of 038cdf7), against 0.8 ± 15 %; the 0.20 V edge is high at tt and ff, the 0.45 V edge low at ss. The loop's rows take it through the pump table (DR-18). ``vco-kvf`` in ``signoff/pending``.
+     - Built, target open: Kv/f 0.65..1.10 /V over corners and window edges (``vco`` bench, CI run of 954818c), against 0.8 ± 15 %; the 0.20 V edge is high at tt and ff, the 0.45 V edge low at ss. The loop's rows take it through the pump table (DR-18). Three attempts (``doc/notes/vco-kvf-attempt-1.md`` to ``-3.md``): a narrow, long transconductor met the target at the ``vco`` bench (0.684..0.914 /V) but its noise took the tt jitter estimate to 5.00 ps and the ring's top at ss under mismatch with doubled wire loads to 4.89 GHz, so it was not kept. ``vco-kvf`` in ``signoff/pending``.
    * - DR-4
      - The bank's capacitors scale with ``cscale`` on top of the devices' spread: the span
        misses 3.0 GHz at ff.
      - high
      - Span at tt set from the measured ss and ff ends; steps ≤ 10 %.
      - ``vco`` bench rows ``range_low``, ``range_high``, ``band_overlap`` at every corner.
-     - Built, met: range 1.170..5.883 / 1.637..7.824 / 2.470..10.681 GHz at ss / tt / ff, least overlap 55.7 % (ss), largest step 9.88 % (ss) (``vco`` bench, CI run of 038cdf7).
+     - Built, met: range 1.170..5.883 / 1.636..7.824 / 2.466..10.677 GHz at ss / tt / ff, least overlap 55.8 % (ss), largest step 9.88 % (ss) (``vco`` bench, CI run of 954818c).
    * - DR-5
      - The reference stops: the logic, clocked by ``ref_clk``, freezes with ``lock`` high.
      - high
@@ -54,7 +54,7 @@ function; *medium* spends a margin or hides a fault from the benches.
        and set ``lol``; a search whose ``fb`` side never answers ends in ``cal_fail``.
      - ``logic`` bench cases "reference stops in lock" and "divided clock absent during the
        search".
-     - Built, met: the reference stopping in lock clears ``lock`` and sets ``lol`` 50 ns after the stop; a search with no divided clock ends in ``cal_fail`` (``logic`` bench, 0 failures in the CI run of 038cdf7).
+     - Built, met: the reference stopping in lock clears ``lock`` and sets ``lol`` 50 ns after the stop; a search with no divided clock ends in ``cal_fail`` (``logic`` bench, 0 failures in the CI run of 954818c).
    * - DR-6
      - Calibrated cold, the die heats; the ring slows at a fixed code and ``vctrl`` walks out of
        its window.
@@ -62,7 +62,7 @@ function; *medium* spends a margin or hides a fault from the benches.
      - A temperature share in the bias so that f at a fixed code moves ≤ 1.5 % over 20 °C
        (DR-20).
      - ``model`` bench ``drift_margin_mv`` (stretch row ``fine_window_drift``).
-     - Built, met (stretch): ``fine_window_drift`` least 55.3 mV (ss) (``model`` bench, CI run of 038cdf7); the bias's temperature share (DR-20) holds the ring within +1.46 % over any 20 °C in the runs of ``doc/crossings.md``.
+     - Built, met (stretch): ``fine_window_drift`` least 54.3 mV (ss) (``model`` bench, CI run of 954818c); the bias's temperature share (DR-20) holds the ring within +1.46 % over any 20 °C in the runs of ``doc/crossings.md``.
    * - DR-7
      - One 32-cycle count at an end stop raises ``cal_fail`` for a reachable N; an unreachable N
        reruns the search for ever.
@@ -71,7 +71,7 @@ function; *medium* spends a margin or hides a fault from the benches.
        code parked, ``lock`` low, auto relock stopped.
      - ``logic`` bench cases: N beyond reach at both ends (flags steady 20 µs), reachable N just
        inside each end.
-     - Built, met: N beyond reach at both ends raises ``cal_fail`` with the flags steady for 20 µs; N just inside each end locks (``logic`` bench, the band table scaled by the bench, 0 failures in the CI run of 038cdf7).
+     - Built, met: N beyond reach at both ends raises ``cal_fail`` with the flags steady for 20 µs; N just inside each end locks (``logic`` bench, the band table scaled by the bench, 0 failures in the CI run of 954818c).
    * - DR-8
      - The fixed leg carries most of the ring current from the bias mirror, unfiltered: its noise
        alone breaks 5 ps.
@@ -79,35 +79,35 @@ function; *medium* spends a margin or hides a fault from the benches.
      - RC on the ring's bias gate, pole ≤ 300 kHz, bypassed while ``hold`` is high; a bias line in
        the jitter budget.
      - ``model`` bench: the bias line of the jitter budget.
-     - Built: the RC on the ring's bias gate (1.5 MΩ·rscale, 1 pF·cscale), its bypass while ``hold`` is high (DR-15), and the bias line of the jitter budget: 0.56 ps at tt (``model`` bench, CI run of 038cdf7). The budget found a further source the plan did not list: the filter's own resistor Rpb through the fixed leg, 4.22 ps at tt, 7.90 ps at ff, the largest line (``doc/notes/noise-bias-filter-resistor.md``; a larger RC and a larger Cpb alone, tried in ``doc/notes/noise-rpb-cpb-attempt-1.md`` and ``doc/notes/noise-cpb-attempt-2.md``, each slowed the ring's start at ss past DR-15's bound). ``stretch-jitter-tt`` in ``signoff/pending``.
+     - Built: the RC on the ring's bias gate (1.5 MΩ·rscale, 3 pF·cscale), its bypass while ``hold`` is high (DR-15), and the bias line of the jitter budget: 0.19 ps at tt (``model`` bench, CI run of 954818c). The budget found a further source the plan did not list: the filter's own resistor Rpb through the fixed leg (``doc/notes/noise-bias-filter-resistor.md``), 4.22 ps at tt and 7.90 ps at ff with 1 pF; a larger RC and a larger Cpb alone (``doc/notes/noise-rpb-cpb-attempt-1.md``, ``doc/notes/noise-cpb-attempt-2.md``) each slowed the ring's start at ss past DR-15's bound, until the pump's hold amplifier took its bias off ``pbias`` (``doc/notes/noise-cpb-hold-bias-attempt-3.md``); with Cpb 3 pF (``doc/notes/noise-cpb-3p-ff-attempt-3.md``) the line is 1.45 ps at tt and 2.75 ps at ff (CI run of 954818c).
    * - DR-9
      - The first divider and its wire on one ring phase skew the phases by several ps.
      - medium
      - The divider is clocked from ``clk_out`` after ``clkbuf``; the duty bench includes the
        first ``div23``.
      - ``duty`` bench with the divider load; ``vco`` bench ``div_headroom_pct``.
-     - Built, met: the divider is clocked from ``clk_out``; ``duty`` with the first ``div23`` under mismatch 48.71..51.73 % at ss (``duty`` bench); ``divider_headroom`` (stretch) least 72.3 % (ss) (``vco`` bench; both CI run of 038cdf7).
+     - Built, met: the divider is clocked from ``clk_out``; ``duty`` with the first ``div23`` under mismatch 48.71..51.73 % at ss (``duty`` bench); ``divider_headroom`` (stretch) least 72.3 % (ss) (``vco`` bench; both CI run of 954818c).
    * - DR-10
      - An Icp(N) table set at tt cannot restore the bandwidth at ss with crossed R and C.
      - high
      - 6-bit pump DAC (0..63 µA); the table takes N and the found band.
      - ``model`` bench rows ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` over N and the
        crossed R/C extremes at every corner.
-     - Built, met: the 6-bit DAC and the logic's table of N and band (``rtl/ocaclk7_tables.svh``, generated by ``model/icp_table.py``, ``make tables``); bandwidth 5.95..10.74 MHz, phase margin ≥ 65.8° over N and corners (``model`` bench, CI run of 038cdf7).
+     - Built, met: the 6-bit DAC and the logic's table of N and band (``rtl/ocaclk7_tables.svh``, generated by ``model/icp_table.py``, ``make tables``); bandwidth 5.95..10.76 MHz, phase margin ≥ 65.6° over N and corners (``model`` bench, CI run of 954818c).
    * - DR-11
      - The whole transistor loop takes 25 min to 2 h a corner.
      - medium
      - Over 30 minutes a corner, the specification's two runs (settling with behavioural ring and
        dividers fitted at the corner; ten reference cycles on transistors alone).
      - ``loop`` bench run time per corner (README).
-     - Built: the ``loop`` bench's two runs, each figure naming its run: 11.2..18.1 minutes a corner in the CI run of 038cdf7 (README, run times). The whole transistor loop as one run (``make loop-full``) was not run.
+     - Built: the ``loop`` bench's two runs, each figure naming its run: 9.7..15.8 minutes a corner in the CI run of 954818c (README, run times). The whole transistor loop as one run (``make loop-full``) was not run.
    * - DR-12
      - FinFET flicker in the starving legs and bias mirror gives a 1/f³ corner of 6..12 MHz.
      - high
      - Budget the ring through its ISF with flicker from ``.noise``; starving and mirror devices
        at twice the minimum length; the bias RC of DR-8.
      - ``model`` bench: the 1/f³ corner and each source of the jitter budget.
-     - Built: the jitter budget from the ring's ISF (24 kicks in one transient) and ``.noise`` at 8 points of the cycle: 3.96 ps at ss (met), 5.32 ps at tt (stretch 4 ps, missed), 8.64 ps at ff (no row), the ring's own line 3.01 ps at tt (``model`` bench, CI run of 038cdf7); 1/f³ corner 0.21..0.31 MHz in the noise budget run by hand (``build/noise/fresh-*``).
+     - Built: the jitter budget from the ring's ISF (24 kicks in one transient) and ``.noise`` at 8 points of the cycle: 3.46 ps at ss (met), 3.65 ps at tt (stretch 4 ps, met), 4.30 ps at ff (no row), the ring's own line 3.17 ps at tt (``model`` bench, CI run of 954818c); 1/f³ corner 0.21..0.31 MHz in the noise budget run by hand (``build/noise/fresh-*``).
    * - DR-13
      - The sign-off took 262 CPU-minutes with three of its eight benches; it cannot land on a
        2-core machine.
@@ -116,13 +116,13 @@ function; *medium* spends a margin or hides a fault from the benches.
        shorter settling run, one free-running pass, mismatch on DC operating points, short
        faults.
      - The README's run-time table, both runs measured in one sitting.
-     - Built, met: the CI run of 038cdf7 (the flow bench and four faults) took 112.6 CPU-minutes against 152.5 for 677cc0c's sign-off, 73.8 %, on 4 pinned cores of this machine the same day (the reference measured side by side with the run of 51273ee, 105.3 minutes, 69.0 %; the same benches took 105.2 minutes in the run of 8cd99c5, 69.0 %); README, run times.
+     - Built, met: the CI run of 954818c (the flow bench and four faults) took 100.1 CPU-minutes against 152.5 for 677cc0c's sign-off, 65.6 %, on 4 pinned cores of this machine the same day (the reference measured side by side with the run of 51273ee, 105.3 minutes, 69.0 %; the same benches took 100.1..112.6 minutes, 65.6..73.8 %, in the day's runs of dd1443c, 8cd99c5, 038cdf7, 4942b5a and 954818c); README, run times.
    * - DR-14
      - Run B starts in an arbitrary PFD state at ss and ff; ``lock`` fails there.
      - high
      - An ``.ic`` that resets the PFD's flip-flops at the start of runs A and B.
      - Row ``lock`` at every corner.
-     - Built, met: both runs start with all eight PFD flip-flop nodes cleared (masters too: at ss an armed master set its slave as the ``.ic`` let go); ``lock`` = 1 at tt, ss and ff (``loop`` bench, CI run of 038cdf7).
+     - Built, met: both runs start with all eight PFD flip-flop nodes cleared (masters too: at ss an armed master set its slave as the ``.ic`` let go); ``lock`` = 1 at tt, ss and ff (``loop`` bench, CI run of 954818c).
    * - DR-15
      - The band search counts a ring whose fixed leg is still starting behind its 1.5 µs filter.
      - high
@@ -130,7 +130,7 @@ function; *medium* spends a margin or hides a fault from the benches.
        high; the logic holds ``hold`` high from reset until the search ends.
      - A short transistor start-up run at every corner: the ring within 0.5 % of its final
        frequency by the first search window; the real-number ring carries filter and bypass.
-     - Built, met: ``ring_start`` 0.12 / 0.42 / 0.02 % at tt / ss / ff (``startup`` bench, CI run of 038cdf7); the real-number ring carries the filter and the bypass (``rnm/vco.sv``).
+     - Built, met: ``ring_start`` 0.10 / 0.14 / 0.03 % at tt / ss / ff (``startup`` bench, CI run of 954818c); the pump's hold amplifier takes its bias from a diode fed from ``nbias``, which carries no filter, so the bias filter's Cpb (3 pF) does not delay vctrl's start (``doc/notes/noise-cpb-hold-bias-attempt-3.md``); the real-number ring carries the filter and the bypass (``rnm/vco.sv``).
    * - DR-16
      - Mismatch spreads Icp over 10.6..36.4 µA and lifts the slowest band at ff to 3.75 GHz: the
        loop gain runs 0.45..2.07 of its plan.
@@ -138,7 +138,7 @@ function; *medium* spends a margin or hides a fault from the benches.
      - Banks of separate instances in the pump's DAC and the ring's mirrors, degenerated only
        where V_DS ≥ 4·VT at ss; a wider bank ratio.
      - ``vcomm`` rows; the project's rows ``bandwidth_mm_low``/``bandwidth_mm_high``.
-     - Built, met: the pump's DAC and hold amplifier, the ring's mirrors and the bias's pbias diode of separate instances; Icp at code 22 under mismatch 15.6..20.2 / 18.6..25.7 / 23.0..33.5 µA at ss / tt / ff (was 10.6..36.4 µA at tt); ``bandwidth_mm_low`` 5.14 MHz (ff), ``bandwidth_mm_high`` 11.62 MHz (ss), ``range_low_mismatch`` 2.596 GHz (ff) (``model`` and ``vcomm`` benches, CI run of 038cdf7).
+     - Built, met: the pump's DAC and hold amplifier, the ring's mirrors and the bias's pbias diode of separate instances; Icp at code 22 under mismatch 15.6..20.2 / 18.6..25.7 / 23.0..33.5 µA at ss / tt / ff (was 10.6..36.4 µA at tt; ``model/pump.py`` by hand, 20 seeds, before the hold amplifier's bias moved, which the DAC does not use); ``bandwidth_mm_low`` 4.49 MHz (ff), ``bandwidth_mm_high`` 11.19 MHz (ss), ``range_low_mismatch`` 2.593 GHz (ff) (``model`` and ``vcomm`` benches, CI run of 954818c).
    * - DR-17
      - The lock test passes a loop whose pump does nothing.
      - high
@@ -146,13 +146,13 @@ function; *medium* spends a margin or hides a fault from the benches.
        cycles and the integrating capacitor moving at least half as far; both runs start with the
        PFD reset; run A ≥ 450 ns.
      - ``loop`` bench figures; the dead-pump case in ``tests/cases/`` with its recorded result.
-     - Built, met: run A's correction ≥ 75 % of the step, run B's correction and capacitor move ≥ half of run A's, both runs from a cleared PFD, run A 450 ns: ``lock`` = 1 at every corner (``loop`` bench, CI run of 038cdf7); the dead-pump deck in ``tests/cases/`` reads ``locked = 0`` (recorded with it).
+     - Built, met: run A's correction ≥ 75 % of the step, run B's correction and capacitor move ≥ half of run A's, both runs from a cleared PFD, run A 450 ns: ``lock`` = 1 at every corner (``loop`` bench, CI run of 954818c); the dead-pump deck in ``tests/cases/`` reads ``locked = 0`` (recorded with it).
    * - DR-18
      - A pump current that scales as N breaks the bandwidth at low N.
      - high
      - The table follows the ring's Kv/f at each N's lock point in the found band, never Icp ∝ N.
      - ``model`` bench rows ``bandwidth_low``, ``bandwidth_high`` at every N and corner.
-     - Built, met: the table follows Kv/f at each N's lock point in each band, anchored at each corner's loop gain a code unit (``doc/notes/model-icp-table-corners.md``); bandwidth 5.95..10.74 MHz over N, corners and the crossed R and C extremes, under mismatch 5.14..11.62 MHz (``model`` bench, CI run of 038cdf7).
+     - Built, met: the table follows Kv/f at each N's lock point in each band, anchored at each corner's loop gain a code unit (``doc/notes/model-icp-table-corners.md``); bandwidth 5.95..10.76 MHz over N, corners and the crossed R and C extremes, under mismatch 4.49..11.19 MHz (``model`` bench, CI run of 954818c).
    * - DR-19
      - The search counted at 0.325 V while ``hold`` parks ``vctrl`` at 0.4643·vdd, and ``hold``'s
        level has a σ of about 20 mV under mismatch: the window at ss is thin.
@@ -160,7 +160,7 @@ function; *medium* spends a margin or hides a fault from the benches.
      - The search counts at ``hold``'s real level, in the benches and the model; A3 of averaged
        banks; 3σ of the hold level's offset carried in ``fine_window``.
      - ``model`` bench ``fine_window`` and ``fine_window_drift``; the window margin per corner.
-     - Built: the search counts at the pump's real ``hold`` level with ``hold`` high (0.3060 / 0.3217 / 0.3381 V at ss / tt / ff), in the benches and the model; A3 of averaged banks (σ 4.2..4.7 mV); ``fine_window`` less 3σ: least 45.9 mV at ss after 3σ of the hold level (``model`` bench, CI run of 038cdf7). The ring runs about 0.9 % faster in lock than in the search (``pbf`` 1.4 mV under ``pbias`` from leakage across Rpb, with ``hold`` low): not yet in the window budget.
+     - Built: the search counts at the pump's real ``hold`` level with ``hold`` high (0.3066 / 0.3217 / 0.3378 V at ss / tt / ff), in the benches and the model; A3 of averaged banks (σ 4.8..5.1 mV); ``fine_window`` less 3σ: least 44.9 mV at ss after 3σ of the hold level (``model`` bench, CI run of 954818c). The ring runs about 0.9 % faster in lock than in the search (``pbf`` 1.4 mV under ``pbias`` from leakage across Rpb, with ``hold`` low): not yet in the window budget.
    * - DR-20
      - The ring speeds up with temperature: at ff, 0.735 V, 125 °C N = 12 is out of reach; the
        sign-off corners pair the mild ends.
@@ -169,16 +169,16 @@ function; *medium* spends a margin or hides a fault from the benches.
        20 °C, the flat level and the bank's span chosen together.
      - The range at both temperature ends at ss and ff, rows of the project's configuration on a
        short two-point deck.
-     - Built, met: a CTAT share (Vgs/Rc of a weakly inverted bank) beside the PTAT core; f at a fixed code moves at most +1.46 % over any 20 °C (``doc/crossings.md``); ``range_low_temp`` 2.641 GHz (ff, 125 °C), ``range_high_temp`` 5.884 GHz (ss, −40 °C) (``vco_ends`` bench, CI run of 038cdf7).
+     - Built, met: a CTAT share (Vgs/Rc of a weakly inverted bank) beside the PTAT core; f at a fixed code moves at most +1.46 % over any 20 °C (``doc/crossings.md``); ``range_low_temp`` 2.639 GHz (ff, 125 °C), ``range_high_temp`` 5.883 GHz (ss, −40 °C) (``vco_ends`` bench, CI run of 954818c).
    * - Second review, case 1
      - Lock stays high with the clock up to 1.5 % off: window sums restart at zero.
      - high
      - A running phase account from lock; ``lol`` when it moves by more than 2.
      - ``logic`` bench case: a steady 1 % frequency error in lock raises ``lol``.
-     - Built, met: a ring pinned 1 % slow and 1 % fast in lock raises ``lol`` after 1.016 µs (``logic`` bench, 0 failures in the CI run of 038cdf7); the logic fault ``logic_phase_account_one_sided`` removes half of the rule and is caught (same run).
+     - Built, met: a ring pinned 1 % slow and 1 % fast in lock raises ``lol`` after 1.016 µs (``logic`` bench, 0 failures in the CI run of 954818c); the logic fault ``logic_phase_account_one_sided`` removes half of the rule and is caught (same run).
    * - Second review, case 2
      - Bias mismatch can take 5 GHz out of reach.
      - high
      - The bias of averaging banks; the ring's mirrors of separate instances (DR-16).
      - ``vcomm`` rows ``range_high_mismatch`` (ss) and ``range_low_mismatch`` (ff).
-     - Built, met: ``range_high_mismatch`` 5.623 GHz (ss), ``range_low_mismatch`` 2.596 GHz (ff) (``vcomm`` bench, CI run of 038cdf7).
+     - Built, met: ``range_high_mismatch`` 5.623 GHz (ss), ``range_low_mismatch`` 2.593 GHz (ff) (``vcomm`` bench, CI run of 954818c).
