@@ -192,7 +192,7 @@ the other 4 cores, and that of 038cdf7 (18:54..19:24) with nothing beside it; th
 | Run | CPU time | Wall time |
 |---|---:|---:|
 | the first loop's sign-off, commit 677cc0c (DR-13's reference) | 152.5 min (9121.5 s user + 27.1 s system) | 49:55 |
-| issue 6's `.ci/run`, commit 51273ee (tests, `signoff run` whole, three faults) | 105.3 min (6275.7 s user + 40.4 s system) | 37:59 |
+| `.ci/run` of commit 51273ee (tests, `signoff run` whole, three faults) | 105.3 min (6275.7 s user + 40.4 s system) | 37:59 |
 | `.ci/run` of commit dd1443c (with the `flow` bench and four faults) | 111.3 min (6588.3 s user + 90.7 s system) | 29:07 |
 | `.ci/run` of commit 8cd99c5 (the same benches) | 105.2 min (6222.3 s user + 88.2 s system) | 27:38 |
 | `.ci/run` of commit 038cdf7 (the same benches) | 112.6 min (6660.0 s user + 94.7 s system) | 29:34 |

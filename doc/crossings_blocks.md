@@ -1,4 +1,4 @@
-# Block crossings (issue 6, part 7)
+# Block crossings
 
 Each block's shortest bench, run once outside CI at the crossings that the specification's ranges
 allow (0.7 V ± 5 %, -40..125 °C, R and C ± 20 %) and that the sign-off corners (tt; ss at 125 °C,

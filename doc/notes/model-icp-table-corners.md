@@ -22,7 +22,7 @@ and it take that gain interpolated in the offset, and the code follows it. The e
 most lenient bound over the corners, so that no corner raises a false `cal_fail` (DR-7). The
 regenerated table's source line names the runs it came from.
 
-**Then (issue 6, 2026-12-22).** At ss the model bench gave `bandwidth_mm_high` 12.60 MHz (seed 12, N = 20,
+**Then (2026-12-22).** At ss the model bench gave `bandwidth_mm_high` 12.60 MHz (seed 12, N = 20,
 band 0, code 29; limit 12) and 11.31 MHz at the corner's R and C without mismatch. The table's ss and ff
 entries came from parameter files of older cells (work tree of about 831dd37 and 466e0a2): band 0 at
 N = 20 carried an ss Kv/f of 0.607 /V at the window's bottom, where today's ss ring locks at 0.322 V with

@@ -26,7 +26,7 @@ separate instances, as in the bias), and widen the bank's ratio so that the slow
 near 2.4 GHz matched, keeping the ≥ 20 % overlap. Until then the row stays open in `signoff/pending`
 with this figure.
 
-**Fix, as built (issue 6, DR-16 and DR-20 together).** The ring's mirrors are banks of separate
+**Fix, as built (DR-16 and DR-20 together).** The ring's mirrors are banks of separate
 instances: the fixed leg 12 x (nfin=2, m=10), the fine leg's transconductor 8 x m=2, its diode 6 x 1 and
 its copy 12 x m=4; the bias's pbias diode is a bank of 8 one-fin units at 2 uA a fin (the density the
 consumers assume). No degeneration: the legs have ~0.12 V at ss, 0.45 V. With the flat bias the fixed
