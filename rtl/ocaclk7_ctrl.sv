@@ -19,6 +19,7 @@ module ocaclk7_ctrl (
     output logic       cp_en,
     output logic       hold,
     output logic       bias_en,
+    output logic       half_en,
     output logic       lock,
     output logic       lol,
     output logic       cal_fail
@@ -134,7 +135,8 @@ module ocaclk7_ctrl (
 
   // ---- registers and state --------------------------------------------------------------------
   state_t state, state_n;
-  logic ctl_en, ctl_auto, ctl_bovr, ctl_iovr, ctl_en_n, ctl_auto_n, ctl_bovr_n, ctl_iovr_n;
+  logic ctl_en, ctl_auto, ctl_bovr, ctl_iovr;
+  logic ctl_en_n, ctl_auto_n, ctl_bovr_n, ctl_iovr_n, ctl_half_n;
   logic [4:0] n_q, n_n;
   logic [5:0] iovr_q, iovr_n;
   logic [3:0] bovr_q, bovr_n;
@@ -169,14 +171,14 @@ module ocaclk7_ctrl (
 
   always_comb begin
     // Register writes: synchronous to ref_clk; N outside 12..20 and tol above 2 are refused.
-    {ctl_iovr_n, ctl_bovr_n, ctl_auto_n, ctl_en_n} = {ctl_iovr, ctl_bovr, ctl_auto, ctl_en};
+    {ctl_half_n, ctl_iovr_n, ctl_bovr_n, ctl_auto_n, ctl_en_n} = {half_en, ctl_iovr, ctl_bovr, ctl_auto, ctl_en};
     n_n = n_q;
     iovr_n = iovr_q;
     bovr_n = bovr_q;
     tol_n = tol_q;
     if (wr_en)
       case (wr_addr)
-        3'd0: {ctl_iovr_n, ctl_bovr_n, ctl_auto_n, ctl_en_n} = wr_d4;
+        3'd0: {ctl_half_n, ctl_iovr_n, ctl_bovr_n, ctl_auto_n, ctl_en_n} = wr_d5;
         3'd1: if (n_ok) n_n = wr_d5;
         3'd2: iovr_n = wr_d6;
         3'd3: bovr_n = wr_d4;
@@ -318,6 +320,9 @@ module ocaclk7_ctrl (
     end
     if (state_n == S_PARK) track_n = 1'b0;
 
+    // The band override loads the band in every state, so the band stays when the override ends.
+    if (ctl_bovr_n) code_n = bovr_n;
+
     lock_d = state_n == S_LOCK && !wd_seen && !wd_ack;
   end
 
@@ -353,6 +358,7 @@ module ocaclk7_ctrl (
       cp_en    <= 1'b0;
       hold     <= 1'b1;
       bias_en  <= 1'b0;
+      half_en  <= 1'b0;
     end else begin
       fbc      <= gray2bin(gs2);
       fbc_prev <= fbc;
@@ -375,13 +381,14 @@ module ocaclk7_ctrl (
       acct     <= acct_n;
       cal_fail_q <= cal_fail_n;
       // The pins: each a flop of the state it shows.
-      band     <= ctl_bovr_n ? bovr_n : code_n;
-      icode    <= ctl_iovr_n ? iovr_n : icp_table(n_n, ctl_bovr_n ? bovr_n : code_n);
+      band     <= code_n;
+      icode    <= ctl_iovr_n ? iovr_n : icp_table(n_n, code_n);
       ext      <= n_n >= 5'd16;
       p        <= (n_n >= 5'd16) ? 4'(n_n - 5'd16) : 4'(n_n - 5'd8);
       cp_en    <= state_n == S_ACQ || state_n == S_LOCK;
       hold     <= !(state_n == S_ACQ || state_n == S_LOCK);
       bias_en  <= state_n != S_OFF;
+      half_en  <= ctl_half_n;
     end
 
   // lock and lol also answer the watchdog at once, since a lost reference stops ref_clk (DR-5).

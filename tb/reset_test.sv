@@ -7,7 +7,7 @@
 `timescale 1ns / 1ps
 
 module reset_test;
-  localparam int NOUT = 10;  // output ports
+  localparam int NOUT = 11;  // output ports
 
   logic ref_clk = 1'b0, fb_run = 1'b0, rst_n = 1'bx, ref_on = 1'b1;
   logic wr_en = 1'b0;
@@ -22,27 +22,27 @@ module reset_test;
   wire a_fb = fb_run, b_fb = 1'b0, c_ref = ref_clk & ref_on;
   wire [3:0] a_band, b_band, c_band, a_p, b_p, c_p;
   wire [5:0] a_icode, b_icode, c_icode;
-  wire a_ext, a_cp_en, a_hold, a_bias_en, a_lock, a_lol, a_cal_fail;
-  wire b_ext, b_cp_en, b_hold, b_bias_en, b_lock, b_lol, b_cal_fail;
-  wire c_ext, c_cp_en, c_hold, c_bias_en, c_lock, c_lol, c_cal_fail;
+  wire a_ext, a_cp_en, a_hold, a_bias_en, a_half_en, a_lock, a_lol, a_cal_fail;
+  wire b_ext, b_cp_en, b_hold, b_bias_en, b_half_en, b_lock, b_lol, b_cal_fail;
+  wire c_ext, c_cp_en, c_hold, c_bias_en, c_half_en, c_lock, c_lol, c_cal_fail;
   logic c_rst_n = 1'b1;
 
   ocaclk7_ctrl a (
       .ref_clk, .fb_clk(a_fb), .rst_n, .wr_en, .wr_addr, .wr_data,
       .band(a_band), .icode(a_icode), .p(a_p), .ext(a_ext), .cp_en(a_cp_en), .hold(a_hold),
-      .bias_en(a_bias_en), .lock(a_lock), .lol(a_lol), .cal_fail(a_cal_fail));
+      .bias_en(a_bias_en), .half_en(a_half_en), .lock(a_lock), .lol(a_lol), .cal_fail(a_cal_fail));
   ocaclk7_ctrl b (
       .ref_clk, .fb_clk(b_fb), .rst_n, .wr_en, .wr_addr, .wr_data,
       .band(b_band), .icode(b_icode), .p(b_p), .ext(b_ext), .cp_en(b_cp_en), .hold(b_hold),
-      .bias_en(b_bias_en), .lock(b_lock), .lol(b_lol), .cal_fail(b_cal_fail));
+      .bias_en(b_bias_en), .half_en(b_half_en), .lock(b_lock), .lol(b_lol), .cal_fail(b_cal_fail));
   ocaclk7_ctrl c (
       .ref_clk(c_ref), .fb_clk(fb_run), .rst_n(c_rst_n), .wr_en, .wr_addr, .wr_data,
       .band(c_band), .icode(c_icode), .p(c_p), .ext(c_ext), .cp_en(c_cp_en), .hold(c_hold),
-      .bias_en(c_bias_en), .lock(c_lock), .lol(c_lol), .cal_fail(c_cal_fail));
+      .bias_en(c_bias_en), .half_en(c_half_en), .lock(c_lock), .lol(c_lol), .cal_fail(c_cal_fail));
 
   // One flag an output: set when any of its bits is X or Z.
-  string names[NOUT] = '{"band", "icode", "p", "ext", "cp_en", "hold", "bias_en", "lock", "lol",
-                         "cal_fail"};
+  string names[NOUT] = '{"band", "icode", "p", "ext", "cp_en", "hold", "bias_en", "half_en", "lock",
+                         "lol", "cal_fail"};
   function automatic int count(input string tag, input logic [NOUT-1:0] bad);
     int n = 0;
     for (int i = 0; i < NOUT; i++)
@@ -54,8 +54,8 @@ module reset_test;
   endfunction
 
   `define UNKNOWN(x) {^x``_cal_fail === 1'bx, ^x``_lol === 1'bx, ^x``_lock === 1'bx, \
-      ^x``_bias_en === 1'bx, ^x``_hold === 1'bx, ^x``_cp_en === 1'bx, ^x``_ext === 1'bx, \
-      ^x``_p === 1'bx, ^x``_icode === 1'bx, ^x``_band === 1'bx}
+      ^x``_half_en === 1'bx, ^x``_bias_en === 1'bx, ^x``_hold === 1'bx, ^x``_cp_en === 1'bx, \
+      ^x``_ext === 1'bx, ^x``_p === 1'bx, ^x``_icode === 1'bx, ^x``_band === 1'bx}
 
   initial begin
     // The start is all X: every output of every copy unknown before reset.

@@ -24,7 +24,9 @@ EXPECTED_CASES = {
     "no_auto_relock_locks_again", "beyond_fast_end", "beyond_fast_end_steady_20us",
     "beyond_slow_end", "beyond_slow_end_steady_20us", "inside_slow_end", "inside_fast_end",
     "fb_absent_in_search", "band_override_no_search", "band_override_locks", "icp_override",
-    "overrides_off_band_kept", "reset_mid_search", "after_reset_locks", "n_written_mid_search",
+    "overrides_off_band_kept", "band_override_in_lock", "band_override_ends_band_stays",
+    "half_en_raised_in_lock", "half_en_lowered_in_lock", "reset_mid_search", "after_reset_locks",
+    "n_written_mid_search",
 }
 
 
@@ -106,3 +108,16 @@ def test_a_lock_without_the_phase_account_misses_the_steady_error(tmp_path):
     folder = logic_copy(tmp_path, "if (acct_off || wd_seen) loss = 1'b1;", "if (wd_seen) loss = 1'b1;")
     cases, failures = ideal_ring(tmp_path, folder)
     assert not cases["steady_error_raises_lol"] and cases["edge_sweep_no_lol"] and failures >= 1
+
+
+def test_an_override_held_on_the_pins_alone_is_caught(tmp_path):
+    # The band override shown on the pins without loading the band: clearing it in lock jumps back.
+    folder = logic_copy(tmp_path, "    if (ctl_bovr_n) code_n = bovr_n;\n", "")
+    text = (folder / "ocaclk7_ctrl.sv").read_text()
+    pins = "      band     <= code_n;\n      icode    <= ctl_iovr_n ? iovr_n : icp_table(n_n, code_n);"
+    assert text.count(pins) == 1
+    (folder / "ocaclk7_ctrl.sv").write_text(text.replace(pins, (
+        "      band     <= ctl_bovr_n ? bovr_n : code_n;\n"
+        "      icode    <= ctl_iovr_n ? iovr_n : icp_table(n_n, ctl_bovr_n ? bovr_n : code_n);")))
+    cases, failures = ideal_ring(tmp_path, folder)
+    assert not cases["band_override_ends_band_stays"] and cases["band_override_locks"] and failures >= 1

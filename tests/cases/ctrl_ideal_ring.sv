@@ -14,7 +14,7 @@ module ctrl_ideal_ring;
   logic [7:0] wr_data = 8'd0;
   logic [3:0] band, p;
   logic [5:0] icode;
-  logic ext, cp_en, hold, bias_en, lock, lol, cal_fail;
+  logic ext, cp_en, hold, bias_en, half_en, lock, lol, cal_fail;
   int failures = 0;
 
   ocaclk7_ctrl dut (.*);
@@ -212,6 +212,18 @@ module ctrl_ideal_ring;
     #10000 check("icp_override", icode == 6'd63);
     wr(3'd0, 8'h03);
     #10000 check("overrides_off_band_kept", icode == dut.icp_table(5'd20, band) && band == 4'(nearest(20)) && lock);
+    // The band override set and cleared in lock: the given band stays (DR-23).
+    wr(3'd3, 8'(nearest(20) + 1));
+    wr(3'd0, 8'h07);
+    #10000 check("band_override_in_lock", band == 4'(nearest(20) + 1) && lock);
+    wr(3'd0, 8'h03);
+    #10000 check("band_override_ends_band_stays", band == 4'(nearest(20) + 1) && icode == dut.icp_table(5'd20, band)
+                 && lock && !hold);
+    // The half-rate enable raised and lowered in lock: no restart.
+    wr(3'd0, 8'h13);
+    #10000 check("half_en_raised_in_lock", half_en && lock && !lol && !hold && cp_en);
+    wr(3'd0, 8'h03);
+    #10000 check("half_en_lowered_in_lock", !half_en && lock && !lol && !hold && cp_en);
     // Reset and N written mid-search.
     nval = 16;
     wr(3'd1, 8'd16);

@@ -128,9 +128,10 @@ comes out on the pins.
 |---|---|---|---|---|---|
 | 0 | control | enable | 0 | 1 | 1 runs the sequence; 0 stops it (bias off, `hold` high, pump off, `lock` low). A write that raises it starts the sequence (or returns to the failed state while `cal_fail` is set) |
 | 0 | control | auto relock | 1 | 1 | a loss of lock reruns the search; 0 keeps the loop closed on its band and lets `lock` rise again |
-| 0 | control | band override | 2 | 0 | `band` = register 3 and no search; the band stays when the override ends |
+| 0 | control | band override | 2 | 0 | `band` = register 3 and no search. The band is loaded from register 3 in every state while the bit is set, so it stays when the override ends |
 | 0 | control | Icp override | 3 | 0 | `icode` = register 2 instead of the table |
-| 0 | control | | 7:4 | | ignored. Any write of control clears `lol` |
+| 0 | control | half-rate output | 4 | 0 | `clk_half` runs at half the rate of `clk_out`. A write that changes only this bit restarts nothing, so it can be raised and lowered in lock |
+| 0 | control | | 7:5 | | ignored. Any write of control clears `lol` |
 | 1 | N | N | 7:0 | 20 | 12..20 accepted (kept in 5 bits); any other value is refused and leaves N and the sequence as they were. An accepted write (even of the same N) restarts the sequence and clears `cal_fail`, `lock` and `lol` |
 | 2 | Icp override | code | 5:0 | 22 | the pump code under the Icp override (Icp = code × 1 µA) |
 | 3 | band override | code | 3:0 | 8 | the band under the band override |
