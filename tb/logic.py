@@ -103,6 +103,13 @@ def main():
         r, notes = run(sim, "override", n=16)
         show(f"band and Icp overrides at N = 16: band {int(r['band'])} (search found {int(r['found'])}), "
              f"icode {int(r['icode'])}, lock {r['lock_us']:.3f} us", r, notes)
+        r, notes = run(sim, "bandlock", n=16)
+        show(f"DR-23: band override set and cleared in lock at N = 16: band {int(r['band'])} kept "
+             f"(search found {int(r['found'])}), {int(r['events'])} events after the override ended", r, notes)
+        r, notes = run(sim, "half", n=20)
+        show(f"half_en raised and lowered in lock at N = 20: {int(r['half_rises'])} clk_half rises in "
+             f"{int(r['clk_edges'])} clk edges, {int(r['bad_pulses'])} pulses not one period, "
+             f"{int(r['parked_rises'])} rises parked, {int(r['events'])} events", r, notes)
         vvp = build_icarus(args.params, workdir, args.include)
         r, notes = run(vvp, "cold", n=16)
         show(f"Icarus: cold start N = 16: lock {r['lock_us']:.3f} us, vctrl {r['vctrl_v']:.4f} V, "

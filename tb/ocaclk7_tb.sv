@@ -20,8 +20,8 @@ module ocaclk7_tb;
   logic [7:0] wr_data;
   logic [3:0] band, p;
   logic [5:0] icode;
-  logic ext, cp_en, hold, bias_en, lock, lol, cal_fail;
-  logic ref_pfd, ref_ctl, fb, fb_seen, clk, up, dn, park;
+  logic ext, cp_en, hold, bias_en, half_en, lock, lol, cal_fail;
+  logic ref_pfd, ref_ctl, fb, fb_seen, clk, clk_half, up, dn, park;
   real ibias, icp, vpark, vctrl, vctrl_vco, outp, outn, dtemp;
   logic fb_gate;  // low: the divided clock is absent
   logic pin;  // high: the ring's vctrl is pinned at v_pin (the steady-error case)
@@ -32,7 +32,7 @@ module ocaclk7_tb;
 
   ocaclk7_ctrl ctrl (
       .ref_clk(ref_ctl), .fb_clk(fb_seen), .rst_n, .wr_en, .wr_addr, .wr_data,
-      .band, .icode, .p, .ext, .cp_en, .hold, .bias_en, .lock, .lol, .cal_fail);
+      .band, .icode, .p, .ext, .cp_en, .hold, .bias_en, .half_en, .lock, .lol, .cal_fail);
   rnm_bias bias (.en(bias_en), .ibias);
   rnm_pfd pfd (.ref_clk(ref_pfd), .fb_clk(fb_seen), .up, .dn);
   rnm_cp cp (.up, .dn, .i(icode), .en(cp_en), .hold, .vctrl, .ibias, .icp, .park, .vpark);
@@ -40,6 +40,7 @@ module ocaclk7_tb;
   rnm_vco vco (.vctrl(vctrl_vco), .b(band), .hold, .ibias, .band_scale, .dtemp, .outp, .outn);
   rnm_clkbuf clkbuf (.inp(outp), .inn(outn), .out(clk));
   rnm_mmd mmd (.clk, .p, .ext, .fb);
+  rnm_div2 div2 (.clk, .en(half_en), .half(clk_half));
 
   int chk_errors, searches;
   logic expect_fail, searching_ok;
@@ -452,6 +453,120 @@ module ocaclk7_tb;
              band, icode, waited, vctrl, fails + chk_errors);
   endtask
 
+  // half: the half-rate output raised and lowered in lock. clk_half must change only on rising
+  // clk edges, every pulse high or low one clk period while it runs, and park low; the loop keeps
+  // its lock with no restart.
+  int clk_edges, half_rises, half_bad, half_off_edge, edge_at_change;
+  real t_clk_rise;
+  initial begin
+    clk_edges = 0;
+    half_rises = 0;
+    half_bad = 0;
+    half_off_edge = 0;
+    edge_at_change = -1;
+    t_clk_rise = -1.0;
+  end
+  always @(posedge clk) begin
+    clk_edges++;
+    t_clk_rise = $realtime;
+  end
+  always @(clk_half) if (clk_edges > 0) begin  // the model's start from X is no change
+    if ($realtime != t_clk_rise) half_off_edge++;
+    if (clk_half === 1'b1) half_rises++;
+    // a low spell before the first rise and after the park is not a pulse
+    if (edge_at_change >= 0 && clk_half === 1'b0 && clk_edges - edge_at_change != 1) half_bad++;
+    if (edge_at_change >= 0 && clk_half === 1'b1 && clk_edges - edge_at_change != 1 && half_en === 1'b1) half_bad++;
+    edge_at_change = clk_edges;
+  end
+
+  task automatic case_half();
+    real waited;
+    int events, edges0, rises0, edges_on, rises_on, rises_parked;
+    start(n_set);
+    wait_lock(COLD_LOCK_US, waited);
+    wait_us(0.5);
+    check(lock === 1'b1, "locked before half_en rises");
+    check(clk_half === 1'b0 && half_rises == 0, "clk_half low with half_en low");
+    events = 0;
+    fork
+      begin
+        forever begin
+          @(posedge lol or negedge lock or posedge hold or band);
+          events++;
+        end
+      end
+      begin
+        wr(3'd0, 8'b0001_0011);  // enable, auto relock, half-rate output
+        check(half_en === 1'b1, "half_en pin high after the write");
+        wait_us(0.1);
+        edges0 = clk_edges;
+        rises0 = half_rises;
+        wait_us(1.0);
+        edges_on = clk_edges - edges0;
+        rises_on = half_rises - rises0;
+        wr(3'd0, 8'b0000_0011);
+        check(half_en === 1'b0, "half_en pin low after the write");
+        wait_us(0.1);
+        rises0 = half_rises;
+        wait_us(0.5);
+        rises_parked = half_rises - rises0;
+      end
+    join_any
+    disable fork;
+    check(events == 0, $sformatf("no restart, band change or loss of lock (%0d events)", events));
+    check(edges_on > 1000 && (2 * rises_on - edges_on) <= 2 && (edges_on - 2 * rises_on) <= 2,
+          $sformatf("clk_half at clk / 2 (%0d rises in %0d clk edges)", rises_on, edges_on));
+    check(half_bad == 0 && half_off_edge == 0,
+          $sformatf("whole-period pulses on rising clk edges (%0d not one period, %0d off an edge)", half_bad, half_off_edge));
+    check(clk_half === 1'b0 && rises_parked == 0, $sformatf("clk_half parked low (%0d rises)", rises_parked));
+    check_locked(n_set, "after half_en rose and fell");
+    $display("result case=half n=%0d clk_edges=%0d half_rises=%0d bad_pulses=%0d off_edge=%0d parked_rises=%0d events=%0d fails=%0d",
+             n_set, edges_on, rises_on, half_bad, half_off_edge, rises_parked, events, fails + chk_errors);
+  endtask
+
+  // bandlock (DR-23): the band override set in lock to a neighbouring band, the loop locks on it,
+  // and when the override ends the band stays, with no event at all.
+  task automatic case_bandlock();
+    real waited, t_wait;
+    logic [3:0] found, given;
+    int events;
+    start(n_set);
+    wait_lock(COLD_LOCK_US, waited);
+    wait_us(0.5);
+    check(lock === 1'b1, "locked by the search first");
+    found = band;
+    given = (found < 4'd15 && reaches(int'(found) + 1, n_set)) ? found + 4'd1 : found - 4'd1;
+    check(reaches(int'(given), n_set), $sformatf("band %0d reaches N (bench)", given));
+    searching_ok = 1'b0;  // no search follows
+    wr(3'd3, 8'(given));
+    wr(3'd0, 8'b0000_0111);  // enable, auto relock, band override
+    @(posedge ref_ctl);
+    @(posedge ref_ctl);
+    check(band == given, $sformatf("band pins %0d under the override, given %0d", band, given));
+    t_wait = now_us();
+    while (now_us() - t_wait < 8.0 && !(lock === 1'b1 && lock_us() > 0.0 && now_us() - lock_us() >= 1.0)) @(posedge ref_ctl);
+    check(lock === 1'b1 && band == given, "locked and settled on the given band");
+    events = 0;
+    fork
+      begin
+        forever begin
+          @(posedge lol or negedge lock or posedge hold or band);
+          events++;
+        end
+      end
+      begin
+        wr(3'd0, 8'b0000_0011);  // the override ends
+        wait_us(1.0);
+      end
+    join_any
+    disable fork;
+    check(band == given, $sformatf("band %0d after the override ended, given %0d", band, given));
+    check(events == 0, $sformatf("no band change, restart or loss of lock when the override ends (%0d events)", events));
+    check_locked(n_set, "after the override ended");
+    $display("result case=bandlock n=%0d found=%0d given=%0d band=%0d events=%0d vctrl_v=%.4f fails=%0d", n_set, found, given,
+             band, events, vctrl, fails + chk_errors);
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", tcase)) tcase = "cold";
     if (!$value$plusargs("n=%d", n_set)) n_set = 20;
@@ -480,6 +595,8 @@ module ocaclk7_tb;
     else if (tcase == "reset") case_reset();
     else if (tcase == "badn") case_badn();
     else if (tcase == "override") case_override();
+    else if (tcase == "half") case_half();
+    else if (tcase == "bandlock") case_bandlock();
     else begin
       fails++;
       $display("CHECK FAILED: unknown case %s", tcase);

@@ -37,6 +37,74 @@ module rnm_unit_tb;
   rnm_clkbuf buf0 (.inp(outp), .inn(outn), .out(clk));
   rnm_mmd mmd (.clk, .p(p_m), .ext(ext_m), .fb);
 
+  // ---- div2 ------------------------------------------------------------------------------------
+  logic clk_d, run_d, en_d, half_d;
+  rnm_div2 div2 (.clk(clk_d), .en(en_d), .half(half_d));
+  int d_edges, d_rises;
+  real d_rise_t, d_fall_t, d_high_min, d_high_max, d_low_min;
+  initial begin
+    clk_d = 1'b0;
+    run_d = 1'b0;
+    d_edges = 0;
+    d_rises = 0;
+    d_rise_t = 0.0;
+    d_fall_t = -1.0;
+    d_high_min = 1e9;
+    d_high_max = 0.0;
+    d_low_min = 1e9;
+  end
+  always #0.5 if (run_d) clk_d = ~clk_d;  // 1 GHz while running
+  always @(posedge clk_d) d_edges++;
+  always @(posedge half_d) begin
+    d_rises++;
+    d_rise_t = $realtime;
+    if (d_fall_t >= 0.0 && $realtime - d_fall_t < d_low_min) d_low_min = $realtime - d_fall_t;
+  end
+  always @(negedge half_d) begin
+    d_fall_t = $realtime;
+    if ($realtime - d_rise_t < d_high_min) d_high_min = $realtime - d_rise_t;
+    if ($realtime - d_rise_t > d_high_max) d_high_max = $realtime - d_rise_t;
+  end
+
+  // Rises of half over the next `edges` clock edges.
+  task automatic div2_rises(input int edges, output int rises);
+    int r0;
+    r0 = d_rises;
+    repeat (edges) @(posedge clk_d);
+    #0.2 rises = d_rises - r0;
+  endtask
+
+  initial begin
+    int e0, n;
+    en_d = 1'b0;
+    #10 $display("unit div2_stopped_half = %0d", half_d);
+    run_d = 1'b1;
+    div2_rises(10, n);
+    $display("unit div2_en_low_rises = %0d", n);
+    #0.1 en_d = 1'b1;
+    e0 = d_edges;
+    @(posedge half_d);
+    $display("unit div2_edges_to_first = %0d", d_edges - e0);
+    div2_rises(20, n);
+    $display("unit div2_rises_in_20 = %0d", n);
+    // en falls once while half is high and once while it is low
+    @(posedge half_d);
+    #0.3 en_d = 1'b0;
+    div2_rises(10, n);
+    $display("unit div2_rises_after_fall_high = %0d", n);
+    en_d = 1'b1;
+    repeat (6) @(posedge clk_d);
+    @(negedge half_d);
+    #0.3 en_d = 1'b0;
+    div2_rises(10, n);
+    $display("unit div2_rises_after_fall_low = %0d", n);
+    $display("unit div2_half_parked = %0d", half_d);
+    $display("unit div2_high_min_ns = %.6f", d_high_min);
+    $display("unit div2_high_max_ns = %.6f", d_high_max);
+    $display("unit div2_low_min_ns = %.6f", d_low_min);
+    run_d = 1'b0;
+  end
+
   // ---- bias ------------------------------------------------------------------------------------
   logic en_b;
   real ibias_b;

@@ -239,6 +239,19 @@ def test_unit_mmd_and_bias(unit):
     assert got["bias_at_start"] == pytest.approx(1 - math.exp(-3), abs=1e-3)
 
 
+def test_unit_div2(unit):
+    _, got = unit
+    assert got["div2_stopped_half"] == 0 and got["div2_en_low_rises"] == 0
+    assert got["div2_edges_to_first"] == 3  # two retiming flops, then the toggle
+    assert got["div2_rises_in_20"] == 10
+    assert got["div2_rises_after_fall_high"] == 0 and got["div2_rises_after_fall_low"] == 0
+    assert got["div2_half_parked"] == 0
+    # every pulse a whole clock period (1 ns), the last ones included
+    assert got["div2_high_min_ns"] == pytest.approx(1.0, abs=1e-6)
+    assert got["div2_high_max_ns"] == pytest.approx(1.0, abs=1e-6)
+    assert got["div2_low_min_ns"] == pytest.approx(1.0, abs=1e-6)
+
+
 def test_band_fit_from_table(tmp_path):
     points = [0.20, 0.2833, 0.3667, 0.45]
     rows = [[8e9 / 1.08 ** code, 6e9 / 1.08 ** code, 1e8, -1.5e9] for code in range(16)]

@@ -15,6 +15,7 @@ corner; the tt copy that the `logic` bench uses is `tb/ocaclk7_params_tt.svh`. T
 | `vco.sv` | `rnm_vco` | `vctrl b[3:0] hold ibias band_scale dtemp` → `outp outn` | f = band cubic in vctrl − `V_MID` (`band_fit`), on along the edge slope outside the window, × (0.95·leg + 0.05), the fixed leg's share (DR-8); leg follows ibias with `BIAS_TAU_S`, or `BYPASS_TAU_S` while `hold` is high (DR-15), from 0 (pbf starts at vdd); × (1 + `FINE_DRIFT_PCT_PER_20C`/100 · dtemp/20); `band_scale` moves the whole table for a bench |
 | `clkbuf.sv` | `rnm_clkbuf` | `inp inn` → `out` | out = inp > inn; its constant delay sits inside the loop and moves no edge the PFD sees in lock |
 | `mmd.sv` | `rnm_mmd` | `clk p[3:0] ext` → `fb` | N = 16 + p (ext = 1) or 8 + p[2:0]; fb rises every N clock edges, two clocks wide; N taken at each period's start |
+| `div2.sv` | `rnm_div2` | `clk en` → `half` | on each rising clk edge r₁ ← en, r₂ ← r₁, half ← r₂ ∧ ¬half; en low clears r₁ and r₂ at once. half starts 3 edges after en rises, toggles at clk/2 with every pulse one clk period, and parks low on the first edge after en falls. half itself is not cleared by en, so a fall of en never cuts a pulse short; it starts low |
 
 `tb/rnm_unit_tb.sv` drives each model alone with inputs whose answers are known (tests/test_rnm.py).
 The loop around the real logic, its cases and the specification's two invariants as assertions are
