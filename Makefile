@@ -53,14 +53,17 @@ case-%:
 	cd build/cases/$*-$(CORNER) && SPICE_USERINIT_DIR=. ngspice -b deck.sp > run.log 2>&1; grep -E '^[a-z_0-9]+ *= ' run.log || true
 	! grep -qiE 'error|aborted|too small' build/cases/$*-$(CORNER)/run.log
 
-# The pump table and end stops of the logic (rtl/ocaclk7_tables.svh, generated, committed): the vco
-# bench's band table at tt and the model bench's parameter files at tt, ss and ff, on today's cells.
-# The model benches read the table they regenerate only for their loop figures, not for the
-# parameters used here. About 25 CPU-minutes; rerun after any change to the ring, bias or pump.
+# The pump table and end stops of the logic (rtl/ocaclk7_tables.svh, generated, committed) and fb_clk's
+# period in flow/constraints.sdc (its generated lines): the vco bench at tt, ss and ff (the band tables,
+# the ring's top) and the model bench's parameter files at tt, ss and ff (hold's level, the pump unit),
+# on today's cells. The model benches read the table they regenerate only for their loop figures, not for
+# the parameters used here. About 35 CPU-minutes; rerun after any change to the ring, bias or pump.
 tables:
-	$(PYTHON) model/measure.py vco --corner tt --dir build/tables/vco-tt > build/tables-vco-tt.txt
-	for c in tt ss ff; do $(PYTHON) model/measure.py model --corner $$c --dir build/tables/model-$$c > build/tables-model-$$c.txt || exit 1; done
-	$(PYTHON) model/icp_table.py build/tables/vco-tt/vco_table.csv --tt-params build/tables/model-tt/ocaclk7_params.svh \
+	for c in $(CORNERS); do mkdir -p build/tables/vco-$$c && \
+	  $(PYTHON) model/measure.py vco --corner $$c --dir build/tables/vco-$$c > build/tables/vco-$$c/figures.txt || exit 1; done
+	for c in $(CORNERS); do $(PYTHON) model/measure.py model --corner $$c --dir build/tables/model-$$c > build/tables-model-$$c.txt || exit 1; done
+	$(PYTHON) model/icp_table.py --vco tt=build/tables/vco-tt --vco ss=build/tables/vco-ss --vco ff=build/tables/vco-ff \
+	  --tt-params build/tables/model-tt/ocaclk7_params.svh \
 	  --corner-params build/tables/model-ss/ocaclk7_params.svh --corner-params build/tables/model-ff/ocaclk7_params.svh \
 	  --source "$(SOURCE)"
 

@@ -6,6 +6,10 @@
 // 8 MHz with at least 60 degrees of margin. End stops (DR-7) on the 128-cycle count at hold's
 // level (0.3217 V): below REACH_FAST_MIN at code 0, or above REACH_SLOW_MAX at code 15, N is out of reach.
 
+// End stops from the vco bench at tt, ss and ff and the model bench at ss and ff by hand on the cells of ea851b9 (2026-12-23, build/tables of branch logic), hold's level at tt from tb/ocaclk7_params_tt.svh (the model bench at tt on the same cells, make tables of 47fba4e).
+// End stops at tt: code 0 reaches N at a count of 114.51, code 15 at 145.94 (hold's level 0.3217 V); N is flagged 0.4 % above and 2.7 % below the reach
+// End stops at ss: code 0 reaches N at a count of 115.10, code 15 at 142.18 (hold's level 0.3066 V); N is flagged 1.0 % above and 5.2 % below the reach
+// End stops at ff: code 0 reaches N at a count of 115.26, code 15 at 149.56 (hold's level 0.3378 V); N is flagged 1.1 % above and 0.3 % below the reach
 localparam int unsigned REACH_FAST_MIN = 114;
 localparam int unsigned REACH_SLOW_MAX = 150;
 

@@ -172,10 +172,130 @@ def test_icp_table_holds_the_bandwidth_with_no_n_in_it(tmp_path):
 
 def test_icp_table_reach_counts(tmp_path):
     points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv", kvf=0.9))
-    fast_min, slow_max = icp_table.reach(points, table, 0.325)
+    fast_min, slow_max = icp_table.reach([(points, table, 0.325)])
     assert fast_min == math.floor(128 * math.exp(-0.9 * 0.125) + 1e-9)   # about 10 % of reach up
     assert slow_max == math.ceil(128 * math.exp(0.9 * 0.125) - 1e-9)     # and down
     assert fast_min < 128 < slow_max
+    with pytest.raises(spice.Failed):
+        icp_table.reach([])
+
+
+@pytest.mark.parametrize("kvfs", [(0.9, 0.7, 1.1), (1.1, 0.9, 0.7)])
+def test_icp_table_reach_takes_the_most_lenient_corner(tmp_path, kvfs):
+    # the corner of the greatest Kv/f reaches farthest from hold's level, in either place
+    rings = [(*icp_table.read_band_table(band_csv(tmp_path / f"t{k}.csv", kvf=kvf)), 0.325) for k, kvf in enumerate(kvfs)]
+    assert icp_table.reach(rings) == (math.floor(128 * math.exp(-1.1 * 0.125)), math.ceil(128 * math.exp(1.1 * 0.125)))
+    # hold's level higher at one corner: code 0's count at its reach rises, code 15's too
+    up = icp_table.reach_counts(*rings[0][:2], 0.345)
+    assert up[0] == pytest.approx(128 * math.exp(-kvfs[0] * 0.105), rel=1e-4)
+    assert up[1] == pytest.approx(128 * math.exp(kvfs[0] * 0.145), rel=1e-4)
+
+
+@pytest.mark.parametrize("tops,period,corner", [
+    ({"tt": 9e9, "ss": 8e9, "ff": 10e9}, 1200.0, "ff"),
+    ({"tt": 10e9, "ss": 8e9, "ff": 9e9}, 1200.0, "tt"),
+    ({"tt": 8.8e9, "ss": 7e9, "ff": 12.414e9}, 966.6, "ff"),   # 966.65 ps, rounded down
+])
+def test_icp_table_fb_period_from_the_fastest_top(tops, period, corner):
+    assert icp_table.fb_period_ps(tops) == (pytest.approx(period), corner)
+
+
+def test_icp_table_fb_period_refuses_no_top():
+    with pytest.raises(spice.Failed):
+        icp_table.fb_period_ps({})
+    with pytest.raises(spice.Failed):
+        icp_table.fb_period_ps({"ff": float("nan")})
+
+
+def vco_run(folder, corner, kvf=0.9, top_ghz=10.0, figures=None):
+    """A fake vco bench run folder: its header, band table and printed figures."""
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(f"* ocaclk7 corner {corner}: {corner}, 0.7 V, 25 C\n.param vdd=0.7\n")
+    band_csv(folder / "vco_table.csv", kvf=kvf)
+    if figures is None:
+        figures = f"f_high_ghz = 9.1    ; fastest band at vctrl = 0.45 V\nf_top_ghz = {top_ghz}    ; the ring's top\n"
+    (folder / "figures.txt").write_text(figures)
+    return folder
+
+
+def test_icp_table_reads_a_vco_run(tmp_path):
+    points, table, top = icp_table.read_vco_run(vco_run(tmp_path / "a", "ff", top_ghz=12.414), "ff")
+    assert top == pytest.approx(12.414e9) and table.shape == (16, 4)
+    with pytest.raises(spice.Failed, match="not ss"):
+        icp_table.read_vco_run(tmp_path / "a", "ss")
+
+
+@pytest.mark.parametrize("figures", ["f_high_ghz = 9.1\n", "f_top_ghz = 12.4\nf_top_ghz = 12.4\n",
+                                     "f_top_ghz = twelve\n", "f_top_ghz = 5.0\n"])
+def test_icp_table_refuses_a_garbled_vco_run(tmp_path, figures):
+    with pytest.raises(spice.Failed):
+        icp_table.read_vco_run(vco_run(tmp_path / "a", "tt", figures=figures), "tt")
+    (tmp_path / "a" / "vco_table.csv").unlink()
+    with pytest.raises(spice.Failed):
+        icp_table.read_vco_run(tmp_path / "a", "tt")
+
+
+SDC_TEXT = ("create_clock -name ref_clk -period 4000 [get_ports ref_clk]\n" + icp_table.SDC_BEGIN
+            + "\nset fb_period 1\n" + icp_table.SDC_END + "\nset_max_delay $fb_period\n")
+
+
+def params_files(tmp_path, fits, holds):
+    import rnmparams
+    return {corner: rnmparams.write(tmp_path / f"{corner}.svh", dict(rnmparams.DESIGN, band_fit=fits, v_hold=hold, corner=corner))
+            for corner, hold in holds.items()}
+
+
+def generator_args(tmp_path, runs, params, *extra):
+    args = ["icp_table.py", "--source", "a test", "--out", str(tmp_path / "tables.svh"), "--sdc", str(tmp_path / "c.sdc")]
+    args += [f"--vco={corner}={folder}" for corner, folder in runs.items()]
+    args += ["--tt-params", str(params["tt"])] if "tt" in params else []
+    args += [f"--corner-params={path}" for corner, path in params.items() if corner != "tt"]
+    return args + list(extra)
+
+
+def test_icp_table_writes_stops_and_period_from_every_corner(tmp_path, monkeypatch, capsys):
+    import rnmparams
+    runs = {"tt": vco_run(tmp_path / "tt", "tt", kvf=0.9, top_ghz=10.0),
+            "ss": vco_run(tmp_path / "ss", "ss", kvf=0.7, top_ghz=9.5),
+            "ff": vco_run(tmp_path / "ff", "ff", kvf=1.1, top_ghz=12.414)}
+    params = params_files(tmp_path, rnmparams.band_fit_from_table(runs["tt"] / "vco_table.csv"),
+                          {"tt": 0.325, "ss": 0.325, "ff": 0.325})
+    (tmp_path / "c.sdc").write_text(SDC_TEXT)
+    monkeypatch.setattr(sys, "argv", generator_args(tmp_path, runs, params))
+    assert icp_table.main() == 0
+    _, fast_min, slow_max = icp_table.read_svh(tmp_path / "tables.svh")
+    assert (fast_min, slow_max) == (math.floor(128 * math.exp(-1.1 * 0.125)), math.ceil(128 * math.exp(1.1 * 0.125)))
+    sdc = (tmp_path / "c.sdc").read_text()
+    assert "set fb_period 966.6\n" in sdc and "create_clock -name fb_clk -period $fb_period" in sdc
+    assert sdc.startswith("create_clock -name ref_clk") and sdc.endswith("set_max_delay $fb_period\n")
+    assert "End stops at ss:" in (tmp_path / "tables.svh").read_text()
+    # the pump table kept, the end stops rewritten: the same file, stops from ss alone slower
+    codes = icp_table.read_svh(tmp_path / "tables.svh")[0]
+    runs["ff"] = vco_run(tmp_path / "ff2", "ff", kvf=0.7, top_ghz=10.0)
+    runs["tt"] = vco_run(tmp_path / "tt2", "tt", kvf=0.7, top_ghz=9.0)
+    monkeypatch.setattr(sys, "argv", generator_args(tmp_path, runs, params, "--stops-only"))
+    assert icp_table.main() == 0
+    assert icp_table.read_svh(tmp_path / "tables.svh") == (codes, math.floor(128 * math.exp(-0.7 * 0.125)),
+                                                          math.ceil(128 * math.exp(0.7 * 0.125)))
+    assert "set fb_period 1200.0\n" in (tmp_path / "c.sdc").read_text()
+    assert (tmp_path / "tables.svh").read_text().count("End stops at") == 3
+
+
+@pytest.mark.parametrize("drop", ["vco ss", "params ff", "markers"])
+def test_icp_table_refuses_a_missing_corner_or_marker(tmp_path, monkeypatch, drop):
+    import rnmparams
+    runs = {c: vco_run(tmp_path / c, c) for c in ("tt", "ss", "ff")}
+    params = params_files(tmp_path, rnmparams.band_fit_from_table(runs["tt"] / "vco_table.csv"),
+                          {"tt": 0.325, "ss": 0.325, "ff": 0.325})
+    (tmp_path / "c.sdc").write_text(SDC_TEXT if drop != "markers" else SDC_TEXT.replace(icp_table.SDC_END, ""))
+    if drop == "vco ss":
+        del runs["ss"]
+    if drop == "params ff":
+        del params["ff"]
+    monkeypatch.setattr(sys, "argv", generator_args(tmp_path, runs, params))
+    assert icp_table.main() == 1
+    assert not (tmp_path / "tables.svh").exists()
+    assert "1\n" in (tmp_path / "c.sdc").read_text()   # the constraints untouched
 
 
 def test_icp_table_file_is_marked_generated_and_covers_every_entry(tmp_path):
@@ -381,19 +501,6 @@ def test_icp_table_follows_a_corner_with_lower_kv_over_f(tmp_path):
     assert low_unit[(20, away)][0] == pytest.approx(found[(20, away)][0] / 0.8, abs=1)
 
 
-def test_icp_table_end_stops_take_the_most_lenient_corner(tmp_path):
-    points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv", kvf=0.9))
-    wide = [np.array(ring_fit(8.0e9 / 1.08 ** code, 1.2)) for code in range(16)]
-    narrow = [np.array(ring_fit(8.0e9 / 1.08 ** code, 0.6)) for code in range(16)]
-    alone = icp_table.reach(points, table, 0.325)
-    for corners in ([(wide, 0.325, 1e-6), (narrow, 0.325, 1e-6)], [(narrow, 0.325, 1e-6), (wide, 0.325, 1e-6)]):
-        fast_min, slow_max = icp_table.reach(points, table, 0.325, corners)
-        assert fast_min < alone[0] and slow_max > alone[1]
-        import ring
-        assert fast_min == math.floor(128 * ring.cubic(wide[0], 0.325) / ring.cubic(wide[0], 0.45))
-        assert slow_max == math.ceil(128 * ring.cubic(wide[15], 0.325) / ring.cubic(wide[15], 0.20))
-
-
 def ring_fit(f_mid, kvf):
     """A cubic (x = v - 0.325) through f_mid exp(kvf x) at four window points."""
     import ring
@@ -521,20 +628,22 @@ def test_operating_points_start_plain_when_gmin_stepping_fails():
 
 def test_icp_table_takes_holds_level_and_pump_unit_from_the_tt_parameters(tmp_path, monkeypatch):
     import rnmparams
-    table = band_csv(tmp_path / "t.csv")
-    fits = rnmparams.band_fit_from_table(table)
-    tt = rnmparams.write(tmp_path / "tt.svh", dict(rnmparams.DESIGN, band_fit=fits, v_hold=0.33, icp_lsb=0.5e-6))
-    out = tmp_path / "tables.svh"
-    monkeypatch.setattr(sys, "argv", ["icp_table.py", str(table), "--source", "test", "--tt-params", str(tt), "--out", str(out)])
+    runs = {c: vco_run(tmp_path / c, c) for c in ("tt", "ss", "ff")}
+    fits = rnmparams.band_fit_from_table(runs["tt"] / "vco_table.csv")
+    params = params_files(tmp_path, fits, {"ss": 0.325, "ff": 0.325})
+    params["tt"] = rnmparams.write(tmp_path / "tt.svh", dict(rnmparams.DESIGN, band_fit=fits, v_hold=0.33, icp_lsb=0.5e-6))
+    (tmp_path / "c.sdc").write_text(SDC_TEXT)
+    monkeypatch.setattr(sys, "argv", generator_args(tmp_path, runs, params))
     assert icp_table.main() == 0
-    half = icp_table.read_svh(out)[0]
-    monkeypatch.setattr(sys, "argv", ["icp_table.py", str(table), "--source", "test", "--icp-lsb", "1e-6", "--v-hold", "0.33",
-                                      "--out", str(tmp_path / "full.svh")])
+    half = icp_table.read_svh(tmp_path / "tables.svh")[0]
+    plain = {c: p for c, p in params.items() if c != "tt"}
+    monkeypatch.setattr(sys, "argv", generator_args(tmp_path, runs, plain, "--icp-lsb", "1e-6", "--v-hold", "0.33",
+                                                    "--out", str(tmp_path / "full.svh")))
     assert icp_table.main() == 0
     full = icp_table.read_svh(tmp_path / "full.svh")[0]
     assert half[(20, 8)] == pytest.approx(2 * full[(20, 8)], abs=1)   # half the unit, twice the code
-    ss = rnmparams.write(tmp_path / "ss.svh", dict(rnmparams.DESIGN, band_fit=fits, corner="ss"))
-    monkeypatch.setattr(sys, "argv", ["icp_table.py", str(table), "--source", "test", "--tt-params", str(ss), "--out", str(out)])
+    params["tt"] = rnmparams.write(tmp_path / "x.svh", dict(rnmparams.DESIGN, band_fit=fits, corner="ss"))
+    monkeypatch.setattr(sys, "argv", generator_args(tmp_path, runs, params))
     assert icp_table.main() == 1   # a file of another corner is refused
 
 

@@ -130,7 +130,8 @@ its figures come from the run that reached its end.
   (`flow/config.mk`, `flow/constraints.sdc`, run by `flow/run.py` in the run's folder): synthesis with
   `read_slang`, floorplan, placement, clock tree, routing and the final report at the slow and fast
   library corners with a 5 % derate; `ref_clk` at 250 MHz, `fb_clk` at the ring's top at ff over
-  N = 12 (1185.6 ps), and each clock-domain crossing of `rtl/README.md` declared at its first
+  N = 12 (the period that `make tables` writes from the `vco` bench), and each clock-domain crossing
+  of `rtl/README.md` declared at its first
   synchroniser flop. Prints the detailed router's violations and the worst setup and hold slack over
   both corners, read from the flow's own reports.
 
@@ -174,8 +175,9 @@ CI (`.ci/run`) installs the pinned packages, runs `make test`, runs `signoff run
 configuration in `signoff/`, and prints `signoff/pending`.
 
 Outside CI, each with its results recorded: `make wire2` (the whole sign-off with every wire load
-doubled, about 110 CPU-minutes; `doc/wire-loads.md`), `make tables` (the pump table and end stops
-from the `vco` and `model` benches, about 25 CPU-minutes, after any change to the ring, bias or pump),
+doubled, about 110 CPU-minutes; `doc/wire-loads.md`), `make tables` (the pump table, the end stops
+and `fb_clk`'s period from the `vco` and `model` benches at tt, ss and ff, about 35 CPU-minutes, after
+any change to the ring, bias or pump),
 `make area` (`doc/area.md`), `make datasheet RUN="..."` (the datasheet's tables and plots from the
 sign-off run in `build/signoff/ocaclk7`), `make flow` (the logic's flow alone, about 5.5 CPU-minutes).
 
