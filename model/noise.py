@@ -15,9 +15,11 @@ The dict returned holds every printed figure (name: number) and the spectra (f, 
 .noise runs on ngspice's default sparse solver (KLU breaks .noise).
 
 Sources, each as its single-sideband phase noise L(f) at the output (rad^2/Hz / 2, printed as dBc/Hz):
-- ring: Hajimiri's relation through the impulse sensitivity function (ISF). One transient of the
-  ring at the corner's band and vctrl kicks outp with 24 charges of 2 fC, alternating in sign, spread
-  over one period and three periods apart. The zero crossings of outp - outn from 1.8 periods after
+- ring: Hajimiri's relation through the impulse sensitivity function (ISF). A short free run of the
+  ring at the corner's band and vctrl, started inside its cycle, gives its settled period; one
+  transient from the same start then kicks outp with 24 charges of 2 fC, alternating in sign, three
+  settled periods and 1/24 of one apart, and their phases must leave no gap wider than 2 pi/12 in the
+  cycle. The zero crossings of outp - outn from 1.8 periods after
   each kick are fitted as the kicks' steps, a Fourier series of the kick's phase (mean and six
   harmonics) times its sign, on top of a smooth polynomial of the free ring's slow drift; the
   alternating sign keeps the ISF's mean apart from that drift. (Checked once at tt against a second,
@@ -28,7 +30,8 @@ Sources, each as its single-sideband phase noise L(f) at the output (rad^2/Hz / 
   sees the same ISF a sixth of a period on). The ring's supply node vring sees the two legs' noise
   and the stages' supply current: a current into vring is a frequency modulation, dw/dI = 2 pi Kv /
   (dI_fine/dvctrl). L = S_dphi / (2 (2 pi f)^2), shaped by the loop's 1/(1+G). The 1/f^3 corner is
-  where S_dphi reaches twice its value at 100 MHz.
+  where S_dphi reaches twice its value at 100 MHz. The kit's model cards set no flicker coefficients,
+  so the ring's flicker (its 1/f^3 part and corner) rests on BSIM-CMG's defaults.
   Gamma(x) = g(x) q_max, q_max = C_node V_swing (C_node from an AC solve at the same held points).
 - Rpb, the bias filter's own resistor: 4kTR in series with pbias, into vring through Cpb and the
   fixed leg (the AC transfer from pbias), taken out of vring's .noise and printed as a line of its own.
@@ -67,7 +70,8 @@ LEAD = 4                           # periods timed before the first kick
 SETTLE = 1.8                       # periods after a kick left out of the fit (the step's tail)
 DRIFT_ORDER = 6                    # polynomial of the free ring's slow drift (crossing number)
 HARMONICS = 6                      # the ISF's Fourier series: its mean and six harmonics
-START_S = 2e-9                     # the ring's start before the first kick (vring settles in ~1.6 ns)
+START_S = 2e-9                     # the ring's start before the first kick (settled within ~1.2 ns)
+MAX_GAP = 2 * math.pi / 12         # the widest gap between kick phases that the fit may bridge (rad)
 STEP = "2p"                        # 100 steps a period at 5 GHz
 POINTS = 8                         # held points of the cycle for .noise
 NOISE_GRID = "dec 6 1e3 1e10"      # .noise frequencies
@@ -120,6 +124,47 @@ def crossings(t, v):
     return found[0], found[1]
 
 
+def settled_period(t, v, end, count=LEAD, spread=1e-3):
+    """The mean of the last `count` periods of v's rising zero crossings before `end` (s); Failed where
+    there are fewer, or where they still differ by more than `spread` of their mean (a ring still
+    settling)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 4 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise Failed("settled_period: one finite waveform on one time grid")
+    rise, _ = crossings(t, v)
+    rise = rise[rise < end]
+    if len(rise) < count + 1:
+        raise Failed(f"the ring gave {max(len(rise) - 1, 0)} periods before {end * 1e9:.2f} ns, fewer than {count}")
+    periods = np.diff(rise[-count - 1:])
+    mean = float(np.mean(periods))
+    if np.ptp(periods) > spread * mean:
+        raise Failed(f"the ring is still settling: its last {count} periods before {end * 1e9:.2f} ns span "
+                     f"{np.ptp(periods) * 1e15:.0f} fs of {mean * 1e12:.2f} ps")
+    return mean
+
+
+def kick_phases(rise, kicks):
+    """Each kick's phase in the cycle (rad), against the period of the two rises before it."""
+    x = []
+    for tk in kicks:
+        before = rise[rise < tk]
+        if len(before) < 2:
+            raise Failed("isf: a kick comes before two rising crossings")
+        x.append(2 * math.pi * (((tk - before[-1]) / (before[-1] - before[-2])) % 1.0))
+    return np.array(x)
+
+
+def kick_coverage(x):
+    """(largest gap between neighbouring phases round the cycle, the arc they span), in rad."""
+    x = np.asarray(x, float)
+    if x.ndim != 1 or len(x) < 2 or not np.all(np.isfinite(x)) or np.any(x < 0) or np.any(x > 2 * math.pi):
+        raise Failed("kick_coverage: two or more finite phases in 0..2 pi")
+    ordered = np.sort(x)
+    gaps = np.append(np.diff(ordered), 2 * math.pi - ordered[-1] + ordered[0])
+    gap = float(gaps.max())
+    return gap, 2 * math.pi - gap
+
+
 def isf_steps(t, v, kicks, signs, period, settle=SETTLE, lead=LEAD, order=DRIFT_ORDER, harmonics=HARMONICS):
     """Each kick's timing step (s, later is positive) and its phase x in the cycle (rad, 0 at the rising
     zero crossing of v), from one waveform v(t) kicked at times `kicks` with charge signs `signs`.
@@ -136,13 +181,11 @@ def isf_steps(t, v, kicks, signs, period, settle=SETTLE, lead=LEAD, order=DRIFT_
     rise, fall = crossings(t, v)
     if len(rise) < 4 or rise[0] > kicks[0] - lead * period or rise[-1] < kicks[-1] + settle * period:
         raise Failed("isf: the waveform does not oscillate over the kicks")
-    x = []
-    for tk in kicks:  # against the period of the two rises before the kick (the drift moves it)
-        before = rise[rise < tk]
-        if len(before) < 2:
-            raise Failed("isf: a kick comes before two rising crossings")
-        x.append(2 * math.pi * (((tk - before[-1]) / (before[-1] - before[-2])) % 1.0))
-    x = np.array(x)
+    x = kick_phases(rise, kicks)
+    gap, span = kick_coverage(x)
+    if gap > MAX_GAP:
+        raise Failed(f"isf: the kicks' phases leave a gap of {gap:.3f} rad in the cycle, wider than 2 pi/12 "
+                     f"({MAX_GAP:.3f} rad); they span {span:.3f} rad")
     tc = np.concatenate([rise, fall])
     is_fall = np.concatenate([np.zeros(len(rise)), np.ones(len(fall))])
     # each crossing's place by count, in periods: a rise is its own, a fall half a period after the
@@ -221,9 +264,29 @@ def bands(code):
     return "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
 
 
-def isf_deck(code, vctrl, vpb, period, name="noise_isf"):
-    """The ISF transient: the ring started by a kick on both phases, then KICKS triangular charge kicks
-    of alternating sign into outp, KICK_SPACING periods and a 1/KICKS period apart; written to name.txt."""
+def started(code, vctrl, vpb, vdd):
+    """The ring with its buffer, started inside its cycle as the ring bench starts it: the bank's off
+    units then need no nanoseconds to charge, and the period is settled within about 1.2 ns."""
+    from ring import ring_start
+    return RING.format(vpb=vpb, vctrl=vctrl, bands=bands(code)) + ring_start(code, vdd) + "\n"
+
+
+def free_deck(code, vctrl, vpb, vdd, name="noise_isf_free"):
+    """The ISF run's start alone, up to its first kick, for the settled period; written to name.txt."""
+    return started(code, vctrl, vpb, vdd) + f"""
+.options rshunt=1e9
+{OPTIONS}
+.tran {STEP} {START_S:.6e} 0 {STEP}
+.control
+run
+wrdata {name}.txt v(outp) v(outn)
+.endc
+"""
+
+
+def isf_deck(code, vctrl, vpb, vdd, period, name="noise_isf"):
+    """The ISF transient: the ring started inside its cycle, then KICKS triangular charge kicks of
+    alternating sign into outp, KICK_SPACING periods and a 1/KICKS period apart; written to name.txt."""
     kicks = [START_S + k * (KICK_SPACING + 1.0 / KICKS) * period for k in range(KICKS)]
     signs = [(-1) ** k for k in range(KICKS)]
     peak = 2 * KICK_Q / KICK_WIDTH
@@ -232,10 +295,7 @@ def isf_deck(code, vctrl, vpb, period, name="noise_isf"):
         pwl += [f"{tk:.6e} 0", f"{tk + KICK_WIDTH / 2:.6e} {sign * peak:.6e}", f"{tk + KICK_WIDTH:.6e} 0"]
     stop = kicks[-1] + (KICK_SPACING + 0.5) * period
     saves = " ".join(f"v({node})" for node in RING_NODES + ("xvco.vring",))
-    body = RING.format(vpb=vpb, vctrl=vctrl, bands=bands(code)) + f"""
-* start: 30 ps on both phases pulls them apart off the balanced DC point
-ikp 0 outp PULSE(0 200u 10p 5p 5p 30p 1)
-ikn outn 0 PULSE(0 200u 10p 5p 5p 30p 1)
+    body = started(code, vctrl, vpb, vdd) + f"""
 * the ISF's kicks into outp: {KICK_Q * 1e15:g} fC each, signs alternating
 ikick 0 outp PWL({' '.join(pwl)})
 .options rshunt=1e9
@@ -377,36 +437,28 @@ def filter_resistor(runner):
 
 def ring_noise(runner, code, vctrl, vpb, kv):
     """The ring's free-running phase noise: its ISF, the held points' .noise, Hajimiri's relation."""
-    def kicked(name, spacing):
-        body, kicks, signs = isf_deck(code, vctrl, vpb, spacing, name)
-        runner.run(name, body)
-        t, columns = wrdata(runner.dir / f"{name}.txt", len(names) + 1)
-        wave = dict(zip(names, columns[:-1]))
-        vd = wave["outp"] - wave["outn"]
-        rise, _ = crossings(t, vd)
-        before = rise[(rise > kicks[0] - (LEAD + 1) * spacing) & (rise < kicks[0])]
-        if len(before) < LEAD:
-            raise Failed("the ring did not oscillate before the first kick")
-        period = float(np.mean(np.diff(before)))
-        if abs(1 / period - F0) > 0.03 * F0:
-            raise Failed(f"the ring runs at {1e-9 / period:.3f} GHz in band {code} at vctrl {vctrl:.4f} V, not near 5 GHz")
-        return t, columns, wave, vd, kicks, signs, before, period
+    runner.run("noise_isf_free", free_deck(code, vctrl, vpb, runner.vdd))
+    t, columns = wrdata(runner.dir / "noise_isf_free.txt", 2)
+    period = settled_period(t, columns[0] - columns[1], START_S)
+    if abs(1 / period - F0) > 0.03 * F0:
+        raise Failed(f"the ring runs at {1e-9 / period:.3f} GHz in band {code} at vctrl {vctrl:.4f} V, not near 5 GHz")
 
     names = list(RING_NODES) + ["xvco.vring"]
-    t, columns, wave, vd, kicks, signs, before, period = kicked("noise_isf", 1.0 / F0)
-    try:
-        x, steps, resid, _ = isf_steps(t, vd, kicks, signs, period)
-    except Failed as error:
-        if "too few crossings" not in str(error):
-            raise
-        # kicks spaced by (3 + 1/24) periods of 5 GHz step round the cycle only if the ring runs near
-        # 5 GHz: about 1 % slower they land within half a radian of one phase and the ISF's harmonics
-        # cannot be told apart (tt with every wire load doubled, doc/notes/noise-isf-kick-phases.md);
-        # spaced by the ring's own period they step 1/24 of it again
-        print(f"isf: the kicks, spaced for 5 GHz, do not step round the ring's cycle at {1e-9 / period:.4f} GHz "
-              f"({error}); again spaced by the ring's own period")
-        t, columns, wave, vd, kicks, signs, before, period = kicked("noise_isf_own", period)
-        x, steps, resid, _ = isf_steps(t, vd, kicks, signs, period)
+    body, kicks, signs = isf_deck(code, vctrl, vpb, runner.vdd, period)
+    runner.run("noise_isf", body)
+    t, columns = wrdata(runner.dir / "noise_isf.txt", len(names) + 1)
+    wave = dict(zip(names, columns[:-1]))
+    vd = wave["outp"] - wave["outn"]
+    rise, _ = crossings(t, vd)
+    before = rise[(rise > kicks[0] - (LEAD + 1) * period) & (rise < kicks[0])]
+    if len(before) < LEAD:
+        raise Failed("the ring did not oscillate before the first kick")
+
+    # coverage printed ahead of the fit, which refuses a gap wider than MAX_GAP
+    gap, span = kick_coverage(kick_phases(rise, kicks))
+    emit("isf_gap_rad", gap, f"widest gap between the {KICKS} kicks' phases in the cycle (at most 2 pi/12 = {MAX_GAP:.3f})")
+    emit("isf_span_rad", span, "the arc of the cycle that the kicks' phases span")
+    x, steps, resid, _ = isf_steps(t, vd, kicks, signs, period)
     if resid > 0.15 * np.sqrt(np.mean(steps ** 2)):
         raise Failed(f"the ISF's crossing fit leaves {resid * 1e15:.0f} fs, too much against its steps")
     g = -2 * math.pi * steps / period / KICK_Q   # rad/C: a later crossing is a phase lag
@@ -475,6 +527,8 @@ def jitter_budget(runner, loop_params):
     temp = corner_temp(runner)
     print(f"jitter budget at 5 GHz, corner {runner.corner}: an estimate (model/noise.py); band {code}, vctrl {vctrl:.4f} V ({how})")
 
+    print("flicker: the kit's model cards set no flicker coefficients, so every flicker figure below rests on "
+          "BSIM-CMG's defaults (make flicker runs them ten times larger)")
     ring = ring_noise(runner, code, vctrl, vpb, p.kv)
     fz, yz = pbias_to_vring(runner)
     log = sparse_only(runner.run("noise_bias", held_deck(code, vctrl, vpb, ring["points"][:1], with_bias=True)), "noise_bias")
@@ -508,6 +562,10 @@ def jitter_budget(runner, loop_params):
     }
     total = sum(sources.values())
     jit = {name: jitter_s(f, l) for name, l in sources.items()}
+    # the ring's flicker: its S_dphi above the 1/f^2 floor, through the same loop
+    excess = np.maximum(ring["s_dphi"] - ring["floor"], 0.0)
+    flicker = on_grid(ring["f"], excess) / (2 * w ** 2) * np.abs(loop_model.ring_to_output(p, f)) ** 2
+    jit_flicker = jitter_s(f, flicker)
     inband = math.sqrt(sum(jit[k] ** 2 for k in ("reference", "pfd", "pump", "divider")))
     sigma = jitter_s(f, total)
 
@@ -516,7 +574,7 @@ def jitter_budget(runner, loop_params):
     pll_power = float(params.get("pll_power_w", ring["p_ring"]))
     fom_pll = db(sigma ** 2 * pll_power / 1e-3)
     g = ring["g"] * ring["q_max"]
-    out = {"jitter_ps": sigma * 1e12, "jitter_ring_ps": jit["ring"] * 1e12, "jitter_inband_ps": inband * 1e12,
+    out = {"jitter_ps": sigma * 1e12, "jitter_ring_ps": jit["ring"] * 1e12, "jitter_flicker_ps": jit_flicker * 1e12, "jitter_inband_ps": inband * 1e12,
            "jitter_ref_ps": jit["reference"] * 1e12, "jitter_pfd_ps": jit["pfd"] * 1e12, "jitter_div_ps": jit["divider"] * 1e12,
            "jitter_pump_ps": jit["pump"] * 1e12, "jitter_r_ps": jit["resistor"] * 1e12, "jitter_bias_ps": jit["bias"] * 1e12,
            "jitter_rpb_ps": jit["rpb"] * 1e12, "rpb_mohm": ring["rpb"] / 1e6,
@@ -528,6 +586,7 @@ def jitter_budget(runner, loop_params):
     notes = {
         "jitter_ps": "ESTIMATE: total, 100 kHz..100 MHz at 5 GHz, every source below (rss)",
         "jitter_ring_ps": "the ring (ISF, .noise at 8 held points of the cycle), high-passed by the loop",
+        "jitter_flicker_ps": "of the ring's line, its flicker: S_dphi above its 1/f^2 floor (BSIM-CMG's default coefficients)",
         "jitter_inband_ps": "reference, PFD, pump and divider (rss)",
         "jitter_ref_ps": f"reference floor {REF_FLOOR_DBC:g} dBc/Hz at 250 MHz (assumed)",
         "jitter_pfd_ps": f"PFD floor {PFD_FLOOR_DBC:g} dBc/Hz at 250 MHz (assumed, not simulated)",
@@ -538,7 +597,7 @@ def jitter_budget(runner, loop_params):
         "jitter_rpb_ps": "the bias filter's own resistor Rpb, 4kTR through Cpb into the fixed leg",
         "fom_ring_dbc": "the ring's figure of merit, its 1/f^2 part, ring power only",
         "fom_pll_db": "10 log(sigma_t^2 P/1 mW), " + ("the PLL's power" if "pll_power_w" in params else "ring power only (the PLL's was not given)"),
-        "corner_1f3_mhz": "the ring's 1/f^3 corner (DR-12: <= 2 MHz)",
+        "corner_1f3_mhz": "the ring's 1/f^3 corner (DR-12: <= 2 MHz), on BSIM-CMG's default flicker coefficients",
         "l_ring_free_1mhz_dbc": "the free-running ring at 1 MHz offset",
         "isf_rms": "Gamma on outp, rms over the cycle (q_max = C_node V_swing)",
         "isf_dc": "Gamma on outp, mean over the cycle",
@@ -546,7 +605,7 @@ def jitter_budget(runner, loop_params):
         "q_max_fc": "C_node V_swing on outp",
         "p_ring_mw": "the ring's supply power at 5 GHz (buffer apart)",
         "dw_di_grad_per_s_ua": "the ring's current gain into vring, 2 pi Kv / (dI_fine/dvctrl), Grad/s per uA",
-        "f_isf_ghz": "the ring's frequency in the ISF run, before the kicks",
+        "f_isf_ghz": "the ring's settled frequency in the ISF run (its free start, up to the first kick)",
     }
     for name, value in out.items():
         if name in notes:

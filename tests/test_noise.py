@@ -52,7 +52,7 @@ def test_isf_steps_recover_known_phase_steps_under_drift():
     kicks = 2e-9 + np.arange(k) * (3 + 1 / k) * T
     signs = np.array([(-1) ** j for j in range(k)], float)
     gamma = lambda x: 0.004 + 0.01 * np.cos(x) - 0.003 * np.sin(2 * x)  # noqa: E731  rad a kick
-    for drift in (0.003, -0.002):
+    for drift in (0.003, -0.0008):  # a slower ring opens the kicks' phases: more would leave a gap
         t, v, x, _ = kicked_wave(gamma, kicks, signs, drift=drift)
         got_x, steps, resid, c = noise.isf_steps(t, v, kicks, signs, T)
         assert np.allclose(got_x, x, atol=0.03)  # its local period against the mean one: 0.5 % of a cycle
@@ -63,19 +63,19 @@ def test_isf_steps_recover_known_phase_steps_under_drift():
         assert resid < 5e-15
 
 
-def test_isf_kicks_spaced_for_another_period_cannot_tell_the_steps():
-    # kicks spaced for a ring 1.3 % faster than this one step only 0.08/24 of its cycle each and land
-    # within half a radian, so the ISF's harmonics cannot be told apart (as the model bench's ISF run at
-    # tt with every wire load doubled); spaced by the ring's own period they step 1/24 of it and the
-    # steps come back
+def test_isf_kicks_spaced_for_another_period_leave_a_gap():
+    # 24 kicks (3 + 1/24) periods apart step once round the cycle only if spaced by the ring's own
+    # period: 1.3 % off (spaced for 5 GHz) or 0.3 % off (a period timed while the ring still slows)
+    # they bunch, and the fit must refuse them before it interpolates across the gap
     k = 24
     signs = np.array([(-1) ** j for j in range(k)], float)
     gamma = lambda x: 0.004 + 0.01 * np.cos(x) - 0.003 * np.sin(2 * x)  # noqa: E731  rad a kick
-    other = 2e-9 + np.arange(k) * (3 + 1 / k) * T / 1.0128
-    t, v, x, _ = kicked_wave(gamma, other, signs)
-    assert np.ptp(x) < 0.5
-    with pytest.raises(Failed, match="too few crossings"):
-        noise.isf_steps(t, v, other, signs, T)
+    for spacing in (T / 1.0128, T * 0.997):
+        kicks = 2e-9 + np.arange(k) * (3 + 1 / k) * spacing
+        t, v, x, _ = kicked_wave(gamma, kicks, signs)
+        assert noise.kick_coverage(x)[0] > 2 * math.pi / 12
+        with pytest.raises(Failed, match="gap"):
+            noise.isf_steps(t, v, kicks, signs, T)
     own = 2e-9 + np.arange(k) * (3 + 1 / k) * T
     t, v, x, _ = kicked_wave(gamma, own, signs)
     _, steps, _, _ = noise.isf_steps(t, v, own, signs, T)
@@ -83,12 +83,57 @@ def test_isf_kicks_spaced_for_another_period_cannot_tell_the_steps():
     assert np.allclose(steps, want, rtol=0, atol=0.01 * np.abs(want).max())
 
 
+def test_kick_coverage_of_known_sets():
+    even = np.arange(24) * 2 * math.pi / 24 + 0.1
+    gap, span = noise.kick_coverage(even[::-1])
+    assert gap == pytest.approx(2 * math.pi / 24, rel=1e-9)
+    assert span == pytest.approx(2 * math.pi * 23 / 24, rel=1e-9)
+    # the widest gap inside the list, then across 2 pi
+    inside = np.array([0.2, 1.0, 1.5, 4.0, 5.0, 6.0])
+    assert noise.kick_coverage(inside) == pytest.approx((2.5, 2 * math.pi - 2.5), rel=1e-9)
+    across = np.array([1.0, 1.5, 2.0, 3.0])
+    assert noise.kick_coverage(across) == pytest.approx((2 * math.pi - 2.0, 2.0), rel=1e-9)
+
+
+def test_kick_coverage_refuses_garbled_phases():
+    for bad in ([], [1.0], [0.5, np.nan], [-0.1, 1.0], [1.0, 7.0], [[0.1, 0.2], [0.3, 0.4]]):
+        with pytest.raises(Failed):
+            noise.kick_coverage(bad)
+
+
+def test_settled_period_is_the_one_after_the_start():
+    # a ring 5 % fast at its start that settles to T (tau 150 ps)
+    t = np.arange(0, 2e-9, T / 100)
+    tau = 150e-12
+    phase = 2 * math.pi * (t + 0.05 * tau * (1 - np.exp(-t / tau))) / T
+    got = noise.settled_period(t, np.sin(phase), 2e-9)
+    assert got == pytest.approx(T, rel=1e-4)
+    rise, _ = noise.crossings(t, np.sin(phase))
+    assert rise[1] - rise[0] < 0.995 * T
+
+
+def test_settled_period_refuses_a_ring_still_settling_or_garbled():
+    t = np.arange(0, 2e-9, T / 100)
+    tau = 1e-9
+    slowing = np.sin(2 * math.pi * (t + 0.05 * tau * (1 - np.exp(-t / tau))) / T)
+    with pytest.raises(Failed, match="settling"):
+        noise.settled_period(t, slowing, 2e-9)
+    with pytest.raises(Failed):
+        noise.settled_period(t, np.zeros_like(t), 2e-9)
+    with pytest.raises(Failed):
+        noise.settled_period(t, np.sin(2 * math.pi * t / T), 0.5e-9)  # two periods before the end
+    with pytest.raises(Failed):
+        noise.settled_period(t, np.full_like(t, np.nan), 2e-9)
+    with pytest.raises(Failed):
+        noise.settled_period(t[:-1], np.sin(2 * math.pi * t / T), 2e-9)
+
+
 def test_isf_mean_survives_a_drift_that_mimics_it():
     # all steps equal: their sum grows like a frequency offset; the alternating signs keep it apart
     k = 20
     kicks = 2e-9 + np.arange(k) * (3 + 1 / k) * T
     signs = np.array([(-1) ** j for j in range(k)], float)
-    for drift in (-0.002, 0.002):
+    for drift in (-0.0008, 0.002):
         t, v, _, _ = kicked_wave(lambda x: 0.01, kicks, signs, drift=drift)
         _, steps, _, _ = noise.isf_steps(t, v, kicks, signs, T)
         assert np.mean(steps) == pytest.approx(-0.01 * T / (2 * math.pi), rel=2e-3)
