@@ -8,7 +8,7 @@ CORNERS = tt ss ff
 
 SOURCE ?= make tables, build/tables
 
-.PHONY: all deps tables test vco vcomm vco_ends startup loop model pump duty logic flow loop-full signoff pending plots clean case-% wire2 area
+.PHONY: all deps tables test vco vcomm vco_ends startup loop model pump duty logic flow loop-full signoff pending plots clean case-% wire2 area flicker
 
 all: test
 
@@ -88,6 +88,11 @@ datasheet:
 wire2:
 	mkdir -p build
 	-signoff run signoff/ocaclk7.toml -D wire=wire2 --out build/signoff/ocaclk7-wire2 | tee build/wire2.txt
+
+# The model bench at ss and tt on a copy of the kit's card with NOIA, NOIB and NOIC ten times
+# BSIM-CMG's defaults (model/flicker.py); outside CI, about 5 CPU-minutes a corner (doc/flicker.md).
+flicker:
+	$(PYTHON) model/flicker.py --corners ss tt --scale 10 --out build/flicker
 
 pending:
 	@cat signoff/pending
