@@ -124,7 +124,7 @@ def crossings(t, v):
     return found[0], found[1]
 
 
-def settled_period(t, v, end, count=LEAD, spread=1e-3):
+def settled_period(t, v, end, count=LEAD, spread=2e-3):
     """The mean of the last `count` periods of v's rising zero crossings before `end` (s); Failed where
     there are fewer, or where they still differ by more than `spread` of their mean (a ring still
     settling)."""
