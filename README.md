@@ -119,7 +119,10 @@ its figures come from the run that reached its end.
   models' parameters, runs the real logic's cold start at every N around them (Icarus), then
   `model/loop.py` at every N with the band the logic kept and the table's pump code, at the corner's
   R and C and both crossed extremes; `model/noise.py` at 5 GHz; 20 mismatch seeds from DC operating
-  points for the bandwidth under mismatch.
+  points for the bandwidth under mismatch. The noise budget's ISF kicks are spaced by the ring's
+  settled period, and the bench fails where their phases leave a gap wider than 2π/12 (`isf_gap_rad`).
+  Its flicker figures rest on BSIM-CMG's default coefficients. `make flicker` runs the bench at ss
+  and tt with them ten times larger, outside CI (`doc/flicker.md`).
 - **`pump`** (every corner): PFD, pump and filter on transistors in lock with ideal edges, the ring's
   Kv at the lock point: spur = 20·log10(Kv·V1/(2·fref)), V1 the ripple's fundamental.
 - **`duty`** (ss): ring, buffer and the first `div23` at 5 GHz over 20 mismatch seeds.
@@ -245,7 +248,7 @@ open: Kv/f against DR-3's target.
 |---|---|
 | `cells/` | One leaf block a file (`bias`, `pfd`, `cp`, `lpf`, `vco`, `div23`, `clkbuf`), each a hand-written subcircuit with the reasons for its sizes beside the devices; the levels above, `mmd.sp` and `ocaclk7_core.sp` |
 | `benches/` | Plain ngspice decks (`bias`, `pfd`, `cp`, `div23`, `clkbuf`, `vco_ends`); `benches/behav/` the behavioural PFD, pump and ring-plus-divider that the loop was first closed on, and that the settling run keeps (DR-11) |
-| `model/` | `measure.py` (the entry of the command benches), `spice.py` (runs and their checks), `ring.py` (`vco`, `vcomm`, the band search), `loopruns.py` (`loop`), `modelbench.py` (`model`), `loop.py` (the linear loop), `noise.py` (the jitter budget), `pump.py` (`pump`, the pump's DC figures), `duty.py`, `startup.py`, `icp_table.py` (writes `rtl/ocaclk7_tables.svh`), `rnmparams.py` and `rnmrun.py` (the real-number models' parameters and cold start), `corners.py`, `mismatch.py`, `bias_mismatch.py`, `plots.py`; the report builders `datasheet.py` (the datasheet's tables), `results_table.py` (this README's table), `wire_table.py` (`doc/wire-loads.md`'s table) and `area.py` (`doc/area.md`), and `markers.py`, which the first three share to write their block between a document's marker lines |
+| `model/` | `measure.py` (the entry of the command benches), `spice.py` (runs and their checks), `ring.py` (`vco`, `vcomm`, the band search), `loopruns.py` (`loop`), `modelbench.py` (`model`), `loop.py` (the linear loop), `noise.py` (the jitter budget), `flicker.py` (`make flicker`), `pump.py` (`pump`, the pump's DC figures), `duty.py`, `startup.py`, `icp_table.py` (writes `rtl/ocaclk7_tables.svh`), `rnmparams.py` and `rnmrun.py` (the real-number models' parameters and cold start), `corners.py`, `mismatch.py`, `bias_mismatch.py`, `plots.py`; the report builders `datasheet.py` (the datasheet's tables), `results_table.py` (this README's table), `wire_table.py` (`doc/wire-loads.md`'s table) and `area.py` (`doc/area.md`), and `markers.py`, which the first three share to write their block between a document's marker lines |
 | `rtl/` | `ocaclk7_ctrl.sv` (the logic), `ocaclk7_tables.svh` (generated pump table and end stops), `README.md` (ports, registers, sequence) |
 | `rnm/` | Real-number models of each block (`README.md` gives their equations) |
 | `tb/` | The logic bench (`logic.py`, `ocaclk7_tb.sv`, `ocaclk7_checks.sv`), the reset test, the models' tt parameters (generated) |

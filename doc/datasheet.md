@@ -469,7 +469,10 @@ downscaled.
   their area is an assumption (`doc/area.md`).
 - **Jitter.** The jitter and phase-noise figures are an estimate from the noise budget, not a
   transient noise simulation of the loop; the reference, PFD and divider floors are assumed. The
-  PLL's jitter figure of merit with the core's power is worked out from that estimate.
+  PLL's jitter figure of merit with the core's power is worked out from that estimate. The kit's
+  model cards set no flicker coefficients, so the ring's flicker share and its 1/f³ corner rest on
+  BSIM-CMG's defaults. With them ten times larger, the estimate reads 3.66 ps at ss and 3.99 ps at tt,
+  and the corner 1.18 MHz and 1.40 MHz (`make flicker` on 9819383, `doc/flicker.md`).
 - **The routed logic.** Its figures are the flow's at its slow and fast library corners with a 5 %
   derate; the logic's power and the crossing's metastability are not given.
 - **Lock time** is the model's (real-number blocks around the real logic), not a transistor cold

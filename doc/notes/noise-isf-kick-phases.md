@@ -17,3 +17,7 @@ with kicks spaced for a period 1.3 % shorter than its own fails the same way (te
 the same figures as before), and where the fit finds too few crossings to tell the steps runs the ISF
 transient once more, as `noise_isf_own`, with the kicks spaced by the ring's own period measured
 before the first kick. Any other failure, and a second one, still fails the bench.
+
+**Later.** That retry is gone. Spaced by the period timed before the first kick, the kicks still
+bunched, because the ring was still slowing. The kicks are now spaced by the ring's settled period and
+must cover the cycle (doc/notes/noise-isf-coverage.md).
