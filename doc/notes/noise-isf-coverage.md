@@ -29,3 +29,6 @@ estimate moved from 3.65 to 3.60 ps at tt, from 3.46 to 3.32 ps at ss and from 4
 ISF decks of these runs, timed by hand one after the other, took 39.9 and 43.9 CPU-seconds at tt,
 32.7 and 36.1 at ss, and 50.8 and 62.1 at ff. Timed side by side, the two ff decks took 54.0 and
 58.4 CPU-seconds without the free run, so these timings on the shared machine vary by about 10 %.
+With every wire load doubled, the case of doc/notes/noise-isf-kick-phases.md (`signoff sim
+signoff/ocaclk7.toml model --corner tt -D wire=wire2` on d2125a6), the ring settles at 4.927 GHz, the
+widest gap is 0.357 rad and the estimate 3.78 ps.
