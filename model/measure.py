@@ -32,6 +32,7 @@ BENCHES = {
     "pump": ("pump", "pump_bench"),
     "duty": ("duty", "duty_bench"),
     "startup": ("startup", "startup_bench"),
+    "mmd_slow": ("mmdslow", "mmd_slow_bench"),
 }
 
 
