@@ -8,7 +8,7 @@ CORNERS = tt ss ff
 
 SOURCE ?= make tables, build/tables
 
-.PHONY: all deps tables test vco vcomm vco_ends startup loop model pump duty logic flow loop-full signoff pending plots clean case-% wire2 area
+.PHONY: all deps tables test vco vcomm vco_ends startup loop model pump duty logic flow loop-full signoff pending plots clean case-% wire2 area supply
 
 all: test
 
@@ -63,6 +63,11 @@ tables:
 	$(PYTHON) model/icp_table.py build/tables/vco-tt/vco_table.csv --tt-params build/tables/model-tt/ocaclk7_params.svh \
 	  --corner-params build/tables/model-ss/ocaclk7_params.svh --corner-params build/tables/model-ff/ocaclk7_params.svh \
 	  --source "$(SOURCE)"
+
+# The ring's supply pushing at 5 GHz and the jitter per mV rms of white supply noise through the loop
+# at N = 20 (model/supply.py), at tt, ss and ff; about 3 CPU-minutes, recorded in doc/datasheet.md.
+supply:
+	$(PYTHON) model/supply.py --corners $(CORNERS) --dir build/supply --out build/supply/table.md
 
 # The area estimate (doc/area.md, generated, never gated): devices, metal capacitors and the logic's cells.
 area:
