@@ -12,15 +12,15 @@ import numpy as np
 
 import pump
 import ring
-from spice import ROOT, Failed, emit, inner_nodes, rises, subcircuits, wrdata
+from spice import ROOT, Failed, emit, inner_nodes, rises, short_stop, subcircuits, wrdata
 
 CODE = 15                      # slowest band
 RATIOS = tuple(range(12, 21))
 START = 2.0                    # divided periods let go at power-up (doc/notes/div-mmd-startup-count.md)
-SETTLE = 0.25                  # divided periods let go after each change of N (the retiming's lag and more)
+SETTLE = 1.0                   # divided periods let go after each change of N: a change can leave one short period
 COUNTED = 3                    # divided periods counted at each N
 EDGE = 20e-12
-STEPS = ("10p", "2p", "1p")    # largest steps; a run that aborts is made again at the next
+STEPS = ("5p", "2p", "1p")     # largest steps; a run that aborts is made again at the next
 
 DECK = """
 vsup vdd 0 {{vdd}}
@@ -126,7 +126,7 @@ def run(runner, frequency, name="mmd_slow"):
         except Failed as error:
             if k == len(STEPS) - 1:
                 raise
-            print(f"run {tag} failed at a {step} step ({error}); again at {STEPS[k + 1]}")
+            print(f"run {tag} stopped short at a {step} step ({short_stop(tag, error)}); again at {STEPS[k + 1]}")
     t, (clk, fb) = wrdata(runner.dir / f"{tag}.txt", 2)
     return plan, t, clk, fb
 

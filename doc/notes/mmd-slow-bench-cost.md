@@ -15,8 +15,12 @@ step and the error controls, as in `doc/notes/div-trap-abort.md`; the cause insi
 was not looked for.
 
 **Fix.** clk is fed from a 200 Ω source with 20 ps edges, about clkbuf's 40- and 42-fin last stage,
-into the same 2 fF wire and 20 fF tree; the run uses gear with `chgtol=1e-16` and a 10 ps largest
-step (2 and 1 ps behind it), so about 60 steps a clock period. Each change of N is followed by a
-quarter of a divided period before the count, not one period, and the per-N lines read `at N 12, ...`.
-The whole run is still about 3 CPU-minutes a crossing, against the 1 minute aimed at; three divided
-periods at each of N = 12..20 from a 3 GHz clock are about 640 clock periods, which sets that cost.
+into the same 2 fF wire and 20 fF tree; the run uses gear with `chgtol=1e-16` and a 5 ps largest step
+(2 and 1 ps behind it), about 60 steps a clock period; above 5 ps the steps are set by the error
+control, not the limit, so 10 ps saved little and aborted once at ff, 125 °C, 0.735 V (at `clk`,
+3.7 ns). A run made again at 2 ps took 271 s. A bench line that quotes ngspice's abort is read by
+`signoff sim` as a failed command, so the bench names the run's log instead, as the other benches
+do. The per-N lines read `at N 12, ...`. One divided period is let go after each change of N: with a
+quarter, the change from 15 to 16 (every program bit moves) left one period of 8 in the count. The
+whole run is still about 3.5 CPU-minutes a crossing, against the 1 minute aimed at: three divided
+periods at each of N = 12..20 from a 3 GHz clock are about 750 clock periods, which sets that cost.
