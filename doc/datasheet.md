@@ -410,7 +410,43 @@ Pushing = Δf/ΔV between the two supply ends, schematic (tt process, R and C no
 25 °C: 0.665 − 0.3303, 0.700 − 0.3645, 0.735 − 0.3989 V), so the fixed leg's gate drive moves by 1.3 mV
 over the span. In relative terms the ring moves by about 0.5..0.6 % for
 10 mV of supply at both ends of its range; the loop takes out a supply drift slower than its
-bandwidth, and the pushing is not measured at 5 GHz, at ss or ff, or against supply ripple.
+bandwidth. The ring, bias and buffer are unchanged since 4942b5a, so the table stands for today's
+cells; it was not run again. The pushing at 5 GHz at every corner is in the next table.
+
+### Supply noise at 5 GHz (outside CI)
+
+At each corner the ring is taken to N = 20's lock point as the logic's search finds it (band at
+hold's level, vctrl for 5 GHz) and timed there with the supply 10 mV below and above the corner's
+own, vctrl held. In the noise band the fixed leg's gate rides on vdd through Cpb, so pbias is moved
+with the supply. A supply deviation then moves the ring's frequency by the pushing Kp, and the loop
+passes the ring's phase to the output through its own high-pass 1/(1 + G) (`model/loop.py`, the
+loop at the corner's N = 20 lock point: its Kv, the pump's current at the table's code there, and R
+and C from the netlist). White supply noise of 1 mV rms spread evenly over 100 kHz..100 MHz, a
+one-sided density S_v = (1 mV)² / (100 MHz − 100 kHz), gives
+
+    jitter = sqrt(∫ Kp² S_v |2π/(j2πf) · 1/(1 + G)|² df) / (2π · 5 GHz),  f from 100 kHz to 100 MHz,
+
+and it scales linearly with the noise's rms. Without the loop the same noise would give the last
+column.
+
+| Corner | Band, vctrl | f at vdd − 10 mV; + 10 mV (GHz) | Pushing (MHz/V) | Pushing (%/V) | Kv (GHz/V); Icp (µA); -3 dB (MHz) | **Jitter per mV rms (ps rms)** | Loop open (ps rms) |
+|---|---|---|---|---|---|---|---|
+| tt (0.700 V, 25 °C) | 4, 0.3249 V | 4.9694; 5.0307 | 3063 | 61.3 | 4.923; 18.55; 8.18 | **5.63** | 30.8 |
+| ss (0.665 V, 125 °C) | 1, 0.3503 V | 4.9539; 5.0453 | 4572 | 91.4 | 3.927; 21.67; 9.53 | **8.23** | 46.0 |
+| ff (0.735 V, -40 °C) | 8, 0.3014 V | 4.9789; 5.0212 | 2113 | 42.3 | 5.565; 15.74; 6.44 | **4.30** | 21.3 |
+
+Schematic (ring, buffer, bias and pump on transistors) for the pushing, model for the jitter. Run:
+`make supply` (`model/supply.py --corners tt ss ff`) on the working tree of branch divsupply, cells
+of commit ea851b9, 2026-12-23; 2.7 CPU-minutes for the three corners (the sum of its ngspice runs,
+one thread each). The lock points are those of the CI run of 954818c (section 4), and the -3 dB
+bandwidths at N = 20 lie within 1 % of its own.
+
+Supply noise adds to the jitter estimate of section 4 in quadrature. Against the 5 ps limit, with
+3.65 / 3.46 / 4.30 ps from the rest of the budget, the supply may carry about 0.61 / 0.44 / 0.59 mV
+rms over the band at tt / ss / ff. The figure counts the ring's pushing alone: the supply's paths
+through the pump, bias, buffer and divider are not included. It holds for noise that is white over
+the band; noise concentrated near the loop's crossover (4..10 MHz) passes with the closed loop's
+peaking and costs more.
 
 ### Temperature drift (outside CI)
 
@@ -475,8 +511,9 @@ downscaled.
 - **Lock time** is the model's (real-number blocks around the real logic), not a transistor cold
   start; the closed transistor loop is run as the specification's two runs (DR-11), not as one whole
   transistor run from cold.
-- **Supply.** Supply pushing is measured outside CI on the tt process only (section 5); there is no supply-ripple
-  or supply-noise figure. Every other figure is at the corners' own supplies.
+- **Supply.** The pushing and the jitter per mV rms of white supply noise are run outside CI (section 5),
+  the jitter through the linear loop, not a transient run with noise on the supply; there is no
+  ripple figure at a single frequency. Every other figure is at the corners' own supplies.
 - **Corners.** Duty cycle is given at ss only, the range under mismatch at one end a corner (the
   fastest band at ss, the slowest at ff), and the
   range and PFD at the temperature ends at ss and ff only, as the benches run them; the spur is
