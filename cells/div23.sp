@@ -30,10 +30,10 @@ NNCO  co   q1   vss  vss nmos_lvt nfin=2 l=20n
 NPQS  q1s  co   vdd  vdd pmos_lvt nfin=1 l=20n
 NNQS  q1s  co   vss  vss nmos_lvt nfin=1 l=20n
 * keepers: at ff and 125 C a floating y1 or q1 leaks away within a long phase of a slow clock
-* (doc/notes/div-keepers-ff-hot.md); 1 fin at l=40n, so the 2-fin stacks override them
-NKY1  y1   q1   vdd  vdd pmos_lvt nfin=1 l=40n
-NKQP  q1   co   vdd  vdd pmos_lvt nfin=1 l=40n
-NKQN  q1   co   vss  vss nmos_lvt nfin=1 l=40n
+* (doc/notes/div-keepers-ff-hot.md); l=80n, since at l=40n the fight cut fmax at ss, -40 C by a third
+NKY1  y1   q1   vdd  vdd pmos_lvt nfin=1 l=80n
+NKQP  q1   co   vdd  vdd pmos_lvt nfin=1 l=80n
+NKQN  q1   co   vss  vss nmos_lvt nfin=1 l=80n
 * --- M register: D = Q1 & mi, stage 1 a clocked NAND --------------------------------------------
 * stage 1: xm = !(q1s & mi) while ci low, clocked PMOS next to xm (no charge sharing into xm
 * while ci is high); 2 fins, M -> S -> x1 must settle within one ci period
@@ -47,7 +47,7 @@ NPM2  ym   ci   vdd  vdd pmos_lvt nfin=2 l=20n
 NNM2X ym   xm   nm2  vss nmos_lvt nfin=2 l=20n
 NNM2C nm2  ci   vss  vss nmos_lvt nfin=2 l=20n
 * keeper of ym while ci is high, as NKY1
-NKYM  ym   mb   vdd  vdd pmos_lvt nfin=1 l=40n
+NKYM  ym   mb   vdd  vdd pmos_lvt nfin=1 l=80n
 * stage 3: mb = !ym = !M; drives the mo inverter and the S gate only, 1 fin is enough
 NPM3  mb   ym   vdd  vdd pmos_lvt nfin=1 l=20n
 NNM3C mb   ci   nm3  vss nmos_lvt nfin=1 l=20n

@@ -17,10 +17,10 @@ Wire capacitors (the plan's wire loads) take no area. `div23` is counted four ti
 | `cp` | 429 | 857 | 13.7 | 5.200 | 473.3 | 0.622 | 24.9 | 511.8 |
 | `lpf` | 0 | 0 | 0.0 | 22.440 | 2042.4 | 0.008 | 0.3 | 2042.8 |
 | `vco` | 394 | 4124 | 31.3 | 4.627 | 421.2 | 1.507 | 60.3 | 512.7 |
-| `div23 x4` | 136 | 240 | 3.0 | 0.000 | 0.0 | 0.000 | 0.0 | 3.0 |
+| `div23 x4` | 152 | 256 | 3.7 | 0.000 | 0.0 | 0.000 | 0.0 | 3.7 |
 | `clkbuf` | 18 | 142 | 1.0 | 0.006 | 0.5 | 1.600 | 64.0 | 65.6 |
 | `mmd extension` | 34 | 50 | 0.7 | 0.000 | 0.0 | 0.000 | 0.0 | 0.7 |
 | logic (`ocaclk7_ctrl`, 1049 cells) | | | 133.4 (cells) | | | | | 190.5 |
-| **all** | | | | | | | | **3464** |
+| **all** | | | | | | | | **3465** |
 
-In all about 3464 µm², a square of 59 µm a side before the blocks' spacing and the supply rails. The loop filter's integrating capacitor C1 (22 pF) is the largest single item; a thin-oxide MOS capacitor there would be several times denser but leaks through its gate, which the kit's models do not carry, so this estimate keeps metal capacitors throughout.
+In all about 3465 µm², a square of 59 µm a side before the blocks' spacing and the supply rails. The loop filter's integrating capacitor C1 (22 pF) is the largest single item; a thin-oxide MOS capacitor there would be several times denser but leaks through its gate, which the kit's models do not carry, so this estimate keeps metal capacitors throughout.

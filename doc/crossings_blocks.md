@@ -87,6 +87,13 @@ named on its line (out folders under `build/cross/`, not committed).
   (ff) and 3.4 ps (ss) to spare: plain gates spread 1.8:1 from ss to ff.
 - div23, clkbuf and the mmd count held their budgets at every crossing run; nothing was changed in
   them.
+- **mmd, ff, 125 °C, from the band search's slowest clock** (run later, on branch divsupply,
+  2026-12-23, the `mmd_slow` bench by `signoff sim`). Clocked at band 15's frequency at hold's level,
+  the divider read N = 15 as 11 at 0.665 V (2.82 GHz): the third cell's precharged node leaked away
+  in its long high phase. Mended with keepers in `cells/div23.sp` (`doc/notes/div-keepers-ff-hot.md`);
+  every N of 12..20 then reads right at 0.665 and 0.735 V. With the keepers the div23 bench at ss,
+  -40 °C, 0.665 V gives 19.53 GHz (24.56 GHz before, budget 8.28 GHz) and 8.3 / 6.4 µW (÷2 / ÷3);
+  the other crossings of the table above were not run again with them.
 - cp (as committed in c07a79e, run last as the brief asks, with the working tree's `cells/cp.sp` and
   `benches/cp.sp` equal to that commit) held every figure of its budget at every crossing: up/dn
   mismatch at most 0.64 % (ss, 125 °C, R/C ×0.8, code 63), off leakage at most 3.3 nA (ff,

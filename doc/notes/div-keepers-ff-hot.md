@@ -16,7 +16,13 @@ own clocks rather than at a stopped clock.
 
 **Fix.** Keepers in `cells/div23.sp`: a weak PMOS on each precharged node (y1 gated by q1, ym gated
 by mb) and a weak inverter from co back to q1 (a latch with the co inverter), each one fin at
-l = 40 nm, so the 2-fin stacks of the register override it. They add no gate to ci, so the clock's
+l = 80 nm, so the 2-fin stacks of the register override them. They add no gate to ci, so the clock's
 load is unchanged. mb, driven by 1-fin devices, has no keeper. With the keepers the N = 15 deck at
-125 °C reads 15, y1 and ym stay above 0.65 V in every high phase and q1 holds its level in every
-low phase, and `mmd_slow` reads every N right at both supplies.
+125 °C reads 15 and y1 and ym stay above 0.63 V in every high phase.
+
+The keepers cost speed. The div23 bench (ideal 15 ps-edge clock) at ss, -40 °C, 0.665 V, the slowest
+crossing for the cell, gave 24.56 GHz without them, 16.69 GHz with 1-fin keepers at l = 40 nm and
+19.53 GHz at l = 80 nm, against a budget of 8.28 GHz (1.2 times the ss ring's top); its power at
+5 GHz rose from 6.5 / 5.3 µW to 8.3 / 6.4 µW (÷2 / ÷3). Clocked from clkbuf, the `vco` bench's
+divider figures did not move (10.96 / 15.59 / 22.01 GHz at ss / tt / ff with the 40 nm keepers):
+there the buffer sets the limit.
