@@ -1,10 +1,11 @@
 """The `mmd_slow` bench (DR-22): the divider counting N from the slowest clock of a band search.
 
 The search counts at hold's level of vctrl with hold high; its slowest trial is band 15. The ring is
-run there once (model/ring.py) for its frequency, and that frequency drives clkbuf with edges a
-fifth of its period, so the divider sees the buffer's own edges into the 20 fF tree. One transient
-steps the program bits through N = 12..20; after each change a settling time is let go and the
-divided periods that follow are counted in clk periods. `mmd_wrong_periods` counts every divided
+run there once (model/ring.py) for its frequency, and that frequency reaches the divider from a
+200 Ohm source with 20 ps edges (clkbuf's last stage) into the 20 fF tree; driven through clkbuf the
+run needed 1 ps steps and about three times the CPU (doc/notes/mmd-slow-bench-cost.md). One transient steps the program bits through
+N = 12..20; after each change one divided period is let go and the next ones are counted in clk
+periods. `mmd_wrong_periods` counts every divided
 period that is not N clocks long, and every period missing from the count.
 """
 
