@@ -156,7 +156,7 @@ measured figures are here. Budgets are the architecture's; each figure names the
 | `cp` | `up upb dn dnb i0..i5 en hold vctrl pbias nbias vdd vss` | up/dn mismatch ≤ 3 % over 0.20..0.45 V; off leakage ≤ 20 nA; ≤ 80 µW | worst up/dn 0.63 / 0.10 / 0.11 % at ss / tt / ff; leakage 2.35 / 0.024 / 0.036 nA; 42.8 / 44.0 / 46.0 µW; code 22 gives 23.2 / 22.7 / 22.6 µA; hold level 0.3066 / 0.3217 / 0.3378 V, σ 5.1 / 4.8 / 4.8 mV under mismatch (`model` bench, CI run of 954818c, 20 seeds); Icp at code 22 under mismatch 15.6..20.2 / 18.6..25.7 / 23.0..33.5 µA |
 | `lpf` | `vctrl vss` | R 8 kΩ, C1 22 pF, C2 0.44 pF, each × rscale or cscale | ideal parts |
 | `vco` | `vctrl b0 b1 b2 b3 hold pbias outp outn vdd vss` | window 0.20..0.45 V; Kv/f 0.8 /V ± 15 %; band step ≤ 10 %; ≤ 3 mW at 5 GHz tt | range 1.170..5.883 / 1.636..7.824 / 2.466..10.677 GHz at ss / tt / ff; least overlap 55.8 / 65.8 / 71.0 %; largest step 9.88 / 9.53 / 9.05 %; Kv/f at 0.20 V 0.88..1.02 / 0.95..1.08 / 0.99..1.10 /V, at 0.45 V 0.65..0.73 / 0.78..0.88 / 0.85..0.95 /V (`vco` bench, CI run of 954818c); fixed node capacitors 14 / 12 fF, 2 fF kept back for a drawn bank's inner nets (`doc/wire-loads.md`) |
-| `div23` | `ci mi p mo co vdd vss` | the first cell toggles at ≥ 1.2 × the ring's top; the chain ≤ 0.5 mW at 5 GHz tt | divides to 24.6..28.1 GHz at the ss crossings, ≥ 31.8 GHz (the bench's ceiling) at ff (`doc/crossings_blocks.md`); from `clkbuf`, 10.96 / 15.59 / 22.01 GHz at ss / tt / ff, 72.3 / 77.3 / 77.3 % over the ring's top (`vco` bench, CI run of 954818c), the same with the keepers on y1, ym and q1 (`vco` bench by hand, branch divsupply, 2026-12-23); 19.53 GHz from the ideal clock at ss, -40 °C, 0.665 V with them (24.56 GHz before, `doc/notes/div-keepers-ff-hot.md`) |
+| `div23` | `ci mi p mo co vdd vss` | the first cell toggles at ≥ 1.2 × the ring's top; the chain ≤ 0.5 mW at 5 GHz tt | divides to 24.6..28.1 GHz at the ss crossings, ≥ 31.8 GHz (the bench's ceiling) at ff (`doc/crossings_blocks.md`); from `clkbuf`, 10.96 / 15.59 / 22.01 GHz at ss / tt / ff, 72.3 / 77.3 / 77.3 % over the ring's top (`vco` bench, CI run of 954818c), the same with the keepers on y1, ym and q1 (`vco` bench by hand at tt, ss and ff, branch divsupply, 2026-12-23, where the `duty` bench at ss gave 48.67..51.73 %); 19.53 GHz from the ideal clock at ss, -40 °C, 0.665 V with them (24.56 GHz before, `doc/notes/div-keepers-ff-hot.md`) |
 | `clkbuf` | `inp inn out vdd vss` | duty 50 ± 2 % systematic, ± 3 % at 3σ; passes the ring's top; ≤ 0.6 mW | duty 50.15..50.42 % at every crossing; 70..284 µW (`doc/crossings_blocks.md`); under mismatch with the first `div23` 48.71..51.73 % at ss (`duty` bench, CI run of 954818c) |
 | `mmd` (level) | `clk p0..p3 ext fb vdd vss` | N = 8..15 (ext low), 16..31 | counts N for N = 12..20 at ss, -40 °C, 0.665 V (`tests/cases/mmd_count.sp`); from band 15 at hold's level (2.82 / 3.03 GHz) at ff, 125 °C, 0.665 / 0.735 V, every N of 12..20 right with the keepers, N = 15 read as 11 at 0.665 V without them (`mmd_slow`, by hand, `doc/notes/div-keepers-ff-hot.md`); with them also N = 12..20 at the ss corner from 5 GHz, clk→fb 33.7 ps (`make case-mmd_count CORNER=ss`, 2026-12-23) |
 

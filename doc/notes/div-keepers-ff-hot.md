@@ -24,5 +24,7 @@ The keepers cost speed. The div23 bench (ideal 15 ps-edge clock) at ss, -40 °C,
 crossing for the cell, gave 24.56 GHz without them, 16.69 GHz with 1-fin keepers at l = 40 nm and
 19.53 GHz at l = 80 nm, against a budget of 8.28 GHz (1.2 times the ss ring's top); its power at
 5 GHz rose from 6.5 / 5.3 µW to 8.3 / 6.4 µW (÷2 / ÷3). Clocked from clkbuf, the `vco` bench's
-divider figures did not move (10.96 / 15.59 / 22.01 GHz at ss / tt / ff with the 40 nm keepers):
-there the buffer sets the limit.
+divider figures did not move with either length (10.96 / 15.59 / 22.01 GHz at ss / tt / ff, 72.3 /
+77.3 / 77.3 % over the ring's top): there the buffer sets the limit. The `duty` bench at ss, with the
+first div23 as clk_out's load, gave 48.67..51.73 % (48.71..51.73 % in the CI run of 954818c). The
+`loop` and `model` benches were not run again with the keepers.

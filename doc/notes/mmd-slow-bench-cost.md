@@ -4,7 +4,7 @@
 took complementary pulses at band 15's frequency (3.03 GHz), and ran at a 1 ps largest step with
 `chgtol=1e-18`, as `tests/cases/mmd_count.sp` does. `signoff sim` stopped it at the bench's 10-minute
 limit: 10 ns of that deck took 35 s of CPU, and the run is about 250 ns long. Larger steps aborted
-("timestep too small"): at 5 ps with `chgtol` 1e-14 and 1e-15 at clkbuf's coupled gate `xbuf.ga`
+("timestep too small"): at 5 ps with `chgtol` 1e-15 and 1e-14 at clkbuf's coupled gate `xbuf.ga`
 after 1.4 and 2.2 ns; with clkbuf replaced by a source resistor, at 5 ps and `chgtol=1e-14` at `clk`
 after 1.0 ns; at 10 ps with `trtol=20`, at `clk` after 21 ns (the whole-length run). The bench also
 printed its per-N lines as `N = 12: ...`, which `signoff sim` read as a figure `n` with no value.
@@ -21,6 +21,6 @@ control, not the limit, so 10 ps saved little and aborted once at ff, 125 °C, 0
 3.7 ns). A run made again at 2 ps took 271 s. A bench line that quotes ngspice's abort is read by
 `signoff sim` as a failed command, so the bench names the run's log instead, as the other benches
 do. The per-N lines read `at N 12, ...`. One divided period is let go after each change of N: with a
-quarter, the change from 15 to 16 (every program bit moves) left one period of 8 in the count. The
-whole run is still about 3.5 CPU-minutes a crossing, against the 1 minute aimed at: three divided
+quarter, the change from 15 to 16 (four of the five program bits move) left one period of 8 in the count. The
+whole run is still about 3.8 CPU-minutes a crossing, against the 1 minute aimed at: three divided
 periods at each of N = 12..20 from a 3 GHz clock are about 750 clock periods, which sets that cost.
