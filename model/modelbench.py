@@ -246,8 +246,8 @@ def dc_deck(pumps, ring=None, hold_code=None, nodeset=None, dump=False):
     sweep: each point starts from the last, so only the first needs the full operating point); with
     hold_code a pump with hold high and cp_en low, loaded only by the loop filter (as pump.hold_level).
     The operating point's Newton steps start from nodeset ({node: V}, inner nodes of a like deck's
-    operating point, as of the matched netlist), where it converges in a few steps; without one they
-    go straight to gmin stepping (noopiter: the plain start fails on the pump's 413 devices anyway).
+    operating point, as of the matched netlist), where it converges in a few steps; without one from
+    ngspice's plain start, which goes on to gmin and source stepping by itself where it fails.
     dump prints every node of the operating point (for the next deck's nodeset)."""
     first = "[0]" if ring is not None else ""   # a sweep's values are vectors: the pumps' are its first point
     lines = ["vsup vdd 0 {vdd}", "ven en 0 {vdd}", "xbias en pbias nbias vdd 0 bias", "von on 0 {vdd}", "voff off 0 0"]
@@ -285,7 +285,6 @@ def dc_deck(pumps, ring=None, hold_code=None, nodeset=None, dump=False):
     # 1 GOhm from every node only with the ring (its balanced DC point needs it, doc/notes/vco-dc-point.md);
     # the pump's decks are pump.py's, without it
     options = [".options rshunt=1e9"] if ring is not None else []
-    options += [] if nodeset else [".options noopiter"]
     return "\n".join(lines + options + [".control", analysis] + prints + [".endc"])
 
 
@@ -296,17 +295,7 @@ def operating_points(runner, pumps, ring=None, hold_code=None, cells=None, name=
     if dump and ring is not None:
         raise Failed("operating_points: a sweep prints no single operating point")
     deck = dc_deck(pumps, ring, hold_code, nodeset, dump)
-    try:
-        log = runner.run(name, deck.replace("{wrdata}", f"{name}.txt"), cells=cells)
-    except Failed as error:
-        if nodeset or "operating point could not be simulated" not in str(error):
-            raise
-        # gmin stepping alone (noopiter) ended on the bias's start-up node at ff in the CI run of 59e3041
-        # (pump codes 12 and 12, doc/notes/model-cp-dc-op-ff.md); the plain start (Newton from zero, then
-        # gmin and source stepping) converges there, to the same currents within 0.03 nA in 16 uA
-        print(f"run {name} found no operating point by gmin stepping; again from the plain start")
-        name = f"{name}_plain"
-        log = runner.run(name, deck.replace(".options noopiter\n", "").replace("{wrdata}", f"{name}.txt"), cells=cells)
+    log = runner.run(name, deck.replace("{wrdata}", f"{name}.txt"), cells=cells)
     found = runner.values(log, [f"i{side}{k}" for k in range(len(pumps)) for side in "ud"] +
                           (["vhold"] if hold_code is not None else []))
     out = {"icp": [(found[f"iu{k}"], found[f"id{k}"]) for k in range(len(pumps))], "hold": found.get("vhold"), "ring": None}

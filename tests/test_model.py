@@ -467,14 +467,14 @@ def test_ring_currents_between_sweep_points():
         modelbench.ring_currents((v, current), [0.25, 0.30])   # outside the sweep
 
 
-def test_dc_deck_starts_from_a_nodeset_or_goes_to_gmin_stepping():
+def test_dc_deck_starts_from_a_nodeset_or_from_ngspices_plain_start():
     plain = modelbench.dc_deck([(17, 0.288)], hold_code=22, dump=True)
-    assert "noopiter" in plain and ".nodeset" not in plain and "print all" in plain
+    assert "noopiter" not in plain and ".nodeset" not in plain and "print all" in plain
     assert "vc0i0 c0i0 0 {1*vdd}" in plain and "vc0i1 c0i1 0 {0*vdd}" in plain and "vc0i4 c0i4 0 {1*vdd}" in plain
     started = modelbench.dc_deck([(17, 0.288)], nodeset={"xu0.a": 0.31, "pbias": 0.36})
     assert ".nodeset v(xu0.a)=0.31 v(pbias)=0.36" in started and "noopiter" not in started
     swept = modelbench.dc_deck([], ring=(3, 0.276, 0.298))
-    assert "dc vvr 0.27600 0.29800 0.002" in swept
+    assert "dc vvr 0.27600 0.29800 0.002" in swept and "noopiter" not in swept
     assert "dc vvr 0.27617 0.29817 0.002" in modelbench.dc_deck([], ring=(3, 0.276174, 0.298162))
     with pytest.raises(spice.Failed):
         modelbench.dc_deck([(64, 0.3)])
@@ -499,24 +499,18 @@ class OpRunner:
         return {name: float(found[name]) for name in names}
 
 
-def test_operating_points_start_plain_when_gmin_stepping_fails():
-    # gmin stepping alone finds no operating point: the deck runs once more without noopiter, under a
-    # name of its own; the second failure, or any other error, is not retried
-    runner = OpRunner(fails=1)
+def test_operating_points_run_each_deck_once():
+    # the deck's own start (plain, then ngspice's gmin and source stepping) is the only one: a deck that
+    # finds no operating point fails the bench, and is not run again under another start
+    runner = OpRunner(fails=0)
     got = modelbench.operating_points(runner, [(12, 0.3746)], hold_code=22, name="cp_dc_nom")
-    assert [name for name, _ in runner.decks] == ["cp_dc_nom", "cp_dc_nom_plain"]
-    assert "noopiter" in runner.decks[0][1] and "noopiter" not in runner.decks[1][1]
-    assert runner.decks[0][1].replace(".options noopiter\n", "") == runner.decks[1][1]
+    assert [name for name, _ in runner.decks] == ["cp_dc_nom"]
     assert got["icp"] == [(1.6e-05, 1.6e-05)] and got["hold"] == pytest.approx(0.338)
-    with pytest.raises(spice.Failed, match="cp_dc_nom_plain"):
-        modelbench.operating_points(OpRunner(fails=2), [(12, 0.3746)], hold_code=22, name="cp_dc_nom")
-    with pytest.raises(spice.Failed, match="timestep too small"):
-        modelbench.operating_points(OpRunner(fails=1, error="Error: timestep too small at 3 ns"), [(12, 0.3746)],
-                                    hold_code=22, name="cp_dc_nom")
-    seeded = OpRunner(fails=1)   # a run from a nodeset has no gmin-only start to leave
-    with pytest.raises(spice.Failed):
-        modelbench.operating_points(seeded, [(12, 0.3746)], hold_code=22, name="cp_dc_mm1", nodeset={"pbias": 0.36})
-    assert len(seeded.decks) == 1
+    for error in ("Error: The operating point could not be simulated successfully.", "Error: timestep too small at 3 ns"):
+        failing = OpRunner(fails=1, error=error)
+        with pytest.raises(spice.Failed, match="cp_dc_nom"):
+            modelbench.operating_points(failing, [(12, 0.3746)], hold_code=22, name="cp_dc_nom")
+        assert len(failing.decks) == 1
 
 
 def test_icp_table_takes_holds_level_and_pump_unit_from_the_tt_parameters(tmp_path, monkeypatch):
