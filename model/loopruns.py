@@ -8,14 +8,21 @@ import time
 
 import numpy as np
 
-from spice import (F_TARGET, FREF, ICP_CODE, N_LOOP, OPTIONS, ROOT, SETTLE_OPTIONS, START_TOLERANCE_PS, STEP_PS,
+import icp_table
+from spice import (BANDS, F_TARGET, FREF, N_LOOP, OPTIONS, ROOT, SETTLE_OPTIONS, START_TOLERANCE_PS, STEP_PS,
                    V_MID, WINDOW, Failed, code_bits, short_stop, emit, inner_nodes, ladder, node_voltages, rises, subcircuits,
                    wrdata)
-from ring import (cubic_slope, cubic_through, find_band, hold_level, ic_lines, ring_start, ring_sweep, solve,
-                  start_levels)
+from ring import (RING_BODY, bias_point, cubic_slope, cubic_through, find_band, hold_level, ic_lines,
+                  ring_sweep, solve, start_levels)
 
 
-def controls(runner, code, icode=ICP_CODE, n=N_LOOP, cp_en=1):
+def pump_code(band, n=N_LOOP, path=None):
+    """The pump code that the logic sets for N and the found band: its generated table's entry (DR-21)."""
+    table, _, _ = icp_table.read_svh(path)
+    return table[(n, band)]
+
+
+def controls(runner, code, icode, n=N_LOOP, cp_en=1):
     """Sources for the static control pins: band, pump code, divider program, enables."""
     ext, program = (1, n - 16) if n >= 16 else (0, n - 8)
     lines = [f"vb{k} b{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(code_bits(code))]
@@ -61,15 +68,22 @@ def pfd_reset(prefix):
     return ".ic " + " ".join(f"v({prefix}xpfd.{node})={{{part}*vdd}}" for node, part in PFD_CLEAR.items())
 
 
-SETTLE_NS = 450     # run A's length: the filter's slow pole leaves about 5 ps of tail at 400 ns (DR-17)
-STEP_EDGE_A = 10    # run A steps after its tenth reference edge
+# Run A steps after its 30th reference edge and lasts 409 ns beyond it, as the 450 ns run that stepped
+# after its tenth did (the filter's slow pole leaves about 5 ps of tail at 400 ns, DR-17). The static
+# phase error is read over the twelve edges before the step: the preset starts with no phase error,
+# and the error it builds has settled there, where after the step the slow pole's tail was still
+# falling at the run's end (DR-21, doc/notes/loop-run-a-static-error.md).
+STEP_EDGE_A = 30
+SETTLE_NS = 530
+SPE_EDGES = 12
+SPE_SETTLED_PS = 0.5  # the most a straight line through those edges may move across them
 # Run A's largest steps: 20 ps between pump events (the behavioural ring and divider are smooth, the
 # transistor front is quiet there; the truncation-error control cuts the step at every edge), then
 # the ladder of smaller steps behind it (doc/notes/loop-run-a-steps.md).
 SETTLE_STEPS = ("20p", "5p", "2p", "1p")
 
 
-def settling_run(runner, fit, v_start, step_edge=STEP_EDGE_A, stop_ns=SETTLE_NS, cp_en=1, steps=SETTLE_STEPS):
+def settling_run(runner, fit, v_start, icode, step_edge=STEP_EDGE_A, stop_ns=SETTLE_NS, cp_en=1, steps=SETTLE_STEPS):
     """Run A (DR-11): bias, pfd, cp and lpf on transistors, closed on the behavioural ring and divider
     fitted at this corner; from lock at v_start with the PFD cleared, a 100 ps reference phase step
     after `step_edge` edges. cp_en = 0 disables the pump (the dead-pump case, tests/cases/)."""
@@ -77,7 +91,7 @@ def settling_run(runner, fit, v_start, step_edge=STEP_EDGE_A, stop_ns=SETTLE_NS,
     ph0 = (-(first) * FREF) % 1.0
     body = f"""
 vsup vdd 0 {{vdd}}
-{controls(runner, 0, cp_en=cp_en)}
+{controls(runner, 0, icode, cp_en=cp_en)}
 {reference(first, STEP_PS * 1e-12, step_edge)}
 xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl pbias vdd 0 ocaclk7_front
 xring vctrl fb vdd 0 vcodiv_b f0={fit[0]:.6e} k1={fit[1]:.6e} k2={fit[2]:.6e} k3={fit[3]:.6e} vm={V_MID} n={N_LOOP} fref={FREF:.6e} ph0={ph0:.9f} cin=1f
@@ -124,6 +138,20 @@ def lock_figures(runner, t, ref, fb, vctrl, cycles=40):
     return (spread <= 5e-12 and move < 2e-3), mean, spread, move, t_ref, errors
 
 
+def static_error(fig, edges=SPE_EDGES, settled_s=SPE_SETTLED_PS * 1e-12):
+    """(mean, drift) of fb minus ref (s) over the `edges` edges before a run's step, drift being how far a
+    straight line through them moves across them; Failed unless the error has settled there."""
+    k0 = fig["k0"]
+    if k0 < edges:
+        raise Failed(f"the run has {k0} edges before its step, fewer than the {edges} the static error is read over")
+    window = np.asarray(fig["errors"][k0 - edges:k0])
+    drift = float(np.polyfit(np.arange(edges), window, 1)[0] * (edges - 1))
+    if not np.all(np.isfinite(window)) or abs(drift) > settled_s:
+        raise Failed(f"the phase error before the step has not settled: it moves {drift * 1e12:.2f} ps over its last "
+                     f"{edges} edges (at most {settled_s * 1e12:g})")
+    return float(window.mean()), drift
+
+
 CORRECTION_A = 0.75   # run A's lock needs at least this share of the step corrected (DR-17)
 SHARE_B = 0.5         # run B's correction and capacitor move, at least this share of run A's (DR-17)
 
@@ -153,9 +181,10 @@ def correction(fig, count):
             float(fig["vz_after"][k0 + count - 1] - fig["vz_before"][k0]))
 
 
-def lock_test(a, b, a_locked, counts, n=N_LOOP, step_s=STEP_PS * 1e-12):
+def lock_test(a, b, a_locked, counts, spe, n=N_LOOP, step_s=STEP_PS * 1e-12):
     """The lock test over runs A and B (DR-14, DR-17). a, b: step_figures of the two runs; a_locked:
-    run A's spread and vctrl test over its last cycles; counts: run B's output clocks a divided period.
+    run A's spread and vctrl test over its last cycles; counts: run B's output clocks a divided period;
+    spe: run A's settled error before its step, which run B's edges before its own step are held to.
     Returns {name: value} with `locked` and each part of it."""
     k0a, k0b = a["k0"], b["k0"]
     tail = a["errors"][-40:]
@@ -164,7 +193,7 @@ def lock_test(a, b, a_locked, counts, n=N_LOOP, step_s=STEP_PS * 1e-12):
     count = len(b["errors"]) - k0b                       # run B's edges from its first delayed one
     corr_b, dvz_b = correction(b, count)
     corr_a_same, dvz_a_same = correction(a, count)       # run A over the same edges after its step
-    start_err = float(np.abs(b["errors"][:k0b] - mean_a).max())
+    start_err = float(np.abs(b["errors"][:k0b] - spe).max())
     got = {"corr_a": corr_a, "corr_b": corr_b, "corr_a_same": corr_a_same, "dvz_b": dvz_b, "dvz_a_same": dvz_a_same,
            "start_err": start_err, "mean_a": mean_a, "edges_b": count}
     got["settle_locked"] = bool(a_locked and corr_a >= CORRECTION_A * step_s)
@@ -242,17 +271,17 @@ print all
 """
 
 
-def joined_start(runner, code, v, cp_en, name, state=None):
+def joined_start(runner, code, icode, v, cp_en, name, state=None, offsets=None):
     """.ic lines for every node of the core from the operating points of its two halves, solved
     apart: the front (bias, pfd, cp, lpf) with vctrl held at v, and the ring and buffer with pbias at
     the front's value. The halves meet only at gates and behind the ring's 1.5 MOhm bias filter, so
     together they are the core's operating point but for the divider, which starts at 0 V
     (doc/notes/loop-core-op.md)."""
-    front = node_voltages(runner.run(f"{name}_front_op", FRONT_OP.format(controls=controls(runner, code, cp_en=cp_en), v=v),
+    front = node_voltages(runner.run(f"{name}_front_op", FRONT_OP.format(controls=controls(runner, code, icode, cp_en=cp_en), v=v),
                                      ["cells/ocaclk7_core.sp"]))
     if "pbias" not in front:
         raise Failed("the front's operating point printed no pbias")
-    ring = node_voltages(runner.run(f"{name}_ring_op", RING_OP.format(controls=controls(runner, code, cp_en=cp_en), v=v,
+    ring = node_voltages(runner.run(f"{name}_ring_op", RING_OP.format(controls=controls(runner, code, icode, cp_en=cp_en), v=v,
                                                                          pbias=front["pbias"])))
     values = {}
     for node, volts in front.items():
@@ -263,26 +292,29 @@ def joined_start(runner, code, v, cp_en, name, state=None):
         if node.startswith(("xvco.", "xbuf.")) or node in ("outp", "outn"):
             values[f"xcore.{node}"] = volts
     values["clk_out"] = ring["clk_out"]
-    values.update(state or start_levels(code, runner.vdd, "xcore."))  # the ring inside its cycle
+    values.update(state or start_levels(code, runner.vdd, "xcore.", offsets))  # the ring inside its cycle
     values.update({f"xcore.xfront.xpfd.{node}": part * runner.vdd for node, part in PFD_CLEAR.items()})  # the PFD cleared
     values["vctrl"] = values["xcore.xfront.xlpf.vz"] = v
     return ic_lines(values) + ("" if state else "\n" + divider_start(runner))
 
 
-# The core's largest steps. With reference edges, 2 ps: a 4 ps run B stopped at the 50 Ohm reference pin at
-# tt (doc/notes/loop-core-op.md); the free pass, with no reference edges, holds at 4 ps.
+# The core's largest steps, 2 ps: a 4 ps run B stopped at the 50 Ohm reference pin at tt
+# (doc/notes/loop-core-op.md), and half the free passes at 4 ps stopped short and ran again at 2 ps
+# (doc/notes/loop-free-pass-steps.md).
 CORE_STEPS = ("2p", "1p")
-FREE_STEPS = ("4p", "2p", "1p")
+FREE_STEPS = ("2p", "1p")
 
 
-def core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, extra="", steps=CORE_STEPS):
+def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=None, extra="", steps=CORE_STEPS,
+             offsets=None):
     """One transient of the whole transistor core, with the PFD cleared and the ring started inside
     its cycle. Its start is the first of: the core's operating point with vctrl held at v; the same
     with the divider's inner nodes held at 0 V; the joined operating points of its two halves (uic).
     Given a `state` ({node: volts} of the ring, buffer and divider, from the free pass), the ring and
-    divider start from it in place of the ring's snapshot and the divider's 0 V (run B).
+    divider start from it in place of the ring's snapshot and the divider's 0 V (run B); offsets are the
+    bank's settled offsets for the snapshot (bank_offsets).
     Each start is run down the ladder CORE_STEPS; the last failure stands (doc/notes/loop-core-op.md)."""
-    ring = ic_lines(state) if state else ring_start(code, runner.vdd, "xcore.")
+    ring = ic_lines(state or start_levels(code, runner.vdd, "xcore.", offsets))
     plain = "\n".join([f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring, pfd_reset("xcore.xfront.")])
     starts = [("", plain, ""), ("_held", plain + "\n" + divider_start(runner), ""), ("_joined", None, " uic")]
     if state:
@@ -293,8 +325,8 @@ def core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, e
             continue
         try:
             if start is None:
-                start = joined_start(runner, code, v, cp_en, name + tag, state)
-            body = CORE_BODY.format(controls=controls(runner, code, cp_en=cp_en), reference=reference_text, stop=stop,
+                start = joined_start(runner, code, icode, v, cp_en, name + tag, state, offsets)
+            body = CORE_BODY.format(controls=controls(runner, code, icode, cp_en=cp_en), reference=reference_text, stop=stop,
                                     name=name + tag, options=OPTIONS, start=start, uic=uic,
                                     extra=extra)
             done = ladder(runner, name + tag, body, CORE_INCLUDES, steps)
@@ -310,7 +342,8 @@ def core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, e
 
 FREE_NS = 6.0  # run B's free pass: two divided edges and about 25 ring periods after the first nanosecond
 FREE_LONG_NS = 10.0  # a pass whose divider started late (one edge in 6 ns): two full divided periods more
-STATE_AFTER_EDGE = 0.5e-9  # run B starts from the free pass's state this long after its first full divided edge
+FIRST_NS = 3.5  # the first free pass, for the ring's frequency alone: 12 periods after the first nanosecond
+STATE_BEFORE_EDGE = 1.0e-9  # run B starts from the free pass's state this long before its second divided edge
 
 
 def state_nodes(runner):
@@ -324,47 +357,56 @@ def state_nodes(runner):
     return nodes + inner_nodes(parts, "mmd", "xcore.xmmd.") + ["xcore.outp", "xcore.outn", "clk_out", "fb"]
 
 
-def free_pass(runner, code, v, name, cp_en=0, stop_ns=FREE_NS):
+def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=FREE_NS, offsets=None, state=True):
     """One free-running pass of the transistor core (pump off, no reference edges, vctrl held by the
-    filter at v). Returns (its ring frequency, its divided edges after 0.5 ns, the state of its ring,
-    buffer and divider 0.5 ns after the first of those edges, the run's name). A pass whose divider
-    gave one edge in FREE_NS (it started late in its count) runs again, FREE_LONG_NS long."""
-    nodes = state_nodes(runner)
+    filter at v), the bank's off units at their settled offsets. Returns (its ring frequency, its
+    divided edges after 0.5 ns, the time and the state of its ring, buffer and divider STATE_BEFORE_EDGE
+    before the second of those edges, the run's name); with state False only the frequency and the run's
+    name are filled in. A pass whose divider gave one edge in FREE_NS (it started late in its count) runs
+    again, FREE_LONG_NS long."""
+    nodes = state_nodes(runner) if state else []
     extra = "\n".join(f"wrdata {name}_state{k // 40}.txt " + " ".join(f"v({node})" for node in nodes[k:k + 40])
                       for k in range(0, len(nodes), 40))
-    done, t, (_, fb, _v, _vz, clk, _i) = core_run(runner, name, code, v, "vrq ref_in 0 0", stop_ns * 1e-9, cp_en=cp_en,
-                                                  extra=extra, steps=FREE_STEPS)
-    edges = rises(t, fb, runner.vdd / 2)
-    edges = edges[edges > 0.5e-9]
+    done, t, (_, fb, _v, _vz, clk, _i) = core_run(runner, name, code, icode, v, "vrq ref_in 0 0", stop_ns * 1e-9, cp_en=cp_en,
+                                                  extra=extra, steps=FREE_STEPS, offsets=offsets)
     ticks = rises(t, clk, runner.vdd / 2)
     ticks = ticks[ticks > 1.0e-9]
-    if len(edges) < 2 and len(ticks) >= 10 and stop_ns < FREE_LONG_NS:
+    if len(ticks) < 10:
+        raise Failed(f"run {done}: the transistor ring gave too few edges free-running")
+    f = (len(ticks) - 1) / (ticks[-1] - ticks[0])
+    if not state:
+        return f, None, None, None, done
+    edges = rises(t, fb, runner.vdd / 2)
+    edges = edges[edges > 0.5e-9]
+    if len(edges) < 2 and stop_ns < FREE_LONG_NS:
         print(f"run {done} gave {len(edges)} divided edge(s) in {stop_ns:g} ns; again, {FREE_LONG_NS:g} ns long")
-        return free_pass(runner, code, v, name, cp_en, FREE_LONG_NS)
-    if len(edges) < 2 or len(ticks) < 10:
-        raise Failed(f"run {done}: the transistor ring and divider gave too few edges free-running")
-    at = edges[0] + STATE_AFTER_EDGE
-    state = {}
+        return free_pass(runner, code, icode, v, name, cp_en, FREE_LONG_NS, offsets)
+    if len(edges) < 2:
+        raise Failed(f"run {done}: the transistor divider gave too few edges free-running")
+    at = edges[1] - STATE_BEFORE_EDGE
+    if at <= edges[0]:
+        raise Failed(f"run {done}: divided edges {edges[0] * 1e9:.3f} and {edges[1] * 1e9:.3f} ns are too close")
+    found = {}
     for k in range(0, len(nodes), 40):  # each file written last by the rung that ended well
         ts, columns = wrdata(runner.dir / f"{name}_state{k // 40}.txt", len(nodes[k:k + 40]))
-        state.update({node: float(np.interp(at, ts, column)) for node, column in zip(nodes[k:k + 40], columns)})
-    return (len(ticks) - 1) / (ticks[-1] - ticks[0]), edges, at, state, done
+        found.update({node: float(np.interp(at, ts, column)) for node, column in zip(nodes[k:k + 40], columns)})
+    return f, edges, at, found, done
 
 
-def free_run(runner, code, v, fit, cp_en=0):
+def free_run(runner, code, icode, v, fit, cp_en=0, offsets=None):
     """Run B's two free-running passes: the transistor core with its pump off and no reference edges.
     The first, at run A's vctrl, gives the ring's own frequency in the core (loaded and fed a little
     differently from its bench, doc/notes/loop-free-run.md); vctrl moves by the fitted slope towards N
     fref, and the second pass there gives the core's own slope, by which vctrl takes its last move (one
     pass left run B 0.18 % off frequency at ss, doc/notes/loop-run-b-divider-edge.md). Run B starts from
-    the second pass's state of the ring, buffer and divider half a nanosecond after its first full divided
-    edge: a divider started from 0 V gives an early edge that fires the pump's dn before the first
-    reference edge. The pass's next divided edge, rescaled to the last frequency, gives the phase to start
-    the reference at. Returns (vctrl, the first divided edge expected in run B, the first pass's ring
-    frequency, the state)."""
-    f1, _, _, _, done1 = free_pass(runner, code, v, "free", cp_en)
+    the second pass's state of the ring, buffer and divider a nanosecond before its second divided edge:
+    the divider is then mid-count and its next edge a true one (a divider started from 0 V gives an early
+    edge that fires the pump's dn before the first reference edge). That edge, rescaled to the last
+    frequency, gives the phase to start the reference at. Returns (vctrl, the first divided edge
+    expected in run B, the first pass's ring frequency, the state)."""
+    f1, _, _, _, done1 = free_pass(runner, code, icode, v, "free", cp_en, FIRST_NS, offsets, state=False)
     v2 = float(np.clip(v + (F_TARGET - f1) / cubic_slope(fit, v), *WINDOW))
-    f2, edges, at, state, done2 = free_pass(runner, code, v2, "free2", cp_en)
+    f2, edges, at, state, done2 = free_pass(runner, code, icode, v2, "free2", cp_en, offsets=offsets)
     slope = (f2 - f1) / (v2 - v) if abs(v2 - v) > 1e-4 else cubic_slope(fit, v2)
     if not slope > 0:
         raise Failed(f"runs {done1} and {done2}: the core's ring did not speed up with vctrl ({f1 / 1e9:.4f} GHz at "
@@ -380,14 +422,14 @@ def free_run(runner, code, v, fit, cp_en=0):
 STEP_EDGE_B = 4  # run B steps after its fourth reference edge
 
 
-def transistor_run(runner, code, v, fit, spe, cycles=10, step_edge=STEP_EDGE_B, cp_en=1):
+def transistor_run(runner, code, icode, v, fit, spe, cycles=10, step_edge=STEP_EDGE_B, cp_en=1, offsets=None):
     """Run B (DR-11): ten reference cycles on transistors alone, started in lock (the ring and divider
     from the free pass's state, the reference's first edge where the pass puts the next divided edge,
-    less run A's mean error), with the 100 ps step after `step_edge` edges. Returns its figures."""
-    v, edge, f_free, state = free_run(runner, code, v, fit)
+    less run A's static error spe), with the 100 ps step after `step_edge` edges. Returns its figures."""
+    v, edge, f_free, state = free_run(runner, code, icode, v, fit, offsets=offsets)
     start = edge - spe  # the reference edge that the divided edge would meet in lock
     stop = start + cycles * 4e-9 + 0.5e-9
-    done, t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "transistor", code, v,
+    done, t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "transistor", code, icode, v,
                                                         reference(start, STEP_PS * 1e-12, step_edge), stop, cp_en=cp_en,
                                                         state=state)
     fig = step_figures(t, ref, fb, vz, runner.vdd, step_edge, start)
@@ -398,6 +440,85 @@ def transistor_run(runner, code, v, fit, spe, cycles=10, step_edge=STEP_EDGE_B, 
     window = (t >= t_ref[0]) & (t <= t_ref[step_edge - 1])
     power = float(np.trapezoid(-isup[window], t[window]) / (t[window][-1] - t[window][0]) * runner.vdd)
     return dict(fig, counts=counts, power=power, v=v, f_free=f_free, t=t, vctrl=vctrl, run=done)
+
+
+BANK_PROBE_NS = 3.0      # each run of the ring alone that sizes the bank's drift
+BANK_PROBE_V = -0.08     # the second run's offset of every off unit from its ring node
+
+
+def bank_drift(runner, code, v, offsets, name):
+    """{unit: V/s}: how fast each unit of bank xk1a that band `code` leaves off drifts against its ring
+    node r1p, in one run of the ring alone at vctrl v (hold low, as in lock) started with those units
+    at `offsets` from it: a straight line through the unit's offset averaged over each whole period
+    after the first."""
+    units = list(range(code + 1, BANDS))
+    bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
+    vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(bias_point(runner))
+    body = RING_BODY.format(vctrl=v, bands=bands, options=OPTIONS, vpb=vpb, hold=0,
+                            start=ic_lines(start_levels(code, runner.vdd, offsets=offsets)))
+    body += f"""
+.tran 4p {BANK_PROBE_NS}n 0 4p
+.control
+run
+wrdata {name}.txt v(outp) v(outn) v(xvco.r1p) {" ".join(f"v(xvco.xk1a.x{unit})" for unit in units)}
+.endc
+"""
+    runner.run(name, body)
+    t, (outp, outn, ring, *switches) = wrdata(runner.dir / f"{name}.txt", 3 + len(units))
+    edges = rises(t, outp - outn, 0.0)
+    if len(edges) < 5:
+        raise Failed(f"run {name}: the ring gave {len(edges)} periods in {BANK_PROBE_NS:g} ns")
+    middles = 0.5 * (edges[1:-1] + edges[2:])
+    drift = {}
+    for unit, x in zip(units, switches):
+        means = []
+        for start, end in zip(edges[1:-1], edges[2:]):
+            inside = (t >= start) & (t <= end)
+            means.append(np.trapezoid(x[inside] - ring[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+        drift[unit] = float(np.polyfit(middles, means, 1)[0])
+    return drift
+
+
+def settled_offsets(samples, probe=BANK_PROBE_V):
+    """{unit: V}: where each unit's drift crosses zero, from samples [(offsets {unit: V, none given is 0},
+    drifts {unit: V/s}), ...]: on the line through the two samples nearest zero drift on either side of
+    it, or, with all on one side, through the two nearest; held within 0 and 1.5 probe. A unit with an
+    unreadable drift, or whose drift does not rise towards the more negative offset, keeps no offset."""
+    found = {}
+    for unit in samples[0][1]:
+        points = sorted(((offsets or {}).get(unit, 0.0), drifts[unit]) for offsets, drifts in samples)
+        values = np.array(points)
+        if not np.all(np.isfinite(values)) or not values[0, 1] > values[-1, 1]:
+            found[unit] = 0.0
+            continue
+        below = [p for p in points if p[1] > 0]  # offsets under the root: the node is pumped up
+        above = [p for p in points if p[1] <= 0]
+        if below and above:
+            pair = [min(below, key=lambda p: p[1]), max(above, key=lambda p: p[1])]
+        else:
+            pair = sorted(points, key=lambda p: abs(p[1]))[:2]
+        (v0, d0), (v1, d1) = pair
+        root = v0 - d0 * (v1 - v0) / (d1 - d0) if d1 != d0 else v0
+        found[unit] = float(np.clip(root, 1.5 * probe, 0.0))
+    return found
+
+
+def bank_offsets(runner, code, v):
+    """{unit: V}: the offset from its ring node at which each off unit of the band bank stops drifting.
+    Started level with its ring node, the unit's switch node is pumped down through the off switch until
+    it dips just below ground in each cycle; at ss, 125 C that takes some 30 ns, over which the ring
+    speeds up by 0.08 %, so run B, started from a younger ring, ran ahead before its step (DR-21,
+    doc/notes/loop-run-b-bank-drift.md). Short runs of the ring alone at no offset and at BANK_PROBE_V
+    give each unit's drift, a third at the offset where the line through them crosses zero, and the
+    offset is that crossing again, between the nearest samples (the drift bends with the offset)."""
+    if code >= BANDS - 1:
+        return {}
+    samples = [(None, bank_drift(runner, code, v, None, "bank_drift0"))]
+    probe = {unit: BANK_PROBE_V for unit in samples[0][1]}
+    samples.append((probe, bank_drift(runner, code, v, probe, "bank_drift1")))
+    first = settled_offsets(samples)
+    samples.append((first, bank_drift(runner, code, v, first, "bank_drift2")))
+    return settled_offsets(samples)
 
 
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$", re.I)
@@ -449,7 +570,7 @@ def filter_values(runner):
     return values["R1"], values["C1"], values["C2"]
 
 
-def step_agreement(runner, a, kv, v_lock, icode=ICP_CODE):
+def step_agreement(runner, a, kv, v_lock, icode):
     """Run A's phase error after the step, edge by edge, against model/loop.py's response to the same
     step: the loop at the corner's measured Kv at the lock point, the pump's Icp at the code used
     (pump.icp, an operating point at the lock vctrl) and R, C1, C2 of the netlist at the corner.
@@ -484,6 +605,8 @@ def loop_bench(runner, cp_en=1):
           f"from the ring measured at this corner")
     emit("v_hold_v", v_hold, "hold's real level of vctrl (cp's A3, operating point): where the search counts")
     emit("preset_band", code, "found by this bench's own binary search of the transistor ring at hold's level")
+    icode = pump_code(code)
+    emit("icode", icode, f"pump code for N = {N_LOOP} in band {code}, the logic's table (rtl/ocaclk7_tables.svh)")
     emit("search_f_ghz", searched[code] / 1e9, "the found band's ring at hold's level")
     emit("preset_vctrl_v", v_lock, "where the fitted transistor tuning curve gives 5 GHz")
     emit("window_margin_low_mv", (v_lock - WINDOW[0]) * 1e3, "lock vctrl above the window's bottom, 0.20 V")
@@ -492,7 +615,13 @@ def loop_bench(runner, cp_en=1):
     emit("kv_ghz_per_v", kv / 1e9, "the ring's gain at the preset, from the same fit")
     emit("kvf_per_v", kv / F_TARGET, "Kv/f at the preset")
 
-    t, ref, fb, vctrl, vz = settling_run(runner, fit, v_lock, cp_en=cp_en)
+    offsets = bank_offsets(runner, code, v_lock)
+    print("bank offsets, V, by unit: " + " ".join(f"{unit}:{volts:+.4f}" for unit, volts in offsets.items()))
+    if offsets:
+        emit("bank_offset_mv", 1e3 * float(np.mean(list(offsets.values()))),
+             "the off units' settled offset from their ring node, mean over units (bank_offsets)")
+
+    t, ref, fb, vctrl, vz = settling_run(runner, fit, v_lock, icode, cp_en=cp_en)
     locked_a, mean, spread, move, t_ref, errors = lock_figures(runner, t, ref, fb, vctrl)
     a = step_figures(t, ref, fb, vz, runner.vdd, STEP_EDGE_A)
     np.savetxt(runner.dir / "settle_errors.csv", np.column_stack([a["t_ref"], a["errors"]]), delimiter=",",
@@ -501,12 +630,16 @@ def loop_bench(runner, cp_en=1):
           f"this corner; PFD cleared at the start; step after edge {STEP_EDGE_A}, {SETTLE_NS} ns")
     emit("settle_spread_ps", spread * 1e12, "run A: largest phase error off its mean, last 40 cycles")
     emit("settle_vctrl_move_mv", move * 1e3, "run A: vctrl's movement over the last 40 cycles")
-    emit("spe_ps", abs(mean) * 1e12, "run A: magnitude of the mean phase error at the PFD inputs in lock")
+    spe, drift = static_error(a)
+    emit("spe_ps", abs(spe) * 1e12, f"run A: magnitude of the mean phase error at the PFD inputs in lock, the {SPE_EDGES} edges "
+         "before the step")
+    emit("spe_drift_ps", drift * 1e12, f"run A: how far the error moves over those edges (settled: at most {SPE_SETTLED_PS:g})")
+    emit("settle_tail_mean_ps", mean * 1e12, "run A: mean phase error over the last 40 cycles, the step's tail in it")
     emit("settle_err_after_step_ps", a["errors"][STEP_EDGE_A] * 1e12, "run A: fb minus ref at the first delayed edge")
-    v_locked = float(np.interp(t_ref[-1] - 0.5e-9, t, vz))
+    v_locked = float(a["vz_before"][STEP_EDGE_A])
 
-    b = transistor_run(runner, code, v_locked, fit, mean, cp_en=cp_en)
-    got = lock_test(a, b, locked_a, b["counts"])
+    b = transistor_run(runner, code, icode, v_locked, fit, spe, cp_en=cp_en, offsets=offsets)
+    got = lock_test(a, b, locked_a, b["counts"], spe)
     emit("settle_correction_pct", 100 * got["corr_a"] / (STEP_PS * 1e-12),
          f"run A: the step taken back, last 40 cycles' mean less the first delayed edge (lock needs >= {100 * CORRECTION_A:g})")
     emit("settle_locked", int(got["settle_locked"]), "run A: spread, vctrl and correction")
@@ -517,10 +650,12 @@ def loop_bench(runner, cp_en=1):
     emit("tran_count_min", min(b["counts"]), "run B: output clocks per divided period, least")
     emit("tran_count_max", max(b["counts"]), "run B: output clocks per divided period, greatest")
     emit("tran_start_err_ps", got["start_err"] * 1e12,
-         f"run B: largest fb minus ref before the step, less run A's mean (in lock: <= {START_TOLERANCE_PS:g})")
-    emit("tran_err_after_step_ps", (b["errors"][STEP_EDGE_B] - got["mean_a"]) * 1e12,
-         "run B: fb minus ref at the first delayed edge, less run A's mean")
-    emit("tran_err_end_ps", (b["errors"][-1] - got["mean_a"]) * 1e12, "run B: the same at its last edge")
+         f"run B: largest fb minus ref before the step, less run A's static error (in lock: <= {START_TOLERANCE_PS:g})")
+    emit("tran_drift_ps", (b["errors"][STEP_EDGE_B - 1] - b["errors"][0]) * 1e12,
+         "run B: fb minus ref at the last edge before the step less at the first (steady: near 0)")
+    emit("tran_err_after_step_ps", (b["errors"][STEP_EDGE_B] - spe) * 1e12,
+         "run B: fb minus ref at the first delayed edge, less run A's static error")
+    emit("tran_err_end_ps", (b["errors"][-1] - spe) * 1e12, "run B: the same at its last edge")
     emit("tran_correction_ps", got["corr_b"] * 1e12, f"run B: the error taken back over its {got['edges_b']} edges from the step")
     emit("settle_correction_same_ps", got["corr_a_same"] * 1e12, "run A: the same over the same edges after its step")
     emit("tran_dvz_mv", got["dvz_b"] * 1e3, "run B: the integrating capacitor's move over those edges (down is right)")
@@ -531,12 +666,12 @@ def loop_bench(runner, cp_en=1):
     emit("locked", int(got["locked"]), "run A locked with >= 75 % of the step corrected; run B started in lock, "
          "counts 20, corrects and moves C1 at least half as much as run A over the same edges")
 
-    pct, p, (i_up, i_dn), baseline, model = step_agreement(runner, a, kv, v_lock)
+    pct, p, (i_up, i_dn), baseline, model = step_agreement(runner, a, kv, v_lock, icode)
     np.savetxt(runner.dir / "step_compare.csv",
                np.column_stack([a["t_ref"][STEP_EDGE_A:], a["errors"][STEP_EDGE_A:] - baseline, model]), delimiter=",",
                header="t_ref_s,run_A_fb_minus_ref_less_before_s,loop_py_s")
     print(f"step agreement: run A against model/loop.py with Kv {p.kv / 1e9:.4f} GHz/V, Icp {p.icp * 1e6:.3f} uA "
-          f"(up {i_up * 1e6:.3f}, dn {i_dn * 1e6:.3f}, code {ICP_CODE}), R {p.r:.0f} Ohm, C1 {p.c1 * 1e12:.3f} pF, "
+          f"(up {i_up * 1e6:.3f}, dn {i_dn * 1e6:.3f}, code {icode}), R {p.r:.0f} Ohm, C1 {p.c1 * 1e12:.3f} pF, "
           f"C2 {p.c2 * 1e12:.4f} pF; run A's error before the step {baseline * 1e12:.2f} ps")
     emit("step_err_pct", pct, "run A against model/loop.py: largest edge-by-edge difference after the step, share of the step")
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
@@ -555,9 +690,11 @@ def loop_full(runner, cycles=150, step_edge=10):
     code, searched = find_band(runner, F_TARGET)
     points = np.linspace(WINDOW[0], WINDOW[1], 4)
     fit = cubic_through(points, ring_sweep(runner, code, points, "fit", guess=0.75 * searched[code]))
-    v, edge, _, state = free_run(runner, code, solve(fit, F_TARGET), fit)
+    icode = pump_code(code)
+    v_lock = solve(fit, F_TARGET)
+    v, edge, _, state = free_run(runner, code, icode, v_lock, fit, offsets=bank_offsets(runner, code, v_lock))
     start = time.time()
-    done, t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "full", code, v, reference(edge, STEP_PS * 1e-12, step_edge),
+    done, t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "full", code, icode, v, reference(edge, STEP_PS * 1e-12, step_edge),
                                                         edge + cycles * 4e-9, state=state)
     locked, mean, spread, move, t_ref, errors = lock_figures(runner, t, ref, fb, vctrl)
     print("the whole transistor loop: every block on transistors, 100 ps step after edge 10")

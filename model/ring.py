@@ -77,16 +77,18 @@ CYCLES = 4         # periods timed a point: a noiseless run needs no averaging
 STEPS = (4e-12, 2e-12, 1e-12)  # largest steps: 4 ps (50 a period at 5 GHz), the ladder behind it
 
 
-def start_levels(code, vdd, prefix=""):
+def start_levels(code, vdd, prefix="", offsets=None):
     """{node: volts} that start the ring inside its cycle at band `code`: the ring's six nodes from
     SNAPSHOT, and each unit of the bank that the code leaves off (units code+1..15) with its switch
     node at its ring node's level, so its capacitor starts with no charge, as it runs (a start from
-    the balanced operating point leaves those nodes at 0 V, and they pump up over nanoseconds).
+    the balanced operating point leaves those nodes at 0 V, and they pump up over nanoseconds), or
+    offsets[unit] volts from it where given (the loop bench's settled offsets, loopruns.bank_offsets).
     prefix names the instance that holds the ring's outputs and xvco (\"xcore.\" in the core)."""
     level = {prefix + node: part * VRING_OF_VDD * vdd for node, part in SNAPSHOT.items()}
     found = dict(level)
     for node, bank in BANK.items():
-        found.update({f"{prefix}xvco.{bank}.x{unit}": level[prefix + node] for unit in range(code + 1, BANDS)})
+        found.update({f"{prefix}xvco.{bank}.x{unit}": level[prefix + node] + (offsets or {}).get(unit, 0.0)
+                      for unit in range(code + 1, BANDS)})
     return found
 
 

@@ -140,10 +140,34 @@ def test_divider_limit_bisects_to_within_three_percent(monkeypatch):
 
 def test_controls_program_the_divider_for_each_n():
     for n, ext, program in ((12, 0, 4), (15, 0, 7), (16, 1, 0), (20, 1, 4)):
-        text = loopruns.controls(None, 3, n=n)
+        text = loopruns.controls(None, 3, 37, n=n)
         assert f"vext ext 0 {{{ext}*vdd}}" in text
         for bit in range(4):
             assert f"vp{bit} p{bit} 0 {{{(program >> bit) & 1}*vdd}}" in text
+        for bit in range(6):
+            assert f"vi{bit} i{bit} 0 {{{(37 >> bit) & 1}*vdd}}" in text
+
+
+def made_up_table(path, entries):
+    """The logic's table as rtl/ocaclk7_tables.svh has it, with some entries changed: {(n, band): code}."""
+    text = (ROOT / "rtl" / "ocaclk7_tables.svh").read_text()
+    for (n, band), code in entries.items():
+        text, count = re.subn(rf"\{{5'd{n}, 4'd{band}\}}: code = 6'd\d+;", f"{{5'd{n}, 4'd{band}}}: code = 6'd{code};", text)
+        assert count == 1
+    path.write_text(text)
+    return path
+
+
+def test_pump_code_is_the_tables_entry_for_n_20_and_the_band(tmp_path):
+    table = made_up_table(tmp_path / "tables.svh", {(20, 6): 41, (20, 7): 9, (19, 6): 55})
+    assert loopruns.pump_code(6, path=table) == 41
+    assert loopruns.pump_code(7, path=table) == 9
+    assert loopruns.pump_code(6, n=19, path=table) == 55
+    garbled = tmp_path / "garbled.svh"
+    garbled.write_text(table.read_text().replace("{5'd20, 4'd6}: code = 6'd41;", "{5'd20, 4'd6}: code = 41;"))
+    for path in (garbled, tmp_path / "missing.svh"):
+        with pytest.raises(spice.Failed):
+            loopruns.pump_code(6, path=path)
 
 
 def test_mismatch_offsets_every_transistor_and_only_them():
@@ -200,7 +224,9 @@ def runner_in(folder):
 def fake_core(monkeypatch, tmp_path, nodes, wave):
     """Put a made-up core in place of loopruns.core_run: wave(name, v, stop, extra) gives (t, fb, clk,
     the state file's columns) for each run. Returns the runner to hand to the loop's runs."""
-    def fake_core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, extra="", steps=()):
+    def fake_core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=None, extra="", steps=(),
+                      offsets=None):
+        assert offsets == {14: -0.05, 15: -0.06}
         t, fb, clk, state_columns = wave(name, v, stop, extra)
         np.savetxt(runner.dir / f"{name}_state0.txt", state_columns)
         return name, t, [fb, fb, fb, fb, clk, fb]
@@ -213,8 +239,9 @@ def fake_core(monkeypatch, tmp_path, nodes, wave):
 def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch, tmp_path):
     # A core ring 0.65 % slow at the fitted vctrl, and with a slope 20 % above the fit's: the first pass
     # moves vctrl up by the fit's slope, the second finds the core's own slope, and vctrl lands where the
-    # core gives N fref. The time to the next divided edge is rescaled to that frequency, and the state
-    # handed on is the second pass's, half a nanosecond after its first divided edge.
+    # core gives N fref. The first pass is short and writes no state; the time to the next divided edge
+    # is rescaled to the last frequency, and the state handed on is the second pass's, a nanosecond before
+    # its second divided edge.
     fit = np.array([5e9, 4.8e9, 0, 0])
     nodes = ["xcore.xvco.a", "fb", "clk_out"]
 
@@ -226,19 +253,22 @@ def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch, tmp_p
         t = np.linspace(0, stop, 400001)
         clk = 0.35 + 0.35 * np.sin(2 * np.pi * f_ring * t)
         fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1.3e-9) * f_ring / spice.N_LOOP)
-        assert f"wrdata {name}_state0.txt v(xcore.xvco.a) v(fb) v(clk_out)" in extra
+        assert (f"wrdata {name}_state0.txt v(xcore.xvco.a) v(fb) v(clk_out)" in extra) == (name == "free2")
+        stops.append(stop)
         marker = 1e9 * t if name == "free2" else 0 * t
         return t, fb, clk, np.column_stack([t, marker, t, fb, t, clk])  # wrdata's columns
 
+    stops = []
     runner = fake_core(monkeypatch, tmp_path, nodes, wave)
-    v, edge, f_free, state = loopruns.free_run(runner, 5, spice.V_MID, fit)
+    v, edge, f_free, state = loopruns.free_run(runner, 5, 18, spice.V_MID, fit, offsets={14: -0.05, 15: -0.06})
+    assert stops == [pytest.approx(3.5e-9), pytest.approx(6e-9)]
     assert v > spice.V_MID
     assert f_free == pytest.approx(0.9935 * 5e9, rel=1e-4)
     assert core(v) == pytest.approx(spice.F_TARGET, rel=2e-4)
     v2 = spice.V_MID + (spice.F_TARGET - 0.9935 * 5e9) / 4.8e9  # where the second pass ran
     period = spice.N_LOOP / core(v2)  # its divided period
-    assert state["xcore.xvco.a"] == pytest.approx((1.3e-9 + 0.5e-9) * 1e9, rel=1e-4)  # the second pass's state
-    assert edge == pytest.approx((period - 0.5e-9) * core(v2) / spice.F_TARGET, rel=1e-3)
+    assert state["xcore.xvco.a"] == pytest.approx((1.3e-9 + period - 1e-9) * 1e9, rel=1e-4)  # the second pass's state
+    assert edge == pytest.approx(1e-9 * core(v2) / spice.F_TARGET, rel=1e-3)
     assert set(state) == set(nodes)
 
 
@@ -256,7 +286,7 @@ def test_free_pass_runs_again_longer_when_the_divider_started_late(monkeypatch, 
         return t, fb, clk, np.column_stack([t, t])
 
     runner = fake_core(monkeypatch, tmp_path, ["xcore.xvco.a"], late)
-    f, edges, at, state, done = loopruns.free_pass(runner, 5, 0.3, "free")
+    f, edges, at, state, done = loopruns.free_pass(runner, 5, 18, 0.3, "free", offsets={14: -0.05, 15: -0.06})
     assert stops == [pytest.approx(6e-9), pytest.approx(10e-9)]
     assert len(edges) >= 2 and edges[1] - edges[0] == pytest.approx(4e-9, rel=1e-3)
     assert f == pytest.approx(5e9, rel=1e-3)
@@ -267,7 +297,58 @@ def test_free_pass_runs_again_longer_when_the_divider_started_late(monkeypatch, 
 
     runner = fake_core(monkeypatch, tmp_path, ["xcore.xvco.a"], dead)
     with pytest.raises(loopruns.Failed):
-        loopruns.free_pass(runner, 5, 0.3, "free")
+        loopruns.free_pass(runner, 5, 18, 0.3, "free", offsets={14: -0.05, 15: -0.06})
+
+
+def test_settled_offsets_cross_zero_between_the_runs():
+    # a unit drifting down 4 mV/ns at no offset and up 2 mV/ns at -80 mV stops at -53.3 mV; one with
+    # the two drifts swapped, barely moving either way, or unreadable keeps no offset; a root far out is
+    # held at -120 mV
+    got = loopruns.settled_offsets([(None, {3: -4e6, 4: 2e6, 5: 0.0, 6: float("nan"), 7: -4e6}),
+                                    ({u: -0.08 for u in range(3, 8)}, {3: 2e6, 4: -4e6, 5: 0.0, 6: 1e6, 7: -3.9e6})])
+    assert got[3] == pytest.approx(-0.08 * 4 / 6)
+    assert got[4] == got[5] == got[6] == 0.0
+    assert got[7] == pytest.approx(-0.12)
+
+
+def test_settled_offsets_refine_a_bent_drift_with_a_third_run():
+    # a drift that bends with the offset as the runs' do (-2.6 mV/ns at no offset, +1 mV/ns at -80 mV,
+    # root -65 mV): the first crossing misses it by 6.6 mV, the third run's sample brings it within half
+    # a millivolt, and the order of the samples does not matter
+    def drift(x):
+        return -6e7 * (x + 0.065) + 3e8 * (x + 0.065) ** 2
+
+    samples = [(None, {2: drift(0.0)}), ({2: -0.08}, {2: drift(-0.08)})]
+    first = loopruns.settled_offsets(samples)[2]
+    assert first == pytest.approx(-0.0584, abs=2e-4)
+    samples.append(({2: first}, {2: drift(first)}))
+    assert loopruns.settled_offsets(samples)[2] == pytest.approx(-0.065, abs=5e-4)
+    assert loopruns.settled_offsets(samples[::-1])[2] == pytest.approx(-0.065, abs=5e-4)
+
+
+def test_bank_drift_reads_each_units_drift_against_its_ring_node(monkeypatch, tmp_path):
+    # a made-up ring at 5 GHz whose off units 14 and 15 drift at -3 and +1.5 mV/ns against r1p; too few
+    # periods fail
+    runs = []
+
+    def fake_run(name, body, includes=(), cells=None):
+        runs.append(body)
+        stop = 3e-9 if "fail" not in name else 0.5e-9
+        t = np.linspace(0, stop, 30001)
+        ring = 0.2 + 0.2 * np.sin(2 * np.pi * 5e9 * t)
+        columns = [ring, 0.4 - ring, ring, ring - 0.02 - 3e6 * t, ring + 0.01 + 1.5e6 * t]
+        np.savetxt(runner.dir / f"{name}.txt", np.column_stack([c for column in columns for c in (t, column)]))
+        return ""
+
+    runner = runner_in(tmp_path)
+    runner.vpb = 0.36
+    runner.run = fake_run
+    drift = loopruns.bank_drift(runner, 13, 0.33, {14: -0.02, 15: 0.01}, "probe")
+    assert set(drift) == {14, 15}
+    assert drift[14] == pytest.approx(-3e6, rel=1e-3) and drift[15] == pytest.approx(1.5e6, rel=1e-3)
+    assert "v(xvco.xk1a.x14)=" in runs[0] and "wrdata probe.txt v(outp) v(outn) v(xvco.r1p) v(xvco.xk1a.x14) v(xvco.xk1a.x15)" in runs[0]
+    with pytest.raises(spice.Failed):
+        loopruns.bank_drift(runner, 13, 0.33, None, "probe_fail")
 
 
 def test_settling_run_takes_a_shunt_when_its_operating_point_fails(monkeypatch, tmp_path):
@@ -285,8 +366,8 @@ def test_settling_run_takes_a_shunt_when_its_operating_point_fails(monkeypatch, 
 
     Runner = runner_in(tmp_path)
     monkeypatch.setattr(loopruns, "ladder", fake_ladder)
-    monkeypatch.setattr(loopruns, "controls", lambda runner, code, cp_en=1: "")
-    t, ref, fb, vctrl, vz = loopruns.settling_run(Runner, [5e9, 4.8e9, 0, 0], 0.3)
+    monkeypatch.setattr(loopruns, "controls", lambda runner, code, icode, cp_en=1: "")
+    t, ref, fb, vctrl, vz = loopruns.settling_run(Runner, [5e9, 4.8e9, 0, 0], 0.3, 18)
     assert seen == [("settle", False, True), ("settle_shunt", True, True)] and len(t) == 11
 
     def aborting_ladder(runner, name, body, includes, steps):
@@ -294,7 +375,7 @@ def test_settling_run_takes_a_shunt_when_its_operating_point_fails(monkeypatch, 
 
     monkeypatch.setattr(loopruns, "ladder", aborting_ladder)
     with pytest.raises(loopruns.Failed):
-        loopruns.settling_run(Runner, [5e9, 4.8e9, 0, 0], 0.3)
+        loopruns.settling_run(Runner, [5e9, 4.8e9, 0, 0], 0.3, 18)
 
 
 # ---- The lock test over runs A and B (DR-14, DR-17) ---------------------------------------------------
@@ -324,7 +405,7 @@ def working_b(pump=1.0, start_ps=3.0, vz_sign=1.0):
 
 
 def test_lock_test_passes_a_working_loop():
-    got = loopruns.lock_test(working_a(), working_b(), True, [20] * 9)
+    got = loopruns.lock_test(working_a(), working_b(), True, [20] * 9, 3e-12)
     assert got["locked"] and got["settle_locked"] and got["corr_ok"] and got["dvz_ok"]
     assert got["corr_a"] == pytest.approx(100e-12, rel=1e-3)
     assert got["edges_b"] == 7 and got["corr_b"] == pytest.approx(got["corr_a_same"], rel=1e-9)
@@ -333,29 +414,52 @@ def test_lock_test_passes_a_working_loop():
 def test_lock_test_fails_a_dead_pump():
     # DR-17: with the pump dead, run A stays 100 ps off after the step yet its spread and vctrl are
     # quiet (a_locked True); the correction test must still read locked = 0.
-    got = loopruns.lock_test(working_a(pump=0), working_b(pump=0), True, [20] * 9)
+    got = loopruns.lock_test(working_a(pump=0), working_b(pump=0), True, [20] * 9, 3e-12)
     assert not got["locked"] and not got["settle_locked"]
     assert got["corr_a"] == pytest.approx(0.0, abs=1e-15)
 
 
 def test_lock_test_fails_a_run_b_that_corrects_too_little_or_the_wrong_way():
     a = working_a()
-    slow = loopruns.lock_test(a, working_b(pump=0.3), True, [20] * 9)  # a third of run A's rate
+    slow = loopruns.lock_test(a, working_b(pump=0.3), True, [20] * 9, 3e-12)  # a third of run A's rate
     assert not slow["corr_ok"] and not slow["locked"]
-    wrong = loopruns.lock_test(a, working_b(vz_sign=-1.0), True, [20] * 9)  # C1 goes up
+    wrong = loopruns.lock_test(a, working_b(vz_sign=-1.0), True, [20] * 9, 3e-12)  # C1 goes up
     assert wrong["corr_ok"] and not wrong["dvz_ok"] and not wrong["locked"]
-    late = loopruns.lock_test(a, working_b(start_ps=30.0), True, [20] * 9)  # 27 ps off lock at the start
+    late = loopruns.lock_test(a, working_b(start_ps=30.0), True, [20] * 9, 3e-12)  # 27 ps off lock at the start
     assert not late["started_ok"] and not late["locked"]
-    miscount = loopruns.lock_test(a, working_b(), True, [20] * 8 + [21])
+    miscount = loopruns.lock_test(a, working_b(), True, [20] * 8 + [21], 3e-12)
     assert not miscount["count_ok"] and not miscount["locked"]
-    spread = loopruns.lock_test(a, working_b(), False, [20] * 9)  # run A's own spread or vctrl test failed
+    spread = loopruns.lock_test(a, working_b(), False, [20] * 9, 3e-12)  # run A's own spread or vctrl test failed
     assert not spread["locked"]
+
+
+def test_static_error_is_read_where_the_error_before_the_step_has_settled():
+    # 12 edges of 4 ps before the step, after a ramp: the mean is 4 ps whatever the ramp did; an error still
+    # rising 0.1 ps an edge over them, or a run with too few edges before its step, gives no figure.
+    settled = fake_run([0.0, 1.0, 2.0, 3.0] + [4.0] * 12 + [-96.0] * 5, [300.0] * 22, 16)
+    mean, drift = loopruns.static_error(settled)
+    assert mean == pytest.approx(4e-12) and drift == pytest.approx(0.0, abs=1e-16)
+    negative = fake_run([-7.0] * 12 + [-107.0] * 3, [300.0] * 16, 12)
+    assert loopruns.static_error(negative)[0] == pytest.approx(-7e-12)
+    rising = fake_run(list(4.0 + 0.1 * np.arange(16)) + [-96.0] * 5, [300.0] * 22, 16)
+    with pytest.raises(spice.Failed):
+        loopruns.static_error(rising)
+    assert loopruns.static_error(rising, settled_s=1.2e-12)[1] == pytest.approx(1.1e-12)
+    with pytest.raises(spice.Failed):
+        loopruns.static_error(fake_run([4.0] * 10 + [-96.0] * 5, [300.0] * 16, 10))
+
+
+def test_lock_test_holds_run_b_to_run_as_static_error():
+    # run B starts 3 ps late; against a static error of 3 ps it starts in lock, against 25 ps 22 ps off
+    assert loopruns.lock_test(working_a(), working_b(), True, [20] * 9, 3e-12)["started_ok"]
+    off = loopruns.lock_test(working_a(), working_b(), True, [20] * 9, 25e-12)
+    assert not off["started_ok"] and not off["locked"] and off["start_err"] == pytest.approx(22e-12, abs=1e-13)
 
 
 def test_lock_test_needs_the_edges_it_compares():
     short = fake_run([3.0] * 10 + [-97.0, -80.0], [300.0] * 13, 10)
     with pytest.raises(spice.Failed):
-        loopruns.lock_test(short, working_b(), True, [20] * 9)
+        loopruns.lock_test(short, working_b(), True, [20] * 9, 3e-12)
 
 
 def test_step_figures_reads_edges_and_capacitor_from_waveforms():
@@ -401,24 +505,43 @@ def test_spice_values_and_garbled_ones():
 
 def test_loop_bench_prints_lock_and_step_agreement(monkeypatch, tmp_path):
     # The loop bench end to end on made-up runs: a run A whose waveforms step and settle, a run B of
-    # hand-made figures; `locked` and `step_err_pct` come out, and a dead pump reads locked = 0.
+    # hand-made figures; `locked` and `step_err_pct` come out, and a dead pump reads locked = 0. The
+    # pump code printed and given to both runs and to the model is the made-up table's for band 5.
+    import icp_table
     import loop as loopmodel
     import pump
 
-    t = np.arange(0, 450e-9, 2e-12)
+    monkeypatch.setattr(icp_table, "OUT", made_up_table(tmp_path / "tables.svh", {(20, 5): 37, (20, 4): 11, (19, 5): 12}))
+
+    t = np.arange(0, 530e-9, 2e-12)
     ref = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1e-9) / 4e-9)
     for pumping, expected in ((True, 1), (False, 0)):
-        k_after = np.clip((t - 41e-9) / 4e-9, 0, None)
-        shift = np.where(t > 38e-9, -100e-12 * (np.exp(-k_after / 6) if pumping else 1.0), 0.0)
+        k_after = np.clip((t - 121e-9) / 4e-9, 0, None)
+        shift = np.where(t > 118e-9, -100e-12 * (np.exp(-k_after / 6) if pumping else 1.0), 0.0) + 2e-12
         fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1e-9 - shift) / 4e-9)
         vz = 0.3 - (2e-3 * (1 - np.exp(-k_after / 6)) if pumping else 0 * t)
         b = dict(working_b(pump=1.0 if pumping else 0.0), counts=[20] * 9, power=7e-4, v=0.3, f_free=5e9, run="transistor")
         monkeypatch.setattr(loopruns, "hold_level", lambda runner: 0.309)
         monkeypatch.setattr(loopruns, "find_band", lambda runner, target, v_search=None: (5, {5: 5.1e9}))
         monkeypatch.setattr(loopruns, "ring_sweep", lambda *a, **k: np.array([4.4e9, 4.8e9, 5.2e9, 5.6e9]))
-        monkeypatch.setattr(loopruns, "settling_run", lambda runner, fit, v, cp_en=1: (t, ref, fb, vz * 0 + v, vz))
-        monkeypatch.setattr(loopruns, "transistor_run", lambda *a, **k: b)
-        monkeypatch.setattr(pump, "icp", lambda runner, code, v, name=None: (22e-6, 22e-6))
+        monkeypatch.setattr(loopruns, "bank_offsets", lambda runner, code, v: {6: -0.05})
+        used = []
+
+        def settle(runner, fit, v, icode, cp_en=1):
+            used.append(icode)
+            return t, ref, fb, vz * 0 + v, vz
+
+        def transistor(runner, code, icode, *a, **k):
+            used.append(icode)
+            return b
+
+        def icp(runner, code, v, name=None):
+            used.append(code)
+            return 22e-6, 22e-6
+
+        monkeypatch.setattr(loopruns, "settling_run", settle)
+        monkeypatch.setattr(loopruns, "transistor_run", transistor)
+        monkeypatch.setattr(pump, "icp", icp)
 
         class Runner:
             vdd, seconds, dir = 0.7, {}, tmp_path
@@ -430,6 +553,8 @@ def test_loop_bench_prints_lock_and_step_agreement(monkeypatch, tmp_path):
         monkeypatch.setattr(loopruns, "emit", lambda name, value, note="": printed.append((name, value)))
         loopruns.loop_bench(Runner)
         got = dict(printed)
+        assert got["icode"] == 37 and used == [37, 37, 37]
+        assert got["spe_ps"] == pytest.approx(2.0, abs=0.05) and abs(got["spe_drift_ps"]) < 0.05
         assert got["locked"] == expected and got["settle_locked"] == expected
         assert got["window_margin_mv"] == pytest.approx(min(got["preset_vctrl_v"] - 0.2, 0.45 - got["preset_vctrl_v"]) * 1e3)
         assert 0 <= got["step_err_pct"] < 200
