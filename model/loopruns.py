@@ -630,10 +630,18 @@ def loop_bench(runner, cp_en=1):
           f"this corner; PFD cleared at the start; step after edge {STEP_EDGE_A}, {SETTLE_NS} ns")
     emit("settle_spread_ps", spread * 1e12, "run A: largest phase error off its mean, last 40 cycles")
     emit("settle_vctrl_move_mv", move * 1e3, "run A: vctrl's movement over the last 40 cycles")
-    spe, drift = static_error(a)
-    emit("spe_ps", abs(spe) * 1e12, f"run A: magnitude of the mean phase error at the PFD inputs in lock, the {SPE_EDGES} edges "
-         "before the step")
-    emit("spe_drift_ps", drift * 1e12, f"run A: how far the error moves over those edges (settled: at most {SPE_SETTLED_PS:g})")
+    unsettled = None
+    try:
+        spe, drift = static_error(a)
+        emit("spe_ps", abs(spe) * 1e12, f"run A: magnitude of the mean phase error at the PFD inputs in lock, the {SPE_EDGES} "
+             "edges before the step")
+        emit("spe_drift_ps", drift * 1e12, f"run A: how far the error moves over those edges (settled: at most {SPE_SETTLED_PS:g})")
+    except Failed as error:
+        # no static error to print (a dead pump's drifts); run B is placed by the same edges' mean, the
+        # lock test still prints, and the bench fails at its end
+        unsettled = f"run A: {error}"
+        spe = float(np.mean(a["errors"][STEP_EDGE_A - SPE_EDGES:STEP_EDGE_A]))
+        print(unsettled)
     emit("settle_tail_mean_ps", mean * 1e12, "run A: mean phase error over the last 40 cycles, the step's tail in it")
     emit("settle_err_after_step_ps", a["errors"][STEP_EDGE_A] * 1e12, "run A: fb minus ref at the first delayed edge")
     v_locked = float(a["vz_before"][STEP_EDGE_A])
@@ -676,6 +684,8 @@ def loop_bench(runner, cp_en=1):
     emit("step_err_pct", pct, "run A against model/loop.py: largest edge-by-edge difference after the step, share of the step")
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
     print(f"ngspice seconds in all: {sum(runner.seconds.values()):.0f}")
+    if unsettled:
+        raise Failed(unsettled)
 
 
 def loop_dead_pump(runner):

@@ -515,9 +515,12 @@ def test_loop_bench_prints_lock_and_step_agreement(monkeypatch, tmp_path):
 
     t = np.arange(0, 530e-9, 2e-12)
     ref = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1e-9) / 4e-9)
-    for pumping, expected in ((True, 1), (False, 0)):
+    # a dead pump whose error drifts 0.1 ps an edge before the step has no static error: the bench prints
+    # its lock test and then fails
+    for pumping, expected, drifting in ((True, 1, False), (False, 0, False), (False, 0, True)):
         k_after = np.clip((t - 121e-9) / 4e-9, 0, None)
         shift = np.where(t > 118e-9, -100e-12 * (np.exp(-k_after / 6) if pumping else 1.0), 0.0) + 2e-12
+        shift = shift + (0.1e-12 * (t - 1e-9) / 4e-9 if drifting else 0.0)
         fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1e-9 - shift) / 4e-9)
         vz = 0.3 - (2e-3 * (1 - np.exp(-k_after / 6)) if pumping else 0 * t)
         b = dict(working_b(pump=1.0 if pumping else 0.0), counts=[20] * 9, power=7e-4, v=0.3, f_free=5e9, run="transistor")
@@ -551,9 +554,16 @@ def test_loop_bench_prints_lock_and_step_agreement(monkeypatch, tmp_path):
         Runner.header.write_text(".param rscale=1.0\n.param cscale=1.0\n")
         printed = []
         monkeypatch.setattr(loopruns, "emit", lambda name, value, note="": printed.append((name, value)))
-        loopruns.loop_bench(Runner)
+        if drifting:
+            with pytest.raises(spice.Failed, match="not settled"):
+                loopruns.loop_bench(Runner)
+        else:
+            loopruns.loop_bench(Runner)
         got = dict(printed)
         assert got["icode"] == 37 and used == [37, 37, 37]
+        if drifting:
+            assert "spe_ps" not in got and got["locked"] == 0
+            continue
         assert got["spe_ps"] == pytest.approx(2.0, abs=0.05) and abs(got["spe_drift_ps"]) < 0.05
         assert got["locked"] == expected and got["settle_locked"] == expected
         assert got["window_margin_mv"] == pytest.approx(min(got["preset_vctrl_v"] - 0.2, 0.45 - got["preset_vctrl_v"]) * 1e3)

@@ -106,11 +106,18 @@ its figures come from the run that reached its end.
   with `hold` high (DR-19). **Run A, settling:** bias, pfd, cp and lpf on transistors, closed on the
   behavioural ring, buffer and divider (`benches/behav/vcodiv_b.sp`) fitted to the transistor ring
   at the corner; the PFD's flip-flops (masters too) cleared by `.ic` (DR-14); a 100 ps reference step
-  after ten edges; 450 ns, a 20 ps largest step between pump events with 5/2/1 ps behind it. **Run B:**
-  the whole transistor core: two free-running passes (pump off) to bring the core's own ring to 5 GHz, then
-  ten reference cycles started in lock from the second pass's state of the ring, buffer and divider, with
-  the same step (`doc/notes/loop-run-b-divider-edge.md`). `locked` needs run A to settle (±5 ps, vctrl still) and to take back at
-  least 75 % of the step, run B to start within 20 ps of run A's mean, count N in every divided period,
+  after 30 edges; 530 ns, a 20 ps largest step between pump events with 5/2/1 ps behind it. The static
+  phase error is the mean over the twelve edges before the step, where the preset's error has settled
+  (a line through them moves by at most 0.5 ps, else the bench fails; `doc/notes/loop-run-a-static-error.md`).
+  Both runs set the pump to the code that the logic's table (`rtl/ocaclk7_tables.svh`) gives for N = 20
+  and the band found, printed as `icode` (DR-21). **Run B:** the whole transistor core: two free-running
+  passes (pump off, 2 ps largest step; the first 3.5 ns, for the ring's frequency alone) to bring the
+  core's own ring to 5 GHz, then ten reference cycles started in lock from the second pass's state of the
+  ring, buffer and divider 1 ns before a divided edge, with the same step
+  (`doc/notes/loop-run-b-divider-edge.md`). The band bank's off units start at their settled offsets
+  from their ring nodes, found by three 3 ns runs of the ring alone (`doc/notes/loop-run-b-bank-drift.md`).
+  `locked` needs run A to settle (±5 ps, vctrl still) and to take back at
+  least 75 % of the step, run B to start within 20 ps of run A's static error, count N in every divided period,
   correct with the right sign, take back at least half of run A's correction over the same edges and
   move the integrating capacitor at least half as far (DR-17). `step_err_pct` compares run A's error,
   edge by edge, with `model/loop.py`'s response to the same step at the corner's measured Kv, Icp, R and C.

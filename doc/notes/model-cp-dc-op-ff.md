@@ -19,3 +19,13 @@ run's header and cells (ngspice 45, 2026-12-22): without `noopiter` it converges
 id0 = 15.940 uA, iu1 = 15.739 uA, id1 = 15.746 uA, vhold = 337.78 mV; with a 1 TOhm shunt on every
 node instead, to the same figures within 0.03 nA and 0.01 uV. The plain start needs no change to the
 circuit, so it is the one kept.
+
+**Then (2026-12-23).** The retry cost more than the run it saved: at ff the gmin-only start spent 136 s
+before it failed, the plain start 14 s (the `model` bench at ff by `signoff sim`, commit ea851b9,
+build/base/build/sim-model-ff). ngspice's plain start already goes on to gmin and source stepping where
+Newton fails, so every deck without a nodeset now takes it, `noopiter` is gone from `dc_deck`, and a
+deck that still finds no operating point fails the bench with no second run. The same bench on the
+working tree of branch loop: `cp_dc_nom` 10 s, the bench's ngspice time 321 s against 461 s, and every
+figure as before but the three that rest on the ring's DC sweep from the plain start
+(`ring_f_current_exponent` 0.889051 -> 0.889059, `bw_mm_min_mhz` 4.4855 -> 4.48562, `bw_mm_max_mhz`
+7.11436 -> 7.11489).
