@@ -444,6 +444,7 @@ def transistor_run(runner, code, icode, v, fit, spe, cycles=10, step_edge=STEP_E
 
 BANK_PROBE_NS = 3.0      # each run of the ring alone that sizes the bank's drift
 BANK_PROBE_V = -0.08     # the second run's offset of every off unit from its ring node
+BANK_PROBE_STEPS = ("4p", "2p", "1p")  # as the ring's own runs: at ff a 4 ps run stopped at pbf
 
 
 def bank_drift(runner, code, v, offsets, name):
@@ -457,14 +458,14 @@ def bank_drift(runner, code, v, offsets, name):
     body = RING_BODY.format(vctrl=v, bands=bands, options=OPTIONS, vpb=vpb, hold=0,
                             start=ic_lines(start_levels(code, runner.vdd, offsets=offsets)))
     body += f"""
-.tran 4p {BANK_PROBE_NS}n 0 4p
+.tran STEP {BANK_PROBE_NS}n 0 STEP
 .control
 run
 wrdata {name}.txt v(outp) v(outn) v(xvco.r1p) {" ".join(f"v(xvco.xk1a.x{unit})" for unit in units)}
 .endc
 """
-    runner.run(name, body)
-    t, (outp, outn, ring, *switches) = wrdata(runner.dir / f"{name}.txt", 3 + len(units))
+    done = ladder(runner, name, body, (), BANK_PROBE_STEPS)
+    t, (outp, outn, ring, *switches) = wrdata(runner.dir / f"{done}.txt", 3 + len(units))
     edges = rises(t, outp - outn, 0.0)
     if len(edges) < 5:
         raise Failed(f"run {name}: the ring gave {len(edges)} periods in {BANK_PROBE_NS:g} ns")

@@ -327,12 +327,14 @@ def test_settled_offsets_refine_a_bent_drift_with_a_third_run():
 
 
 def test_bank_drift_reads_each_units_drift_against_its_ring_node(monkeypatch, tmp_path):
-    # a made-up ring at 5 GHz whose off units 14 and 15 drift at -3 and +1.5 mV/ns against r1p; too few
-    # periods fail
+    # a made-up ring at 5 GHz whose off units 14 and 15 drift at -3 and +1.5 mV/ns against r1p; a run
+    # stopped short is made again at 2 ps; too few periods fail
     runs = []
 
     def fake_run(name, body, includes=(), cells=None):
         runs.append(body)
+        if name == "probe_short":
+            raise spice.Failed("ngspice run probe_short failed (exit 1): Timestep too small; time = 2.5e-09")
         stop = 3e-9 if "fail" not in name else 0.5e-9
         t = np.linspace(0, stop, 30001)
         ring = 0.2 + 0.2 * np.sin(2 * np.pi * 5e9 * t)
@@ -347,6 +349,9 @@ def test_bank_drift_reads_each_units_drift_against_its_ring_node(monkeypatch, tm
     assert set(drift) == {14, 15}
     assert drift[14] == pytest.approx(-3e6, rel=1e-3) and drift[15] == pytest.approx(1.5e6, rel=1e-3)
     assert "v(xvco.xk1a.x14)=" in runs[0] and "wrdata probe.txt v(outp) v(outn) v(xvco.r1p) v(xvco.xk1a.x14) v(xvco.xk1a.x15)" in runs[0]
+    assert ".tran 4p 3.0n 0 4p" in runs[0]
+    again = loopruns.bank_drift(runner, 13, 0.33, None, "probe_short")   # a run stopped short goes down to 2 ps
+    assert again[14] == pytest.approx(-3e6, rel=1e-3) and ".tran 2p 3.0n 0 2p" in runs[-1]
     with pytest.raises(spice.Failed):
         loopruns.bank_drift(runner, 13, 0.33, None, "probe_fail")
 

@@ -23,6 +23,6 @@ the step, and the bench fails unless a straight line through them moves by at mo
 to it, within the same 20 ps. Run A's tail mean is still printed (`settle_tail_mean_ps`).
 
 **Result** (working tree of branch loop, `signoff sim signoff/ocaclk7.toml loop --corner ss`,
-2026-12-23): the error before the step rises 0.31, 0.78, ..., 3.71 ps by edge 18 and holds
-3.72..3.76 ps from edge 19 to 29; `spe_ps` 3.75, its drift over the window 0.04 ps, the tail mean
-6.67 ps.
+2026-12-23, pump code 26, the logic's for band 1, where the runs above used 22): the error before the
+step rises 0.31, 0.78, ..., 3.71 ps by edge 18 and holds 3.72..3.76 ps from edge 19 to 29; `spe_ps`
+3.75, its drift over the window 0.04 ps, the tail mean 6.67 ps.

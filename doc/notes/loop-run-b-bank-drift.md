@@ -27,3 +27,10 @@ against 4.5 to 5.1 mV/ns at no offset. The ring alone started at those offsets (
 its switch nodes' lowest point at -50.3 to -50.8 mV from the first period and its period within
 202.18..202.27 ps from 4 ns on. At tt, band 4, 0.325 V the offsets are -72 to -56 mV. The three runs
 cost about 25 s of CPU a corner.
+
+**Result** (working tree of branch loop, `signoff sim signoff/ocaclk7.toml loop --corner ss`,
+2026-12-23, build/sim-loop-ss): offsets -83.1..-70.4 mV, mean -76.2 mV; run B's fb minus ref before
+the step 3.38, 3.91, 4.70, 5.58 ps against run A's settled 3.75 ps, divided periods 4000.53, 4000.79,
+4000.88, 4000.83 ps. The ring no longer speeds up; what is left is a steady 0.02 % (1 MHz, about 0.2 mV
+of vctrl) between the frequency the two passes predict and the one run B runs at, 2.2 ps over the three
+cycles (`tran_drift_ps`), against 7.7 ps before.

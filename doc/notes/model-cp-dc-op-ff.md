@@ -29,3 +29,6 @@ working tree of branch loop: `cp_dc_nom` 10 s, the bench's ngspice time 321 s ag
 figure as before but the three that rest on the ring's DC sweep from the plain start
 (`ring_f_current_exponent` 0.889051 -> 0.889059, `bw_mm_min_mhz` 4.4855 -> 4.48562, `bw_mm_max_mhz`
 7.11436 -> 7.11489).
+At tt and ss the gmin-only start had converged (`cp_dc_nom` 3 and 4 s before, 3 s after); there the
+figures move in the fifth or sixth digit alone (`bw_mm_max_mhz` 9.11888 -> 9.11968 at tt, 11.1917 ->
+11.1918 at ss).
