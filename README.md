@@ -107,8 +107,9 @@ its figures come from the run that reached its end.
   behavioural ring, buffer and divider (`benches/behav/vcodiv_b.sp`) fitted to the transistor ring
   at the corner; the PFD's flip-flops (masters too) cleared by `.ic` (DR-14); a 100 ps reference step
   after 30 edges; 530 ns, a 20 ps largest step between pump events with 5/2/1 ps behind it. The static
-  phase error is the mean over the twelve edges before the step, where the preset's error has settled
-  (a line through them moves by at most 0.5 ps, else the bench fails; `doc/notes/loop-run-a-static-error.md`).
+  phase error is the mean over the twelve edges before the step, once the preset's error has settled
+  there (a line through them moves by at most 0.5 ps, else the bench fails; the drift is printed as
+  `spe_drift_ps`; `doc/notes/loop-run-a-static-error.md`).
   Both runs set the pump to the code that the logic's table (`rtl/ocaclk7_tables.svh`) gives for N = 20
   and the band found, printed as `icode` (DR-21). **Run B:** the whole transistor core: two free-running
   passes (pump off, 2 ps largest step; the first 3.5 ns, for the ring's frequency alone) to bring the
@@ -233,6 +234,24 @@ bench at ss, the `pump` bench at three corners and the flow), the deck benches (
 their temperature ends) under a minute each. Against 51273ee, `vcomm` runs one range end a corner
 (15.8 -> 9.2 minutes) and the filter fault one `model` run (it is judged on `jitter`, which sits at ss),
 which pays for the flow and its fault.
+
+The `loop` and `model` benches were measured again on 2026-12-23 by `signoff sim signoff/ocaclk7.toml
+BENCH --corner C`, one corner a run and at most two at once, beside other designers' runs: before on a
+copy of commit ea851b9, after on the working tree of branch loop (pump code from the logic's table, run A
+stepping after edge 30 and 530 ns long, the bank's drift runs, 2 ps free passes, the first pass 3.5 ns,
+run B 2.5 ns shorter, and the `model` bench's plain start). Minutes are the sums of each bench's
+ngspice runs from its `run times` line; the machine's load moved them by up to a fifth between runs
+(the `model` bench at tt, whose runs the change left as they were, took 3.5 and 4.3 minutes).
+
+| Bench | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---:|---:|---:|---:|---:|---:|
+| `loop` | 16.2 | 13.6 | 12.9 | 11.3 | 20.5 | 17.2 |
+| `model` | 3.5 | 4.3 | 3.7 | 3.5 | 7.7 | 5.4 |
+
+What the run times show: the free passes took 3.9 / 2.9 / 4.8 minutes before (three of six 4 ps passes
+stopped short, and at ss the first found no start) and 1.9 / 1.9 / 2.1 after; run B 7.3 / 5.8 / 8.2 and
+6.2 / 4.7 / 8.4; run A 4.2 / 3.5 / 5.5 and 4.4 / 3.6 / 5.0; the drift runs add 0.5 / 0.3 / 0.5. At ff
+`cp_dc_nom` took 2.5 minutes before and 0.2 after.
 
 ## Release run
 

@@ -26,3 +26,9 @@ to it, within the same 20 ps. Run A's tail mean is still printed (`settle_tail_m
 2026-12-23, pump code 26, the logic's for band 1, where the runs above used 22): the error before the
 step rises 0.31, 0.78, ..., 3.71 ps by edge 18 and holds 3.72..3.76 ps from edge 19 to 29; `spe_ps`
 3.75, its drift over the window 0.04 ps, the tail mean 6.67 ps.
+
+At tt (pump code 18) `spe_ps` 2.02 ps, drift 0.05 ps, tail mean 4.95 ps. At ff (pump code 12) the error
+rises to 1.29 ps by edge 14 and then falls by about 0.03 ps an edge up to the step, a slow mode of the
+preset's own build-up: `spe_ps` 1.09 ps with a drift of -0.36 ps over the window, inside the bench's
+test but not flat, so the ff figure may sit some tenths of a picosecond above the settled one. The row
+is judged at ss, where the window is flat.

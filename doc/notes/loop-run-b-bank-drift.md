@@ -28,6 +28,10 @@ its switch nodes' lowest point at -50.3 to -50.8 mV from the first period and it
 202.18..202.27 ps from 4 ns on. At tt, band 4, 0.325 V the offsets are -72 to -56 mV. The three runs
 cost about 25 s of CPU a corner.
 
+**Then, at ff.** The first drift run stopped at 2.50 ns of 3 at its 4 ps step ("timestep too small",
+node `xvco.pbf`), as the ring's own fit runs at ff do at times, and failed the bench. The drift runs now
+go down the ring's ladder of 4, 2 and 1 ps (`BANK_PROBE_STEPS`).
+
 **Result** (working tree of branch loop, `signoff sim signoff/ocaclk7.toml loop --corner ss`,
 2026-12-23, build/sim-loop-ss): offsets -83.1..-70.4 mV, mean -76.2 mV; run B's fb minus ref before
 the step 3.38, 3.91, 4.70, 5.58 ps against run A's settled 3.75 ps, divided periods 4000.53, 4000.79,
