@@ -106,11 +106,19 @@ its figures come from the run that reached its end.
   with `hold` high (DR-19). **Run A, settling:** bias, pfd, cp and lpf on transistors, closed on the
   behavioural ring, buffer and divider (`benches/behav/vcodiv_b.sp`) fitted to the transistor ring
   at the corner; the PFD's flip-flops (masters too) cleared by `.ic` (DR-14); a 100 ps reference step
-  after ten edges; 450 ns, a 20 ps largest step between pump events with 5/2/1 ps behind it. **Run B:**
-  the whole transistor core: two free-running passes (pump off) to bring the core's own ring to 5 GHz, then
-  ten reference cycles started in lock from the second pass's state of the ring, buffer and divider, with
-  the same step (`doc/notes/loop-run-b-divider-edge.md`). `locked` needs run A to settle (±5 ps, vctrl still) and to take back at
-  least 75 % of the step, run B to start within 20 ps of run A's mean, count N in every divided period,
+  after 30 edges; 530 ns, a 20 ps largest step between pump events with 5/2/1 ps behind it. The static
+  phase error is the mean over the twelve edges before the step, once the preset's error has settled
+  there (a line through them moves by at most 0.5 ps, else the bench fails; the drift is printed as
+  `spe_drift_ps`; `doc/notes/loop-run-a-static-error.md`).
+  Both runs set the pump to the code that the logic's table (`rtl/ocaclk7_tables.svh`) gives for N = 20
+  and the band found, printed as `icode` (DR-21). **Run B:** the whole transistor core: two free-running
+  passes (pump off, 2 ps largest step; the first 3.5 ns, for the ring's frequency alone) to bring the
+  core's own ring to 5 GHz, then ten reference cycles started in lock from the second pass's state of the
+  ring, buffer and divider 1 ns before a divided edge, with the same step
+  (`doc/notes/loop-run-b-divider-edge.md`). The band bank's off units start at their settled offsets
+  from their ring nodes, found by three 3 ns runs of the ring alone (`doc/notes/loop-run-b-bank-drift.md`).
+  `locked` needs run A to settle (±5 ps, vctrl still) and to take back at
+  least 75 % of the step, run B to start within 20 ps of run A's static error, count N in every divided period,
   correct with the right sign, take back at least half of run A's correction over the same edges and
   move the integrating capacitor at least half as far (DR-17). `step_err_pct` compares run A's error,
   edge by edge, with `model/loop.py`'s response to the same step at the corner's measured Kv, Icp, R and C.
@@ -242,6 +250,24 @@ bench at ss, the `pump` bench at three corners and the flow), the deck benches (
 their temperature ends) under a minute each. Against 51273ee, `vcomm` runs one range end a corner
 (15.8 -> 9.2 minutes) and the filter fault one `model` run (it is judged on `jitter`, which sits at ss),
 which pays for the flow and its fault.
+
+The `loop` and `model` benches were measured again on 2026-12-23 by `signoff sim signoff/ocaclk7.toml
+BENCH --corner C`, one corner a run and at most two at once, beside other designers' runs: before on a
+copy of commit ea851b9, after on the working tree of branch loop (pump code from the logic's table, run A
+stepping after edge 30 and 530 ns long, the bank's drift runs, 2 ps free passes, the first pass 3.5 ns,
+run B 2.5 ns shorter, and the `model` bench's plain start). Minutes are the sums of each bench's
+ngspice runs from its `run times` line; the machine's load moved them by up to a fifth between runs
+(the `model` bench at tt, whose runs the change left as they were, took 3.5 and 4.3 minutes).
+
+| Bench | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---:|---:|---:|---:|---:|---:|
+| `loop` | 16.2 | 13.6 | 12.9 | 11.3 | 20.5 | 17.2 |
+| `model` | 3.5 | 4.3 | 3.7 | 3.5 | 7.7 | 5.4 |
+
+What the run times show: the free passes took 3.9 / 2.9 / 4.8 minutes before (three of six 4 ps passes
+stopped short, and at ss the first found no start) and 1.9 / 1.9 / 2.1 after; run B 7.3 / 5.8 / 8.2 and
+6.2 / 4.7 / 8.4; run A 4.2 / 3.5 / 5.5 and 4.4 / 3.6 / 5.0; the drift runs add 0.5 / 0.3 / 0.5. At ff
+`cp_dc_nom` took 2.5 minutes before and 0.2 after.
 
 ## Release run
 
