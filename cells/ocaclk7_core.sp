@@ -1,7 +1,8 @@
 * ocaclk7 core: every analog block of the PLL and the stated wire loads between them.
 * A level above the leaves: .included by the loop benches with cells/mmd.sp, never listed as a cell.
 * ocaclk7_front holds the blocks that stay transistors in the settling run (bias, pfd, cp, lpf);
-* ocaclk7_core closes it on the transistor ring, buffer and divider, so both runs share one netlist.
+* ocaclk7_core closes it on the transistor ring, buffer, half-rate output and divider, so both runs
+* share one netlist.
 .subckt ocaclk7_front ref_in fb i0 i1 i2 i3 i4 i5 cp_en hold bias_en vctrl pbias vdd vss
 xbias bias_en pbias nbias vdd vss bias
 xpfd ref_in fb up upb dn dnb vdd vss pfd
@@ -28,14 +29,24 @@ Cw_vctrl vctrl vss {2f*wlscale*cscale}
 .ends ocaclk7_front
 
 .subckt ocaclk7_core ref_in b0 b1 b2 b3 i0 i1 i2 i3 i4 i5 p0 p1 p2 p3 ext cp_en hold bias_en
-+ clk_out fb vctrl vdd vss
++ half_en clk_out clk_half fb vctrl vdd vss
 xfront ref_in fb i0 i1 i2 i3 i4 i5 cp_en hold bias_en vctrl pbias vdd vss ocaclk7_front
 xvco vctrl b0 b1 b2 b3 hold pbias outp outn vdd vss vco
-xbuf outp outn clk_out vdd vss clkbuf
+* clk_local clocks div2 and clkdly; clk_out and clk_half leave through identical halfbufs
+xbuf outp outn clk_local vdd vss clkbuf
+xdiv2 clk_local half_en half_local vdd vss div2
+xdly clk_local dly_local vdd vss clkdly
+xoutb dly_local clk_out vdd vss halfbuf
+xhalfb half_local clk_half vdd vss halfbuf
 xmmd clk_out p0 p1 p2 p3 ext fb vdd vss mmd
 Cw_outp outp vss {0.5f*wlscale*cscale}
 Cw_outn outn vss {0.5f*wlscale*cscale}
+Cw_clk_local clk_local vss {0.5f*wlscale*cscale}
+Cw_half_local half_local vss {0.5f*wlscale*cscale}
+Cw_dly_local dly_local vss {0.5f*wlscale*cscale}
 Cw_clk_out clk_out vss {2f*wlscale*cscale}
+Cw_clk_half clk_half vss {2f*wlscale*cscale}
+Cw_half_en half_en vss {0.5f*wlscale*cscale}
 Cw_b0 b0 vss {0.5f*wlscale*cscale}
 Cw_b1 b1 vss {0.5f*wlscale*cscale}
 Cw_b2 b2 vss {0.5f*wlscale*cscale}

@@ -1,10 +1,12 @@
-"""The `duty` bench: the ring, clkbuf and the first div23 at 5 GHz under the specification's mismatch
-at the slow corner (rows duty_low, duty_high).
+"""The `duty` bench: the ring, the output stage and the first div23 at 5 GHz under the specification's
+mismatch at the slow corner (rows duty_low, duty_high, half_duty_low, half_duty_high).
 
 The lock point (band, vctrl for 5 GHz) is found once at the corner on the matched netlist. Each of 20
 fixed seeds then gets its own bias operating point (ring.bias_point with the seed's cells) and one
-short transient: the ring started inside its cycle, clkbuf into the 20 fF tree and the first div23
-clocked from clk_out as in DR-9, a few periods, each period's duty of clk_out read at vdd/2.
+short transient: the ring started inside its cycle, the output stage (model/outstage.py) into both
+20 fF trees and the first div23 clocked from clk_out as in DR-9, a few periods, each period's duty of
+clk_out and of clk_half read at vdd/2. div2 starts as if half_en had long been high, and the
+clk_half pulses that begin within SKIP periods are let go with the ring's start.
 
 clkbuf's receivers are AC-coupled and self-biased (Rf Cc about 2.4 ns, twelve periods at 5 GHz,
 doc/notes/clkbuf-bench-settling.md), so a start from the operating point would read a drifting duty.
@@ -17,6 +19,7 @@ import re
 
 import numpy as np
 
+import outstage
 import ring
 from spice import F_TARGET, SETTLE_OPTIONS, Failed, short_stop, code_bits, emit, inner_nodes, rises, subcircuits, wrdata
 import pump
@@ -26,6 +29,7 @@ LONG_PERIODS = 48   # the matched run that settles clkbuf's coupling (doc/notes/
                     # short start 0.29 % off with the doubled wire loads (doc/wire-loads.md)
 SKIP = 2            # periods let go in a seed's run
 READ = 3            # periods of clk_out read in a seed's run (the divider's load alternates)
+TAIL = 3            # periods more, so that two whole periods of clk_half follow SKIP
 STEP = 4e-12        # largest step: 50 a period at 5 GHz (the truncation-error control cuts it at edges)
 # gear: trapezoidal runs of the divider aborted (doc/notes/div-trap-abort.md); a charge tolerance of
 # 1e-16 C halves the run against 1e-18 and moved the duty by 0.03 % (tt); a run that stops short is
@@ -39,11 +43,12 @@ vpb pbias 0 {vpb:.6f}
 vvc vctrl 0 {vctrl:.6f}
 {bands}
 xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
-xbuf outp outn clk vdd 0 clkbuf
 Cwp outp 0 {{0.5f*wlscale*cscale}}
 Cwn outn 0 {{0.5f*wlscale*cscale}}
-Cwc clk 0 {{2f*wlscale*cscale}}
-Ctree clk 0 20f
+* the output stage, div2 started toggling with half_en high (model/outstage.py)
+{stage}
+{enable}
+{running}
 * the first div23 of the divider, clocked from clk_out (DR-9), dividing by 2, loaded by the second
 xdiv clk vdd 0 mo co vdd 0 div23
 Cwco co 0 {{0.5f*wlscale*cscale}}
@@ -56,7 +61,7 @@ xnext co vdd 0 mo2 co2 vdd 0 div23
 .tran {step:.3e} {stop:.4e} 0 {step:.3e}
 .control
 run
-wrdata {name}.txt v(clk) v(outp) v(outn) v(xbuf.ga) v(xbuf.gb)
+wrdata {name}.txt v(clk) v(outp) v(outn) v(xbuf.ga) v(xbuf.gb) v(clk_half)
 .endc
 """
 
@@ -130,12 +135,14 @@ def run(runner, name, band, vctrl, vpb, gates, periods, cells=None):
     receivers = ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in gates.items()) if gates else ""
     bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(band)))
     body = DECK.format(vpb=vpb, vctrl=vctrl, bands=bands, start=ring.ring_start(band, runner.vdd), receivers=receivers,
-                       hold=hold, options="OPTIONS", step=STEP, stop=periods / F_TARGET, name=name)
+                       hold=hold, options="OPTIONS", step=STEP, stop=periods / F_TARGET, name=name,
+                       stage=outstage.stage(), enable=outstage.half_en(edges=(), start_high=True),
+                       running=outstage.start(runner.vdd, toggling=True))
     for k, options in enumerate(DUTY_OPTIONS):
         tag = name if k == 0 else f"{name}_fine"
         try:
             runner.run(tag, body.replace("OPTIONS", options).replace(f"wrdata {name}.txt", f"wrdata {tag}.txt"), cells=cells)
-            return wrdata(runner.dir / f"{tag}.txt", 5)
+            return wrdata(runner.dir / f"{tag}.txt", 6)
         except Failed as error:
             if k == len(DUTY_OPTIONS) - 1:
                 raise
@@ -154,7 +161,7 @@ def duty_bench(runner, seeds=SEEDS):
     # (ring phase less receiver gate) at the instants outp - outn rises through zero, as the ring's
     # start has it, against the receiver's trip level (its gate's operating point)
     vpb, trips = bias_and_trips(runner, None, "duty_bias_op")
-    t, (clk, outp, outn, ga, gb) = run(runner, "duty_long", band, v_lock, vpb, None, LONG_PERIODS)
+    t, (clk, outp, outn, ga, gb, _) = run(runner, "duty_long", band, v_lock, vpb, None, LONG_PERIODS)
     zero = rises(t, outp - outn, 0.0)
     start = ring.start_levels(band, runner.vdd)
     # at ss the coupling is still moving after LONG_PERIODS (Rf Cc is longer there): each capacitor's
@@ -166,21 +173,25 @@ def duty_bench(runner, seeds=SEEDS):
     settled_duty = settled(long_duty)
     emit("duty_matched_pct", settled_duty, f"matched netlist, settled (run duty_long: {long_duty[-1]:.3f} % at its last period, "
                                            "the rest of its exponential settling added)")
-    short = run(runner, "duty_short0", band, v_lock, vpb, {n: trips[n] + offset[n] for n in offset}, SKIP + READ + 1.5)
-    check = duties(short[0], short[1][0], runner.vdd / 2, start=SKIP / F_TARGET)
+    short = run(runner, "duty_short0", band, v_lock, vpb, {n: trips[n] + offset[n] for n in offset}, SKIP + READ + TAIL)
+    check = duties(short[0], short[1][0], runner.vdd / 2, start=SKIP / F_TARGET)[:READ]
     emit("duty_short_matched_pct", float(np.mean(check)), "matched netlist, the seeds' short start (run duty_short0)")
     if abs(np.mean(check) - settled_duty) > 0.25:
         raise Failed(f"the seeds' short start gives {np.mean(check):.2f} % on the matched netlist against "
                      f"{settled_duty:.2f} % settled: their duties would not be the settled ones")
-    per_seed = {}
+    per_seed, per_seed_half = {}, {}
     for seed in range(1, seeds + 1):
         cells = pump.seed_cells(runner, seed)
         vpb_s, trips_s = bias_and_trips(runner, cells, f"duty_bias_op_mm{seed}")
-        t, (clk, *_) = run(runner, f"duty_mm{seed}", band, v_lock, vpb_s,
-                           {n: trips_s[n] + offset[n] for n in offset}, SKIP + READ + 1.5, cells=cells)
-        per_seed[seed] = duties(t, clk, runner.vdd / 2, start=SKIP / F_TARGET)
+        t, (clk, *_, half) = run(runner, f"duty_mm{seed}", band, v_lock, vpb_s,
+                                 {n: trips_s[n] + offset[n] for n in offset}, SKIP + READ + TAIL, cells=cells)
+        per_seed[seed] = duties(t, clk, runner.vdd / 2, start=SKIP / F_TARGET)[:READ]
+        per_seed_half[seed] = duties(t, half, runner.vdd / 2, start=SKIP / F_TARGET)
     low, s_low, high, s_high = extremes(per_seed)
     emit("duty_min_pct", low, f"least period's duty of clk_out over {seeds} seeds (seed {s_low})")
     emit("duty_max_pct", high, f"greatest period's duty of clk_out over {seeds} seeds (seed {s_high})")
+    low, s_low, high, s_high = extremes(per_seed_half)
+    emit("half_min_pct", low, f"least period's duty of clk_half over the same runs (seed {s_low})")
+    emit("half_max_pct", high, f"greatest period's duty of clk_half over the same runs (seed {s_high})")
     emit("duty_cpu_s", sum(runner.seconds.values()), "the bench's ngspice seconds")
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))

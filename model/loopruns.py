@@ -8,6 +8,7 @@ import time
 
 import numpy as np
 
+import outstage
 from spice import (F_TARGET, FREF, ICP_CODE, N_LOOP, OPTIONS, ROOT, SETTLE_OPTIONS, START_TOLERANCE_PS, STEP_PS,
                    V_MID, WINDOW, Failed, code_bits, short_stop, emit, inner_nodes, ladder, node_voltages, rises, subcircuits,
                    wrdata)
@@ -180,8 +181,11 @@ CORE_BODY = """
 vsup vdd 0 {{vdd}}
 {controls}
 {reference}
-xcore ref_in b0 b1 b2 b3 i0 i1 i2 i3 i4 i5 p0 p1 p2 p3 ext cpen hold ben clk_out fb vctrl vdd 0 ocaclk7_core
+xcore ref_in b0 b1 b2 b3 i0 i1 i2 i3 i4 i5 p0 p1 p2 p3 ext cpen hold ben half_en clk_out clk_half fb vctrl vdd 0
++ ocaclk7_core
+{enable}
 Ctree clk_out 0 20f
+Ctree_half clk_half 0 20f
 {start}
 .options rshunt=1e9
 {options}
@@ -228,11 +232,10 @@ vsup vdd 0 {{vdd}}
 vvc vctrl 0 {v:.6f}
 vpb pbias 0 {pbias:.6f}
 xvco vctrl b0 b1 b2 b3 hold pbias outp outn vdd 0 vco
-xbuf outp outn clk_out vdd 0 clkbuf
 Cw_outp outp 0 {{0.5f*wlscale*cscale}}
 Cw_outn outn 0 {{0.5f*wlscale*cscale}}
-Cw_clk_out clk_out 0 {{2f*wlscale*cscale}}
-Ctree clk_out 0 20f
+{stage}
+{enable}
 .options rshunt=1e9
 .op
 .control
@@ -253,16 +256,17 @@ def joined_start(runner, code, v, cp_en, name, state=None):
     if "pbias" not in front:
         raise Failed("the front's operating point printed no pbias")
     ring = node_voltages(runner.run(f"{name}_ring_op", RING_OP.format(controls=controls(runner, code, cp_en=cp_en), v=v,
-                                                                         pbias=front["pbias"])))
+                                                                         pbias=front["pbias"], stage=outstage.stage(clk_out="clk_out"),
+                                                                         enable=outstage.half_en())))
     values = {}
     for node, volts in front.items():
         if node.startswith("xfront."):
             values[f"xcore.{node}"] = volts
     values["xcore.pbias"] = front["pbias"]
     for node, volts in ring.items():
-        if node.startswith(("xvco.", "xbuf.")) or node in ("outp", "outn"):
+        if node.startswith(("xvco.", "xbuf.", "xdiv2.", "xdly.", "xoutb.", "xhalfb.")) or node in STAGE_NETS:
             values[f"xcore.{node}"] = volts
-    values["clk_out"] = ring["clk_out"]
+    values["clk_out"], values["clk_half"] = ring["clk_out"], ring["clk_half"]
     values.update(state or start_levels(code, runner.vdd, "xcore."))  # the ring inside its cycle
     values.update({f"xcore.xfront.xpfd.{node}": part * runner.vdd for node, part in PFD_CLEAR.items()})  # the PFD cleared
     values["vctrl"] = values["xcore.xfront.xlpf.vz"] = v
@@ -296,7 +300,7 @@ def core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, e
                 start = joined_start(runner, code, v, cp_en, name + tag, state)
             body = CORE_BODY.format(controls=controls(runner, code, cp_en=cp_en), reference=reference_text, stop=stop,
                                     name=name + tag, options=OPTIONS, start=start, uic=uic,
-                                    extra=extra)
+                                    extra=extra, enable=outstage.half_en())
             done = ladder(runner, name + tag, body, CORE_INCLUDES, steps)
             t, columns = wrdata(runner.dir / f"{done}.txt", 6)
             if not state:
@@ -308,6 +312,9 @@ def core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, e
             print(f"run {name}{tag} found no start ({short_stop(name + tag, error)}); next start")
 
 
+# the half-rate output stage's instances and nets inside the core (cells/ocaclk7_core.sp)
+STAGE_CELLS = {"xdiv2": "div2", "xdly": "clkdly", "xoutb": "halfbuf", "xhalfb": "halfbuf"}
+STAGE_NETS = ("outp", "outn", "clk_local", "half_local", "dly_local")
 FREE_NS = 6.0  # run B's free pass: two divided edges and about 25 ring periods after the first nanosecond
 FREE_LONG_NS = 10.0  # a pass whose divider started late (one edge in 6 ns): two full divided periods more
 STATE_AFTER_EDGE = 0.5e-9  # run B starts from the free pass's state this long after its first full divided edge
@@ -317,11 +324,14 @@ def state_nodes(runner):
     """The nodes that hold the ring's, buffer's and divider's state in the core: their inner nodes and
     the nets between them (run B starts from the free pass's values of these)."""
     parts = subcircuits(runner.cells.read_text() + "\n" + (ROOT / "cells" / "mmd.sp").read_text())
-    for cell in ("vco", "clkbuf", "mmd"):
+    for cell in ("vco", "clkbuf", "mmd") + tuple(STAGE_CELLS.values()):
         if cell not in parts:
             raise Failed(f"the netlist has no {cell} subcircuit")
     nodes = inner_nodes(parts, "vco", "xcore.xvco.") + inner_nodes(parts, "clkbuf", "xcore.xbuf.")
-    return nodes + inner_nodes(parts, "mmd", "xcore.xmmd.") + ["xcore.outp", "xcore.outn", "clk_out", "fb"]
+    for instance, cell in STAGE_CELLS.items():
+        nodes += inner_nodes(parts, cell, f"xcore.{instance}.")
+    nodes += [f"xcore.{net}" for net in STAGE_NETS]
+    return nodes + inner_nodes(parts, "mmd", "xcore.xmmd.") + ["clk_out", "clk_half", "fb"]
 
 
 def free_pass(runner, code, v, name, cp_en=0, stop_ns=FREE_NS):

@@ -9,7 +9,7 @@ run them in ngspice and print figures.
 Under signoff the corner comes from its header and netlist (model/spice.py); by hand, --corner and
 --dir write the same kind of header. Figures are printed as `name = number`; a failed run exits
 non-zero. Each bench lives in a module of its own (BENCHES below): ring.py (vco, vcomm), loopruns.py
-(loop), modelbench.py (model), pump.py (pump), duty.py (duty), startup.py (startup).
+(loop), modelbench.py (model), pump.py (pump), duty.py (duty), startup.py (startup), half.py (half).
 """
 
 import argparse
@@ -32,6 +32,7 @@ BENCHES = {
     "pump": ("pump", "pump_bench"),
     "duty": ("duty", "duty_bench"),
     "startup": ("startup", "startup_bench"),
+    "half": ("half", "half_bench"),
 }
 
 

@@ -49,6 +49,7 @@ import re
 
 import numpy as np
 
+import outstage
 from spice import F_TARGET, OPTIONS, Failed, code_bits, emit, wrdata
 
 K_BOLTZMANN = 1.380649e-23
@@ -207,14 +208,18 @@ vpb pbias 0 {vpb:.6f}
 vvc vctrl 0 {vctrl:.6f}
 {bands}
 xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
-* the buffer on a supply of its own, so that vsup is the ring's power
-xbuf outp outn clk vddb 0 clkbuf
 Cwp outp 0 {{0.5f*wlscale*cscale}}
 Cwn outn 0 {{0.5f*wlscale*cscale}}
-Cwc clk 0 {{2f*wlscale*cscale}}
-Ctree clk 0 20f
+* the output stage on a supply of its own, so that vsup is the ring's power
+{stage}
+{enable}
 Cdiv clk 0 1f
 """
+
+
+def ring_text(code, vctrl, vpb):
+    return RING.format(vpb=vpb, vctrl=vctrl, bands=bands(code), stage=outstage.stage(vdd="vddb"),
+                       enable=outstage.half_en())
 
 
 def bands(code):
@@ -232,7 +237,7 @@ def isf_deck(code, vctrl, vpb, period, name="noise_isf"):
         pwl += [f"{tk:.6e} 0", f"{tk + KICK_WIDTH / 2:.6e} {sign * peak:.6e}", f"{tk + KICK_WIDTH:.6e} 0"]
     stop = kicks[-1] + (KICK_SPACING + 0.5) * period
     saves = " ".join(f"v({node})" for node in RING_NODES + ("xvco.vring",))
-    body = RING.format(vpb=vpb, vctrl=vctrl, bands=bands(code)) + f"""
+    body = ring_text(code, vctrl, vpb) + f"""
 * start: 30 ps on both phases pulls them apart off the balanced DC point
 ikp 0 outp PULSE(0 200u 10p 5p 5p 30p 1)
 ikn outn 0 PULSE(0 200u 10p 5p 5p 30p 1)
@@ -255,7 +260,7 @@ def held_deck(code, vctrl, vpb, points, with_bias=False):
     AC current into outp (its capacitance). With with_bias the bias cell drives pbias instead, at the
     first point only, and .noise gives the voltage noise at pbias."""
     holds = ["xvco.vring"] + list(RING_NODES)
-    lines = [RING.format(vpb=vpb, vctrl=vctrl, bands=bands(code))]
+    lines = [ring_text(code, vctrl, vpb)]
     if with_bias:
         lines[0] = lines[0].replace(f"vpb pbias 0 {vpb:.6f}", "ven en 0 {vdd}\nxbias en pbias nbias vdd 0 bias")
     for k, node in enumerate(holds):

@@ -9,6 +9,7 @@ import numpy as np
 from spice import (BANDS, OPTIONS, short_stop, V_MID, WINDOW, Failed, code_bits, emit, inner_nodes, rises, subcircuits,
                    wrdata)
 import mismatch
+import outstage
 
 
 BIAS_BODY = """
@@ -53,16 +54,17 @@ vvc vctrl 0 {vctrl}
 * hold low as in lock; high as in the band search, where its switch bypasses the bias filter's Rpb
 vhold hold 0 {{{hold}*vdd}}
 xvco vctrl b0 b1 b2 b3 hold pbias outp outn vdd 0 vco
-xbuf outp outn clk vdd 0 clkbuf
 Cwp outp 0 {{0.5f*wlscale*cscale}}
 Cwn outn 0 {{0.5f*wlscale*cscale}}
-Cwc clk 0 {{2f*wlscale*cscale}}
-Ctree clk 0 {{20f}}
+* the output stage with half_en high (model/outstage.py), the first div23's clock input on clk
+{stage}
+{enable}
 Cdiv clk 0 1f
 * start inside the cycle: the ring's nodes held through the operating point where a running ring
 * has them just before outp - outn rises through zero, and the bank's off units with no charge on
 * their capacitors, as they run; released, the ring is in its cycle from the first period
 {start}
+{stage_start}
 * 1 GOhm from every node: the ring's balanced DC point needs it to converge at ff (doc/notes/vco-dc-point.md)
 .options rshunt=1e9
 {options}
@@ -112,7 +114,8 @@ def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0):
     if any(c != code for c, _ in pairs):
         raise Failed("ring_deck: one run holds one band code")
     bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
-    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS, vpb=vpb, start=ring_start(code, vdd), hold=int(hold))
+    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS, vpb=vpb, start=ring_start(code, vdd), hold=int(hold),
+                            stage=outstage.stage(), enable=outstage.half_en(), stage_start=outstage.start(vdd))
     control = [".control", "set noaskquit"]
     for k, ((_, v), guess) in enumerate(zip(pairs, guesses)):
         stop = (SKIP + CYCLES + 1.5) / guess
@@ -226,7 +229,7 @@ def vco_bench(runner):
     f_top = ring_sweep(runner, 0, [runner.vdd], "top", guess=0.9 * table[0, -1])[0]
     emit("f_top_ghz", f_top / 1e9, "the ring's highest frequency: code 0, vctrl at the rail")
     f_div = divider_limit(runner, f_top)
-    emit("div_fmax_ghz", f_div / 1e9, "highest clock the first div23 divides by 2 and 3, clocked from clkbuf")
+    emit("div_fmax_ghz", f_div / 1e9, "highest clock at which the first div23 divides by 2 and 3 and div2 by 2, from clk_out")
     emit("div_headroom_pct", 100.0 * (f_div / f_top - 1.0), "over the ring's highest frequency, less 1")
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))
 
@@ -237,9 +240,9 @@ vp p 0 {{{p}*vdd}}
 vmi mi 0 {{vdd}}
 vinp inp 0 PULSE(0 {{vdd}} 0 {edge} {edge} {high} {period})
 vinn inn 0 PULSE({{vdd}} 0 0 {edge} {edge} {high} {period})
-xbuf inp inn clk vdd 0 clkbuf
-Cwc clk 0 {{2f*wlscale*cscale}}
-Ctree clk 0 20f
+{stage}
+{enable}
+{stage_start}
 xdiv clk mi p mo co vdd 0 div23
 Cwco co 0 {{0.5f*wlscale*cscale}}
 xnext co vdd 0 mo2 co2 vdd 0 div23
@@ -252,13 +255,14 @@ xnext co vdd 0 mo2 co2 vdd 0 div23
 .tran {tstep} {stop}
 .control
 run
-wrdata {name}.txt v(clk) v(co)
+wrdata {name}.txt v(clk) v(co) v(clk_half)
 .endc
 """
 
 
 def divides(runner, f, ratio, cycles=6, settle=2):
-    """Whether the first div23, clocked from clkbuf at f, gives `cycles` outputs of exactly `ratio` inputs each.
+    """Whether the first div23, clocked from clk_out at f, gives `cycles` outputs of exactly `ratio` inputs
+    each, and div2 (half_en high) gives clk_half edges exactly two clk_out periods apart over them.
 
     clkbuf is driven by ideal complementary rail-to-rail edges (a fifth of the period each), the
     cell's own load is the second cell of the chain, and the first `settle` output periods are let settle."""
@@ -269,15 +273,20 @@ def divides(runner, f, ratio, cycles=6, settle=2):
     hold = "\n".join(".ic " + " ".join(f"v({node})=0" for node in inner_nodes(parts, "div23", f"{cell}."))
                      for cell in ("xdiv", "xnext"))
     body = DIV_BODY.format(hold=hold, p=1 if ratio == 3 else 0, edge=f"{period / 5:.4e}", high=f"{period * 0.3:.4e}",
-                           period=f"{period:.4e}", tstep=f"{period / 50:.3e}", stop=f"{stop:.4e}", name=name)
+                           period=f"{period:.4e}", tstep=f"{period / 50:.3e}", stop=f"{stop:.4e}", name=name,
+                           stage=outstage.stage(inp="inp", inn="inn"), enable=outstage.half_en(),
+                           stage_start=outstage.start(runner.vdd))
     runner.run(name, body)
-    t, (clk, co) = wrdata(runner.dir / f"{name}.txt", 2)
+    t, (clk, co, half) = wrdata(runner.dir / f"{name}.txt", 3)
     edges_in, edges_out = rises(t, clk, runner.vdd / 2), rises(t, co, runner.vdd / 2)
+    edges_half = rises(t, half, runner.vdd / 2)
     edges_out = edges_out[edges_out > settle * ratio * period]
-    if len(edges_out) < cycles - 1:
+    edges_half = edges_half[edges_half > settle * ratio * period]
+    if len(edges_out) < cycles - 1 or len(edges_half) < 2:
         return False
     counts = [np.count_nonzero((edges_in > a) & (edges_in <= b)) for a, b in zip(edges_out[:-1], edges_out[1:])]
-    return all(count == ratio for count in counts)
+    halves = [np.count_nonzero((edges_in > a) & (edges_in <= b)) for a, b in zip(edges_half[:-1], edges_half[1:])]
+    return all(count == ratio for count in counts) and all(count == 2 for count in halves)
 
 
 def divider_limit(runner, f_top, steps=5, ceiling=2.5):

@@ -1,0 +1,60 @@
+"""The output stage as every ring-bearing deck places it: clkbuf onto the local clock, div2 and the
+matched delay (clkdly) on it, and one halfbuf into each 20 fF tree, clk_out and clk_half.
+
+half_en is driven as the logic's control bit is: low through the operating point, so that div2's
+flops start cleared, then high from EN_RISE on through EN_SOURCE_OHM, with 20 ps edges.
+"""
+
+EN_RISE = 10e-12
+EN_EDGE = 20e-12
+EN_SOURCE_OHM = 1e3   # a small flop's output resistance
+TREE = "20f"
+
+
+def half_en(node="half_en", edges=(EN_RISE,), tag="hen", start_high=False):
+    """A half_en driver, low through the operating point (high if start_high), moving at each time of
+    `edges`, each edge EN_EDGE long from its start."""
+    level = ["0", "{vdd}"]
+    now = int(start_high)
+    points = [f"0 {level[now]}"]
+    for start in edges:
+        points += [f"{start:.5e} {level[now]}", f"{start + EN_EDGE:.5e} {level[1 - now]}"]
+        now = 1 - now
+    if not edges:
+        points.append(f"1 {level[now]}")
+    return "\n".join([f"v{tag} {tag}_drive 0 pwl({' '.join(points)})",
+                      f"r{tag} {tag}_drive {node} {EN_SOURCE_OHM:g}",
+                      f"Cw_{tag} {node} 0 {{0.5f*wlscale*cscale}}"])
+
+
+def stage(inp="outp", inn="outn", clk_out="clk", clk_half="clk_half", enable="half_en", vdd="vdd", trees=True):
+    """clkbuf (instance xbuf, as the benches name it) to clk_out and clk_half with their wire and tree
+    loads; the local nets are clk_local, half_local and dly_local. The divider on clk_out is the
+    caller's."""
+    lines = [f"xbuf {inp} {inn} clk_local {vdd} 0 clkbuf",
+             f"xdiv2 clk_local {enable} half_local {vdd} 0 div2",
+             f"xdly clk_local dly_local {vdd} 0 clkdly",
+             f"xoutb dly_local {clk_out} {vdd} 0 halfbuf",
+             f"xhalfb half_local {clk_half} {vdd} 0 halfbuf",
+             "Cw_clk_local clk_local 0 {0.5f*wlscale*cscale}",
+             "Cw_half_local half_local 0 {0.5f*wlscale*cscale}",
+             "Cw_dly_local dly_local 0 {0.5f*wlscale*cscale}",
+             f"Cw_{clk_out} {clk_out} 0 {{2f*wlscale*cscale}}",
+             f"Cw_{clk_half} {clk_half} 0 {{2f*wlscale*cscale}}"]
+    if trees:
+        lines += [f"Ctree {clk_out} 0 {TREE}", f"Ctree_half {clk_half} 0 {TREE}"]
+    return "\n".join(lines)
+
+
+def start(vdd, toggling=False):
+    """.ic lines for the output stage at the ring's start (outp - outn about to rise, model/ring.py):
+    clk_local low and clkdly's copy of the slave holding. An operating point with the receivers'
+    gates held (the duty bench) failed at ss with clk_local left free (doc/notes/half-stage-start.md).
+    With toggling, div2 starts as if half_en had long been high and half were low, so that it toggles
+    from the first clk edge (half_en must then start high)."""
+    high, low = ["xdly.clkb", "xdly.tb", "xdiv2.clkb"], ["clk_local", "dly_local", "xdly.tq"]
+    if toggling:
+        high += [f"xdiv2.{node}" for node in ("r1a", "r1q", "r2a", "r2q", "ens", "clrb", "td", "ta", "tb")]
+        low += [f"xdiv2.{node}" for node in ("r1ab", "r1b", "r2ab", "r2b", "enb", "ensb", "clr", "tab", "tq")]
+    levels = [f"v({node})={vdd:.4f}" for node in high] + [f"v({node})=0" for node in low]
+    return "\n".join(".ic " + " ".join(levels[k:k + 8]) for k in range(0, len(levels), 8))

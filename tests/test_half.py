@@ -1,0 +1,135 @@
+"""Tests of the half bench's measurements (model/half.py)."""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import duty  # noqa: E402
+import half  # noqa: E402
+import outstage  # noqa: E402
+from spice import Failed  # noqa: E402
+
+VDD = 0.7
+PERIOD = 200e-12
+
+
+def square(t, period, high, delay=0.0, edge=10e-12):
+    """0..VDD trapezoids of `period`, high for `high` (at VDD/2), rising through VDD/2 at delay + k period."""
+    phase = np.mod(t - delay + edge / 2, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    return VDD * (rise - fall)
+
+
+def record():
+    return np.linspace(0, 4.1e-9, 41001)
+
+
+def test_skew_of_known_delay_and_its_sign():
+    t = record()
+    clk_out = square(t, PERIOD, PERIOD / 2)
+    late = square(t, 2 * PERIOD, PERIOD, delay=3e-12)
+    early = square(t, 2 * PERIOD, PERIOD, delay=-3e-12)
+    assert np.allclose(half.skews(t, clk_out, late, VDD / 2, start=0.5e-9), 3e-12, atol=0.05e-12)
+    assert np.allclose(half.skews(t, clk_out, early, VDD / 2, start=0.5e-9), -3e-12, atol=0.05e-12)
+
+
+def test_skew_is_taken_from_the_nearest_clock_edge():
+    t = record()
+    clk_out = square(t, PERIOD, PERIOD / 2)
+    found = half.skews(t, clk_out, square(t, 2 * PERIOD, PERIOD, delay=PERIOD + 6e-12), VDD / 2, start=0.5e-9)
+    assert np.allclose(found, 6e-12, atol=0.05e-12)
+
+
+def test_skew_of_an_edge_on_the_falling_clock_is_half_a_period():
+    t = record()
+    clk_out = square(t, PERIOD, PERIOD / 2)
+    found = half.skews(t, clk_out, square(t, 2 * PERIOD, PERIOD, delay=PERIOD / 2 + 1e-12), VDD / 2, start=0.5e-9)
+    assert np.allclose(found, -(PERIOD / 2 - 1e-12), atol=0.05e-12)  # the clk_out edge 99 ps later is the nearer
+
+
+def test_largest_keeps_the_sign_in_both_orders():
+    assert half.largest([1e-12, -4e-12, 2e-12]) == -4e-12
+    assert half.largest([2e-12, -4e-12, 1e-12][::-1]) == -4e-12
+    assert half.largest([5e-12, -4e-12]) == 5e-12
+    assert half.largest([-4e-12, 5e-12]) == 5e-12
+
+
+def test_garbled_skew_inputs_fail():
+    t = record()
+    clk_out = square(t, PERIOD, PERIOD / 2)
+    with pytest.raises(Failed):
+        half.skews(t, clk_out, np.zeros_like(t), VDD / 2)  # clk_half never rises
+    bad = clk_out.copy()
+    bad[100] = np.nan
+    with pytest.raises(Failed):
+        half.skews(t, bad, clk_out, VDD / 2)
+    with pytest.raises(Failed):
+        half.largest([])
+
+
+def enabled(t, start, stop, high=PERIOD):
+    """clk_half parked low, toggling on clock edges from start to stop, parked low again."""
+    v = square(t, 2 * PERIOD, high, delay=start)
+    v[(t < start - 6e-12) | (t > stop)] = 0.0
+    return v
+
+
+def test_pulses_of_a_clean_enable_are_whole_periods():
+    t = record()
+    widths = half.pulses(t, enabled(t, 0.4e-9, 2.4e-9), VDD)
+    assert len(widths) == 9  # five high and four low pulses between the parked levels
+    assert np.allclose(widths, PERIOD, atol=0.5e-12)
+
+
+def test_short_pulse_is_found_high_or_low():
+    t = record()
+    v = enabled(t, 0.4e-9, 2.4e-9)
+    cut = v.copy()
+    cut[(t > 2.1e-9) & (t < 2.4e-9)] = 0.0  # the last high pulse cut to half
+    assert np.min(half.pulses(t, cut, VDD)) == pytest.approx(PERIOD / 2, abs=1e-12)
+    late = enabled(t, 0.4e-9, 2.4e-9, high=PERIOD + 100e-12)  # low pulses shortened by half
+    assert np.min(half.pulses(t, late, VDD)) == pytest.approx(PERIOD / 2, abs=1e-12)
+
+
+def test_runt_counts_as_no_pulse():
+    t = record()
+    v = enabled(t, 0.4e-9, 2.4e-9)
+    dip = v.copy()
+    dip[(t > 1.25e-9) & (t < 1.30e-9)] = 0.6 * VDD  # a dip in a high pulse that stays above mid
+    assert np.min(half.pulses(t, dip, VDD)) == 0.0
+    weak = v.copy()
+    weak[(t > 1.2e-9) & (t < 1.4e-9)] = np.minimum(weak[(t > 1.2e-9) & (t < 1.4e-9)], 0.7 * VDD)  # never reaches 0.8 vdd
+    assert np.min(half.pulses(t, weak, VDD)) == 0.0
+    assert np.min(half.pulses(t, v, VDD)) == pytest.approx(PERIOD, abs=0.5e-12)
+
+
+def test_garbled_pulse_inputs_fail():
+    t = record()
+    with pytest.raises(Failed):
+        half.pulses(t, np.zeros_like(t), VDD)
+    with pytest.raises(Failed):
+        half.pulses(t[::-1], enabled(t, 0.4e-9, 2.4e-9), VDD)
+    v = enabled(t, 0.4e-9, 2.4e-9)
+    v[5] = np.inf
+    with pytest.raises(Failed):
+        half.pulses(t, v, VDD)
+
+
+def test_half_duty_is_read_from_clk_half_not_clk_out():
+    t = record()
+    clock = square(t, PERIOD, PERIOD / 2)
+    slow = square(t, 2 * PERIOD, 0.48 * 2 * PERIOD)
+    assert np.allclose(duty.duties(t, slow, VDD / 2, start=0.3e-9), 48.0, atol=0.05)
+    assert np.allclose(duty.duties(t, clock, VDD / 2, start=0.3e-9), 50.0, atol=0.05)
+
+
+def test_enable_drive_moves_at_each_edge_in_turn():
+    text = outstage.half_en(edges=(1e-10, 3e-10))
+    assert "pwl(0 0 1.00000e-10 0 1.20000e-10 {vdd} 3.00000e-10 {vdd} 3.20000e-10 0)" in text
+    assert "pwl(0 {vdd} 1 {vdd})" in outstage.half_en(edges=(), start_high=True)
