@@ -41,7 +41,7 @@ MOM_LAYERS = ["M2", "M3", "M4", "M5", "M6", "M7"]
 RES_SHEET = 500.0         # ohm per square, assumed (no resistor layer in the kit)
 RES_WIDTH_UM, RES_PITCH_UM = 0.1, 0.2
 LOGIC_DENSITY = 0.70
-BLOCKS = ["bias", "pfd", "cp", "lpf", "vco", "div23", "clkbuf"]
+BLOCKS = ["bias", "pfd", "cp", "lpf", "vco", "div23", "clkbuf", "div2", "clkdly", "halfbuf"]
 MMD_STAGES = 4            # mmd: four div23 cells and the extension logic (cells/mmd.sp)
 
 
@@ -209,6 +209,8 @@ def estimate(cells_dir=ROOT / "cells", flow_home=None):
     for block in BLOCKS + ["mmd"]:
         if block == "div23":
             parts = flatten(block, subckts, count=MMD_STAGES)       # the mmd holds four
+        elif block == "halfbuf":
+            parts = flatten(block, subckts, count=2)                 # one for each tree
         elif block == "mmd":
             parts = flatten(block, subckts, skip={"div23"})          # its extension logic alone
         else:
@@ -216,7 +218,7 @@ def estimate(cells_dir=ROOT / "cells", flow_home=None):
         fets = sum(fet_area_um2(*f) for f in parts["fets"])
         caps = sum(parts["caps"]) * 1e15 / density
         res = sum(res_area_um2(r) for r in parts["res"])
-        rows.append(dict(block={"div23": f"div23 x{MMD_STAGES}", "mmd": "mmd extension"}.get(block, block),
+        rows.append(dict(block={"div23": f"div23 x{MMD_STAGES}", "halfbuf": "halfbuf x2", "mmd": "mmd extension"}.get(block, block),
                          devices=sum(f[2] for f in parts["fets"]), fins=sum(f[0] * f[2] for f in parts["fets"]),
                          fet_um2=fets, cap_pf=sum(parts["caps"]) * 1e12, cap_um2=caps,
                          res_mohm=sum(parts["res"]) / 1e6, res_um2=res))

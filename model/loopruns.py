@@ -257,7 +257,7 @@ def joined_start(runner, code, v, cp_en, name, state=None):
         raise Failed("the front's operating point printed no pbias")
     ring = node_voltages(runner.run(f"{name}_ring_op", RING_OP.format(controls=controls(runner, code, cp_en=cp_en), v=v,
                                                                          pbias=front["pbias"], stage=outstage.stage(clk_out="clk_out"),
-                                                                         enable=outstage.half_en())))
+                                                                         enable=outstage.half_en() + "\n" + outstage.guess(runner.vdd, hold=False))))
     values = {}
     for node, volts in front.items():
         if node.startswith("xfront."):
@@ -300,7 +300,7 @@ def core_run(runner, name, code, v, reference_text, stop, cp_en=1, state=None, e
                 start = joined_start(runner, code, v, cp_en, name + tag, state)
             body = CORE_BODY.format(controls=controls(runner, code, cp_en=cp_en), reference=reference_text, stop=stop,
                                     name=name + tag, options=OPTIONS, start=start, uic=uic,
-                                    extra=extra, enable=outstage.half_en())
+                                    extra=extra, enable=outstage.half_en(wire=False) + "\n" + outstage.guess(runner.vdd, "xcore.", hold=False))
             done = ladder(runner, name + tag, body, CORE_INCLUDES, steps)
             t, columns = wrdata(runner.dir / f"{done}.txt", 6)
             if not state:

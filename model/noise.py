@@ -217,16 +217,16 @@ Cdiv clk 0 1f
 """
 
 
-def ring_text(code, vctrl, vpb):
+def ring_text(code, vctrl, vpb, vdd):
     return RING.format(vpb=vpb, vctrl=vctrl, bands=bands(code), stage=outstage.stage(vdd="vddb"),
-                       enable=outstage.half_en())
+                       enable=outstage.half_en() + "\n" + outstage.guess(vdd))
 
 
 def bands(code):
     return "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
 
 
-def isf_deck(code, vctrl, vpb, period, name="noise_isf"):
+def isf_deck(code, vctrl, vpb, period, vdd, name="noise_isf"):
     """The ISF transient: the ring started by a kick on both phases, then KICKS triangular charge kicks
     of alternating sign into outp, KICK_SPACING periods and a 1/KICKS period apart; written to name.txt."""
     kicks = [START_S + k * (KICK_SPACING + 1.0 / KICKS) * period for k in range(KICKS)]
@@ -237,7 +237,7 @@ def isf_deck(code, vctrl, vpb, period, name="noise_isf"):
         pwl += [f"{tk:.6e} 0", f"{tk + KICK_WIDTH / 2:.6e} {sign * peak:.6e}", f"{tk + KICK_WIDTH:.6e} 0"]
     stop = kicks[-1] + (KICK_SPACING + 0.5) * period
     saves = " ".join(f"v({node})" for node in RING_NODES + ("xvco.vring",))
-    body = ring_text(code, vctrl, vpb) + f"""
+    body = ring_text(code, vctrl, vpb, vdd) + f"""
 * start: 30 ps on both phases pulls them apart off the balanced DC point
 ikp 0 outp PULSE(0 200u 10p 5p 5p 30p 1)
 ikn outn 0 PULSE(0 200u 10p 5p 5p 30p 1)
@@ -254,13 +254,13 @@ wrdata {name}.txt {saves} i(vsup)
     return body, np.array(kicks), np.array(signs, float)
 
 
-def held_deck(code, vctrl, vpb, points, with_bias=False):
+def held_deck(code, vctrl, vpb, points, vdd, with_bias=False):
     """The ring with its six nodes and vring held at each point's voltages: per point, .noise of the
     short-circuit current into outp and into vring (a 1 Ohm CCVS across each holding source), and the
     AC current into outp (its capacitance). With with_bias the bias cell drives pbias instead, at the
     first point only, and .noise gives the voltage noise at pbias."""
     holds = ["xvco.vring"] + list(RING_NODES)
-    lines = [ring_text(code, vctrl, vpb)]
+    lines = [ring_text(code, vctrl, vpb, vdd)]
     if with_bias:
         lines[0] = lines[0].replace(f"vpb pbias 0 {vpb:.6f}", "ven en 0 {vdd}\nxbias en pbias nbias vdd 0 bias")
     for k, node in enumerate(holds):
@@ -383,7 +383,7 @@ def filter_resistor(runner):
 def ring_noise(runner, code, vctrl, vpb, kv):
     """The ring's free-running phase noise: its ISF, the held points' .noise, Hajimiri's relation."""
     def kicked(name, spacing):
-        body, kicks, signs = isf_deck(code, vctrl, vpb, spacing, name)
+        body, kicks, signs = isf_deck(code, vctrl, vpb, spacing, runner.vdd, name)
         runner.run(name, body)
         t, columns = wrdata(runner.dir / f"{name}.txt", len(names) + 1)
         wave = dict(zip(names, columns[:-1]))
@@ -426,7 +426,7 @@ def ring_noise(runner, code, vctrl, vpb, kv):
     swing = float(wave["outp"][span].max() - wave["outp"][span].min())
 
     rpb = filter_resistor(runner)
-    log = sparse_only(runner.run("noise_held", held_deck(code, vctrl, vpb, points)), "noise_held")
+    log = sparse_only(runner.run("noise_held", held_deck(code, vctrl, vpb, points, runner.vdd)), "noise_held")
     c_node = np.array([printed(log, f"c_node_{j}") for j in range(POINTS)])
     if not np.all(c_node > 0):
         raise Failed(f"outp's capacitance came out {c_node} F at the held points")
@@ -482,7 +482,7 @@ def jitter_budget(runner, loop_params):
 
     ring = ring_noise(runner, code, vctrl, vpb, p.kv)
     fz, yz = pbias_to_vring(runner)
-    log = sparse_only(runner.run("noise_bias", held_deck(code, vctrl, vpb, ring["points"][:1], with_bias=True)), "noise_bias")
+    log = sparse_only(runner.run("noise_bias", held_deck(code, vctrl, vpb, ring["points"][:1], runner.vdd, with_bias=True)), "noise_bias")
     pbias, nbias = printed(log, "v(pbias)"), printed(log, "v(nbias)")
     fb, vb = read_spectrum(runner.dir / "bias_pbias.txt")
     icode = int(round(params.get("icode", p.icp / 1e-6)))

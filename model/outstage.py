@@ -11,9 +11,9 @@ EN_SOURCE_OHM = 1e3   # a small flop's output resistance
 TREE = "20f"
 
 
-def half_en(node="half_en", edges=(EN_RISE,), tag="hen", start_high=False):
+def half_en(node="half_en", edges=(EN_RISE,), tag="hen", start_high=False, wire=True):
     """A half_en driver, low through the operating point (high if start_high), moving at each time of
-    `edges`, each edge EN_EDGE long from its start."""
+    `edges`, each edge EN_EDGE long from its start; wire=False where the core carries the pin's wire."""
     level = ["0", "{vdd}"]
     now = int(start_high)
     points = [f"0 {level[now]}"]
@@ -22,9 +22,10 @@ def half_en(node="half_en", edges=(EN_RISE,), tag="hen", start_high=False):
         now = 1 - now
     if not edges:
         points.append(f"1 {level[now]}")
-    return "\n".join([f"v{tag} {tag}_drive 0 pwl({' '.join(points)})",
-                      f"r{tag} {tag}_drive {node} {EN_SOURCE_OHM:g}",
-                      f"Cw_{tag} {node} 0 {{0.5f*wlscale*cscale}}"])
+    lines = [f"v{tag} {tag}_drive 0 pwl({' '.join(points)})", f"r{tag} {tag}_drive {node} {EN_SOURCE_OHM:g}"]
+    if wire:
+        lines.append(f"Cw_{tag} {node} 0 {{0.5f*wlscale*cscale}}")
+    return "\n".join(lines)
 
 
 def stage(inp="outp", inn="outn", clk_out="clk", clk_half="clk_half", enable="half_en", vdd="vdd", trees=True):
@@ -43,6 +44,21 @@ def stage(inp="outp", inn="outn", clk_out="clk", clk_half="clk_half", enable="ha
              f"Cw_{clk_half} {clk_half} 0 {{2f*wlscale*cscale}}"]
     if trees:
         lines += [f"Ctree {clk_out} 0 {TREE}", f"Ctree_half {clk_half} 0 {TREE}"]
+    return "\n".join(lines)
+
+
+def guess(vdd, prefix="", hold=True):
+    """Lines that put the stage's operating point on clk_local low: a .nodeset on the stage, and with
+    `hold` an .ic on clkbuf's cross-coupled pair. Left free, clk_local sits between the rails there
+    (clkbuf's receivers are self-biased at their trip points), and the operating point failed on div2's
+    and clkdly's latches at tt; the .nodeset alone failed at other points of the same run
+    (doc/notes/half-stage-start.md). Runs that start from a saved state of the stage take hold=False."""
+    high = ["xbuf.yb", "xbuf.za", "xdly.clkb", "xdly.tb", "xdiv2.clkb"]
+    low = ["clk_local", "dly_local", "half_local", "xbuf.ya", "xbuf.zb", "xdly.tq"]
+    levels = [f"v({prefix}{node})={vdd:.4f}" for node in high] + [f"v({prefix}{node})=0" for node in low]
+    lines = [".nodeset " + " ".join(levels[k:k + 6]) for k in range(0, len(levels), 6)]
+    if hold:
+        lines.append(f".ic v({prefix}xbuf.ya)=0 v({prefix}xbuf.yb)={vdd:.4f}")
     return "\n".join(lines)
 
 

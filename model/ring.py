@@ -64,7 +64,6 @@ Cdiv clk 0 1f
 * has them just before outp - outn rises through zero, and the bank's off units with no charge on
 * their capacitors, as they run; released, the ring is in its cycle from the first period
 {start}
-{stage_start}
 * 1 GOhm from every node: the ring's balanced DC point needs it to converge at ff (doc/notes/vco-dc-point.md)
 .options rshunt=1e9
 {options}
@@ -115,7 +114,7 @@ def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0):
         raise Failed("ring_deck: one run holds one band code")
     bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
     body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS, vpb=vpb, start=ring_start(code, vdd), hold=int(hold),
-                            stage=outstage.stage(), enable=outstage.half_en(), stage_start=outstage.start(vdd))
+                            stage=outstage.stage(), enable=outstage.half_en() + "\n" + outstage.guess(vdd))
     control = [".control", "set noaskquit"]
     for k, ((_, v), guess) in enumerate(zip(pairs, guesses)):
         stop = (SKIP + CYCLES + 1.5) / guess
@@ -238,8 +237,10 @@ DIV_BODY = """
 vsup vdd 0 {{vdd}}
 vp p 0 {{{p}*vdd}}
 vmi mi 0 {{vdd}}
-vinp inp 0 PULSE(0 {{vdd}} 0 {edge} {edge} {high} {period})
-vinn inn 0 PULSE({{vdd}} 0 0 {edge} {edge} {high} {period})
+* each period from the middle of a rising edge, so that the coupling capacitors start settled: from
+* a start at one rail, clkbuf gave no edge for 1.3 ns at ss with the output stage in place
+vinp inp 0 PWL({wave_p}) r=0
+vinn inn 0 PWL({wave_n}) r=0
 {stage}
 {enable}
 {stage_start}
@@ -272,7 +273,10 @@ def divides(runner, f, ratio, cycles=6, settle=2):
     parts = subcircuits(runner.cells.read_text())
     hold = "\n".join(".ic " + " ".join(f"v({node})=0" for node in inner_nodes(parts, "div23", f"{cell}."))
                      for cell in ("xdiv", "xnext"))
-    body = DIV_BODY.format(hold=hold, p=1 if ratio == 3 else 0, edge=f"{period / 5:.4e}", high=f"{period * 0.3:.4e}",
+    shape = [(0, 0.5), (0.1, 1), (0.4, 1), (0.6, 0), (0.9, 0), (1, 0.5)]
+    wave_p = " ".join(f"{at * period:.4e} {{{level}*vdd}}" for at, level in shape)
+    wave_n = " ".join(f"{at * period:.4e} {{{1 - level}*vdd}}" for at, level in shape)
+    body = DIV_BODY.format(hold=hold, p=1 if ratio == 3 else 0, wave_p=wave_p, wave_n=wave_n,
                            period=f"{period:.4e}", tstep=f"{period / 50:.3e}", stop=f"{stop:.4e}", name=name,
                            stage=outstage.stage(inp="inp", inn="inn"), enable=outstage.half_en(),
                            stage_start=outstage.start(runner.vdd))
@@ -285,7 +289,9 @@ def divides(runner, f, ratio, cycles=6, settle=2):
     if len(edges_out) < cycles - 1 or len(edges_half) < 2:
         return False
     counts = [np.count_nonzero((edges_in > a) & (edges_in <= b)) for a, b in zip(edges_out[:-1], edges_out[1:])]
-    halves = [np.count_nonzero((edges_in > a) & (edges_in <= b)) for a, b in zip(edges_half[:-1], edges_half[1:])]
+    # clk_half's edges meet clk_out's (the half bench's skew), so its periods are counted half a clock early
+    halves = [np.count_nonzero((edges_in > a - period / 2) & (edges_in <= b - period / 2))
+              for a, b in zip(edges_half[:-1], edges_half[1:])]
     return all(count == ratio for count in counts) and all(count == 2 for count in halves)
 
 

@@ -122,7 +122,14 @@ its figures come from the run that reached its end.
   points for the bandwidth under mismatch.
 - **`pump`** (every corner): PFD, pump and filter on transistors in lock with ideal edges, the ring's
   Kv at the lock point: spur = 20·log10(Kv·V1/(2·fref)), V1 the ripple's fundamental.
-- **`duty`** (ss): ring, buffer and the first `div23` at 5 GHz over 20 mismatch seeds.
+- **`duty`** (ss): ring, output stage and the first `div23` at 5 GHz over 20 mismatch seeds; the duty
+  of `clk_out` and of `clk_half` from the same runs, `div2` started as if `half_en` had long been high.
+- **`half`** (every corner): the output stage alone, clocked at exactly 5 and 3 GHz (N = 20 and 12)
+  by two antiphase sines at the ring's swing through 1 kΩ each, in place of the ring, which would need
+  a band search and a solve first. The skew is read at the two 20 fF trees, from each rising edge of
+  `clk_half` to the nearest rising edge of `clk_out`. A third run raises and lowers `half_en` (1 kΩ,
+  20 ps edges) on the instant at which `clk_local` rises, where `div2`'s first retiming flop samples,
+  and reads the shortest high or low pulse of `clk_half`. Under 0.5 CPU-minutes a corner.
 - **`logic`** (no corners): the logic's self-checking bench around the real-number models in
   Verilator (and a cold start in Icarus), and its reset test in Icarus from an all-X start.
 - **`pfd`** (ss, ff at -40 and 125 °C): the reset pulse, kept as a row from the crossings.
@@ -153,6 +160,9 @@ measured figures are here. Budgets are the architecture's; each figure names the
 | `vco` | `vctrl b0 b1 b2 b3 hold pbias outp outn vdd vss` | window 0.20..0.45 V; Kv/f 0.8 /V ± 15 %; band step ≤ 10 %; ≤ 3 mW at 5 GHz tt | range 1.170..5.883 / 1.636..7.824 / 2.466..10.677 GHz at ss / tt / ff; least overlap 55.8 / 65.8 / 71.0 %; largest step 9.88 / 9.53 / 9.05 %; Kv/f at 0.20 V 0.88..1.02 / 0.95..1.08 / 0.99..1.10 /V, at 0.45 V 0.65..0.73 / 0.78..0.88 / 0.85..0.95 /V (`vco` bench, CI run of 954818c); fixed node capacitors 14 / 12 fF, 2 fF kept back for a drawn bank's inner nets (`doc/wire-loads.md`) |
 | `div23` | `ci mi p mo co vdd vss` | the first cell toggles at ≥ 1.2 × the ring's top; the chain ≤ 0.5 mW at 5 GHz tt | divides to 24.6..28.1 GHz at the ss crossings, ≥ 31.8 GHz (the bench's ceiling) at ff (`doc/crossings_blocks.md`); from `clkbuf`, 10.96 / 15.59 / 22.01 GHz at ss / tt / ff, 72.3 / 77.3 / 77.3 % over the ring's top (`vco` bench, CI run of 954818c) |
 | `clkbuf` | `inp inn out vdd vss` | duty 50 ± 2 % systematic, ± 3 % at 3σ; passes the ring's top; ≤ 0.6 mW | duty 50.15..50.42 % at every crossing; 70..284 µW (`doc/crossings_blocks.md`); under mismatch with the first `div23` 48.71..51.73 % at ss (`duty` bench, CI run of 954818c) |
+| `div2` | `clk en half vdd vss` | static; toggles at ≥ 1.2 × the ring's top; whole pulses only, parked low with `en` low; ≤ 0.15 mW at 5 GHz tt | toggles at 10.5 GHz at ss and 17 GHz at ff (1.65 and 1.37 × the ring's top of the CI run of 954818c; by hand, `ring.divides` from ideal edges); 7.3 µW at 5 GHz tt (by hand, `div2` on its own supply in the `half` deck); shortest pulse of `clk_half` 99.7 / 99.9 / 99.6 % of a `clk_out` period at tt / ss / ff (`half` bench, `signoff sim` on the working tree of branch half); duty 49.22..50.69 % at ss under mismatch (`duty` bench, the same) |
+| `clkdly` | `clk out vdd vss` | a copy of `div2`'s clock-to-`half` path; `clk_out` duty unmoved | `clk_half` after `clk_out` at their trees -0.62 / -0.58 / -0.64 ps at tt / ss / ff, N = 20 and 12 (`half` bench, the same); `clk_out` 50.1 / 50.2 % from the `half` bench's 5 GHz clock at tt / ss (by hand) |
+| `halfbuf` | `in out vdd vss` | one for each 20 fF tree (`clk_out`, `clk_half`) | `clk_out` under mismatch 48.36..52.97 % at ss (`duty` bench, the same) |
 | `mmd` (level) | `clk p0..p3 ext fb vdd vss` | N = 8..15 (ext low), 16..31 | counts N for N = 12..20 at ss, -40 °C, 0.665 V (`tests/cases/mmd_count.sp`) |
 
 ## On a fresh machine
@@ -217,6 +227,7 @@ its wall time from its folder's files:
 | `pump` | 0.8 | 0.7 | 0.8 |
 | `startup` | 0.3 | 0.2 | 0.4 |
 | `duty` (ss only) | | 3.3 | |
+| `half` (working tree of branch half, `signoff sim`, not a CI run) | 0.33 | 0.34 | 0.40 |
 | `vcomm` (ss and ff only, one range end each) | | 3.4 | 4.3 |
 | `logic` (once) | 0.5 | | |
 | `flow` (once, on 4 threads; 5.5 CPU-minutes on one core by hand) | 4.2 | | |
@@ -245,7 +256,7 @@ open: Kv/f against DR-3's target.
 |---|---|
 | `cells/` | One leaf block a file (`bias`, `pfd`, `cp`, `lpf`, `vco`, `div23`, `clkbuf`), each a hand-written subcircuit with the reasons for its sizes beside the devices; the levels above, `mmd.sp` and `ocaclk7_core.sp` |
 | `benches/` | Plain ngspice decks (`bias`, `pfd`, `cp`, `div23`, `clkbuf`, `vco_ends`); `benches/behav/` the behavioural PFD, pump and ring-plus-divider that the loop was first closed on, and that the settling run keeps (DR-11) |
-| `model/` | `measure.py` (the entry of the command benches), `spice.py` (runs and their checks), `ring.py` (`vco`, `vcomm`, the band search), `loopruns.py` (`loop`), `modelbench.py` (`model`), `loop.py` (the linear loop), `noise.py` (the jitter budget), `pump.py` (`pump`, the pump's DC figures), `duty.py`, `startup.py`, `icp_table.py` (writes `rtl/ocaclk7_tables.svh`), `rnmparams.py` and `rnmrun.py` (the real-number models' parameters and cold start), `corners.py`, `mismatch.py`, `bias_mismatch.py`, `plots.py`; the report builders `datasheet.py` (the datasheet's tables), `results_table.py` (this README's table), `wire_table.py` (`doc/wire-loads.md`'s table) and `area.py` (`doc/area.md`), and `markers.py`, which the first three share to write their block between a document's marker lines |
+| `model/` | `measure.py` (the entry of the command benches), `spice.py` (runs and their checks), `ring.py` (`vco`, `vcomm`, the band search), `loopruns.py` (`loop`), `modelbench.py` (`model`), `loop.py` (the linear loop), `noise.py` (the jitter budget), `pump.py` (`pump`, the pump's DC figures), `duty.py`, `startup.py`, `half.py` (`half`), `outstage.py` (the output stage as every ring-bearing deck places it), `icp_table.py` (writes `rtl/ocaclk7_tables.svh`), `rnmparams.py` and `rnmrun.py` (the real-number models' parameters and cold start), `corners.py`, `mismatch.py`, `bias_mismatch.py`, `plots.py`; the report builders `datasheet.py` (the datasheet's tables), `results_table.py` (this README's table), `wire_table.py` (`doc/wire-loads.md`'s table) and `area.py` (`doc/area.md`), and `markers.py`, which the first three share to write their block between a document's marker lines |
 | `rtl/` | `ocaclk7_ctrl.sv` (the logic), `ocaclk7_tables.svh` (generated pump table and end stops), `README.md` (ports, registers, sequence) |
 | `rnm/` | Real-number models of each block (`README.md` gives their equations) |
 | `tb/` | The logic bench (`logic.py`, `ocaclk7_tb.sv`, `ocaclk7_checks.sv`), the reset test, the models' tt parameters (generated) |

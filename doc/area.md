@@ -19,8 +19,11 @@ Wire capacitors (the plan's wire loads) take no area. `div23` is counted four ti
 | `vco` | 394 | 4124 | 31.3 | 4.627 | 421.2 | 1.507 | 60.3 | 512.7 |
 | `div23 x4` | 136 | 240 | 3.0 | 0.000 | 0.0 | 0.000 | 0.0 | 3.0 |
 | `clkbuf` | 18 | 142 | 1.0 | 0.006 | 0.5 | 1.600 | 64.0 | 65.6 |
+| `div2` | 79 | 89 | 1.4 | 0.005 | 0.5 | 0.800 | 32.0 | 33.9 |
+| `clkdly` | 23 | 41 | 0.5 | 0.000 | 0.0 | 0.000 | 0.0 | 0.5 |
+| `halfbuf x2` | 8 | 164 | 1.0 | 0.000 | 0.0 | 0.000 | 0.0 | 1.0 |
 | `mmd extension` | 34 | 50 | 0.7 | 0.000 | 0.0 | 0.000 | 0.0 | 0.7 |
 | logic (`ocaclk7_ctrl`, 1049 cells) | | | 133.4 (cells) | | | | | 190.5 |
-| **all** | | | | | | | | **3464** |
+| **all** | | | | | | | | **3499** |
 
-In all about 3464 µm², a square of 59 µm a side before the blocks' spacing and the supply rails. The loop filter's integrating capacitor C1 (22 pF) is the largest single item; a thin-oxide MOS capacitor there would be several times denser but leaks through its gate, which the kit's models do not carry, so this estimate keeps metal capacitors throughout.
+In all about 3499 µm², a square of 59 µm a side before the blocks' spacing and the supply rails. The loop filter's integrating capacitor C1 (22 pF) is the largest single item; a thin-oxide MOS capacitor there would be several times denser but leaks through its gate, which the kit's models do not carry, so this estimate keeps metal capacitors throughout.
