@@ -47,6 +47,7 @@ loop-full:
 
 # A deck of tests/cases/ run by hand at one corner, after the corner's header:
 #   make case-mmd_count CORNER=ss     (the divider's count at N = 12..20, about 10 minutes)
+#   make case-div2_stopped CORNER=ff  (div2 holding with its clock stopped, at 125 C, seconds)
 case-%:
 	$(PYTHON) model/corners.py $(CORNER) build/cases/$*-$(CORNER) > /dev/null
 	printf '* ocaclk7 case %s at corner %s\n.include header.spice\n.include $(CURDIR)/tests/cases/%s.sp\n.end\n' $* $(CORNER) $* > build/cases/$*-$(CORNER)/deck.sp

@@ -1,8 +1,8 @@
 * div2: half-rate divider for clk_half, static master-slave flops on clk.
 * en is retimed by two flops (r1, r2) and gates the toggle flop t, whose D is en_r2 & !q, so half
 * moves only on rising clk edges and parks low when en falls. The flops are cleared only after en
-* has been low for about 2 ns (Rd, Cd), so a running clock parks half first and no pulse is cut; with
-* the ring stopped the clear still brings half low.
+* has been low for about 3 ns at tt (Rd, Cd), so a running clock parks half first and no pulse is
+* cut; with the ring stopped the clear still brings half low.
 .subckt div2 clk en half vdd vss
 
 * local clock
