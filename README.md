@@ -263,7 +263,7 @@ open: Kv/f against DR-3's target.
 
 | Folder | What it holds |
 |---|---|
-| `cells/` | One leaf block a file (`bias`, `pfd`, `cp`, `lpf`, `vco`, `div23`, `clkbuf`), each a hand-written subcircuit with the reasons for its sizes beside the devices; the levels above, `mmd.sp` and `ocaclk7_core.sp` |
+| `cells/` | One leaf block a file (`bias`, `pfd`, `cp`, `lpf`, `vco`, `div23`, `clkbuf`, `div2`, `clkdly`, `halfbuf`), each a hand-written subcircuit with the reasons for its sizes beside the devices; the levels above, `mmd.sp` and `ocaclk7_core.sp` |
 | `benches/` | Plain ngspice decks (`bias`, `pfd`, `cp`, `div23`, `clkbuf`, `vco_ends`); `benches/behav/` the behavioural PFD, pump and ring-plus-divider that the loop was first closed on, and that the settling run keeps (DR-11) |
 | `model/` | `measure.py` (the entry of the command benches), `spice.py` (runs and their checks), `ring.py` (`vco`, `vcomm`, the band search), `loopruns.py` (`loop`), `modelbench.py` (`model`), `loop.py` (the linear loop), `noise.py` (the jitter budget), `pump.py` (`pump`, the pump's DC figures), `duty.py`, `startup.py`, `half.py` (`half`), `outstage.py` (the output stage as every ring-bearing deck places it), `icp_table.py` (writes `rtl/ocaclk7_tables.svh`), `rnmparams.py` and `rnmrun.py` (the real-number models' parameters and cold start), `corners.py`, `mismatch.py`, `bias_mismatch.py`, `plots.py`; the report builders `datasheet.py` (the datasheet's tables), `results_table.py` (this README's table), `wire_table.py` (`doc/wire-loads.md`'s table) and `area.py` (`doc/area.md`), and `markers.py`, which the first three share to write their block between a document's marker lines |
 | `rtl/` | `ocaclk7_ctrl.sv` (the logic), `ocaclk7_tables.svh` (generated pump table and end stops), `README.md` (ports, registers, sequence) |

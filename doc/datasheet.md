@@ -34,7 +34,7 @@ Contents: 1 The IP and its pins · 2 Operation · 3 Register map · 4 Electrical
 ```
 
 The IP is two parts: the analog core `ocaclk7_core` (`cells/ocaclk7_core.sp`: bias, PFD, pump, loop
-filter, ring, output buffer and the multi-modulus divider, with the wire loads between them) and the
+filter, ring, output buffer, half-rate output and the multi-modulus divider, with the wire loads between them) and the
 control logic `ocaclk7_ctrl` (`rtl/ocaclk7_ctrl.sv`, which includes the generated pump table
 `rtl/ocaclk7_tables.svh`). The pins of the IP are the core's reference, clock and supply pins and
 the logic's reset, register and flag pins; the rest connect the two parts to each other.
@@ -45,6 +45,7 @@ the logic's reset, register and flag pins; the rest connect the two parts to eac
 |---|---|---|---|---|---|
 | `ref_in` | core | in | 1 | | the 250 MHz reference into the PFD: a 0..vdd square, characterised with 25 ps edges behind a 50 Ω source. The same reference clocks the logic (`ref_clk`) |
 | `clk_out` | core | out | 1 | | the fabric clock, f = N × 250 MHz, rail to rail from the output buffer; characterised into the 20 fF tree load. It also clocks the divider |
+| `clk_half` | core | out | 1 | | half of `clk_out`'s rate while `half_en` (control bit 4) is high, low otherwise, with whole pulses only; its rising edges meet `clk_out`'s at their 20 fF tree loads within 10 ps |
 | `vdd` | core, logic | supply | | | 0.70 V ± 5 % |
 | `vss` | core, logic | supply | | | ground |
 | `rst_n` | logic | in | 1 | | asynchronous reset, low active; released on each clock through two flops |
