@@ -234,12 +234,12 @@ its wall time from its folder's files:
 
 With the half-rate output in place and on (the working tree of branch half, `signoff sim` one bench
 at a time, not a CI run), the benches run so far took: `vco` at tt 12.8 minutes, `duty` at ss 6.5,
-`startup` at tt 0.6, `pump` at tt 1.8, `model` at tt 8.6 (every row met but `hop_lock`, which is not
-built; jitter 3.68 ps), and the new `half` bench 0.33 / 0.34 / 0.40 at tt / ss / ff. The output
-stage makes every ring transient about three times as long: one ring run at ss took 4.2 s with
-`clkbuf` alone and 12.4 s with the stage, 5.7 s of it for the two `halfbuf` stages and their trees
-and about 4 s for `div2`'s toggling. The ring's frequency moved by less than 1e-5 with and without
-the stage.
+`startup` at tt 0.6, `pump` at tt 1.8, `vcomm` at ss 4.8, `model` at tt 8.6 (every row met but
+`hop_lock`, which is not built; jitter 3.68 ps), and the new `half` bench 0.33 / 0.34 / 0.40 at
+tt / ss / ff. The output stage makes every ring transient about three times as long: one ring run
+at ss took 4.2 s with `clkbuf` alone and 12.4 s with the stage, 5.7 s of it for the two `halfbuf`
+stages and their trees and about 4 s for `div2`'s toggling. The ring's frequency moved by less than
+1e-5 with and without the stage.
 
 The four faults took 3.9 minutes of wall time (signoff's `faults` check: the logic bench, the `model`
 bench at ss, the `pump` bench at three corners and the flow), the deck benches (`pfd`, `vco_ends` at
