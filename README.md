@@ -239,7 +239,8 @@ at a time, not a CI run), the benches run so far took: `vco` at tt 12.8 minutes,
 tt / ss / ff. The output stage makes every ring transient about three times as long: one ring run
 at ss took 4.2 s with `clkbuf` alone and 12.4 s with the stage, 5.7 s of it for the two `halfbuf`
 stages and their trees and about 4 s for `div2`'s toggling. The ring's frequency moved by less than
-1e-5 with and without the stage.
+1e-5 with and without the stage. On a copy of ea851b9 (before the stage), run the same way beside
+them on the same machine, `vco` at tt took 6.5 minutes, `duty` at ss 4.2 and `pump` at tt 0.8.
 
 The four faults took 3.9 minutes of wall time (signoff's `faults` check: the logic bench, the `model`
 bench at ss, the `pump` bench at three corners and the flow), the deck benches (`pfd`, `vco_ends` at
