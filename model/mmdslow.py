@@ -2,11 +2,12 @@
 
 The search counts at hold's level of vctrl with hold high; its slowest trial is band 15. The ring is
 run there once (model/ring.py) for its frequency, and that frequency reaches the divider from a
-200 Ohm source with 20 ps edges (clkbuf's last stage) into the 20 fF tree; driven through clkbuf the
-run needed 1 ps steps and about three times the CPU (doc/notes/mmd-slow-bench-cost.md). One transient steps the program bits through
-N = 12..20; after each change one divided period is let go and the next ones are counted in clk
-periods. `mmd_wrong_periods` counts every divided
-period that is not N clocks long, and every period missing from the count.
+200 Ohm source with 20 ps edges (clk_out's driver, halfbuf's last stage) into the 20 fF tree; driven
+through clkbuf the run needed 1 ps steps and about three times the CPU
+(doc/notes/mmd-slow-bench-cost.md). One transient steps the program bits through N = 12..20; after
+each change one divided period is let go and the next ones are counted in clk periods.
+`mmd_wrong_periods` counts every divided period that is not N clocks long, and every period missing
+from the count.
 """
 
 import numpy as np
@@ -25,7 +26,7 @@ STEPS = ("5p", "2p", "1p")     # largest steps; a run that aborts is made again 
 
 DECK = """
 vsup vdd 0 {{vdd}}
-* clk_out's driver: clkbuf's last stage (40 and 42 fins) as 200 Ohm behind 20 ps edges
+* clk_out's driver: halfbuf's last stage (34 and 32 fins) as 200 Ohm behind 20 ps edges
 vsrc src 0 PULSE(0 {{vdd}} 0 {edge:.4e} {edge:.4e} {high:.4e} {period:.4e})
 Rsrc src clk 200
 Cwc clk 0 {{2f*wlscale*cscale}}

@@ -52,6 +52,7 @@ import re
 
 import numpy as np
 
+import outstage
 from spice import F_TARGET, OPTIONS, Failed, code_bits, emit, wrdata
 
 K_BOLTZMANN = 1.380649e-23
@@ -250,14 +251,10 @@ vpb pbias 0 {vpb:.6f}
 vvc vctrl 0 {vctrl:.6f}
 {bands}
 xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
-* the buffer on a supply of its own, so that vsup is the ring's power
-xbuf outp outn clk vddb 0 clkbuf
 Cwp outp 0 {{0.5f*wlscale*cscale}}
 Cwn outn 0 {{0.5f*wlscale*cscale}}
-Cwc clk 0 {{2f*wlscale*cscale}}
-Ctree clk 0 20f
-Cdiv clk 0 1f
-"""
+* the buffer on a supply of its own, so that vsup is the ring's power
+""" + outstage.ring_load(vdd="vddb").replace("{", "{{").replace("}", "}}") + "\n"
 
 
 def bands(code):
