@@ -42,7 +42,7 @@ NOT_RUN = "not run"
 N_RANGE = range(12, 21)
 # The corners each command bench runs at (signoff/ocaclk7.toml); the deck benches' temperature ends.
 BENCH_CORNERS = {"vco": CORNERS, "vcomm": ("ss", "ff"), "duty": ("ss",), "model": CORNERS, "loop": CORNERS,
-                 "pump": CORNERS, "startup": CORNERS, "logic": ("tt",)}
+                 "pump": CORNERS, "startup": CORNERS, "half": CORNERS, "logic": ("tt",)}
 ENDS = (("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125))
 SCHEMATIC, MODEL = "schematic", "model"
 
@@ -367,6 +367,31 @@ def duty_section(run):
     return table(["Figure", "ss", "Unit", "Kind", "Bench"], rows)
 
 
+def half_section(run):
+    half = lambda c: run.log("half", c)  # noqa: E731
+    duty = lambda c: run.log("duty", c)  # noqa: E731
+    rows = [
+        corner_row("**Skew**, largest distance of a `clk_half` rising edge from its `clk_out` edge, N = 20 and 12", "ps", SCHEMATIC, "half",
+                   lambda c: fixed(half(c)["skew_ps"], 2)),
+        corner_row("`clk_half` after `clk_out` at N = 20 (5 GHz), signed, the largest of three edges", "ps", SCHEMATIC, "half",
+                   lambda c: fixed(half(c)["skew_n20_ps"], 2)),
+        corner_row("`clk_half` after `clk_out` at N = 12 (3 GHz), signed, the largest of three edges", "ps", SCHEMATIC, "half",
+                   lambda c: fixed(half(c)["skew_n12_ps"], 2)),
+        corner_row("Shortest `clk_half` pulse over a rise and a fall of `half_en`, share of the `clk_out` period", "%", SCHEMATIC, "half",
+                   lambda c: fixed(half(c)["pulse_min_pct"], 1)),
+        corner_row("Supply current of `div2` and `clk_half`'s buffer, `clk_half` at 2.5 GHz", "µA", SCHEMATIC, "half",
+                   lambda c: fixed(half(c)["half_ua_n20"], 1)),
+        corner_row("the same as power", "µW", SCHEMATIC, "half", lambda c: fixed(half(c)["half_uw_n20"], 1)),
+        corner_row("Supply current of the same, `clk_half` at 1.5 GHz", "µA", SCHEMATIC, "half",
+                   lambda c: fixed(half(c)["half_ua_n12"], 1)),
+        corner_row("**Least** period's duty of `clk_half` over 20 mismatch seeds", "%", SCHEMATIC, "duty",
+                   lambda c: fixed(duty(c)["half_min_pct"], 2) + seed_of(duty(c).note("half_min_pct"))),
+        corner_row("**Greatest** period's duty of `clk_half` over 20 mismatch seeds", "%", SCHEMATIC, "duty",
+                   lambda c: fixed(duty(c)["half_max_pct"], 2) + seed_of(duty(c).note("half_max_pct"))),
+    ]
+    return table(CORNER_HEADER, rows)
+
+
 def power_section(run):
     rows = [
         corner_row("**Supply power in lock at 5 GHz**, every block on transistors (`loop` run B, before the step)", "mW", SCHEMATIC, "loop",
@@ -515,6 +540,11 @@ SECTIONS = [
      "ring's Kv at the lock point from the transistor ring.", pump_section),
     ("Duty cycle", "The `duty` bench, at ss only (the specification's corner): ring, buffer and the first `div23` at 5 GHz into the "
      "20 fF tree load, matched and over 20 fixed mismatch seeds.", duty_section),
+    ("Half-rate output", "The `half` bench: `clkbuf` driven at exactly 5 and 3 GHz (N = 20 and 12) by sines at the ring's "
+     "swing through 1 kΩ, `div2`, `clkdly` and both output buffers into the 20 fF tree loads, the first two `div23` cells on "
+     "`clk_out`. `half_en` rises and falls on the clock edge where the first retiming flop samples. The supply current is the "
+     "mean over whole `clk_half` periods of `div2` and `clk_half`'s buffer on a supply of their own. The duty rows are the "
+     "`duty` bench's runs at 5 GHz, at ss only.", half_section),
     ("Supply power in lock", "The whole core at 5 GHz (N = 20) in lock, every analog block on transistors.", power_section),
     ("Cold start to lock over N", "**Model**: the real-number models of every block, with each corner's parameters from its "
      "transistor runs, around the real logic (`rtl/ocaclk7_ctrl.sv`, Icarus), from reset; lock time from `rst_n`'s release, "

@@ -1,5 +1,5 @@
-"""The `half` bench: skew between clk_half and clk_out at their 20 fF trees, and clk_half's shortest
-pulse over one rise and one fall of half_en.
+"""The `half` bench: skew between clk_half and clk_out at their 20 fF trees, clk_half's shortest
+pulse over one rise and one fall of half_en, and the supply current of div2 and clk_half's halfbuf.
 
 clkbuf is driven at exactly the lock frequency (5 GHz and 3 GHz, N = 20 and 12) by two antiphase
 sine waves at the ring's own swing (0 to VRING_OF_VDD of vdd, model/ring.py) through SOURCE_OHM each,
@@ -36,6 +36,8 @@ TAIL_EDGES = 4
 
 DECK = """
 vsup vdd 0 {{vdd}}
+* div2 and clk_half's halfbuf on a supply of their own, for their current
+vhalf vdd_half 0 {{vdd}}
 vp sp 0 sin({{{mid}*vdd}} {{{mid}*vdd}} {f:.6e} 0 0 0)
 vn sn 0 sin({{{mid}*vdd}} {{{mid}*vdd}} {f:.6e} 0 0 180)
 rp sp outp {ohm:g}
@@ -54,7 +56,7 @@ xnext co vdd 0 mo2 co2 vdd 0 div23
 .tran {step:.3e} {stop:.4e} 0 {step:.3e}
 .control
 run
-wrdata {name}.txt v(clk_out) v(clk_half) v(clk_local) v(half_en)
+wrdata {name}.txt v(clk_out) v(clk_half) v(clk_local) v(half_en) i(vhalf)
 .endc
 """
 
@@ -104,20 +106,40 @@ def pulses(t, v, vdd, start=0.0, stop=None):
     return np.array(found)
 
 
+def supply_current(t, current, clock, level, start, stop=None):
+    """Mean current (A) drawn from a supply source whose ngspice branch current is `current` (negative
+    while it delivers), over the whole periods of `clock` between its first rise through `level` at or
+    after `start` and its last rise at or before `stop`. Failed without one whole period."""
+    t, current, clock = (np.asarray(x, dtype=float) for x in (t, current, clock))
+    if t.ndim != 1 or t.shape != current.shape or t.shape != clock.shape or len(t) < 4 \
+            or not (np.all(np.isfinite(current)) and np.all(np.isfinite(clock))) or np.any(np.diff(t) <= 0):
+        raise Failed("supply_current: a record of increasing times and finite values of current and clock is needed")
+    edges = rises(t, clock, level)
+    edges = edges[(edges >= start) & (edges <= (t[-1] if stop is None else stop))]
+    if len(edges) < 2:
+        raise Failed("supply_current: no whole period of the clock in the window")
+    first, last = edges[0], edges[-1]
+    inside = (t > first) & (t < last)
+    x = np.concatenate([[first], t[inside], [last]])
+    y = np.concatenate([[np.interp(first, t, current)], current[inside], [np.interp(last, t, current)]])
+    return -float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(x))) / (last - first)
+
+
 def run(runner, f, edges, stop, name):
-    """One transient at clock frequency f, half_en moving at `edges`; (t, [clk_out, clk_half, clk_local, half_en])."""
+    """One transient at clock frequency f, half_en moving at `edges`; (t, [clk_out, clk_half, clk_local, half_en,
+    i(vhalf)])."""
     parts = subcircuits(runner.cells.read_text())
     hold = "\n".join(".ic " + " ".join(f"v({node})=0" for node in inner_nodes(parts, "div23", f"{cell}."))
                      for cell in ("xdiv", "xnext"))
     body = DECK.format(mid=VRING_OF_VDD / 2, f=f, ohm=SOURCE_OHM,
-                       stage=outstage.stage(clk_out="clk_out", clk_half="clk_half"),
+                       stage=outstage.stage(clk_out="clk_out", clk_half="clk_half", half_vdd="vdd_half"),
                        enable=outstage.half_en(edges=edges), hold=hold, step=STEP,
                        stop=stop, name=name, options="OPTIONS")
     for k, options in enumerate(HALF_OPTIONS):
         tag = name if k == 0 else f"{name}_fine"
         try:
             runner.run(tag, body.replace("OPTIONS", options).replace(f"wrdata {name}.txt", f"wrdata {tag}.txt"))
-            return wrdata(runner.dir / f"{tag}.txt", 4)
+            return wrdata(runner.dir / f"{tag}.txt", 5)
         except Failed as error:
             if k == len(HALF_OPTIONS) - 1:
                 raise
@@ -134,7 +156,7 @@ def read_skew(t, clk_out, clk_half, vdd, f, skip, name):
 
 def half_bench(runner):
     f = 5e9
-    t, (_, _, clk_local, _) = run(runner, f, (), (CLOCK_EDGES + 0.5) / f, "half_clock")
+    t, (_, _, clk_local, _, _) = run(runner, f, (), (CLOCK_EDGES + 0.5) / f, "half_clock")
     clock = rises(t, clk_local, runner.vdd / 2)
     if len(clock) < CLOCK_EDGES:
         raise Failed(f"run half_clock: clk_local rose {len(clock)} times, {CLOCK_EDGES} needed")
@@ -143,20 +165,27 @@ def half_bench(runner):
     period = clock[-1] - clock[-2]
     rise, fall = (clock[-1] + (k - len(clock) + 1) * period - outstage.EN_EDGE / 2
                   for k in (RISE_EDGE, RISE_EDGE + HIGH_EDGES))
-    t, (clk_out, clk_half, _, _) = run(runner, f, (rise, fall), fall + (TAIL_EDGES + 0.5) / f, "half_n20")
+    t, (clk_out, clk_half, _, _, current) = run(runner, f, (rise, fall), fall + (TAIL_EDGES + 0.5) / f, "half_n20")
     found = {20: read_skew(t, clk_out, clk_half, runner.vdd, f, 1, "half_n20")}
+    drawn = {20: supply_current(t, current, clk_half, runner.vdd / 2, rise, fall)}
     widths = pulses(t, clk_half, runner.vdd, start=rise)
     emit("pulses", len(widths), "whole high and low pulses of clk_half over half_en's rise and fall (run half_n20)")
     emit("pulse_min_pct", 100 * float(np.min(widths)) * f, "shortest of them, as a share of the clk_out period")
     if np.max(clk_half[t > fall + 3 / f]) > runner.vdd / 2:
         raise Failed("run half_n20: clk_half is not parked low three clk periods after half_en falls")
     f = 3e9
-    t, (clk_out, clk_half, _, _) = run(runner, f, (outstage.EN_RISE,), (2 * (SKIP + READ) + 3.5) / f, "half_n12")
+    t, (clk_out, clk_half, _, _, current) = run(runner, f, (outstage.EN_RISE,), (2 * (SKIP + READ) + 3.5) / f, "half_n12")
     found[12] = read_skew(t, clk_out, clk_half, runner.vdd, f, SKIP, "half_n12")
+    drawn[12] = supply_current(t, current, clk_half, runner.vdd / 2, rises(t, clk_half, runner.vdd / 2)[SKIP])
     for n, values in found.items():
         emit(f"skew_n{n}_ps", 1e12 * largest(values),
              f"clk_half after clk_out at N = {n}, the largest of {len(values)} edges (run half_n{n})")
     emit("skew_ps", 1e12 * abs(largest(np.concatenate(list(found.values())))),
          "largest distance between a clk_half edge and its clk_out edge, N = 20 and 12")
+    spans = {20: "over half_en's enabled span", 12: f"from clk_half's rise number {SKIP + 1} to the run's end"}
+    for n, amps in drawn.items():
+        emit(f"half_ua_n{n}", 1e6 * amps, f"supply current of div2 and clk_half's halfbuf, clk_half at {n / 8:g} GHz, "
+             f"mean of the whole clk_half periods {spans[n]} (run half_n{n})")
+        emit(f"half_uw_n{n}", 1e6 * amps * runner.vdd, f"the same as power at vdd {runner.vdd:g} V")
     emit("half_cpu_s", sum(runner.seconds.values()), "the bench's ngspice seconds")
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))

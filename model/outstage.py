@@ -30,15 +30,17 @@ def half_en(node="half_en", edges=(EN_RISE,), tag="hen", start_high=False, wire=
     return "\n".join(lines)
 
 
-def stage(inp="outp", inn="outn", clk_out="clk", clk_half="clk_half", enable="half_en", vdd="vdd", trees=True):
+def stage(inp="outp", inn="outn", clk_out="clk", clk_half="clk_half", enable="half_en", vdd="vdd", trees=True,
+          half_vdd=None):
     """clkbuf (instance xbuf, as the benches name it) to clk_out and clk_half with their wire and tree
     loads; the local nets are clk_local, half_local and dly_local. The divider on clk_out is the
-    caller's."""
+    caller's. half_vdd, where given, supplies div2 and clk_half's halfbuf in place of vdd."""
+    half_vdd = half_vdd or vdd
     lines = [f"xbuf {inp} {inn} clk_local {vdd} 0 clkbuf",
-             f"xdiv2 clk_local {enable} half_local {vdd} 0 div2",
+             f"xdiv2 clk_local {enable} half_local {half_vdd} 0 div2",
              f"xdly clk_local dly_local {vdd} 0 clkdly",
              f"xoutb dly_local {clk_out} {vdd} 0 halfbuf",
-             f"xhalfb half_local {clk_half} {vdd} 0 halfbuf",
+             f"xhalfb half_local {clk_half} {half_vdd} 0 halfbuf",
              "Cw_clk_local clk_local 0 {0.5f*wlscale*cscale}",
              "Cw_half_local half_local 0 {0.5f*wlscale*cscale}",
              "Cw_dly_local dly_local 0 {0.5f*wlscale*cscale}",

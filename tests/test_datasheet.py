@@ -85,6 +85,9 @@ def fake_run(root):
             ["band", "v_lock", "kv_ghz_per_v", "kvf", "icp_ua", "updn_mismatch_pct", "spo_ps", "ripple_v1_uv"], spur_dbc=-80.04)))
         write(spec / "startup" / c / "command.log", log(figures(
             ["vctrl_window_mv", "vctrl_final_mv", "f_window_ghz", "f_final_ghz", "ring_start_err_pct"])))
+        write(spec / "half" / c / "command.log", log(figures(
+            ["pulses", "pulse_min_pct", "skew_n12_ps", "half_uw_n20", "half_uw_n12"],
+            skew_ps=0.62, skew_n20_ps=-0.62, half_ua_n20=60.04 if c == "ff" else ONE, half_ua_n12=36.1)))
     for c in ("ss", "ff"):
         write(spec / "vcomm" / c / "command.log", log(figures(
             ["f_high_mm_sigma_pct", "f_low_mm_sigma_pct"], f_high_mm_min_ghz=(5.1, "least of 20 seeds (seed 7)"),
@@ -93,7 +96,8 @@ def fake_run(root):
             write(spec / "vco_ends" / f"{c}_temp_{temp}" / "run.log", "pbias_mv = 300.0\nf_low_ghz = 2.0\nf_high_ghz = 6.0\n")
             write(spec / "pfd" / f"{c}_temp_{temp}" / "run.log", "reset_ps            =  5.0e+01\nskew_ps = -1e-02\n")
     write(spec / "duty" / "ss" / "command.log", log(figures(
-        ["band", "v_lock", "duty_matched_pct"], duty_min_pct=(48.0, "least (seed 18)"), duty_max_pct=(52.0, "greatest (seed 1)"))))
+        ["band", "v_lock", "duty_matched_pct"], duty_min_pct=(48.0, "least (seed 18)"), duty_max_pct=(52.0, "greatest (seed 1)"),
+        half_min_pct=(49.1, "least of clk_half (seed 4)"), half_max_pct=(50.9, "greatest of clk_half (seed 11)"))))
     write(spec / "logic" / "tt" / "command.log", "\n".join(
         f"cold start N = {n}: lock 2.600 us, vctrl 0.3000 V, band 3, icode 17: pass" for n in range(12, 21)) + "\nfailures = 0\n")
     return root
@@ -128,6 +132,12 @@ def test_known_answer_from_a_fake_run(tmp_path):
     assert row(text, "worst").endswith("| 2.900 | 2.900 | 2.900 | 2.600 |")
     assert row(text.split("### Loop bandwidth and phase margin over N")[1], "20 |") == "| 20 | 10.00 | 70.0 | 10.00 | 70.0 | 10.00 | 70.0 |"
     assert "not run (beyond 125 °C)" in row(text, "The ring 20 °C hotter") and "not run (beyond -40 °C)" in row(text, "The ring 20 °C colder")
+    assert row(text, "**Skew**").endswith("| 0.62 | 0.62 | 0.62 | ps | schematic | `half` |")
+    assert "| -0.62 | -0.62 | -0.62 | ps |" in row(text, "`clk_half` after `clk_out` at N = 20")
+    assert "| 1.5 | 1.5 | 60.0 | µA |" in row(text, "Supply current of `div2`")
+    assert "| 36.1 | 36.1 | 36.1 | µA |" in row(text, "Supply current of the same")
+    assert "| not run | 49.10 (seed 4) | not run | % |" in row(text, "**Least** period's duty of `clk_half`")
+    assert "| not run | 50.90 (seed 11) | not run | % |" in row(text, "**Greatest** period's duty of `clk_half`")
     assert row(text, "ss, -40 °C") == "| ss, -40 °C | 300.0 | 2.000 | 6.000 | 50.0 | -0.010 |"
     # a second run over its own output gives the same file
     assert datasheet.main([str(run), "--run", RUN, "--datasheet", str(path)]) == 0
@@ -140,6 +150,10 @@ def test_known_answer_from_a_fake_run(tmp_path):
     (lambda run: (run / "report.json").unlink(), "report.json"),
     (lambda run: drop_line(run / "spec" / "pump" / "ff" / "command.log", "spur_dbc"), "spec/pump/ff/command.log has no figure spur_dbc"),
     (lambda run: drop_line(run / "spec" / "model" / "ss" / "command.log", "N = 15: real"), "N = 15"),
+    (lambda run: drop_line(run / "spec" / "half" / "ss" / "command.log", "half_ua_n12"), "spec/half/ss/command.log has no figure half_ua_n12"),
+    (lambda run: drop_line(run / "spec" / "half" / "tt" / "command.log", "skew_ps"), "spec/half/tt/command.log has no figure skew_ps"),
+    (lambda run: drop_line(run / "spec" / "duty" / "ss" / "command.log", "half_min_pct"), "spec/duty/ss/command.log has no figure half_min_pct"),
+    (lambda run: (run / "spec" / "half" / "ff" / "command.log").unlink(), "spec/half/ff/command.log"),
     (lambda run: drop_line(run / "spec" / "logic" / "tt" / "command.log", "cold start N = 12"), "N = 12"),
     (lambda run: drop_line(run / "spec" / "model" / "tt" / "command.log", "jitter budget"), "jitter budget's operating point"),
 ])

@@ -133,3 +133,40 @@ def test_enable_drive_moves_at_each_edge_in_turn():
     text = outstage.half_en(edges=(1e-10, 3e-10))
     assert "pwl(0 0 1.00000e-10 0 1.20000e-10 {vdd} 3.00000e-10 {vdd} 3.20000e-10 0)" in text
     assert "pwl(0 {vdd} 1 {vdd})" in outstage.half_en(edges=(), start_high=True)
+
+
+def test_supply_current_of_a_known_square_and_its_sign():
+    t = record()
+    clock = square(t, 2 * PERIOD, PERIOD)
+    current = -100e-6 * clock / VDD  # ngspice's branch current of a source that delivers
+    assert half.supply_current(t, current, clock, VDD / 2, 0.3e-9, 3.5e-9) == pytest.approx(50e-6, rel=1e-3)
+    assert half.supply_current(t, -current, clock, VDD / 2, 0.3e-9, 3.5e-9) == pytest.approx(-50e-6, rel=1e-3)
+    assert half.supply_current(t, 3 * current, clock, VDD / 2, 0.3e-9) == pytest.approx(150e-6, rel=1e-3)
+
+
+def test_supply_current_keeps_to_whole_periods():
+    t = record()
+    clock = square(t, 2 * PERIOD, PERIOD)
+    current = -100e-6 * clock / VDD
+    start, stop = 0.3e-9, 3.38e-9  # 7 periods, a low tail of 0.1 ns before and a high one of 0.18 ns after
+    window = (t >= start) & (t <= stop)
+    assert -np.mean(current[window]) > 51e-6
+    assert half.supply_current(t, current, clock, VDD / 2, start, stop) == pytest.approx(50e-6, rel=1e-3)
+
+
+def test_garbled_supply_current_inputs_fail():
+    t = record()
+    clock = square(t, 2 * PERIOD, PERIOD)
+    current = -100e-6 * clock / VDD
+    with pytest.raises(Failed):
+        half.supply_current(t, current, clock, VDD / 2, 0.3e-9, 0.6e-9)  # no whole period
+    with pytest.raises(Failed):
+        half.supply_current(t, current, np.zeros_like(t), VDD / 2, 0.0)  # the clock never rises
+    with pytest.raises(Failed):
+        half.supply_current(t, current[:-1], clock, VDD / 2, 0.0)
+    bad = current.copy()
+    bad[200] = np.nan
+    with pytest.raises(Failed):
+        half.supply_current(t, bad, clock, VDD / 2, 0.0)
+    with pytest.raises(Failed):
+        half.supply_current(t[::-1], current, clock, VDD / 2, 0.0)

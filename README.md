@@ -141,7 +141,10 @@ its figures come from the run that reached its end.
   a band search and a solve first. The skew is read at the two 20 fF trees, from each rising edge of
   `clk_half` to the nearest rising edge of `clk_out`. A third run raises and lowers `half_en` (1 kΩ,
   20 ps edges) on the instant at which `clk_local` rises, where `div2`'s first retiming flop samples,
-  and reads the shortest high or low pulse of `clk_half`. Under 0.5 CPU-minutes a corner.
+  and reads the shortest high or low pulse of `clk_half`. `div2` and `clk_half`'s `halfbuf` sit on a
+  supply source of their own, whose current is the mean over whole `clk_half` periods (`half_ua_n20`
+  over `half_en`'s high span in that run, `half_ua_n12` over the skew's read span at 3 GHz). Under 0.5
+  CPU-minutes a corner.
 - **`logic`** (no corners): the logic's self-checking bench around the real-number models in
   Verilator (and a cold start in Icarus), and its reset test in Icarus from an all-X start.
 - **`pfd`** (ss, ff at -40 and 125 °C): the reset pulse, kept as a row from the crossings.
