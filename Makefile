@@ -8,7 +8,7 @@ CORNERS = tt ss ff
 
 SOURCE ?= make tables, build/tables
 
-.PHONY: all deps tables test vco vcomm vco_ends startup loop model pump duty logic flow loop-full signoff pending plots clean case-% wire2 area flicker supply
+.PHONY: all deps tables test vco vcomm vco_ends startup loop model pump duty logic flow loop-full signoff pending plots clean case-% wire2 area flicker supply half half-plot
 
 all: test
 
@@ -20,7 +20,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # One bench at one corner, as signoff runs it (while designing); `logic` has no corners.
-vco vcomm vco_ends startup loop model pump duty:
+vco vcomm vco_ends startup loop model pump duty half:
 	signoff sim signoff/ocaclk7.toml $@ --corner $(CORNER) --out build/sim-$@-$(CORNER)
 
 logic:
@@ -79,6 +79,12 @@ area:
 
 plots: build/runs/vco-tt/done build/runs/loop-tt/done
 	$(PYTHON) model/plots.py build/runs doc
+
+# doc/half_enable.png alone from the half bench's run at tt, named by RUN:
+#   make half CORNER=tt, then  make half-plot RUN="..."
+RUN_DIR ?= build/sim-half-tt/spec/half/tt
+half-plot:
+	$(PYTHON) model/plots.py --half $(RUN_DIR) --run "$(RUN)" doc
 
 signoff:
 	signoff run signoff/ocaclk7.toml

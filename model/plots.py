@@ -2,6 +2,7 @@
 
     python3 model/plots.py build/runs doc                                     (`make plots`: the runs by hand)
     python3 model/plots.py --signoff build/signoff/ocaclk7 --run "RUN" doc    (`make datasheet`: a sign-off run)
+    python3 model/plots.py --half build/sim-half-tt/spec/half/tt --run "RUN" doc  (`make half-plot`: one half bench run)
 
 From the runs that `make plots` keeps under build/runs/: doc/tuning_tt.png (the vco bench's table at
 tt) and doc/lock_tt.png (run A of the loop bench at tt).
@@ -14,6 +15,9 @@ From a sign-off run's folder (spec/BENCH/CORNER/), the datasheet's plots:
   step beside run A's (step_compare.csv, which the bench writes for its step agreement);
 - doc/phase_noise_{tt,ss,ff}.png: the noise budget's phase noise at 5 GHz, source by source, from
   each corner's phase_noise_by_source.csv (an estimate).
+- doc/half_enable.png: run half_n20 of the half bench at tt (half_n20.txt), half_en raised and
+  lowered with clk_out at 5 GHz. `--half FOLDER --run RUN doc` makes it alone from one bench's run
+  folder (`make half-plot`).
 A file that is missing stops the script with its name.
 """
 
@@ -97,6 +101,26 @@ def lock(settle_txt, png, run, errors_csv=None, compare_csv=None):
     plt.close(fig)
 
 
+def half_enable(wave_txt, png, run):
+    """Run half_n20 of the half bench: half_en, clk_out and clk_half at their trees against time."""
+    t, (clk_out, clk_half, _, enable, _) = wrdata(need(wave_txt), 5)
+    fig, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for offset, (name, v, colour) in zip((2.0, 1.0, 0.0), (("half_en", enable, "C2"), ("clk_out", clk_out, "C0"),
+                                                            ("clk_half", clk_half, "C3"))):
+        axis.plot(t * 1e9, v + offset, lw=1.0, color=colour)
+        axis.text(t[0] * 1e9, offset + 0.78, name, fontsize=8, color=colour)
+    axis.set_yticks([])
+    axis.set_ylim(-0.15, 2.95)
+    axis.set_xlabel("time (ns)")
+    axis.set_title("ocaclk7 half-rate output: half_en raised and lowered at 5 GHz (N = 20), tt", fontsize=10)
+    axis.grid(True, axis="x", lw=0.3)
+    fig.text(0.01, 0.01, f"run: {run}; run half_n20 (clkbuf driven by sines at the ring's swing, the output stage "
+             "on transistors into both 20 fF trees); each trace 0..vdd, 1 V apart", **FOOT)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.savefig(png)
+    plt.close(fig)
+
+
 ASSUMED = ("reference_dbc", "pfd_dbc", "divider_dbc")
 
 
@@ -139,6 +163,8 @@ def from_signoff(folder, run, doc):
     loop = spec / "loop" / "tt"
     lock(loop / "settle.txt", doc / "lock_tt.png", run, loop / "settle_errors.csv", loop / "step_compare.csv")
     made.append(doc / "lock_tt.png")
+    half_enable(spec / "half" / "tt" / "half_n20.txt", doc / "half_enable.png", f"{run}; the half bench at tt")
+    made.append(doc / "half_enable.png")
     for corner in CORNERS:
         phase_noise(spec / "model" / corner / "phase_noise_by_source.csv", doc / f"phase_noise_{corner}.png", corner, run)
         made.append(doc / f"phase_noise_{corner}.png")
@@ -156,14 +182,17 @@ def main(argv=None):
     parser.add_argument("source", nargs="?", help="build/runs (the runs by hand)")
     parser.add_argument("doc")
     parser.add_argument("--signoff", help="a sign-off run's folder, in place of build/runs")
+    parser.add_argument("--half", help="a half bench's run folder (its half_n20.txt): doc/half_enable.png alone")
     parser.add_argument("--run", help="with --signoff: the run that made it, as the plots name it")
     args = parser.parse_args(argv)
     doc = pathlib.Path(args.doc)
     doc.mkdir(parents=True, exist_ok=True)
     try:
-        if args.signoff:
-            if not (args.run or "").strip():
-                raise Failed("--signoff needs --run, the run the plots name")
+        if (args.signoff or args.half) and not (args.run or "").strip():
+            raise Failed("--signoff and --half need --run, the run the plots name")
+        if args.half:
+            half_enable(pathlib.Path(args.half) / "half_n20.txt", doc / "half_enable.png", args.run)
+        elif args.signoff:
             from_signoff(args.signoff, args.run, doc)
         elif args.source:
             from_hand_runs(pathlib.Path(args.source), doc)

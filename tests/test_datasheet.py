@@ -5,6 +5,7 @@ import json
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -203,3 +204,18 @@ def test_tuning_plot_names_its_run_and_needs_its_table(tmp_path):
     assert (tmp_path / "t.png").stat().st_size > 1000
     with pytest.raises(plots.Failed, match="no file"):
         plots.tuning(tmp_path / "none.csv", tmp_path / "u.png", "tt", RUN)
+
+
+def test_half_enable_plot_names_its_run_and_needs_its_waveforms(tmp_path):
+    t = np.linspace(0, 2e-9, 2001)
+    square = 0.7 * (np.sin(2 * np.pi * 5e9 * t) > 0)
+    columns = [square, square, square, 0.7 * (t > 0.5e-9), -5e-5 * square]
+    np.savetxt(tmp_path / "half_n20.txt", np.column_stack([c for v in columns for c in (t, v)]))
+    assert plots.main(["--half", str(tmp_path), "--run", RUN, str(tmp_path / "doc")]) == 0
+    assert 1000 < (tmp_path / "doc" / "half_enable.png").stat().st_size < 100e3
+    assert plots.main(["--half", str(tmp_path), str(tmp_path / "doc")]) == 1  # no run named
+    np.savetxt(tmp_path / "half_n20.txt", np.column_stack([t, square] * 4))  # four vectors, not five
+    with pytest.raises(plots.Failed, match="vectors"):
+        plots.half_enable(tmp_path / "half_n20.txt", tmp_path / "h.png", RUN)
+    with pytest.raises(plots.Failed, match="no file"):
+        plots.half_enable(tmp_path / "none.txt", tmp_path / "h.png", RUN)

@@ -120,6 +120,19 @@ edge, 2 ns from any `fb` edge in lock, through two flops, and every count is the
 samples, so a sample's error never adds up over windows (DR-1). The clock domain crossings are listed
 in *ocaclk7 control logic* (`rtl/README.md`), section "Clock domain crossings".
 
+**Half-rate output.** Control bit 4 drives the core's `half_en`. Because it comes from the
+`ref_clk` domain, whose edges sit on `clk_out` edges in lock, `div2` retimes it into the clock's
+domain by two flops before it reaches the toggle flop. `clk_half` therefore changes only on rising
+clock edges, every pulse is a whole period, and it parks low when `half_en` falls. The `clk_out`
+path carries `clkdly`, a copy of `div2`'s clock-to-output path, so the rising edges of both outputs
+meet at their 20 fF tree loads whether `half_en` is high or low. After `half_en` rises, the first
+rising edge of `clk_half` comes on the third or fourth rising edge of `clk_out`, depending on
+whether the first flop samples the new level at once. After it falls, `clk_half` stops within the
+same retiming delay, at the end of a whole high pulse, and stays low. With the ring stopped, a
+cleared bit still brings `clk_half` low, since `div2`'s flops are cleared once `half_en` has been
+low for about 3 ns (tt). Neither change restarts the sequence. The skew, shortest pulse, duty and
+supply current are given in section 4, and the enable and disable are plotted in section 7.
+
 ## 3 Register map
 
 Write only, through `wr_en`, `wr_addr[2:0]`, `wr_data[7:0]` on the rising edge of `ref_clk`; the state
@@ -131,7 +144,7 @@ comes out on the pins.
 | 0 | control | auto relock | 1 | 1 | a loss of lock reruns the search; 0 keeps the loop closed on its band and lets `lock` rise again |
 | 0 | control | band override | 2 | 0 | `band` = register 3 and no search. The band is loaded from register 3 in every state while the bit is set, so it stays when the override ends |
 | 0 | control | Icp override | 3 | 0 | `icode` = register 2 instead of the table |
-| 0 | control | half-rate output | 4 | 0 | `clk_half` runs at half the rate of `clk_out`. A write that changes only this bit restarts nothing, so it can be raised and lowered in lock |
+| 0 | control | `half_en` | 4 | 0 | `clk_half` runs at half the rate of `clk_out` while set and parks low when cleared (section 2). A write that changes only this bit restarts nothing, so it can be raised and lowered in lock |
 | 0 | control | | 7:5 | | ignored. Any write of control clears `lol` |
 | 1 | N | N | 7:0 | 20 | 12..20 accepted (kept in 5 bits); any other value is refused and leaves N and the sequence as they were. An accepted write (even of the same N) restarts the sequence and clears `cal_fail`, `lock` and `lol` |
 | 2 | Icp override | code | 5:0 | 22 | the pump code under the Icp override (Icp = code × 1 µA) |
