@@ -499,6 +499,16 @@ source of the jitter table through the loop, the total, and the free-running rin
 
 ![Phase noise at tt](phase_noise_tt.png) ![Phase noise at ss](phase_noise_ss.png) ![Phase noise at ff](phase_noise_ff.png)
 
+**Half-rate output at 5 GHz** (`half` bench, run `half_n20` at tt, schematic): `half_en` raised and
+lowered on the clock edge where `div2`'s first retiming flop samples, with `clk_out` at the 5 GHz
+lock frequency and `clk_out` and `clk_half` at their 20 fF trees. `clkbuf` is driven by sines at the
+ring's swing in place of the ring. The picture below was drawn by `make half-plot` from
+`signoff sim signoff/ocaclk7.toml half --corner tt` on commit ed92ba2 of branch hdoc, not from the
+sign-off run of section 4; `make datasheet` redraws it from that run's `half` bench at tt, and the
+foot of the picture names the run that made it.
+
+![Half-rate output enabled and disabled at 5 GHz, tt](half_enable.png)
+
 **The routed logic** (`flow` bench, the stock OpenROAD flow on asap7): `ocaclk7_ctrl` synthesised
 with `read_slang`, placed at 25 % utilisation of a core of 675 µm², clock tree, routed on M2..M7, timed
 at the slow and fast library corners with a 5 % derate. In the run that section 4 names: 0 routing
