@@ -5,7 +5,7 @@
 Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` step by step (synth, floorplan,
 place, cts, route, finish; never lvs, which fails as installed) with WORK_HOME in WORKDIR/orfs
 (WORKDIR: the argument, else $SIGNOFF_DIR), so nothing is written under $FLOW_HOME or the
-repository. NUM_CORES: the environment's, else the cores this process may run on. Then reads the
+repository. NUM_CORES: the environment's, else 1. Then reads the
 flow's own reports and prints
 
     route_violations = N     the detailed router's count (5_2_route.json)
@@ -163,7 +163,9 @@ def main():
     if not args.workdir:
         parser.error("no work folder: give one, or set SIGNOFF_DIR")
     work_home = pathlib.Path(args.workdir).resolve() / "orfs"
-    cores = os.environ.get("NUM_CORES") or str(len(os.sched_getaffinity(0)))
+    # one core unless told: the sign-off runs other benches beside the flow and counts CPU time, which
+    # the flow's idle worker threads add to (7.8 CPU-minutes on two, 5.5 on one)
+    cores = os.environ.get("NUM_CORES") or "1"
     try:
         if not args.reports_only:
             run_flow(work_home, int(cores))
