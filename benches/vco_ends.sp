@@ -12,11 +12,12 @@ vb1 b1 0 {vdd}
 vb2 b2 0 {vdd}
 vb3 b3 0 {vdd}
 xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
-xbuf outp outn clk vdd 0 clkbuf
+xbuf outp outn clk_local vdd 0 clkbuf
 Cwp outp 0 {0.5f*wlscale*cscale}
 Cwn outn 0 {0.5f*wlscale*cscale}
-Cwc clk 0 {2f*wlscale*cscale}
-Ctree clk 0 20f
+* clkbuf into div2's and clkdly's clock pins as one capacitor (model/outstage.py, ring_load)
+Cw_clk_local clk_local 0 {0.5f*wlscale*cscale}
+Cstage clk_local 0 1.1f
 * each ring starts inside its cycle (as model/ring.py starts it): its six nodes where a running ring has
 * them as outp - outn rises through zero (vring ~0.49 V), and every bank unit's switch node at its ring
 * node's level, so an off unit's capacitor starts uncharged as it runs (from 0 V it pumps up over ns)

@@ -2,7 +2,8 @@ ocaclk7 design review table
 ===========================
 
 Every fault found in the plan's reviews (DR-1 to DR-12: the review of the plan; DR-13 to DR-20:
-the review of the first loop) and both cases of the second review of the plan, each with its
+the review of the first loop; DR-21 to DR-33: the review of the built design and of the half-rate
+output and frequency hops) and both cases of the second review of the plan, each with its
 failing case, its severity, the fix (or the reason for none), the test or run that covers it and
 where it stands. A state names the run that gave its figure; "open" rows stand in
 ``signoff/pending`` with their reasons. Severity: *high* breaks a binding row or the product's
@@ -170,6 +171,122 @@ function; *medium* spends a margin or hides a fault from the benches.
      - The range at both temperature ends at ss and ff, rows of the project's configuration on a
        short two-point deck.
      - Built, met: a CTAT share (Vgs/Rc of a weakly inverted bank) beside the PTAT core; f at a fixed code moves at most +1.46 % over any 20 °C (``doc/crossings.md``); ``range_low_temp`` 2.639 GHz (ff, 125 °C), ``range_high_temp`` 5.883 GHz (ss, −40 °C) (``vco_ends`` bench, CI run of 954818c).
+   * - DR-21
+     - The loop bench ran the pump at code 22 at every corner, where the logic's table gives 18 for
+       band 4 at tt, N = 20; run B drifted 6.8 to 1.2 ps before its step at ss, and the static
+       phase error was read on a tail still falling.
+     - medium
+     - The bench takes the table's code for the band its own search finds and prints it; the bank's
+       off units start at their settled offsets; run A steps after edge 30 and reads the static
+       error over the 12 settled edges before the step, failing if it moves by more than 0.5 ps.
+     - ``loop`` bench ``icode`` against the table (``tests/test_measure.py``); the loop rows.
+     - Built, met: ``icode`` 18 / 26 / 12 at tt / ss / ff (bands 4 / 1 / 8), static phase error
+       2.01 / 3.74 / 1.05 ps, moving 0.05 / 0.04 / −0.35 ps over its edges, run B's drift before the
+       step 0.96 / 2.26 / −1.17 ps (``loop`` bench by ``signoff sim`` on 3a1bf6b, one corner a run).
+       At ff the error still falls about 0.03 ps an edge before the step.
+   * - DR-22
+     - A lone ``div23`` at ff, 0.735 V, 125 °C clocked at 250 MHz loses its dynamic node and
+       divides by 2, not 3; a slow band in the search stretches the high phases.
+     - high
+     - Keepers on ``y1`` and ``ym`` and a weak feedback inverter on ``q1`` (one fin, l = 80 nm);
+       a short bench that counts N = 12..20 from band 15's frequency at ``hold``'s level.
+     - Row ``mmd_slow_count`` at ff, 125 °C, 0.665 and 0.735 V (``mmd_slow`` bench).
+     - Built, met: without the keepers N = 15 read as 11 at 0.665 V (``doc/notes/div-keepers-ff-hot.md``);
+       with them 0 wrong periods at both supplies (``mmd_slow`` by ``signoff sim`` on 3a1bf6b); the
+       divider's headroom figures unchanged at ss and ff.
+   * - DR-23
+     - The band override loaded the band only in park and search, so clearing it in lock jumped
+       the band under a closed loop.
+     - medium
+     - The override loads the band in every state; the band stays when the override ends.
+     - ``logic`` bench case ``bandlock`` (set and cleared in lock at N = 16).
+     - Built, met: band 6 kept after the override is cleared, no event (``logic`` bench, 0 failures,
+       ``signoff sim`` on the logic's branch; ``doc/notes/logic-band-override-stays.md``).
+   * - DR-24
+     - The flow timed ``fb_clk`` at 10.121 GHz over 12 while the ring tops at 12.414 GHz at ff;
+       the end stops came from tt alone.
+     - medium
+     - ``make tables`` runs the ``vco`` bench at tt, ss and ff; ``model/icp_table.py`` writes the
+       end stops (most lenient over the corners) and ``fb_clk``'s period between marker lines of
+       ``flow/constraints.sdc``.
+     - The ``flow`` rows at the generated period; the generator's tests (``tests/test_model.py``).
+     - Built, met: period 966.6 ps (12 / 12.414 GHz); setup slack 0.3195 ns, hold 0.0236 ns, no
+       routing violation (``flow`` bench by ``signoff sim`` on 3a1bf6b, one core); end stops
+       114 and 150, as before. Note that an N just past the reach at a corner is not flagged but
+       fails to lock and reruns the search (up to 1.1 % past the fast reach at ff).
+   * - DR-25
+     - The kit's cards set no flicker coefficients; the flicker share rests on BSIM-CMG's defaults.
+     - medium
+     - The budget and the datasheet say so; ``make flicker`` runs the model bench on a copy of the
+       card with NOIA, NOIB and NOIC ten times the defaults.
+     - ``make flicker`` at ss and tt, outside CI (``doc/flicker.md``).
+     - Run, recorded: jitter 3.66 ps at ss, 3.99 ps at tt, 1/f³ corner 1.18 and 1.40 MHz (on the
+       noise branch's 9819383, before the half-rate output).
+   * - DR-26
+     - No supply figure that a die's noise can be judged by; the ring pushes 39..57 %/V.
+     - medium
+     - The datasheet gives the pushing at 5 GHz and the jitter per mV rms of white supply noise
+       (100 kHz..100 MHz) through the loop's own high-pass, from ``model/supply.py``.
+     - ``make supply``, outside CI.
+     - Run, recorded: 61.3 / 91.4 / 42.3 %/V and 5.63 / 8.23 / 4.30 ps rms per mV rms at
+       tt / ss / ff (datasheet, section 5), so the supply may carry about 0.44 mV rms at ss
+       before it alone spends the jitter limit.
+   * - DR-27
+     - Project files cited issue numbers.
+     - low
+     - Reworded; the project's terms are its plan, review and specification.
+     - ``git grep`` for an issue number finds none.
+     - Built, met.
+   * - DR-28
+     - A hop cannot lock within 1.0 µs at ss from the search's residual alone.
+     - high
+     - Pre-steer C1 by a timed pump pulse from the stored residual.
+     - ``model`` bench ``hop_lock_us``.
+     - Open: frequency hops are not built (``signoff/pending``).
+   * - DR-29
+     - A short park does not move C1, which sits behind R.
+     - high
+     - Bypass R while ``hold`` is high, or park for 4·R·C1; R, C1 and A3's limit in the model.
+     - The hop row; the cold-start rows signed again.
+     - Open: frequency hops are not built.
+   * - DR-30
+     - A failed hop that waits 512 cycles before its search locks after the cold-start limit.
+     - high
+     - Judge a hop on its first 128-cycle block and the phase account; fall back at once.
+     - A ``model`` bench case at ss with a stored band two codes off.
+     - Open: frequency hops are not built.
+   * - DR-31
+     - A ``half`` bench with seeds of its own and a fault on it would overrun the CPU budget.
+     - high
+     - Every row measured once with the half-rate output in place and on; ``clk_half``'s duty
+       from the ``duty`` bench's seeds; one short ``half`` run a corner, its fault aimed there.
+       The ring's frequency runs on an ideal supply (``vco``, ``vcomm``, the searches, the
+       ``model`` bench's ring points and ISF) load ``clkbuf`` with the stage's clock pins as one
+       capacitor (1.1 fF), because nothing past ``clkbuf``'s receivers reaches the ring there and
+       the whole stage tripled each such run (the ring moved by under 1e-5 with it); every other
+       deck with ``clkbuf`` carries the whole stage, ``half_en`` high.
+     - The clean-clone CI's CPU time against DR-13 (README, run times).
+     - See DR-13's row and the README's run times.
+   * - DR-32
+     - Stored bands could come from the band override; hops contradict auto relock and the Icp
+       override.
+     - medium
+     - Entries only from a search's kept band; the override uses register 3; the Icp override
+       wins; with auto relock off a failed hop sets ``lol``.
+     - A logic bench case for each.
+     - Open: frequency hops are not built.
+   * - DR-33
+     - The ISF's kicks, spaced for 5 GHz, covered 0.33..2.07 rad of a ring at 4.948 GHz; the
+       flicker term read about 2× high.
+     - medium
+     - The ISF transient starts inside the cycle; a 2 ns free run gives the settled period, the
+       kicks are spaced by it, and the bench fails where the widest gap between kick phases
+       exceeds 2π/12; the coverage is printed.
+     - ``model`` bench ``isf_gap_rad``, ``isf_span_rad``; ``tests/test_noise.py`` on a made-up ring.
+     - Built, met: widest gap 0.352 / 0.369 / 0.341 rad, span 5.93 / 5.91 / 5.94 rad at
+       tt / ss / ff; jitter 3.60 / 3.32 ps at tt / ss (4.38 at ff, which no row binds), the
+       ring's flicker part 0.57 / 0.51 ps, 1/f³ corner 0.169 / 0.135 MHz (``model`` bench by
+       ``signoff sim`` on 3a1bf6b).
    * - Second review, case 1
      - Lock stays high with the clock up to 1.5 % off: window sums restart at zero.
      - high

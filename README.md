@@ -92,9 +92,14 @@ its figures come from the run that reached its end.
 - **`vco`** (every corner): every band at four points of the window 0.20..0.45 V (a cubic a band),
   Kv/f at both edges, the ring's top and, against it, the first `div23` and `div2`, both clocked
   through the output stage from ideal edges into `clkbuf`. Ring runs start inside the cycle (the
-  ring's nodes and the bank's off units set from the ring's own levels, the output stage on
-  `clk_local` low), let one period go and time four, at a largest step of 4 ps with 2 and 1 ps behind it
-  (`doc/notes/loop-ring-start.md`).
+  ring's nodes and the bank's off units set from the ring's own levels), let one period go and time
+  four, at a largest step of 4 ps with 2 and 1 ps behind it (`doc/notes/loop-ring-start.md`). On the
+  bench's ideal supply nothing past `clkbuf`'s receivers reaches the ring (its frequency moved by under
+  1e-5 with the whole output stage in place), so these runs, and every other run that times the ring
+  alone (`vcomm`, `vco_ends`, the searches, the `model` bench's ring points and ISF), load `clkbuf`
+  with `div2`'s and `clkdly`'s clock pins as one capacitor, 1.1 fF (0.74..0.85 fC an edge at 5 GHz,
+  tt), where the whole stage tripled each run. Every other deck that holds `clkbuf` carries the whole
+  output stage with `half_en` high.
 - **`vcomm`** (ss, ff): 20 fixed seeds of the specification's mismatch (σ 10 mV on every transistor
   of the bias, ring and buffer), each seed's own bias operating point, then the range end that the
   corner's row judges: the fastest band at the window's top at ss, the slowest at its bottom at ff.
@@ -150,7 +155,7 @@ its figures come from the run that reached its end.
 - **`pfd`** (ss, ff at -40 and 125 °C): the reset pulse, kept as a row from the crossings.
 - **`mmd_slow`** (ff at 125 °C, 0.665 and 0.735 V): the divider from the slowest clock a band search
   gives it (DR-22). Hold's level of vctrl (an operating point), band 15 timed there with `hold` high,
-  then that frequency from a 200 Ω source with 20 ps edges (clkbuf's last stage) into the 20 fF tree
+  then that frequency from a 200 Ω source with 20 ps edges (`clk_out`'s driver, `halfbuf`'s last stage) into the 20 fF tree
   and the divider, the program bits stepped through N = 12..20 in one transient; three divided
   periods counted at each N. `mmd_wrong_periods` counts those that are not N clocks long or missing.
 - **`flow`** (no corners): `rtl/ocaclk7_ctrl.sv` through the stock OpenROAD flow on asap7
