@@ -104,6 +104,10 @@ module ocaclk7_tb;
 
   // ---- the case's own checks -------------------------------------------------------------------
   int fails;
+
+  // restarts, band changes and losses of lock, for the cases in lock that must see none
+  int disturbances;
+  always @(posedge lol or negedge lock or posedge hold or band) disturbances++;
   initial fails = 0;
   function automatic void check(input logic ok, input string what);
     if (ok !== 1'b1) begin
@@ -487,32 +491,22 @@ module ocaclk7_tb;
     wait_us(0.5);
     check(lock === 1'b1, "locked before half_en rises");
     check(clk_half === 1'b0 && half_rises == 0, "clk_half low with half_en low");
-    events = 0;
-    fork
-      begin
-        forever begin
-          @(posedge lol or negedge lock or posedge hold or band);
-          events++;
-        end
-      end
-      begin
-        wr(3'd0, 8'b0001_0011);  // enable, auto relock, half-rate output
-        check(half_en === 1'b1, "half_en pin high after the write");
-        wait_us(0.1);
-        edges0 = clk_edges;
-        rises0 = half_rises;
-        wait_us(1.0);
-        edges_on = clk_edges - edges0;
-        rises_on = half_rises - rises0;
-        wr(3'd0, 8'b0000_0011);
-        check(half_en === 1'b0, "half_en pin low after the write");
-        wait_us(0.1);
-        rises0 = half_rises;
-        wait_us(0.5);
-        rises_parked = half_rises - rises0;
-      end
-    join_any
-    disable fork;
+    events = disturbances;
+    wr(3'd0, 8'b0001_0011);  // enable, auto relock, half-rate output
+    check(half_en === 1'b1, "half_en pin high after the write");
+    wait_us(0.1);
+    edges0 = clk_edges;
+    rises0 = half_rises;
+    wait_us(1.0);
+    edges_on = clk_edges - edges0;
+    rises_on = half_rises - rises0;
+    wr(3'd0, 8'b0000_0011);
+    check(half_en === 1'b0, "half_en pin low after the write");
+    wait_us(0.1);
+    rises0 = half_rises;
+    wait_us(0.5);
+    rises_parked = half_rises - rises0;
+    events = disturbances - events;
     check(events == 0, $sformatf("no restart, band change or loss of lock (%0d events)", events));
     check(edges_on > 1000 && (2 * rises_on - edges_on) <= 2 && (edges_on - 2 * rises_on) <= 2,
           $sformatf("clk_half at clk / 2 (%0d rises in %0d clk edges)", rises_on, edges_on));
@@ -546,20 +540,10 @@ module ocaclk7_tb;
     t_wait = now_us();
     while (now_us() - t_wait < 8.0 && !(lock === 1'b1 && lock_us() > 0.0 && now_us() - lock_us() >= 1.0)) @(posedge ref_ctl);
     check(lock === 1'b1 && band == given, "locked and settled on the given band");
-    events = 0;
-    fork
-      begin
-        forever begin
-          @(posedge lol or negedge lock or posedge hold or band);
-          events++;
-        end
-      end
-      begin
-        wr(3'd0, 8'b0000_0011);  // the override ends
-        wait_us(1.0);
-      end
-    join_any
-    disable fork;
+    events = disturbances;
+    wr(3'd0, 8'b0000_0011);  // the override ends
+    wait_us(1.0);
+    events = disturbances - events;
     check(band == given, $sformatf("band %0d after the override ended, given %0d", band, given));
     check(events == 0, $sformatf("no band change, restart or loss of lock when the override ends (%0d events)", events));
     check_locked(n_set, "after the override ended");
