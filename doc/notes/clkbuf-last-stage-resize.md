@@ -30,8 +30,8 @@ ideal trapezoids, clkbuf's own power fell from 37.3 to 15.8 µW at tt (34.4 to 1
 18.3 µW at ff), and out's duty stayed 50.3..50.4 % at every corner.
 
 One loop run at tt with N10 at 6 fins took 18.4 CPU-minutes (run B 534 s, free passes 34, 84 and
-119 s) and gave lock 1, power 0.695 mW and a static phase error of 2.02 ps. The lead's run of
-7692729 at another time, not made again here, gave 19.4 CPU-minutes (run B 580 s, free passes 32,
+119 s) and gave lock 1, power 0.695 mW and a static phase error of 2.02 ps. The same bench on
+7692729, run at another time and not made again here, gave 19.4 CPU-minutes (run B 580 s, free passes 32,
 76 and 115 s), lock 1, 0.716 mW and 2.01 ps.
 
 **Cause.** The transient's cost is the BSIM-CMG evaluation of every transistor at every step, and
