@@ -5,7 +5,9 @@ the ASAP7 FinFET kit at 0.7 V ±5 %, -40 to 125 °C. A 250 MHz reference (throug
 is multiplied by N = 12..20 in 250 MHz steps. The oscillator is a three-stage pseudo-differential
 ring whose process and temperature spread is taken by a 4-bit switched-capacitor band bank, found
 at start-up by a binary search; a linear, lightly starved fine control then closes an 8 MHz loop
-with a small, steady gain. The IP is pre-layout: hand-written SPICE on the kit's predictive
+with a small, steady gain. A second output, `clk_half`, runs at half the rate for the slower domains
+of the network-on-chip while control bit 4 is set; its rising edges meet those of `clk_out` at their
+20 fF trees. The IP is pre-layout: hand-written SPICE on the kit's predictive
 models, with ideal resistors and capacitors that spread ±20 % over corners and a stated wire load on
 every net. This repository holds the transistor blocks and their benches, the control logic
 (SystemVerilog), real-number models of every block with the logic's self-checking bench around them,
@@ -20,10 +22,18 @@ doubled-wire-load study (`doc/wire-loads.md`), an area estimate (`doc/area.md`) 
             │ fb      ▲ i[5:0], en, hold                  │ b[3:0]       │                       │
             │         │                          ┌──────┐ └──────────────┘                       │
             │  ┌──────┴───────────────┐          │ bias ├─► pbias, nbias (pbias filtered in vco)  │
-            └──┤ mmd: 4 x div23 + ext │◄─────────└──────┘────────────────────────────────────────┘
-               └──────────┬───────────┘     clocked from clk_out (DR-9)
-                 p[3:0], ext, band, icode, hold, cp_en, bias_en from the logic (rtl/)
+            └──┤ mmd: 4 x div23 + ext │◄─────────└──────┘────────────────────────────────────────┤
+               └──────────┬───────────┘     clocked from clk_out (DR-9)                          │
+                          │                            ┌──────┐    ┌─────────┐                   │
+                          │      half_en (retimed) ───►│ div2 │───►│ halfbuf │──► clk_half, 20 fF tree
+                          │                            └──▲───┘    └─────────┘                   │
+                          │                               └──────────────────────────────────────┘
+                 p[3:0], ext, band, icode, hold, cp_en, bias_en, half_en from the logic (rtl/)
 ```
+
+`clkbuf` drives the local net `clk_local`, which clocks `div2` and feeds `clkdly`, a copy of `div2`'s
+clock-to-output path; one `halfbuf` after each drives its 20 fF tree, so `clk_out` and `clk_half`
+leave through matched paths.
 
 ## Results
 
@@ -185,7 +195,7 @@ measured figures are here. Budgets are the architecture's; each figure names the
 | `lpf` | `vctrl vss` | R 8 kΩ, C1 22 pF, C2 0.44 pF, each × rscale or cscale | ideal parts |
 | `vco` | `vctrl b0 b1 b2 b3 hold pbias outp outn vdd vss` | window 0.20..0.45 V; Kv/f 0.8 /V ± 15 %; band step ≤ 10 %; ≤ 3 mW at 5 GHz tt | range 1.170..5.883 / 1.636..7.824 / 2.466..10.677 GHz at ss / tt / ff; least overlap 55.8 / 65.8 / 71.0 %; largest step 9.88 / 9.53 / 9.05 %; Kv/f at 0.20 V 0.88..1.02 / 0.95..1.08 / 0.99..1.10 /V, at 0.45 V 0.65..0.73 / 0.78..0.88 / 0.85..0.95 /V (`vco` bench, CI run of 954818c); fixed node capacitors 14 / 12 fF, 2 fF kept back for a drawn bank's inner nets (`doc/wire-loads.md`) |
 | `div23` | `ci mi p mo co vdd vss` | the first cell toggles at ≥ 1.2 × the ring's top; the chain ≤ 0.5 mW at 5 GHz tt | divides to 24.6..28.1 GHz at the ss crossings, ≥ 31.8 GHz (the bench's ceiling) at ff (`doc/crossings_blocks.md`); from `clkbuf`, 10.96 / 15.59 / 22.01 GHz at ss / tt / ff, 72.3 / 77.3 / 77.3 % over the ring's top (`vco` bench, CI run of 954818c), the same with the keepers on y1, ym and q1 (`vco` bench by hand at tt, ss and ff, branch divsupply, 2026-12-23, where the `duty` bench at ss gave 48.67..51.73 %); 19.53 GHz from the ideal clock at ss, -40 °C, 0.665 V with them (24.56 GHz before, `doc/notes/div-keepers-ff-hot.md`) |
-| `clkbuf` | `inp inn out vdd vss` | duty 50 ± 2 % systematic, ± 3 % at 3σ; passes the ring's top; ≤ 0.6 mW | duty 50.15..50.42 % at every crossing; 70..284 µW (`doc/crossings_blocks.md`); under mismatch with the first `div23` 48.71..51.73 % at ss (`duty` bench, CI run of 954818c) |
+| `clkbuf` | `inp inn out vdd vss` | duty 50 ± 2 % systematic, ± 3 % at 3σ; passes the ring's top; ≤ 0.6 mW | duty 50.15..50.42 % at every crossing; 70..284 µW (`doc/crossings_blocks.md`, into the 23 fF it drove before the half-rate output; in the core it now drives `clk_local`, about 1.6 fF, and a last stage sized for that was tried and not kept, `doc/notes/clkbuf-last-stage-resize.md`); under mismatch with the first `div23` 48.71..51.73 % at ss (`duty` bench, CI run of 954818c, before the half-rate output) |
 | `div2` | `clk en half vdd vss` | static; toggles at ≥ 1.2 × the ring's top; whole pulses only, parked low with `en` low; ≤ 0.15 mW at 5 GHz tt | toggles at 10.5 GHz at ss and 17 GHz at ff (1.65 and 1.37 × the ring's top of the CI run of 954818c; by hand, `ring.divides` from ideal edges); 7.3 µW at 5 GHz tt (by hand, `div2` on its own supply in the `half` deck); with `clk_half`'s `halfbuf`, 60.1 µA (42.1 µW) at 5 GHz and 36.1 µA at 3 GHz, tt (`half` bench, `signoff sim` on ed92ba2 of branch hdoc); with its clock stopped at ff, 125 °C, `half` held high for 19 ns and cleared 2.13 ns after `en` falls (`make case-div2_stopped CORNER=ff`); shortest pulse of `clk_half` 99.7 / 99.9 / 99.6 % of a `clk_out` period at tt / ss / ff (`half` bench, `signoff sim` on the working tree of branch half); duty 49.22..50.70 % at ss under mismatch (`duty` bench, the same) |
 | `clkdly` | `clk out vdd vss` | a copy of `div2`'s clock-to-`half` path; `clk_out` duty unmoved | `clk_half` after `clk_out` at their trees -0.62 / -0.58 / -0.64 ps at tt / ss / ff, N = 20 and 12 (`half` bench, the same); `clk_out` 50.1 / 50.2 % from the `half` bench's 5 GHz clock at tt / ss (by hand) |
 | `halfbuf` | `in out vdd vss` | one for each 20 fF tree (`clk_out`, `clk_half`) | `clk_out` under mismatch 48.36..52.97 % at ss (`duty` bench, the same; 48.71..51.73 % before the half-rate output) |
