@@ -20,3 +20,7 @@ about to rise). The ring runs take a `.nodeset` of the stage on clk_local low an
 clkbuf's cross-coupled pair alone (`guess`). The `.nodeset` alone still failed at band 0, 0.45 V;
 with the pair held, all four points of band 0 ran at 4 ps, and the frequency moved by less than
 1e-5 against a run without either.
+
+**Later.** The runs that time the ring alone now load `clkbuf` with the stage's clock pins as one
+capacitor (`outstage.ring_load`), so they need neither the `.nodeset` nor the `.ic`; the decks that
+carry the whole stage (duty, half, startup, pump, the loop's core and the divider's headroom) keep them.
