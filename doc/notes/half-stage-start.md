@@ -23,4 +23,4 @@ with the pair held, all four points of band 0 ran at 4 ps, and the frequency mov
 
 **Later.** The runs that time the ring alone now load `clkbuf` with the stage's clock pins as one
 capacitor (`outstage.ring_load`), so they need neither the `.nodeset` nor the `.ic`; the decks that
-carry the whole stage (duty, half, startup, pump, the loop's core and the divider's headroom) keep them.
+carry the whole stage (duty, half, the loop's core and the divider's headroom) keep them.
