@@ -117,7 +117,10 @@ function; *medium* spends a margin or hides a fault from the benches.
        shorter settling run, one free-running pass, mismatch on DC operating points, short
        faults.
      - The README's run-time table, both runs measured in one sitting.
-     - Built, met: the CI run of 954818c (the flow bench and four faults) took 100.1 CPU-minutes against 152.5 for 677cc0c's sign-off, 65.6 %, on 4 pinned cores of this machine the same day (the reference measured side by side with the run of 51273ee, 105.3 minutes, 69.0 %; the same benches took 100.1..112.6 minutes, 65.6..73.8 %, in the day's runs of dd1443c, 8cd99c5, 038cdf7, 4942b5a and 954818c); README, run times.
+     - Open, missed: the clean-clone CI run of b3849aa (the half-rate output, ``mmd_slow``, five
+       faults) took 166.8 CPU-minutes against 175.5 CPU-minutes for 677cc0c's sign-off beside it on 4 pinned
+       cores each (95.0 %); 954818c, before the half-rate output, took 100.1 against 152.5 (65.6 %).
+       Three attempts in ``doc/notes/cpu-half-rate-output.md``; ``signoff/pending``, ``dr13-cpu``.
    * - DR-14
      - Run B starts in an arbitrary PFD state at ss and ff; ``lock`` fails there.
      - high
@@ -182,7 +185,7 @@ function; *medium* spends a margin or hides a fault from the benches.
      - ``loop`` bench ``icode`` against the table (``tests/test_measure.py``); the loop rows.
      - Built, met: ``icode`` 18 / 26 / 12 at tt / ss / ff (bands 4 / 1 / 8), static phase error
        2.01 / 3.74 / 1.05 ps, moving 0.05 / 0.04 / −0.35 ps over its edges, run B's drift before the
-       step 0.96 / 2.26 / −1.17 ps (``loop`` bench by ``signoff sim`` on 3a1bf6b, one corner a run).
+       step 0.96 / 2.26 / −1.17 ps (``loop`` bench, CI run of b3849aa; the same by ``signoff sim`` on 3a1bf6b).
        At ff the error still falls about 0.03 ps an edge before the step.
    * - DR-22
      - A lone ``div23`` at ff, 0.735 V, 125 °C clocked at 250 MHz loses its dynamic node and
@@ -192,7 +195,7 @@ function; *medium* spends a margin or hides a fault from the benches.
        a short bench that counts N = 12..20 from band 15's frequency at ``hold``'s level.
      - Row ``mmd_slow_count`` at ff, 125 °C, 0.665 and 0.735 V (``mmd_slow`` bench).
      - Built, met: without the keepers N = 15 read as 11 at 0.665 V (``doc/notes/div-keepers-ff-hot.md``);
-       with them 0 wrong periods at both supplies (``mmd_slow`` by ``signoff sim`` on 3a1bf6b); the
+       with them 0 wrong periods at both supplies (``mmd_slow`` bench, CI run of b3849aa); the
        divider's headroom figures unchanged at ss and ff.
    * - DR-23
      - The band override loaded the band only in park and search, so clearing it in lock jumped
@@ -201,7 +204,7 @@ function; *medium* spends a margin or hides a fault from the benches.
      - The override loads the band in every state; the band stays when the override ends.
      - ``logic`` bench case ``bandlock`` (set and cleared in lock at N = 16).
      - Built, met: band 6 kept after the override is cleared, no event (``logic`` bench, 0 failures,
-       ``signoff sim`` on the logic's branch; ``doc/notes/logic-band-override-stays.md``).
+       CI run of b3849aa; ``doc/notes/logic-band-override-stays.md``).
    * - DR-24
      - The flow timed ``fb_clk`` at 10.121 GHz over 12 while the ring tops at 12.414 GHz at ff;
        the end stops came from tt alone.
@@ -211,7 +214,7 @@ function; *medium* spends a margin or hides a fault from the benches.
        ``flow/constraints.sdc``.
      - The ``flow`` rows at the generated period; the generator's tests (``tests/test_model.py``).
      - Built, met: period 966.6 ps (12 / 12.414 GHz); setup slack 0.3195 ns, hold 0.0236 ns, no
-       routing violation (``flow`` bench by ``signoff sim`` on 3a1bf6b, one core); end stops
+       routing violation (``flow`` bench, CI run of b3849aa, one core); end stops
        114 and 150, as before. Note that an N just past the reach at a corner is not flagged but
        fails to lock and reruns the search (up to 1.1 % past the fast reach at ff).
    * - DR-25
@@ -266,7 +269,7 @@ function; *medium* spends a margin or hides a fault from the benches.
        the whole stage tripled each such run (the ring moved by under 1e-5 with it); every other
        deck with ``clkbuf`` carries the whole stage, ``half_en`` high.
      - The clean-clone CI's CPU time against DR-13 (README, run times).
-     - See DR-13's row and the README's run times.
+     - Built as described; the budget is missed (DR-13's row, ``doc/notes/cpu-half-rate-output.md``).
    * - DR-32
      - Stored bands could come from the band override; hops contradict auto relock and the Icp
        override.
@@ -285,8 +288,8 @@ function; *medium* spends a margin or hides a fault from the benches.
      - ``model`` bench ``isf_gap_rad``, ``isf_span_rad``; ``tests/test_noise.py`` on a made-up ring.
      - Built, met: widest gap 0.352 / 0.369 / 0.341 rad, span 5.93 / 5.91 / 5.94 rad at
        tt / ss / ff; jitter 3.60 / 3.32 ps at tt / ss (4.38 at ff, which no row binds), the
-       ring's flicker part 0.57 / 0.51 ps, 1/f³ corner 0.169 / 0.135 MHz (``model`` bench by
-       ``signoff sim`` on 3a1bf6b).
+       ring's flicker part 0.57 / 0.51 ps, 1/f³ corner 0.169 / 0.135 MHz (``model`` bench, CI run
+       of b3849aa).
    * - Second review, case 1
      - Lock stays high with the clock up to 1.5 % off: window sums restart at zero.
      - high

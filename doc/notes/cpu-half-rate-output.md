@@ -1,0 +1,35 @@
+# Sign-off CPU time with the half-rate output
+
+**Seen.** The clean-clone CI run of b3849aa took 166.8 CPU-minutes on 4 pinned cores of this
+machine, and the reference (677cc0c) beside it on the other 4 took 175.5: 95.0 %, where DR-13 allows
+75 %. The day before, 954818c took 100.1 against 152.5 (65.6 %). Bench minutes a corner moved as follows (b3849aa against
+954818c): `loop` 22.8 / 17.3 / 26.8 against 12.2 / 9.7 / 15.8 at tt / ss / ff, `vco` 8.5 / 7.6 / 10.5
+against 4.7 / 4.2 / 5.3, `duty` 5.8 against 3.3, `model` 4.4 / 4.0 / 5.9 against 3.0 / 2.8 / 6.1. The
+new `mmd_slow` bench took 3.6 and 3.8 minutes, the `half` bench 0.3..0.5 a corner and its fault as much
+again.
+
+**Cause.** The output stage (`div2`, `clkdly`, two `halfbuf`) adds about 110 transistors that switch on
+every clock edge to every deck that carries it. In the whole-core runs of the loop bench (run B and the
+free passes) it costs about 40 to 50 %, in the duty bench about 75 %, and it makes each of the `vco`
+bench's divider runs longer, while the better start of those runs (inputs from mid-edge) lets the divider
+pass at more of the search's points, each of which then runs the divide-by-3 case too. Part of the loop bench's growth is
+run A's longer lead-in (530 ns against 450 ns) and the bank's drift runs (DR-21). The machine itself
+was also slower than the day before: a copy of ea851b9 ran the loop bench at tt in 16.2 minutes
+against 12.2 in the CI run of 954818c.
+
+**Attempt 1, kept.** The runs that time the ring alone on an ideal supply load `clkbuf` with the
+stage's clock pins as one capacitor (1.1 fF, `outstage.ring_load`): nothing past `clkbuf`'s receivers
+reaches the ring there, and with the whole stage the ring's frequency moved by under 1e-5. The `vco`
+bench at tt went from 12.8 to 8.5 minutes and the `model` bench at tt from 8.6 to 4.4.
+
+**Attempt 2, kept.** The `flow` bench runs on one core unless NUM_CORES says otherwise: 6.4
+CPU-minutes by `signoff sim` against 7.8 on two cores, with the same slack and no violation. The
+flow runs twice in a sign-off (its bench and its fault).
+
+**Attempt 3, not kept.** `clkbuf`'s last stage sized for `clk_local` cut the time points by 4..10 %
+but not the CPU time (`doc/notes/clkbuf-last-stage-resize.md`).
+
+**Open.** DR-13 is missed (README, "Run times"; `signoff/pending`). What is left to try: the stage
+parked (`half_en` low) where no row reads `clk_half` would not remove its clock load and was not
+measured; the divider headroom's bisection with fewer steps (a coarser figure for a stretch row);
+`mmd_slow` over two counted periods at each N instead of three; and a cheaper free-pass scheme for run B.
