@@ -45,8 +45,9 @@ half-rate output in place and on, the four rows of the half-rate output are met 
 shortest pulse at least 99.6 % of a `clk_out` period, `clk_half` duty 49.21..50.69 % at ss under
 mismatch), the divider counts every N from the slowest search clock at ff, 125 °C at both supplies, the
 logic routes clean with positive setup and hold slack at the generated `fb_clk` period, and the five
-faults are caught. The jitter estimate at ff, which no row binds, is 4.37 ps. Two of the project's own
-items stay open in `signoff/pending` (keys with no colon, which signoff does not judge): Kv/f, 0.65..1.10
+faults are caught. The jitter estimate at ff, which no row binds, is 4.37 ps. The project's own items
+open in `signoff/pending` (keys with no colon, which signoff does not judge) are the loop bench at the
+doubled wire loads (below), Kv/f, 0.65..1.10
 /V over corners and window edges against DR-3's 0.8 /V ± 15 %, after three recorded attempts
 (`doc/notes/vco-kvf-attempt-1.md` to `-3.md`), and the sign-off's CPU time against DR-13 (below, "Run
 times"). With every wire load doubled (`signoff run -D wire=wire2` on b3849aa, `doc/wire-loads.md`)
