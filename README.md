@@ -261,7 +261,10 @@ those recorded then (the reference beside the run of 51273ee, 954818c beside a s
 b3849aa's 166.8 CPU-minutes are 95.0 % of the reference run beside it, so DR-13's 75 % is missed; it
 stands in `signoff/pending` (`dr13-cpu`) with the three attempts of `doc/notes/cpu-half-rate-output.md`.
 On a 2-core machine of this speed the run would take about 85 minutes of wall time, inside CI's 120,
-but a machine half as fast would not fit. Bench minutes a corner, from each bench's own `run times`
+but a machine half as fast would not fit. The doubled-load sign-off of the same commit, run alone on
+all 8 cores right after, took 116 CPU-minutes with the loop bench cut short at two corners
+(`doc/wire-loads.md`), so the CPU time measured here also depends on what runs beside it. Bench minutes
+a corner, from each bench's own `run times`
 line (the sum of its ngspice runs, one thread each) or, for `startup`, `logic` and `flow`, its wall
 time from its folder's files, against the run of 954818c:
 
