@@ -164,6 +164,11 @@ module ocaclk7_tb;
     return f_lo <= n * FREF && n * FREF <= f_hi;
   endfunction
 
+  // the next slower band where it still reaches n, else the next faster one
+  function automatic logic [3:0] neighbour(input logic [3:0] code, input int n);
+    return (code < 4'd15 && reaches(int'(code) + 1, n)) ? code + 4'd1 : code - 4'd1;
+  endfunction
+
   function automatic int n_of_pins();
     return ext ? 16 + int'(p) : 8 + int'(p[2:0]);
   endfunction
@@ -436,7 +441,7 @@ module ocaclk7_tb;
     wait_us(0.5);
     check(lock === 1'b1, "locked by the search first");
     found = band;
-    given = (found < 4'd15 && reaches(int'(found) + 1, n_set)) ? found + 4'd1 : found - 4'd1;
+    given = neighbour(found, n_set);
     check(reaches(int'(given), n_set), $sformatf("band %0d reaches N (bench)", given));
     i_given = (icode > 6'd40) ? icode - 6'd10 : icode + 6'd10;
     searching_ok = 1'b0;  // no search follows
@@ -529,7 +534,7 @@ module ocaclk7_tb;
     wait_us(0.5);
     check(lock === 1'b1, "locked by the search first");
     found = band;
-    given = (found < 4'd15 && reaches(int'(found) + 1, n_set)) ? found + 4'd1 : found - 4'd1;
+    given = neighbour(found, n_set);
     check(reaches(int'(given), n_set), $sformatf("band %0d reaches N (bench)", given));
     searching_ok = 1'b0;  // no search follows
     wr(3'd3, 8'(given));
