@@ -134,8 +134,8 @@ def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0):
 def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=None, hold=0):
     """The ring's frequency (Hz) at each (code, vctrl) pair: one run for each run of pairs with the same
     code. A guess of each point's lowest frequency (guesses, one a pair, or guess for all) sizes its
-    run; a run stopped short, or too short for its cycles, is made again with the next largest step
-    of STEPS and twice as long; the last one's failure stands.
+    run; a run stopped short is made again with the next largest step of STEPS, and one too short for
+    its cycles also twice as long; the last one's failure stands.
     pbias is held at vpb, by default the corner's bias operating point (bias_point); hold is low (in
     lock) or high (the band search: Rpb bypassed, so pbf sits at pbias, without the drop that the
     filter node's leakage makes across Rpb in lock)."""
@@ -151,20 +151,23 @@ def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=Non
             end += 1
         group, low = pairs[start:end], guesses[start:end]
         tag = name if (start, end) == (0, len(pairs)) else f"{name}_{start}"
+        scale = 1.0
         for attempt, largest in enumerate(STEPS):
-            scale = 1.0 if attempt == 0 else 0.5
+            rung = tag if attempt == 0 else f"{tag}_{largest * 1e12:.0f}p"
             try:
-                log = runner.run(tag if attempt == 0 else f"{tag}_{largest * 1e12:.0f}p",
-                                 ring_deck(group, [g * scale for g in low], runner.vdd, vpb, largest, hold), cells=cells)
+                log = runner.run(rung, ring_deck(group, [g * scale for g in low], runner.vdd, vpb, largest, hold), cells=cells)
                 values = runner.values(log, [f"f{k}" for k in range(len(group))])
                 found += [values[f"f{k}"] for k in range(len(group))]
                 break
             except Failed as error:
                 if attempt == len(STEPS) - 1:
                     raise
-                rung = tag if attempt == 0 else f"{tag}_{largest * 1e12:.0f}p"
-                print(f"ring run {rung} stopped short at a {largest * 1e12:.0f} ps step ({short_stop(rung, error)}); "
-                      f"again at {STEPS[attempt + 1] * 1e12:.0f} ps, twice as long")
+                stopped = re.search(r"(?i)too small|aborted", str(error)) is not None
+                if stopped:
+                    why = f"stopped short at a {largest * 1e12:.0f} ps step ({short_stop(rung, error)})"
+                else:
+                    why, scale = "was too short for its cycles", 0.5 * scale
+                print(f"ring run {rung} {why}; again at {STEPS[attempt + 1] * 1e12:.0f} ps" + ("" if stopped else ", twice as long"))
         start = end
     return np.array(found)
 
@@ -252,13 +255,18 @@ xnext co vdd 0 mo2 co2 vdd 0 div23
 * nodes are held at 0 V through the operating point (doc/notes/loop-core-op.md)
 {hold}
 .options rshunt=1e9
-.options method=gear chgtol=1e-18
+{options}
 .tran {tstep} {stop}
 .control
 run
 wrdata {name}.txt v(clk) v(co) v(clk_half)
 .endc
 """
+
+
+# the divider runs judge whole counts: gear at the charge tolerance of mmd_slow and the half bench,
+# the kit-wide 1e-18 behind it for a run that stops short (doc/notes/vco-div-chgtol.md)
+DIV_OPTIONS = (".options method=gear chgtol=1e-16", ".options method=gear chgtol=1e-18")
 
 
 def divides(runner, f, ratio, cycles=6, settle=2):
@@ -279,9 +287,17 @@ def divides(runner, f, ratio, cycles=6, settle=2):
     body = DIV_BODY.format(hold=hold, p=1 if ratio == 3 else 0, wave_p=wave_p, wave_n=wave_n,
                            period=f"{period:.4e}", tstep=f"{period / 50:.3e}", stop=f"{stop:.4e}", name=name,
                            stage=outstage.stage(inp="inp", inn="inn"), enable=outstage.half_en(),
-                           stage_start=outstage.start(runner.vdd))
-    runner.run(name, body)
-    t, (clk, co, half) = wrdata(runner.dir / f"{name}.txt", 3)
+                           stage_start=outstage.start(runner.vdd), options="OPTIONS")
+    for k, options in enumerate(DIV_OPTIONS):
+        tag = name if k == 0 else f"{name}_fine"
+        try:
+            runner.run(tag, body.replace("OPTIONS", options).replace(f"wrdata {name}.txt", f"wrdata {tag}.txt"))
+            break
+        except Failed as error:
+            if k == len(DIV_OPTIONS) - 1:
+                raise
+            print(f"run {tag} stopped short ({short_stop(tag, error)}); again with {DIV_OPTIONS[k + 1]}")
+    t, (clk, co, half) = wrdata(runner.dir / f"{tag}.txt", 3)
     edges_in, edges_out = rises(t, clk, runner.vdd / 2), rises(t, co, runner.vdd / 2)
     edges_half = rises(t, half, runner.vdd / 2)
     edges_out = edges_out[edges_out > settle * ratio * period]

@@ -81,16 +81,17 @@ def test_ring_start_presets_only_the_banks_off_units():
 
 
 class FakeRingRunner:
-    """Answers ring decks with each pair's frequency; the first `fail` runs stop short."""
+    """Answers ring decks with each pair's frequency; the first `fail` runs stop short, or with
+    `why` fail in another way."""
     vdd, vpb = 0.7, 0.36
 
-    def __init__(self, table, fail=0):
-        self.table, self.fail, self.runs = table, fail, []
+    def __init__(self, table, fail=0, why="doAnalyses: TRAN:  Timestep too small; time = 1.2e-09"):
+        self.table, self.fail, self.why, self.runs = table, fail, why, []
 
     def run(self, name, deck, cells=None):
         self.runs.append((name, deck))
         if len(self.runs) <= self.fail:
-            raise spice.Failed("timestep too small")
+            raise spice.Failed(self.why)
         code = int(re.search(r"vb0 b0 0 \{(\d)", deck).group(1)) + 2 * int(re.search(r"vb1 b1 0 \{(\d)", deck).group(1))
         volts = [float(v) for v in re.findall(r"alter vvc dc=([0-9.]+)", deck)]
         return "\n".join(f"f{k} = {self.table[(code, v)]:.6e}" for k, v in enumerate(volts))
@@ -107,15 +108,26 @@ def test_ring_pairs_runs_one_band_a_run_in_order():
     assert "tran 4.000e-12" in fake.runs[0][1]  # the largest step where the run holds
 
 
-def test_ring_pairs_goes_down_the_step_ladder_and_longer():
+def stops(fake):
+    return [float(re.search(r"tran \S+ (\S+)", deck).group(1)) for _, deck in fake.runs]
+
+
+def test_ring_pairs_goes_down_the_step_ladder():
     fake = FakeRingRunner({(0, 0.45): 8e9}, fail=1)
     assert ring.ring_pairs(fake, [(0, 0.45)], "t", guess=4e9)[0] == 8e9
     first, second = fake.runs[0][1], fake.runs[1][1]
     assert "tran 4.000e-12" in first and "tran 2.000e-12" in second
-    stop = [float(re.search(r"tran \S+ (\S+)", deck).group(1)) for deck in (first, second)]
-    assert stop[1] == pytest.approx(2 * stop[0], rel=1e-3)
+    assert stops(fake)[1] == pytest.approx(stops(fake)[0], rel=1e-3)
     with pytest.raises(spice.Failed):
         ring.ring_pairs(FakeRingRunner({(0, 0.45): 8e9}, fail=3), [(0, 0.45)], "t")
+
+
+def test_ring_pairs_runs_longer_when_too_short():
+    fake = FakeRingRunner({(0, 0.45): 8e9}, fail=2, why="Error: measure  tb  when(WHEN) : out of interval")
+    assert ring.ring_pairs(fake, [(0, 0.45)], "t", guess=4e9)[0] == 8e9
+    assert [deck.count("tran 1.000e-12") for _, deck in fake.runs] == [0, 0, 1]
+    assert stops(fake)[1] == pytest.approx(2 * stops(fake)[0], rel=1e-3)
+    assert stops(fake)[2] == pytest.approx(4 * stops(fake)[0], rel=1e-3)
 
 
 def test_ring_deck_times_four_cycles_after_one():

@@ -1,0 +1,37 @@
+# Loop bench: the whole-core runs at a tenfold charge tolerance
+
+**Seen.** In the clean-clone CI run of b3849aa the loop bench's runs of the whole transistor core (the
+two free passes and run B) took 975, 1136 and 733 ngspice seconds at tt, ss and ff, 60 to 71 % of the
+bench. Every first free pass began with the core's own operating point, which has found no start at
+any corner since the output stage is in the core (28 to 35 s lost each), before the start with the
+divider held ran.
+
+**Measured.** The tt decks of that run, by hand, one ngspice each, four to six runs at once on this
+machine (2026-12-23). 88 to 90 % of every run is the device load.
+
+| Deck | Options changed | CPU (s) | Accepted / rejected steps | Against the run at 1e-18 |
+|---|---|---:|---|---|
+| run B, first 10 ns | none (chgtol 1e-18) | 140.5 | 8518 / 2930 | |
+| run B, first 10 ns | chgtol 1e-17 | 98.1 | 5919 / 1081 | clock edges within 0.96 ps, vctrl within 0.04 mV |
+| run B, first 10 ns | reltol 2e-3 | 103.1 | 6357 / 1604 | clock edges within 0.91 ps |
+| run B, first 10 ns | KLU solver | 126.7 | 8787 / 3148 | clock edges within 0.14 ps |
+| run B, whole (41.5 ns) | none | 458.4 | 31555 / 10047 | |
+| run B, whole | chgtol 1e-17, KLU | 291.8 | 23059 / 3139 | counts 20, correction 65.7 against 65.3 ps, power 0.7164 against 0.7163 mW |
+| run B, whole | chgtol 1e-17, 4 ps largest step | stopped at 2.83 ns | | "timestep too small" at `ref_in` |
+| second free pass (6 ns) | none | 97.6 | 5541 / 2007 | |
+| second free pass | chgtol 1e-17, KLU | 50.4 | 3497 / 633 | |
+
+Run B's phase error at 1e-17 moved by up to 2 ps over its 40 ns against the run at 1e-18 from the same
+start, because that start came from a free pass at 1e-18 (the ring at 1e-17 runs about 1e-4 faster).
+KLU was not taken: with it the `mmd_slow` deck at ff, 125 C, 0.665 V found no operating point (node
+`n.xmmd.nno2#di`), where the default solver starts.
+
+**Fix.** The core's runs take `chgtol=1e-17` (`model/loopruns.py`, `CORE_OPTIONS`): they judge
+counts, signs, the correction against run A's and the supply current, and the free passes that set
+run B's vctrl run at the same tolerance as run B. Run A and every run of the ring alone keep 1e-18.
+The free passes start with the divider held, then from the core's own operating point, then joined.
+
+**Result.** `signoff sim signoff/ocaclk7.toml loop --corner tt` on the working tree (2026-12-23, the
+machine otherwise lightly loaded): `free_held` 47 s, `free2_held` 61 s, `transistor` 337 s; run B's
+start error 0.70 ps (0.83 in the CI run of b3849aa), drift before the step 0.98 ps (0.96), correction
+56.5 ps (56.7), power 0.7165 mW (0.7163), 20 clocks every divided period, locked.
