@@ -23,12 +23,18 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # A small die: synthesis maps 170 um2 of cells (1256, 171 of them flops), 25 % of the core
 # (675 um2, about 30 um square with the 2 um margin), placed at 0.40, so that the 36 pins and the
-# M2..M7 routing have room: the detailed router then finishes clean by its third iteration, in about
-# 2.6 of the flow's 5.5 CPU-minutes (40 % and 0.55 took four iterations and 3.5 minutes of 6.8).
+# M2..M7 routing have room (40 % and 0.55, without the padding below, took four router iterations
+# and 6.8 CPU-minutes against three and 5.5).
 export CORE_UTILIZATION  = 25
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.40
+
+# two free sites beside every cell: pin access then sees single cells rather than abutted rows
+# (12 s instead of 25 s, in global and again in detailed routing), and the router's two full
+# passes are shorter (doc/notes/flow-router-cpu.md)
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 # Hold is repaired 20 ps beyond zero (ps, the SDC's unit), so that the routed and extracted
 # figure keeps its sign after the last parasitics.

@@ -240,7 +240,7 @@ at 5 GHz and the jitter per mV rms of white supply noise through the loop at tt,
 CPU-minutes; `doc/datasheet.md`, section 5), `make flicker` (the `model` bench at ss and tt with the
 flicker coefficients ten times BSIM-CMG's defaults, about 10 CPU-minutes; `doc/flicker.md`),
 `make datasheet RUN="..."` (the datasheet's tables and plots from the sign-off run in
-`build/signoff/ocaclk7`), `make flow` (the logic's flow alone, about 6.5 CPU-minutes on one core).
+`build/signoff/ocaclk7`), `make flow` (the logic's flow alone, about 5 CPU-minutes on one core).
 The last `make tables` ran before the half-rate output; the output stage does not touch the ring,
 bias or pump, and the ring's top in the CI run of b3849aa (8.795 / 6.363 / 12.415 GHz at tt / ss / ff) lies within 0.01 % of the figures the tables and `fb_clk`'s period came from.
 
