@@ -1,8 +1,7 @@
 * vco_ends: the ring's two range ends from the transistor bias, for the crossings kept as rows
 * The bias runs only to its operating point: its pbias is then copied onto the source that feeds the
 * ring (over a few ns the ring sees the bias's operating point through its 1.5 us filter). The slowest
-* band is timed at vctrl = 0.20 V and the fastest at 0.45 V, four periods let go while the ring's supply
-* node settles, and the fifth timed.
+* band is timed at vctrl = 0.20 V and the fastest at 0.45 V, one period let go and four timed.
 vsup vdd 0 {vdd}
 xbias vdd pbias_b nbias vdd 0 bias
 Cnb nbias 0 10f
@@ -47,9 +46,9 @@ set pbias_mv = "$&pbias_mv"
 * slowest band (code 15) at the window's bottom: 8 ns hold 6 periods down to 0.75 GHz
 tran 2p 8n 0 2p
 let vd = v(outp) - v(outn)
-meas tran ta when vd=0 rise=5
+meas tran ta when vd=0 rise=2
 meas tran tb when vd=0 rise=6
-let f_low_ghz = 1/(tb-ta)/1e9
+let f_low_ghz = 4/(tb-ta)/1e9
 set f_low_ghz = "$&f_low_ghz"
 * fastest band (code 0) at the window's top
 alter vb0 dc=0
@@ -60,9 +59,9 @@ alter vvc dc=0.45
 * fastest band: 2 ps is 50 steps a period at 10 GHz; 2.5 ns hold 6 periods down to 2.4 GHz
 tran 2p 2.5n 0 2p
 let vd = v(outp) - v(outn)
-meas tran tc when vd=0 rise=5
+meas tran tc when vd=0 rise=2
 meas tran td when vd=0 rise=6
-let f_high_ghz = 1/(td-tc)/1e9
+let f_high_ghz = 4/(td-tc)/1e9
 echo "pbias_mv = $pbias_mv"
 echo "f_low_ghz = $f_low_ghz"
 echo "f_high_ghz = $&f_high_ghz"

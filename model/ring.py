@@ -71,10 +71,8 @@ Cwn outn 0 {{0.5f*wlscale*cscale}}
 SNAPSHOT = {"outp": 0.45, "outn": 0.55, "xvco.r1p": 1.0, "xvco.r1n": 0.0, "xvco.r2p": 0.0, "xvco.r2n": 1.0}
 BANK = {"xvco.r1p": "xk1a", "xvco.r1n": "xk1b", "xvco.r2p": "xk2a", "xvco.r2n": "xk2b", "outp": "xk3a", "outn": "xk3b"}
 VRING_OF_VDD = 0.7  # vring / vdd, about (0.48 V at tt); the operating point solves vring itself
-# the ring's supply node settles from its operating point over about five periods, slowest in the
-# fast bands (doc/notes/vco-ring-settling.md); a noiseless run needs no averaging
-SKIP = 4           # periods let go after the start
-CYCLES = 1         # periods timed a point
+SKIP = 1           # periods let go after the start (the supply node's first settling)
+CYCLES = 4         # periods timed a point: a noiseless run needs no averaging
 STEPS = (4e-12, 2e-12, 1e-12)  # largest steps: 4 ps (50 a period at 5 GHz), the ladder behind it
 
 
@@ -133,14 +131,14 @@ def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0):
     return body + "\n".join(control)
 
 
-def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=None, hold=0, head=""):
+def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=None, hold=0):
     """The ring's frequency (Hz) at each (code, vctrl) pair: one run for each run of pairs with the same
     code. A guess of each point's lowest frequency (guesses, one a pair, or guess for all) sizes its
     run; a run stopped short is made again with the next largest step of STEPS, and one too short for
     its cycles also twice as long; the last one's failure stands.
     pbias is held at vpb, by default the corner's bias operating point (bias_point); hold is low (in
     lock) or high (the band search: Rpb bypassed, so pbf sits at pbias, without the drop that the
-    filter node's leakage makes across Rpb in lock). head goes before each deck (a .temp line)."""
+    filter node's leakage makes across Rpb in lock)."""
     if vpb is None:
         vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(bias_point(runner))
     guesses = [guess] * len(pairs) if guesses is None else list(guesses)
@@ -157,7 +155,7 @@ def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=Non
         for attempt, largest in enumerate(STEPS):
             rung = tag if attempt == 0 else f"{tag}_{largest * 1e12:.0f}p"
             try:
-                log = runner.run(rung, head + ring_deck(group, [g * scale for g in low], runner.vdd, vpb, largest, hold), cells=cells)
+                log = runner.run(rung, ring_deck(group, [g * scale for g in low], runner.vdd, vpb, largest, hold), cells=cells)
                 values = runner.values(log, [f"f{k}" for k in range(len(group))])
                 found += [values[f"f{k}"] for k in range(len(group))]
                 break

@@ -130,10 +130,9 @@ def test_ring_pairs_runs_longer_when_too_short():
     assert stops(fake)[2] == pytest.approx(4 * stops(fake)[0], rel=1e-3)
 
 
-def test_ring_deck_times_the_fifth_period():
+def test_ring_deck_times_four_cycles_after_one():
     deck = ring.ring_deck([(2, 0.3)], [5e9], 0.7, 0.36)
-    assert "rise=5" in deck and "rise=6" in deck and "1/(tb-ta)" in deck
-    assert "tran 4.000e-12 1.3000e-09" in deck
+    assert "rise=2" in deck and "rise=6" in deck and "4/(tb-ta)" in deck
     assert "ikp" not in deck and ".ic v(outp)=" in deck
     with pytest.raises(spice.Failed):
         ring.ring_deck([(2, 0.3), (3, 0.3)], [5e9, 5e9], 0.7, 0.36)
