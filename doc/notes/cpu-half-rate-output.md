@@ -29,7 +29,8 @@ flow runs twice in a sign-off (its bench and its fault).
 **Attempt 3, not kept.** `clkbuf`'s last stage sized for `clk_local` cut the time points by 4..10 %
 but not the CPU time (`doc/notes/clkbuf-last-stage-resize.md`).
 
-**Open.** DR-13 is missed (README, "Run times"; `signoff/pending`). What is left to try: the stage
+**Open.** DR-13 is missed as last measured (README, "Run times"; `signoff/pending`); attempts 4 to 7 have not
+yet been measured side by side with the reference. What is left to try: the stage
 parked (`half_en` low) where no row reads `clk_half` would not remove its clock load and was not
 measured; the divider headroom's bisection with fewer steps (a coarser figure for a stretch row);
 `mmd_slow` over two counted periods at each N instead of three; and a cheaper free-pass scheme for run B.

@@ -35,3 +35,13 @@ model's by up to a tenth: at ss the 5 GHz lock sits in band 1, where the model's
 **Not mended yet.** The ring runs need a start at the settled supply and bank levels, or more
 periods let go (five leave under 0.3 % at ss, band 0), and then the tables are made again
 (`make tables`), with the loop and model rows signed again. Listed in signoff/pending.
+
+**Attempt 1, not kept on main.** Every ring run let four periods go and timed the fifth (the same run
+length), `benches/vco_ends.sp` alike, and the pump table, end stops, `fb_clk` (974.0 ps) and the logic
+bench's tt parameters were made again by `make tables`' commands (branch `ring-settling-fix`, commit
+2ef6ab5). The band table moved by -0.1 to -2.8 % (most at band 0, 0.20 V), Kv/f became 0.70..1.10 /V
+over corners and window edges, and at ss the search then keeps band 0 for 5 GHz (lock at 0.260 V, where
+it kept band 1 at 0.350 V), with pump code 23. In the clean-clone CI run of b79791a (2026-12-23, 8
+cores) the loop bench at ss stopped on run A's settling check: the phase error moved -2.20 ps over the
+12 edges before the step (0.5 allowed). The cause was not looked into in the time left; main keeps the
+old ring runs and tables.
