@@ -29,8 +29,8 @@ range, the overlap and Kv of the fast bands are read too: at ss, band 0's Kv ove
 about 10 % low, and the pump table (DR-18), which takes Kv from the same runs, sets its code for those
 bands about 10 % high. The rows keep their margins on the figures as read (range_high 5.88 GHz at ss
 against 5.0, overlap 55.8 % against 20), but the loop gain of the fast bands is then above the
-model's by up to a tenth: at ss the 5 GHz lock sits in band 1, where the model's largest bandwidth,
-10.76 MHz, could be about 11.5 MHz on the settled ring, against the 12 MHz limit.
+model's by up to a tenth. With the settled ring and its tables (attempt 1 below) the model's bandwidth
+stayed within its rows: 6.11..10.14, 6.24..10.67 and 5.97..10.25 MHz at tt, ss and ff.
 
 **Not mended yet.** The ring runs need a start at the settled supply and bank levels, or more
 periods let go (five leave under 0.3 % at ss, band 0), and then the tables are made again
