@@ -307,10 +307,6 @@ def joined_start(runner, code, icode, v, cp_en, name, state=None, offsets=None):
 # (doc/notes/loop-free-pass-steps.md).
 CORE_STEPS = ("2p", "1p")
 FREE_STEPS = ("2p", "1p")
-# The core's charge tolerance, ten times the rest's: these runs judge counts, signs, the correction
-# against run A's and the supply current; at 1e-18 they cost half as much again
-# (doc/notes/loop-core-chgtol.md).
-CORE_OPTIONS = ".options method=trap chgtol=1e-17 vntol=1e-7"
 
 
 def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=None, extra="", steps=CORE_STEPS,
@@ -335,7 +331,7 @@ def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=
             if start is None:
                 start = joined_start(runner, code, icode, v, cp_en, name + tag, state, offsets)
             body = CORE_BODY.format(controls=controls(runner, code, icode, cp_en=cp_en), reference=reference_text, stop=stop,
-                                    name=name + tag, options=CORE_OPTIONS, start=start, uic=uic,
+                                    name=name + tag, options=OPTIONS, start=start, uic=uic,
                                     extra=extra, enable=outstage.half_en(wire=False) + "\n" + outstage.guess(runner.vdd, "xcore.", hold=False))
             done = ladder(runner, name + tag, body, CORE_INCLUDES, steps)
             t, columns = wrdata(runner.dir / f"{done}.txt", 6)

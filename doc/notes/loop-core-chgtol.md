@@ -35,3 +35,10 @@ The free passes start with the divider held, then from the core's own operating 
 machine otherwise lightly loaded): `free_held` 47 s, `free2_held` 61 s, `transistor` 337 s; run B's
 start error 0.70 ps (0.83 in the CI run of b3849aa), drift before the step 0.98 ps (0.96), correction
 56.5 ps (56.7), power 0.7165 mW (0.7163), 20 clocks every divided period, locked.
+
+**Then, not kept.** In the clean-clone CI run of 153fbfe (2026-12-23, 8 cores) the second free pass at ff
+found no start at 1e-17: the held start and the core's own operating point stopped at their first
+time point ("timestep too small", node `xcore.xfront.xbias.ng`) and the joined start gave too few ring
+edges, at the same vctrl (0.3070 V) at which the CI run of b3849aa had run it at 1e-18. The core's runs
+are back at 1e-18 (`OPTIONS`); the held start first is kept, since it is the start that served every
+corner in that run of b3849aa.
