@@ -120,9 +120,9 @@ function; *medium* spends a margin or hides a fault from the benches.
      - Open, missed: the clean-clone CI run of b3849aa (the half-rate output, ``mmd_slow``, five
        faults) took 166.8 CPU-minutes against 175.5 CPU-minutes for 677cc0c's sign-off beside it on 4 pinned
        cores each (95.0 %); 954818c, before the half-rate output, took 100.1 against 152.5 (65.6 %).
-       Seven attempts in ``doc/notes/cpu-half-rate-output.md``; the last four (the loop's whole-core
-       runs at chgtol 1e-17, the divider runs at 1e-16, ring reruns at the same length, the flow's cell
-       padding) are not yet measured side by side; ``signoff/pending``, ``dr13-cpu``.
+       Seven attempts in ``doc/notes/cpu-half-rate-output.md``; the three kept last (the divider runs
+       at 1e-16, ring reruns at the same length, the flow's cell padding) are not yet measured side by
+       side; ``signoff/pending``, ``dr13-cpu``.
    * - DR-14
      - Run B starts in an arbitrary PFD state at ss and ff; ``lock`` fails there.
      - high

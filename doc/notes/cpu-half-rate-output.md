@@ -29,7 +29,26 @@ flow runs twice in a sign-off (its bench and its fault).
 **Attempt 3, not kept.** `clkbuf`'s last stage sized for `clk_local` cut the time points by 4..10 %
 but not the CPU time (`doc/notes/clkbuf-last-stage-resize.md`).
 
-**Open.** DR-13 is missed as last measured (README, "Run times"; `signoff/pending`); attempts 4 to 7 have not
+**Attempt 4, not kept.** The loop bench's whole-core runs at `chgtol=1e-17` cost about half
+(doc/notes/loop-core-chgtol.md), but in the clean-clone CI run of 153fbfe the second free pass at ff
+then found no start, so they are back at 1e-18. The free passes now start with the divider held,
+the start that served every corner in the CI run of b3849aa (28 to 35 s a corner saved).
+
+**Attempt 5, kept.** The `vco` bench's divider runs take gear at 1e-16 with 1e-18 behind
+(doc/notes/vco-div-chgtol.md): 79 s at tt against 222, the same headroom.
+
+**Attempt 6, kept.** A ring run that stops short is made again at the next step at the same length, not
+twice as long (the CI run of b3849aa spent 241 s in such reruns).
+
+**Attempt 7, kept.** The flow places two free sites beside every cell, which halves its pin access:
+4.7 and 5.2 CPU-minutes against 5.6 and 6.8 in interleaved runs (doc/notes/flow-router-cpu.md).
+
+**Not kept.** The KLU solver (a tenth off the core's runs, but the `mmd_slow` deck found no operating
+point with it at ff, 125 C), run B at a 4 ps largest step (stopped at the reference pin), a 20 ps step
+for `mmd_slow` (13 % off one run), a `.nodeset` for the mismatch seeds' bias points (only the slow
+seeds gained) and a looser tolerance for the ring's own runs (9 % off, the frequency 2e-4 lower).
+
+**Open.** DR-13 is missed as last measured (README, "Run times"; `signoff/pending`); attempts 5 to 7 have not
 yet been measured side by side with the reference. What is left to try: the stage
 parked (`half_en` low) where no row reads `clk_half` would not remove its clock load and was not
 measured; the divider headroom's bisection with fewer steps (a coarser figure for a stretch row);
