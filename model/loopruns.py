@@ -321,8 +321,8 @@ def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=
     Each start is run down the ladder CORE_STEPS; the last failure stands (doc/notes/loop-core-op.md)."""
     ring = ic_lines(state or start_levels(code, runner.vdd, "xcore.", offsets))
     plain = "\n".join([f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring, pfd_reset("xcore.xfront.")])
-    held, joined = ("_held", plain + "\n" + divider_start(runner), ""), ("_joined", None, " uic")
-    starts = [("", plain, ""), joined] if state else [held, ("", plain, ""), joined]
+    own, held, joined = ("", plain, ""), ("_held", plain + "\n" + divider_start(runner), ""), ("_joined", None, " uic")
+    starts = [own, joined] if state else [held, own, joined]
     first = 0 if state else getattr(runner, "core_start", 0)  # the start that served this corner's last core run
     for k, (tag, start, uic) in enumerate(starts):
         if k < first:
