@@ -307,20 +307,41 @@ def joined_start(runner, code, icode, v, cp_en, name, state=None, offsets=None):
 # (doc/notes/loop-free-pass-steps.md).
 CORE_STEPS = ("2p", "1p")
 FREE_STEPS = ("2p", "1p")
+# The core's charge tolerance, ten times the rest's: these runs judge counts, signs, the correction
+# against run A's and the supply current; at 1e-18 they cost half as much again
+# (doc/notes/loop-core-chgtol.md).
+CORE_OPTIONS = ".options method=trap chgtol=1e-17 vntol=1e-7"
+
+
+def bias_levels(runner, code, icode, v, cp_en):
+    """.ic lines for the bias's nodes at the front's own operating point (FRONT_OP), once a corner.
+    The bias is self-biased, and the core's operating point failed on its gate node at ff from some
+    starts and not others (doc/notes/loop-core-chgtol.md); held through the operating point, the bias
+    leaves it where it runs."""
+    if getattr(runner, "bias_ic", None) is None:
+        front = node_voltages(runner.run("bias_levels_op", FRONT_OP.format(controls=controls(runner, code, icode, cp_en=cp_en),
+                                                                          v=v), ["cells/ocaclk7_core.sp"]))
+        nodes = {f"xcore.{node}": volts for node, volts in front.items() if node.startswith("xfront.xbias.")}
+        if not nodes:
+            raise Failed("the front's operating point printed no node of the bias")
+        runner.bias_ic = ic_lines(nodes)
+    return runner.bias_ic
 
 
 def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=None, extra="", steps=CORE_STEPS,
              offsets=None):
     """One transient of the whole transistor core, with the PFD cleared and the ring started inside
-    its cycle. Its start is the first of: the core's operating point with vctrl held at v and the
-    divider's inner nodes held at 0 V; the same without the hold; the joined operating points of its
+    its cycle. Its start is the first of: the core's operating point with vctrl held at v, the bias at
+    its own operating point (bias_levels) and the divider's inner nodes held at 0 V; the same without
+    the divider's hold; the joined operating points of its
     two halves (uic).
     Given a `state` ({node: volts} of the ring, buffer and divider, from the free pass), the ring and
     divider start from it in place of the ring's snapshot and the divider's 0 V (run B); offsets are the
     bank's settled offsets for the snapshot (bank_offsets).
     Each start is run down the ladder CORE_STEPS; the last failure stands (doc/notes/loop-core-op.md)."""
     ring = ic_lines(state or start_levels(code, runner.vdd, "xcore.", offsets))
-    plain = "\n".join([f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring, pfd_reset("xcore.xfront.")])
+    plain = "\n".join([f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring, pfd_reset("xcore.xfront."),
+                       bias_levels(runner, code, icode, v, cp_en)])
     own, held, joined = ("", plain, ""), ("_held", plain + "\n" + divider_start(runner), ""), ("_joined", None, " uic")
     starts = [own, joined] if state else [held, own, joined]
     first = 0 if state else getattr(runner, "core_start", 0)  # the start that served this corner's last core run
@@ -331,7 +352,7 @@ def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=
             if start is None:
                 start = joined_start(runner, code, icode, v, cp_en, name + tag, state, offsets)
             body = CORE_BODY.format(controls=controls(runner, code, icode, cp_en=cp_en), reference=reference_text, stop=stop,
-                                    name=name + tag, options=OPTIONS, start=start, uic=uic,
+                                    name=name + tag, options=CORE_OPTIONS, start=start, uic=uic,
                                     extra=extra, enable=outstage.half_en(wire=False) + "\n" + outstage.guess(runner.vdd, "xcore.", hold=False))
             done = ladder(runner, name + tag, body, CORE_INCLUDES, steps)
             t, columns = wrdata(runner.dir / f"{done}.txt", 6)

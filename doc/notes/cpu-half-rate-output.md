@@ -43,6 +43,11 @@ twice as long (the CI run of b3849aa spent 241 s in such reruns).
 **Attempt 7, kept.** The flow places two free sites beside every cell, which halves its pin access:
 4.7 and 5.2 CPU-minutes against 5.6 and 6.8 in interleaved runs (doc/notes/flow-router-cpu.md).
 
+**Attempt 8, kept.** The whole-core runs at `chgtol=1e-17` again, with the bias held at its own
+operating point through the core's: attempt 4's failure at ff was the bias's operating point, not the
+tolerance (doc/notes/loop-core-chgtol.md). The loop bench took 670 / 563 / 793 s at tt / ss / ff by
+`signoff sim`, against 22.8 / 17.3 / 26.8 minutes in the CI run of b3849aa.
+
 **Not kept.** The KLU solver (a tenth off the core's runs, but the `mmd_slow` deck found no operating
 point with it at ff, 125 C), run B at a 4 ps largest step (stopped at the reference pin), a 20 ps step
 for `mmd_slow` (13 % off one run), a `.nodeset` for the mismatch seeds' bias points (only the slow

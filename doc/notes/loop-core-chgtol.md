@@ -42,3 +42,26 @@ time point ("timestep too small", node `xcore.xfront.xbias.ng`) and the joined s
 edges, at the same vctrl (0.3070 V) at which the CI run of b3849aa had run it at 1e-18. The core's runs
 are back at 1e-18 (`OPTIONS`); the held start first is kept, since it is the start that served every
 corner in that run of b3849aa.
+
+**Cause found, kept again.** The deck of that failed pass (`free2_held` at ff from the CI run of 153fbfe)
+fails the same way at 1e-18: the operating point's gmin and source stepping both fail on the bias's
+gate node `xcore.xfront.xbias.ng`, so the tolerance was not the cause. The bias is self-biased, and
+the core's operating point converges on it from some sets of starting values and not from others
+(the first free pass at ff failed so in a later run with a `.nodeset` on every bias node, and passed
+without one). More gmin or source steps and a larger iteration limit did not help. Held by `.ic` at
+the front's own operating point (`bias_levels`, one small operating point a corner), the bias leaves
+the core's operating point where it runs, and both failing decks converge. The core's runs are at
+`chgtol=1e-17` again.
+
+**Result.** `signoff sim signoff/ocaclk7.toml loop --corner tt|ss|ff` on the working tree after 4c74cf4
+(2026-12-23, the three corners at once beside two other jobs), every free pass from the held start:
+
+| Corner | free, free2, run B (s) | Bench (s) | Start error, drift before the step (ps) | Correction (ps) | Power (mW) | Step agreement |
+|---|---|---:|---|---:|---:|---:|
+| tt | 41, 58, 300 | 670 | 1.11, −0.78 | 55.4 | 0.7166 | met |
+| ss | 38, 52, 244 | 563 | 2.79, 3.01 | 62.3 | 0.6096 | met |
+| ff | 51, 76, 344 | 793 | 5.75, 5.53 | 51.8 | 0.8745 | 1.27 % |
+
+The CI run of b3849aa took 975, 1136 and 733 s for the same three runs and gave run B's drift as
+0.96 / 2.26 / −1.17 ps. The drift at ff is larger now and is printed, not judged; the start error
+stays well inside its 20 ps.
