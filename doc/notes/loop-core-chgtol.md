@@ -58,8 +58,8 @@ the core's operating point where it runs, and both failing decks converge. The c
 
 | Corner | free, free2, run B (s) | Bench (s) | Start error, drift before the step (ps) | Correction (ps) | Power (mW) | Step agreement |
 |---|---|---:|---|---:|---:|---:|
-| tt | 41, 58, 300 | 670 | 1.11, −0.78 | 55.4 | 0.7166 | met |
-| ss | 38, 52, 244 | 563 | 2.79, 3.01 | 62.3 | 0.6096 | met |
+| tt | 41, 58, 300 | 670 | 1.11, −0.78 | 55.4 | 0.7166 | 0.89 % |
+| ss | 38, 52, 244 | 563 | 2.79, 3.01 | 62.3 | 0.6096 | 0.74 % |
 | ff | 51, 76, 344 | 793 | 5.75, 5.53 | 51.8 | 0.8745 | 1.27 % |
 
 The CI run of b3849aa took 975, 1136 and 733 s for the same three runs and gave run B's drift as
