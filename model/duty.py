@@ -21,7 +21,7 @@ import numpy as np
 
 import outstage
 import ring
-from spice import F_TARGET, SETTLE_OPTIONS, Failed, short_stop, code_bits, emit, inner_nodes, rises, subcircuits, wrdata
+from spice import F_TARGET, SETTLE_OPTIONS, Failed, code_bits, finer, emit, inner_nodes, rises, subcircuits, wrdata
 import pump
 
 SEEDS = 20
@@ -138,15 +138,8 @@ def run(runner, name, band, vctrl, vpb, gates, periods, cells=None):
                        hold=hold, options="OPTIONS", step=STEP, stop=periods / F_TARGET, name=name,
                        stage=outstage.stage(), enable=outstage.half_en(edges=(), start_high=True),
                        running=outstage.start(runner.vdd, toggling=True))
-    for k, options in enumerate(DUTY_OPTIONS):
-        tag = name if k == 0 else f"{name}_fine"
-        try:
-            runner.run(tag, body.replace("OPTIONS", options).replace(f"wrdata {name}.txt", f"wrdata {tag}.txt"), cells=cells)
-            return wrdata(runner.dir / f"{tag}.txt", 6)
-        except Failed as error:
-            if k == len(DUTY_OPTIONS) - 1:
-                raise
-            print(f"run {tag} stopped short ({short_stop(tag, error)}); again with {DUTY_OPTIONS[k + 1]}")
+    tag = finer(runner, name, body, DUTY_OPTIONS, cells=cells)
+    return wrdata(runner.dir / f"{tag}.txt", 6)
 
 
 HOLD_SHARE = 130.0 / 280.0  # hold's divider in cells/cp.sp (R2 / (R1 + R2)): the search's level by design

@@ -18,7 +18,7 @@ import numpy as np
 
 import outstage
 from ring import VRING_OF_VDD
-from spice import Failed, emit, short_stop, inner_nodes, rises, subcircuits, wrdata
+from spice import Failed, emit, finer, inner_nodes, rises, subcircuits, wrdata
 
 SOURCE_OHM = 1e3
 SKIP = 2            # clk_half periods let go after half_en rises (run C) or after its first (run B)
@@ -135,15 +135,8 @@ def run(runner, f, edges, stop, name):
                        stage=outstage.stage(clk_out="clk_out", clk_half="clk_half", half_vdd="vdd_half"),
                        enable=outstage.half_en(edges=edges), hold=hold, step=STEP,
                        stop=stop, name=name, options="OPTIONS")
-    for k, options in enumerate(HALF_OPTIONS):
-        tag = name if k == 0 else f"{name}_fine"
-        try:
-            runner.run(tag, body.replace("OPTIONS", options).replace(f"wrdata {name}.txt", f"wrdata {tag}.txt"))
-            return wrdata(runner.dir / f"{tag}.txt", 5)
-        except Failed as error:
-            if k == len(HALF_OPTIONS) - 1:
-                raise
-            print(f"run {tag} stopped short ({short_stop(tag, error)}); again with {HALF_OPTIONS[k + 1]}")
+    tag = finer(runner, name, body, HALF_OPTIONS)
+    return wrdata(runner.dir / f"{tag}.txt", 5)
 
 
 def read_skew(t, clk_out, clk_half, vdd, f, skip, name):

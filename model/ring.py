@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from spice import (BANDS, OPTIONS, short_stop, V_MID, WINDOW, Failed, code_bits, emit, inner_nodes, rises, subcircuits,
+from spice import (BANDS, OPTIONS, finer, short_stop, V_MID, WINDOW, Failed, code_bits, emit, inner_nodes, rises, subcircuits,
                    wrdata)
 import mismatch
 import outstage
@@ -288,15 +288,7 @@ def divides(runner, f, ratio, cycles=6, settle=2):
                            period=f"{period:.4e}", tstep=f"{period / 50:.3e}", stop=f"{stop:.4e}", name=name,
                            stage=outstage.stage(inp="inp", inn="inn"), enable=outstage.half_en(),
                            stage_start=outstage.start(runner.vdd), options="OPTIONS")
-    for k, options in enumerate(DIV_OPTIONS):
-        tag = name if k == 0 else f"{name}_fine"
-        try:
-            runner.run(tag, body.replace("OPTIONS", options).replace(f"wrdata {name}.txt", f"wrdata {tag}.txt"))
-            break
-        except Failed as error:
-            if k == len(DIV_OPTIONS) - 1:
-                raise
-            print(f"run {tag} stopped short ({short_stop(tag, error)}); again with {DIV_OPTIONS[k + 1]}")
+    tag = finer(runner, name, body, DIV_OPTIONS)
     t, (clk, co, half) = wrdata(runner.dir / f"{tag}.txt", 3)
     edges_in, edges_out = rises(t, clk, runner.vdd / 2), rises(t, co, runner.vdd / 2)
     edges_half = rises(t, half, runner.vdd / 2)

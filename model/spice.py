@@ -202,6 +202,20 @@ def ladder(runner, name, body, includes, steps):
             print(f"run {tag} stopped short at a {step} step ({short_stop(tag, error)}); again with {steps[k + 1]}")
 
 
+def finer(runner, name, body, options, cells=None):
+    """Run a deck whose text holds OPTIONS with the first of `options` with which it runs to its end,
+    the later ones named NAME_fine; the last one's failure stands. Returns the run's name."""
+    for k, option in enumerate(options):
+        tag = name if k == 0 else f"{name}_fine"
+        try:
+            runner.run(tag, body.replace("OPTIONS", option).replace(f"wrdata {name}.txt", f"wrdata {tag}.txt"), cells=cells)
+            return tag
+        except Failed as error:
+            if k == len(options) - 1:
+                raise
+            print(f"run {tag} stopped short ({short_stop(tag, error)}); again with {options[k + 1]}")
+
+
 def subcircuits(text):
     """{name: (ports, nodes, [(instance, subcircuit)])} of a netlist text's subcircuits."""
     found, current = {}, None

@@ -688,3 +688,33 @@ def test_merge_parallel_keeps_a_mismatch_sample_apart():
     assert count == 2
     _, before, after = spice.merge_parallel(sample)
     assert (before, after) == (2, 2)
+
+
+class OptionRunner:
+    def __init__(self, failures):
+        self.failures, self.decks = failures, []
+
+    def run(self, name, body, includes=(), cells=None):
+        self.decks.append((name, body))
+        if len(self.decks) <= self.failures:
+            raise spice.Failed(f"run {name}: timestep too small")
+        return ""
+
+
+def test_finer_takes_the_next_options_after_a_short_run():
+    runner = OptionRunner(failures=1)
+    body = "OPTIONS\n.control\nwrdata div.txt v(a)\n.endc"
+    assert spice.finer(runner, "div", body, ("coarse", "fine")) == "div_fine"
+    assert runner.decks[0] == ("div", "coarse\n.control\nwrdata div.txt v(a)\n.endc")
+    assert runner.decks[1] == ("div_fine", "fine\n.control\nwrdata div_fine.txt v(a)\n.endc")
+
+
+def test_finer_stops_at_the_first_run_that_ends():
+    runner = OptionRunner(failures=0)
+    assert spice.finer(runner, "div", "OPTIONS", ("coarse", "fine")) == "div"
+    assert len(runner.decks) == 1
+
+
+def test_finer_raises_the_last_failure():
+    with pytest.raises(spice.Failed):
+        spice.finer(OptionRunner(failures=2), "div", "OPTIONS", ("coarse", "fine"))
