@@ -117,12 +117,11 @@ function; *medium* spends a margin or hides a fault from the benches.
        shorter settling run, one free-running pass, mismatch on DC operating points, short
        faults.
      - The README's run-time table, both runs measured in one sitting.
-     - Open, missed: the clean-clone CI run of b3849aa (the half-rate output, ``mmd_slow``, five
-       faults) took 166.8 CPU-minutes against 175.5 CPU-minutes for 677cc0c's sign-off beside it on 4 pinned
-       cores each (95.0 %); 954818c, before the half-rate output, took 100.1 against 152.5 (65.6 %).
-       Seven attempts in ``doc/notes/cpu-half-rate-output.md``; the three kept last (the divider runs
-       at 1e-16, ring reruns at the same length, the flow's cell padding) are not yet measured side by
-       side; ``signoff/pending``, ``dr13-cpu``.
+     - Open, missed: the clean-clone CI run of def5331 took 127.3 CPU-minutes against 156.4 for
+       677cc0c's sign-off beside it on 4 pinned cores each (81.4 %); b3849aa (the half-rate output,
+       ``mmd_slow``, five faults) had taken 166.8 against 175.5 (95.0 %), 954818c, before the
+       half-rate output, 100.1 against 152.5 (65.6 %). Eight attempts in
+       ``doc/notes/cpu-half-rate-output.md``; ``signoff/pending``, ``dr13-cpu``.
    * - DR-14
      - Run B starts in an arbitrary PFD state at ss and ff; ``lock`` fails there.
      - high
@@ -187,8 +186,9 @@ function; *medium* spends a margin or hides a fault from the benches.
      - ``loop`` bench ``icode`` against the table (``tests/test_measure.py``); the loop rows.
      - Built, met: ``icode`` 18 / 26 / 12 at tt / ss / ff (bands 4 / 1 / 8), static phase error
        2.01 / 3.74 / 1.05 ps, moving 0.05 / 0.04 / −0.35 ps over its edges, run B's drift before the
-       step 0.96 / 2.26 / −1.17 ps (``loop`` bench, CI run of b3849aa; the same by ``signoff sim`` on 3a1bf6b).
-       At ff the error still falls about 0.03 ps an edge before the step.
+       step −0.78 / 3.01 / 5.53 ps (``loop`` bench, CI run of def5331, the core's runs at chgtol
+       1e-17; 0.96 / 2.26 / −1.17 ps at 1e-18 in the CI run of b3849aa). At ff the error still falls
+       about 0.03 ps an edge before the step.
    * - DR-22
      - A lone ``div23`` at ff, 0.735 V, 125 °C clocked at 250 MHz loses its dynamic node and
        divides by 2, not 3; a slow band in the search stretches the high phases.

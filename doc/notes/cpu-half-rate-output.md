@@ -53,8 +53,9 @@ point with it at ff, 125 C), run B at a 4 ps largest step (stopped at the refere
 for `mmd_slow` (13 % off one run), a `.nodeset` for the mismatch seeds' bias points (only the slow
 seeds gained) and a looser tolerance for the ring's own runs (9 % off, the frequency 2e-4 lower).
 
-**Open.** DR-13 is missed as last measured (README, "Run times"; `signoff/pending`); attempts 5 to 7 have not
-yet been measured side by side with the reference. What is left to try: the stage
-parked (`half_en` low) where no row reads `clk_half` would not remove its clock load and was not
-measured; the divider headroom's bisection with fewer steps (a coarser figure for a stretch row);
-`mmd_slow` over two counted periods at each N instead of three; and a cheaper free-pass scheme for run B.
+**Open.** The clean-clone CI run of def5331 (attempts 1, 2 and 5 to 8 in it) took 127.3 CPU-minutes
+against 156.4 for the reference beside it: 81.4 %, where DR-13 allows 75 % (README, "Run times";
+`signoff/pending`). About 10 CPU-minutes more must go. What is left to try: run A of the loop bench
+(about 3.5 minutes a corner at gear 1e-18), the `vco` bench's sixteen band runs a corner, the
+divider headroom's bisection with fewer steps (a coarser figure for a stretch row), and `mmd_slow`
+over two counted periods at each N instead of three.
