@@ -333,8 +333,7 @@ def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=
     """One transient of the whole transistor core, with the PFD cleared and the ring started inside
     its cycle. Its start is the first of: the core's operating point with vctrl held at v, the bias at
     its own operating point (bias_levels) and the divider's inner nodes held at 0 V; the same without
-    the divider's hold; the joined operating points of its
-    two halves (uic).
+    the divider's hold; the joined operating points of its two halves (uic).
     Given a `state` ({node: volts} of the ring, buffer and divider, from the free pass), the ring and
     divider start from it in place of the ring's snapshot and the divider's 0 V (run B); offsets are the
     bank's settled offsets for the snapshot (bank_offsets).
