@@ -120,7 +120,7 @@ function; *medium* spends a margin or hides a fault from the benches.
      - Open, missed: the clean-clone CI run of def5331 took 127.3 CPU-minutes against 156.4 for
        677cc0c's sign-off beside it on 4 pinned cores each (81.4 %); b3849aa (the half-rate output,
        ``mmd_slow``, five faults) had taken 166.8 against 175.5 (95.0 %), 954818c, before the
-       half-rate output, 100.1 against 152.5 (65.6 %). Eight attempts in
+       half-rate output, 100.1 against 152.5 (65.6 %). Nine attempts in
        ``doc/notes/cpu-half-rate-output.md``; ``signoff/pending``, ``dr13-cpu``.
    * - DR-14
      - Run B starts in an arbitrary PFD state at ss and ff; ``lock`` fails there.

@@ -262,7 +262,7 @@ and on 2026-12-22 the reference beside the run of 51273ee and 954818c beside a s
 | the reference, 2026-12-22 | 152.5 min (9121.5 s user + 27.1 s system) | 49:55 |
 
 def5331's 127.3 CPU-minutes are 81.4 % of the reference beside it (b3849aa's were 95.0 %), so DR-13's
-75 % is still missed; it stands in `signoff/pending` (`dr13-cpu`) with the eight attempts of
+75 % is still missed; it stands in `signoff/pending` (`dr13-cpu`) with the nine attempts of
 `doc/notes/cpu-half-rate-output.md`. On a 2-core machine of this speed the run would take about 64
 minutes of wall time, inside CI's 120. Bench minutes a corner, from each bench's own `run times` line
 (the sum of its ngspice runs' wall times, one thread each, so inflated where the machine was

@@ -48,6 +48,12 @@ operating point through the core's: attempt 4's failure at ff was the bias's ope
 tolerance (doc/notes/loop-core-chgtol.md). The loop bench took 670 / 563 / 793 s at tt / ss / ff by
 `signoff sim`, against 22.8 / 17.3 / 26.8 minutes in the CI run of b3849aa.
 
+**Attempt 9, not kept.** Run A of the loop bench at `chgtol=1e-17` (`SETTLE_OPTIONS`), tried by
+`signoff sim` at tt, ss and ff on a copy of bd5136a (2026-12-23, the three corners at once): at ss it
+took 144 s against 182 with the same static error within 0.1 ps, but at tt and ff its 20 ps rung
+stopped at 2.99 ns ("timestep too small") and the 5 ps rung took 321 and 344 s, against 222 and 254
+at 1e-18.
+
 **Not kept.** The KLU solver (a tenth off the core's runs, but the `mmd_slow` deck found no operating
 point with it at ff, 125 C), run B at a 4 ps largest step (stopped at the reference pin), a 20 ps step
 for `mmd_slow` (13 % off one run), a `.nodeset` for the mismatch seeds' bias points (only the slow
@@ -55,7 +61,6 @@ seeds gained) and a looser tolerance for the ring's own runs (9 % off, the frequ
 
 **Open.** The clean-clone CI run of def5331 (attempts 1, 2 and 5 to 8 in it) took 127.3 CPU-minutes
 against 156.4 for the reference beside it: 81.4 %, where DR-13 allows 75 % (README, "Run times";
-`signoff/pending`). About 10 CPU-minutes more must go. What is left to try: run A of the loop bench
-(about 3.5 minutes a corner at gear 1e-18), the `vco` bench's sixteen band runs a corner, the
-divider headroom's bisection with fewer steps (a coarser figure for a stretch row), and `mmd_slow`
+`signoff/pending`). About 10 CPU-minutes more must go. What is left to try: the `vco` bench's sixteen
+band runs a corner, the divider headroom's bisection with fewer steps (a coarser figure for a stretch row), and `mmd_slow`
 over two counted periods at each N instead of three.
