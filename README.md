@@ -9,11 +9,9 @@ with a small, steady gain. A second output, `clk_half`, runs at half the rate fo
 of the network-on-chip while control bit 4 is set; its rising edges meet those of `clk_out` at their
 20 fF trees. The IP is pre-layout: hand-written SPICE on the kit's predictive
 models, with ideal resistors and capacitors that spread ±20 % over corners and a stated wire load on
-every net. This repository holds the transistor blocks and their benches, the control logic
-(SystemVerilog), real-number models of every block with the logic's self-checking bench around them,
-the Python loop model and noise budget, the logic's stock OpenROAD flow (`flow/`), the
-doubled-wire-load study (`doc/wire-loads.md`), an area estimate (`doc/area.md`) and the datasheet
-(`doc/datasheet.md`).
+every net. The datasheet is
+`doc/datasheet.md`; the blocks' ports, budgets and figures are in `doc/blocks.md` and the benches
+are described in `doc/benches.md`.
 
 ```
  ref_in ──Rs──► ┌─────┐ up,upb ┌──────┐ icp ┌─────┐ vctrl ┌──────────────┐ outp,outn ┌────────┐ clk_out
@@ -102,217 +100,38 @@ signoff's table of the clean-clone CI run of commit def5331 (2026-12-23, 4 pinne
 | Divided periods not N clocks long, N = 12..20, three each, clocked at the slowest band's frequency at hold's level (transistor divider) | at most 0 | 0 |  | ff temp=125 vdd=0.665 | 0 | 0 | met on the schematic |
 <!-- end of results -->
 
-## How the benches work
-
-Runs without mismatch take the corner's netlist with each set of identical transistors in parallel
-(the units of a bank: same subcircuit, nodes, model and values) written as one device with `m` set to
-their count: the same equations with fewer device loads (`model/spice.py`, `merge_parallel`;
-`doc/notes/bench-parallel-merge.md`). Mismatch runs (`vcomm`, `duty`, the `model` bench's seeds) take
-the netlist as written, each unit with its own offset. Where a transient stops short at its largest
-step, the bench runs it again at the next smaller one and says so in its output, naming the run's log;
-its figures come from the run that reached its end.
-
-- **`vco`** (every corner): every band at four points of the window 0.20..0.45 V (a cubic a band),
-  Kv/f at both edges, the ring's top and, against it, the first `div23` and `div2`, both clocked
-  through the output stage from ideal edges into `clkbuf`. Ring runs start inside the cycle (the
-  ring's nodes and the bank's off units set from the ring's own levels), let one period go and time
-  four, at a largest step of 4 ps with 2 and 1 ps behind it (`doc/notes/loop-ring-start.md`). On the
-  bench's ideal supply nothing past `clkbuf`'s receivers reaches the ring (its frequency moved by under
-  1e-5 with the whole output stage in place), so these runs, and every other run that times the ring
-  alone (`vcomm`, `vco_ends`, the searches, the `model` bench's ring points and ISF), load `clkbuf`
-  with `div2`'s and `clkdly`'s clock pins as one capacitor, 1.1 fF (0.74..0.85 fC an edge at 5 GHz,
-  tt), where the whole stage tripled each run. Every other deck that holds `clkbuf` carries the whole
-  output stage with `half_en` high.
-- **`vcomm`** (ss, ff): 20 fixed seeds of the specification's mismatch (σ 10 mV on every transistor
-  of the bias, ring and buffer), each seed's own bias operating point, then the range end that the
-  corner's row judges: the fastest band at the window's top at ss, the slowest at its bottom at ff.
-- **`vco_ends`** (ss, ff at -40 and 125 °C): a two-point deck for the range ends at both ends of
-  temperature (DR-20).
-- **`startup`** (every corner): bias, pump in hold, filter and ring from `bias_en` with `hold` high;
-  the ring's frequency at the first search window (288 ns) against its final one (DR-15).
-- **`loop`** (every corner), the specification's two runs (DR-11), each figure naming its run. The
-  band is found by the logic's search on the transistor ring, counted at the pump's real `hold` level
-  with `hold` high (DR-19). **Run A, settling:** bias, pfd, cp and lpf on transistors, closed on the
-  behavioural ring, buffer and divider (`benches/behav/vcodiv_b.sp`) fitted to the transistor ring
-  at the corner; the PFD's flip-flops (masters too) cleared by `.ic` (DR-14); a 100 ps reference step
-  after 30 edges; 530 ns, a 20 ps largest step between pump events with 5/2/1 ps behind it. The static
-  phase error is the mean over the twelve edges before the step, once the preset's error has settled
-  there (a line through them moves by at most 0.5 ps, else the bench fails; the drift is printed as
-  `spe_drift_ps`; `doc/notes/loop-run-a-static-error.md`).
-  Both runs set the pump to the code that the logic's table (`rtl/ocaclk7_tables.svh`) gives for N = 20
-  and the band found, printed as `icode` (DR-21). **Run B:** the whole transistor core: two free-running
-  passes (pump off, 2 ps largest step; the first 3.5 ns, for the ring's frequency alone) to bring the
-  core's own ring to 5 GHz, then ten reference cycles started in lock from the second pass's state of the
-  ring, buffer and divider 1 ns before a divided edge, with the same step
-  (`doc/notes/loop-run-b-divider-edge.md`). The band bank's off units start at their settled offsets
-  from their ring nodes, found by three 3 ns runs of the ring alone (`doc/notes/loop-run-b-bank-drift.md`).
-  `locked` needs run A to settle (±5 ps, vctrl still) and to take back at
-  least 75 % of the step, run B to start within 20 ps of run A's static error, count N in every divided period,
-  correct with the right sign, take back at least half of run A's correction over the same edges and
-  move the integrating capacitor at least half as far (DR-17). `step_err_pct` compares run A's error,
-  edge by edge, with `model/loop.py`'s response to the same step at the corner's measured Kv, Icp, R and C.
-- **`model`** (every corner): the ring at `hold`'s level and at every N's lock point, the pump's
-  current and hold level (DC operating points), R and C from the netlist; writes the real-number
-  models' parameters, runs the real logic's cold start at every N around them (Icarus), then
-  `model/loop.py` at every N with the band the logic kept and the table's pump code, at the corner's
-  R and C and both crossed extremes; `model/noise.py` at 5 GHz; 20 mismatch seeds from DC operating
-  points for the bandwidth under mismatch. The noise budget's ISF kicks are spaced by the ring's
-  settled period, and the bench fails where their phases leave a gap wider than 2π/12 (`isf_gap_rad`).
-  Its flicker figures rest on BSIM-CMG's default coefficients. `make flicker` runs the bench at ss
-  and tt with them ten times larger, outside CI (`doc/flicker.md`).
-- **`pump`** (every corner): PFD, pump and filter on transistors in lock with ideal edges, the ring's
-  Kv at the lock point: spur = 20·log10(Kv·V1/(2·fref)), V1 the ripple's fundamental.
-- **`duty`** (ss): ring, output stage and the first `div23` at 5 GHz over 20 mismatch seeds; the duty
-  of `clk_out` and of `clk_half` from the same runs, `div2` started as if `half_en` had long been high.
-- **`half`** (every corner): the output stage alone, clocked at exactly 5 and 3 GHz (N = 20 and 12)
-  by two antiphase sines at the ring's swing through 1 kΩ each, in place of the ring, which would need
-  a band search and a solve first. The skew is read at the two 20 fF trees, from each rising edge of
-  `clk_half` to the nearest rising edge of `clk_out`. A third run raises and lowers `half_en` (1 kΩ,
-  20 ps edges) on the instant at which `clk_local` rises, where `div2`'s first retiming flop samples,
-  and reads the shortest high or low pulse of `clk_half`. `div2` and `clk_half`'s `halfbuf` sit on a
-  supply source of their own, whose current is the mean over whole `clk_half` periods (`half_ua_n20`
-  over `half_en`'s high span in that run, `half_ua_n12` over the skew's read span at 3 GHz). Under 0.5
-  CPU-minutes a corner.
-- **`logic`** (no corners): the logic's self-checking bench around the real-number models in
-  Verilator (and a cold start in Icarus), and its reset test in Icarus from an all-X start.
-- **`pfd`** (ss, ff at -40 and 125 °C): the reset pulse, kept as a row from the crossings.
-- **`mmd_slow`** (ff at 125 °C, 0.665 and 0.735 V): the divider from the slowest clock a band search
-  gives it (DR-22). Hold's level of vctrl (an operating point), band 15 timed there with `hold` high,
-  then that frequency from a 200 Ω source with 20 ps edges (`clk_out`'s driver, `halfbuf`'s last stage) into the 20 fF tree
-  and the divider, the program bits stepped through N = 12..20 in one transient; three divided
-  periods counted at each N. `mmd_wrong_periods` counts those that are not N clocks long or missing.
-- **`flow`** (no corners): `rtl/ocaclk7_ctrl.sv` through the stock OpenROAD flow on asap7
-  (`flow/config.mk`, `flow/constraints.sdc`, run by `flow/run.py` in the run's folder): synthesis with
-  `read_slang`, floorplan, placement, clock tree, routing and the final report at the slow and fast
-  library corners with a 5 % derate; `ref_clk` at 250 MHz, `fb_clk` at the ring's top at ff over
-  N = 12 (the period that `make tables` writes from the `vco` bench), and each clock-domain crossing
-  of `rtl/README.md` declared at its first
-  synchroniser flop. Prints the detailed router's violations and the worst setup and hold slack over
-  both corners, read from the flow's own reports.
-
-The dead-pump case (`tests/cases/loop_dead_pump.txt`) is the loop bench with the pump disabled; its
-lock test must read 0 (DR-17). Crossings of the specification's ranges, run outside CI, are in
-`doc/crossings.md` (ring and bias) and `doc/crossings_blocks.md` (pfd, cp, div23, mmd, clkbuf).
-
-## Blocks: ports, budgets and figures
-
-The cells' opening comments hold only what a designer would not expect; their ports, budgets and
-measured figures are here. Budgets are the architecture's; each figure names the run that made it
-(runs by hand on 2026-12-22, folders under `build/`, not committed, or the CI run of 954818c where a figure names it).
-
-| Cell | Ports | Budget | Measured |
-|---|---|---|---|
-| `bias` | `en pbias nbias vdd vss` | ≤ 50 µW; up in < 100 ns from 0 V; f at a fixed code within ±1.5 % over any 20 °C (DR-6, DR-20) | I_REF 3.14 / 4.01 / 5.20 µA at ss / tt / ff (both shares end on ideal resistors, so it goes as 1/rscale); 20.8 / 26.0 / 33.5 µW; up from `en` in 12.3 / 11.5 / 9.3 ns, from a 10 ns supply ramp in 18.4 / 18.1 / 16.0 ns (`bias` bench, `signoff sim`); pbias σ under mismatch 3.4 / 3.8 / 3.9 % (`model/bias_mismatch.py`, 20 seeds); ring drift over 20 °C at most +1.46 % (ff, code 15, 0.20 V; `doc/crossings.md`) |
-| `pfd` | `ref fb up upb dn dnb vdd vss` | reset pulse 40..80 ps; `ref`→`up` and `fb`→`dn` matched within 5 ps | reset pulse 64.0 / 60.7 ps at ss, 125 / -40 °C and 46.9 / 49.2 ps at ff, -40 / 125 °C (`pfd` bench, CI run of 954818c), 52.0 / 54.7 ps at tt, -40 / 125 °C; 72.7 ps at most with every wire load doubled; skew at most 0.09 ps (`pfd` bench by hand, `doc/notes/wire2-pfd-reset-attempt-3.md`) |
-| `cp` | `up upb dn dnb i0..i5 en hold vctrl pbias nbias vdd vss` | up/dn mismatch ≤ 3 % over 0.20..0.45 V; off leakage ≤ 20 nA; ≤ 80 µW | worst up/dn 0.63 / 0.10 / 0.11 % at ss / tt / ff; leakage 2.35 / 0.024 / 0.036 nA; 42.8 / 44.0 / 46.0 µW; code 22 gives 23.2 / 22.7 / 22.6 µA; hold level 0.3066 / 0.3217 / 0.3378 V, σ 5.1 / 4.8 / 4.8 mV under mismatch (`model` bench, CI run of 954818c, 20 seeds); Icp at code 22 under mismatch 15.6..20.2 / 18.6..25.7 / 23.0..33.5 µA |
-| `lpf` | `vctrl vss` | R 8 kΩ, C1 22 pF, C2 0.44 pF, each × rscale or cscale | ideal parts |
-| `vco` | `vctrl b0 b1 b2 b3 hold pbias outp outn vdd vss` | window 0.20..0.45 V; Kv/f 0.8 /V ± 15 %; band step ≤ 10 %; ≤ 3 mW at 5 GHz tt | range 1.170..5.883 / 1.636..7.824 / 2.466..10.677 GHz at ss / tt / ff; least overlap 55.8 / 65.8 / 71.0 %; largest step 9.88 / 9.53 / 9.05 %; Kv/f at 0.20 V 0.88..1.02 / 0.95..1.08 / 0.99..1.10 /V, at 0.45 V 0.65..0.73 / 0.78..0.88 / 0.85..0.95 /V (`vco` bench, CI run of 954818c); fixed node capacitors 14 / 12 fF, 2 fF kept back for a drawn bank's inner nets (`doc/wire-loads.md`) |
-| `div23` | `ci mi p mo co vdd vss` | the first cell toggles at ≥ 1.2 × the ring's top; the chain ≤ 0.5 mW at 5 GHz tt | divides to 24.6..28.1 GHz at the ss crossings, ≥ 31.8 GHz (the bench's ceiling) at ff (`doc/crossings_blocks.md`); from `clkbuf`, 10.96 / 15.59 / 22.01 GHz at ss / tt / ff, 72.3 / 77.3 / 77.3 % over the ring's top (`vco` bench, CI run of 954818c), the same with the keepers on y1, ym and q1 (`vco` bench by hand at tt, ss and ff, branch divsupply, 2026-12-23, where the `duty` bench at ss gave 48.67..51.73 %); 19.53 GHz from the ideal clock at ss, -40 °C, 0.665 V with them (24.56 GHz before, `doc/notes/div-keepers-ff-hot.md`) |
-| `clkbuf` | `inp inn out vdd vss` | duty 50 ± 2 % systematic, ± 3 % at 3σ; passes the ring's top; ≤ 0.6 mW | duty 50.15..50.42 % at every crossing; 70..284 µW (`doc/crossings_blocks.md`, into the 23 fF it drove before the half-rate output; in the core it now drives `clk_local`, about 1.6 fF, and a last stage sized for that was tried and not kept, `doc/notes/clkbuf-last-stage-resize.md`); under mismatch with the first `div23` 48.71..51.73 % at ss (`duty` bench, CI run of 954818c, before the half-rate output) |
-| `div2` | `clk en half vdd vss` | static; toggles at ≥ 1.2 × the ring's top; whole pulses only, parked low with `en` low; ≤ 0.15 mW at 5 GHz tt | toggles at 10.5 GHz at ss and 17 GHz at ff (1.65 and 1.37 × the ring's top of the CI run of 954818c; by hand, `ring.divides` from ideal edges); 7.3 µW at 5 GHz tt (by hand, `div2` on its own supply in the `half` deck); with `clk_half`'s `halfbuf`, 60.1 µA (42.1 µW) at 5 GHz and 36.1 µA at 3 GHz, tt (`half` bench, `signoff sim` on ed92ba2 of branch hdoc); with its clock stopped at ff, 125 °C, `half` held high for 19 ns and cleared 2.13 ns after `en` falls (`make case-div2_stopped CORNER=ff`); shortest pulse of `clk_half` 99.7 / 99.9 / 99.6 % of a `clk_out` period at tt / ss / ff (`half` bench, `signoff sim` on the working tree of branch half); duty 49.22..50.70 % at ss under mismatch (`duty` bench, the same) |
-| `clkdly` | `clk out vdd vss` | a copy of `div2`'s clock-to-`half` path; `clk_out` duty unmoved | `clk_half` after `clk_out` at their trees -0.62 / -0.58 / -0.64 ps at tt / ss / ff, N = 20 and 12 (`half` bench, the same); `clk_out` 50.1 / 50.2 % from the `half` bench's 5 GHz clock at tt / ss (by hand) |
-| `halfbuf` | `in out vdd vss` | one for each 20 fF tree (`clk_out`, `clk_half`) | `clk_out` under mismatch 48.36..52.97 % at ss (`duty` bench, the same; 48.71..51.73 % before the half-rate output) |
-| `mmd` (level) | `clk p0..p3 ext fb vdd vss` | N = 8..15 (ext low), 16..31 | counts N for N = 12..20 at ss, -40 °C, 0.665 V (`tests/cases/mmd_count.sp`); from band 15 at hold's level (2.82 / 3.03 GHz) at ff, 125 °C, 0.665 / 0.735 V, every N of 12..20 right with the keepers, N = 15 read as 11 at 0.665 V without them (`mmd_slow`, by hand, `doc/notes/div-keepers-ff-hot.md`); with them also N = 12..20 at the ss corner from 5 GHz, clk→fb 33.7 ps (`make case-mmd_count CORNER=ss`, 2026-12-23) |
-
-## On a fresh machine
+## Use
 
 ```
-make deps loop CORNER=tt   # the main job: installs the pinned Python packages, then the closed loop at tt
-make test                  # the project's tests (pytest): measuring code, models, logic, benches on fakes
+make deps loop CORNER=tt   # installs the pinned Python packages, then the closed loop at tt
+make test                  # the project's tests (pytest)
 ```
 
 The project needs **`signoff`**, the sign-off tool installed on this workplace's machines
-(`signoff help`): `make loop` (and `make vco`, `model`, `pump`, ...) run its `signoff sim` on one
-bench, and `make signoff` (and CI) run `signoff run signoff/ocaclk7.toml`. Its last line decides: only
-**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending` with its reason. ngspice 45, Verilator 5, Icarus Verilog and the ASAP7 kit under
-`$PDK_ROOT/asap7` are needed too; `.ci/run` installs make and g++ where missing and stops with a
-message where another is missing.
+(`signoff help`). `make loop` (and `make vco`, `model`, `pump`, ...) runs its `signoff sim` on one
+bench at one corner, and `make signoff` and CI run `signoff run signoff/ocaclk7.toml`. Its last line
+decides, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending` with its reason. ngspice 45, Verilator 5, Icarus Verilog, Yosys, OpenROAD
+with its flow at `$FLOW_HOME` and the ASAP7 kit under `$PDK_ROOT/asap7` are needed too. CI
+(`.ci/run`) installs make, g++ and the pinned Python packages, stops with a message where another tool
+is missing, runs `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints
+`signoff/pending`. The runs made outside CI are listed in `doc/benches.md`.
 
-CI (`.ci/run`) installs the pinned packages, runs `make test`, runs `signoff run` whole on each
-configuration in `signoff/`, and prints `signoff/pending`.
-
-Outside CI, each with its results recorded: `make wire2` (the whole sign-off with every wire load
-doubled, about 110 CPU-minutes; `doc/wire-loads.md`), `make tables` (the pump table, the end stops
-and `fb_clk`'s period from the `vco` and `model` benches at tt, ss and ff, about 35 CPU-minutes, after
-any change to the ring, bias or pump), `make area` (`doc/area.md`), `make supply` (the ring's pushing
-at 5 GHz and the jitter per mV rms of white supply noise through the loop at tt, ss and ff, about 3
-CPU-minutes; `doc/datasheet.md`, section 5), `make flicker` (the `model` bench at ss and tt with the
-flicker coefficients ten times BSIM-CMG's defaults, about 10 CPU-minutes; `doc/flicker.md`),
-`make datasheet RUN="..."` (the datasheet's tables and plots from the sign-off run in
-`build/signoff/ocaclk7`), `make flow` (the logic's flow alone, about 5 CPU-minutes on one core).
-The last `make tables` ran before the half-rate output; the output stage does not touch the ring,
-bias or pump, and the ring's top in the CI run of def5331 (8.795 / 6.363 / 12.415 GHz at tt / ss / ff) lies within 0.01 % of the figures the tables and `fb_clk`'s period came from.
-
-## Run times
-
-Measured on this machine (8 cores) from clean clones with an empty HOME, each pinned to 4 cores
-(`taskset`), user plus system time from `/usr/bin/time -v`. Each run of the project stood side by side
-with the reference on the other 4 cores: def5331 from 15:29 UTC on 2026-12-23 (with single bench runs
-of a side branch on the same machine, about one core's worth), b3849aa from 06:44 UTC the same day,
-and on 2026-12-22 the reference beside the run of 51273ee and 954818c beside a sign-off run of its own:
-
-| Run | CPU time | Wall time |
-|---|---:|---:|
-| `.ci/run` of commit def5331 (the results above), 2026-12-23 | 127.3 min (7542.1 s user + 92.9 s system) | 42:14 |
-| the first loop's sign-off, commit 677cc0c (DR-13's reference), beside it | 156.4 min (9358.9 s user + 25.1 s system) | 49:45 |
-| `.ci/run` of commit b3849aa (the half-rate output, `mmd_slow`, five faults), 2026-12-23 | 166.8 min (9904.0 s user + 104.1 s system) | 47:19 |
-| the reference beside it | 175.5 min (10499.6 s user + 29.3 s system) | 54:36 |
-| `.ci/run` of commit 954818c (before the half-rate output), 2026-12-22 | 100.1 min (5923.4 s user + 81.1 s system) | 26:07 |
-| the reference, 2026-12-22 | 152.5 min (9121.5 s user + 27.1 s system) | 49:55 |
-
-def5331's 127.3 CPU-minutes are 81.4 % of the reference beside it (b3849aa's were 95.0 %), so DR-13's
-75 % is still missed; it stands in `signoff/pending` (`dr13-cpu`) with the nine attempts of
-`doc/notes/cpu-half-rate-output.md`. On a 2-core machine of this speed the run would take about 64
-minutes of wall time, inside CI's 120. Bench minutes a corner, from each bench's own `run times` line
-(the sum of its ngspice runs' wall times, one thread each, so inflated where the machine was
-oversubscribed, as it was for part of this run) or, for `startup`, `logic` and `flow`, its wall time
-from its folder's files:
-
-| Bench | tt | ss | ff | b3849aa (tt / ss / ff) |
-|---|---:|---:|---:|---|
-| `vco` | 7.7 | 7.3 | 8.4 | 8.5 / 7.6 / 10.5 |
-| `loop` | 17.0 | 14.8 | 19.7 | 22.8 / 17.3 / 26.8 |
-| `model` | 5.6 | 4.6 | 4.3 | 4.4 / 4.0 / 5.9 |
-| `pump` | 0.7 | 0.7 | 1.2 | 1.1 / 0.9 / 1.4 |
-| `startup` | 0.3 | 0.3 | 0.5 | 0.4 / 0.3 / 0.6 |
-| `half` | 0.6 | 0.4 | 0.5 | 0.4 / 0.3 / 0.5 |
-| `duty` (ss only) | | 6.5 | | 5.8 |
-| `vcomm` (ss and ff only) | | 3.8 | 5.2 | 3.7 / 5.9 |
-| `mmd_slow` (ff, 125 °C, 0.665 and 0.735 V) | | | 4.1, 4.5 | 3.6, 3.8 |
-| `logic` (once) | 0.6 | | | 0.7 |
-| `flow` (once, one core) | 6.7 | | | 7.5 |
-
-The five faults took 6.3 minutes of wall time (signoff's `faults` check: the logic bench, the `model`
-bench at ss, the `pump` and `half` benches at three corners each, and the flow), the deck benches
-(`pfd`, `vco_ends` at their temperature ends) under a minute each. Run alone by `signoff sim` on the
-same commit's loop change, the loop bench took 11.2 / 9.4 / 13.2 minutes and the `vco` bench at tt 4.9
-(`doc/notes/loop-core-chgtol.md`).
-
-## Release run
-
-`signoff run signoff/ocaclk7.toml --release --out build/signoff/ocaclk7-release` outside CI, on a clone
-of commit 4942b5a (2026-12-22, 4 pinned cores of this machine, beside the CI run of 954818c on the other
-4; 27:51 of wall time, 104.0 CPU-minutes) ended **SIGNOFF PASS**: `spec` 30 of 30, the four faults
-caught, nothing open under the release bars. 4942b5a has the cells, tables and benches of 954818c; the
-one change after it, the ISF run's second spacing in the `model` bench, is taken only where the first
-cannot tell the steps, which it could at every corner of that release run and of the CI run. An
-earlier release run on dd1443c (8 cores, 21:49, 112.4 CPU-minutes) also ended SIGNOFF PASS. The
-project's own open item in `signoff/pending` (a key with no colon) is not signoff's to judge and stays
-open: Kv/f against DR-3's target. No release run was made after the half-rate output: with `hop_lock`
-open a release cannot pass.
-
-## Repository
+## Folders
 
 | Folder | What it holds |
 |---|---|
-| `cells/` | One leaf block a file (`bias`, `pfd`, `cp`, `lpf`, `vco`, `div23`, `clkbuf`, `div2`, `clkdly`, `halfbuf`), each a hand-written subcircuit with the reasons for its sizes beside the devices; the levels above, `mmd.sp` and `ocaclk7_core.sp` |
-| `benches/` | Plain ngspice decks (`bias`, `pfd`, `cp`, `div23`, `clkbuf`, `vco_ends`); `benches/behav/` the behavioural PFD, pump and ring-plus-divider that the loop was first closed on, and that the settling run keeps (DR-11) |
-| `model/` | `measure.py` (the entry of the command benches), `spice.py` (runs and their checks), `ring.py` (`vco`, `vcomm`, the band search), `loopruns.py` (`loop`), `modelbench.py` (`model`), `loop.py` (the linear loop), `noise.py` (the jitter budget), `flicker.py` (`make flicker`), `supply.py` (`make supply`), `pump.py` (`pump`, the pump's DC figures), `duty.py`, `startup.py`, `half.py` (`half`), `mmdslow.py` (`mmd_slow`), `outstage.py` (the output stage as every ring-bearing deck places it), `icp_table.py` (writes `rtl/ocaclk7_tables.svh`), `rnmparams.py` and `rnmrun.py` (the real-number models' parameters and cold start), `corners.py`, `mismatch.py`, `bias_mismatch.py`, `plots.py`; the report builders `datasheet.py` (the datasheet's tables), `results_table.py` (this README's table), `wire_table.py` (`doc/wire-loads.md`'s table) and `area.py` (`doc/area.md`), and `markers.py`, which the first three share to write their block between a document's marker lines |
-| `rtl/` | `ocaclk7_ctrl.sv` (the logic), `ocaclk7_tables.svh` (generated pump table and end stops), `README.md` (ports, registers, sequence) |
-| `rnm/` | Real-number models of each block (`README.md` gives their equations) |
-| `tb/` | The logic bench (`logic.py`, `ocaclk7_tb.sv`, `ocaclk7_checks.sv`), the reset test, the models' tt parameters (generated) |
-| `signoff/` | `ocaclk7.toml` (the configuration, kind models), the locked `ocaclk7.limits.toml`, the wire-load headers `wire1.sp`/`wire2.sp`, and `pending` |
-| `tests/` | pytest files; `cases/` inputs the project wrote; `faults/` the planted faults (patches) |
-| `flow/` | The logic's stock OpenROAD flow: `config.mk`, `constraints.sdc`, `run.py` (the `flow` bench), `corner_slack.tcl` |
-| `doc/` | `datasheet.md`, `design_review.rst` (the review table), `wire-loads.md` (the doubled-wire-load study), `area.md` (the area estimate, generated), `crossings.md`, `crossings_blocks.md`, `notes/` (one note a design failure), the plots |
+| `cells/` | one leaf block a file, and the levels above (`mmd.sp`, `ocaclk7_core.sp`) |
+| `benches/` | plain ngspice decks, and under `behav/` the behavioural blocks of the loop's settling run |
+| `model/` | the command benches (`measure.py`), the linear loop, the noise budget, the pump table's generator and the report builders |
+| `rtl/` | the control logic, its generated tables and its register map |
+| `rnm/` | real-number models of every block |
+| `tb/` | the logic's self-checking bench and reset test |
+| `flow/` | the logic's stock OpenROAD flow |
+| `signoff/` | the sign-off configuration, the locked limits, the wire-load headers and `pending` |
+| `tests/` | pytest files, `cases/` (inputs the project wrote), `faults/` (the planted faults) |
+| `doc/` | the datasheet, the review table, the studies, `notes/` (one note a design failure) and the plots |
+
+## Run times
+
+RUNTIMES
