@@ -134,4 +134,15 @@ is missing, runs `make test`, runs `signoff run` whole on each configuration in 
 
 ## Run times
 
-RUNTIMES
+Clean-clone `.ci/run` with an empty HOME, user plus system time from `/usr/bin/time -v`, each pinned
+by `taskset` beside the reference (677cc0c, the first loop's sign-off) on equal cores of this 8-core
+machine:
+
+| Run | Cores | CPU time | Wall time | Reference beside it | Share |
+|---|---:|---:|---:|---:|---:|
+| `.ci/run` of 2539cfc, 2026-12-23 | 2 | 94.7 min | 49:52 | 118.4 min | 80.0 % |
+| `.ci/run` of def5331, 2026-12-23 | 4 | 127.3 min | 42:14 | 156.4 min | 81.4 % |
+| `.ci/run` of b3849aa, 2026-12-23 | 4 | 166.8 min | 47:19 | 175.5 min | 95.0 % |
+
+DR-13's 75 % is missed and stands in `signoff/pending` (`dr13-cpu`) with its attempts
+(`doc/notes/cpu-half-rate-output.md`).
