@@ -170,3 +170,85 @@ def test_garbled_supply_current_inputs_fail():
         half.supply_current(t, bad, clock, VDD / 2, 0.0)
     with pytest.raises(Failed):
         half.supply_current(t[::-1], current, clock, VDD / 2, 0.0)
+
+
+def flop(t, move_at, clock, instant, rising, tau=7e-12, delay=17e-12):
+    """A fake retiming flop: q follows a move of its input at `move_at` on the first clock rise that
+    comes at least `instant` after it, later by tau * ln(1 ps / distance) within 1 ps of the instant."""
+    later = clock[clock >= move_at + instant]
+    edge = later[0]
+    distance = max(abs(edge - move_at - instant), 1e-18)
+    out = edge + delay + tau * max(0.0, np.log(1e-12 / distance))
+    q = np.clip((t - out) / 5e-12 + 0.5, 0, 1) * VDD
+    return q if rising else VDD - q
+
+
+def test_decision_instant_of_a_fake_flop():
+    t = np.linspace(0, 1.5e-9, 150001)
+    clock = 37e-12 + PERIOD * np.arange(8)
+    rise_lead, fall_lead = 32.7e-12, 6e-12
+
+    def trial(delays):
+        rise = flop(t, clock[1] + delays[0], clock, rise_lead, True)
+        fall = flop(t, clock[5] + delays[1], clock, fall_lead, False)
+        return half.taken(t, rise, clock, 1, True, VDD), half.taken(t, fall, clock, 5, False, VDD)
+
+    found = half.decisions(trial, [half.SEARCH_SPAN, half.SEARCH_SPAN], 9)
+    for (early, late), lead in zip(found, (rise_lead, fall_lead)):
+        assert late - early == pytest.approx(96e-12 / 2 ** 9)
+        assert early <= -lead <= late
+
+
+def test_decision_pairs_follow_their_own_delay():
+    rise_lead, fall_lead = 40e-12, 5e-12
+    found = half.decisions(lambda d: (d[0] < -rise_lead, d[1] < -fall_lead), [(-64e-12, 32e-12)] * 2, 12)
+    assert found[0][0] <= -rise_lead <= found[0][1] and found[1][0] <= -fall_lead <= found[1][1]
+    swapped = half.decisions(lambda d: (d[0] < -fall_lead, d[1] < -rise_lead), [(-64e-12, 32e-12)] * 2, 12)
+    assert swapped[0][0] <= -fall_lead <= swapped[0][1] and swapped[1][0] <= -rise_lead <= swapped[1][1]
+
+
+def test_taken_reads_the_level_where_the_next_flop_samples():
+    t = np.linspace(0, 1.0e-9, 10001)
+    clock = 37e-12 + PERIOD * np.arange(5)
+    early = flop(t, clock[1] - 50e-12, clock, 30e-12, True)
+    late = flop(t, clock[1] - 10e-12, clock, 30e-12, True)
+    assert half.taken(t, early, clock, 1, True, VDD)
+    assert not half.taken(t, late, clock, 1, True, VDD)
+    assert half.clock_to_output(t, early, clock, 1, True, VDD) == pytest.approx(17e-12, abs=0.2e-12)
+    assert half.clock_to_output(t, late, clock, 1, True, VDD) == pytest.approx(17e-12, abs=0.2e-12)
+    near = flop(t, clock[1] - 30.01e-12, clock, 30e-12, True)  # 10 fs inside: the flop resolves late
+    assert half.clock_to_output(t, near, clock, 1, True, VDD) > 17e-12 + 4 * 7e-12
+    assert half.taken(t, VDD - early, clock, 1, False, VDD)
+    assert not half.taken(t, VDD - late, clock, 1, False, VDD)
+    with pytest.raises(Failed):
+        half.taken(t, early, clock, 1, False, VDD)  # a rise read as a fall
+
+
+def test_a_span_that_misses_the_instant_fails():
+    with pytest.raises(Failed):
+        half.decisions(lambda d: (d[0] < -80e-12,), [(-64e-12, 32e-12)], 9)  # never taken
+    with pytest.raises(Failed):
+        half.decisions(lambda d: (d[0] > -20e-12,), [(-64e-12, 32e-12)], 9)  # the edges swapped
+
+
+def test_garbled_decision_inputs_fail():
+    with pytest.raises(Failed):
+        half.decisions(lambda d: (True,), [(-64e-12, 32e-12)] * 2, 9)  # one answer for two delays
+    with pytest.raises(Failed):
+        half.decisions(lambda d: (0.4, 0.6), [(-64e-12, 32e-12)] * 2, 9)
+    with pytest.raises(Failed):
+        half.decisions(lambda d: (d[0] < 0,), [(32e-12, -64e-12)], 9)
+    with pytest.raises(Failed):
+        half.decisions(lambda d: (d[0] < 0,), [(-64e-12, 32e-12)], 0)
+    t = np.linspace(0, 1.0e-9, 10001)
+    clock = 37e-12 + PERIOD * np.arange(5)
+    with pytest.raises(Failed):
+        half.taken(t, np.full_like(t, VDD / 2), clock, 1, True, VDD)  # never decided
+    with pytest.raises(Failed):
+        half.taken(t, np.full_like(t, VDD), clock, 1, True, VDD)  # already high before the rise
+    with pytest.raises(Failed):
+        half.taken(t, flop(t, clock[1] - 50e-12, clock, 30e-12, True), clock[:2], 1, True, VDD)  # no next edge
+    bad = flop(t, clock[1] - 50e-12, clock, 30e-12, True)
+    bad[300] = np.nan
+    with pytest.raises(Failed):
+        half.taken(t, bad, clock, 1, True, VDD)
