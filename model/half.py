@@ -9,15 +9,15 @@ solve at every corner first, and the skew and pulses depend on clkbuf's edges, n
 sines start at their mean, so the coupling capacitors start settled, and the stage starts from its
 .nodeset with clk_local low (model/outstage.py, `guess`).
 
-The skew runs (5 and 3 GHz) raise half_en at the start, with clk_out carrying the divider's first
+The skew runs (5 and 3 GHz) raise half_en once, early, with clk_out carrying the divider's first
 two div23 cells as in the core, and read the skew a few clk_half periods on. The enable runs leave
 the divider out: it sits past clkdly and halfbuf, so it reaches neither clk_local nor clk_half, and
 it doubled their cost. r1, the first retiming flop, takes a rising half_en only once div2's clear has
 let go, so it decides tens of ps before clk_local's crossing (doc/notes/half-bench-decision-instant.md).
 A bisection over SEARCH_RUNS short runs finds, for the rise and for the fall together, the delay of
 half_en against clk_local at which r1 passes from taking the move on that edge to taking it on the
-next; the enable run then places both edges in the middle of the last bracket and runs on past the
-delayed clear.
+next. The last of these runs is the enable run itself, both edges in the middle of the brackets the
+others left, and it runs on past the delayed clear.
 """
 
 import numpy as np
@@ -40,9 +40,9 @@ EDGE = 10e-12
 RISE_EDGE = 1
 HIGH_EDGES = 4
 # r1's decision: half_en's mid-crossing against the clk_local rise, searched between these delays
-SEARCH_SPAN = (-64e-12, 32e-12)
+SEARCH_SPAN = (-72e-12, 24e-12)
 SEARCH_RUNS = 9
-# div2's clear waits about 4 ns at tt and 4.5 ns at ss after half_en falls; the run goes on past it
+# div2's clear comes 2.1 to 4.6 ns after half_en falls (ff to ss, -40 C); the enable run goes on past it
 CLEAR_WAIT = 6e-9
 TAIL_EDGES = 3      # clk periods the enable run must go on after the clear
 
@@ -180,7 +180,8 @@ def taken(t, q, clock, edge, rising, vdd):
     if len(clock) < edge + 2 or clock[edge + 1] > t[-1]:
         raise Failed(f"taken: the record holds {len(clock)} clock rises, {edge + 2} needed")
     before, after = np.interp(clock[edge], t, q) / vdd, np.interp(clock[edge + 1], t, q) / vdd
-    if (before > 0.2) if rising else (before < 0.8):
+    early = before > 0.2 if rising else before < 0.8
+    if early:
         raise Failed(f"taken: the flop's output was at {before:.2f} vdd at clock rise {edge}, before the move")
     if 0.2 < after < 0.8:
         raise Failed(f"taken: the flop's output was still at {after:.2f} vdd at clock rise {edge + 1}")
@@ -227,7 +228,7 @@ def run(runner, f, edges, stop, name, divider):
     tag = finer(runner, name, body, HALF_OPTIONS)
     t, waves = wrdata(runner.dir / f"{tag}.txt", 5)
     flop_t, flop = wrdata(runner.dir / f"{name}_flop.txt", 2)
-    if flop_t.shape != t.shape or not np.allclose(flop_t, t):
+    if not np.array_equal(flop_t, t):
         raise Failed(f"run {tag}: its two records do not share their times")
     return t, waves + flop
 

@@ -16,7 +16,7 @@ is decided a few ps before the crossing.
 **Fix.** The half deck takes the stage's `.nodeset` and the `.ic` on `clkbuf`'s cross-coupled
 pair (`outstage.guess`). `half_en` has 10 ps edges, as a flop on `ref_clk` gives. A bisection over
 nine runs moves the rise and the fall of `half_en` together, each against its own `clk_local`
-rise, between 64 ps before and 32 ps after the crossing. The answer of each run is `r1q`'s level
+rise, between 72 ps before and 24 ps after the crossing. The answer of each run is `r1q`'s level
 at the next rise, where `r2` samples it. The ninth run is the enable run itself. It goes on 6 ns
 after the fall, past the clear, and `clk_half` must stay parked to its end. The bench fails where
 a span never gives both answers. The search and enable runs leave out the divider on `clk_out`.
