@@ -186,7 +186,7 @@ def flop(t, move_at, clock, instant, rising, tau=7e-12, delay=17e-12):
 def test_decision_instant_of_a_fake_flop():
     t = np.linspace(0, 1.5e-9, 150001)
     clock = 37e-12 + PERIOD * np.arange(8)
-    rise_lead, fall_lead = 32.7e-12, 6e-12
+    rise_lead, fall_lead = 32.7e-12, 6.1e-12
 
     def trial(delays):
         rise = flop(t, clock[1] + delays[0], clock, rise_lead, True)
