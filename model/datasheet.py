@@ -542,7 +542,7 @@ SECTIONS = [
      "20 fF tree load, matched and over 20 fixed mismatch seeds.", duty_section),
     ("Half-rate output", "The `half` bench: `clkbuf` driven at exactly 5 and 3 GHz (N = 20 and 12) by sines at the ring's "
      "swing through 1 kΩ, `div2`, `clkdly` and both output buffers into the 20 fF tree loads, the first two `div23` cells on "
-     "`clk_out`. `half_en` rises and falls on the clock edge where the first retiming flop samples. The supply current is the "
+     "`clk_out`. `half_en` rises and falls with 10 ps edges at the first retiming flop's decision instant, found at the corner by a bisection. The supply current is the "
      "mean over whole `clk_half` periods of `div2` and `clk_half`'s buffer on a supply of their own. The duty rows are the "
      "`duty` bench's runs at 5 GHz, at ss only.", half_section),
     ("Supply power in lock", "The whole core at 5 GHz (N = 20) in lock, every analog block on transistors.", power_section),

@@ -63,12 +63,17 @@ its figures come from the run that reached its end.
 - **`half`** (every corner): the output stage alone, clocked at exactly 5 and 3 GHz (N = 20 and 12)
   by two antiphase sines at the ring's swing through 1 kΩ each, in place of the ring, which would need
   a band search and a solve first. The skew is read at the two 20 fF trees, from each rising edge of
-  `clk_half` to the nearest rising edge of `clk_out`. A third run raises and lowers `half_en` (1 kΩ,
-  20 ps edges) on the instant at which `clk_local` rises, where `div2`'s first retiming flop samples,
-  and reads the shortest high or low pulse of `clk_half`. `div2` and `clk_half`'s `halfbuf` sit on a
+  `clk_half` to the nearest rising edge of `clk_out`. The enable run raises and lowers `half_en` with
+  10 ps edges, as a `ref_clk` flop gives, at the decision instant of `div2`'s first retiming flop
+  `r1`. A bisection of nine short runs finds that instant for the rise and the fall together, each
+  between 72 ps before and 24 ps after its `clk_local` rise (`r1q`'s level at the next rise is the
+  answer), and the ninth is the enable run itself, carried 6 ns past the fall through the delayed
+  clear. It reads the shortest high or low pulse of `clk_half`. The decks carry the output stage's
+  `.nodeset` (`doc/notes/half-bench-decision-instant.md`). `div2` and `clk_half`'s `halfbuf` sit on a
   supply source of their own, whose current is the mean over whole `clk_half` periods (`half_ua_n20`
-  over `half_en`'s high span in that run, `half_ua_n12` over the skew's read span at 3 GHz). Under 0.5
-  CPU-minutes a corner.
+  over `half_en`'s high span in that run, `half_ua_n12` over the skew's read span at 3 GHz). The
+  bench also runs at ss, 0.735 V, -40 °C for the rows `half_pulse_cold` and `half_skew_cold` (DR-42).
+  About 0.6 to 0.9 CPU-minutes a corner.
 - **`logic`** (no corners): the logic's self-checking bench around the real-number models in
   Verilator (and a cold start in Icarus), and its reset test in Icarus from an all-X start.
 - **`pfd`** (ss, ff at -40 and 125 °C): the reset pulse, kept as a row from the crossings.
