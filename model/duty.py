@@ -6,7 +6,8 @@ fixed seeds then gets its own bias operating point (ring.bias_point with the see
 short transient: the ring started inside its cycle, the output stage (model/outstage.py) into both
 20 fF trees and the first div23 clocked from clk_out as in DR-9, a few periods, each period's duty of
 clk_out and of clk_half read at vdd/2. div2 starts as if half_en had long been high, and the
-clk_half pulses that begin within SKIP periods are let go with the ring's start.
+clk_half pulses that begin within SKIP periods are let go with the ring's start. Each clock's worst
+period over the seeds is printed, and the standard deviation of the seeds' mean duties.
 
 clkbuf's receivers are AC-coupled and self-biased (Rf Cc about 2.4 ns, twelve periods at 5 GHz,
 doc/notes/clkbuf-bench-settling.md), so a start from the operating point would read a drifting duty.
@@ -96,6 +97,15 @@ def extremes(per_seed):
     return float(np.min(per_seed[low])), low, float(np.max(per_seed[high])), high
 
 
+def spread(per_seed):
+    """Standard deviation (n - 1) over seeds of each seed's mean duty, from {seed: array of duties}.
+    Failed with fewer than two seeds or a value that is not finite."""
+    means = np.array([np.mean(values) for values in per_seed.values()], dtype=float)
+    if len(means) < 2 or not np.all(np.isfinite(means)):
+        raise Failed("spread: two seeds or more with finite duties are needed")
+    return float(np.std(means, ddof=1))
+
+
 def settled(series, first=8, width=3):
     """The value a series settling as one decaying exponential (one value a period) tends to: the
     means of three windows of `width` values, equally spaced from index `first`, through Aitken's
@@ -183,8 +193,10 @@ def duty_bench(runner, seeds=SEEDS):
     low, s_low, high, s_high = extremes(per_seed)
     emit("duty_min_pct", low, f"least period's duty of clk_out over {seeds} seeds (seed {s_low})")
     emit("duty_max_pct", high, f"greatest period's duty of clk_out over {seeds} seeds (seed {s_high})")
+    emit("duty_sigma_pct", spread(per_seed), f"standard deviation of clk_out's duty over the {seeds} seeds, each seed's mean")
     low, s_low, high, s_high = extremes(per_seed_half)
     emit("half_min_pct", low, f"least period's duty of clk_half over the same runs (seed {s_low})")
     emit("half_max_pct", high, f"greatest period's duty of clk_half over the same runs (seed {s_high})")
+    emit("half_sigma_pct", spread(per_seed_half), "standard deviation of clk_half's duty over the same seeds, each seed's mean")
     emit("duty_cpu_s", sum(runner.seconds.values()), "the bench's ngspice seconds")
     print("run times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in runner.seconds.items()))

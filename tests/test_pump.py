@@ -99,6 +99,20 @@ def test_worst_duty_in_both_orders():
     assert duty.extremes({1: b, 2: a}) == (47.5, 2, 52.5, 1)
 
 
+def test_spread_is_the_sample_deviation_of_each_seeds_mean():
+    # means 50, 52 and 54 whatever the periods' order: sigma (n - 1) exactly 2, not 1.63 (n) nor 4
+    per_seed = {1: np.array([49.0, 51.0]), 2: np.array([52.5, 51.5]), 3: np.array([54.0, 54.0])}
+    assert duty.spread(per_seed) == pytest.approx(2.0, abs=1e-12)
+    assert duty.spread({3: per_seed[3], 1: per_seed[1], 2: per_seed[2]}) == pytest.approx(2.0, abs=1e-12)
+    assert duty.spread({1: np.array([50.0, 50.0]), 2: np.array([50.0, 50.0])}) == 0.0
+
+
+def test_spread_refuses_too_few_or_garbled_seeds():
+    for per_seed in ({}, {1: np.array([50.0])}, {1: np.array([50.0]), 2: np.array([np.nan, 50.0])}):
+        with pytest.raises(Failed):
+            duty.spread(per_seed)
+
+
 def test_garbled_duty_inputs_fail():
     t, v = square(50.0)
     with pytest.raises(Failed):
