@@ -36,8 +36,8 @@ Ntkn1 tb clkb tk2 vss nmos_lvt nfin=1 l=20n
 Ntkn2 tk2 vss vss vss nmos_lvt nfin=1 l=20n
 
 * pull-up of tb while clk is low, unopposed
-* 1 lvt fin and a 4-fin series device: clk_out's fall as late as its rise from clk_local within
-* 0.2 % at tt, ss and ff (5 GHz); with no series device the fall came 1.5 ps early at tt
+* 1 lvt fin and a 4-fin series device: clk_out's duty -0.02 / -0.21 / +0.07 % against clk_local's
+* at tt / ss / ff (the half bench's 5 GHz clock); with no series device the fall came 1.5 ps early
 Nup tb clk tu vdd pmos_lvt nfin=1 l=20n
 Nus tu vss vdd vdd pmos_lvt nfin=4 l=20n
 
