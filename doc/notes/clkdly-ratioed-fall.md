@@ -82,9 +82,14 @@ offsets come on top.
 clk_half's 0.30 % does not compare like for like. Both of its edges come on rising clk edges, so
 clkbuf's duty never reaches it, and at 2.5 GHz a picosecond of edge is half the share of the period.
 
-A 3σ clk_out duty within ± 3 % needs a faster shared output stage. Candidates are halfbuf's first
-stage, the output inverters of div2 and clkdly (changed together, so the skew stays matched) and
-clkbuf. None of these was tried.
+The inverter's share follows tb's slow edge, not the inverter's size. Two by-hand trials at ss,
+each changing div2 and clkdly together so that the skew stays matched, were not kept:
+
+- Output inverters of 4 fins left clkdly's share at 0.50 % (`Nop` and `Non` at 0.30 and 0.32 %).
+- The slave gate and tab's stack doubled, with the pull-up doubled with them, brought clkdly's share to
+  0.37 %, moved the skew to 0.94 ps and added clocked fins on clk_local.
+
+A 3σ clk_out duty within ± 3 % therefore rests mostly on clkbuf and halfbuf. Neither was changed here.
 
 The rows are met: `duty` 47.97..52.52 % against 44..56 %, and `half_duty` 49.21..50.68 % against
 47..53 %.
