@@ -1,7 +1,9 @@
 * vco_ends: the ring's two range ends from the transistor bias, for the crossings kept as rows
 * The bias runs only to its operating point: its pbias is then copied onto the source that feeds the
 * ring (over a few ns the ring sees the bias's operating point through its 1.5 us filter). The slowest
-* band is timed at vctrl = 0.20 V and the fastest at 0.45 V, one period let go and four timed.
+* band is timed at vctrl = 0.20 V and the fastest at 0.45 V, four periods from 2.5 ns on: the operating
+* point leaves vring some 30 mV above its running level, and it settles on Cdec with tau 0.22..0.35 ns.
+* A ring whose timed periods still spread by more than 0.08 % prints no figure.
 vsup vdd 0 {vdd}
 xbias vdd pbias_b nbias vdd 0 bias
 Cnb nbias 0 10f
@@ -43,11 +45,21 @@ alter vpb dc = $&vpbias
 * each figure is kept in a variable: a vector lives only in the plot that made it
 let pbias_mv = vpbias*1e3
 set pbias_mv = "$&pbias_mv"
-* slowest band (code 15) at the window's bottom: 8 ns hold 6 periods down to 0.75 GHz
-tran 2p 8n 0 2p
+* slowest band (code 15) at the window's bottom: 8 ns after the settling hold 6 periods down to 0.75 GHz
+tran 2p 10.5n 0 2p
 let vd = v(outp) - v(outn)
-meas tran ta when vd=0 rise=2
-meas tran tb when vd=0 rise=6
+meas tran ta when vd=0 rise=1 td=2.5n
+meas tran ta2 when vd=0 rise=2 td=2.5n
+meas tran ta3 when vd=0 rise=3 td=2.5n
+meas tran ta4 when vd=0 rise=4 td=2.5n
+meas tran tb when vd=0 rise=5 td=2.5n
+let periods = vector(4)
+let periods[0] = ta2 - ta
+let periods[1] = ta3 - ta2
+let periods[2] = ta4 - ta3
+let periods[3] = tb - ta4
+let spread_low = (vecmax(periods) - vecmin(periods))/mean(periods)
+set spread_low = "$&spread_low"
 let f_low_ghz = 4/(tb-ta)/1e9
 set f_low_ghz = "$&f_low_ghz"
 * fastest band (code 0) at the window's top
@@ -56,14 +68,33 @@ alter vb1 dc=0
 alter vb2 dc=0
 alter vb3 dc=0
 alter vvc dc=0.45
-* fastest band: 2 ps is 50 steps a period at 10 GHz; 2.5 ns hold 6 periods down to 2.4 GHz
-tran 2p 2.5n 0 2p
+* fastest band: 2 ps is 50 steps a period at 10 GHz; 2.5 ns after the settling hold 6 periods down to 2.4 GHz
+tran 2p 5n 0 2p
 let vd = v(outp) - v(outn)
-meas tran tc when vd=0 rise=2
-meas tran td when vd=0 rise=6
+meas tran tc when vd=0 rise=1 td=2.5n
+meas tran tc2 when vd=0 rise=2 td=2.5n
+meas tran tc3 when vd=0 rise=3 td=2.5n
+meas tran tc4 when vd=0 rise=4 td=2.5n
+meas tran td when vd=0 rise=5 td=2.5n
+let periods = vector(4)
+let periods[0] = tc2 - tc
+let periods[1] = tc3 - tc2
+let periods[2] = tc4 - tc3
+let periods[3] = td - tc4
+let spread_high = (vecmax(periods) - vecmin(periods))/mean(periods)
 let f_high_ghz = 4/(td-tc)/1e9
 echo "pbias_mv = $pbias_mv"
-echo "f_low_ghz = $f_low_ghz"
-echo "f_high_ghz = $&f_high_ghz"
+echo "spread_low = $spread_low"
+echo "spread_high = $&spread_high"
+if $spread_low > 8e-4
+  echo "vco_ends: the slowest band's periods still spread by $spread_low, so it gives no figure"
+else
+  echo "f_low_ghz = $f_low_ghz"
+end
+if spread_high > 8e-4
+  echo "vco_ends: the fastest band's periods still spread by $&spread_high, so it gives no figure"
+else
+  echo "f_high_ghz = $&f_high_ghz"
+end
 .endc
 .end

@@ -25,7 +25,7 @@ import icp_table
 import loop
 import mismatch
 import pump
-from ring import BIAS_BODY, cubic, cubic_slope, ring_deck, ring_pairs
+from ring import BIAS_BODY, cubic, cubic_slope, ring_pairs
 from icp_table import search
 from spice import BANDS, FREF, V_MID, WINDOW, Failed, code_bits, emit, node_voltages, wrdata
 
@@ -224,17 +224,10 @@ def band_fits(f_hold, v_hold, samples):
 
 def temp_shift(runner, code, v, temp, name, guess=2.5e9):
     """The ring's frequency (Hz) at (code, v) with the die at `temp`: the bias's operating point and the
-    ring both at that temperature; the run sized by guess, again at half of it if that fails."""
+    ring both at that temperature; the ring run as ring_pairs runs it, sized by guess."""
     log = runner.run(f"{name}_bias", f".temp {temp:g}\n" + BIAS_BODY)
     vpb = float(re.findall(r"(?im)^v\(pbias\)\s*=\s*([-+0-9.eE]+)", log)[-1])
-    for attempt, guess in enumerate((guess, 0.5 * guess)):
-        try:
-            log = runner.run(f"{name}_ring" + ("_long" if attempt else ""), f".temp {temp:g}\n" +
-                             ring_deck([(code, v)], [guess], runner.vdd, vpb))
-            return runner.values(log, ["f0"])["f0"]
-        except Failed:
-            if attempt:
-                raise
+    return ring_pairs(runner, [(code, v)], f"{name}_ring", vpb=vpb, guesses=[guess], extra=f".temp {temp:g}")[0]
 
 
 # ---- DC operating points: the pump, hold's level and the ring's current, one bias --------------------

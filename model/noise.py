@@ -261,16 +261,17 @@ def bands(code):
     return "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
 
 
-def started(code, vctrl, vpb, vdd):
+def started(code, vctrl, vpb, vdd, vring=None):
     """The ring with its buffer, started inside its cycle as the ring bench starts it: the bank's off
-    units then need no nanoseconds to charge, and the period is settled within about 1.2 ns."""
+    units then need no nanoseconds to charge, and with vring at its running level (where the ring
+    bench's runs give it) the period is settled from the first periods, else within about 1.2 ns."""
     from ring import ring_start
-    return RING.format(vpb=vpb, vctrl=vctrl, bands=bands(code)) + ring_start(code, vdd) + "\n"
+    return RING.format(vpb=vpb, vctrl=vctrl, bands=bands(code)) + ring_start(code, vdd, vring=vring) + "\n"
 
 
-def free_deck(code, vctrl, vpb, vdd, name="noise_isf_free"):
+def free_deck(code, vctrl, vpb, vdd, name="noise_isf_free", vring=None):
     """The ISF run's start alone, up to its first kick, for the settled period; written to name.txt."""
-    return started(code, vctrl, vpb, vdd) + f"""
+    return started(code, vctrl, vpb, vdd, vring) + f"""
 .options rshunt=1e9
 {OPTIONS}
 .tran {STEP} {START_S:.6e} 0 {STEP}
@@ -281,7 +282,7 @@ wrdata {name}.txt v(outp) v(outn)
 """
 
 
-def isf_deck(code, vctrl, vpb, vdd, period, name="noise_isf"):
+def isf_deck(code, vctrl, vpb, vdd, period, name="noise_isf", vring=None):
     """The ISF transient: the ring started inside its cycle, then KICKS triangular charge kicks of
     alternating sign into outp, KICK_SPACING periods and a 1/KICKS period apart; written to name.txt."""
     kicks = [START_S + k * (KICK_SPACING + 1.0 / KICKS) * period for k in range(KICKS)]
@@ -292,7 +293,7 @@ def isf_deck(code, vctrl, vpb, vdd, period, name="noise_isf"):
         pwl += [f"{tk:.6e} 0", f"{tk + KICK_WIDTH / 2:.6e} {sign * peak:.6e}", f"{tk + KICK_WIDTH:.6e} 0"]
     stop = kicks[-1] + (KICK_SPACING + 0.5) * period
     saves = " ".join(f"v({node})" for node in RING_NODES + ("xvco.vring",))
-    body = started(code, vctrl, vpb, vdd) + f"""
+    body = started(code, vctrl, vpb, vdd, vring) + f"""
 * the ISF's kicks into outp: {KICK_Q * 1e15:g} fC each, signs alternating
 ikick 0 outp PWL({' '.join(pwl)})
 .options rshunt=1e9
@@ -434,14 +435,16 @@ def filter_resistor(runner):
 
 def ring_noise(runner, code, vctrl, vpb, kv):
     """The ring's free-running phase noise: its ISF, the held points' .noise, Hajimiri's relation."""
-    runner.run("noise_isf_free", free_deck(code, vctrl, vpb, runner.vdd))
+    from ring import level_guess, level_key
+    vring = level_guess(runner, level_key(runner, None, vpb), vctrl)
+    runner.run("noise_isf_free", free_deck(code, vctrl, vpb, runner.vdd, vring=vring))
     t, columns = wrdata(runner.dir / "noise_isf_free.txt", 2)
     period = settled_period(t, columns[0] - columns[1], START_S)
     if abs(1 / period - F0) > 0.03 * F0:
         raise Failed(f"the ring runs at {1e-9 / period:.3f} GHz in band {code} at vctrl {vctrl:.4f} V, not near 5 GHz")
 
     names = list(RING_NODES) + ["xvco.vring"]
-    body, kicks, signs = isf_deck(code, vctrl, vpb, runner.vdd, period)
+    body, kicks, signs = isf_deck(code, vctrl, vpb, runner.vdd, period, vring=vring)
     runner.run("noise_isf", body)
     t, columns = wrdata(runner.dir / "noise_isf.txt", len(names) + 1)
     wave = dict(zip(names, columns[:-1]))

@@ -71,20 +71,30 @@ Cwn outn 0 {{0.5f*wlscale*cscale}}
 SNAPSHOT = {"outp": 0.45, "outn": 0.55, "xvco.r1p": 1.0, "xvco.r1n": 0.0, "xvco.r2p": 0.0, "xvco.r2n": 1.0}
 BANK = {"xvco.r1p": "xk1a", "xvco.r1n": "xk1b", "xvco.r2p": "xk2a", "xvco.r2n": "xk2b", "outp": "xk3a", "outn": "xk3b"}
 VRING_OF_VDD = 0.7  # vring / vdd, about (0.48 V at tt); the operating point solves vring itself
-SKIP = 1           # periods let go after the start (the supply node's first settling)
+SKIP = 1           # periods let go after the start
 CYCLES = 4         # periods timed a point: a noiseless run needs no averaging
+# A ring run is refused while its timed periods still spread by more than this share of their mean.
+# Started off its running level, vring settles on Cdec with tau 0.22..0.35 ns, and 1 mV of it is
+# about 0.1 % of the fastest bands' period (doc/notes/vco-ring-settling.md).
+SETTLED = 8e-4
+STARTS = 3         # runs of a point, each started at the running vring the last one measured
 STEPS = (4e-12, 2e-12, 1e-12)  # largest steps: 4 ps (50 a period at 5 GHz), the ladder behind it
 
 
-def start_levels(code, vdd, prefix="", offsets=None):
+def start_levels(code, vdd, prefix="", offsets=None, vring=None):
     """{node: volts} that start the ring inside its cycle at band `code`: the ring's six nodes from
     SNAPSHOT, and each unit of the bank that the code leaves off (units code+1..15) with its switch
     node at its ring node's level, so its capacitor starts with no charge, as it runs (a start from
     the balanced operating point leaves those nodes at 0 V, and they pump up over nanoseconds), or
     offsets[unit] volts from it where given (the loop bench's settled offsets, loopruns.bank_offsets).
+    With vring given, vring itself is held there and the snapshot scaled to it; without, the snapshot
+    is taken at VRING_OF_VDD of vdd and the operating point leaves vring 7..35 mV above its running level.
     prefix names the instance that holds the ring's outputs and xvco (\"xcore.\" in the core)."""
-    level = {prefix + node: part * VRING_OF_VDD * vdd for node, part in SNAPSHOT.items()}
+    supply = VRING_OF_VDD * vdd if vring is None else vring
+    level = {prefix + node: part * supply for node, part in SNAPSHOT.items()}
     found = dict(level)
+    if vring is not None:
+        found[prefix + "xvco.vring"] = vring
     for node, bank in BANK.items():
         found.update({f"{prefix}xvco.{bank}.x{unit}": level[prefix + node] + (offsets or {}).get(unit, 0.0)
                       for unit in range(code + 1, BANDS)})
@@ -97,45 +107,126 @@ def ic_lines(levels):
     return "\n".join(".ic " + " ".join(ic[k:k + 8]) for k in range(0, len(ic), 8))
 
 
-def ring_start(code, vdd, prefix=""):
-    return ic_lines(start_levels(code, vdd, prefix))
+def ring_start(code, vdd, prefix="", vring=None):
+    return ic_lines(start_levels(code, vdd, prefix, vring=vring))
 
 
-def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0):
+def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0, starts=None, extra=""):
     """One ngspice run that measures the ring at each (band code, vctrl) of pairs, in turn; every pair
     has the same code (the start's .ic depends on it).
 
-    Each transient starts inside the cycle (ring_start), lets SKIP periods go and times CYCLES
-    periods of the differential output. Its length comes from a low guess of the frequency
-    (SKIP + CYCLES + 1.5 periods of it) and its largest step is `largest`, at most a fiftieth of the
-    guessed period."""
+    Each transient starts inside the cycle (ring_start), with vring at starts[k] where given (the
+    snapshot scaled to it), lets SKIP periods go and times CYCLES periods of the differential output,
+    printing each timed rise and vring's mean over each timed period. Its length comes from a low
+    guess of the frequency (SKIP + CYCLES + 1.5 periods of it) and its largest step is `largest`, at
+    most a fiftieth of the guessed period. extra goes ahead of the circuit (a .temp line)."""
     code = pairs[0][0]
     if any(c != code for c, _ in pairs):
         raise Failed("ring_deck: one run holds one band code")
+    starts = [None] * len(pairs) if starts is None else list(starts)
+    held = [x is not None for x in starts]
+    if any(held) and not all(held):
+        raise Failed("ring_deck: every pair of a run starts at a given vring, or none")
     bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
-    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS, vpb=vpb, start=ring_start(code, vdd), hold=int(hold),
+    if all(held):
+        parts = start_levels(code, vdd, vring=1.0)
+        ic = [f"v({node})={{{part:.4f}*vring_start}}" for node, part in parts.items()]
+        start = f".param vring_start={starts[0]:.5f}\n" + "\n".join(".ic " + " ".join(ic[k:k + 8]) for k in range(0, len(ic), 8))
+    else:
+        start = ring_start(code, vdd)
+    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS, vpb=vpb, start=start, hold=int(hold),
                             stage=outstage.ring_load())
     control = [".control", "set noaskquit"]
     for k, ((_, v), guess) in enumerate(zip(pairs, guesses)):
         stop = (SKIP + CYCLES + 1.5) / guess
         step = min(largest, 1.0 / (50 * guess))
+        if k and all(held) and starts[k] != starts[k - 1]:
+            control += [f"alterparam vring_start={starts[k]:.5f}", "reset"]
         control += [f"alter vvc dc={v:.6g}",
                     f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-                    "let vd = v(outp) - v(outn)",
-                    f"meas tran ta when vd=0 rise={1 + SKIP}",
-                    f"meas tran tb when vd=0 rise={1 + SKIP + CYCLES}",
-                    f"let f{k} = {CYCLES}/(tb-ta)",
-                    f"print f{k}",
+                    "let vd = v(outp) - v(outn)"]
+        control += [f"meas tran t{k}_{j} when vd=0 rise={1 + SKIP + j}" for j in range(CYCLES + 1)]
+        control += [f"meas tran vr{k}_{j} avg v(xvco.vring) from=$&t{k}_{j} to=$&t{k}_{j + 1}" for j in range(CYCLES)]
+        control += [f"let f{k} = {CYCLES}/(t{k}_{CYCLES}-t{k}_0)",
+                    f"print f{k} " + " ".join(f"t{k}_{j}" for j in range(CYCLES + 1)) + " " + " ".join(f"vr{k}_{j}" for j in range(CYCLES)),
                     "destroy all"]
-    control += [".endc"]
-    return body + "\n".join(control)
+    # ngspice -b runs a reset circuit's last analysis again after the control section, so it quits here
+    control += ["quit", ".endc"]
+    return (extra + "\n" if extra else "") + body + "\n".join(control)
 
 
-def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=None, hold=0):
+def settled_spread(periods):
+    """(max - min) / mean of the timed periods: a ring still settling from its start spreads them."""
+    periods = np.asarray(periods, float)
+    if periods.ndim != 1 or len(periods) < 2 or not np.all(np.isfinite(periods)) or not np.all(periods > 0):
+        raise Failed("settled_spread: two or more positive periods")
+    return float((periods.max() - periods.min()) / periods.mean())
+
+
+def next_start(means):
+    """The running vring a run's per-period means point to: the last mean, carried on by the geometric
+    tail through the last three where they fall or rise steadily."""
+    a, b, c = (float(x) for x in means[-3:])
+    if (a - b) * (b - c) > 0 and abs(c - b) < 0.9 * abs(b - a):
+        return c - (c - b) ** 2 / ((c - b) - (b - a))
+    return c
+
+
+def level_key(runner, cells, vpb, hold=0, extra=""):
+    """What a ring run's running vring rests on, besides vctrl and the code (which moves it by under 0.1 mV)."""
+    return (str(cells or ""), round(vpb, 6), int(hold), round(runner.vdd, 6), extra)
+
+
+def level_guess(runner, key, v):
+    """vring's running level at vctrl v from the runs already settled on this runner: those with the
+    same key, else those with the same hold and supply (another seed or bias), else the same extra
+    (hold's other level); None where none."""
+    levels = getattr(runner, "ring_levels", None) or {}
+    samples = (levels.get(key) or [item for other, items in levels.items() if other[2:] == key[2:] for item in items]
+               or [item for other, items in levels.items() if other[4] == key[4] for item in items])
+    if not samples:
+        return None
+    near = sorted(samples, key=lambda item: abs(item[0] - v))
+    if abs(near[0][0] - v) < 1e-6 or len(near) < 2 or abs(near[1][0] - near[0][0]) < 1e-6:
+        return near[0][1]
+    (v0, x0), (v1, x1) = near[:2]
+    return x0 + (x1 - x0) * (v - v0) / (v1 - v0)
+
+
+def timed_runs(runner, group, low, starts, tag, cells, vpb, hold, extra):
+    """[(f, periods, vring means)] of one ring run of `group`, down the ladder of STEPS: a run stopped
+    short is made again at the next step, one too short for its cycles also twice as long."""
+    scale = 1.0
+    for attempt, largest in enumerate(STEPS):
+        rung = tag if attempt == 0 else f"{tag}_{largest * 1e12:.0f}p"
+        try:
+            log = runner.run(rung, ring_deck(group, [g * scale for g in low], runner.vdd, vpb, largest, hold, starts, extra),
+                             cells=cells)
+            names = [f"f{k}" for k in range(len(group))]
+            names += [f"t{k}_{j}" for k in range(len(group)) for j in range(CYCLES + 1)]
+            names += [f"vr{k}_{j}" for k in range(len(group)) for j in range(CYCLES)]
+            values = runner.values(log, names)
+            return [(values[f"f{k}"], np.diff([values[f"t{k}_{j}"] for j in range(CYCLES + 1)]),
+                     [values[f"vr{k}_{j}"] for j in range(CYCLES)]) for k in range(len(group))]
+        except Failed as error:
+            if attempt == len(STEPS) - 1:
+                raise
+            stopped = re.search(r"(?i)too small|aborted", str(error)) is not None
+            if stopped:
+                why = f"stopped short at a {largest * 1e12:.0f} ps step ({short_stop(rung, error)})"
+            else:
+                why, scale = "was too short for its cycles", 0.5 * scale
+            print(f"ring run {rung} {why}; again at {STEPS[attempt + 1] * 1e12:.0f} ps" + ("" if stopped else ", twice as long"))
+
+
+def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=None, hold=0, extra=""):
     """The ring's frequency (Hz) at each (code, vctrl) pair: one run for each run of pairs with the same
     code. A guess of each point's lowest frequency (guesses, one a pair, or guess for all) sizes its
-    run; a run stopped short is made again with the next largest step of STEPS, and one too short for
-    its cycles also twice as long; the last one's failure stands.
+    run (timed_runs: the ladder of steps and lengths).
+    Each point starts with vring at its running level as the runs already settled on this runner give
+    it (level_guess), or from the operating point where none has. A point whose timed periods spread by
+    more than SETTLED is run again from the running level its run measured (next_start), up to STARTS
+    runs; one still unsettled then fails the bench.
     pbias is held at vpb, by default the corner's bias operating point (bias_point); hold is low (in
     lock) or high (the band search: Rpb bypassed, so pbf sits at pbias, without the drop that the
     filter node's leakage makes across Rpb in lock)."""
@@ -144,30 +235,40 @@ def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=Non
     guesses = [guess] * len(pairs) if guesses is None else list(guesses)
     if len(guesses) != len(pairs):
         raise Failed("ring_pairs: one guess a pair")
-    found, start = [], 0
+    if getattr(runner, "ring_levels", None) is None:
+        runner.ring_levels = {}
+    key = level_key(runner, cells, vpb, hold, extra)
+    found, start = [None] * len(pairs), 0
     while start < len(pairs):
         end = start
         while end < len(pairs) and pairs[end][0] == pairs[start][0]:
             end += 1
-        group, low = pairs[start:end], guesses[start:end]
         tag = name if (start, end) == (0, len(pairs)) else f"{name}_{start}"
-        scale = 1.0
-        for attempt, largest in enumerate(STEPS):
-            rung = tag if attempt == 0 else f"{tag}_{largest * 1e12:.0f}p"
-            try:
-                log = runner.run(rung, ring_deck(group, [g * scale for g in low], runner.vdd, vpb, largest, hold), cells=cells)
-                values = runner.values(log, [f"f{k}" for k in range(len(group))])
-                found += [values[f"f{k}"] for k in range(len(group))]
-                break
-            except Failed as error:
-                if attempt == len(STEPS) - 1:
-                    raise
-                stopped = re.search(r"(?i)too small|aborted", str(error)) is not None
-                if stopped:
-                    why = f"stopped short at a {largest * 1e12:.0f} ps step ({short_stop(rung, error)})"
+        todo = list(range(start, end))
+        guessed = [level_guess(runner, key, pairs[i][1]) for i in todo]
+        levels = dict(zip(todo, guessed)) if all(x is not None for x in guessed) else dict.fromkeys(todo)
+        for attempt in range(STARTS):
+            rung = tag if attempt == 0 else f"{tag}_s{attempt}"
+            runs = timed_runs(runner, [pairs[i] for i in todo], [guesses[i] for i in todo], [levels[i] for i in todo],
+                              rung, cells, vpb, hold, extra)
+            left = []
+            for i, (f, periods, means) in zip(todo, runs):
+                spread = settled_spread(periods)
+                if spread <= SETTLED:
+                    found[i] = f
+                    runner.ring_levels.setdefault(key, []).append((pairs[i][1], means[-1]))
                 else:
-                    why, scale = "was too short for its cycles", 0.5 * scale
-                print(f"ring run {rung} {why}; again at {STEPS[attempt + 1] * 1e12:.0f} ps" + ("" if stopped else ", twice as long"))
+                    levels[i] = next_start(means)
+                    left.append((i, spread))
+            if not left:
+                break
+            worst = max(spread for _, spread in left)
+            if attempt == STARTS - 1:
+                raise Failed(f"ring run {rung}: the timed periods still spread by {100 * worst:.3f} % "
+                             f"({100 * SETTLED:.2f} % allowed) after {STARTS} starts")
+            print(f"ring run {rung}: {len(left)} point(s) not settled (periods spread by up to {100 * worst:.3f} %); "
+                  f"again from the running vring measured")
+            todo = [i for i, _ in left]
         start = end
     return np.array(found)
 

@@ -80,13 +80,34 @@ def test_ring_start_presets_only_the_banks_off_units():
     assert not [node for node in ring.start_levels(15, 0.7) if ".xk" in node]
 
 
+RUNNING_VRING = 0.44
+
+
+def ring_answer(k, f, start, settle=0.3e-9, pull=1.0):
+    """What a ring deck prints for its pair k: a ring at f whose vring starts at `start` (volts, None for
+    the operating point's 30 mV above RUNNING_VRING) and settles with tau `settle`; each 10 mV still off
+    makes it 1 % fast."""
+    off0 = 0.030 if start is None else start - RUNNING_VRING
+    rises, t = [], 0.0
+    for _ in range(1 + ring.SKIP + ring.CYCLES):
+        period = 1 / f / (1 + pull * off0 * np.exp(-t / settle))
+        t += period
+        rises.append(t)
+    timed = rises[ring.SKIP:]
+    lines = [f"f{k} = {ring.CYCLES / (timed[-1] - timed[0]):.10e}"]
+    lines += [f"t{k}_{j} = {x:.10e}" for j, x in enumerate(timed)]
+    lines += [f"vr{k}_{j} = {RUNNING_VRING + off0 * np.exp(-0.5 * (a + b) / settle):.7e}"
+              for j, (a, b) in enumerate(zip(timed[:-1], timed[1:]))]
+    return lines
+
+
 class FakeRingRunner:
-    """Answers ring decks with each pair's frequency; the first `fail` runs stop short, or with
-    `why` fail in another way."""
+    """Answers ring decks with each pair's frequency (from a settled start, or from a vring start that
+    settles where `settle` is given); the first `fail` runs stop short, or with `why` fail in another way."""
     vdd, vpb = 0.7, 0.36
 
-    def __init__(self, table, fail=0, why="doAnalyses: TRAN:  Timestep too small; time = 1.2e-09"):
-        self.table, self.fail, self.why, self.runs = table, fail, why, []
+    def __init__(self, table, fail=0, why="doAnalyses: TRAN:  Timestep too small; time = 1.2e-09", settle=None):
+        self.table, self.fail, self.why, self.runs, self.settle = table, fail, why, [], settle
 
     def run(self, name, deck, cells=None):
         self.runs.append((name, deck))
@@ -94,7 +115,16 @@ class FakeRingRunner:
             raise spice.Failed(self.why)
         code = int(re.search(r"vb0 b0 0 \{(\d)", deck).group(1)) + 2 * int(re.search(r"vb1 b1 0 \{(\d)", deck).group(1))
         volts = [float(v) for v in re.findall(r"alter vvc dc=([0-9.]+)", deck)]
-        return "\n".join(f"f{k} = {self.table[(code, v)]:.6e}" for k, v in enumerate(volts))
+        first = re.search(r"\.param vring_start=([0-9.]+)", deck)
+        starts = [float(first.group(1))] if first else [None]
+        starts += [float(x) for x in re.findall(r"alterparam vring_start=([0-9.]+)", deck)]
+        starts += [starts[-1]] * (len(volts) - len(starts))
+        lines = []
+        for k, (v, start) in enumerate(zip(volts, starts)):
+            if self.settle is None:
+                start = RUNNING_VRING
+            lines += ring_answer(k, self.table[(code, v)], start, settle=self.settle or 0.3e-9)
+        return "\n".join(lines)
 
     values = spice.Runner.values
 
@@ -132,10 +162,73 @@ def test_ring_pairs_runs_longer_when_too_short():
 
 def test_ring_deck_times_four_cycles_after_one():
     deck = ring.ring_deck([(2, 0.3)], [5e9], 0.7, 0.36)
-    assert "rise=2" in deck and "rise=6" in deck and "4/(tb-ta)" in deck
-    assert "ikp" not in deck and ".ic v(outp)=" in deck
+    assert "rise=2" in deck and "rise=6" in deck and "4/(t0_4-t0_0)" in deck
+    assert "ikp" not in deck and ".ic v(outp)=" in deck and "vring_start" not in deck
     with pytest.raises(spice.Failed):
         ring.ring_deck([(2, 0.3), (3, 0.3)], [5e9, 5e9], 0.7, 0.36)
+
+
+def test_ring_deck_starts_vring_where_given():
+    deck = ring.ring_deck([(13, 0.2), (13, 0.45)], [5e9, 6e9], 0.7, 0.36, starts=[0.44, 0.47])
+    assert ".param vring_start=0.44000" in deck and "v(xvco.vring)={1.0000*vring_start}" in deck
+    assert "v(xvco.r1p)={1.0000*vring_start}" in deck and "v(xvco.xk1a.x14)={1.0000*vring_start}" in deck
+    assert deck.index("alterparam vring_start=0.47000") < deck.index("reset") < deck.index("alter vvc dc=0.45")
+    assert "avg v(xvco.vring) from=$&t1_3 to=$&t1_4" in deck and "quit" in deck
+    with pytest.raises(spice.Failed):
+        ring.ring_deck([(2, 0.3), (2, 0.4)], [5e9, 5e9], 0.7, 0.36, starts=[0.44, None])
+
+
+# periods (ps) and vring's means (mV) over the four timed periods, tt, band 0, 0.20 V (by hand, 2026-12-23):
+# started from the operating point (vring 475.5 mV), then at the running level the first run measured
+FROM_OP = ([152.904, 160.544, 163.752, 164.996], [449.84, 443.95, 441.62, 440.73])
+FROM_LEVEL = ([165.755, 165.772, 165.769, 165.772], [440.19, 440.18, 440.18, 440.17])
+
+
+def test_settled_spread_refuses_a_ring_started_off_its_level():
+    assert ring.settled_spread(FROM_OP[0]) > 50 * ring.SETTLED
+    assert ring.settled_spread(FROM_LEVEL[0]) < 0.2 * ring.SETTLED
+    assert ring.settled_spread(FROM_OP[0][::-1]) == pytest.approx(ring.settled_spread(FROM_OP[0]))
+    assert 0 < ring.SETTLED <= 1e-3  # well under the 0.2 % that the tables must agree to
+    for bad in ([165.7], [165.7, float("nan")], [[165.7, 165.8]], [-1.0, 165.7]):
+        with pytest.raises(spice.Failed):
+            ring.settled_spread(bad)
+
+
+def test_next_start_carries_a_settling_vring_to_its_running_level():
+    assert 1e3 * ring.next_start(np.array(FROM_OP[1]) / 1e3) == pytest.approx(440.18, abs=0.5)
+    assert ring.next_start([0.44, 0.44, 0.44]) == pytest.approx(0.44)
+    assert 1e3 * ring.next_start(np.array(FROM_LEVEL[1]) / 1e3) == pytest.approx(440.17, abs=0.05)
+
+
+def test_ring_pairs_times_again_a_ring_started_off_its_level():
+    fake = FakeRingRunner({(0, 0.2): 6e9, (0, 0.45): 7.7e9, (1, 0.2): 5.5e9}, settle=0.3e-9)
+    got = ring.ring_pairs(fake, [(0, 0.2), (0, 0.45)], "t", guess=4e9)
+    assert got == pytest.approx([6e9, 7.7e9], rel=2e-4)
+    assert len(fake.runs) >= 2 and "vring_start" not in fake.runs[0][1] and "vring_start" in fake.runs[1][1]
+    runs = len(fake.runs)
+    assert ring.ring_pairs(fake, [(1, 0.2)], "u", guess=4e9)[0] == pytest.approx(5.5e9, rel=2e-4)
+    assert len(fake.runs) == runs + 1 and ".param vring_start=0.440" in fake.runs[-1][1]  # the level kept
+
+
+class DriftingRunner(FakeRingRunner):
+    """A ring whose period grows by `drift` a period whatever its start (a state that vring's start does not reach)."""
+    drift = 2e-3
+
+    def run(self, name, deck, cells=None):
+        self.runs.append((name, deck))
+        rises = np.cumsum([1 / 6e9 * (1 + self.drift * j) for j in range(1 + ring.CYCLES)])
+        return "\n".join([f"f0 = {ring.CYCLES / (rises[-1] - rises[0]):.10e}"] + [f"t0_{j} = {x:.10e}" for j, x in enumerate(rises)]
+                         + [f"vr0_{j} = 0.44" for j in range(ring.CYCLES)])
+
+
+def test_ring_pairs_refuses_a_ring_that_does_not_settle():
+    fake = DriftingRunner({})
+    with pytest.raises(spice.Failed, match="spread"):
+        ring.ring_pairs(fake, [(0, 0.2)], "t", guess=4e9)
+    assert len(fake.runs) == ring.STARTS
+    fake = DriftingRunner({})
+    fake.drift = 0.1 * ring.SETTLED / ring.CYCLES
+    assert ring.ring_pairs(fake, [(0, 0.2)], "t", guess=4e9)[0] == pytest.approx(6e9, rel=1e-3)
 
 
 def test_divider_limit_bisects_to_within_three_percent(monkeypatch):
