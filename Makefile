@@ -8,7 +8,7 @@ CORNERS = tt ss ff
 
 SOURCE ?= make tables, build/tables
 
-.PHONY: all deps tables test vco vcomm vco_ends startup loop model pump duty logic flow loop-full signoff pending plots clean case-% wire2 area flicker supply half half-plot
+.PHONY: all deps tables ring-check test vco vcomm vco_ends startup loop model pump duty logic flow loop-full signoff pending plots clean case-% wire2 area flicker supply half half-plot
 
 all: test
 
@@ -67,6 +67,13 @@ tables:
 	  --tt-params build/tables/model-tt/ocaclk7_params.svh \
 	  --corner-params build/tables/model-ss/ocaclk7_params.svh --corner-params build/tables/model-ff/ocaclk7_params.svh \
 	  --source "$(SOURCE)"
+
+# The band table against a ring left to settle: band 0 at 0.20 V of each corner's table (make tables)
+# run again for 60 ns (model/ringcheck.py); about 2 CPU-minutes a corner, recorded in
+# doc/notes/vco-ring-settling.md.
+ring-check:
+	for c in $(CORNERS); do $(PYTHON) model/ringcheck.py --corner $$c --table build/tables/vco-$$c/vco_table.csv \
+	  --dir build/ringcheck-$$c | tee build/ringcheck-$$c.txt || exit 1; done
 
 # The ring's supply pushing at 5 GHz and the jitter per mV rms of white supply noise through the loop
 # at N = 20 (model/supply.py), at tt, ss and ff; about 3 CPU-minutes, recorded in doc/datasheet.md.

@@ -115,8 +115,11 @@ its figures come from the run that reached its end.
 - **`vco`** (every corner): every band at four points of the window 0.20..0.45 V (a cubic a band),
   Kv/f at both edges, the ring's top and, against it, the first `div23` and `div2`, both clocked
   through the output stage from ideal edges into `clkbuf`. Ring runs start inside the cycle (the
-  ring's nodes and the bank's off units set from the ring's own levels), let one period go and time
-  four, at a largest step of 4 ps with 2 and 1 ps behind it (`doc/notes/loop-ring-start.md`). On the
+  ring's nodes and the bank's off units set from the ring's own levels, vring at the running level
+  that the bench's settled runs measured), let one period go and time four, at a largest step of 4 ps
+  with 2 and 1 ps behind it (`doc/notes/loop-ring-start.md`). A point whose four periods spread by
+  more than 0.08 % is run again from the level its run measured, and fails the bench after three
+  runs (`doc/notes/vco-ring-settling.md`). On the
   bench's ideal supply nothing past `clkbuf`'s receivers reaches the ring (its frequency moved by under
   1e-5 with the whole output stage in place), so these runs, and every other run that times the ring
   alone (`vcomm`, `vco_ends`, the searches, the `model` bench's ring points and ISF), load `clkbuf`
@@ -127,7 +130,8 @@ its figures come from the run that reached its end.
   of the bias, ring and buffer), each seed's own bias operating point, then the range end that the
   corner's row judges: the fastest band at the window's top at ss, the slowest at its bottom at ff.
 - **`vco_ends`** (ss, ff at -40 and 125 °C): a two-point deck for the range ends at both ends of
-  temperature (DR-20).
+  temperature (DR-20), each timed over four periods from 2.5 ns on, when vring has settled from its
+  operating point.
 - **`startup`** (every corner): bias, pump in hold, filter and ring from `bias_en` with `hold` high;
   the ring's frequency at the first search window (288 ns) against its final one (DR-15).
 - **`loop`** (every corner), the specification's two runs (DR-11), each figure naming its run. The
