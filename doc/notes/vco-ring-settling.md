@@ -1,47 +1,55 @@
-# Ring runs: the ring is timed before it settles
+# Ring runs: the ring was timed before its supply node settled
 
 **Seen.** Every run of the ring alone (`model/ring.py`, `ring_deck`: the `vco` bench's band table and
-top, the `vcomm` seeds, the `model` bench's hold and lock points, the searches and fits of the `loop`
-and `pump` benches) lets one period go after its start and times the next four. Run by hand for eleven
-periods (decks of the CI run of b3849aa with their stop doubled, 2026-12-23), the periods still grow
-over the first five to ten:
+top, the `vcomm` seeds, the `model` bench's hold and lock points and temperature runs, the searches and
+fits of the `loop` and `pump` benches, `model/supply.py`) let one period go after its start and timed
+the next four. The periods still grew over the first five to ten, so the runs read the ring fast. Run
+for 60 ns from the same start, band 0 at 0.20 V gave 152.9, 160.5, 163.8, 165.0 ps over the four timed
+periods at tt and settled at 165.75 ps: the old band table read that point 3.2 % fast at tt, 2.9 % at
+ss, and 0.1..1.5 % elsewhere, most at band 0 and the window's bottom. `benches/vco_ends.sp` and the
+ISF run's free start in `model/noise.py` started the same way.
 
-| Corner, band, vctrl | Periods after the start (ps) | Frequency the deck reads, against the settled one |
-|---|---|---:|
-| tt, band 5, 0.20 V | 213.2, 240.6, 248.9, 251.0, 251.5, 251.6, 251.6 | +1.47 % |
-| tt, band 5, 0.45 V | 182.6, 192.1, 194.6, 195.3, 195.5, 195.6, 195.6 | +0.61 % |
-| tt, band 0, 0.20 V | 136.9, 152.9, 160.5, 163.8, 165.0, 165.5, 165.6, 165.7 | +3.2 % |
-| tt, band 0, 0.45 V | 119.7, 125.4, 127.8, 128.8, 129.2, 129.3, 129.4, 129.5 | +1.3 % |
-| ss, band 0, 0.20 V | 186.9, 199.7, 206.6, 210.0, 211.7, 212.5, 212.9, 213.1, 213.2 | +3.0 % |
-| ss, band 0, 0.45 V | 165.9, 168.7, 169.9, 170.5, 170.8, 170.9, 171.0 | +0.60 % |
-| ss, band 8, hold's level, hold high | 376.0, 394.9, 399.5, 400.5, 400.8, 400.8 | +0.47 % |
-| ff, band 15, 0.20 V | 353.8, 404.0, 405.9, 406.0, 406.0 | +0.13 % |
+**Cause.** The start holds the ring's six nodes through the operating point at a snapshot of the
+running cycle, scaled to 0.7 `vdd`, and leaves `vring` to the operating point, which puts it 28..35 mV
+above its running level (tt: 475.5 mV against 440.1 mV). It falls on `Cdec` with a time constant of
+0.22..0.35 ns, while the ring runs fast. The running level depends on the corner, `vctrl`, `pbias` and
+hold, and by under 0.1 mV on the band (tt, 0.20 V: 440.1 mV at bands 0, 8 and 15). A slower second
+settling remains: the bank's off units start with their switch nodes level with their ring nodes and
+are pumped down over some 30 ns (`doc/notes/loop-run-b-bank-drift.md`), which speeds the ring up by
+0.14 % at ss (125 °C) and by under 0.04 % at tt and ff.
 
-**Cause.** Two settlings after the start. The ring's supply node `vring` starts at the operating
-point's level and falls to its running level within about four periods (tt, band 5, 0.20 V: 0.461
-to 0.440 V). The bank's off units start with no charge (`start_levels`) and pump down over the first
-periods and then over some 30 ns (doc/notes/loop-run-b-bank-drift.md), which is why band 0, with 15
-off units, settles slowest. The loop's free passes show the same offset: at tt the core's ring ran
-1.15 % slower than the fit at the same vctrl.
+**Fix.** Each ring run starts `vring` at its running level, with the snapshot and the bank's off
+units scaled to it (`start_levels(..., vring=)`). The level comes from the runs already settled on
+the same bench (same bias point, hold and supply, interpolated in `vctrl`); the first run of a bench
+starts from the operating point as before. Every run prints its five timed rises and `vring`'s mean
+over each timed period. A point whose four periods spread by more than 0.08 % of their mean
+(`SETTLED`) is run again from the level its run measured (the last mean, carried on along the
+geometric tail of the last three), up to three runs; one still spread then fails the bench. From the
+operating point the spread is 2.3..8.5 %; from the running level 0.01..0.06 %. The `model` bench's
+temperature runs go through the same `ring_pairs`. `benches/vco_ends.sp` cannot know the level of
+its corner, so it times four periods from 2.5 ns on and prints no figure where they spread by more
+than 0.08 %. The ISF free run starts at the level its bench's fit measured. The tables were made again
+(`make tables`' commands, commit ba20b3e).
 
-**Effect.** The band table reads the fast bands fast, most at the window's bottom, so the tuning
-range, the overlap and Kv of the fast bands are read too: at ss, band 0's Kv over the window is read
-about 10 % low, and the pump table (DR-18), which takes Kv from the same runs, sets its code for those
-bands about 10 % high. The rows keep their margins on the figures as read (range_high 5.88 GHz at ss
-against 5.0, overlap 55.8 % against 20), but the loop gain of the fast bands is then above the
-model's by up to a tenth. With the settled ring and its tables (attempt 1 below) the model's bandwidth
-stayed within its rows: 6.11..10.14, 6.24..10.67 and 5.97..10.25 MHz at tt, ss and ff.
+**Check.** One point a corner, band 0 at 0.20 V, run for 60 ns from the operating point's start and
+timed over its last eight periods, against the new band table (`make ring-check`, that is
+`python3 model/ringcheck.py --corner C --table build/tables/vco-C/vco_table.csv --dir build/ringcheck-C`,
+on commit 7670122 with the tables of ba20b3e, 2026-12-23):
 
-**Not mended yet.** The ring runs need a start at the settled supply and bank levels, or more
-periods let go (five leave under 0.3 % at ss, band 0), and then the tables are made again
-(`make tables`), with the loop and model rows signed again. Listed in signoff/pending.
+| Corner | Table (GHz) | 60 ns run, last 8 periods (GHz) | Table against it | Periods 2 to 5 of the same run (old timing) |
+|---|---:|---:|---:|---:|
+| tt | 6.03256 | 6.03290 | -0.006 % | 6.22906 (+3.25 %) |
+| ss | 4.68927 | 4.69821 | -0.190 % | 4.83216 (+2.85 %) |
+| ff | 8.09850 | 8.09547 | +0.037 % | 8.35165 (+3.16 %) |
 
-**Attempt 1, not kept on main.** Every ring run let four periods go and timed the fifth (the same run
-length), `benches/vco_ends.sp` alike, and the pump table, end stops, `fb_clk` (974.0 ps) and the logic
-bench's tt parameters were made again by `make tables`' commands (branch `ring-settling-fix`, commit
-2ef6ab5). The band table moved by -0.1 to -2.8 % (most at band 0, 0.20 V), Kv/f became 0.70..1.10 /V
-over corners and window edges, and at ss the search then keeps band 0 for 5 GHz (lock at 0.260 V, where
-it kept band 1 at 0.350 V), with pump code 23. In the clean-clone CI run of b79791a (2026-12-23, 8
-cores) the loop bench at ss stopped on run A's settling check: the phase error moved -2.20 ps over the
-12 edges before the step (0.5 allowed). The cause was not looked into in the time left; main keeps the
-old ring runs and tables.
+At ss the difference is the bank's drift (the same run read 4.69177 GHz at 3 ns, 4.69661 at 20 ns and
+4.69822 at 59 ns); it sits just inside the 0.2 % that the check allows. Starting the off units at
+their settled offsets, as the loop bench's run B does (`bank_offsets`), would take three 3 ns runs on
+every bench that times the ring, and was not done.
+
+**Cost.** Side by side on the same machine at tt (`python3 model/measure.py vco`), the `vco` bench's
+ring runs took 284 s of wall time against 259 s before (the whole bench 372 s of user time against
+352 s): band 0 and the top are run twice, once from the operating point and once from the level,
+and every later band once. The runs of the tables took 290 / 268 / 370 s of ring runs at tt / ss /
+ff; at ff five of the sixteen bands stopped short at 4 ps on node `xvco.pbf` and ran again at 2 ps.
+`vco_ends` at ss took 55 s of user time against 40 s, its fastest band's run now 5 ns long.
