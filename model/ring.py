@@ -77,7 +77,8 @@ CYCLES = 4         # periods timed a point: a noiseless run needs no averaging
 # Started off its running level, vring settles on Cdec with tau 0.22..0.35 ns, and 1 mV of it is
 # about 0.1 % of the fastest bands' period (doc/notes/vco-ring-settling.md).
 SETTLED = 8e-4
-STARTS = 3         # runs of a point, each started at the running vring the last one measured
+STARTS = 3         # runs of a point: from the level known, from the level measured, then LATE
+LATE = 2.5e-9      # the last run lets this much go before it times (s): a slower state than vring's settles
 STEPS = (4e-12, 2e-12, 1e-12)  # largest steps: 4 ps (50 a period at 5 GHz), the ladder behind it
 
 
@@ -111,15 +112,16 @@ def ring_start(code, vdd, prefix="", vring=None):
     return ic_lines(start_levels(code, vdd, prefix, vring=vring))
 
 
-def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0, starts=None, extra=""):
+def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0, starts=None, extra="", late=0.0):
     """One ngspice run that measures the ring at each (band code, vctrl) of pairs, in turn; every pair
     has the same code (the start's .ic depends on it).
 
     Each transient starts inside the cycle (ring_start), with vring at starts[k] where given (the
-    snapshot scaled to it), lets SKIP periods go and times CYCLES periods of the differential output,
-    printing each timed rise and vring's mean over each timed period. Its length comes from a low
-    guess of the frequency (SKIP + CYCLES + 1.5 periods of it) and its largest step is `largest`, at
-    most a fiftieth of the guessed period. extra goes ahead of the circuit (a .temp line)."""
+    snapshot scaled to it), lets SKIP periods go (or, with `late`, that many seconds) and times CYCLES
+    periods of the differential output, printing each timed rise and vring's mean over each timed
+    period. Its length comes from a low guess of the frequency (SKIP + CYCLES + 1.5 periods of it, after
+    `late`) and its largest step is `largest`, at most a fiftieth of the guessed period. extra goes
+    ahead of the circuit (a .temp line)."""
     code = pairs[0][0]
     if any(c != code for c, _ in pairs):
         raise Failed("ring_deck: one run holds one band code")
@@ -138,14 +140,16 @@ def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0, starts=None, e
                             stage=outstage.ring_load())
     control = [".control", "set noaskquit"]
     for k, ((_, v), guess) in enumerate(zip(pairs, guesses)):
-        stop = (SKIP + CYCLES + 1.5) / guess
+        stop = late + (SKIP + CYCLES + 1.5) / guess
         step = min(largest, 1.0 / (50 * guess))
+        timing = [f"rise={1 + SKIP + j}" for j in range(CYCLES + 1)] if not late else \
+            [f"rise={1 + j} td={late:.4e}" for j in range(CYCLES + 1)]
         if k and all(held) and starts[k] != starts[k - 1]:
             control += [f"alterparam vring_start={starts[k]:.5f}", "reset"]
         control += [f"alter vvc dc={v:.6g}",
                     f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
                     "let vd = v(outp) - v(outn)"]
-        control += [f"meas tran t{k}_{j} when vd=0 rise={1 + SKIP + j}" for j in range(CYCLES + 1)]
+        control += [f"meas tran t{k}_{j} when vd=0 {when}" for j, when in enumerate(timing)]
         control += [f"meas tran vr{k}_{j} avg v(xvco.vring) from=$&t{k}_{j} to=$&t{k}_{j + 1}" for j in range(CYCLES)]
         control += [f"let f{k} = {CYCLES}/(t{k}_{CYCLES}-t{k}_0)",
                     f"print f{k} " + " ".join(f"t{k}_{j}" for j in range(CYCLES + 1)) + " " + " ".join(f"vr{k}_{j}" for j in range(CYCLES)),
@@ -193,14 +197,14 @@ def level_guess(runner, key, v):
     return x0 + (x1 - x0) * (v - v0) / (v1 - v0)
 
 
-def timed_runs(runner, group, low, starts, tag, cells, vpb, hold, extra):
+def timed_runs(runner, group, low, starts, tag, cells, vpb, hold, extra, late=0.0):
     """[(f, periods, vring means)] of one ring run of `group`, down the ladder of STEPS: a run stopped
     short is made again at the next step, one too short for its cycles also twice as long."""
     scale = 1.0
     for attempt, largest in enumerate(STEPS):
         rung = tag if attempt == 0 else f"{tag}_{largest * 1e12:.0f}p"
         try:
-            log = runner.run(rung, ring_deck(group, [g * scale for g in low], runner.vdd, vpb, largest, hold, starts, extra),
+            log = runner.run(rung, ring_deck(group, [g * scale for g in low], runner.vdd, vpb, largest, hold, starts, extra, late),
                              cells=cells)
             names = [f"f{k}" for k in range(len(group))]
             names += [f"t{k}_{j}" for k in range(len(group)) for j in range(CYCLES + 1)]
@@ -225,8 +229,8 @@ def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=Non
     run (timed_runs: the ladder of steps and lengths).
     Each point starts with vring at its running level as the runs already settled on this runner give
     it (level_guess), or from the operating point where none has. A point whose timed periods spread by
-    more than SETTLED is run again from the running level its run measured (next_start), up to STARTS
-    runs; one still unsettled then fails the bench.
+    more than SETTLED is run again from the running level its run measured (next_start), and the last
+    of STARTS runs also lets LATE go before it times; one still unsettled then fails the bench.
     pbias is held at vpb, by default the corner's bias operating point (bias_point); hold is low (in
     lock) or high (the band search: Rpb bypassed, so pbf sits at pbias, without the drop that the
     filter node's leakage makes across Rpb in lock)."""
@@ -249,8 +253,9 @@ def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=Non
         levels = dict(zip(todo, guessed)) if all(x is not None for x in guessed) else dict.fromkeys(todo)
         for attempt in range(STARTS):
             rung = tag if attempt == 0 else f"{tag}_s{attempt}"
+            late = LATE if attempt == STARTS - 1 else 0.0
             runs = timed_runs(runner, [pairs[i] for i in todo], [guesses[i] for i in todo], [levels[i] for i in todo],
-                              rung, cells, vpb, hold, extra)
+                              rung, cells, vpb, hold, extra, late)
             left = []
             for i, (f, periods, means) in zip(todo, runs):
                 spread = settled_spread(periods)
@@ -267,7 +272,7 @@ def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=Non
                 raise Failed(f"ring run {rung}: the timed periods still spread by {100 * worst:.3f} % "
                              f"({100 * SETTLED:.2f} % allowed) after {STARTS} starts")
             print(f"ring run {rung}: {len(left)} point(s) not settled (periods spread by up to {100 * worst:.3f} %); "
-                  f"again from the running vring measured")
+                  f"again from the running vring measured" + (f", timed after {LATE * 1e9:g} ns" if attempt == STARTS - 2 else ""))
             todo = [i for i, _ in left]
         start = end
     return np.array(found)

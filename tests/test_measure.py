@@ -173,6 +173,9 @@ def test_ring_deck_starts_vring_where_given():
     assert ".param vring_start=0.44000" in deck and "v(xvco.vring)={1.0000*vring_start}" in deck
     assert "v(xvco.r1p)={1.0000*vring_start}" in deck and "v(xvco.xk1a.x14)={1.0000*vring_start}" in deck
     assert deck.index("alterparam vring_start=0.47000") < deck.index("reset") < deck.index("alter vvc dc=0.45")
+    late = ring.ring_deck([(13, 0.2)], [5e9], 0.7, 0.36, starts=[0.44], late=2.5e-9)
+    assert "rise=1 td=2.5000e-09" in late and "rise=5 td=2.5000e-09" in late
+    assert float(re.search(r"tran \S+ (\S+)", late).group(1)) == pytest.approx(2.5e-9 + 6.5 / 5e9)
     assert "avg v(xvco.vring) from=$&t1_3 to=$&t1_4" in deck and "quit" in deck
     with pytest.raises(spice.Failed):
         ring.ring_deck([(2, 0.3), (2, 0.4)], [5e9, 5e9], 0.7, 0.36, starts=[0.44, None])
@@ -221,11 +224,23 @@ class DriftingRunner(FakeRingRunner):
                          + [f"vr0_{j} = 0.44" for j in range(ring.CYCLES)])
 
 
+class LateRunner(DriftingRunner):
+    """A ring that drifts whatever its start, and has settled after ring.LATE."""
+
+    def run(self, name, deck, cells=None):
+        self.drift = 0.0 if "td=" in deck else 2e-3
+        return super().run(name, deck, cells)
+
+
 def test_ring_pairs_refuses_a_ring_that_does_not_settle():
     fake = DriftingRunner({})
     with pytest.raises(spice.Failed, match="spread"):
         ring.ring_pairs(fake, [(0, 0.2)], "t", guess=4e9)
     assert len(fake.runs) == ring.STARTS
+    assert "td=" in fake.runs[-1][1] and not any("td=" in deck for _, deck in fake.runs[:-1])
+    late = LateRunner({})
+    assert ring.ring_pairs(late, [(0, 0.2)], "t", guess=4e9)[0] == pytest.approx(6e9, rel=1e-9)
+    assert len(late.runs) == ring.STARTS
     fake = DriftingRunner({})
     fake.drift = 0.1 * ring.SETTLED / ring.CYCLES
     assert ring.ring_pairs(fake, [(0, 0.2)], "t", guess=4e9)[0] == pytest.approx(6e9, rel=1e-3)
