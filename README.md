@@ -118,8 +118,8 @@ its figures come from the run that reached its end.
   ring's nodes and the bank's off units set from the ring's own levels, vring at the running level
   that the bench's settled runs measured), let one period go and time four, at a largest step of 4 ps
   with 2 and 1 ps behind it (`doc/notes/loop-ring-start.md`). A point whose four periods spread by
-  more than 0.08 % is run again from the level its run measured, and fails the bench after three
-  runs (`doc/notes/vco-ring-settling.md`). On the
+  more than 0.08 % is run again from the level its run measured, then once more with 2.5 ns let go,
+  and one still spread fails the bench (`doc/notes/vco-ring-settling.md`). On the
   bench's ideal supply nothing past `clkbuf`'s receivers reaches the ring (its frequency moved by under
   1e-5 with the whole output stage in place), so these runs, and every other run that times the ring
   alone (`vcomm`, `vco_ends`, the searches, the `model` bench's ring points and ISF), load `clkbuf`
@@ -245,8 +245,9 @@ CPU-minutes; `doc/datasheet.md`, section 5), `make flicker` (the `model` bench a
 flicker coefficients ten times BSIM-CMG's defaults, about 10 CPU-minutes; `doc/flicker.md`),
 `make datasheet RUN="..."` (the datasheet's tables and plots from the sign-off run in
 `build/signoff/ocaclk7`), `make flow` (the logic's flow alone, about 5 CPU-minutes on one core).
-The last `make tables` ran before the half-rate output; the output stage does not touch the ring,
-bias or pump, and the ring's top in the CI run of def5331 (8.795 / 6.363 / 12.415 GHz at tt / ss / ff) lies within 0.01 % of the figures the tables and `fb_clk`'s period came from.
+The last `make tables` ran on the settled ring runs of DR-40 (commit ba20b3e, 2026-12-23): ring's top
+8.759 / 6.371 / 12.307 GHz at tt / ss / ff, `fb_clk` 975.0 ps. `make ring-check` times band 0 at 0.20 V
+for 60 ns against those tables (`doc/notes/vco-ring-settling.md`).
 
 ## Run times
 

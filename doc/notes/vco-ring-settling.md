@@ -24,8 +24,11 @@ the same bench (same bias point, hold and supply, interpolated in `vctrl`); the 
 starts from the operating point as before. Every run prints its five timed rises and `vring`'s mean
 over each timed period. A point whose four periods spread by more than 0.08 % of their mean
 (`SETTLED`) is run again from the level its run measured (the last mean, carried on along the
-geometric tail of the last three), up to three runs; one still spread then fails the bench. From the
-operating point the spread is 2.3..8.5 %; from the running level 0.01..0.06 %. The `model` bench's
+geometric tail of the last three); a third run lets 2.5 ns go before it times, and a point still
+spread then fails the bench. From the operating point the spread is 2.3..8.5 %; from the running
+level 0.01..0.06 %. The third run is for a state slower than `vring`'s: at ss, `vcomm`'s seed 6
+(fastest band, 0.45 V) started at its measured level still spread its periods by 0.13 %
+(171.755..171.974 ps). No point of the tables took a third run. The `model` bench's
 temperature runs go through the same `ring_pairs`. `benches/vco_ends.sp` cannot know the level of
 its corner, so it times four periods from 2.5 ns on and prints no figure where they spread by more
 than 0.08 %. The ISF free run starts at the level its bench's fit measured. The tables were made again
