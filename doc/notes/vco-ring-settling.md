@@ -50,6 +50,18 @@ At ss the difference is the bank's drift (the same run read 4.69177 GHz at 3 ns,
 their settled offsets, as the loop bench's run B does (`bank_offsets`), would take three 3 ns runs on
 every bench that times the ring, and was not done.
 
+**Supply pushing.** `make supply` (`model/supply.py --corners tt ss ff`, branch settle, commit
+41e6c95 with the tables of ba20b3e, 2026-12-23) times the ring at N = 20's lock point with the supply
+10 mV either side. The old runs read its pushing 1.3..1.8 times high:
+
+| Corner | Band, vctrl (V) | Pushing (MHz/V) | Jitter per mV rms, loop closed (ps) | Before (MHz/V, ps) |
+|---|---|---:|---:|---|
+| tt | 4, 0.3366 | 1992 | 3.70 | 3063, 5.63 |
+| ss | 0, 0.2657 | 2577 | 4.53 | 4572, 8.23 |
+| ff | 8, 0.3075 | 1577 | 3.19 | 2113, 4.30 |
+
+The datasheet's section on supply noise still gives the figures before.
+
 **Cost.** Side by side on the same machine at tt (`python3 model/measure.py vco`), the `vco` bench's
 ring runs took 284 s of wall time against 259 s before (the whole bench 372 s of user time against
 352 s): band 0 and the top are run twice, once from the operating point and once from the level,
