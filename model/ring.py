@@ -154,7 +154,6 @@ def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0, starts=None, e
         control += [f"let f{k} = {CYCLES}/(t{k}_{CYCLES}-t{k}_0)",
                     f"print f{k} " + " ".join(f"t{k}_{j}" for j in range(CYCLES + 1)) + " " + " ".join(f"vr{k}_{j}" for j in range(CYCLES)),
                     "destroy all"]
-    # ngspice -b runs a reset circuit's last analysis again after the control section, so it quits here
     control += ["quit", ".endc"]
     return (extra + "\n" if extra else "") + body + "\n".join(control)
 
