@@ -11,8 +11,11 @@ its figures come from the run that reached its end.
 - **`vco`** (every corner): every band at four points of the window 0.20..0.45 V (a cubic a band),
   Kv/f at both edges, the ring's top and, against it, the first `div23` and `div2`, both clocked
   through the output stage from ideal edges into `clkbuf`. Ring runs start inside the cycle (the
-  ring's nodes and the bank's off units set from the ring's own levels), let one period go and time
-  four, at a largest step of 4 ps with 2 and 1 ps behind it (`doc/notes/loop-ring-start.md`). On the
+  ring's nodes and the bank's off units set from the ring's own levels, vring at the running level
+  that the bench's settled runs measured), let one period go and time four, at a largest step of 4 ps
+  with 2 and 1 ps behind it (`doc/notes/loop-ring-start.md`). A point whose four periods spread by
+  more than 0.08 % is run again from the level its run measured, then once more with 2.5 ns let go,
+  and one still spread fails the bench (`doc/notes/vco-ring-settling.md`). On the
   bench's ideal supply nothing past `clkbuf`'s receivers reaches the ring (its frequency moved by under
   1e-5 with the whole output stage in place), so these runs, and every other run that times the ring
   alone (`vcomm`, `vco_ends`, the searches, the `model` bench's ring points and ISF), load `clkbuf`
@@ -23,7 +26,8 @@ its figures come from the run that reached its end.
   of the bias, ring and buffer), each seed's own bias operating point, then the range end that the
   corner's row judges: the fastest band at the window's top at ss, the slowest at its bottom at ff.
 - **`vco_ends`** (ss, ff at -40 and 125 °C): a two-point deck for the range ends at both ends of
-  temperature (DR-20).
+  temperature (DR-20), each timed over four periods from 2.5 ns on, when vring has settled from its
+  operating point.
 - **`startup`** (every corner): bias, pump in hold, filter and ring from `bias_en` with `hold` high;
   the ring's frequency at the first search window (288 ns) against its final one (DR-15).
 - **`loop`** (every corner), the specification's two runs (DR-11), each figure naming its run. The
@@ -100,6 +104,7 @@ lock test must read 0 (DR-17). Crossings of the specification's ranges, run outs
 | Target | What it runs | CPU time | Results in |
 |---|---|---:|---|
 | `make tables` | the `vco` and `model` benches at tt, ss and ff, then `model/icp_table.py`: the pump table and end stops (`rtl/ocaclk7_tables.svh`), the logic bench's tt parameters and `fb_clk`'s period in `flow/constraints.sdc`; after any change to the ring, bias or pump | about 35 min | the generated files |
+| `make ring-check` | band 0 at 0.20 V timed over 60 ns at tt, ss and ff against the `vco` bench's table | about 5 min | `doc/notes/vco-ring-settling.md` |
 | `make supply` | the ring's pushing at 5 GHz and the jitter per mV rms of white supply noise through the loop at tt, ss and ff (`model/supply.py`) | about 3 min | `doc/datasheet.md`, section 5 |
 | `make flicker` | the `model` bench at ss and tt with the flicker coefficients ten times BSIM-CMG's defaults | about 10 min | `doc/flicker.md` |
 | `make wire2` | the whole sign-off with every wire load doubled | about 110 min | `doc/wire-loads.md` |
@@ -107,3 +112,6 @@ lock test must read 0 (DR-17). Crossings of the specification's ranges, run outs
 | `make datasheet RUN="..."` | the datasheet's tables and plots from the sign-off run in `build/signoff/ocaclk7` | seconds | `doc/datasheet.md`, `doc/*.png` |
 | `make flow` | the logic's flow alone, on one core | about 5 min | `build/sim-flow` |
 | `make case-NAME CORNER=X` | a deck of `tests/cases/` after the corner's header | seconds to 10 min | the note that names the case |
+
+The last `make tables` ran on the settled ring runs (commit ba20b3e, 2026-12-23): the ring's top
+8.759 / 6.371 / 12.307 GHz at tt / ss / ff, `fb_clk` 975.0 ps.
