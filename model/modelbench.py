@@ -439,7 +439,7 @@ def model_bench(runner):
     emit("pm_min_deg", pm_min, f"N = {least['n']}, {least['rc']}")
 
     # the bandwidth under mismatch and hold's level over the same seeds' operating points (DR-16, DR-19)
-    sigma = mismatch_rows(runner, table, bands, locks, icp, r, c1, c2)
+    sigma = mismatch_rows(runner, table, bands, locks, icp, r, c1, c2, bias_nodes(first["nodes"]))
 
     # the fine window (DR-19, DR-6)
     raw = min(window_margin(locks[n][0], 0.0) for n in N_RANGE)
@@ -621,14 +621,22 @@ def cold_starts(runner, params, missing):
     return rnmrun.cold_start(params, runner.dir / "rnm", N_RANGE)
 
 
-def mismatch_rows(runner, table, bands, locks, icp, r, c1, c2):
+def bias_nodes(nodes):
+    """The bias's own nodes of a pump deck's operating point ({node: V}), to start another deck's."""
+    found = {node: volts for node, volts in nodes.items() if node.startswith("xbias.") or node in ("pbias", "nbias")}
+    if not any(node.startswith("xbias.") for node in found):
+        raise Failed("the pump's operating point holds no bias nodes to start from")
+    return found
+
+
+def mismatch_rows(runner, table, bands, locks, icp, r, c1, c2, bias_start):
     """bw_mm_min_mhz, bw_mm_max_mhz (DR-16): the bandwidth at N = 12 and 20 over the fixed seeds, from each
     seed's pump Icp at both N's codes and lock points and its ring Kv/f (leg current and its slope in
     vctrl at each lock point): a DC sweep of the ring and one operating point of the pumps and hold's
     pump a seed, that one started from the matched netlist's. The ring's DC current does not depend on the band (the bank's switches carry none), so one
     sweep at N = 20's band holds both N's points. Returns the 1-sigma spread of hold's level over the
     same seeds (V), from the same decks. icp is the matched pump's {n: (i_up, i_dn)} (unused here: each
-    seed has its own)."""
+    seed has its own); bias_start holds the bias's nodes ({node: V}) the matched deck starts from."""
     ends = (12, 20)
     dv = 0.01
     volts = [locks[n][0] + side * dv for n in ends for side in (-1, 1)]
@@ -638,8 +646,10 @@ def mismatch_rows(runner, table, bands, locks, icp, r, c1, c2):
     # the DC current's d ln I / dv
     matched = operating_points(runner, [], ring=ring, name="ring_dc_nom")
     current = ring_currents(matched["ring"], volts)
-    # the matched pumps and hold's pump: the operating point every seed's starts from
-    start = operating_points(runner, pumps, hold_code=HOLD_CODE, name="cp_dc_nom", dump=True)["nodes"]
+    # the matched pumps and hold's pump: the operating point every seed's starts from. It starts from the
+    # bias's nodes alone, because at ff without them the solver lost xbias.ng after gmin and source
+    # stepping, and with the pumps' nodes as well it still did
+    start = operating_points(runner, pumps, hold_code=HOLD_CODE, name="cp_dc_nom", dump=True, nodeset=bias_start)["nodes"]
     exponent = locks[20][1] / (20 * FREF) / kvf_from_currents(1.0, volts[2:], current[2:])
     emit("ring_f_current_exponent", exponent, "d ln f / d ln I of the matched ring at N = 20's lock point")
     figures, holds = [], []

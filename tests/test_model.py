@@ -574,6 +574,13 @@ def test_ring_currents_between_sweep_points():
         modelbench.ring_currents((v, current), [0.25, 0.30])   # outside the sweep
 
 
+def test_bias_nodes_keeps_the_bias_alone_and_fails_without_it():
+    nodes = {"xbias.ng": 0.41, "pbias": 0.36, "nbias": 0.28, "xu0.a": 0.31, "vh": 0.33}
+    assert modelbench.bias_nodes(nodes) == {"xbias.ng": 0.41, "pbias": 0.36, "nbias": 0.28}
+    with pytest.raises(spice.Failed):
+        modelbench.bias_nodes({"xu0.a": 0.31, "pbias": 0.36})
+
+
 def test_dc_deck_starts_from_a_nodeset_or_from_ngspices_plain_start():
     plain = modelbench.dc_deck([(17, 0.288)], hold_code=22, dump=True)
     assert "noopiter" not in plain and ".nodeset" not in plain and "print all" in plain
