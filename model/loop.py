@@ -13,8 +13,26 @@ delay. The open-loop gain is
     G(s) = (Icp/2pi) Z(s) (2 pi Kv / s) (1/N) exp(-s Tref/2),
 
 and above the zero its crossover is Icp R Kv / (2 pi N) = Icp R (Kv/f) fref / (2 pi) at f = N fref:
-for a given Kv/f it has no N in it (DR-18). The step response (step_errors) is the sampled loop itself, period by period: the pump's
-charge Icp e_k at each reference edge, the filter and ring between edges solved exactly.
+for a given Kv/f it has no N in it (DR-18). The bandwidth and phase margin are read from G.
+
+The step response (step_errors) and the noise transfers (sampled_*) are the sampled loop itself:
+the pump's charge Icp e_k at each reference edge, the filter and ring between edges solved exactly
+(x' = A x, x = (v1, v2, d)). Seen at the edges the loop gain is
+
+    G*(z) = -out (z I - Phi)^-1 Phi kick,   Phi = exp(A Tref),   z = exp(s Tref),
+
+and the train of charges, as its mean current, reaches the divided edge through
+
+    Gc(s) = -fref out (s I - A)^-1 kick,
+
+which is G(s) without its delay. A source that moves the ring's phase by phi_n(s) leaves the edges
+with an error phi_n / (1 + G*), which the charges take back through Gc, so the output carries
+
+    ring:       1 - Gc / (1 + G*)          reference:  N Gc / (1 + G*)
+
+(the transistor core under a supply tone follows these, not G's half-period delay, which puts too
+much peaking near 20 MHz). These are the transfers' baseband parts: what a source holds within the
+band of a multiple of fref folds back through Gc / (1 + G*) and is left out.
 
 A loop is a Loop(icp, r, c1, c2, kv, n, fref); every function raises Failed on a value that is not
 a finite positive number.
@@ -76,7 +94,7 @@ def closed_loop(p, f):
     return g / (1 + g)
 
 
-# ---- Transfers to the output phase (rad of the output), for the noise budget ------------------------
+# ---- The continuous loop's transfers to the output phase (rad of the output) -----------------------
 
 def reference_to_output(p, f):
     """Reference, PFD and divider phase (rad at the reference) to output phase: N G / (1 + G), low-pass."""
@@ -109,9 +127,14 @@ def resistor_to_output(p, f):
     """The filter resistor's noise voltage (V, in series with R) to output phase (rad): it reaches vctrl
     through C2 against C1, C1 / (C1 + C2) / (1 + s R Cs), then the tuning port. Above the crossover
     this is 2kTR (Kv/f_offset)^2 of the specification's relation."""
+    return resistor_share(p, f) * tune_to_output(p, f)
+
+
+def resistor_share(p, f):
+    """vctrl over the resistor's series voltage: C1 / (C1 + C2) / (1 + s R Cs)."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
     cs = p.c1 * p.c2 / (p.c1 + p.c2)
-    return p.c1 / (p.c1 + p.c2) / (1 + s * p.r * cs) * tune_to_output(p, f)
+    return p.c1 / (p.c1 + p.c2) / (1 + s * p.r * cs)
 
 
 # ---- Figures -------------------------------------------------------------------------------------
@@ -149,18 +172,24 @@ def figures(p):
     return {"bw_hz": bandwidth(p), "pm_deg": pm, "fc_hz": fc}
 
 
-# ---- The sampled loop: the response to a reference phase step at the reference edges ---------------
+# ---- The sampled loop ---------------------------------------------------------------------------
 
-def sampled_matrices(p):
-    """The loop's state from one reference edge to the next, x = (v1, v2, d): v1 on C1, v2 = vctrl
-    on C2 (deviations from the lock point, V), d the divided edge's time shift (s, later is positive).
+def state_matrices(p):
+    """(A, kick, out) of the loop between reference edges, x = (v1, v2, d): v1 on C1, v2 = vctrl on C2
+    (deviations from the lock point, V), d the divided edge's time shift (s, later is positive).
     Between edges: C1 v1' = (v2 - v1)/R, C2 v2' = (v1 - v2)/R, d' = -Kv v2 / (N fref) (the ring runs
     Kv v2 faster, so its N-th edge comes earlier). At an edge the pump's charge Icp e lands on C2
-    (e = fb minus ref, s; a late fb gives up current). Returns (A over one period, kick vector)."""
+    (e = fb minus ref, s; a late fb gives up current), x += kick e; d = out x."""
     a = np.array([[-1 / (p.r * p.c1), 1 / (p.r * p.c1), 0.0],
                   [1 / (p.r * p.c2), -1 / (p.r * p.c2), 0.0],
                   [0.0, -p.kv / (p.n * p.fref), 0.0]])
-    return expm(a / p.fref), np.array([0.0, p.icp / p.c2, 0.0])
+    return a, np.array([0.0, p.icp / p.c2, 0.0]), np.array([0.0, 0.0, 1.0])
+
+
+def sampled_matrices(p):
+    """(Phi, kick): the state over one reference period, exp(A Tref), and the kick of one edge."""
+    a, kick, _ = state_matrices(p)
+    return expm(a / p.fref), kick
 
 
 def step_errors(p, step_s, n_edges):
@@ -189,6 +218,69 @@ def step_agreement_pct(p, step_s, measured_errors):
         raise Failed("no measured step errors to compare with")
     model = step_errors(p, step_s, len(measured))
     return float(100.0 * np.max(np.abs(measured - model)) / abs(step_s))
+
+
+# transfers to the output phase, for the noise budget
+
+def offsets(f, fref):
+    """f as a flat array; Failed unless every offset is finite and between 0 and fref/2, where the
+    sampled transfers are read."""
+    flat = np.asarray(f, dtype=float).reshape(-1) if np.ndim(f) <= 1 else None
+    if flat is None or len(flat) == 0 or not np.all(np.isfinite(flat)) or np.any(flat <= 0) or np.any(flat >= fref / 2):
+        raise Failed(f"the sampled loop's transfers need offsets between 0 and fref/2 = {fref / 2e6:g} MHz, not {f!r}")
+    return flat
+
+
+def resolvent(m, kick, out, x):
+    """out (x I - m)^-1 kick at every x."""
+    eye = np.eye(len(kick))
+    columns = np.linalg.solve(x[:, None, None] * eye - m, np.broadcast_to(kick[:, None], (len(x), len(kick), 1)))
+    return columns[:, :, 0] @ out
+
+
+def sampled_open_loop(p, f):
+    """G*(z) at z = exp(j 2 pi f / fref): the loop seen at the reference edges."""
+    period, kick = sampled_matrices(p)
+    _, _, out = state_matrices(p)
+    return -resolvent(period, period @ kick, out, np.exp(2j * np.pi * offsets(f, p.fref) / p.fref)).reshape(np.shape(f))
+
+
+def pump_train(p, f):
+    """Gc(j 2 pi f): the pump's charges, one an edge, as their mean current into the filter and ring."""
+    a, kick, out = state_matrices(p)
+    return -p.fref * resolvent(a, kick, out, 2j * np.pi * offsets(f, p.fref)).reshape(np.shape(f))
+
+
+def sampled_ring_to_output(p, f):
+    """The ring's own phase (rad) to output phase: 1 - Gc / (1 + G*), high-pass."""
+    return 1 - pump_train(p, f) / (1 + sampled_open_loop(p, f))
+
+
+def sampled_fm_to_output(p, f):
+    """A frequency modulation of the ring (Hz) to output phase (rad): (2 pi / s) (1 - Gc / (1 + G*))."""
+    s = 2j * np.pi * offsets(f, p.fref).reshape(np.shape(f))
+    return (2 * np.pi / s) * sampled_ring_to_output(p, f)
+
+
+def sampled_tune_to_output(p, f):
+    """A voltage at vctrl (V) to output phase (rad): Kv (2 pi / s) (1 - Gc / (1 + G*))."""
+    return p.kv * sampled_fm_to_output(p, f)
+
+
+def sampled_resistor_to_output(p, f):
+    """The filter resistor's noise voltage (V) to output phase (rad), through C2 against C1 to vctrl."""
+    return resistor_share(p, f) * sampled_tune_to_output(p, f)
+
+
+def sampled_reference_to_output(p, f):
+    """Reference, PFD and divider phase (rad at the reference) to output phase: N Gc / (1 + G*)."""
+    return p.n * pump_train(p, f) / (1 + sampled_open_loop(p, f))
+
+
+def sampled_pump_to_output(p, f):
+    """The pump's noise current (A, at vctrl, while both halves are on at an edge) to output phase
+    (rad): (2 pi N / Icp) Gc / (1 + G*), as the reference's phase error would."""
+    return (2 * np.pi / p.icp) * sampled_reference_to_output(p, f)
 
 
 if __name__ == "__main__":

@@ -29,20 +29,23 @@ Sources, each as its single-sideband phase noise L(f) at the output (rad^2/Hz / 
   held at phase x of the cycle (S_w its white part, at 1 GHz), summed over the six ring nodes (each
   sees the same ISF a sixth of a period on). The ring's supply node vring sees the two legs' noise
   and the stages' supply current: a current into vring is a frequency modulation, dw/dI = 2 pi Kv /
-  (dI_fine/dvctrl). L = S_dphi / (2 (2 pi f)^2), shaped by the loop's 1/(1+G). The 1/f^3 corner is
-  where S_dphi reaches twice its value at 100 MHz. The kit's model cards set no flicker coefficients,
-  so the ring's flicker (its 1/f^3 part and corner) rests on BSIM-CMG's defaults.
+  (dI_fine/dvctrl). L = S_dphi / (2 (2 pi f)^2), shaped by the sampled loop's 1 - Gc/(1+G*). The
+  1/f^3 corner is where S_dphi reaches twice its value at 100 MHz. The kit's model cards set no
+  flicker coefficients, so the ring's flicker (its 1/f^3 part and corner) rests on BSIM-CMG's defaults.
   Gamma(x) = g(x) q_max, q_max = C_node V_swing (C_node from an AC solve at the same held points).
 - Rpb, the bias filter's own resistor: 4kTR in series with pbias, into vring through Cpb and the
   fixed leg (the AC transfer from pbias), taken out of vring's .noise and printed as a line of its own.
 - filter resistor: 4kTR through the loop's transfer; free-running, L = 2kTR (Kv/f)^2.
 - pump: its noise current into vctrl with both halves on (.noise), times the share of the reference
-  period both are on in lock, through (2 pi N / Icp) G/(1+G).
+  period both are on in lock, through (2 pi N / Icp) Gc/(1+G*).
 - reference (-150 dBc/Hz floor), PFD and divider (-160 dBc/Hz each at 250 MHz): assumed floors,
-  not simulated, through N G/(1+G).
+  not simulated, through N Gc/(1+G*).
 - bias (DR-8): the bias cell's noise voltage at pbias (.noise of bias and ring) into vring's current
   through Rpb-Cpb and the fixed leg's gain (an AC solve), as a frequency modulation through the loop.
 Jitter: sigma_t = sqrt(2 int L df) / (2 pi f0) from 100 kHz to 100 MHz.
+Every source is folded through the sampled loop (loop.sampled_*: G* the loop seen at the reference
+edges, Gc the pump's charges as their mean current), whose peaking near 20 MHz the transistor core
+follows; G's half-period delay peaks more.
 FoM of the ring: -L(f) + 20 log(f0/f) - 10 log(P/1 mW) of its 1/f^2 part; of the PLL:
 10 log((sigma_t/1 s)^2 P/1 mW).
 """
@@ -545,23 +548,23 @@ def jitter_budget(runner, loop_params):
     ring_free = on_grid(ring["f"], ring["s_dphi"]) / (2 * w ** 2)
     reset = float(params.get("pfd_reset_s", PFD_RESET_S))
     duty = reset * p.fref
-    ref_band = 2 * np.abs(loop_model.reference_to_output(p, f)) ** 2  # S_phi out per unit L at the reference
+    ref_band = 2 * np.abs(loop_model.sampled_reference_to_output(p, f)) ** 2  # S_phi out per unit L at the reference
     sources = {
-        "ring": ring_free * np.abs(loop_model.ring_to_output(p, f)) ** 2,
-        "resistor": 2 * K_BOLTZMANN * (temp + 273.15) * p.r * np.abs(loop_model.resistor_to_output(p, f)) ** 2,
-        "pump": 0.5 * on_grid(fp, ip ** 2) * duty * np.abs(loop_model.pump_to_output(p, f)) ** 2,
+        "ring": ring_free * np.abs(loop_model.sampled_ring_to_output(p, f)) ** 2,
+        "resistor": 2 * K_BOLTZMANN * (temp + 273.15) * p.r * np.abs(loop_model.sampled_resistor_to_output(p, f)) ** 2,
+        "pump": 0.5 * on_grid(fp, ip ** 2) * duty * np.abs(loop_model.sampled_pump_to_output(p, f)) ** 2,
         "reference": 0.5 * ref_band * 10 ** (REF_FLOOR_DBC / 10),
         "pfd": 0.5 * ref_band * 10 ** (PFD_FLOOR_DBC / 10),
         "divider": 0.5 * ref_band * 10 ** (DIV_FLOOR_DBC / 10),
-        "rpb": on_grid(ring["f"], ring["s_rpb_phi"]) / (2 * w ** 2) * np.abs(loop_model.ring_to_output(p, f)) ** 2,
+        "rpb": on_grid(ring["f"], ring["s_rpb_phi"]) / (2 * w ** 2) * np.abs(loop_model.sampled_ring_to_output(p, f)) ** 2,
         "bias": 0.5 * (ring["dw_di"] / (2 * math.pi)) ** 2 * on_grid(fb, vb ** 2) * on_grid(fz, yz ** 2)
-        * np.abs(loop_model.fm_to_output(p, f)) ** 2,
+        * np.abs(loop_model.sampled_fm_to_output(p, f)) ** 2,
     }
     total = sum(sources.values())
     jit = {name: jitter_s(f, l) for name, l in sources.items()}
     # the ring's flicker: its S_dphi above the 1/f^2 floor, through the same loop
     excess = np.maximum(ring["s_dphi"] - ring["floor"], 0.0)
-    flicker = on_grid(ring["f"], excess) / (2 * w ** 2) * np.abs(loop_model.ring_to_output(p, f)) ** 2
+    flicker = on_grid(ring["f"], excess) / (2 * w ** 2) * np.abs(loop_model.sampled_ring_to_output(p, f)) ** 2
     jit_flicker = jitter_s(f, flicker)
     inband = math.sqrt(sum(jit[k] ** 2 for k in ("reference", "pfd", "pump", "divider")))
     sigma = jitter_s(f, total)

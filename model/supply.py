@@ -1,11 +1,11 @@
 """The ring's supply pushing at 5 GHz and the jitter that white supply noise gives through the loop (DR-26).
 
 A supply deviation v moves the ring's frequency by Kp v (Kp, the pushing, in Hz/V), so the ring's
-phase takes 2 pi Kp V(s) / s, and the loop passes it to the output through 1 / (1 + G), its own
-high-pass (loop.fm_to_output). White noise of rms sigma over f1..f2 has the one-sided density
-sigma^2 / (f2 - f1), and
+phase takes 2 pi Kp V(s) / s, and the sampled loop passes it to the output through its own high-pass
+1 - Gc / (1 + G*) (loop.sampled_fm_to_output). White noise of rms sigma over f1..f2 has the one-sided
+density sigma^2 / (f2 - f1), and
 
-    phase variance = integral over f1..f2 of Kp^2 sigma^2 / (f2 - f1) |fm_to_output(f)|^2 df,
+    phase variance = integral over f1..f2 of Kp^2 sigma^2 / (f2 - f1) |sampled_fm_to_output(f)|^2 df,
     jitter = sqrt(phase variance) / (2 pi f0).
 
     python3 model/supply.py [--corners tt ss ff] [--dir build/supply] [--out build/supply/table.md]
@@ -44,7 +44,7 @@ def jitter_s(pushing, p, rms=RMS, band=BAND, f0=F_TARGET, points=4001):
         raise Failed(f"supply jitter: needs 0 < f1 < f2, rms > 0 and f0 > 0, not {values}")
     f = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
     density = rms ** 2 / (band[1] - band[0])
-    phase = pushing ** 2 * density * np.abs(loop.fm_to_output(p, f)) ** 2
+    phase = pushing ** 2 * density * np.abs(loop.sampled_fm_to_output(p, f)) ** 2
     variance = np.trapezoid(phase * f, np.log(f))
     return math.sqrt(variance) / (2 * math.pi * f0)
 
