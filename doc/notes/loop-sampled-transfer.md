@@ -21,6 +21,8 @@ phase margin are still read from G. Far below the reference the two loops agree 
 ring (the alias sum of Gc, a constant near −0.011, lowers the sampled one by about 1 %) and within
 0.3 % for the reference (`tests/test_sampled_loop.py`, which also runs the sampled loop in time
 under a 20 MHz frequency tone and meets the transfer within 1e-4).
+With the settled ss pushing of 2.82 GHz/V, a 10 mV tone at 20 MHz gives 51.1 ps through the
+sampled transfer and 54.8 ps through G on the loop above, against the core's 50.8 ps.
 
 **Result.** `signoff sim signoff/ocaclk7.toml model --corner X` before (commit bad243a) and after
 (commit 2232924), 2026-12-23:
