@@ -441,43 +441,54 @@ Pushing = Δf/ΔV between the two supply ends, schematic (tt process, R and C no
 25 °C: 0.665 − 0.3303, 0.700 − 0.3645, 0.735 − 0.3989 V), so the fixed leg's gate drive moves by 1.3 mV
 over the span. In relative terms the ring moves by about 0.5..0.6 % for
 10 mV of supply at both ends of its range; the loop takes out a supply drift slower than its
-bandwidth. The ring, bias and buffer are unchanged since 4942b5a, so the table stands for today's
-cells; it was not run again. The pushing at 5 GHz at every corner is in the next table.
+bandwidth. The deck then timed the ring from its first periods, inside the start transient of vring
+(DR-40); it now times from 2.5 ns, and this table was not run again. The pushing at 5 GHz at every
+corner, from settled runs, is in the next table.
 
 ### Supply noise at 5 GHz (outside CI)
 
 At each corner the ring is taken to N = 20's lock point as the logic's search finds it (band at
 hold's level, vctrl for 5 GHz) and timed there with the supply 10 mV below and above the corner's
-own, vctrl held. In the noise band the fixed leg's gate rides on vdd through Cpb, so pbias is moved
-with the supply. A supply deviation then moves the ring's frequency by the pushing Kp, and the loop
-passes the ring's phase to the output through its own high-pass 1/(1 + G) (`model/loop.py`, the
-loop at the corner's N = 20 lock point: its Kv, the pump's current at the table's code there, and R
-and C from the netlist). White supply noise of 1 mV rms spread evenly over 100 kHz..100 MHz, a
-one-sided density S_v = (1 mV)² / (100 MHz − 100 kHz), gives
+own, vctrl held. Every ring run starts vring at its running level and is run again from the level it
+measured while its four timed periods still spread by more than 0.08 % (DR-40). In the noise band the
+fixed leg's gate rides on vdd through Cpb, so pbias is moved with the supply. A supply deviation then
+moves the ring's frequency by the pushing Kp, and the sampled loop passes the ring's phase to the
+output through its own high-pass 1 − Gc/(1 + G*) (`model/loop.py`, `sampled_fm_to_output`: G* is the
+loop seen at the reference edges, Gc the pump's charges as their mean current, from the same
+matrices as the step response that meets run A). The loop is the corner's at the N = 20 lock point:
+its Kv, the pump's current at the table's code there, and R and C from the netlist. White supply
+noise of 1 mV rms spread evenly over 100 kHz..100 MHz, a one-sided density
+S_v = (1 mV)² / (100 MHz − 100 kHz), gives
 
-    jitter = sqrt(∫ Kp² S_v |2π/(j2πf) · 1/(1 + G)|² df) / (2π · 5 GHz),  f from 100 kHz to 100 MHz,
+    jitter = sqrt(∫ Kp² S_v |2π/(j2πf) · (1 − Gc/(1 + G*))|² df) / (2π · 5 GHz),  f from 100 kHz to 100 MHz,
 
 and it scales linearly with the noise's rms. Without the loop the same noise would give the last
 column.
 
 | Corner | Band, vctrl | f at vdd − 10 mV; + 10 mV (GHz) | Pushing (MHz/V) | Pushing (%/V) | Kv (GHz/V); Icp (µA); -3 dB (MHz) | **Jitter per mV rms (ps rms)** | Loop open (ps rms) |
 |---|---|---|---|---|---|---|---|
-| tt (0.700 V, 25 °C) | 4, 0.3249 V | 4.9694; 5.0307 | 3063 | 61.3 | 4.923; 18.55; 8.18 | **5.63** | 30.8 |
-| ss (0.665 V, 125 °C) | 1, 0.3503 V | 4.9539; 5.0453 | 4572 | 91.4 | 3.927; 21.67; 9.53 | **8.23** | 46.0 |
-| ff (0.735 V, -40 °C) | 8, 0.3014 V | 4.9789; 5.0212 | 2113 | 42.3 | 5.565; 15.74; 6.44 | **4.30** | 21.3 |
+| tt (0.700 V, 25 °C) | 4, 0.3366 V | 4.9797; 5.0195 | 1992 | 39.8 | 5.070; 17.56; 7.95 | **3.53** | 20.1 |
+| ss (0.665 V, 125 °C) | 0, 0.2657 V | 4.9734; 5.0250 | 2577 | 51.5 | 4.805; 18.85; 10.28 | **4.29** | 25.9 |
+| ff (0.735 V, -40 °C) | 8, 0.3075 V | 4.9832; 5.0147 | 1577 | 31.5 | 5.627; 15.76; 6.52 | **3.05** | 15.9 |
 
 Schematic (ring, buffer, bias and pump on transistors) for the pushing, model for the jitter. Run:
-`make supply` (`model/supply.py --corners tt ss ff`) on the working tree of branch divsupply, cells
-of commit ea851b9, 2026-12-23; 2.7 CPU-minutes for the three corners (the sum of its ngspice runs,
-one thread each). The lock points are those of the CI run of 954818c, whose ring, bias and pump are
-today's, and the -3 dB bandwidths at N = 20 lie within 1 % of its own.
+`make supply` (`model/supply.py --corners tt ss ff`) on commit 82e1e82 of branch sampled46, which
+holds the settled ring runs and the pump table made on them (branch settle, commit ba20b3e),
+2026-12-23; 3.3 CPU-minutes for the three corners. The continuous loop with half a reference period
+of delay peaks more near 20 MHz (at ss 1.237 there, against 1.146) and would give 3.70 / 4.53 / 3.19
+ps from the same pushing. The figures before the ring runs settled (branch divsupply, cells of
+commit ea851b9, through that continuous loop) were 5.63 / 8.23 / 4.30 ps, with the ss pushing read
+at 4572 MHz/V in band 1.
 
-Supply noise adds to the jitter estimate of section 4 in quadrature. Against the 5 ps limit, with
-3.65 / 3.46 / 4.30 ps from the rest of the budget (CI run of 954818c), the supply may carry about 0.61 / 0.44 / 0.59 mV
-rms over the band at tt / ss / ff. The figure counts the ring's pushing alone: the supply's paths
-through the pump, bias, buffer and divider are not included. It holds for noise that is white over
-the band; noise concentrated near the loop's crossover (4..10 MHz) passes with the closed loop's
-peaking and costs more.
+Supply noise adds to the jitter estimate of section 4 in quadrature. The rest of the budget, folded
+through the same sampled loop, is 3.59 ps at tt and 3.58 ps at ss, from
+`signoff sim signoff/ocaclk7.toml model --corner tt|ss` on commit 82e1e82 (2026-12-23). At ff that
+bench stopped at the pumps' DC operating point on the new pump table, so the ff budget is the 4.21 ps
+of commit 2232924, before the merge of the settled ring runs. Against the 5 ps limit the supply may
+then carry about 0.99 / 0.81 / 0.88 mV rms over the band at tt / ss / ff. The figure counts the
+ring's pushing alone: the supply's paths through the pump, bias, buffer and divider are not included.
+It holds for noise that is white over the band; noise concentrated near 20 MHz, where the high-pass
+peaks (1.09 / 1.15 / 1.05 at tt / ss / ff), costs more.
 
 ### Temperature drift (outside CI)
 

@@ -35,3 +35,9 @@ sampled transfer and 54.8 ps through G on the loop above, against the core's 50.
 
 The bandwidth and phase-margin rows, and every other row of the bench, are the same before and after.
 The jitter row binds at ss and the stretch row at tt; at ff no row binds the estimate.
+
+After the merge of the settled ring runs and their pump table (branch settle, commit ba20b3e), on
+commit 82e1e82: the bench gave 3.588 ps at tt and 3.579 ps at ss, every row met, and stopped at ff
+at the pumps' DC operating point (`cp_dc_nom`, node `xbias.ng`), so no row there has a figure. `make
+supply` on the same commit gives 3.53 / 4.29 / 3.05 ps per mV rms at tt / ss / ff (datasheet,
+section 5), where G's delay would give 3.70 / 4.53 / 3.19.
