@@ -33,14 +33,14 @@ At tt and ss the gmin-only start had converged (`cp_dc_nom` 3 and 4 s before, 3 
 figures move in the fifth or sixth digit alone (`bw_mm_max_mhz` 9.11888 -> 9.11968 at tt, 11.1917 ->
 11.1918 at ss).
 
-**Again with the settled ring's tables (2026-12-23, not mended).** With the tables of ba20b3e the
-`model` bench at ff (`signoff sim signoff/ocaclk7.toml model --corner ff`, branch settle, commit
-8661e0e, build/sim-model-ff) stopped at `cp_dc_nom` once more, "Timestep too small" on `xbias.ng`
-after gmin and source stepping, so its ten rows at ff (`bandwidth_low`, `bandwidth_high`,
-`phase_margin`, `jitter`, `cold_lock`, `fine_window`, `jitter_stretch`, `fine_window_drift`,
-`bandwidth_mm_low`, `bandwidth_mm_high`) have no figure there. The deck holds the pumps at codes 12
-and 12 and at the new lock points of N = 12 and 20 (0.298321 and 0.307555 V). The same deck run by
-hand converges with N = 12's point moved to 0.2984 V (iu0 15.73 uA, vhold 337.78 mV) or with
-`.options rshunt=1e9` added (iu0 15.70 uA, vhold 337.77 mV), so the failure is the solver's, at
-that point, and not the circuit's. The deck still has no starting point of its own; a nodeset for
-the bias from its own operating point is the likely cure and was not tried. Listed in signoff/pending.
+**Again with the settled ring's tables (2026-12-23).** With the tables of ba20b3e the `model` bench at
+ff (`signoff sim signoff/ocaclk7.toml model --corner ff`, branch settle, commit 8661e0e) stopped at
+`cp_dc_nom` once more, "Timestep too small" on `xbias.ng` after gmin and source stepping, so its ten
+rows at ff had no figure. The deck holds the pumps at codes 12 and 12 and at the new lock points of
+N = 12 and 20 (0.298321 and 0.307555 V). Run by hand, it converges with N = 12's point moved to
+0.2984 V or with `.options rshunt=1e9`, so the failure is the solver's at that point. The same deck
+started from the bias's nodes of the first pump deck (`cp_icp_c12_n20`) converges in 7 s (iu0
+15.73 uA, vhold 337.78 mV), while started from the bias's and both pumps' nodes it fails as before
+after 142 s. `cp_dc_nom` now starts from the bias's nodes alone (`modelbench.bias_nodes`). The bench
+at ff by `signoff sim` on commit f20ba6c gave every row a figure: bandwidth 6.13..10.27 MHz, phase
+margin 65.8°, jitter 4.38 ps, cold lock 2.51 us.
