@@ -14,6 +14,6 @@ measured figures are here. Budgets are the architecture's; each figure names the
 | `div23` | `ci mi p mo co vdd vss` | the first cell toggles at ≥ 1.2 × the ring's top; the chain ≤ 0.5 mW at 5 GHz tt | divides to 24.6..28.1 GHz at the ss crossings, ≥ 31.8 GHz (the bench's ceiling) at ff (`doc/crossings_blocks.md`); from `clkbuf`, 10.96 / 15.59 / 22.01 GHz at ss / tt / ff, 72.3 / 77.3 / 77.3 % over the ring's top (`vco` bench, CI run of 954818c), the same with the keepers on y1, ym and q1 (`vco` bench by hand at tt, ss and ff, branch divsupply, 2026-12-23, where the `duty` bench at ss gave 48.67..51.73 %); 19.53 GHz from the ideal clock at ss, -40 °C, 0.665 V with them (24.56 GHz before, `doc/notes/div-keepers-ff-hot.md`) |
 | `clkbuf` | `inp inn out vdd vss` | duty 50 ± 2 % systematic, ± 3 % at 3σ; passes the ring's top; ≤ 0.6 mW | duty 50.15..50.42 % at every crossing; 70..284 µW (`doc/crossings_blocks.md`, into the 23 fF it drove before the half-rate output; in the core it now drives `clk_local`, about 1.6 fF, and a last stage sized for that was tried and not kept, `doc/notes/clkbuf-last-stage-resize.md`); under mismatch with the first `div23` 48.71..51.73 % at ss (`duty` bench, CI run of 954818c, before the half-rate output) |
 | `div2` | `clk en half vdd vss` | static; toggles at ≥ 1.2 × the ring's top; whole pulses only, parked low with `en` low; ≤ 0.15 mW at 5 GHz tt | toggles at 10.5 GHz at ss and 17 GHz at ff (1.65 and 1.37 × the ring's top of the CI run of 954818c; by hand, `ring.divides` from ideal edges); 7.3 µW at 5 GHz tt (by hand, `div2` on its own supply in the `half` deck); with `clk_half`'s `halfbuf`, 60.1 µA (42.1 µW) at 5 GHz and 36.1 µA at 3 GHz, tt (`half` bench, `signoff sim` on ed92ba2 of branch hdoc); with its clock stopped at ff, 125 °C, `half` held high for 19 ns and cleared 2.13 ns after `en` falls (`make case-div2_stopped CORNER=ff`); shortest pulse of `clk_half` 99.7 / 99.9 / 99.6 % of a `clk_out` period at tt / ss / ff (`half` bench, `signoff sim` on the working tree of branch half); duty 49.22..50.70 % at ss under mismatch (`duty` bench, the same) |
-| `clkdly` | `clk out vdd vss` | a copy of `div2`'s clock-to-`half` path; `clk_out` duty unmoved | `clk_half` after `clk_out` at their trees -0.62 / -0.58 / -0.64 ps at tt / ss / ff, N = 20 and 12 (`half` bench, the same); `clk_out` 50.1 / 50.2 % from the `half` bench's 5 GHz clock at tt / ss (by hand) |
+| `clkdly` | `clk out vdd vss` | a copy of `div2`'s clock-to-`half` path for the rising edge; a driven, unratioed falling edge; `clk_out` duty unmoved | `clk_half` after `clk_out` at their trees 0.69 / 0.63 / 0.69 ps at most at tt / ss / ff, N = 20 and 12 (`half` bench by `signoff sim`, branch clkdly43); `clk_out` duty σ 0.99 % over 60 seeds at ss (1.07 % with the ratioed fall), Nup's threshold ±30 mV moves it +0.51 / −0.45 % (`make case-clkdly_fall_vt CORNER=ss`; `doc/notes/clkdly-ratioed-fall.md`); input charge 0.325 fC an edge at tt |
 | `halfbuf` | `in out vdd vss` | one for each 20 fF tree (`clk_out`, `clk_half`) | `clk_out` under mismatch 48.36..52.97 % at ss (`duty` bench, the same; 48.71..51.73 % before the half-rate output) |
 | `mmd` (level) | `clk p0..p3 ext fb vdd vss` | N = 8..15 (ext low), 16..31 | counts N for N = 12..20 at ss, -40 °C, 0.665 V (`tests/cases/mmd_count.sp`); from band 15 at hold's level (2.82 / 3.03 GHz) at ff, 125 °C, 0.665 / 0.735 V, every N of 12..20 right with the keepers, N = 15 read as 11 at 0.665 V without them (`mmd_slow`, by hand, `doc/notes/div-keepers-ff-hot.md`); with them also N = 12..20 at the ss corner from 5 GHz, clk→fb 33.7 ps (`make case-mmd_count CORNER=ss`, 2026-12-23) |
