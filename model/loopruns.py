@@ -10,11 +10,25 @@ import numpy as np
 
 import icp_table
 import outstage
-from spice import (BANDS, F_TARGET, FREF, N_LOOP, OPTIONS, ROOT, SETTLE_OPTIONS, START_TOLERANCE_PS, STEP_PS,
-                   V_MID, WINDOW, Failed, code_bits, short_stop, emit, inner_nodes, ladder, node_voltages, rises, subcircuits,
-                   wrdata)
+from spice import (BANDS, FREF, N_LOOP, OPTIONS, ROOT, SETTLE_OPTIONS, START_TOLERANCE_PS, STEP_PS, V_MID, WINDOW,
+                   Failed, code_bits, short_stop, emit, inner_nodes, ladder, node_voltages, rises, subcircuits, wrdata)
 from ring import (RING_BODY, bias_point, cubic_slope, cubic_through, find_band, hold_level, ic_lines,
                   ring_sweep, solve, start_levels)
+
+
+N_RANGE = (12, 20)  # the specification's division ratios, every one a setting of the loop bench
+
+
+def check_n(n):
+    """n as an int within N_RANGE; Failed otherwise."""
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or not N_RANGE[0] <= n <= N_RANGE[1]:
+        raise Failed(f"the loop bench's division ratio must be a whole number from {N_RANGE[0]} to {N_RANGE[1]}, not {n!r}")
+    return int(n)
+
+
+def ring_period(n):
+    """One period of clk_out in lock at N = n (s)."""
+    return 1.0 / (check_n(n) * FREF)
 
 
 def pump_code(band, n=N_LOOP, path=None):
@@ -47,7 +61,7 @@ EDGE_SHARPNESS = 56.0  # tanh(g sin): 10..90 % in 2.197/(2 pi fref g) = 25 ps at
 def reference(first_edge, step_s, step_after_edges):
     """A reference whose rising edges cross vdd/2 at first_edge + k 4 ns, delayed by step_s from the
     edge after the `step_after_edges`-th on."""
-    tstep = first_edge + (step_after_edges - 1) * 4e-9 + 3e-9
+    tstep = first_edge + (step_after_edges - 1) / FREF + 0.75 / FREF
     return REFERENCE.format(step=f"{step_s * 1e12:.0f} ps", sharp=EDGE_SHARPNESS, fref=FREF, t0=f"{first_edge:.6e}",
                             tstep=f"{tstep:.6e}", shift=f"{step_s * FREF:.6e}")
 
@@ -69,37 +83,139 @@ def pfd_reset(prefix):
     return ".ic " + " ".join(f"v({prefix}xpfd.{node})={{{part}*vdd}}" for node, part in PFD_CLEAR.items())
 
 
-# Run A steps after its 30th reference edge and lasts 409 ns beyond it, as the 450 ns run that stepped
-# after its tenth did (the filter's slow pole leaves about 5 ps of tail at 400 ns, DR-17). The static
-# phase error is read over the twelve edges before the step: the preset starts with no phase error,
-# and the error it builds has settled there, where after the step the slow pole's tail was still
-# falling at the run's end (DR-21, doc/notes/loop-run-a-static-error.md).
-STEP_EDGE_A = 30
-SETTLE_NS = 530
+# Run A starts in lock (DR-41): the front from its own locked pre-runs (front_lock) and the divided
+# clock at the static error they predict, so its first edges are already settled. Two edges go
+# before the twelve that the static error is read over, and the run lasts 409 ns beyond its step,
+# the stretch that the lock test and the step's comparison read (the filter's slow pole leaves about
+# 5 ps of tail at 400 ns, DR-17).
+LEAD_EDGES_A = 2
 SPE_EDGES = 12
+STEP_EDGE_A = LEAD_EDGES_A + SPE_EDGES
+AFTER_STEP_NS = 409
 SPE_SETTLED_PS = 0.5  # the most a straight line through those edges may move across them
 # Run A's largest steps: 20 ps between pump events (the behavioural ring and divider are smooth, the
 # transistor front is quiet there; the truncation-error control cuts the step at every edge), then
 # the ladder of smaller steps behind it (doc/notes/loop-run-a-steps.md).
 SETTLE_STEPS = ("20p", "5p", "2p", "1p")
+FIRST_EDGE = 1e-9  # the first reference edge of runs A and of the front's pre-runs
 
 
-def settling_run(runner, fit, v_start, icode, step_edge=STEP_EDGE_A, stop_ns=SETTLE_NS, cp_en=1, steps=SETTLE_STEPS):
+def settle_ns(step_edge=STEP_EDGE_A):
+    """Run A's length (ns): its step, a quarter period after edge `step_edge`, and AFTER_STEP_NS."""
+    return (FIRST_EDGE + (step_edge - 1) / FREF + 0.75 / FREF) * 1e9 + AFTER_STEP_NS
+
+
+def divided_phase(error):
+    """ph0 of vcodiv_b that puts its divided edges `error` (s) after the reference's."""
+    return (-(FIRST_EDGE + error) * FREF) % 1.0
+
+
+def fine_ic(levels):
+    """.ic lines, eight nodes a line, to the microvolt: a locked state's vctrl rounded to 0.1 mV would
+    leave the ring 0.005 % off, 0.2 ps an edge."""
+    ic = [f"v({node})={volts:.6f}" for node, volts in levels.items()]
+    return "\n".join(".ic " + " ".join(ic[k:k + 8]) for k in range(0, len(ic), 8))
+
+
+def front_nodes(runner):
+    """The nodes inside the front (bias, pfd, cp, lpf) as xfront.node."""
+    parts = subcircuits(runner.cells.read_text() + "\n" + (ROOT / "cells" / "ocaclk7_core.sp").read_text())
+    if "ocaclk7_front" not in parts:
+        raise Failed("the netlist has no ocaclk7_front subcircuit")
+    return inner_nodes(parts, "ocaclk7_front", "xfront.")
+
+
+FRONT_LOCK = """
+vsup vdd 0 {{vdd}}
+{controls}
+{reference}
+xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl pbias vdd 0 ocaclk7_front
+xclk vctrl fb vdd 0 vcodiv_b f0={f:.6e} k1=0 k2=0 k3=0 vm={vm} n={n} fref={fref:.6e} ph0={ph0:.9f} cin=1f
+vheld vctrl 0 {v:.6f}
+.ic v(xfront.xlpf.vz)={v:.6f}
+{pfd}
+{options}
+.tran STEP {stop:.4e} 0 STEP
+.control
+run
+wrdata {name}.txt v(ref_in) v(fb) i(vheld)
+{states}
+.endc
+"""
+LOCK_CYCLES = 3  # each pre-run of the front: reference cycles
+LOCK_PROBE_PS = 5.0  # the second pre-run's error, this far from the first's, unless the first predicts one
+
+
+def front_pass(runner, v, icode, n, error, name, cp_en=1, start=None):
+    """One pre-run of run A's front, locked: vctrl held at v, the reference as run A's (no step) and
+    the divided clock an ideal one at N fref, `error` after it. Returns (fb minus ref measured at its
+    last edge, the charge the pump gives vctrl over the last cycle, {node: V} of the front 1 ns
+    before its next edge, where run A starts). `start` is a front state to begin from."""
+    nodes = front_nodes(runner) + ["pbias"]
+    states = "\n".join(f"wrdata {name}_state{k // 40}.txt " + " ".join(f"v({node})" for node in nodes[k:k + 40])
+                       for k in range(0, len(nodes), 40))
+    begin = fine_ic(start or {}) + "\n" + pfd_reset("xfront.")
+    stop = FIRST_EDGE + LOCK_CYCLES / FREF
+    body = FRONT_LOCK.format(controls=controls(runner, 0, icode, n=n, cp_en=cp_en), reference=reference(FIRST_EDGE, 0.0, 10 ** 6),
+                             f=n * FREF, vm=V_MID, n=n, fref=FREF, ph0=divided_phase(error), v=v, pfd=begin,
+                             options=SETTLE_OPTIONS, stop=stop, name=name, states=states)
+    done = ladder(runner, name, body, ["benches/behav/vcodiv_b.sp", "cells/ocaclk7_core.sp"], SETTLE_STEPS)
+    t, (ref, fb, held) = wrdata(runner.dir / f"{done}.txt", 3)
+    t_ref, t_fb = rises(t, ref, runner.vdd / 2), rises(t, fb, runner.vdd / 2)
+    if len(t_ref) < LOCK_CYCLES or len(t_fb) < LOCK_CYCLES:
+        raise Failed(f"run {done}: {len(t_ref)} reference and {len(t_fb)} divided edges in {LOCK_CYCLES} cycles")
+    measured = float(phase_errors(t_ref[-1:], t_fb)[0])
+    window = (t >= stop - 1e-9 - 1 / FREF) & (t <= stop - 1e-9)
+    charge = float(np.trapezoid(held[window], t[window]))  # what the pump gives vctrl flows on into vheld
+    found = {}
+    for k in range(0, len(nodes), 40):  # each file written last by the rung that ended well
+        ts, columns = wrdata(runner.dir / f"{name}_state{k // 40}.txt", len(nodes[k:k + 40]))
+        found.update({node: float(np.interp(stop - 1e-9, ts, column)) for node, column in zip(nodes[k:k + 40], columns)})
+    return measured, charge, found
+
+
+def front_lock(runner, v, icode, n, cp_en=1, name="front_lock", error=None):
+    """The front in lock at vctrl = v, from two pre-runs (front_pass): the second from the first's
+    state, at LOCK_PROBE_PS from it or, given `error` (run B, placed by run A's), at that error.
+    Returns (the front's state {node: V}, the static error the two predict (fb minus ref, s, where the
+    pump gives no charge a cycle; `error` itself when given), the offset between the ideal clock's set
+    and measured error (s))."""
+    first = 0.0 if error is None else error
+    e0, q0, state = front_pass(runner, v, icode, n, first, f"{name}1", cp_en)
+    second = first + LOCK_PROBE_PS * 1e-12 if error is None else error
+    e1, q1, state = front_pass(runner, v, icode, n, second, f"{name}2", cp_en, start=state)
+    offset = e1 - second
+    if error is not None:
+        return state, error, offset
+    slope = (q1 - q0) / (e1 - e0)
+    print(f"front pre-runs {name}1, {name}2: fb minus ref {e0 * 1e12:.3f} and {e1 * 1e12:.3f} ps, pump charge a cycle "
+          f"{q0 * 1e18:.2f} and {q1 * 1e18:.2f} aC ({slope * 1e6:.3f} uA a unit of error)")
+    if not slope > 1e-6:  # under 1 uA: the pump does not answer the phase (a dead pump)
+        print("the pump's charge does not grow with the error: run A starts at no error")
+        return state, 0.0, offset
+    return state, e1 - q1 / slope, offset
+
+
+def settling_run(runner, fit, v_start, icode, n=N_LOOP, step_edge=STEP_EDGE_A, stop_ns=None, cp_en=1, steps=SETTLE_STEPS,
+                 front=None, lead=0.0):
     """Run A (DR-11): bias, pfd, cp and lpf on transistors, closed on the behavioural ring and divider
-    fitted at this corner; from lock at v_start with the PFD cleared, a 100 ps reference phase step
-    after `step_edge` edges. cp_en = 0 disables the pump (the dead-pump case, tests/cases/)."""
-    first = 1e-9
-    ph0 = (-(first) * FREF) % 1.0
+    fitted at this corner; from lock at v_start with the PFD cleared and the front at `front` (a state
+    from front_lock), the divided clock `lead` (s, as set in vcodiv_b) after the reference, and a
+    100 ps reference phase step after `step_edge` edges. cp_en = 0 disables the pump (the dead-pump
+    case, tests/cases/)."""
+    stop_ns = settle_ns(step_edge) if stop_ns is None else stop_ns
+    start = dict(front or {})
+    start.update({"vctrl": v_start, "xfront.xlpf.vz": v_start})
+    start.update({f"xfront.xpfd.{node}": part * runner.vdd for node, part in PFD_CLEAR.items()})
     body = f"""
 vsup vdd 0 {{vdd}}
-{controls(runner, 0, icode, cp_en=cp_en)}
-{reference(first, STEP_PS * 1e-12, step_edge)}
+{controls(runner, 0, icode, n=n, cp_en=cp_en)}
+{reference(FIRST_EDGE, STEP_PS * 1e-12, step_edge)}
 xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl pbias vdd 0 ocaclk7_front
-xring vctrl fb vdd 0 vcodiv_b f0={fit[0]:.6e} k1={fit[1]:.6e} k2={fit[2]:.6e} k3={fit[3]:.6e} vm={V_MID} n={N_LOOP} fref={FREF:.6e} ph0={ph0:.9f} cin=1f
-.ic v(vctrl)={v_start:.6f} v(xfront.xlpf.vz)={v_start:.6f}
-{pfd_reset("xfront.")}
+xring vctrl fb vdd 0 vcodiv_b f0={fit[0]:.6e} k1={fit[1]:.6e} k2={fit[2]:.6e} k3={fit[3]:.6e} vm={V_MID} n={n} fref={FREF:.6e} ph0={divided_phase(lead):.9f} cin=1f
+{fine_ic(start)}
 {SETTLE_OPTIONS}
-.tran STEP {stop_ns}n 0 STEP
+.tran STEP {stop_ns:.4f}n 0 STEP
 .control
 run
 wrdata settle.txt v(ref_in) v(fb) v(vctrl) v(xfront.xlpf.vz)
@@ -274,17 +390,17 @@ print all
 """
 
 
-def joined_start(runner, code, icode, v, cp_en, name, state=None, offsets=None):
+def joined_start(runner, code, icode, v, cp_en, name, state=None, offsets=None, n=N_LOOP):
     """.ic lines for every node of the core from the operating points of its two halves, solved
     apart: the front (bias, pfd, cp, lpf) with vctrl held at v, and the ring and buffer with pbias at
     the front's value. The halves meet only at gates and behind the ring's 1.5 MOhm bias filter, so
     together they are the core's operating point but for the divider, which starts at 0 V
     (doc/notes/loop-core-op.md)."""
-    front = node_voltages(runner.run(f"{name}_front_op", FRONT_OP.format(controls=controls(runner, code, icode, cp_en=cp_en), v=v),
+    front = node_voltages(runner.run(f"{name}_front_op", FRONT_OP.format(controls=controls(runner, code, icode, n=n, cp_en=cp_en), v=v),
                                      ["cells/ocaclk7_core.sp"]))
     if "pbias" not in front:
         raise Failed("the front's operating point printed no pbias")
-    ring = node_voltages(runner.run(f"{name}_ring_op", RING_OP.format(controls=controls(runner, code, icode, cp_en=cp_en), v=v,
+    ring = node_voltages(runner.run(f"{name}_ring_op", RING_OP.format(controls=controls(runner, code, icode, n=n, cp_en=cp_en), v=v,
                                                                          pbias=front["pbias"], stage=outstage.stage(clk_out="clk_out"),
                                                                          enable=outstage.half_en() + "\n" + outstage.guess(runner.vdd, hold=False))))
     values = {}
@@ -329,18 +445,20 @@ def bias_levels(runner, code, icode, v, cp_en):
 
 
 def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=None, extra="", steps=CORE_STEPS,
-             offsets=None):
+             offsets=None, n=N_LOOP, front=None):
     """One transient of the whole transistor core, with the PFD cleared and the ring started inside
     its cycle. Its start is the first of: the core's operating point with vctrl held at v, the bias at
     its own operating point (bias_levels) and the divider's inner nodes held at 0 V; the same without
     the divider's hold; the joined operating points of its two halves (uic).
     Given a `state` ({node: volts} of the ring, buffer and divider, from the free pass), the ring and
     divider start from it in place of the ring's snapshot and the divider's 0 V (run B); offsets are the
-    bank's settled offsets for the snapshot (bank_offsets).
+    bank's settled offsets for the snapshot (bank_offsets). Given a `front` (front_lock's state, xfront.
+    and pbias), the front starts from it, the bias at its own operating point and the PFD cleared over it.
     Each start is run down the ladder CORE_STEPS; the last failure stands (doc/notes/loop-core-op.md)."""
     ring = ic_lines(state or start_levels(code, runner.vdd, "xcore.", offsets))
-    plain = "\n".join([f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring, pfd_reset("xcore.xfront."),
-                       bias_levels(runner, code, icode, v, cp_en)])
+    locked = fine_ic({f"xcore.{node}": volts for node, volts in (front or {}).items()})
+    plain = "\n".join(([locked] if front else []) + [f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring,
+                                                      pfd_reset("xcore.xfront."), bias_levels(runner, code, icode, v, cp_en)])
     own, held, joined = ("", plain, ""), ("_held", plain + "\n" + divider_start(runner), ""), ("_joined", None, " uic")
     starts = [own, joined] if state else [held, own, joined]
     first = 0 if state else getattr(runner, "core_start", 0)  # the start that served this corner's last core run
@@ -349,8 +467,8 @@ def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=
             continue
         try:
             if start is None:
-                start = joined_start(runner, code, icode, v, cp_en, name + tag, state, offsets)
-            body = CORE_BODY.format(controls=controls(runner, code, icode, cp_en=cp_en), reference=reference_text, stop=stop,
+                start = joined_start(runner, code, icode, v, cp_en, name + tag, state, offsets, n)
+            body = CORE_BODY.format(controls=controls(runner, code, icode, n=n, cp_en=cp_en), reference=reference_text, stop=stop,
                                     name=name + tag, options=CORE_OPTIONS, start=start, uic=uic,
                                     extra=extra, enable=outstage.half_en(wire=False) + "\n" + outstage.guess(runner.vdd, "xcore.", hold=False))
             done = ladder(runner, name + tag, body, CORE_INCLUDES, steps)
@@ -367,9 +485,23 @@ def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=
 # the half-rate output stage's instances and nets inside the core (cells/ocaclk7_core.sp)
 STAGE_CELLS = {"xdiv2": "div2", "xdly": "clkdly", "xoutb": "halfbuf", "xhalfb": "halfbuf"}
 STAGE_NETS = ("outp", "outn", "clk_local", "half_local", "dly_local")
-FREE_NS = 6.0  # run B's free pass: two divided edges and about 25 ring periods after the first nanosecond
+FREE_NS = 6.0  # run B's free pass: two divided edges (a reference period each at any N) after 0.5 ns
 FREE_LONG_NS = 10.0  # a pass whose divider started late (one edge in 6 ns): two full divided periods more
-FIRST_NS = 3.5  # the first free pass, for the ring's frequency alone: 12 periods after the first nanosecond
+FREE_SETTLE_NS = 1.0  # the ring's start let go before its clock is timed
+FREE_TICKS = 10  # clk_out rises a pass must give after that
+FIRST_PERIODS = 11.0  # the first free pass, for the ring's frequency alone: its length after the first nanosecond
+
+
+def first_pass_ns(n):
+    """The first free pass's length (ns): FIRST_PERIODS of clk_out after FREE_SETTLE_NS, at N = n."""
+    return FREE_SETTLE_NS + FIRST_PERIODS * ring_period(n) * 1e9
+
+
+def bank_probe_ns(n):
+    """Each bank drift run's length (ns): BANK_PROBE_PERIODS of clk_out at N = n."""
+    return BANK_PROBE_PERIODS * ring_period(n) * 1e9
+
+
 STATE_BEFORE_EDGE = 1.0e-9  # run B starts from the free pass's state this long before its second divided edge
 
 
@@ -387,7 +519,7 @@ def state_nodes(runner):
     return nodes + inner_nodes(parts, "mmd", "xcore.xmmd.") + ["clk_out", "clk_half", "fb"]
 
 
-def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=FREE_NS, offsets=None, state=True):
+def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=FREE_NS, offsets=None, state=True, n=N_LOOP):
     """One free-running pass of the transistor core (pump off, no reference edges, vctrl held by the
     filter at v), the bank's off units at their settled offsets. Returns (its ring frequency, its
     divided edges after 0.5 ns, the time and the state of its ring, buffer and divider STATE_BEFORE_EDGE
@@ -398,11 +530,12 @@ def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=FREE_NS, offsets=No
     extra = "\n".join(f"wrdata {name}_state{k // 40}.txt " + " ".join(f"v({node})" for node in nodes[k:k + 40])
                       for k in range(0, len(nodes), 40))
     done, t, (_, fb, _v, _vz, clk, _i) = core_run(runner, name, code, icode, v, "vrq ref_in 0 0", stop_ns * 1e-9, cp_en=cp_en,
-                                                  extra=extra, steps=FREE_STEPS, offsets=offsets)
+                                                  extra=extra, steps=FREE_STEPS, offsets=offsets, n=n)
     ticks = rises(t, clk, runner.vdd / 2)
-    ticks = ticks[ticks > 1.0e-9]
-    if len(ticks) < 10:
-        raise Failed(f"run {done}: the transistor ring gave too few edges free-running")
+    ticks = ticks[ticks > FREE_SETTLE_NS * 1e-9]
+    if len(ticks) < FREE_TICKS:
+        raise Failed(f"run {done}: the transistor ring gave {len(ticks)} clk_out rises free-running after "
+                     f"{FREE_SETTLE_NS:g} ns, fewer than {FREE_TICKS}")
     f = (len(ticks) - 1) / (ticks[-1] - ticks[0])
     if not state:
         return f, None, None, None, done
@@ -410,7 +543,7 @@ def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=FREE_NS, offsets=No
     edges = edges[edges > 0.5e-9]
     if len(edges) < 2 and stop_ns < FREE_LONG_NS:
         print(f"run {done} gave {len(edges)} divided edge(s) in {stop_ns:g} ns; again, {FREE_LONG_NS:g} ns long")
-        return free_pass(runner, code, icode, v, name, cp_en, FREE_LONG_NS, offsets)
+        return free_pass(runner, code, icode, v, name, cp_en, FREE_LONG_NS, offsets, n=n)
     if len(edges) < 2:
         raise Failed(f"run {done}: the transistor divider gave too few edges free-running")
     at = edges[1] - STATE_BEFORE_EDGE
@@ -423,7 +556,7 @@ def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=FREE_NS, offsets=No
     return f, edges, at, found, done
 
 
-def free_run(runner, code, icode, v, fit, cp_en=0, offsets=None):
+def free_run(runner, code, icode, v, fit, cp_en=0, offsets=None, n=N_LOOP):
     """Run B's two free-running passes: the transistor core with its pump off and no reference edges.
     The first, at run A's vctrl, gives the ring's own frequency in the core (loaded and fed a little
     differently from its bench, doc/notes/loop-free-run.md); vctrl moves by the fitted slope towards N
@@ -434,17 +567,18 @@ def free_run(runner, code, icode, v, fit, cp_en=0, offsets=None):
     edge that fires the pump's dn before the first reference edge). That edge, rescaled to the last
     frequency, gives the phase to start the reference at. Returns (vctrl, the first divided edge
     expected in run B, the first pass's ring frequency, the state)."""
-    f1, _, _, _, done1 = free_pass(runner, code, icode, v, "free", cp_en, FIRST_NS, offsets, state=False)
-    v2 = float(np.clip(v + (F_TARGET - f1) / cubic_slope(fit, v), *WINDOW))
-    f2, edges, at, state, done2 = free_pass(runner, code, icode, v2, "free2", cp_en, offsets=offsets)
+    target = check_n(n) * FREF
+    f1, _, _, _, done1 = free_pass(runner, code, icode, v, "free", cp_en, first_pass_ns(n), offsets, state=False, n=n)
+    v2 = float(np.clip(v + (target - f1) / cubic_slope(fit, v), *WINDOW))
+    f2, edges, at, state, done2 = free_pass(runner, code, icode, v2, "free2", cp_en, offsets=offsets, n=n)
     slope = (f2 - f1) / (v2 - v) if abs(v2 - v) > 1e-4 else cubic_slope(fit, v2)
     if not slope > 0:
         raise Failed(f"runs {done1} and {done2}: the core's ring did not speed up with vctrl ({f1 / 1e9:.4f} GHz at "
                      f"{v:.4f} V, {f2 / 1e9:.4f} GHz at {v2:.4f} V)")
-    v3 = float(np.clip(v2 + (F_TARGET - f2) / slope, *WINDOW))
+    v3 = float(np.clip(v2 + (target - f2) / slope, *WINDOW))
     f3 = f2 + slope * (v3 - v2)
     print(f"run B's free passes = {done1}, {done2}: the ring runs at {f1 / 1e9:.4f} GHz at vctrl {v:.4f} V and "
-          f"{f2 / 1e9:.4f} GHz at {v2:.4f} V; vctrl {v3:.4f} V for {F_TARGET / 1e9:.3f} GHz; run B starts from "
+          f"{f2 / 1e9:.4f} GHz at {v2:.4f} V; vctrl {v3:.4f} V for {target / 1e9:.3f} GHz; run B starts from "
           f"the second pass's state at {at * 1e9:.3f} ns")
     return v3, (edges[1] - at) * f2 / f3, f1, state
 
@@ -452,16 +586,18 @@ def free_run(runner, code, icode, v, fit, cp_en=0, offsets=None):
 STEP_EDGE_B = 4  # run B steps after its fourth reference edge
 
 
-def transistor_run(runner, code, icode, v, fit, spe, cycles=10, step_edge=STEP_EDGE_B, cp_en=1, offsets=None):
+def transistor_run(runner, code, icode, v, fit, spe, cycles=10, step_edge=STEP_EDGE_B, cp_en=1, offsets=None, n=N_LOOP):
     """Run B (DR-11): ten reference cycles on transistors alone, started in lock (the ring and divider
-    from the free pass's state, the reference's first edge where the pass puts the next divided edge,
-    less run A's static error spe), with the 100 ps step after `step_edge` edges. Returns its figures."""
-    v, edge, f_free, state = free_run(runner, code, icode, v, fit, offsets=offsets)
+    from the free pass's state, the front from its own locked pre-runs at the pass's vctrl and run A's
+    static error spe, the reference's first edge where the pass puts the next divided edge, less spe),
+    with the 100 ps step after `step_edge` edges. Returns its figures."""
+    v, edge, f_free, state = free_run(runner, code, icode, v, fit, offsets=offsets, n=n)
+    front, _, _ = front_lock(runner, v, icode, n, cp_en, "front_lock_b", error=spe)
     start = edge - spe  # the reference edge that the divided edge would meet in lock
-    stop = start + cycles * 4e-9 + 0.5e-9
+    stop = start + cycles / FREF + 0.5e-9
     done, t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "transistor", code, icode, v,
                                                         reference(start, STEP_PS * 1e-12, step_edge), stop, cp_en=cp_en,
-                                                        state=state)
+                                                        state=state, n=n, front=front)
     fig = step_figures(t, ref, fb, vz, runner.vdd, step_edge, start)
     t_fb, t_clk = rises(t, fb, runner.vdd / 2), rises(t, clk, runner.vdd / 2)
     t_fb = t_fb[t_fb > start - 0.5e-9]
@@ -472,12 +608,12 @@ def transistor_run(runner, code, icode, v, fit, spe, cycles=10, step_edge=STEP_E
     return dict(fig, counts=counts, power=power, v=v, f_free=f_free, t=t, vctrl=vctrl, run=done)
 
 
-BANK_PROBE_NS = 3.0      # each run of the ring alone that sizes the bank's drift
+BANK_PROBE_PERIODS = 15  # each run of the ring alone that sizes the bank's drift: 3 ns at 5 GHz
 BANK_PROBE_V = -0.08     # the second run's offset of every off unit from its ring node
 BANK_PROBE_STEPS = ("4p", "2p", "1p")  # as the ring's own runs: at ff a 4 ps run stopped at pbf
 
 
-def bank_drift(runner, code, v, offsets, name):
+def bank_drift(runner, code, v, offsets, name, n=N_LOOP):
     """{unit: V/s}: how fast each unit of bank xk1a that band `code` leaves off drifts against its ring
     node r1p, in one run of the ring alone at vctrl v (hold low, as in lock) started with those units
     at `offsets` from it: a straight line through the unit's offset averaged over each whole period
@@ -488,7 +624,7 @@ def bank_drift(runner, code, v, offsets, name):
     body = RING_BODY.format(vctrl=v, bands=bands, options=OPTIONS, vpb=vpb, hold=0, stage=outstage.ring_load(),
                             start=ic_lines(start_levels(code, runner.vdd, offsets=offsets)))
     body += f"""
-.tran STEP {BANK_PROBE_NS}n 0 STEP
+.tran STEP {bank_probe_ns(n):.4f}n 0 STEP
 .control
 run
 wrdata {name}.txt v(outp) v(outn) v(xvco.r1p) {" ".join(f"v(xvco.xk1a.x{unit})" for unit in units)}
@@ -498,7 +634,7 @@ wrdata {name}.txt v(outp) v(outn) v(xvco.r1p) {" ".join(f"v(xvco.xk1a.x{unit})" 
     t, (outp, outn, ring, *switches) = wrdata(runner.dir / f"{done}.txt", 3 + len(units))
     edges = rises(t, outp - outn, 0.0)
     if len(edges) < 5:
-        raise Failed(f"run {name}: the ring gave {len(edges)} periods in {BANK_PROBE_NS:g} ns")
+        raise Failed(f"run {name}: the ring gave {len(edges)} periods in {bank_probe_ns(n):.3g} ns")
     middles = 0.5 * (edges[1:-1] + edges[2:])
     drift = {}
     for unit, x in zip(units, switches):
@@ -534,7 +670,7 @@ def settled_offsets(samples, probe=BANK_PROBE_V):
     return found
 
 
-def bank_offsets(runner, code, v):
+def bank_offsets(runner, code, v, n=N_LOOP):
     """{unit: V}: the offset from its ring node at which each off unit of the band bank stops drifting.
     Started level with its ring node, the unit's switch node is pumped down through the off switch until
     it dips just below ground in each cycle; at ss, 125 C that takes some 30 ns, over which the ring
@@ -544,11 +680,11 @@ def bank_offsets(runner, code, v):
     offset is that crossing again, between the nearest samples (the drift bends with the offset)."""
     if code >= BANDS - 1:
         return {}
-    samples = [(None, bank_drift(runner, code, v, None, "bank_drift0"))]
+    samples = [(None, bank_drift(runner, code, v, None, "bank_drift0", n))]
     probe = {unit: BANK_PROBE_V for unit in samples[0][1]}
-    samples.append((probe, bank_drift(runner, code, v, probe, "bank_drift1")))
+    samples.append((probe, bank_drift(runner, code, v, probe, "bank_drift1", n)))
     first = settled_offsets(samples)
-    samples.append((first, bank_drift(runner, code, v, first, "bank_drift2")))
+    samples.append((first, bank_drift(runner, code, v, first, "bank_drift2", n)))
     return settled_offsets(samples)
 
 
@@ -601,7 +737,7 @@ def filter_values(runner):
     return values["R1"], values["C1"], values["C2"]
 
 
-def step_agreement(runner, a, kv, v_lock, icode):
+def step_agreement(runner, a, kv, v_lock, icode, n=N_LOOP):
     """Run A's phase error after the step, edge by edge, against model/loop.py's response to the same
     step: the loop at the corner's measured Kv at the lock point, the pump's Icp at the code used
     (pump.icp, an operating point at the lock vctrl) and R, C1, C2 of the netlist at the corner.
@@ -613,7 +749,7 @@ def step_agreement(runner, a, kv, v_lock, icode):
         raise Failed(f"step_agreement needs model/loop.py and model/pump.py: {error}") from error
     i_up, i_dn = pump.icp(runner, icode, v_lock, name="cp_icp_lock")
     r, c1, c2 = filter_values(runner)
-    p = loopmodel.Loop(icp=0.5 * (abs(i_up) + abs(i_dn)), r=r, c1=c1, c2=c2, kv=kv, n=N_LOOP, fref=FREF)
+    p = loopmodel.Loop(icp=0.5 * (abs(i_up) + abs(i_dn)), r=r, c1=c1, c2=c2, kv=kv, n=n, fref=FREF)
     k0 = a["k0"]
     baseline = float(a["errors"][k0 - 4:k0].mean())  # in lock before the step: its last four edges
     measured = a["errors"][k0:] - baseline
@@ -621,44 +757,53 @@ def step_agreement(runner, a, kv, v_lock, icode):
     return pct, p, (i_up, i_dn), baseline, loopmodel.step_errors(p, STEP_PS * 1e-12, len(measured))
 
 
-def loop_bench(runner, cp_en=1):
-    """The closed loop at N = 20 by the specification's two runs (DR-11), the lock test over both
-    (DR-14, DR-17), the step against the Python loop model, and the figures of each. cp_en = 0 runs
-    the same bench with the pump disabled in both runs (the dead-pump case, tests/cases/)."""
+def loop_bench(runner, cp_en=1, n=N_LOOP):
+    """The closed loop at N = n (20 by default) by the specification's two runs (DR-11), the lock test
+    over both (DR-14, DR-17), the step against the Python loop model, and the figures of each. cp_en = 0
+    runs the same bench with the pump disabled in both runs (the dead-pump case, tests/cases/)."""
+    n = check_n(n)
+    target = n * FREF
+    print(f"loop bench at N = {n}: {target / 1e9:.3f} GHz")
+    emit("n", n, "the division ratio of both runs")
     v_hold = hold_level(runner)
-    code, searched = find_band(runner, F_TARGET, v_search=v_hold)
+    code, searched = find_band(runner, target, v_search=v_hold)
     points = np.linspace(WINDOW[0], WINDOW[1], 4)
     freqs = ring_sweep(runner, code, points, "fit", guess=0.75 * searched[code])
     fit = cubic_through(points, freqs)
-    v_lock = solve(fit, F_TARGET)
+    v_lock = solve(fit, target)
     kv = cubic_slope(fit, v_lock)
     print(f"preset: band {code} (searched {sorted(searched)} at hold's level {v_hold:.4f} V), vctrl {v_lock:.4f} V "
           f"from the ring measured at this corner")
     emit("v_hold_v", v_hold, "hold's real level of vctrl (cp's A3, operating point): where the search counts")
     emit("preset_band", code, "found by this bench's own binary search of the transistor ring at hold's level")
-    icode = pump_code(code)
-    emit("icode", icode, f"pump code for N = {N_LOOP} in band {code}, the logic's table (rtl/ocaclk7_tables.svh)")
+    icode = pump_code(code, n)
+    emit("icode", icode, f"pump code for N = {n} in band {code}, the logic's table (rtl/ocaclk7_tables.svh)")
     emit("search_f_ghz", searched[code] / 1e9, "the found band's ring at hold's level")
-    emit("preset_vctrl_v", v_lock, "where the fitted transistor tuning curve gives 5 GHz")
+    emit("preset_vctrl_v", v_lock, f"where the fitted transistor tuning curve gives {target / 1e9:.3f} GHz")
     emit("window_margin_low_mv", (v_lock - WINDOW[0]) * 1e3, "lock vctrl above the window's bottom, 0.20 V")
     emit("window_margin_high_mv", (WINDOW[1] - v_lock) * 1e3, "lock vctrl below the window's top, 0.45 V")
     emit("window_margin_mv", min(v_lock - WINDOW[0], WINDOW[1] - v_lock) * 1e3, "the nearer window edge (mismatch not included)")
     emit("kv_ghz_per_v", kv / 1e9, "the ring's gain at the preset, from the same fit")
-    emit("kvf_per_v", kv / F_TARGET, "Kv/f at the preset")
+    emit("kvf_per_v", kv / target, "Kv/f at the preset")
 
-    offsets = bank_offsets(runner, code, v_lock)
+    offsets = bank_offsets(runner, code, v_lock, n)
     print("bank offsets, V, by unit: " + " ".join(f"{unit}:{volts:+.4f}" for unit, volts in offsets.items()))
     if offsets:
         emit("bank_offset_mv", 1e3 * float(np.mean(list(offsets.values()))),
              "the off units' settled offset from their ring node, mean over units (bank_offsets)")
 
-    t, ref, fb, vctrl, vz = settling_run(runner, fit, v_lock, icode, cp_en=cp_en)
+    front, expected, offset = front_lock(runner, v_lock, icode, n, cp_en)
+    emit("spe_expected_ps", expected * 1e12, "the front's locked pre-runs: fb minus ref where the pump gives no charge a cycle")
+    t, ref, fb, vctrl, vz = settling_run(runner, fit, v_lock, icode, n, cp_en=cp_en, front=front, lead=expected - offset)
     locked_a, mean, spread, move, t_ref, errors = lock_figures(runner, t, ref, fb, vctrl)
     a = step_figures(t, ref, fb, vz, runner.vdd, STEP_EDGE_A)
     np.savetxt(runner.dir / "settle_errors.csv", np.column_stack([a["t_ref"], a["errors"]]), delimiter=",",
                header="t_ref_s,fb_minus_ref_s (run A, every reference edge)")
     print("run A = settling run: bias, pfd, cp, lpf on transistors; ring, buffer and divider behavioural, fitted at "
-          f"this corner; PFD cleared at the start; step after edge {STEP_EDGE_A}, {SETTLE_NS} ns")
+          f"this corner; the front from its locked pre-runs, the PFD cleared; step after edge {STEP_EDGE_A}, "
+          f"{settle_ns():.0f} ns")
+    print("run A, fb minus ref (ps) at each edge before the step: "
+          + " ".join(f"{error * 1e12:.2f}" for error in a["errors"][:STEP_EDGE_A]))
     emit("settle_spread_ps", spread * 1e12, "run A: largest phase error off its mean, last 40 cycles")
     emit("settle_vctrl_move_mv", move * 1e3, "run A: vctrl's movement over the last 40 cycles")
     unsettled = None
@@ -677,8 +822,8 @@ def loop_bench(runner, cp_en=1):
     emit("settle_err_after_step_ps", a["errors"][STEP_EDGE_A] * 1e12, "run A: fb minus ref at the first delayed edge")
     v_locked = float(a["vz_before"][STEP_EDGE_A])
 
-    b = transistor_run(runner, code, icode, v_locked, fit, spe, cp_en=cp_en, offsets=offsets)
-    got = lock_test(a, b, locked_a, b["counts"], spe)
+    b = transistor_run(runner, code, icode, v_locked, fit, spe, cp_en=cp_en, offsets=offsets, n=n)
+    got = lock_test(a, b, locked_a, b["counts"], spe, n)
     emit("settle_correction_pct", 100 * got["corr_a"] / (STEP_PS * 1e-12),
          f"run A: the step taken back, last 40 cycles' mean less the first delayed edge (lock needs >= {100 * CORRECTION_A:g})")
     emit("settle_locked", int(got["settle_locked"]), "run A: spread, vctrl and correction")
@@ -702,10 +847,11 @@ def loop_bench(runner, cp_en=1):
     emit("tran_correction_ok", int(got["corr_ok"] and got["dvz_ok"]),
          f"run B corrects and moves C1 at least {SHARE_B:g} of run A over the same edges")
     emit("p_mw", b["power"] * 1e3, "run B: supply power in lock, before the step, every block on transistors")
+    print("run B, fb minus ref (ps) at each edge: " + " ".join(f"{error * 1e12:.2f}" for error in b["errors"]))
     emit("locked", int(got["locked"]), "run A locked with >= 75 % of the step corrected; run B started in lock, "
-         "counts 20, corrects and moves C1 at least half as much as run A over the same edges")
+         f"counts {n}, corrects and moves C1 at least half as much as run A over the same edges")
 
-    pct, p, (i_up, i_dn), baseline, model = step_agreement(runner, a, kv, v_lock, icode)
+    pct, p, (i_up, i_dn), baseline, model = step_agreement(runner, a, kv, v_lock, icode, n)
     np.savetxt(runner.dir / "step_compare.csv",
                np.column_stack([a["t_ref"][STEP_EDGE_A:], a["errors"][STEP_EDGE_A:] - baseline, model]), delimiter=",",
                header="t_ref_s,run_A_fb_minus_ref_less_before_s,loop_py_s")
@@ -719,24 +865,25 @@ def loop_bench(runner, cp_en=1):
         raise Failed(unsettled)
 
 
-def loop_dead_pump(runner):
+def loop_dead_pump(runner, n=N_LOOP):
     """The loop bench with the pump disabled (cp_en low) in both runs: its lock test must read 0 (DR-17)."""
     print("dead-pump case: cp_en held low in runs A and B")
-    loop_bench(runner, cp_en=0)
+    loop_bench(runner, cp_en=0, n=n)
 
 
-def loop_full(runner, cycles=150, step_edge=10):
+def loop_full(runner, cycles=150, step_edge=10, n=N_LOOP):
     """The whole transistor loop (every block on transistors) from the preset with the 100 ps step,
     judged by the same lock test; a long run, made by hand to measure its run time (DR-11)."""
-    code, searched = find_band(runner, F_TARGET)
+    target = check_n(n) * FREF
+    code, searched = find_band(runner, target)
     points = np.linspace(WINDOW[0], WINDOW[1], 4)
     fit = cubic_through(points, ring_sweep(runner, code, points, "fit", guess=0.75 * searched[code]))
-    icode = pump_code(code)
-    v_lock = solve(fit, F_TARGET)
-    v, edge, _, state = free_run(runner, code, icode, v_lock, fit, offsets=bank_offsets(runner, code, v_lock))
+    icode = pump_code(code, n)
+    v_lock = solve(fit, target)
+    v, edge, _, state = free_run(runner, code, icode, v_lock, fit, offsets=bank_offsets(runner, code, v_lock, n), n=n)
     start = time.time()
     done, t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "full", code, icode, v, reference(edge, STEP_PS * 1e-12, step_edge),
-                                                        edge + cycles * 4e-9, state=state)
+                                                        edge + cycles / FREF, state=state, n=n)
     locked, mean, spread, move, t_ref, errors = lock_figures(runner, t, ref, fb, vctrl)
     print("the whole transistor loop: every block on transistors, 100 ps step after edge 10")
     emit("full_locked", int(locked), "whole transistor loop")

@@ -3,7 +3,7 @@ run them in ngspice and print figures.
 
     python3 model/measure.py vco   [--corner C --dir D]
     python3 model/measure.py vcomm [--corner C --dir D]
-    python3 model/measure.py loop  [--corner C --dir D]
+    python3 model/measure.py loop  [--n N --corner C --dir D]   (N = 12..20, 20 by default)
     python3 model/measure.py loop-deadpump --corner C --dir D   (the loop bench, pump disabled: a test case)
 
 Under signoff the corner comes from its header and netlist (model/spice.py); by hand, --corner and
@@ -37,17 +37,41 @@ BENCHES = {
 }
 
 
-def main():
+# The benches that take the division ratio (--n).
+DIVIDED = ("loop", "loop-full", "loop-deadpump")
+
+
+def division_ratio(text):
+    """--n: a whole N of the specification's 12..20."""
+    try:
+        n = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"N must be a whole number, not {text!r}") from None
+    if not 12 <= n <= 20:
+        raise argparse.ArgumentTypeError(f"N must be from 12 to 20, not {n}")
+    return n
+
+
+def parse(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner")
     parser.add_argument("--dir")
     parser.add_argument("--wire", help="the wire-load header, for runs by hand")
-    args = parser.parse_args()
+    parser.add_argument("--n", type=division_ratio, help="the loop benches' division ratio, 12..20 (20 by default)")
+    args = parser.parse_args(argv)
+    if args.n is not None and args.bench not in DIVIDED:
+        parser.error(f"--n is for the loop benches ({', '.join(DIVIDED)}), not {args.bench}")
+    return args
+
+
+def main():
+    args = parse()
     runner = Runner(args)
     module, function = BENCHES[args.bench]
+    options = {"n": args.n} if args.n is not None else {}
     try:
-        getattr(importlib.import_module(module), function)(runner)
+        getattr(importlib.import_module(module), function)(runner, **options)
     except Failed as error:
         print(f"measure.py {args.bench} at {runner.corner}: FAILED: {error}", file=sys.stderr)
         return 1

@@ -237,7 +237,7 @@ def fake_core(monkeypatch, tmp_path, nodes, wave):
     """Put a made-up core in place of loopruns.core_run: wave(name, v, stop, extra) gives (t, fb, clk,
     the state file's columns) for each run. Returns the runner to hand to the loop's runs."""
     def fake_core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=None, extra="", steps=(),
-                      offsets=None):
+                      offsets=None, n=20, front=None):
         assert offsets == {14: -0.05, 15: -0.06}
         t, fb, clk, state_columns = wave(name, v, stop, extra)
         np.savetxt(runner.dir / f"{name}_state0.txt", state_columns)
@@ -273,7 +273,7 @@ def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch, tmp_p
     stops = []
     runner = fake_core(monkeypatch, tmp_path, nodes, wave)
     v, edge, f_free, state = loopruns.free_run(runner, 5, 18, spice.V_MID, fit, offsets={14: -0.05, 15: -0.06})
-    assert stops == [pytest.approx(3.5e-9), pytest.approx(6e-9)]
+    assert stops == [pytest.approx(3.2e-9), pytest.approx(6e-9)]
     assert v > spice.V_MID
     assert f_free == pytest.approx(0.9935 * 5e9, rel=1e-4)
     assert core(v) == pytest.approx(spice.F_TARGET, rel=2e-4)
@@ -361,9 +361,9 @@ def test_bank_drift_reads_each_units_drift_against_its_ring_node(monkeypatch, tm
     assert set(drift) == {14, 15}
     assert drift[14] == pytest.approx(-3e6, rel=1e-3) and drift[15] == pytest.approx(1.5e6, rel=1e-3)
     assert "v(xvco.xk1a.x14)=" in runs[0] and "wrdata probe.txt v(outp) v(outn) v(xvco.r1p) v(xvco.xk1a.x14) v(xvco.xk1a.x15)" in runs[0]
-    assert ".tran 4p 3.0n 0 4p" in runs[0]
+    assert ".tran 4p 3.0000n 0 4p" in runs[0]
     again = loopruns.bank_drift(runner, 13, 0.33, None, "probe_short")   # a run stopped short goes down to 2 ps
-    assert again[14] == pytest.approx(-3e6, rel=1e-3) and ".tran 2p 3.0n 0 2p" in runs[-1]
+    assert again[14] == pytest.approx(-3e6, rel=1e-3) and ".tran 2p 3.0000n 0 2p" in runs[-1]
     with pytest.raises(spice.Failed):
         loopruns.bank_drift(runner, 13, 0.33, None, "probe_fail")
 
@@ -383,7 +383,7 @@ def test_settling_run_takes_a_shunt_when_its_operating_point_fails(monkeypatch, 
 
     Runner = runner_in(tmp_path)
     monkeypatch.setattr(loopruns, "ladder", fake_ladder)
-    monkeypatch.setattr(loopruns, "controls", lambda runner, code, icode, cp_en=1: "")
+    monkeypatch.setattr(loopruns, "controls", lambda runner, code, icode, n=20, cp_en=1: "")
     t, ref, fb, vctrl, vz = loopruns.settling_run(Runner, [5e9, 4.8e9, 0, 0], 0.3, 18)
     assert seen == [("settle", False, True), ("settle_shunt", True, True)] and len(t) == 11
 
@@ -530,13 +530,14 @@ def test_loop_bench_prints_lock_and_step_agreement(monkeypatch, tmp_path):
 
     monkeypatch.setattr(icp_table, "OUT", made_up_table(tmp_path / "tables.svh", {(20, 5): 37, (20, 4): 11, (19, 5): 12}))
 
-    t = np.arange(0, 530e-9, 2e-12)
+    t = np.arange(0, loopruns.settle_ns() * 1e-9, 2e-12)
     ref = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1e-9) / 4e-9)
+    first_delayed = 1e-9 + loopruns.STEP_EDGE_A * 4e-9
     # a dead pump whose error drifts 0.1 ps an edge before the step has no static error: the bench prints
     # its lock test and then fails
     for pumping, expected, drifting in ((True, 1, False), (False, 0, False), (False, 0, True)):
-        k_after = np.clip((t - 121e-9) / 4e-9, 0, None)
-        shift = np.where(t > 118e-9, -100e-12 * (np.exp(-k_after / 6) if pumping else 1.0), 0.0) + 2e-12
+        k_after = np.clip((t - first_delayed) / 4e-9, 0, None)
+        shift = np.where(t > first_delayed - 3e-9, -100e-12 * (np.exp(-k_after / 6) if pumping else 1.0), 0.0) + 2e-12
         shift = shift + (0.1e-12 * (t - 1e-9) / 4e-9 if drifting else 0.0)
         fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1e-9 - shift) / 4e-9)
         vz = 0.3 - (2e-3 * (1 - np.exp(-k_after / 6)) if pumping else 0 * t)
@@ -544,10 +545,12 @@ def test_loop_bench_prints_lock_and_step_agreement(monkeypatch, tmp_path):
         monkeypatch.setattr(loopruns, "hold_level", lambda runner: 0.309)
         monkeypatch.setattr(loopruns, "find_band", lambda runner, target, v_search=None: (5, {5: 5.1e9}))
         monkeypatch.setattr(loopruns, "ring_sweep", lambda *a, **k: np.array([4.4e9, 4.8e9, 5.2e9, 5.6e9]))
-        monkeypatch.setattr(loopruns, "bank_offsets", lambda runner, code, v: {6: -0.05})
+        monkeypatch.setattr(loopruns, "bank_offsets", lambda runner, code, v, n=20: {6: -0.05})
+        monkeypatch.setattr(loopruns, "front_lock", lambda runner, v, icode, n, cp_en=1: ({"xfront.x": 0.2}, 2e-12, 0.0))
         used = []
 
-        def settle(runner, fit, v, icode, cp_en=1):
+        def settle(runner, fit, v, icode, n=20, cp_en=1, front=None, lead=0.0):
+            assert front == {"xfront.x": 0.2} and lead == 2e-12
             used.append(icode)
             return t, ref, fb, vz * 0 + v, vz
 

@@ -11,7 +11,10 @@
 * cin is the ring's fine-control input capacitance on vctrl.
 .subckt vcodiv_b vctrl fb vdd vss f0=5e9 k1=4e9 k2=0 k3=0 vm=0.325 n=20 fref=250e6 ph0=0 cin=1f
 Cin vctrl vss {cin}
-Bth vss th I=(time > 0 ? 1 : 0) * ((({f0} + {k1}*(v(vctrl,vss)-{vm}) + {k2}*(v(vctrl,vss)-{vm})^2 + {k3}*(v(vctrl,vss)-{vm})^3) / {n}) - {fref}) * 1e-12
+* x as a node of its own, its powers as products: ngspice's ^ takes the magnitude of a negative base,
+* so x^3 lost its sign below vm (0.07 % slow at ss, band 0, 0.260 V)
+Bx dx vss V=v(vctrl,vss)-{vm}
+Bth vss th I=(time > 0 ? 1 : 0) * ((({f0} + {k1}*v(dx,vss) + {k2}*v(dx,vss)*v(dx,vss) + {k3}*v(dx,vss)*v(dx,vss)*v(dx,vss)) / {n}) - {fref}) * 1e-12
 Cth th vss 1e-12
 Rth th vss 1e15
 Bfb fb vss V={vdd}/2*(1 + tanh(50*sin(2*pi*({fref}*time + v(th,vss) + {ph0}))))

@@ -1,0 +1,159 @@
+"""Tests of the loop bench's start in lock and of its windows at another division ratio."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import corners  # noqa: E402
+import loopruns  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+
+def test_windows_follow_the_ring_period():
+    assert loopruns.ring_period(20) == pytest.approx(200e-12)
+    assert loopruns.ring_period(12) == pytest.approx(1 / 3e9)
+    assert loopruns.first_pass_ns(20) == pytest.approx(1.0 + 11 * 0.2)
+    assert loopruns.first_pass_ns(12) == pytest.approx(1.0 + 11 / 3.0)
+    assert loopruns.bank_probe_ns(20) == pytest.approx(3.0)
+    assert loopruns.bank_probe_ns(12) == pytest.approx(5.0)
+    # run A: the step a quarter period after edge 14, then 409 ns
+    assert loopruns.settle_ns() == pytest.approx(1 + 13 * 4 + 3 + 409)
+    assert loopruns.settle_ns(30) == pytest.approx(1 + 29 * 4 + 3 + 409)
+
+
+@pytest.mark.parametrize("bad", [11, 21, 0, 12.5, "12", None, True])
+def test_a_garbled_division_ratio_fails(bad):
+    with pytest.raises(loopruns.Failed):
+        loopruns.ring_period(bad)
+
+
+def test_measure_takes_n_for_the_loop_benches_only(capsys):
+    assert measure.parse(["loop", "--n", "12"]).n == 12
+    assert measure.parse(["loop"]).n is None
+    for argv in (["loop", "--n", "twelve"], ["loop", "--n", "21"], ["loop", "--n", "11"], ["loop", "--n", ""],
+                 ["vco", "--n", "12"]):
+        with pytest.raises(SystemExit):
+            measure.parse(argv)
+    capsys.readouterr()
+
+
+def test_controls_program_n_12_and_20():
+    twelve = loopruns.controls(None, 0, 20, n=12)
+    assert "vext ext 0 {0*vdd}" in twelve and "vp2 p2 0 {1*vdd}" in twelve and "vp0 p0 0 {0*vdd}" in twelve
+    twenty = loopruns.controls(None, 0, 20, n=20)
+    assert "vext ext 0 {1*vdd}" in twenty and "vp2 p2 0 {1*vdd}" in twenty and "vp1 p1 0 {0*vdd}" in twenty
+
+
+def fake_core_at(monkeypatch, tmp_path, ratio, slow=0.99):
+    """A made-up core whose ring runs `slow` times the fit at N = ratio, through loopruns.core_run."""
+    stops = []
+
+    def core(v):
+        return slow * ratio * spice.FREF + 1.2 * 3e9 * (v - spice.V_MID)
+
+    def fake_core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=None, extra="", steps=(),
+                      offsets=None, n=20, front=None):
+        assert n == ratio
+        stops.append(stop)
+        t = np.linspace(0, stop, 400001)
+        clk = 0.35 + 0.35 * np.sin(2 * np.pi * core(v) * t)
+        fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1.3e-9) * core(v) / n)
+        np.savetxt(runner.dir / f"{name}_state0.txt", np.column_stack([t, t]))
+        return name, t, [fb, fb, fb, fb, clk, fb]
+
+    monkeypatch.setattr(loopruns, "core_run", fake_core_run)
+    monkeypatch.setattr(loopruns, "state_nodes", lambda runner: ["xcore.xvco.a"])
+
+    class Runner:
+        vdd = 0.7
+        dir = tmp_path
+    return Runner, core, stops
+
+
+def test_free_passes_at_n_12_see_enough_ring_and_land_on_3_ghz(monkeypatch, tmp_path):
+    # At 3 GHz a 3.5 ns first pass gave 7 rises after its first nanosecond, fewer than the 10 it needs;
+    # scaled by the period it gives 11 and the passes land where the core runs at 12 fref.
+    runner, core, stops = fake_core_at(monkeypatch, tmp_path, 12)
+    fit = np.array([3e9, 3e9, 0, 0])
+    v, edge, f_free, state = loopruns.free_run(runner, 5, 30, spice.V_MID, fit, n=12)
+    assert stops == [pytest.approx((1 + 11 / 3) * 1e-9), pytest.approx(6e-9)]
+    assert f_free == pytest.approx(0.99 * 3e9, rel=1e-4)
+    assert core(v) == pytest.approx(3e9, rel=2e-4)
+
+    runner, core, stops = fake_core_at(monkeypatch, tmp_path, 20)
+    v, edge, f_free, state = loopruns.free_run(runner, 5, 18, spice.V_MID, np.array([5e9, 3e9, 0, 0]), n=20)
+    assert stops[0] == pytest.approx(3.2e-9)
+    assert core(v) == pytest.approx(5e9, rel=2e-4)
+
+
+def test_a_free_pass_with_too_few_ring_rises_fails(monkeypatch, tmp_path):
+    runner, core, stops = fake_core_at(monkeypatch, tmp_path, 12)
+    with pytest.raises(loopruns.Failed, match="fewer than 10"):
+        loopruns.free_pass(runner, 5, 30, 0.3, "free", stop_ns=3.5, state=False, n=12)
+
+
+def test_front_lock_finds_where_the_pump_gives_no_charge(monkeypatch):
+    # A pump that gives 20 uA for each unit of error about a static error of 2.8 ps, read 0.04 ps late:
+    # the line through the two pre-runs predicts the 2.8 ps, and the second pre-run starts from the
+    # first's state.
+    calls = []
+
+    def pump(slope, zero):
+        def fake_pass(runner, v, icode, n, error, name, cp_en=1, start=None):
+            calls.append((name, error, start))
+            measured = error + 0.04e-12
+            return measured, slope * (measured - zero), {"xfront.x": 0.25 + len(calls)}
+        return fake_pass
+
+    monkeypatch.setattr(loopruns, "front_pass", pump(20e-6, 2.8e-12))
+    state, expected, offset = loopruns.front_lock(None, 0.26, 23, 20)
+    assert expected == pytest.approx(2.8e-12, abs=1e-16)
+    assert offset == pytest.approx(0.04e-12)
+    assert calls[0][1] == 0.0 and calls[1][1] == pytest.approx(5e-12) and calls[1][2] == {"xfront.x": 1.25}
+    assert state == {"xfront.x": 2.25}
+
+    calls.clear()
+    monkeypatch.setattr(loopruns, "front_pass", pump(12e-6, -3.0e-12))  # fb early in lock: the same line
+    assert loopruns.front_lock(None, 0.26, 23, 20)[1] == pytest.approx(-3.0e-12, abs=1e-16)
+
+    calls.clear()
+    monkeypatch.setattr(loopruns, "front_pass", pump(-20e-6, 2.8e-12))  # charge falling with the error: no line
+    assert loopruns.front_lock(None, 0.26, 23, 20)[1] == 0.0
+
+    calls.clear()
+    monkeypatch.setattr(loopruns, "front_pass", pump(0.0, 0.0))  # a dead pump: no error predicted
+    assert loopruns.front_lock(None, 0.26, 23, 20, cp_en=0)[1] == 0.0
+
+    calls.clear()
+    monkeypatch.setattr(loopruns, "front_pass", pump(20e-6, 2.8e-12))  # run B: both at run A's error
+    state, expected, offset = loopruns.front_lock(None, 0.33, 23, 20, error=3.1e-12)
+    assert [call[1] for call in calls] == [3.1e-12, 3.1e-12] and expected == 3.1e-12
+
+
+def test_behavioural_ring_follows_its_cubic_below_vm(tmp_path):
+    # ngspice's ^ takes the magnitude of a negative base, so (v - vm)^3 lost its sign below vm and the
+    # ring ran 0.07 % slow here; the divided clock must keep the cubic's frequency to 2e-5.
+    folder = corners.write("tt", tmp_path)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* behavioural ring below vm\n.include header.spice\n"
+                    + "".join(f'.include "{ROOT / part}"\n' for part in ("benches/behav/vcodiv_b.sp",
+                                                                         "tests/cases/vcodiv_below_mid.sp")) + ".end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    assert done.returncode == 0 and not spice.ERRORS.search(done.stdout), done.stdout[-2000:]
+    t, (fb,) = spice.wrdata(folder / "vcodiv_below_mid.txt", 1)
+    edges = spice.rises(t, fb, 0.35)
+    x = 0.26 - 0.325
+    f = 5.3e9 + 4.6e9 * x - 0.9e9 * x ** 2 - 6.5e9 * x ** 3
+    period = np.polyfit(np.arange(len(edges)), edges, 1)[0]
+    assert len(edges) >= 20
+    assert 20 / period == pytest.approx(f, rel=2e-5)
+    assert abs(20 / period - 5.3e9 - 4.6e9 * x + 0.9e9 * x ** 2 - 6.5e9 * x ** 3) > 3e6  # the old formula's answer is told apart
