@@ -453,12 +453,15 @@ def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=
     Given a `state` ({node: volts} of the ring, buffer and divider, from the free pass), the ring and
     divider start from it in place of the ring's snapshot and the divider's 0 V (run B); offsets are the
     bank's settled offsets for the snapshot (bank_offsets). Given a `front` (front_lock's state, xfront.
-    and pbias), the front starts from it, the bias at its own operating point and the PFD cleared over it.
+    and pbias), the front is held at it through the operating point, the bias at its own operating point
+    and the PFD cleared over it. The whole state with uic, which spares the operating point, gave 6 of
+    10 divided edges at N = 12, ss (doc/notes/loop-start-locked.md), so every start keeps it.
     Each start is run down the ladder CORE_STEPS; the last failure stands (doc/notes/loop-core-op.md)."""
     ring = ic_lines(state or start_levels(code, runner.vdd, "xcore.", offsets))
-    locked = fine_ic({f"xcore.{node}": volts for node, volts in (front or {}).items()})
-    plain = "\n".join(([locked] if front else []) + [f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring,
-                                                      pfd_reset("xcore.xfront."), bias_levels(runner, code, icode, v, cp_en)])
+    locked = {f"xcore.{node}": volts for node, volts in (front or {}).items()}
+    locked.update({"vctrl": v, "xcore.xfront.xlpf.vz": v})
+    plain = "\n".join(([fine_ic(locked)] if front else []) + [f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring,
+                                                              pfd_reset("xcore.xfront."), bias_levels(runner, code, icode, v, cp_en)])
     own, held, joined = ("", plain, ""), ("_held", plain + "\n" + divider_start(runner), ""), ("_joined", None, " uic")
     starts = [own, joined] if state else [held, own, joined]
     first = 0 if state else getattr(runner, "core_start", 0)  # the start that served this corner's last core run

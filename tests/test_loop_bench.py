@@ -157,3 +157,4 @@ def test_behavioural_ring_follows_its_cubic_below_vm(tmp_path):
     assert len(edges) >= 20
     assert 20 / period == pytest.approx(f, rel=2e-5)
     assert abs(20 / period - 5.3e9 - 4.6e9 * x + 0.9e9 * x ** 2 - 6.5e9 * x ** 3) > 3e6  # the old formula's answer is told apart
+
