@@ -130,27 +130,34 @@ its figures come from the run that reached its end.
   temperature (DR-20).
 - **`startup`** (every corner): bias, pump in hold, filter and ring from `bias_en` with `hold` high;
   the ring's frequency at the first search window (288 ns) against its final one (DR-15).
-- **`loop`** (every corner), the specification's two runs (DR-11), each figure naming its run. The
-  band is found by the logic's search on the transistor ring, counted at the pump's real `hold` level
-  with `hold` high (DR-19). **Run A, settling:** bias, pfd, cp and lpf on transistors, closed on the
-  behavioural ring, buffer and divider (`benches/behav/vcodiv_b.sp`) fitted to the transistor ring
-  at the corner; the PFD's flip-flops (masters too) cleared by `.ic` (DR-14); a 100 ps reference step
-  after 30 edges; 530 ns, a 20 ps largest step between pump events with 5/2/1 ps behind it. The static
-  phase error is the mean over the twelve edges before the step, once the preset's error has settled
-  there (a line through them moves by at most 0.5 ps, else the bench fails; the drift is printed as
-  `spe_drift_ps`; `doc/notes/loop-run-a-static-error.md`).
-  Both runs set the pump to the code that the logic's table (`rtl/ocaclk7_tables.svh`) gives for N = 20
-  and the band found, printed as `icode` (DR-21). **Run B:** the whole transistor core: two free-running
-  passes (pump off, 2 ps largest step; the first 3.5 ns, for the ring's frequency alone) to bring the
-  core's own ring to 5 GHz, then ten reference cycles started in lock from the second pass's state of the
-  ring, buffer and divider 1 ns before a divided edge, with the same step
+- **`loop`** (every corner, N = 20) and **`loop12`** (ss, N = 12, `--n 12`), the specification's two
+  runs (DR-11), each figure naming its run. The band is found by the logic's search on the transistor
+  ring, counted at the pump's real `hold` level with `hold` high (DR-19), and both runs set the pump to
+  the code that the logic's table (`rtl/ocaclk7_tables.svh`) gives for N and the band found, printed
+  as `icode` (DR-21). Both start in lock (DR-41): two pre-runs of the front (three reference cycles
+  each, vctrl held, the divided clock an ideal one at N fref) give its locked state and, from the
+  pump's charge a cycle at two phase errors, the static error at which that charge is zero
+  (`spe_expected_ps`; `doc/notes/loop-start-locked.md`). **Run A, settling:** bias, pfd, cp and lpf on
+  transistors, closed on the behavioural ring, buffer and divider (`benches/behav/vcodiv_b.sp`) fitted
+  to the transistor ring at the corner, started from the front's locked state with the divided clock at
+  that static error and the PFD's flip-flops (masters too) cleared by `.ic` (DR-14); a 100 ps
+  reference step after 14 edges, then 409 ns (465 ns in all), a 20 ps largest step between pump events
+  with 5/2/1 ps behind it. The static phase error is the mean over the twelve edges before the step,
+  once the error has settled there (a line through them moves by at most 0.5 ps, else the bench fails;
+  the drift is printed as `spe_drift_ps`, and every edge before the step is printed;
+  `doc/notes/loop-run-a-static-error.md`). **Run B:** the whole transistor core: two free-running
+  passes (pump off, 2 ps largest step; the first, for the ring's frequency alone, 11 `clk_out` periods
+  after its first nanosecond) to bring the core's own ring to N fref, then ten reference cycles started
+  in lock from the second pass's state of the ring, buffer and divider 1 ns before a divided edge and
+  the front's locked state at that vctrl and run A's static error, with the same step
   (`doc/notes/loop-run-b-divider-edge.md`). The band bank's off units start at their settled offsets
-  from their ring nodes, found by three 3 ns runs of the ring alone (`doc/notes/loop-run-b-bank-drift.md`).
-  `locked` needs run A to settle (±5 ps, vctrl still) and to take back at
-  least 75 % of the step, run B to start within 20 ps of run A's static error, count N in every divided period,
-  correct with the right sign, take back at least half of run A's correction over the same edges and
-  move the integrating capacitor at least half as far (DR-17). `step_err_pct` compares run A's error,
-  edge by edge, with `model/loop.py`'s response to the same step at the corner's measured Kv, Icp, R and C.
+  from their ring nodes, found by three runs of the ring alone, 15 periods each
+  (`doc/notes/loop-run-b-bank-drift.md`). `locked` needs run A to settle (±5 ps, vctrl still) and to
+  take back at least 75 % of the step, run B to start within 20 ps of run A's static error, count N in
+  every divided period, correct with the right sign, take back at least half of run A's correction
+  over the same edges and move the integrating capacitor at least half as far (DR-17). `step_err_pct`
+  compares run A's error, edge by edge, with `model/loop.py`'s response to the same step at the
+  corner's measured Kv, Icp, R and C.
 - **`model`** (every corner): the ring at `hold`'s level and at every N's lock point, the pump's
   current and hold level (DC operating points), R and C from the netlist; writes the real-number
   models' parameters, runs the real logic's cold start at every N around them (Icarus), then
