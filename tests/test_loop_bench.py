@@ -158,3 +158,32 @@ def test_behavioural_ring_follows_its_cubic_below_vm(tmp_path):
     assert 20 / period == pytest.approx(f, rel=2e-5)
     assert abs(20 / period - 5.3e9 - 4.6e9 * x + 0.9e9 * x ** 2 - 6.5e9 * x ** 3) > 3e6  # the old formula's answer is told apart
 
+
+
+def test_run_b_holds_the_front_at_its_locked_state(monkeypatch, tmp_path):
+    # Run B's front starts from front_lock's state, to the microvolt, under the core's prefix, with
+    # vctrl, the bias and the PFD's cleared flip-flops over it; the operating point is kept (no uic).
+    decks = []
+
+    def fake_ladder(runner, name, body, includes, steps):
+        decks.append(body)
+        return name
+
+    monkeypatch.setattr(loopruns, "ladder", fake_ladder)
+    monkeypatch.setattr(loopruns, "wrdata", lambda path, count: (np.zeros(3), [np.zeros(3)] * count))
+    monkeypatch.setattr(loopruns, "bias_levels", lambda *a: ".ic v(xcore.xfront.xbias.ng)=0.3000")
+    monkeypatch.setattr(loopruns, "divider_start", lambda runner: ".ic v(xcore.xmmd.a)=0")
+    monkeypatch.setattr(loopruns, "controls", lambda *a, **k: "")
+    monkeypatch.setattr(loopruns.outstage, "half_en", lambda **k: "")
+    monkeypatch.setattr(loopruns.outstage, "guess", lambda *a, **k: "")
+
+    class Runner:
+        vdd = 0.7
+        dir = tmp_path
+    front = {"xfront.xcp.xc": 0.256789, "pbias": 0.366, "xfront.xpfd.rq": 0.7}
+    loopruns.core_run(Runner, "transistor", 4, 18, 0.3366, "", 4e-8, state={"xcore.xvco.r1p": 0.1}, front=front)
+    body = decks[0]
+    assert "v(xcore.xfront.xcp.xc)=0.256789" in body and "v(xcore.pbias)=0.366000" in body
+    assert " uic" not in body and ".tran STEP 4.0000e-08 0 STEP\n" in body
+    assert body.index("v(xcore.xfront.xpfd.rq)=0.700000") < body.index("v(xcore.xfront.xpfd.rq)={0*vdd}")  # cleared after
+    assert "v(vctrl)=0.336600" in body and "v(xcore.xvco.r1p)=0.1000" in body
