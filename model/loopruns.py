@@ -488,8 +488,9 @@ def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=
 # the half-rate output stage's instances and nets inside the core (cells/ocaclk7_core.sp)
 STAGE_CELLS = {"xdiv2": "div2", "xdly": "clkdly", "xoutb": "halfbuf", "xhalfb": "halfbuf"}
 STAGE_NETS = ("outp", "outn", "clk_local", "half_local", "dly_local")
-FREE_NS = 6.0  # run B's free pass: two divided edges (a reference period each at any N) after 0.5 ns
-FREE_LONG_NS = 10.0  # a pass whose divider started late (one edge in 6 ns): two full divided periods more
+# Run B's free pass must hold two divided edges: from the held start the divider's first comes about
+# seven clk_out periods in, the second a reference period later.
+FREE_PERIODS = 10  # clk_out periods beside the reference period: 6 ns at N = 20, 7.3 ns at N = 12
 FREE_SETTLE_NS = 1.0  # the ring's start let go before its clock is timed
 FREE_TICKS = 10  # clk_out rises a pass must give after that
 FIRST_PERIODS = 11.0  # the first free pass, for the ring's frequency alone: its length after the first nanosecond
@@ -498,6 +499,11 @@ FIRST_PERIODS = 11.0  # the first free pass, for the ring's frequency alone: its
 def first_pass_ns(n):
     """The first free pass's length (ns): FIRST_PERIODS of clk_out after FREE_SETTLE_NS, at N = n."""
     return FREE_SETTLE_NS + FIRST_PERIODS * ring_period(n) * 1e9
+
+
+def free_ns(n):
+    """Run B's free pass (ns): a reference period and FREE_PERIODS of clk_out at N = n."""
+    return 1e9 / FREF + FREE_PERIODS * ring_period(n) * 1e9
 
 
 def bank_probe_ns(n):
@@ -522,13 +528,14 @@ def state_nodes(runner):
     return nodes + inner_nodes(parts, "mmd", "xcore.xmmd.") + ["clk_out", "clk_half", "fb"]
 
 
-def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=FREE_NS, offsets=None, state=True, n=N_LOOP):
+def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=None, offsets=None, state=True, n=N_LOOP):
     """One free-running pass of the transistor core (pump off, no reference edges, vctrl held by the
     filter at v), the bank's off units at their settled offsets. Returns (its ring frequency, its
     divided edges after 0.5 ns, the time and the state of its ring, buffer and divider STATE_BEFORE_EDGE
     before the second of those edges, the run's name); with state False only the frequency and the run's
-    name are filled in. A pass whose divider gave one edge in FREE_NS (it started late in its count) runs
-    again, FREE_LONG_NS long."""
+    name are filled in. The pass lasts free_ns(n) unless stop_ns is given; one whose divider gave one
+    edge (it started late in its count) runs again, a reference period longer."""
+    stop_ns = free_ns(n) if stop_ns is None else stop_ns
     nodes = state_nodes(runner) if state else []
     extra = "\n".join(f"wrdata {name}_state{k // 40}.txt " + " ".join(f"v({node})" for node in nodes[k:k + 40])
                       for k in range(0, len(nodes), 40))
@@ -544,9 +551,10 @@ def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=FREE_NS, offsets=No
         return f, None, None, None, done
     edges = rises(t, fb, runner.vdd / 2)
     edges = edges[edges > 0.5e-9]
-    if len(edges) < 2 and stop_ns < FREE_LONG_NS:
-        print(f"run {done} gave {len(edges)} divided edge(s) in {stop_ns:g} ns; again, {FREE_LONG_NS:g} ns long")
-        return free_pass(runner, code, icode, v, name, cp_en, FREE_LONG_NS, offsets, n=n)
+    longer = free_ns(n) + 1e9 / FREF
+    if len(edges) < 2 and stop_ns < longer:
+        print(f"run {done} gave {len(edges)} divided edge(s) in {stop_ns:.3g} ns; again, {longer:.3g} ns long")
+        return free_pass(runner, code, icode, v, name, cp_en, longer, offsets, n=n)
     if len(edges) < 2:
         raise Failed(f"run {done}: the transistor divider gave too few edges free-running")
     at = edges[1] - STATE_BEFORE_EDGE

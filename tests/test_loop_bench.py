@@ -22,6 +22,8 @@ def test_windows_follow_the_ring_period():
     assert loopruns.ring_period(12) == pytest.approx(1 / 3e9)
     assert loopruns.first_pass_ns(20) == pytest.approx(1.0 + 11 * 0.2)
     assert loopruns.first_pass_ns(12) == pytest.approx(1.0 + 11 / 3.0)
+    assert loopruns.free_ns(20) == pytest.approx(6.0)
+    assert loopruns.free_ns(12) == pytest.approx(4 + 10 / 3.0)
     assert loopruns.bank_probe_ns(20) == pytest.approx(3.0)
     assert loopruns.bank_probe_ns(12) == pytest.approx(5.0)
     # run A: the step a quarter period after edge 14, then 409 ns
@@ -84,7 +86,7 @@ def test_free_passes_at_n_12_see_enough_ring_and_land_on_3_ghz(monkeypatch, tmp_
     runner, core, stops = fake_core_at(monkeypatch, tmp_path, 12)
     fit = np.array([3e9, 3e9, 0, 0])
     v, edge, f_free, state = loopruns.free_run(runner, 5, 30, spice.V_MID, fit, n=12)
-    assert stops == [pytest.approx((1 + 11 / 3) * 1e-9), pytest.approx(6e-9)]
+    assert stops == [pytest.approx((1 + 11 / 3) * 1e-9), pytest.approx((4 + 10 / 3) * 1e-9)]
     assert f_free == pytest.approx(0.99 * 3e9, rel=1e-4)
     assert core(v) == pytest.approx(3e9, rel=2e-4)
 
