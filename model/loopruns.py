@@ -13,7 +13,7 @@ import outstage
 from spice import (BANDS, FREF, N_LOOP, OPTIONS, ROOT, SETTLE_OPTIONS, START_TOLERANCE_PS, STEP_PS, V_MID, WINDOW,
                    Failed, code_bits, short_stop, emit, inner_nodes, ladder, node_voltages, rises, subcircuits, wrdata)
 from ring import (RING_BODY, bias_point, cubic_slope, cubic_through, find_band, hold_level, ic_lines,
-                  ring_sweep, solve, start_levels)
+                  level_guess, level_key, ring_sweep, solve, start_levels)
 
 
 N_RANGE = (12, 20)  # the specification's division ratios, every one a setting of the loop bench
@@ -390,6 +390,22 @@ print all
 """
 
 
+def running_vring(runner):
+    """The ring's supply node at its running level for the loop bench's ring starts (set_running_vring),
+    or None, where the start takes VRING_OF_VDD of vdd."""
+    return getattr(runner, "loop_vring", None)
+
+
+def set_running_vring(runner, v):
+    """vring's running level at vctrl v from the settled fit runs of this corner (ring.level_guess), kept
+    on the runner for the free passes and the bank's drift runs. Started at 0.7 vdd, vring is still
+    settling through a free pass's timed stretch, which reads the ring fast: at ss, band 0, run B then
+    ran 0.05 % slow, 2 ps an edge (DR-40, doc/notes/loop-start-locked.md)."""
+    vpb = getattr(runner, "vpb", None)
+    runner.loop_vring = None if vpb is None else level_guess(runner, level_key(runner, None, vpb, 0), v)
+    return runner.loop_vring
+
+
 def joined_start(runner, code, icode, v, cp_en, name, state=None, offsets=None, n=N_LOOP):
     """.ic lines for every node of the core from the operating points of its two halves, solved
     apart: the front (bias, pfd, cp, lpf) with vctrl held at v, and the ring and buffer with pbias at
@@ -412,7 +428,7 @@ def joined_start(runner, code, icode, v, cp_en, name, state=None, offsets=None, 
         if node.startswith(("xvco.", "xbuf.", "xdiv2.", "xdly.", "xoutb.", "xhalfb.")) or node in STAGE_NETS:
             values[f"xcore.{node}"] = volts
     values["clk_out"], values["clk_half"] = ring["clk_out"], ring["clk_half"]
-    values.update(state or start_levels(code, runner.vdd, "xcore.", offsets))  # the ring inside its cycle
+    values.update(state or start_levels(code, runner.vdd, "xcore.", offsets, running_vring(runner)))  # the ring inside its cycle
     values.update({f"xcore.xfront.xpfd.{node}": part * runner.vdd for node, part in PFD_CLEAR.items()})  # the PFD cleared
     values["vctrl"] = values["xcore.xfront.xlpf.vz"] = v
     return ic_lines(values) + ("" if state else "\n" + divider_start(runner))
@@ -457,7 +473,7 @@ def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=
     and the PFD cleared over it. The whole state with uic, which spares the operating point, gave 6 of
     10 divided edges at N = 12, ss (doc/notes/loop-start-locked.md), so every start keeps it.
     Each start is run down the ladder CORE_STEPS; the last failure stands (doc/notes/loop-core-op.md)."""
-    ring = ic_lines(state or start_levels(code, runner.vdd, "xcore.", offsets))
+    ring = ic_lines(state or start_levels(code, runner.vdd, "xcore.", offsets, running_vring(runner)))
     locked = {f"xcore.{node}": volts for node, volts in (front or {}).items()}
     locked.update({"vctrl": v, "xcore.xfront.xlpf.vz": v})
     plain = "\n".join(([fine_ic(locked)] if front else []) + [f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring,
@@ -633,7 +649,7 @@ def bank_drift(runner, code, v, offsets, name, n=N_LOOP):
     bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
     vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(bias_point(runner))
     body = RING_BODY.format(vctrl=v, bands=bands, options=OPTIONS, vpb=vpb, hold=0, stage=outstage.ring_load(),
-                            start=ic_lines(start_levels(code, runner.vdd, offsets=offsets)))
+                            start=ic_lines(start_levels(code, runner.vdd, offsets=offsets, vring=running_vring(runner))))
     body += f"""
 .tran STEP {bank_probe_ns(n):.4f}n 0 STEP
 .control
@@ -796,6 +812,11 @@ def loop_bench(runner, cp_en=1, n=N_LOOP):
     emit("window_margin_mv", min(v_lock - WINDOW[0], WINDOW[1] - v_lock) * 1e3, "the nearer window edge (mismatch not included)")
     emit("kv_ghz_per_v", kv / 1e9, "the ring's gain at the preset, from the same fit")
     emit("kvf_per_v", kv / target, "Kv/f at the preset")
+    vring = set_running_vring(runner, v_lock)
+    if vring is None:
+        print("no settled ring run gives vring's running level: the ring's starts take 0.7 vdd")
+    else:
+        emit("vring_start_v", vring, "the ring's supply node at its running level at the preset, from the fit runs")
 
     offsets = bank_offsets(runner, code, v_lock, n)
     print("bank offsets, V, by unit: " + " ".join(f"{unit}:{volts:+.4f}" for unit, volts in offsets.items()))
