@@ -472,14 +472,23 @@ def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=
     and pbias), the front is held at it through the operating point, the bias at its own operating point
     and the PFD cleared over it. The whole state with uic, which spares the operating point, gave 6 of
     10 divided edges at N = 12, ss (doc/notes/loop-start-locked.md), so every start keeps it.
+    The ring's snapshot holds vring at its running level where it is known (set_running_vring); the
+    held start is then tried once more with vring left to the operating point, since at ff the bias
+    failed the core's operating point from the first in one free pass of two.
     Each start is run down the ladder CORE_STEPS; the last failure stands (doc/notes/loop-core-op.md)."""
-    ring = ic_lines(state or start_levels(code, runner.vdd, "xcore.", offsets, running_vring(runner)))
+    vring = running_vring(runner)
     locked = {f"xcore.{node}": volts for node, volts in (front or {}).items()}
     locked.update({"vctrl": v, "xcore.xfront.xlpf.vz": v})
-    plain = "\n".join(([fine_ic(locked)] if front else []) + [f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring,
-                                                              pfd_reset("xcore.xfront."), bias_levels(runner, code, icode, v, cp_en)])
+
+    def opening(level):
+        ring = ic_lines(state or start_levels(code, runner.vdd, "xcore.", offsets, level))
+        return "\n".join(([fine_ic(locked)] if front else []) + [f".ic v(vctrl)={v:.6f} v(xcore.xfront.xlpf.vz)={v:.6f}", ring,
+                                                                 pfd_reset("xcore.xfront."), bias_levels(runner, code, icode, v, cp_en)])
+    plain = opening(vring)
     own, held, joined = ("", plain, ""), ("_held", plain + "\n" + divider_start(runner), ""), ("_joined", None, " uic")
     starts = [own, joined] if state else [held, own, joined]
+    if not state and vring is not None:
+        starts.insert(1, ("_held_op", opening(None) + "\n" + divider_start(runner), ""))
     first = 0 if state else getattr(runner, "core_start", 0)  # the start that served this corner's last core run
     for k, (tag, start, uic) in enumerate(starts):
         if k < first:

@@ -204,3 +204,31 @@ def test_running_vring_comes_from_the_fit_runs_at_the_preset():
     class Bare:
         vdd, vpb = 0.7, 0.36
     assert loopruns.set_running_vring(Bare, 0.30) is None and loopruns.running_vring(Bare) is None
+
+
+def test_a_free_pass_tries_the_held_start_again_without_vring(monkeypatch, tmp_path):
+    # At ff the core's operating point failed on the bias from the held start with vring at its running
+    # level: the next start is the same without vring's hold, before the core's own operating point.
+    tried = []
+
+    def fake_ladder(runner, name, body, includes, steps):
+        tried.append((name, "v(xcore.xvco.vring)=" in body))
+        if name.endswith("_held"):
+            raise loopruns.Failed("ngspice run free2_held failed (exit 1): Error: Transient op failed, timestep too small")
+        return name
+
+    monkeypatch.setattr(loopruns, "ladder", fake_ladder)
+    monkeypatch.setattr(loopruns, "wrdata", lambda path, count: (np.zeros(3), [np.zeros(3)] * count))
+    monkeypatch.setattr(loopruns, "bias_levels", lambda *a: ".ic v(xcore.xfront.xbias.ng)=0.3000")
+    monkeypatch.setattr(loopruns, "divider_start", lambda runner: ".ic v(xcore.xmmd.a)=0")
+    monkeypatch.setattr(loopruns, "controls", lambda *a, **k: "")
+    monkeypatch.setattr(loopruns.outstage, "half_en", lambda **k: "")
+    monkeypatch.setattr(loopruns.outstage, "guess", lambda *a, **k: "")
+
+    class Runner:
+        vdd = 0.7
+        dir = tmp_path
+        loop_vring = 0.46
+    done, t, columns = loopruns.core_run(Runner, "free2", 8, 12, 0.31, "vrq ref_in 0 0", 6e-9)
+    assert tried == [("free2_held", True), ("free2_held_op", False)] and done == "free2_held_op"
+    assert Runner.core_start == 1
