@@ -298,7 +298,9 @@ The five faults took 6.3 minutes of wall time (signoff's `faults` check: the log
 bench at ss, the `pump` and `half` benches at three corners each, and the flow), the deck benches
 (`pfd`, `vco_ends` at their temperature ends) under a minute each. Run alone by `signoff sim` on the
 same commit's loop change, the loop bench took 11.2 / 9.4 / 13.2 minutes and the `vco` bench at tt 4.9
-(`doc/notes/loop-core-chgtol.md`).
+(`doc/notes/loop-core-chgtol.md`). Started in lock (DR-41), the loop bench at tt took 12.8 CPU-minutes
+against 13.9 for bad243a measured the same way beside other runs, 8 % less where DR-44 asks 30 %, and
+the `loop12` bench at ss, which CI now runs as well, 10.8 (`doc/notes/loop-start-locked.md`).
 
 ## Release run
 
