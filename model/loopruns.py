@@ -592,6 +592,12 @@ def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=None, offsets=None,
     return f, edges, at, found, done
 
 
+# The passes read the core's ring to about 1e-4 (0.5 MHz), so two passes closer than this give its slope
+# no better than 7 %; then the fit's slope takes the last move. At ff two passes 0.7 mV apart gave 1.9
+# GHz/V against the fit's 5, and run B drifted 17 ps before its step (doc/notes/loop-start-locked.md).
+SLOPE_SPAN_V = 1.5e-3
+
+
 def free_run(runner, code, icode, v, fit, cp_en=0, offsets=None, n=N_LOOP):
     """Run B's two free-running passes: the transistor core with its pump off and no reference edges.
     The first, at run A's vctrl, gives the ring's own frequency in the core (loaded and fed a little
@@ -607,7 +613,7 @@ def free_run(runner, code, icode, v, fit, cp_en=0, offsets=None, n=N_LOOP):
     f1, _, _, _, done1 = free_pass(runner, code, icode, v, "free", cp_en, first_pass_ns(n), offsets, state=False, n=n)
     v2 = float(np.clip(v + (target - f1) / cubic_slope(fit, v), *WINDOW))
     f2, edges, at, state, done2 = free_pass(runner, code, icode, v2, "free2", cp_en, offsets=offsets, n=n)
-    slope = (f2 - f1) / (v2 - v) if abs(v2 - v) > 1e-4 else cubic_slope(fit, v2)
+    slope = (f2 - f1) / (v2 - v) if abs(v2 - v) >= SLOPE_SPAN_V else cubic_slope(fit, v2)
     if not slope > 0:
         raise Failed(f"runs {done1} and {done2}: the core's ring did not speed up with vctrl ({f1 / 1e9:.4f} GHz at "
                      f"{v:.4f} V, {f2 / 1e9:.4f} GHz at {v2:.4f} V)")

@@ -232,3 +232,14 @@ def test_a_free_pass_tries_the_held_start_again_without_vring(monkeypatch, tmp_p
     done, t, columns = loopruns.core_run(Runner, "free2", 8, 12, 0.31, "vrq ref_in 0 0", 6e-9)
     assert tried == [("free2_held", True), ("free2_held_op", False)] and done == "free2_held_op"
     assert Runner.core_start == 1
+
+
+def test_passes_close_in_vctrl_take_the_fits_slope(monkeypatch, tmp_path):
+    # A core ring 0.06 % fast of the fit: the second pass lands 0.6 mV from the first, where a reading
+    # scatter of 0.5 MHz would bend the measured slope by half; the last move takes the fit's slope.
+    runner, core, stops = fake_core_at(monkeypatch, tmp_path, 20, slow=1.0006)
+    fit = np.array([5e9, 5e9, 0, 0])
+    v, edge, f_free, state = loopruns.free_run(runner, 8, 12, spice.V_MID, fit, n=20)
+    v2 = spice.V_MID - 0.0006 * 5e9 / 5e9
+    assert abs(v2 - spice.V_MID) < loopruns.SLOPE_SPAN_V
+    assert v == pytest.approx(v2 + (5e9 - core(v2)) / 5e9, abs=1e-7)  # the fit's 5 GHz/V, not the core's 6
