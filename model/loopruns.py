@@ -147,7 +147,7 @@ LOCK_PROBE_PS = 5.0  # the second pre-run's error, this far from the first's, un
 
 
 def front_pass(runner, v, icode, n, error, name, cp_en=1, start=None):
-    """One pre-run of run A's front, locked: vctrl held at v, the reference as run A's (no step) and
+    """One pre-run of the front, locked: vctrl held at v, the reference as run A's (no step) and
     the divided clock an ideal one at N fref, `error` after it. Returns (fb minus ref measured at its
     last edge, the charge the pump gives vctrl over the last cycle, {node: V} of the front 1 ns
     before its next edge, where run A starts). `start` is a front state to begin from."""
