@@ -57,7 +57,7 @@ and the doubled wire loads ran on the final branch. Every loop row is met.
 | loop, ss | 0, 0.2656 | 2.866, 2.860 | −0.007 | 2.20, 2.31 | 1 | 0.73 % | 659 |
 | loop, ff | 8, 0.3076 | −0.023, 0.031 | −0.013 | 6.09, 5.92 | 1 | 0.85 % | 889 |
 | loop12, ss | 6, 0.3053 | 3.269, 3.247 | −0.022 | 1.28, 1.31 | 1 | 0.73 % | 650 |
-| loop, tt, wire2 | WIRE2TT |
+| loop, tt, wire2 | 3, 0.2982 | 2.384, 2.413 | 0.037 | 3.94, −3.61 | 1 | 0.84 % | 669 |
 | loop, ff, wire2 | 8, 0.3233 | 1.024, 1.027 | 0.001 | 0.06, −0.01 | 1 | 0.85 % | 825 |
 
 Run A's edges before the step at ss read 2.86, 2.87, 2.87, 2.86, 2.86 … 2.86 ps (all fourteen within
