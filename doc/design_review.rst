@@ -3,7 +3,8 @@ ocaclk7 design review table
 
 Every fault found in the plan's reviews (DR-1 to DR-12: the review of the plan; DR-13 to DR-20:
 the review of the first loop; DR-21 to DR-33: the review of the built design and of the half-rate
-output and frequency hops) and both cases of the second review of the plan, each with its
+output and frequency hops; DR-34 to DR-46: the review of the half-rate output, the benches' start
+and the regulated ring supply) and both cases of the second review of the plan, each with its
 failing case, its severity, the fix (or the reason for none), the test or run that covers it and
 where it stands. A state names the run that gave its figure; "open" rows stand in
 ``signoff/pending`` with their reasons. Severity: *high* breaks a binding row or the product's
@@ -292,6 +293,129 @@ function; *medium* spends a margin or hides a fault from the benches.
        tt / ss / ff; jitter 3.60 / 3.32 ps at tt / ss (4.38 at ff, which no row binds), the
        ring's flicker part 0.57 / 0.51 ps, 1/f³ corner 0.169 / 0.135 MHz (``model`` bench, CI run
        of b3849aa).
+   * - DR-34
+     - The ring pushes 2.82 GHz/V at the ss lock point (56 %/V); 1 mV rms of white supply noise
+       costs about 5 ps rms, the whole jitter budget.
+     - high
+     - The ring's fixed leg and fine mirror on a regulated rail ``vreg``.
+     - ``supply`` bench rows ``supply_jitter`` and ``supply_push`` at every corner; the closed-loop
+       tone run outside CI.
+     - Open: the regulated supply is not built (``signoff/pending``).
+   * - DR-35
+     - The regulator's dropout comes out of legs that hold 0.12..0.155 V at the fastest band,
+       0.45 V, ss, 0.665 V.
+     - high
+     - Dropout + 3σ(``vreg``) + 4·VT under ``vdd`` − ``vring`` at that point and both temperature
+       ends; fins before a lower threshold flavour.
+     - The headroom row on the ``vcomm`` seeds.
+     - Open: planned with the regulated supply.
+   * - DR-36
+     - An unfiltered ``vref`` caps the rejection at 20 dB and carries the bias's noise to the ring.
+     - high
+     - ``vref`` filtered to ``vss`` with its pole ≤ 300 kHz, bypassed while ``hold`` is high; its
+       noise and the amplifier's in the budget.
+     - The ``supply`` bench with the real bias; the budget's lines from ``.noise``.
+     - Open: planned with the regulated supply.
+   * - DR-37
+     - A PTAT ``vref`` moves the ring 3.4 % over 20 °C after the search.
+     - high
+     - ``vref`` from the bias's PTAT and CTAT shares summed flat; ``vreg`` within 7 mV over 20 °C.
+     - The ``model`` bench's drift rows and the temperature-end range rows with ``vreg`` on
+       transistors.
+     - Open: planned with the regulated supply.
+   * - DR-38
+     - A single-pair error amplifier gives σ ≈ 14 mV on ``vreg``, which the headroom sum misses.
+     - high
+     - The pair, its loads and ``vref``'s element as banks of separate instances (σ near 5 mV).
+     - Dropout, leg voltage and PSR on the 20 ``vcomm`` seeds at ss from DC points.
+     - Open: planned with the regulated supply.
+   * - DR-39
+     - A static ``supply`` bench counts the regulator's rejection twice and sees no delay pushing.
+     - medium
+     - A 10 mV supply step with ``vctrl`` held, the frequency read period by period and
+       ``clk_out``'s edge shift, each folded through its own path; ``vreg``'s output impedance in
+       ``loop.py``'s ring.
+     - The ``supply`` bench; the closed-loop tone run at review.
+     - Open: planned with the regulated supply.
+   * - DR-40
+     - The ring's frequency runs time it inside its start transient (``vring`` 7..35 mV high); the
+       table reads band 0 at 0.20 V +2.9 % fast at ss, the supply pushing 1.6× high.
+     - high
+     - Every ring run starts ``vring``, the ring's nodes and the bank's off units at the running
+       level that the bench's own runs measured; a point whose four periods spread by more than
+       0.08 % is run again from its measured level, the third time with 2.5 ns let go, then fails
+       the bench; ``vco_ends`` times from 2.5 ns; the tables made again (``make tables``).
+     - ``tests/test_measure.py`` (a deck whose ``vring`` starts off its level, a ring that never
+       settles); ``make ring-check``, band 0 at 0.20 V timed for 60 ns against the table.
+     - Built, met: the table within −0.006 / −0.190 / +0.037 % of the 60 ns run at tt / ss / ff
+       (``make ring-check`` on the tables of ba20b3e); ``vco``, ``vcomm``, ``vco_ends``, ``model``,
+       ``pump``, ``startup``, ``logic`` and ``flow`` at their corners by ``signoff sim`` on branch
+       settle, every row met; ``make supply`` on the settled ring gives 1.99 / 2.58 / 1.58 GHz/V at
+       tt / ss / ff (``doc/datasheet.md``, section 5).
+   * - DR-41
+     - The loop bench's runs do not start at equilibrium: run A at ss fails its settling check on
+       the settled tables, run B's error climbs 3.5 → 11.4 ps at ss.
+     - high
+     - Both runs start the front from two short locked pre-runs (``.ic``), run A's divided clock
+       at the static error they predict, its step after 14 edges. The drift itself came from the
+       behavioural ring's cubic, whose ``^`` dropped the sign below the window's middle (0.07 %
+       slow at band 0, 0.26 V, ss); it is written as products
+       (``doc/notes/loop-run-a-ring-cubic-sign.md``, ``doc/notes/loop-start-locked.md``).
+     - Run A and run B at every corner with the settled tables and with doubled wire loads.
+     - Built, met: static error 2.008 / 2.860 / 0.031 ps at tt / ss / ff, drift at most 0.018 ps over
+       the 12 edges, run B started within 6.1 ps; with every wire load doubled locked at tt and ff
+       (2.413 and 1.027 ps) (``loop`` bench by ``signoff sim``, branch loopeq). The bench's CPU fell
+       8 % at tt (768 against 837 CPU-seconds), not the 30 % asked (DR-44).
+   * - DR-42
+     - The ``half`` bench fails its operating point at ss, 0.735 V, −40 °C and never enters the
+       retiming flop's window.
+     - medium
+     - The stage's ``.nodeset``; ``half_en``'s 10 ps edges placed at ``r1``'s decision instant by a
+       nine-run bisection at the corner, rise and fall together; the enable run carried 6 ns past
+       the fall, through the delayed clear.
+     - The ``half`` bench at ss, 0.735 V, −40 °C, kept as a crossing row.
+     - Built, met: shortest pulse 99.62 / 99.91 / 99.51 %, skew 0.62 / 0.59 / 0.64 ps at tt / ss /
+       ff, and 99.45 %, 0.52 ps at ss, 0.735 V, −40 °C (rows ``half_pulse_cold``, ``half_skew_cold``;
+       ``half`` bench by ``signoff sim`` on a4c61a6, ``doc/notes/half-bench-decision-instant.md``).
+   * - DR-43
+     - ``clk_out``'s falling edge is ratioed in ``clkdly``: duty σ 1.03..1.18 % at ss, 3σ
+       47.0..54.1 %.
+     - medium
+     - ``clkdly``'s ``tb`` pulled up through lvt devices that nothing opposes (the keeper's nmos
+       leg held off), the rising path still ``div2``'s; the ``duty`` bench prints σ.
+     - The ``duty`` bench (σ printed) and a case deck with the edge's device shifted 30 mV.
+     - Built; the spread barely moved: σ of ``clk_out``'s duty 0.99 % over 60 seeds at ss (1.07 %
+       before), 3σ 47.26..53.23 %, so the plan's ±3 % is still missed (``signoff/pending``,
+       ``clkout-duty-3sigma``); the rest of the spread is ``clkbuf``'s and ``halfbuf``'s offsets. The
+       case deck ``clkdly_fall_vt`` moves the duty +0.51 / −0.45 % at ss (+0.91 / −0.74 before); skew
+       0.69 / 0.63 / 0.69 ps (``doc/notes/clkdly-ratioed-fall.md``).
+   * - DR-44
+     - The sign-off's CPU compares only on equal pinned cores; on 2 cores 2539cfc took 94.7
+       CPU-minutes against 118.4 for 677cc0c (80.0 %).
+     - medium
+     - New minutes from the loop bench's start (DR-41), not from tolerances.
+     - Both on 2 pinned cores at each review (README, run times).
+     - Open: DR-13's 75 % is still missed; the clean-clone runs on 2 pinned cores are in the README (run times).
+   * - DR-45
+     - The loop bench works only near N = 20: at N = 12 and 15 at ss run B's first free pass is
+       too short and the bench stops.
+     - high
+     - N a bench argument (``--n 12..20``), the free passes and the bank's drift runs scaled by the
+       ring's period; the ``loop12`` bench at ss.
+     - Project rows ``lock_n12`` and ``static_phase_error_n12`` at ss beside N = 20 at every corner.
+     - Built, met: at N = 12, ss, band 6 at 0.3053 V, locked and counting 12, static error
+       3.247 ps, step agreement 0.73 % (``loop12`` bench by ``signoff sim``, branch loopeq).
+   * - DR-46
+     - The supply-noise integral folds through the continuous loop with a half-period delay
+       (|1/(1 + G)| 1.224 at 20 MHz at ss against the sampled loop's 1.140).
+     - medium
+     - The sampled loop's transfers in ``model/loop.py`` from the step agreement's matrices; the
+       supply integral and every line of the noise budget fold through them.
+     - ``tests/test_loop.py`` compares the two transfers far below the reference frequency.
+     - Built, met: 1.139 at 20 MHz at ss against 1.222 for the continuous loop, within 2 % at
+       100 kHz..1 MHz; the 10 mV, 20 MHz tone at the settled ss pushing gives 51.1 ps against the
+       core's 50.8 (``doc/notes/loop-sampled-transfer.md``); jitter per mV rms 3.53 / 4.29 / 3.05 ps at
+       tt / ss / ff (``make supply`` on the settled ring, ``doc/datasheet.md``, section 5).
    * - Second review, case 1
      - Lock stays high with the clock up to 1.5 % off: window sums restart at zero.
      - high
