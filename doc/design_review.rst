@@ -118,10 +118,11 @@ function; *medium* spends a margin or hides a fault from the benches.
        shorter settling run, one free-running pass, mismatch on DC operating points, short
        faults.
      - The README's run-time table, both runs measured in one sitting.
-     - Open, missed: the clean-clone CI run of def5331 took 127.3 CPU-minutes against 156.4 for
-       677cc0c's sign-off beside it on 4 pinned cores each (81.4 %); b3849aa (the half-rate output,
+     - Open, missed: the clean-clone CI run of 1470c75 took 129.9 CPU-minutes against 130.6 for
+       677cc0c's sign-off beside it on 2 pinned cores each (99.5 %; 2539cfc beside both 79.9 %),
+       after DR-40 to DR-45 added 25.6; def5331 had taken 127.3 against 156.4 on 4 cores (81.4 %), b3849aa (the half-rate output,
        ``mmd_slow``, five faults) had taken 166.8 against 175.5 (95.0 %), 954818c, before the
-       half-rate output, 100.1 against 152.5 (65.6 %). Nine attempts in
+       half-rate output, 100.1 against 152.5 (65.6 %). Ten attempts in
        ``doc/notes/cpu-half-rate-output.md``; ``signoff/pending``, ``dr13-cpu``.
    * - DR-14
      - Run B starts in an arbitrary PFD state at ss and ff; ``lock`` fails there.
@@ -385,7 +386,7 @@ function; *medium* spends a margin or hides a fault from the benches.
        leg held off), the rising path still ``div2``'s; the ``duty`` bench prints σ.
      - The ``duty`` bench (σ printed) and a case deck with the edge's device shifted 30 mV.
      - Built; the spread barely moved: σ of ``clk_out``'s duty 0.99 % over 60 seeds at ss (1.07 %
-       before), 3σ 47.26..53.23 %, so the plan's ±3 % is still missed (``signoff/pending``,
+       before; 1.13 % over the bench's 20 seeds in the CI run of 1470c75), 3σ 47.26..53.23 %, so the plan's ±3 % is still missed (``signoff/pending``,
        ``clkout-duty-3sigma``); the rest of the spread is ``clkbuf``'s and ``halfbuf``'s offsets. The
        case deck ``clkdly_fall_vt`` moves the duty +0.51 / −0.45 % at ss (+0.91 / −0.74 before); skew
        0.69 / 0.63 / 0.69 ps (``doc/notes/clkdly-ratioed-fall.md``).
@@ -395,7 +396,9 @@ function; *medium* spends a margin or hides a fault from the benches.
      - medium
      - New minutes from the loop bench's start (DR-41), not from tolerances.
      - Both on 2 pinned cores at each review (README, run times).
-     - Open: DR-13's 75 % is still missed; the clean-clone runs on 2 pinned cores are in the README (run times).
+     - Open, missed: on 2 pinned cores each, 1470c75 took 129.9 CPU-minutes and 1:07:53, 2539cfc
+       104.3 and 54:42, 677cc0c 130.6 and 1:13:23, side by side (README, run times); the loop bench
+       started in lock saved 8 % by ``signoff sim`` at tt and nothing in the side-by-side runs.
    * - DR-45
      - The loop bench works only near N = 20: at N = 12 and 15 at ss run B's first free pass is
        too short and the bench stops.

@@ -70,7 +70,8 @@ its figures come from the run that reached its end.
 - **`pump`** (every corner): PFD, pump and filter on transistors in lock with ideal edges, the ring's
   Kv at the lock point: spur = 20·log10(Kv·V1/(2·fref)), V1 the ripple's fundamental.
 - **`duty`** (ss): ring, output stage and the first `div23` at 5 GHz over 20 mismatch seeds; the duty
-  of `clk_out` and of `clk_half` from the same runs, `div2` started as if `half_en` had long been high.
+  of `clk_out` and of `clk_half` from the same runs, `div2` started as if `half_en` had long been high;
+  the standard deviation of each over the seeds is printed (`duty_sigma_pct`, `half_sigma_pct`).
 - **`half`** (every corner): the output stage alone, clocked at exactly 5 and 3 GHz (N = 20 and 12)
   by two antiphase sines at the ring's swing through 1 kΩ each, in place of the ring, which would need
   a band search and a solve first. The skew is read at the two 20 fF trees, from each rising edge of

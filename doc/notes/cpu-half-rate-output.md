@@ -64,3 +64,20 @@ against 156.4 for the reference beside it: 81.4 %, where DR-13 allows 75 % (READ
 `signoff/pending`). About 10 CPU-minutes more must go. What is left to try: the `vco` bench's sixteen
 band runs a corner, the divider headroom's bisection with fewer steps (a coarser figure for a stretch row), and `mmd_slow`
 over two counted periods at each N instead of three.
+
+**Attempt 10, kept for its figures, not for CPU.** The loop bench starts in lock (DR-41,
+`doc/notes/loop-start-locked.md`): run A steps after 14 edges instead of 30 and run B's front starts from
+a locked pre-run. By `signoff sim` at tt it took 768 CPU-seconds against 837 (8 %). In the side-by-side
+clean-clone runs of 1470c75 and 2539cfc (2026-12-24, 2 pinned cores each, README "Run times") its ngspice
+time was 12.2 / 9.9 / 14.9 minutes at tt / ss / ff against 11.8 / 9.8 / 14.3: the pre-runs take what the
+shorter lead-in saves. Run A's 409 ns after the step and run B's ten cycles are about 72 % of the bench,
+and neither can shrink without losing the step agreement or the lock test.
+
+**Where the run stands (2026-12-24).** 1470c75 took 129.9 CPU-minutes against 130.6 for 677cc0c beside it
+(99.5 %); 2539cfc beside both took 104.3 (79.9 %). The rise of 25.6 CPU-minutes is the work of DR-40 to
+DR-45: the `loop12` bench at ss (9.8 minutes), the settled ring's second runs in `vcomm` (+4.2), `vco`
+(+1.8), `pump` (+0.7) and `model` (+0.8), the `half` bench's decision-instant search and its run at ss,
+0.735 V, −40 °C (+1.8), and the faults (+69 s). What is left to try: a ring run that starts at the
+running level from the first point instead of measuring it on a first run from the operating point, one
+locked pre-run instead of two, and the `vcomm` seeds from the matched ring's level.
+
