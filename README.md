@@ -156,10 +156,10 @@ sign-off) and, for 1470c75, beside 2539cfc and `make wire2`'s run, each on 2 cor
 | `.ci/run` of b3849aa, 2026-12-23 | 4 | 166.8 min | 47:19 | 175.5 min | 95.0 % |
 
 The reference beside 1470c75 took 1:13:23 of wall time (7812.6 s user + 20.8 s system); its `.ci/run`
-now ends on the lock check, since the locked limits gained rows, after running every bench. 1470c75's 1:07:53 on 2 cores is inside CI's 120 minutes. DR-13's
-75 % is missed and stands in `signoff/pending` (`dr13-cpu`, `doc/notes/cpu-half-rate-output.md`).
-Bench minutes a corner in the same side-by-side run, the sum of each bench's ngspice runs' wall times
-(one thread each) from its `run times` line:
+now ends on the lock check, since the locked limits gained rows, after running every bench. 1470c75's
+1:07:53 on 2 cores is inside CI's 120 minutes. DR-13's 75 % is missed and stands in `signoff/pending`
+(`dr13-cpu`, `doc/notes/cpu-half-rate-output.md`). Bench minutes a corner in the same side-by-side run,
+the sum of each bench's ngspice runs' wall times (one thread each) from its `run times` line:
 
 | Bench | 1470c75 (tt / ss / ff) | 2539cfc (tt / ss / ff) |
 |---|---|---|
