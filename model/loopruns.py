@@ -111,10 +111,28 @@ def divided_phase(error):
 
 
 def fine_ic(levels):
-    """.ic lines, eight nodes a line, to the microvolt: a locked state's vctrl rounded to 0.1 mV would
-    leave the ring 0.005 % off, 0.2 ps an edge."""
-    ic = [f"v({node})={volts:.6f}" for node, volts in levels.items()]
-    return "\n".join(".ic " + " ".join(ic[k:k + 8]) for k in range(0, len(ic), 8))
+    """.ic lines to the microvolt: a locked state's vctrl rounded to 0.1 mV would leave the ring
+    0.005 % off, 0.2 ps an edge."""
+    return ic_lines(levels, digits=6)
+
+
+STATE_COLUMNS = 40  # node voltages a state file holds
+
+
+def state_writes(name, nodes):
+    """wrdata lines that record `nodes` over a run, STATE_COLUMNS to a file."""
+    return "\n".join(f"wrdata {name}_state{k // STATE_COLUMNS}.txt " + " ".join(f"v({node})" for node in nodes[k:k + STATE_COLUMNS])
+                     for k in range(0, len(nodes), STATE_COLUMNS))
+
+
+def state_at(runner, name, nodes, at):
+    """{node: V} at time `at` from the files of state_writes; each file is written last by the rung
+    that ended well."""
+    found = {}
+    for k in range(0, len(nodes), STATE_COLUMNS):
+        ts, columns = wrdata(runner.dir / f"{name}_state{k // STATE_COLUMNS}.txt", len(nodes[k:k + STATE_COLUMNS]))
+        found.update({node: float(np.interp(at, ts, column)) for node, column in zip(nodes[k:k + STATE_COLUMNS], columns)})
+    return found
 
 
 def front_nodes(runner):
@@ -152,8 +170,7 @@ def front_pass(runner, v, icode, n, error, name, cp_en=1, start=None):
     last edge, the charge the pump gives vctrl over the last cycle, {node: V} of the front 1 ns
     before its next edge, where run A starts). `start` is a front state to begin from."""
     nodes = front_nodes(runner) + ["pbias"]
-    states = "\n".join(f"wrdata {name}_state{k // 40}.txt " + " ".join(f"v({node})" for node in nodes[k:k + 40])
-                       for k in range(0, len(nodes), 40))
+    states = state_writes(name, nodes)
     begin = fine_ic(start or {}) + "\n" + pfd_reset("xfront.")
     stop = FIRST_EDGE + LOCK_CYCLES / FREF
     body = FRONT_LOCK.format(controls=controls(runner, 0, icode, n=n, cp_en=cp_en), reference=reference(FIRST_EDGE, 0.0, 10 ** 6),
@@ -167,11 +184,7 @@ def front_pass(runner, v, icode, n, error, name, cp_en=1, start=None):
     measured = float(phase_errors(t_ref[-1:], t_fb)[0])
     window = (t >= stop - 1e-9 - 1 / FREF) & (t <= stop - 1e-9)
     charge = float(np.trapezoid(held[window], t[window]))  # what the pump gives vctrl flows on into vheld
-    found = {}
-    for k in range(0, len(nodes), 40):  # each file written last by the rung that ended well
-        ts, columns = wrdata(runner.dir / f"{name}_state{k // 40}.txt", len(nodes[k:k + 40]))
-        found.update({node: float(np.interp(stop - 1e-9, ts, column)) for node, column in zip(nodes[k:k + 40], columns)})
-    return measured, charge, found
+    return measured, charge, state_at(runner, name, nodes, stop - 1e-9)
 
 
 def front_lock(runner, v, icode, n, cp_en=1, name="front_lock", error=None):
@@ -562,8 +575,7 @@ def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=None, offsets=None,
     edge (it started late in its count) runs again, a reference period longer."""
     stop_ns = free_ns(n) if stop_ns is None else stop_ns
     nodes = state_nodes(runner) if state else []
-    extra = "\n".join(f"wrdata {name}_state{k // 40}.txt " + " ".join(f"v({node})" for node in nodes[k:k + 40])
-                      for k in range(0, len(nodes), 40))
+    extra = state_writes(name, nodes)
     done, t, (_, fb, _v, _vz, clk, _i) = core_run(runner, name, code, icode, v, "vrq ref_in 0 0", stop_ns * 1e-9, cp_en=cp_en,
                                                   extra=extra, steps=FREE_STEPS, offsets=offsets, n=n)
     ticks = rises(t, clk, runner.vdd / 2)
@@ -585,11 +597,7 @@ def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=None, offsets=None,
     at = edges[1] - STATE_BEFORE_EDGE
     if at <= edges[0]:
         raise Failed(f"run {done}: divided edges {edges[0] * 1e9:.3f} and {edges[1] * 1e9:.3f} ns are too close")
-    found = {}
-    for k in range(0, len(nodes), 40):  # each file written last by the rung that ended well
-        ts, columns = wrdata(runner.dir / f"{name}_state{k // 40}.txt", len(nodes[k:k + 40]))
-        found.update({node: float(np.interp(at, ts, column)) for node, column in zip(nodes[k:k + 40], columns)})
-    return f, edges, at, found, done
+    return f, edges, at, state_at(runner, name, nodes, at), done
 
 
 # The passes read the core's ring to about 1e-4 (0.5 MHz), so two passes closer than this give its slope

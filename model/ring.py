@@ -102,9 +102,9 @@ def start_levels(code, vdd, prefix="", offsets=None, vring=None):
     return found
 
 
-def ic_lines(levels):
-    """.ic lines, eight nodes a line, of a {node: volts} map."""
-    ic = [f"v({node})={volts:.4f}" for node, volts in levels.items()]
+def ic_lines(levels, digits=4):
+    """.ic lines, eight nodes a line, of a {node: volts} map, to `digits` decimals of a volt."""
+    ic = [f"v({node})={volts:.{digits}f}" for node, volts in levels.items()]
     return "\n".join(".ic " + " ".join(ic[k:k + 8]) for k in range(0, len(ic), 8))
 
 

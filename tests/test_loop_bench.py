@@ -162,6 +162,17 @@ def test_behavioural_ring_follows_its_cubic_below_vm(tmp_path):
 
 
 
+def fake_core(monkeypatch, ladder):
+    """core_run with `ladder` in place of ngspice and every other deck part stubbed."""
+    monkeypatch.setattr(loopruns, "ladder", ladder)
+    monkeypatch.setattr(loopruns, "wrdata", lambda path, count: (np.zeros(3), [np.zeros(3)] * count))
+    monkeypatch.setattr(loopruns, "bias_levels", lambda *a: ".ic v(xcore.xfront.xbias.ng)=0.3000")
+    monkeypatch.setattr(loopruns, "divider_start", lambda runner: ".ic v(xcore.xmmd.a)=0")
+    monkeypatch.setattr(loopruns, "controls", lambda *a, **k: "")
+    monkeypatch.setattr(loopruns.outstage, "half_en", lambda **k: "")
+    monkeypatch.setattr(loopruns.outstage, "guess", lambda *a, **k: "")
+
+
 def test_run_b_holds_the_front_at_its_locked_state(monkeypatch, tmp_path):
     # Run B's front starts from front_lock's state, to the microvolt, under the core's prefix, with
     # vctrl, the bias and the PFD's cleared flip-flops over it; the operating point is kept (no uic).
@@ -171,13 +182,7 @@ def test_run_b_holds_the_front_at_its_locked_state(monkeypatch, tmp_path):
         decks.append(body)
         return name
 
-    monkeypatch.setattr(loopruns, "ladder", fake_ladder)
-    monkeypatch.setattr(loopruns, "wrdata", lambda path, count: (np.zeros(3), [np.zeros(3)] * count))
-    monkeypatch.setattr(loopruns, "bias_levels", lambda *a: ".ic v(xcore.xfront.xbias.ng)=0.3000")
-    monkeypatch.setattr(loopruns, "divider_start", lambda runner: ".ic v(xcore.xmmd.a)=0")
-    monkeypatch.setattr(loopruns, "controls", lambda *a, **k: "")
-    monkeypatch.setattr(loopruns.outstage, "half_en", lambda **k: "")
-    monkeypatch.setattr(loopruns.outstage, "guess", lambda *a, **k: "")
+    fake_core(monkeypatch, fake_ladder)
 
     class Runner:
         vdd = 0.7
@@ -217,13 +222,7 @@ def test_a_free_pass_tries_the_held_start_again_without_vring(monkeypatch, tmp_p
             raise loopruns.Failed("ngspice run free2_held failed (exit 1): Error: Transient op failed, timestep too small")
         return name
 
-    monkeypatch.setattr(loopruns, "ladder", fake_ladder)
-    monkeypatch.setattr(loopruns, "wrdata", lambda path, count: (np.zeros(3), [np.zeros(3)] * count))
-    monkeypatch.setattr(loopruns, "bias_levels", lambda *a: ".ic v(xcore.xfront.xbias.ng)=0.3000")
-    monkeypatch.setattr(loopruns, "divider_start", lambda runner: ".ic v(xcore.xmmd.a)=0")
-    monkeypatch.setattr(loopruns, "controls", lambda *a, **k: "")
-    monkeypatch.setattr(loopruns.outstage, "half_en", lambda **k: "")
-    monkeypatch.setattr(loopruns.outstage, "guess", lambda *a, **k: "")
+    fake_core(monkeypatch, fake_ladder)
 
     class Runner:
         vdd = 0.7
