@@ -174,3 +174,7 @@ the sum of each bench's ngspice runs' wall times (one thread each) from its `run
 | `mmd_slow` (ff, 125 °C, 0.665 and 0.735 V) | 3.3, 3.3 | 3.1, 3.2 |
 
 The faults took 555 s of wall time, against 486 s for 2539cfc's beside it.
+
+The clean-clone `.ci/run` of ffe2e77 (a refactor of the loop bench's state files over 1470c75, no change
+of behaviour), run alone on the machine's 8 cores, ended SIGNOFF OPEN with every figure of signoff's
+values file equal to 1470c75's: 129.7 CPU-minutes (7695.6 s user + 86.9 s system), 25:44 of wall time.
