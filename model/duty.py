@@ -12,8 +12,9 @@ period over the seeds is printed, and the standard deviation of the seeds' mean 
 clkbuf's receivers are AC-coupled and self-biased (Rf Cc about 2.4 ns, twelve periods at 5 GHz,
 doc/notes/clkbuf-bench-settling.md), so a start from the operating point would read a drifting duty.
 The coupling capacitors therefore start charged as a settled run has them: a long matched run gives
-each receiver gate's settled offset from its own trip level at the start's instant, and each seed's
-gates start at that seed's trip levels (from its bias operating point) plus that offset.
+each receiver gate's settled offset from its own trip level at the start's ring phase (outp - outn
+rising through its start value), and each seed's gates start at that seed's trip levels (from its
+bias operating point) plus that offset.
 """
 
 import re
@@ -86,6 +87,19 @@ def duties(t, v, level, start=None):
     if len(found) < 2:
         raise Failed("duties: fewer than two whole periods")
     return np.array(found)
+
+
+def at_phase(t, difference, level, value):
+    """value at each instant `difference` rises through `level`, by linear interpolation. Failed on a
+    record that is not one of increasing times and finite values, or with fewer than two instants."""
+    t, difference, value = (np.asarray(x, dtype=float) for x in (t, difference, value))
+    if (t.ndim != 1 or t.shape != difference.shape or t.shape != value.shape or len(t) < 4
+            or not np.all(np.isfinite(difference)) or not np.all(np.isfinite(value)) or np.any(np.diff(t) <= 0)):
+        raise Failed("at_phase: a record of increasing times and finite values is needed")
+    instants = rises(t, difference, level)
+    if len(instants) < 2:
+        raise Failed(f"at_phase: the difference rises through {level:.4g} fewer than twice")
+    return np.interp(instants, t, value)
 
 
 def extremes(per_seed):
@@ -161,15 +175,19 @@ def duty_bench(runner, seeds=SEEDS):
     emit("band", band, "the band the search keeps for 5 GHz (matched netlist)")
     emit("v_lock", v_lock, "vctrl at 5 GHz in that band, V")
     # the matched run from the operating point, LONG_PERIODS long; each coupling capacitor's voltage
-    # (ring phase less receiver gate) at the instants outp - outn rises through zero, as the ring's
-    # start has it, against the receiver's trip level (its gate's operating point)
+    # (ring phase less receiver gate) at the instants outp - outn rises through its value at the ring's
+    # start, against the receiver's trip level (its gate's operating point)
     vpb, trips = bias_and_trips(runner, None, "duty_bias_op")
     t, (clk, outp, outn, ga, gb, _) = run(runner, "duty_long", band, v_lock, vpb, None, LONG_PERIODS)
-    zero = rises(t, outp - outn, 0.0)
     start = ring.start_levels(band, runner.vdd)
+    # read at the start's own phase, not at the zero crossing: a gate follows only 0.89 of the ring's
+    # move at ss with doubled wire loads (Cc against the gate and its wire), so a capacitor's voltage
+    # read 24 mV of ring swing away started each gate 2.5 mV off (doc/notes/wire2-duty-bench-attempt-2.md)
+    phase = start["outp"] - start["outn"]
     # at ss the coupling is still moving after LONG_PERIODS (Rf Cc is longer there): each capacitor's
     # voltage and the duty are taken where their exponential settling tends (settled)
-    cap = {"xbuf.ga": settled(np.interp(zero, t, outp - ga)), "xbuf.gb": settled(np.interp(zero, t, outn - gb))}
+    cap = {"xbuf.ga": settled(at_phase(t, outp - outn, phase, outp - ga)),
+           "xbuf.gb": settled(at_phase(t, outp - outn, phase, outn - gb))}
     offset = {"xbuf.ga": start["outp"] - cap["xbuf.ga"] - trips["xbuf.ga"],
               "xbuf.gb": start["outn"] - cap["xbuf.gb"] - trips["xbuf.gb"]}
     long_duty = duties(t, clk, runner.vdd / 2)

@@ -139,3 +139,32 @@ def test_settled_of_a_settled_or_noisy_series_is_its_last_window():
     assert duty.settled(x) == pytest.approx(np.mean(x[28:31]), abs=1e-9)  # windows at 8, 18, 28
     with pytest.raises(Failed):
         duty.settled(np.ones(12))
+
+
+def ring_phases(periods=6, period=200e-12, step=0.37e-12):
+    """outp - outn as a 0.2 V sine and a gate that follows 0.89 of it on a 0.33 V level."""
+    t = np.arange(0, periods * period, step)
+    difference = 0.2 * np.sin(2 * np.pi * t / period)
+    return t, difference, 0.33 + 0.89 * 0.1 * np.sin(2 * np.pi * t / period)
+
+
+def test_at_phase_reads_at_the_rise_through_the_level():
+    t, difference, gate = ring_phases()
+    # rising through -0.1 V of a 0.2 V sine: 1/12 of a period before each zero, where the gate is
+    # 0.33 - 0.89 * 0.05; at the zero crossing it would read 0.33
+    found = duty.at_phase(t, difference, -0.1, gate)
+    assert len(found) == 6
+    assert np.allclose(found, 0.33 - 0.0445, atol=2e-4)
+    assert np.allclose(duty.at_phase(t, difference, 0.0, gate), 0.33, atol=2e-4)
+    # a falling level is not read: the gate there would be 0.33 + 0.0445 on the other side
+    assert not np.allclose(duty.at_phase(t, -difference, -0.1, gate), 0.33 - 0.0445, atol=2e-3)
+
+
+def test_at_phase_refuses_garbled_records():
+    t, difference, gate = ring_phases()
+    bad = gate.copy()
+    bad[50] = np.nan
+    for args in ((t, difference, -0.1, bad), (t[::-1], difference, -0.1, gate), (t, difference, -0.1, gate[:-1]),
+                 (t, difference, 0.5, gate), (t[:3], difference[:3], -0.1, gate[:3])):
+        with pytest.raises(Failed):
+            duty.at_phase(*args)
