@@ -187,12 +187,16 @@ def front_pass(runner, v, icode, n, error, name, cp_en=1, start=None):
     return measured, charge, state_at(runner, name, nodes, stop - 1e-9)
 
 
-def front_lock(runner, v, icode, n, cp_en=1, name="front_lock", error=None):
+def front_lock(runner, v, icode, n, cp_en=1, name="front_lock", error=None, start=None):
     """The front in lock at vctrl = v, from two pre-runs (front_pass): the second from the first's
     state, at LOCK_PROBE_PS from it or, given `error` (run B, placed by run A's), at that error.
-    Returns (the front's state {node: V}, the static error the two predict (fb minus ref, s, where the
-    pump gives no charge a cycle; `error` itself when given), the offset between the ideal clock's set
-    and measured error (s))."""
+    Given both `error` and `start`, a locked front state near v (run A's), one pre-run from it at that
+    error does. Returns (the front's state {node: V}, the static error the two predict (fb minus ref, s,
+    where the pump gives no charge a cycle; `error` itself when given), the offset between the ideal
+    clock's set and measured error (s))."""
+    if error is not None and start is not None:
+        measured, _, state = front_pass(runner, v, icode, n, error, f"{name}1", cp_en, start=start)
+        return state, error, measured - error
     first = 0.0 if error is None else error
     e0, q0, state = front_pass(runner, v, icode, n, first, f"{name}1", cp_en)
     second = first + LOCK_PROBE_PS * 1e-12 if error is None else error
@@ -566,18 +570,37 @@ def state_nodes(runner):
     return nodes + inner_nodes(parts, "mmd", "xcore.xmmd.") + ["clk_out", "clk_half", "fb"]
 
 
-def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=None, offsets=None, state=True, n=N_LOOP):
+def core_front_nodes(runner):
+    """The front's nodes as they sit inside the core (xcore.xfront.node, xcore.pbias)."""
+    return [f"xcore.{node}" for node in front_nodes(runner) + ["pbias"]]
+
+
+def split_state(state):
+    """(ring, buffer and divider part, front part) of a pass's state: the front's keys as core_run takes
+    them (xfront.node, pbias); None for a part that is empty."""
+    front = {key[len("xcore."):]: volts for key, volts in state.items() if key.startswith("xcore.xfront.") or key == "xcore.pbias"}
+    ring = {key: volts for key, volts in state.items() if not (key.startswith("xcore.xfront.") or key == "xcore.pbias")}
+    return ring or None, front or None
+
+
+def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=None, offsets=None, state=True, n=N_LOOP, start=None,
+              at_end=False, again=True):
     """One free-running pass of the transistor core (pump off, no reference edges, vctrl held by the
     filter at v), the bank's off units at their settled offsets. Returns (its ring frequency, its
-    divided edges after 0.5 ns, the time and the state of its ring, buffer and divider STATE_BEFORE_EDGE
-    before the second of those edges, the run's name); with state False only the frequency and the run's
-    name are filled in. The pass lasts free_ns(n) unless stop_ns is given; one whose divider gave one
-    edge (it started late in its count) runs again, a reference period longer."""
+    divided edges after 0.5 ns, a time, the state at that time of its ring, buffer, divider and front,
+    the run's name); with state False only the frequency and the run's name are filled in.
+    From the held start (no `start`) the divider's first edges are taken from 0.5 ns on and the time is
+    STATE_BEFORE_EDGE before the second. From `start`, an earlier pass's state, the divider is mid-count
+    and its first edge a true one: the time is STATE_BEFORE_EDGE before the first edge that leaves the
+    ring FREE_SETTLE_NS to settle first. With at_end the time is the pass's end.
+    The pass lasts free_ns(n) unless stop_ns is given; one whose divider gave too few edges (it started
+    late in its count) runs again, a reference period longer."""
     stop_ns = free_ns(n) if stop_ns is None else stop_ns
-    nodes = state_nodes(runner) if state else []
-    extra = state_writes(name, nodes)
+    nodes = state_nodes(runner) + core_front_nodes(runner) if state else []
+    ring_start, front = split_state(start or {})
     done, t, (_, fb, _v, _vz, clk, _i) = core_run(runner, name, code, icode, v, "vrq ref_in 0 0", stop_ns * 1e-9, cp_en=cp_en,
-                                                  extra=extra, steps=FREE_STEPS, offsets=offsets, n=n)
+                                                  state=ring_start, extra=state_writes(name, nodes), steps=FREE_STEPS,
+                                                  offsets=offsets, n=n, front=front)
     ticks = rises(t, clk, runner.vdd / 2)
     ticks = ticks[ticks > FREE_SETTLE_NS * 1e-9]
     if len(ticks) < FREE_TICKS:
@@ -588,16 +611,36 @@ def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=None, offsets=None,
         return f, None, None, None, done
     edges = rises(t, fb, runner.vdd / 2)
     edges = edges[edges > 0.5e-9]
-    longer = free_ns(n) + 1e9 / FREF
-    if len(edges) < 2 and stop_ns < longer:
+    if at_end:
+        return f, edges, t[-1], state_at(runner, name, nodes, t[-1]), done
+    usable = edges[edges >= FREE_SETTLE_NS * 1e-9 + STATE_BEFORE_EDGE] if start else edges[1:]
+    longer = stop_ns + 1e9 / FREF
+    if len(usable) < 1 and again:
         print(f"run {done} gave {len(edges)} divided edge(s) in {stop_ns:.3g} ns; again, {longer:.3g} ns long")
-        return free_pass(runner, code, icode, v, name, cp_en, longer, offsets, n=n)
-    if len(edges) < 2:
+        return free_pass(runner, code, icode, v, name, cp_en, longer, offsets, n=n, start=start, again=False)
+    if len(usable) < 1:
         raise Failed(f"run {done}: the transistor divider gave too few edges free-running")
-    at = edges[1] - STATE_BEFORE_EDGE
-    if at <= edges[0]:
+    at = usable[0] - STATE_BEFORE_EDGE
+    if not start and at <= edges[0]:
         raise Failed(f"run {done}: divided edges {edges[0] * 1e9:.3f} and {edges[1] * 1e9:.3f} ns are too close")
     return f, edges, at, state_at(runner, name, nodes, at), done
+
+
+EDGE_MARGIN_NS = 0.2  # the second pass runs this far past the divided edge it must hold
+
+
+def second_pass_ns(edges, f, end, n):
+    """The second free pass's length (ns). It starts from the first pass's state at `end` (s), and holds
+    the first divided edge that leaves its ring FREE_SETTLE_NS to settle before run B's state is taken,
+    placed by the first pass's last divided edge and its divided period n/f, and EDGE_MARGIN_NS past it;
+    at least first_pass_ns(n), for the frequency's ticks. With no edge in the first pass, free_ns(n)."""
+    if len(edges) == 0:
+        return free_ns(n)
+    period = check_n(n) / f
+    following = edges[-1] + period * np.floor((end - edges[-1]) / period + 1.0) - end
+    while following < FREE_SETTLE_NS * 1e-9 + STATE_BEFORE_EDGE:
+        following += period
+    return max(first_pass_ns(n), following * 1e9 + EDGE_MARGIN_NS)
 
 
 # The passes read the core's ring to about 1e-4 (0.5 MHz), so two passes closer than this give its slope
@@ -611,16 +654,20 @@ def free_run(runner, code, icode, v, fit, cp_en=0, offsets=None, n=N_LOOP):
     The first, at run A's vctrl, gives the ring's own frequency in the core (loaded and fed a little
     differently from its bench, doc/notes/loop-free-run.md); vctrl moves by the fitted slope towards N
     fref, and the second pass there gives the core's own slope, by which vctrl takes its last move (one
-    pass left run B 0.18 % off frequency at ss, doc/notes/loop-run-b-divider-edge.md). Run B starts from
-    the second pass's state of the ring, buffer and divider a nanosecond before its second divided edge:
-    the divider is then mid-count and its next edge a true one (a divider started from 0 V gives an early
-    edge that fires the pump's dn before the first reference edge). That edge, rescaled to the last
-    frequency, gives the phase to start the reference at. Returns (vctrl, the first divided edge
-    expected in run B, the first pass's ring frequency, the state)."""
+    pass left run B 0.18 % off frequency at ss, doc/notes/loop-run-b-divider-edge.md). The second pass
+    starts from the first's state at its end, front included, so its operating point is a formality and
+    its divider is mid-count; it lasts until the divided edge that the first pass places past its own
+    settling (second_pass_ns). Run B starts from the second pass's ring, buffer and divider a nanosecond
+    before that edge, whose time, rescaled to the last frequency, gives the phase to start the reference
+    at (a divider started from 0 V gives an early edge that fires the pump's dn before the first
+    reference edge). Returns (vctrl, the first divided edge expected in run B, the first pass's ring
+    frequency, the state of the ring, buffer and divider)."""
     target = check_n(n) * FREF
-    f1, _, _, _, done1 = free_pass(runner, code, icode, v, "free", cp_en, first_pass_ns(n), offsets, state=False, n=n)
+    f1, edges1, end, state1, done1 = free_pass(runner, code, icode, v, "free", cp_en, first_pass_ns(n), offsets, n=n,
+                                               at_end=True)
     v2 = float(np.clip(v + (target - f1) / cubic_slope(fit, v), *WINDOW))
-    f2, edges, at, state, done2 = free_pass(runner, code, icode, v2, "free2", cp_en, offsets=offsets, n=n)
+    f2, edges, at, state, done2 = free_pass(runner, code, icode, v2, "free2", cp_en, second_pass_ns(edges1, f1, end, n),
+                                            offsets, n=n, start=state1)
     slope = (f2 - f1) / (v2 - v) if abs(v2 - v) >= SLOPE_SPAN_V else cubic_slope(fit, v2)
     if not slope > 0:
         raise Failed(f"runs {done1} and {done2}: the core's ring did not speed up with vctrl ({f1 / 1e9:.4f} GHz at "
@@ -630,19 +677,21 @@ def free_run(runner, code, icode, v, fit, cp_en=0, offsets=None, n=N_LOOP):
     print(f"run B's free passes = {done1}, {done2}: the ring runs at {f1 / 1e9:.4f} GHz at vctrl {v:.4f} V and "
           f"{f2 / 1e9:.4f} GHz at {v2:.4f} V; vctrl {v3:.4f} V for {target / 1e9:.3f} GHz; run B starts from "
           f"the second pass's state at {at * 1e9:.3f} ns")
-    return v3, (edges[1] - at) * f2 / f3, f1, state
+    return v3, STATE_BEFORE_EDGE * f2 / f3, f1, split_state(state)[0]
 
 
 STEP_EDGE_B = 4  # run B steps after its fourth reference edge
 
 
-def transistor_run(runner, code, icode, v, fit, spe, cycles=10, step_edge=STEP_EDGE_B, cp_en=1, offsets=None, n=N_LOOP):
+def transistor_run(runner, code, icode, v, fit, spe, cycles=10, step_edge=STEP_EDGE_B, cp_en=1, offsets=None, n=N_LOOP,
+                   front=None):
     """Run B (DR-11): ten reference cycles on transistors alone, started in lock (the ring and divider
-    from the free pass's state, the front from its own locked pre-runs at the pass's vctrl and run A's
-    static error spe, the reference's first edge where the pass puts the next divided edge, less spe),
-    with the 100 ps step after `step_edge` edges. Returns its figures."""
+    from the free pass's state, the front from a locked pre-run at the pass's vctrl and run A's static
+    error spe, itself started from `front`, run A's locked front, where given; the reference's first
+    edge where the pass puts the next divided edge, less spe), with the 100 ps step after `step_edge`
+    edges. Returns its figures."""
     v, edge, f_free, state = free_run(runner, code, icode, v, fit, offsets=offsets, n=n)
-    front, _, _ = front_lock(runner, v, icode, n, cp_en, "front_lock_b", error=spe)
+    front, _, _ = front_lock(runner, v, icode, n, cp_en, "front_lock_b", error=spe, start=front)
     start = edge - spe  # the reference edge that the divided edge would meet in lock
     stop = start + cycles / FREF + 0.5e-9
     done, t, (ref, fb, vctrl, vz, clk, isup) = core_run(runner, "transistor", code, icode, v,
@@ -877,7 +926,7 @@ def loop_bench(runner, cp_en=1, n=N_LOOP):
     emit("settle_err_after_step_ps", a["errors"][STEP_EDGE_A] * 1e12, "run A: fb minus ref at the first delayed edge")
     v_locked = float(a["vz_before"][STEP_EDGE_A])
 
-    b = transistor_run(runner, code, icode, v_locked, fit, spe, cp_en=cp_en, offsets=offsets, n=n)
+    b = transistor_run(runner, code, icode, v_locked, fit, spe, cp_en=cp_en, offsets=offsets, n=n, front=front)
     got = lock_test(a, b, locked_a, b["counts"], spe, n)
     emit("settle_correction_pct", 100 * got["corr_a"] / (STEP_PS * 1e-12),
          f"run A: the step taken back, last 40 cycles' mean less the first delayed edge (lock needs >= {100 * CORRECTION_A:g})")

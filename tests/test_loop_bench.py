@@ -67,12 +67,14 @@ def fake_core_at(monkeypatch, tmp_path, ratio, slow=0.99):
         stops.append(stop)
         t = np.linspace(0, stop, 400001)
         clk = 0.35 + 0.35 * np.sin(2 * np.pi * core(v) * t)
-        fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1.3e-9) * core(v) / n)
+        shift = loopruns.first_pass_ns(n) * 1e-9 if state is not None else 0.0  # the second pass goes on from the first
+        fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t + shift - 1.3e-9) * core(v) / n)
         np.savetxt(runner.dir / f"{name}_state0.txt", np.column_stack([t, t]))
         return name, t, [fb, fb, fb, fb, clk, fb]
 
     monkeypatch.setattr(loopruns, "core_run", fake_core_run)
     monkeypatch.setattr(loopruns, "state_nodes", lambda runner: ["xcore.xvco.a"])
+    monkeypatch.setattr(loopruns, "core_front_nodes", lambda runner: [])
 
     class Runner:
         vdd = 0.7
@@ -82,11 +84,13 @@ def fake_core_at(monkeypatch, tmp_path, ratio, slow=0.99):
 
 def test_free_passes_at_n_12_see_enough_ring_and_land_on_3_ghz(monkeypatch, tmp_path):
     # At 3 GHz a 3.5 ns first pass gave 7 rises after its first nanosecond, fewer than the 10 it needs;
-    # scaled by the period it gives 11 and the passes land where the core runs at 12 fref.
+    # scaled by the period it gives 11 and the passes land where the core runs at 12 fref. The first
+    # pass's edge at 1.3 ns puts the next 0.67 ns into the second, too soon, so it runs to the one after.
     runner, core, stops = fake_core_at(monkeypatch, tmp_path, 12)
     fit = np.array([3e9, 3e9, 0, 0])
     v, edge, f_free, state = loopruns.free_run(runner, 5, 30, spice.V_MID, fit, n=12)
-    assert stops == [pytest.approx((1 + 11 / 3) * 1e-9), pytest.approx((4 + 10 / 3) * 1e-9)]
+    period = 12 / (0.99 * 3e9)
+    assert stops == [pytest.approx((1 + 11 / 3) * 1e-9), pytest.approx((1.3e-9 + 2 * period - (1 + 11 / 3) * 1e-9) + 0.2e-9)]
     assert f_free == pytest.approx(0.99 * 3e9, rel=1e-4)
     assert core(v) == pytest.approx(3e9, rel=2e-4)
 
@@ -138,6 +142,11 @@ def test_front_lock_finds_where_the_pump_gives_no_charge(monkeypatch):
     monkeypatch.setattr(loopruns, "front_pass", pump(20e-6, 2.8e-12))  # run B: both at run A's error
     state, expected, offset = loopruns.front_lock(None, 0.33, 23, 20, error=3.1e-12)
     assert [call[1] for call in calls] == [3.1e-12, 3.1e-12] and expected == 3.1e-12
+
+    calls.clear()  # run B from run A's locked front: one pre-run from it
+    state, expected, offset = loopruns.front_lock(None, 0.33, 23, 20, error=3.1e-12, start={"xfront.x": 0.5})
+    assert calls == [("front_lock1", 3.1e-12, {"xfront.x": 0.5})] and expected == 3.1e-12
+    assert offset == pytest.approx(0.04e-12) and state == {"xfront.x": 1.25}
 
 
 def test_behavioural_ring_follows_its_cubic_below_vm(tmp_path):

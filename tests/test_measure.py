@@ -341,55 +341,80 @@ def runner_in(folder):
     return Runner
 
 
-def fake_core(monkeypatch, tmp_path, nodes, wave):
-    """Put a made-up core in place of loopruns.core_run: wave(name, v, stop, extra) gives (t, fb, clk,
-    the state file's columns) for each run. Returns the runner to hand to the loop's runs."""
+def fake_core(monkeypatch, tmp_path, nodes, wave, front=()):
+    """Put a made-up core in place of loopruns.core_run: wave(name, v, stop, extra, begun) gives (t, fb,
+    clk, the state file's columns) for each run, begun being whether it starts from a pass's state.
+    nodes are the ring's, buffer's and divider's state nodes and front the front's. Returns the runner
+    to hand to the loop's runs."""
     def fake_core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=None, extra="", steps=(),
                       offsets=None, n=20, front=None):
         assert offsets == {14: -0.05, 15: -0.06}
-        t, fb, clk, state_columns = wave(name, v, stop, extra)
+        t, fb, clk, state_columns = wave(name, v, stop, extra, state is not None)
         np.savetxt(runner.dir / f"{name}_state0.txt", state_columns)
         return name, t, [fb, fb, fb, fb, clk, fb]
 
     monkeypatch.setattr(loopruns, "core_run", fake_core_run)
-    monkeypatch.setattr(loopruns, "state_nodes", lambda runner: nodes)
+    monkeypatch.setattr(loopruns, "state_nodes", lambda runner: list(nodes))
+    monkeypatch.setattr(loopruns, "core_front_nodes", lambda runner: list(front))
     return runner_in(tmp_path)
 
 
 def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch, tmp_path):
     # A core ring 0.65 % slow at the fitted vctrl, and with a slope 20 % above the fit's: the first pass
     # moves vctrl up by the fit's slope, the second finds the core's own slope, and vctrl lands where the
-    # core gives N fref. The first pass is short and writes no state; the time to the next divided edge
-    # is rescaled to the last frequency, and the state handed on is the second pass's, a nanosecond before
-    # its second divided edge.
+    # core gives N fref. The second pass starts from the first's state at its end (3.2 ns, the divider's
+    # edge there at 1.3 ns), so its next divided edge comes 2.1 ns in and it lasts the first's 3.2 ns;
+    # the state handed on is the second pass's ring, a nanosecond before that edge, without the front.
     fit = np.array([5e9, 4.8e9, 0, 0])
     nodes = ["xcore.xvco.a", "fb", "clk_out"]
+    front = ["xcore.xfront.xcp.dump", "xcore.pbias"]
 
     def core(v):
         return 0.9935 * 5e9 + 1.2 * 4.8e9 * (v - spice.V_MID)
 
-    def wave(name, v, stop, extra):
+    def wave(name, v, stop, extra, begun):
         f_ring = core(v)
         t = np.linspace(0, stop, 400001)
         clk = 0.35 + 0.35 * np.sin(2 * np.pi * f_ring * t)
-        fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 1.3e-9) * f_ring / spice.N_LOOP)
-        assert (f"wrdata {name}_state0.txt v(xcore.xvco.a) v(fb) v(clk_out)" in extra) == (name == "free2")
+        shift = 3.2e-9 if begun else 0.0
+        fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t + shift - 1.3e-9) * f_ring / spice.N_LOOP)
+        assert f"wrdata {name}_state0.txt v(xcore.xvco.a) v(fb) v(clk_out) v(xcore.xfront.xcp.dump) v(xcore.pbias)" in extra
+        assert begun == (name == "free2")
         stops.append(stop)
         marker = 1e9 * t if name == "free2" else 0 * t
-        return t, fb, clk, np.column_stack([t, marker, t, fb, t, clk])  # wrdata's columns
+        return t, fb, clk, np.column_stack([t, marker, t, fb, t, clk, t, 0.33 + 0 * t, t, 0.36 + 0 * t])
 
     stops = []
-    runner = fake_core(monkeypatch, tmp_path, nodes, wave)
+    runner = fake_core(monkeypatch, tmp_path, nodes, wave, front)
     v, edge, f_free, state = loopruns.free_run(runner, 5, 18, spice.V_MID, fit, offsets={14: -0.05, 15: -0.06})
-    assert stops == [pytest.approx(3.2e-9), pytest.approx(6e-9)]
+    assert stops == [pytest.approx(3.2e-9), pytest.approx(3.2e-9)]
     assert v > spice.V_MID
     assert f_free == pytest.approx(0.9935 * 5e9, rel=1e-4)
     assert core(v) == pytest.approx(spice.F_TARGET, rel=2e-4)
     v2 = spice.V_MID + (spice.F_TARGET - 0.9935 * 5e9) / 4.8e9  # where the second pass ran
     period = spice.N_LOOP / core(v2)  # its divided period
-    assert state["xcore.xvco.a"] == pytest.approx((1.3e-9 + period - 1e-9) * 1e9, rel=1e-4)  # the second pass's state
+    assert state["xcore.xvco.a"] == pytest.approx((period - 1.9e-9 - 1e-9) * 1e9, rel=1e-4)  # the second pass's state
     assert edge == pytest.approx(1e-9 * core(v2) / spice.F_TARGET, rel=1e-3)
     assert set(state) == set(nodes)
+
+
+def test_the_second_pass_reaches_the_edge_after_its_settling():
+    # first pass: 3.2 ns, divided edge at 1.3 ns, divided period 4 ns; the next edge 2.1 ns into the
+    # second pass is past its 2 ns of settling, so 2.3 ns would do and the first pass's 3.2 ns stands;
+    # an edge 0.5 ns later would come 1.6 ns in, too soon, and the pass runs to the one after (5.6 ns)
+    assert loopruns.second_pass_ns(np.array([1.3e-9]), 5e9, 3.2e-9, 20) == pytest.approx(3.2)
+    assert loopruns.second_pass_ns(np.array([0.8e-9]), 5e9, 3.2e-9, 20) == pytest.approx(5.6 + 0.2)
+    assert loopruns.second_pass_ns(np.array([0.7e-9, 2.9e-9]), 5e9, 3.2e-9, 20) == pytest.approx(3.7 + 0.2)  # the last edge
+    assert loopruns.second_pass_ns(np.array([]), 5e9, 3.2e-9, 20) == pytest.approx(loopruns.free_ns(20))
+    with pytest.raises(loopruns.Failed):
+        loopruns.second_pass_ns(np.array([1.3e-9]), 5e9, 3.2e-9, 25)
+
+
+def test_a_pass_state_splits_into_ring_and_front():
+    ring, front = loopruns.split_state({"xcore.xvco.r1p": 0.1, "fb": 0.7, "xcore.xfront.xcp.dump": 0.33, "xcore.pbias": 0.36})
+    assert ring == {"xcore.xvco.r1p": 0.1, "fb": 0.7}
+    assert front == {"xfront.xcp.dump": 0.33, "pbias": 0.36}
+    assert loopruns.split_state({}) == (None, None)
 
 
 def test_free_pass_runs_again_longer_when_the_divider_started_late(monkeypatch, tmp_path):
@@ -398,7 +423,7 @@ def test_free_pass_runs_again_longer_when_the_divider_started_late(monkeypatch, 
     # all still fails.
     stops = []
 
-    def late(name, v, stop, extra):
+    def late(name, v, stop, extra, begun):
         stops.append(stop)
         t = np.linspace(0, stop, 200001)
         clk = 0.35 + 0.35 * np.sin(2 * np.pi * 5e9 * t)
@@ -411,7 +436,7 @@ def test_free_pass_runs_again_longer_when_the_divider_started_late(monkeypatch, 
     assert len(edges) >= 2 and edges[1] - edges[0] == pytest.approx(4e-9, rel=1e-3)
     assert f == pytest.approx(5e9, rel=1e-3)
 
-    def dead(name, v, stop, extra):
+    def dead(name, v, stop, extra, begun):
         t = np.linspace(0, stop, 1001)
         return t, 0 * t, 0 * t, np.column_stack([t, 0 * t])
 
