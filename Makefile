@@ -33,23 +33,23 @@ flow:
 
 # The same benches by hand, with their run folders kept under build/runs/ for plots.
 build/runs/vco-%/done:
-	$(PYTHON) model/measure.py vco --corner $* --dir build/runs/vco-$* | tee build/runs/vco-$*.txt
+	$(PYTHON) benches/measure.py vco --corner $* --dir build/runs/vco-$* | tee build/runs/vco-$*.txt
 	touch $@
 
 build/runs/loop-%/done:
-	$(PYTHON) model/measure.py loop --corner $* --dir build/runs/loop-$* | tee build/runs/loop-$*.txt
+	$(PYTHON) benches/measure.py loop --corner $* --dir build/runs/loop-$* | tee build/runs/loop-$*.txt
 	touch $@
 
 # The whole transistor loop (every block on transistors, settling from the 100 ps step), for its
 # run time against DR-11's 30 minutes; a long run, recorded in the README.
 loop-full:
-	$(PYTHON) model/measure.py loop-full --corner $(CORNER) --dir build/runs/loopfull-$(CORNER) | tee build/runs/loopfull-$(CORNER).txt
+	$(PYTHON) benches/measure.py loop-full --corner $(CORNER) --dir build/runs/loopfull-$(CORNER) | tee build/runs/loopfull-$(CORNER).txt
 
 # A deck of tests/cases/ run by hand at one corner, after the corner's header:
 #   make case-mmd_count CORNER=ss     (the divider's count at N = 12..20, about 10 minutes)
 #   make case-div2_stopped CORNER=ff  (div2 holding with its clock stopped, at 125 C, seconds)
 case-%:
-	$(PYTHON) model/corners.py $(CORNER) build/cases/$*-$(CORNER) > /dev/null
+	$(PYTHON) benches/corners.py $(CORNER) build/cases/$*-$(CORNER) > /dev/null
 	printf '* ocaclk7 case %s at corner %s\n.include header.spice\n.include $(CURDIR)/tests/cases/%s.sp\n.end\n' $* $(CORNER) $* > build/cases/$*-$(CORNER)/deck.sp
 	cd build/cases/$*-$(CORNER) && SPICE_USERINIT_DIR=. ngspice -b deck.sp > run.log 2>&1; grep -E '^[a-z_0-9]+ *= ' run.log || true
 	! grep -qiE 'error|aborted|too small' build/cases/$*-$(CORNER)/run.log
@@ -61,18 +61,18 @@ case-%:
 # the parameters used here. About 35 CPU-minutes; rerun after any change to the ring, bias or pump.
 tables:
 	for c in $(CORNERS); do mkdir -p build/tables/vco-$$c && \
-	  $(PYTHON) model/measure.py vco --corner $$c --dir build/tables/vco-$$c > build/tables/vco-$$c/figures.txt || exit 1; done
-	for c in $(CORNERS); do $(PYTHON) model/measure.py model --corner $$c --dir build/tables/model-$$c > build/tables-model-$$c.txt || exit 1; done
+	  $(PYTHON) benches/measure.py vco --corner $$c --dir build/tables/vco-$$c > build/tables/vco-$$c/figures.txt || exit 1; done
+	for c in $(CORNERS); do $(PYTHON) benches/measure.py model --corner $$c --dir build/tables/model-$$c > build/tables-model-$$c.txt || exit 1; done
 	$(PYTHON) model/icp_table.py --vco tt=build/tables/vco-tt --vco ss=build/tables/vco-ss --vco ff=build/tables/vco-ff \
 	  --tt-params build/tables/model-tt/ocaclk7_params.svh \
 	  --corner-params build/tables/model-ss/ocaclk7_params.svh --corner-params build/tables/model-ff/ocaclk7_params.svh \
 	  --source "$(SOURCE)"
 
 # The band table against a ring left to settle: band 0 at 0.20 V of each corner's table (make tables)
-# run again for 60 ns (model/ringcheck.py); about 2 CPU-minutes a corner, recorded in
+# run again for 60 ns (benches/ringcheck.py); about 2 CPU-minutes a corner, recorded in
 # doc/notes/vco-ring-settling.md.
 ring-check:
-	for c in $(CORNERS); do $(PYTHON) model/ringcheck.py --corner $$c --table build/tables/vco-$$c/vco_table.csv \
+	for c in $(CORNERS); do $(PYTHON) benches/ringcheck.py --corner $$c --table build/tables/vco-$$c/vco_table.csv \
 	  --dir build/ringcheck-$$c | tee build/ringcheck-$$c.txt || exit 1; done
 
 # The ring's supply pushing at 5 GHz and the jitter per mV rms of white supply noise through the loop
@@ -85,13 +85,13 @@ area:
 	$(PYTHON) model/area.py --out doc/area.md > /dev/null
 
 plots: build/runs/vco-tt/done build/runs/loop-tt/done
-	$(PYTHON) model/plots.py build/runs doc
+	$(PYTHON) doc/tools/plots.py build/runs doc
 
 # doc/half_enable.png alone from the half bench's run at tt, named by RUN:
 #   make half CORNER=tt, then  make half-plot RUN="..."
 RUN_DIR ?= build/sim-half-tt/spec/half/tt
 half-plot:
-	$(PYTHON) model/plots.py --half $(RUN_DIR) --run "$(RUN)" doc
+	$(PYTHON) doc/tools/plots.py --half $(RUN_DIR) --run "$(RUN)" doc
 
 signoff:
 	signoff run signoff/ocaclk7.toml
@@ -101,8 +101,8 @@ signoff:
 .PHONY: datasheet
 RUN ?=
 datasheet:
-	$(PYTHON) model/datasheet.py build/signoff/ocaclk7 --run "$(RUN)"
-	$(PYTHON) model/plots.py --signoff build/signoff/ocaclk7 --run "$(RUN)" doc
+	$(PYTHON) doc/tools/datasheet.py build/signoff/ocaclk7 --run "$(RUN)"
+	$(PYTHON) doc/tools/plots.py --signoff build/signoff/ocaclk7 --run "$(RUN)" doc
 
 # The doubled-wire-load study: the whole sign-off, every corner, with signoff/wire2.sp in place of
 # wire1.sp, in its own folder. A long sweep outside CI (its results are in doc/wire-loads.md);
@@ -112,9 +112,9 @@ wire2:
 	-signoff run signoff/ocaclk7.toml -D wire=wire2 --out build/signoff/ocaclk7-wire2 | tee build/wire2.txt
 
 # The model bench at ss and tt on a copy of the kit's card with NOIA, NOIB and NOIC ten times
-# BSIM-CMG's defaults (model/flicker.py); outside CI, about 5 CPU-minutes a corner (doc/flicker.md).
+# BSIM-CMG's defaults (benches/flicker.py); outside CI, about 5 CPU-minutes a corner (doc/flicker.md).
 flicker:
-	$(PYTHON) model/flicker.py --corners ss tt --scale 10 --out build/flicker
+	$(PYTHON) benches/flicker.py --corners ss tt --scale 10 --out build/flicker
 
 pending:
 	@cat signoff/pending

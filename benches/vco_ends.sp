@@ -17,10 +17,10 @@ xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
 xbuf outp outn clk_local vdd 0 clkbuf
 Cwp outp 0 {0.5f*wlscale*cscale}
 Cwn outn 0 {0.5f*wlscale*cscale}
-* clkbuf into div2's and clkdly's clock pins as one capacitor (model/outstage.py, ring_load)
+* clkbuf into div2's and clkdly's clock pins as one capacitor (benches/outstage.py, ring_load)
 Cw_clk_local clk_local 0 {0.5f*wlscale*cscale}
 Cstage clk_local 0 1.1f
-* each ring starts inside its cycle (as model/ring.py starts it): its six nodes where a running ring has
+* each ring starts inside its cycle (as benches/ring.py starts it): its six nodes where a running ring has
 * them as outp - outn rises through zero (vring ~0.49 V), and every bank unit's switch node at its ring
 * node's level, so an off unit's capacitor starts uncharged as it runs (from 0 V it pumps up over ns)
 .ic v(outp)=0.22 v(outn)=0.27 v(xvco.r1p)=0.49 v(xvco.r1n)=0.0 v(xvco.r2p)=0.0 v(xvco.r2n)=0.49 v(xvco.xk1a.x1)=0.49 v(xvco.xk1a.x2)=0.49

@@ -6,7 +6,7 @@
 * Every current is ~1/rscale (both shares end on an ideal resistor), so Icp*R holds over corners.
 * pbias is a bank of 8 one-fin diodes at 16 uA (2 uA a fin, the density the consumers assume), so its
 * offset averages too; the ring's fixed leg mirrors it with no degeneration (no headroom at ss).
-* Comments sit on the line above each device: model/mismatch.py appends delvtrand= to device lines.
+* Comments sit on the line above each device: benches/mismatch.py appends delvtrand= to device lines.
 
 .subckt bias en pbias nbias vdd vss
 

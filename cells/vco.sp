@@ -4,7 +4,7 @@
 * is why the bias is flattened over temperature and its mirror banked against mismatch.
 * The bank's unit k is C0 (r - 1) r^(k-1) on every ring node, so the code steps equal ratios of f.
 * hold high shorts the bias filter's Rpb (the fixed leg follows the bias within ns at start-up).
-* Node names r1p..r2n and the banks' x1..x15 are read by model/ring.py's start inside the cycle.
+* Node names r1p..r2n and the banks' x1..x15 are read by benches/ring.py's start inside the cycle.
 .subckt vco vctrl b0 b1 b2 b3 hold pbias outp outn vdd vss
 * --- bias filter and fixed leg (DR-8) ---
 Rpb pbias pbf {1.5meg*rscale}   $ with Cpb: pole <= 300 kHz at ff (rscale*cscale 0.64), DR-8

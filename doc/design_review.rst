@@ -145,7 +145,7 @@ function; *medium* spends a margin or hides a fault from the benches.
      - Banks of separate instances in the pump's DAC and the ring's mirrors, degenerated only
        where V_DS ≥ 4·VT at ss; a wider bank ratio.
      - ``vcomm`` rows; the project's rows ``bandwidth_mm_low``/``bandwidth_mm_high``.
-     - Built, met: the pump's DAC and hold amplifier, the ring's mirrors and the bias's pbias diode of separate instances; Icp at code 22 under mismatch 15.6..20.2 / 18.6..25.7 / 23.0..33.5 µA at ss / tt / ff (was 10.6..36.4 µA at tt; ``model/pump.py`` by hand, 20 seeds, before the hold amplifier's bias moved, which the DAC does not use); ``bandwidth_mm_low`` 4.49 MHz (ff), ``bandwidth_mm_high`` 11.19 MHz (ss), ``range_low_mismatch`` 2.593 GHz (ff) (``model`` and ``vcomm`` benches, CI run of 954818c).
+     - Built, met: the pump's DAC and hold amplifier, the ring's mirrors and the bias's pbias diode of separate instances; Icp at code 22 under mismatch 15.6..20.2 / 18.6..25.7 / 23.0..33.5 µA at ss / tt / ff (was 10.6..36.4 µA at tt; ``benches/pump.py`` by hand, 20 seeds, before the hold amplifier's bias moved, which the DAC does not use); ``bandwidth_mm_low`` 4.49 MHz (ff), ``bandwidth_mm_high`` 11.19 MHz (ss), ``range_low_mismatch`` 2.593 GHz (ff) (``model`` and ``vcomm`` benches, CI run of 954818c).
    * - DR-17
      - The lock test passes a loop whose pump does nothing.
      - high

@@ -6,7 +6,7 @@ flow/constraints.sdc from the vco bench's runs at tt, ss and ff.
                                [--tt-params P | --v-hold V --icp-lsb A] [--corner-params P ...]
                                [--out PATH] [--sdc PATH] [--stops-only]
 
-Each DIR is a vco bench's run folder (model/measure.py vco --dir DIR) holding its header.spice, which
+Each DIR is a vco bench's run folder (benches/measure.py vco --dir DIR) holding its header.spice, which
 names the corner, its vco_table.csv and figures.txt, the bench's printed figures. A vco_table.csv has
 a header, then for each band code 0..15 its frequency (Hz) at four vctrl points across the window
 (columns named f_at_<v>V_hz); each band becomes the cubic of ring.cubic_through. The pump table is
@@ -42,7 +42,7 @@ import sys
 import numpy as np
 from scipy.optimize import brentq
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path[:0] = [str(pathlib.Path(__file__).resolve().parents[1] / folder) for folder in ("model", "benches")]
 
 from spice import BANDS, FREF, ROOT, WINDOW, Failed  # noqa: E402
 from ring import cubic, cubic_slope, cubic_through  # noqa: E402

@@ -40,12 +40,16 @@ a finite positive number.
 
 import dataclasses
 import math
+import pathlib
+import sys
 
 import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-from spice import FREF, Failed
+sys.path[:0] = [str(pathlib.Path(__file__).resolve().parents[1] / folder) for folder in ("model", "benches")]
+
+from spice import FREF, Failed  # noqa: E402
 
 F_LOW, F_HIGH = 1e3, 1e10  # the search range (Hz) for crossover and bandwidth
 

@@ -24,7 +24,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path[:0] = [str(pathlib.Path(__file__).resolve().parents[1] / folder) for folder in ("model", "benches")]
 
 import loop  # noqa: E402
 from spice import F_TARGET, FREF, Failed, Runner, emit  # noqa: E402

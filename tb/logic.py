@@ -17,7 +17,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches")]
 
 import rnmparams  # noqa: E402
 from rnmrun import INCLUDE, build_icarus, build_verilator, run  # noqa: E402

@@ -1,5 +1,5 @@
 // ocaclk7_params: the real-number models' parameters at corner tt.
-// GENERATED FILE, do not edit: written by model/rnmparams.py from the model bench at tt (python3 model/measure.py model --corner tt, run by make tables' commands on 2026-12-23 on the ring runs of commit afe7b90, vring started at its running level; run folder build/tables/model-tt).
+// GENERATED FILE, do not edit: written by model/rnmparams.py from the model bench at tt (python3 benches/measure.py model --corner tt, run by make tables' commands on 2026-12-23 on the ring runs of commit afe7b90, vring started at its running level; run folder build/tables/model-tt).
 `ifndef OCACLK7_PARAMS_SVH
 `define OCACLK7_PARAMS_SVH
 `timescale 1ns / 1fs

@@ -1,4 +1,4 @@
-"""Tests of model/datasheet.py, the datasheet's tables from a sign-off run's folder: a known answer from a
+"""Tests of doc/tools/datasheet.py, the datasheet's tables from a sign-off run's folder: a known answer from a
 tiny fake run written here, and missing or garbled inputs that must stop it with a message naming them."""
 
 import json
@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches", "doc/tools")]
 
 import datasheet  # noqa: E402
 import plots  # noqa: E402

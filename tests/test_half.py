@@ -1,4 +1,4 @@
-"""Tests of the half bench's measurements (model/half.py)."""
+"""Tests of the half bench's measurements (benches/half.py)."""
 
 import pathlib
 import sys
@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches")]
 
 import duty  # noqa: E402
 import half  # noqa: E402

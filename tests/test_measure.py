@@ -1,4 +1,4 @@
-"""Tests of ocaclk7's own measuring code (model/) and of the behavioural loop it is checked against."""
+"""Tests of ocaclk7's own measuring code (benches/) and of the behavioural loop it is checked against."""
 
 import pathlib
 import re
@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches")]
 
 import corners  # noqa: E402
 import loopruns  # noqa: E402

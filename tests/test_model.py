@@ -1,5 +1,5 @@
 """Tests of the linear loop (model/loop.py), the pump table (model/icp_table.py) and the model bench's
-own figures (model/modelbench.py): known answers, worsts picked in both orders, garbled inputs."""
+own figures (benches/modelbench.py): known answers, worsts picked in both orders, garbled inputs."""
 
 import math
 import pathlib
@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches", "doc/tools")]
 
 import icp_table  # noqa: E402
 import loop  # noqa: E402

@@ -1,5 +1,5 @@
-"""Tests of the pump and duty benches' measurements: the spur from vctrl's ripple (model/pump.py) and
-the duty of clk_out with its worst over seeds (model/duty.py)."""
+"""Tests of the pump and duty benches' measurements: the spur from vctrl's ripple (benches/pump.py) and
+the duty of clk_out with its worst over seeds (benches/duty.py)."""
 
 import math
 import pathlib
@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches")]
 
 import duty  # noqa: E402
 import pump  # noqa: E402

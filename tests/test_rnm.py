@@ -1,5 +1,5 @@
 """Tests of the real-number models' parameter file (model/rnmparams.py), the runs' parsing
-(model/rnmrun.py, tb/logic.py) and each model alone against known answers (tb/rnm_unit_tb.sv in Icarus)."""
+(benches/rnmrun.py, tb/logic.py) and each model alone against known answers (tb/rnm_unit_tb.sv in Icarus)."""
 
 import math
 import pathlib
@@ -10,7 +10,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches")]
 sys.path.insert(0, str(ROOT / "tb"))
 
 import rnmparams  # noqa: E402

@@ -10,7 +10,7 @@ import pytest
 from scipy.linalg import expm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches")]
 
 import loop  # noqa: E402
 from spice import Failed  # noqa: E402

@@ -1,4 +1,4 @@
-"""Tests of the cold-start figure (model/startup.py): the ring's error at the first search window."""
+"""Tests of the cold-start figure (benches/startup.py): the ring's error at the first search window."""
 
 import pathlib
 import sys
@@ -6,7 +6,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches")]
 
 import spice  # noqa: E402
 import startup  # noqa: E402

@@ -1,4 +1,4 @@
-"""Tests of the supply-noise figure (model/supply.py) and the slow-clock divider count (model/mmdslow.py)."""
+"""Tests of the supply-noise figure (model/supply.py) and the slow-clock divider count (benches/mmdslow.py)."""
 
 import math
 import pathlib
@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches")]
 
 import loop  # noqa: E402
 import mmdslow  # noqa: E402

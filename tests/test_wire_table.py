@@ -1,4 +1,4 @@
-"""Tests of model/wire_table.py: margins with known answers, the largest moves in both orders, and
+"""Tests of doc/tools/wire_table.py: margins with known answers, the largest moves in both orders, and
 missing or garbled inputs."""
 
 import pathlib
@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+sys.path[:0] = [str(pathlib.Path(__file__).resolve().parents[1] / folder) for folder in ("model", "benches", "doc/tools")]
 import wire_table  # noqa: E402
 
 ROWS = [("range_low", None, 3.0, "GHz", "binding"), ("band_overlap", 20.0, None, "%", "binding"),

@@ -1,7 +1,7 @@
 * ocaclk7 behavioural ring, output buffer and divider: the settling run's stand-in (DR-11).
 *
 * The ring's frequency at the preset band is the cubic f(v) = f0 + k1 x + k2 x^2 + k3 x^3, with
-* x = vctrl - vm, fitted by model/measure.py to the transistor ring measured at the same corner.
+* x = vctrl - vm, fitted by benches/measure.py to the transistor ring measured at the same corner.
 * The divided clock's excess phase th, in its own cycles, integrates
 *     d th / dt = f(vctrl) / n - fref
 * on a 1 pF node (1 V a cycle, so ngspice's voltage tolerance of 1 uV is 4 fs at 250 MHz), and

@@ -1,7 +1,7 @@
 * ocaclk7 test case: the first closed loop, every block behavioural (pfd_b, cp_b, vcodiv_b) but the
 * ideal loop filter cell, at N = 20 with Kv 4 GHz/V and Icp 22 uA, and a 100 ps reference phase
 * step after 10 edges. The test includes a corner header and this file, then judges lock with
-* model/measure.py's lock test.
+* benches/measure.py's lock test.
 .param tr0=1n step=100p tstep={1n-12.5p+9.5*4n}
 vdd vdd 0 {vdd}
 vr1 r1 0 PULSE(0 {vdd} {tr0-12.5p} 25p 25p {2n-25p} 4n)

@@ -3,7 +3,7 @@ mismatch at the slow corner (rows duty_low, duty_high, half_duty_low, half_duty_
 
 The lock point (band, vctrl for 5 GHz) is found once at the corner on the matched netlist. Each of 20
 fixed seeds then gets its own bias operating point (ring.bias_point with the seed's cells) and one
-short transient: the ring started inside its cycle, the output stage (model/outstage.py) into both
+short transient: the ring started inside its cycle, the output stage (benches/outstage.py) into both
 20 fF trees and the first div23 clocked from clk_out as in DR-9, a few periods, each period's duty of
 clk_out and of clk_half read at vdd/2. div2 starts as if half_en had long been high, and the
 clk_half pulses that begin within SKIP periods are let go with the ring's start. Each clock's worst
@@ -46,7 +46,7 @@ vvc vctrl 0 {vctrl:.6f}
 xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
 Cwp outp 0 {{0.5f*wlscale*cscale}}
 Cwn outn 0 {{0.5f*wlscale*cscale}}
-* the output stage, div2 started toggling with half_en high (model/outstage.py)
+* the output stage, div2 started toggling with half_en high (benches/outstage.py)
 {stage}
 {enable}
 {running}

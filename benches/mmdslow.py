@@ -1,7 +1,7 @@
 """The `mmd_slow` bench (DR-22): the divider counting N from the slowest clock of a band search.
 
 The search counts at hold's level of vctrl with hold high; its slowest trial is band 15. The ring is
-run there once (model/ring.py) for its frequency, and that frequency reaches the divider from a
+run there once (benches/ring.py) for its frequency, and that frequency reaches the divider from a
 200 Ohm source with 20 ps edges (clk_out's driver, halfbuf's last stage) into the 20 fF tree; driven
 through clkbuf the run needed 1 ps steps and about three times the CPU
 (doc/notes/mmd-slow-bench-cost.md). One transient steps the program bits through N = 12..20; after

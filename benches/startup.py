@@ -10,7 +10,7 @@ hold level. Two figures decide the ring's frequency then: the fixed leg's gate `
    reads pbf and vctrl at the window's opening. The ring's outputs are held by sources, so nothing in
    this run oscillates and its steps can be long; pbf and vctrl see the ring only through its gates.
 2. An operating point of the same circuit with `bias_en` high gives their final values.
-3. Two short ring runs (model/ring.py, code 8: the search's first trial) at those two pairs of values
+3. Two short ring runs (benches/ring.py, code 8: the search's first trial) at those two pairs of values
    give the frequencies; their relative difference is `ring_start_err_pct`.
 """
 

@@ -3,7 +3,7 @@ the readers of what a run prints or writes.
 
 Under signoff (a command bench) the corner comes from $SIGNOFF_HEADER (models, temperature, vdd,
 rscale, cscale, wire loads) and the cells from $SIGNOFF_NETLIST, and runs go in $SIGNOFF_DIR. By hand
-or from make, --corner and --dir write the same kind of header with model/corners.py.
+or from make, --corner and --dir write the same kind of header with benches/corners.py.
 
 Every ngspice run is checked: an error, an aborted run or a missing measurement raises Failed, never
 a zero or a silent skip. Runs go one at a time (one thread each).
@@ -19,7 +19,7 @@ import time
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches")]
 
 import corners  # noqa: E402
 
@@ -112,7 +112,7 @@ class Runner:
         # a run given its own cells (a mismatch seed) takes those as written.
         text, before, after = merge_parallel(self.cells.read_text())
         self.nominal = self.dir / "cells_merged.spice"
-        self.nominal.write_text(f"* {self.cells.name} with parallel identical transistors merged (model/spice.py, "
+        self.nominal.write_text(f"* {self.cells.name} with parallel identical transistors merged (benches/spice.py, "
                                 f"merge_parallel): {before} transistor lines written as {after}\n" + text + "\n")
         self.seconds = {}
         self.vpb = None
@@ -124,7 +124,7 @@ class Runner:
         return value
 
     def deck(self, name, body, includes=(), cells=None):
-        lines = [f"* ocaclk7 {name} at corner {self.corner} (written by model/measure.py)",
+        lines = [f"* ocaclk7 {name} at corner {self.corner} (written by benches/measure.py)",
                  f'.include "{self.header}"', f'.include "{cells or self.nominal}"']
         lines += [f'.include "{ROOT / part}"' for part in includes]
         return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"

@@ -1,12 +1,12 @@
 """ocaclk7's measuring script: the entry of its command benches, which write the block and loop decks,
 run them in ngspice and print figures.
 
-    python3 model/measure.py vco   [--corner C --dir D]
-    python3 model/measure.py vcomm [--corner C --dir D]
-    python3 model/measure.py loop  [--n N --corner C --dir D]   (N = 12..20, 20 by default)
-    python3 model/measure.py loop-deadpump --corner C --dir D   (the loop bench, pump disabled: a test case)
+    python3 benches/measure.py vco   [--corner C --dir D]
+    python3 benches/measure.py vcomm [--corner C --dir D]
+    python3 benches/measure.py loop  [--n N --corner C --dir D]   (N = 12..20, 20 by default)
+    python3 benches/measure.py loop-deadpump --corner C --dir D   (the loop bench, pump disabled: a test case)
 
-Under signoff the corner comes from its header and netlist (model/spice.py); by hand, --corner and
+Under signoff the corner comes from its header and netlist (benches/spice.py); by hand, --corner and
 --dir write the same kind of header. Figures are printed as `name = number`; a failed run exits
 non-zero. Each bench lives in a module of its own (BENCHES below): ring.py (vco, vcomm), loopruns.py
 (loop), modelbench.py (model), pump.py (pump), duty.py (duty), startup.py (startup), half.py (half).
@@ -17,11 +17,11 @@ import importlib
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path[:0] = [str(pathlib.Path(__file__).resolve().parents[1] / folder) for folder in ("model", "benches")]
 
 from spice import Failed, Runner  # noqa: E402
 
-# Each bench: (module of model/, its function of one Runner).
+# Each bench: (module of benches/, its function of one Runner).
 BENCHES = {
     "vco": ("ring", "vco_bench"),
     "vcomm": ("ring", "vco_mismatch"),

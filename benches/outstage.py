@@ -76,7 +76,7 @@ def guess(vdd, prefix="", hold=True):
 
 
 def start(vdd, toggling=False):
-    """.ic lines for the output stage at the ring's start (outp - outn about to rise, model/ring.py):
+    """.ic lines for the output stage at the ring's start (outp - outn about to rise, benches/ring.py):
     clk_local low and clkdly's copy of the slave holding. An operating point with the receivers'
     gates held (the duty bench) failed at ss with clk_local left free (doc/notes/half-stage-start.md).
     With toggling, div2 starts as if half_en had long been high and half were low, so that it toggles

@@ -106,7 +106,7 @@ def icp(runner, code, v, cells=None, name=None):
 
 
 def seed_cells(runner, seed):
-    """The corner's netlist with seed `seed`'s threshold offsets (model/mismatch.py), as a file."""
+    """The corner's netlist with seed `seed`'s threshold offsets (benches/mismatch.py), as a file."""
     path = runner.dir / f"cells_mm{seed}.spice"
     sample, count = mismatch.apply(runner.cells.read_text(), seed)
     if count == 0:
@@ -286,7 +286,7 @@ def pump_bench(runner):
 
 def spread(runner, seeds=20):
     """Icp at code 22 and the hold level over fixed seeds of the specification's mismatch (DR-16,
-    DR-19), operating points only; run by hand (python3 model/pump.py --corner C --dir D), its
+    DR-19), operating points only; run by hand (python3 benches/pump.py --corner C --dir D), its
     figures recorded in doc/notes/cp-bank-averaging.md."""
     i_up, i_dn = icp_seeds(runner, seeds=seeds)
     mean = 0.5 * (i_up + i_dn)

@@ -4,7 +4,7 @@ signoff writes its own header for every bench ($SIGNOFF_HEADER); this module wri
 header from the same locked corner table, so that a run by hand sees the models, temperature, supply,
 rscale, cscale and wire-load scale that a sign-off run of that corner sees.
 
-    python3 model/corners.py CORNER DIR [--wire signoff/wire2.sp]
+    python3 benches/corners.py CORNER DIR [--wire signoff/wire2.sp]
 
 writes DIR/header.spice (models, .temp, .param lines, the wire-load header), DIR/cells.spice (every
 leaf cell) and DIR/.spiceinit (one thread, the kit's OSDI model); then run ngspice with

@@ -3,11 +3,11 @@ pulse over one rise and one fall of half_en placed where div2's first retiming f
 supply current of div2 and clk_half's halfbuf.
 
 clkbuf is driven at exactly the lock frequency (5 GHz and 3 GHz, N = 20 and 12) by two antiphase
-sine waves at the ring's own swing (0 to VRING_OF_VDD of vdd, model/ring.py) through SOURCE_OHM each,
+sine waves at the ring's own swing (0 to VRING_OF_VDD of vdd, benches/ring.py) through SOURCE_OHM each,
 in place of the ring: a ring at a band and vctrl of that frequency would need the band search and a
 solve at every corner first, and the skew and pulses depend on clkbuf's edges, not on the ring. The
 sines start at their mean, so the coupling capacitors start settled, and the stage starts from its
-.nodeset with clk_local low (model/outstage.py, `guess`).
+.nodeset with clk_local low (benches/outstage.py, `guess`).
 
 The skew runs (5 and 3 GHz) raise half_en once, early, with clk_out carrying the divider's first
 two div23 cells as in the core, and read the skew a few clk_half periods on. The enable runs leave

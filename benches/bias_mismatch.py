@@ -1,12 +1,12 @@
 """Threshold mismatch of the constant-gm bias: I_REF over 20 fixed seeds at one corner.
 
-The cell's netlist text (cells/bias.sp) gets a seeded delvtrand on every transistor (model/mismatch.py,
+The cell's netlist text (cells/bias.sp) gets a seeded delvtrand on every transistor (benches/mismatch.py,
 sigma 10 mV, seeds 1..20); each sample is one ngspice operating point, run one after another. I_REF is
 the current the cell drives into its two output diodes (nbias: an NMOS diode; pbias: a bank of PMOS
 diode units at four times I_REF, read as a quarter of it), read by a 0 V sense source in series with
 each output's drains. Both outputs are counted as samples.
 
-    python3 model/bias_mismatch.py CORNER [--cell cells/bias.sp] [--seeds 20] [--sigma 0.010]
+    python3 benches/bias_mismatch.py CORNER [--cell cells/bias.sp] [--seeds 20] [--sigma 0.010]
 
 prints, as `name = number` lines:
     iref_nom_ua     I_REF with no mismatch (mean of the two outputs)
@@ -30,7 +30,7 @@ import tempfile
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches")]
 import corners  # noqa: E402
 import mismatch  # noqa: E402
 

@@ -796,7 +796,7 @@ def step_agreement(runner, a, kv, v_lock, icode, n=N_LOOP):
         import loop as loopmodel
         import pump
     except ImportError as error:
-        raise Failed(f"step_agreement needs model/loop.py and model/pump.py: {error}") from error
+        raise Failed(f"step_agreement needs model/loop.py and benches/pump.py: {error}") from error
     i_up, i_dn = pump.icp(runner, icode, v_lock, name="cp_icp_lock")
     r, c1, c2 = filter_values(runner)
     p = loopmodel.Loop(icp=0.5 * (abs(i_up) + abs(i_dn)), r=r, c1=c1, c2=c2, kv=kv, n=n, fref=FREF)

@@ -1,8 +1,8 @@
 """ocaclk7's plots for the doc, each naming the run that made it.
 
-    python3 model/plots.py build/runs doc                                     (`make plots`: the runs by hand)
-    python3 model/plots.py --signoff build/signoff/ocaclk7 --run "RUN" doc    (`make datasheet`: a sign-off run)
-    python3 model/plots.py --half build/sim-half-tt/spec/half/tt --run "RUN" doc  (`make half-plot`: one half bench run)
+    python3 doc/tools/plots.py build/runs doc                                     (`make plots`: the runs by hand)
+    python3 doc/tools/plots.py --signoff build/signoff/ocaclk7 --run "RUN" doc    (`make datasheet`: a sign-off run)
+    python3 doc/tools/plots.py --half build/sim-half-tt/spec/half/tt --run "RUN" doc  (`make half-plot`: one half bench run)
 
 From the runs that `make plots` keeps under build/runs/: doc/tuning_tt.png (the vco bench's table at
 tt) and doc/lock_tt.png (run A of the loop bench at tt).
@@ -31,7 +31,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path[:0] = [str(pathlib.Path(__file__).resolve().parents[2] / folder) for folder in ("model", "benches")]
 from loopruns import phase_errors  # noqa: E402
 from ring import cubic, cubic_through  # noqa: E402
 from spice import WINDOW, Failed, rises, wrdata  # noqa: E402
@@ -173,8 +173,8 @@ def from_signoff(folder, run, doc):
 
 def from_hand_runs(runs, doc):
     tuning(runs / "vco-tt" / "vco_table.csv", doc / "tuning_tt.png", "tt",
-           "the vco bench at tt by hand (model/measure.py vco; transistor ring and buffer, the bias at its operating point)")
-    lock(runs / "loop-tt" / "settle.txt", doc / "lock_tt.png", "the loop bench at tt by hand (model/measure.py loop)")
+           "the vco bench at tt by hand (benches/measure.py vco; transistor ring and buffer, the bias at its operating point)")
+    lock(runs / "loop-tt" / "settle.txt", doc / "lock_tt.png", "the loop bench at tt by hand (benches/measure.py loop)")
 
 
 def main(argv=None):

@@ -611,11 +611,11 @@ def pfd_reset(runner):
 
 def cold_starts(runner, params, missing):
     """{n: {lock_s, vctrl_v, band, cal_fail, icode}} of the real-number cold start at every N, around the
-    real logic (model/rnmrun.py, the rnm helper's), or None with the reason in missing."""
+    real logic (benches/rnmrun.py, the rnm helper's), or None with the reason in missing."""
     try:
         import rnmrun
     except ImportError:
-        missing.append("model/rnmrun.py (the real-number cold start) is not there: cold_lock not measured; "
+        missing.append("benches/rnmrun.py (the real-number cold start) is not there: cold_lock not measured; "
                        "bands from this bench's own search and the committed table")
         return None
     return rnmrun.cold_start(params, runner.dir / "rnm", N_RANGE)

@@ -16,7 +16,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches")]
 
 import corners  # noqa: E402
 from spice import Failed  # noqa: E402
@@ -132,7 +132,7 @@ def run_corner(corner, scale, out):
     env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                SIGNOFF_DIR=str(run), SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(corners.corner(corner)["vdd"]),
                SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(ROOT / "model" / "measure.py"), "model"], cwd=ROOT, env=env,
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "model"], cwd=ROOT, env=env,
                           capture_output=True, text=True)
     (folder / "model.txt").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

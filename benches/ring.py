@@ -473,12 +473,12 @@ def vco_mismatch(runner, seeds=20):
 
 def hold_level(runner):
     """hold's real level of vctrl at the corner (DR-19): the pump helper's operating point of bias, cp
-    (A3 driving, pump off) and filter (model/pump.py). Without it the search has no level to count
+    (A3 driving, pump off) and filter (benches/pump.py). Without it the search has no level to count
     at, and the bench fails."""
     try:
         import pump
     except ImportError as error:
-        raise Failed("model/pump.py (hold_level) is missing: the band search cannot count at hold's real level") from error
+        raise Failed("benches/pump.py (hold_level) is missing: the band search cannot count at hold's real level") from error
     return pump.hold_level(runner)
 
 

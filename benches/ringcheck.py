@@ -1,7 +1,7 @@
 """The ring's band table against a ring left to settle: one point of `vco_table.csv` (a `vco` bench run)
 run again for 60 ns from the operating point's start, its last periods timed (outside CI).
 
-    python3 model/ringcheck.py --corner ss --table build/tables/vco-ss/vco_table.csv --dir build/ringcheck-ss
+    python3 benches/ringcheck.py --corner ss --table build/tables/vco-ss/vco_table.csv --dir build/ringcheck-ss
 """
 
 import argparse
@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path[:0] = [str(pathlib.Path(__file__).resolve().parents[1] / folder) for folder in ("model", "benches")]
 
 from spice import OPTIONS, Failed, Runner, code_bits, emit, rises, wrdata  # noqa: E402
 import outstage  # noqa: E402

@@ -2,7 +2,7 @@
 
 Runs without mismatch take the corner's netlist with each set of identical transistors in parallel
 (the units of a bank: same subcircuit, nodes, model and values) written as one device with `m` set to
-their count: the same equations with fewer device loads (`model/spice.py`, `merge_parallel`;
+their count: the same equations with fewer device loads (`benches/spice.py`, `merge_parallel`;
 `doc/notes/bench-parallel-merge.md`). Mismatch runs (`vcomm`, `duty`, the `model` bench's seeds) take
 the netlist as written, each unit with its own offset. Where a transient stops short at its largest
 step, the bench runs it again at the next smaller one and says so in its output, naming the run's log;

@@ -28,7 +28,7 @@ configuration on the short two-point deck `benches/vco_ends.sp` (`range_high_tem
 
 ## The ring at cold start (DR-15) at the crossings
 
-Run: `model/startup.py`'s `startup_bench` by hand (`build/ring/run_x.py`, the same header as above):
+Run: `benches/startup.py`'s `startup_bench` by hand (`build/ring/run_x.py`, the same header as above):
 bias, pump in hold, filter and vco from `bias_en`; the ring's error at the first search window
 (288 ns) against its final frequency, code 8 at hold's level (limit 0.5 %).
 

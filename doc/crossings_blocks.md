@@ -16,7 +16,7 @@ crossed passives `signoff sim` refuses `--at rscale=...` on the pfd, div23 and c
 deck of bench pfd never uses {rscale}, which this row or its corners set"): their decks never name
 {rscale}, though `cells/clkbuf.sp` (Rf) and the pfd cell of 7d7fc6a (its bias divider) do; div23
 and the mended pfd have no resistor, so `--at cscale` alone would have served them. All crossed
-runs of these three blocks were made by hand, one way: `build/cross/hand.py` writes `model/corners.py`'s
+runs of these three blocks were made by hand, one way: `build/cross/hand.py` writes `benches/corners.py`'s
 header of the corner with rscale and cscale changed, puts the cells after it and the deck's body
 after them, as `signoff sim` does, and runs ngspice once (checked: the hand run of pfd at ss,
 -40 °C, 0.665 V gives the same 156.17 ps as `signoff sim`). The ring-top runs of clkbuf move the
@@ -81,7 +81,7 @@ named on its line (out folders under `build/cross/`, not committed).
   52.0 ps to 55.3 / 76.6 / 42.2 ps at tt / ss / ff; ref→up and fb→dn (40.79 / 55.93 / 30.76 ps),
   their skew (under 0.02 ps), the pairs' crossings (within 0.02 ps), the transfer's gain (1.003..1.012)
   and its departure from a line (under 0.15 ps) did not move; the power fell by 1.3..1.8 µW (the
-  divider's 2 µA). Over 10 mismatch seeds (σ 10 mV on every device, `model/mismatch.py`, the
+  divider's 2 µA). Over 10 mismatch seeds (σ 10 mV on every device, `benches/mismatch.py`, the
   bench's first three cycles, `build/cross/pfdmm/`): 41.7..42.9 ps at ff and 76.1..78.0 ps at ss;
   skew within -1.8..+1.0 ps. The window's ends are now the sign-off corners themselves, with 2.2 ps
   (ff) and 3.4 ps (ss) to spare: plain gates spread 1.8:1 from ss to ff.

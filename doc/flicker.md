@@ -8,7 +8,7 @@ same for every model of the ss and tt cards. The ring's 1/f³ corner, the flicke
 share of the total therefore rest on values that are not fitted to any silicon. The `model` bench
 prints this with its budget.
 
-`make flicker` (model/flicker.py) shows how much rests on them. It writes a copy of the corner's card
+`make flicker` (benches/flicker.py) shows how much rests on them. It writes a copy of the corner's card
 into its run folder with NOIA, NOIB and NOIC ten times the defaults, reads the coefficients of every
 model back from ngspice, and runs the `model` bench on the copy at ss and tt. BSIM-CMG's flicker
 density is linear in the three taken together, so every transistor's flicker is ten times larger while

@@ -19,5 +19,5 @@ corner; the tt copy that the `logic` bench uses is `tb/ocaclk7_params_tt.svh`. T
 
 `tb/rnm_unit_tb.sv` drives each model alone with inputs whose answers are known (tests/test_rnm.py).
 The loop around the real logic, its cases and the specification's two invariants as assertions are
-in `tb/` (`tb/logic.py`, the `logic` bench); `model/rnmrun.py` runs the cold start at each N for the
+in `tb/` (`tb/logic.py`, the `logic` bench); `benches/rnmrun.py` runs the cold start at each N for the
 `model` bench.

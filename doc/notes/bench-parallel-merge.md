@@ -12,7 +12,7 @@ nodes, and ngspice still evaluates each of them at every step.
 
 **Fix.** Runs without mismatch take the corner's netlist with each set of identical transistors in
 parallel (same subcircuit, same four nodes, model and values) written as one line whose `m` is their
-count (`model/spice.py`, `merge_parallel`; the file `cells_merged.spice` of each run folder says how
+count (`benches/spice.py`, `merge_parallel`; the file `cells_merged.spice` of each run folder says how
 many lines it merged). ngspice's OSDI devices scale every current, charge and noise source by `m`:
 checked by hand on one `nmos_lvt` (three instances against one with m=3: DC current, output noise and a
 transient equal to 10 digits, `/tmp` decks, 2026-12-22). Mismatch runs (the `vcomm`, `duty` and `model`

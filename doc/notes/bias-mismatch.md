@@ -1,6 +1,6 @@
 # bias: I_REF spread under threshold mismatch
 
-**Seen.** `model/bias_mismatch.py` (20 seeds, σ 10 mV on every device, I_REF read in series with each
+**Seen.** `benches/bias_mismatch.py` (20 seeds, σ 10 mV on every device, I_REF read in series with each
 output diode, each output against its own mean). First cell, a plain beta multiplier of single devices
 (M1 nfin=2, M2 nfin=16, 1:1 PMOS mirror, copies into the two output diodes; 18 devices):
 

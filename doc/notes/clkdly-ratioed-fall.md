@@ -55,7 +55,7 @@ branch's. Every run is at ss unless the table says otherwise.
 | the same at tt | +0.53 / -0.42 % | +0.35 / -0.30 % | `make case-clkdly_fall_vt CORNER=tt` |
 
 The clock pin's input charge fell by under 1 %. The ring runs keep their 1.1 fF for the pins of div2
-and clkdly (`model/outstage.py`).
+and clkdly (`benches/outstage.py`).
 
 The divider figure rose because of the `vco` bench's bisection, not because the divider got faster.
 The bench's third point is 19.61 GHz. With the old cell, that point failed on clk_half's first counted

@@ -11,7 +11,7 @@ their gm ratio (near 1 in weak inversion).
 
 **Fix.** The pair is two banks of 12 separate one-fin units, the loads two banks of 4 units over
 70 kΩ each (70 mV), which divides the loads' offsets by about 3: σ² ≈ (10 mV)²·(2/12 + 2·0.15/4).
-`python3 model/pump.py` (hold_sigma, 20 seeds, one operating point a seed; runs
+`python3 benches/pump.py` (hold_sigma, 20 seeds, one operating point a seed; runs
 build/pump/final-spread-*): σ 4.4 mV at tt, 4.7 mV at ss, 4.2 mV at ff. The degenerated loads sit 70 mV higher than the output stage's gate wants, so the level's
 systematic part moved from 0.3251 V to 0.3217 V at tt (0.3066 V at ss, 0.3378 V at ff); the search counts at the measured level
 (`pump.hold_level`), as DR-19 asks.

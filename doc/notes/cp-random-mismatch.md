@@ -20,5 +20,5 @@ banks of separate instances, the NMOS side lightly degenerated (cp-bank-averagin
 main-to-replica term now averages over each bit's units: worst |up − dn| over 20 seeds at tt went
 from 79.5 % to 18.8 % of the mean (pump and bias mismatch together); a servo on the main branch
 itself, or a trim, would remove it and is not built.
-Note: at the time `model/mismatch.py` appended delvtrand after an inline `$` comment, where ngspice
+Note: at the time `benches/mismatch.py` appended delvtrand after an inline `$` comment, where ngspice
 ignores it; these runs stripped the comments first (the tool now puts it before the comment).

@@ -1,6 +1,6 @@
 # datasheet: Kv from the band table disagreed with the vco bench's Kv/f at ss
 
-**Seen.** `model/datasheet.py` works out Kv at the window's edges from the run's `vco_table.csv` and
+**Seen.** `doc/tools/datasheet.py` works out Kv at the window's edges from the run's `vco_table.csv` and
 first checks that the same cubic gives the Kv/f the `vco` bench printed. On the clean-clone CI run of
 51273ee it stopped at ss: Kv/f at 0.45 V, least over bands, 0.6566 /V from the table against
 0.6553 /V in the bench's log (0.2 %).

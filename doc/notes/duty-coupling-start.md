@@ -1,6 +1,6 @@
 # duty: a short start read the clock's duty 1.25 % high
 
-**Seen.** First cut of the `duty` bench (model/duty.py), tt, matched netlist, band 5 at 0.287 V
+**Seen.** First cut of the `duty` bench (benches/duty.py), tt, matched netlist, band 5 at 0.287 V
 (5 GHz): a 40-period run from the operating point settled to 50.19 % (last periods), while the
 seeds' short run (ring started inside its cycle, seven periods) read 51.75 % falling to 51.24 %.
 At ss a 32-period run was still falling at its end (50.20 % at its last period; its exponential

@@ -18,7 +18,7 @@ is 12 over the fastest corner's ring top, rounded down to 0.1 ps, and `create_cl
 bound and the synchroniser bounds all use it. A missing corner, a garbled figure or a folder of
 another corner stops the generator before anything is written.
 
-**Runs.** `python3 model/measure.py vco` at tt, ss and ff (ring tops 8.795, 6.363 and 12.414 GHz)
+**Runs.** `python3 benches/measure.py vco` at tt, ss and ff (ring tops 8.795, 6.363 and 12.414 GHz)
 and `model` at ss and ff, on the cells of ea851b9, then the generator with `--stops-only` (the pump
 table kept): `fb_period` 966.6 ps; the end stops stay at 114 and 150, so the former generator had
 reached the same bounds. `signoff sim signoff/ocaclk7.toml flow` on the working tree of branch

@@ -15,7 +15,7 @@ give the solver several near solutions. Forcing clk_local itself fights clkbuf's
 when the hold is let go.
 
 **Fix.** The duty bench's start holds clk_local low and clkdly's latch in its clk-low state
-(model/outstage.py, `start`), where a running stage is at the ring's start instant (outp - outn
+(benches/outstage.py, `start`), where a running stage is at the ring's start instant (outp - outn
 about to rise). The ring runs take a `.nodeset` of the stage on clk_local low and an `.ic` on
 clkbuf's cross-coupled pair alone (`guess`). The `.nodeset` alone still failed at band 0, 0.45 V;
 with the pair held, all four points of band 0 ran at 4 ps, and the frequency moved by less than

@@ -14,7 +14,7 @@ truncation-error test. An ASAP7 node holds 0.1..1 fF, so 0.07..0.7 fC at 0.7 V: 
 100 times the charge being integrated, the test never cuts the step, and a step taken across a
 switching edge is accepted with a wrong state, from which no smaller step converges.
 
-**Fix.** `.options chgtol=1e-18` in every deck that model/measure.py writes (its OPTIONS line).
+**Fix.** `.options chgtol=1e-18` in every deck that benches/measure.py writes (its OPTIONS line).
 The same swap-2 deck then ran the full 600 ns at the 5 ps ceiling and locked: mean phase error
 3.05 ps, spread 0.73 ps over the last 40 cycles, vctrl still to 0.01 mV (8.6 min of CPU); with
 `chgtol=1e-17`, 3.23 ps, 0.64 ps, 7.9 min. The deck is kept as `tests/cases/loop_swap2_pfd_cp.sp`

@@ -26,7 +26,7 @@ start, because that start came from a free pass at 1e-18 (the ring at 1e-17 runs
 KLU was not taken: with it the `mmd_slow` deck at ff, 125 C, 0.665 V found no operating point (node
 `n.xmmd.nno2#di`), where the default solver starts.
 
-**Fix.** The core's runs take `chgtol=1e-17` (`model/loopruns.py`, `CORE_OPTIONS`): they judge
+**Fix.** The core's runs take `chgtol=1e-17` (`benches/loopruns.py`, `CORE_OPTIONS`): they judge
 counts, signs, the correction against run A's and the supply current, and the free passes that set
 run B's vctrl run at the same tolerance as run B. Run A and every run of the ring alone keep 1e-18.
 The free passes start with the divider held, then from the core's own operating point, then joined.

@@ -12,7 +12,7 @@ stepping, with `rshunt = 1e9`, with gminsteps and srcsteps of 200 and itl1 of 20
 found the same for the divider alone); at ss, with the rest of the core, that left Newton without a
 solution. The bias node named in the message is where the failure showed, not its cause.
 
-**Fix.** The core decks of model/measure.py put an `.ic` of 0 V on every node inside the divider (99
+**Fix.** The core decks of benches/measure.py put an `.ic` of 0 V on every node inside the divider (99
 nodes, found from the divider's netlists): held through the operating point, released at the start.
 The divider has no reset and falls into its cycle within a few clocks, as at power-up; run B starts
 its reference at a divided edge after the first nanosecond. With it, the first pass at ss ran
@@ -29,5 +29,5 @@ own operating point (tt and ff); the same with the divider's 99 inner nodes held
 last, a start with `uic` from the operating points of the core's two halves solved apart (the front
 with vctrl held, the ring and buffer with pbias at the front's value; they meet only at gates and
 behind the ring's 1.5 MOhm bias filter), the divider at 0 V. Each start is run at a 2 ps and then a
-1 ps largest step (model/measure.py, `core_run`). The ngspice options, the stepping limits and the
+1 ps largest step (benches/measure.py, `core_run`). The ngspice options, the stepping limits and the
 shunt were left as they were: the cause inside Newton's homotopy at each corner is not found.

@@ -11,7 +11,7 @@ found no start from the core's own operating point (60 s) before the held start 
 run B, which has run at 2 ps since a 4 ps run stopped at tt (doc/notes/loop-core-op.md). A 2 ps run of
 a pass costs about 1.2 to 1.3 times a 4 ps one, and half the 4 ps runs were lost.
 
-**Fix.** The free passes run at 2 ps with 1 ps behind it, as run B does (`model/loopruns.py`,
+**Fix.** The free passes run at 2 ps with 1 ps behind it, as run B does (`benches/loopruns.py`,
 `FREE_STEPS`). The first pass, which gives only the ring's frequency, lasts 3.5 ns (12 periods after
 the first nanosecond) and writes no state. Run B starts from the second pass's state 1 ns before its
 second divided edge, where it started 0.5 ns after the first, so that its first reference edge comes

@@ -21,6 +21,6 @@ three reference cycles after the start.
 pump off, the ring started inside its cycle (doc/notes/loop-ring-start.md). The ring's own
 frequency comes from its clock over the last 5 ns (about 25 periods, where the divided period gave
 one number a pass), vctrl is moved once by the fitted slope, and the divided edges of the pass,
-rescaled to the corrected frequency, place the reference (model/loopruns.py, `free_run`). Part of
+rescaled to the corrected frequency, place the reference (benches/loopruns.py, `free_run`). Part of
 the 0.65 % above was the kick start itself: the kick pulled the ring's filtered bias node and the
 bench's ring read fast, so the core looked slow against it.

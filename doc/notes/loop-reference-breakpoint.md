@@ -14,7 +14,7 @@ integration method does not matter; the breakpoint does.
 **Fix.** The loop bench's reference is one B-source with no breakpoints: a 0..vdd square at
 250 MHz, `vdd/2 (1 + tanh(56 sin(2 pi (fref (t - t0) - shift))))`, whose edges are 25 ps from 10 to
 90 %, still behind the 50 Ohm source resistance; the 100 ps phase step changes `shift` in the middle
-of a low half-period, where the wave is flat (model/measure.py, `reference`). A run that still stops
+of a low half-period, where the wave is flat (benches/measure.py, `reference`). A run that still stops
 short is made again with a smaller largest step (5, 2, 1 ps for the settling run; 2, 1 ps for the
 transistor runs), and the last one's failure stands.
 

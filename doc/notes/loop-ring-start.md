@@ -19,7 +19,7 @@ about 1 % fast a millivolt of `pbf` below its level. (2) The bank's units that t
 hang on their capacitors with their switch nodes at 0 V from the operating point; the ring's swing
 pumps them up through the off switch over nanoseconds. Both were in every figure timed from 1 ns.
 
-**Fix.** The ring starts inside its cycle (model/ring.py, `start_levels`): an `.ic` holds its six
+**Fix.** The ring starts inside its cycle (benches/ring.py, `start_levels`): an `.ic` holds its six
 nodes through the operating point where a running ring has them just before `outp - outn` rises
 through zero (in parts of `vring`), and each off unit's switch node at its ring node's level, so the
 capacitor starts without charge, as it runs. One period is let go and four are timed (a noiseless

@@ -19,7 +19,7 @@ from no error at the start it rises with a ratio of 0.78 to 0.87 an edge and is 
 and the lock test (spread and vctrl over the last 40 cycles, at least 75 % of the step taken back) reads
 the same stretch of the response. The static phase error is the mean over the twelve edges before
 the step, and the bench fails unless a straight line through them moves by at most 0.5 ps
-(`model/loopruns.py`, `static_error`). Run B's reference is placed by that error and its start is held
+(`benches/loopruns.py`, `static_error`). Run B's reference is placed by that error and its start is held
 to it, within the same 20 ps. Run A's tail mean is still printed (`settle_tail_mean_ps`).
 
 **Result** (working tree of branch loop, `signoff sim signoff/ocaclk7.toml loop --corner ss`,

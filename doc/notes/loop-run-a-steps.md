@@ -11,7 +11,7 @@ set the step there all the same. At the events the truncation-error control, wit
 1e-18 C (doc/notes/loop-chgtol.md), takes about 1 ps steps for the 170 ps of the pump's pulse and
 the filter's first response, whatever the ceiling.
 
-**Fix.** Run A's largest step is 20 ps, with 5, 2 and 1 ps behind it (model/loopruns.py,
+**Fix.** Run A's largest step is 20 ps, with 5, 2 and 1 ps behind it (benches/loopruns.py,
 `SETTLE_STEPS`), and it lasts 450 ns (DR-17's floor). The run of 2026-12-22 at tt
 (build/loop/loop-tt, run `settle`): 57 391 points, of which per reference cycle 25..51 steps of
 20 ps in each quiet stretch, 231 steps of 1.8 ps in the 0.1..0.5 ns after the reference edge and 124

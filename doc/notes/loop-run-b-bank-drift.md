@@ -11,14 +11,14 @@ steady (4.14, 4.21, 4.35, 4.57 ps).
 sped up the same way, from 199.98 ps a period at the start to 199.84 ps 18 ns later, still falling.
 The ring alone at ss, band 1, run for 80 ns (build/exp/e2-ss, run `e2a`) showed why: every unit of the
 band bank that the code leaves off starts with its switch node level with its ring node
-(`model/ring.py`, `start_levels`), and the ring's swing pumps that node down through the off switch until
+(`benches/ring.py`, `start_levels`), and the ring's swing pumps that node down through the off switch until
 it dips about 51 mV below ground in each cycle. Over some 30 ns it settles 60 to 66 mV under its ring
 node, and the ring's period falls from 200.05 to 199.89 ps meanwhile. The free passes time the ring
 within its first 6 ns, and run B starts 2 ns into the ring's life, so the drift ran through its first
 cycles. At 125 C the off switches leak enough to show it; at tt and ff the drift is far slower.
 
 **Fix.** The loop bench starts each off unit at its settled offset from its ring node
-(`model/loopruns.py`, `bank_offsets`). Three runs of the ring alone, 3 ns each at the band found and
+(`benches/loopruns.py`, `bank_offsets`). Three runs of the ring alone, 3 ns each at the band found and
 the preset's vctrl, give each unit's drift against its ring node at no offset, at -80 mV and at the
 offset where the line through those two crosses zero; the offset is that crossing again between the
 nearest samples, since the drift bends with the offset. By hand at ss, band 1, 0.3503 V

@@ -18,7 +18,7 @@ R·C2 = 3.5 ns. The free pass that sets the reference's phase has the pump off, 
 `vco`, `clkbuf` and `mmd`, and the nets between them), taken 0.5 ns after the pass's first full divided
 edge: the divider is then mid-count and its next edge is a true one. The front (bias, PFD cleared,
 pump, filter at run A's locked `vctrl`) comes from the operating point as before
-(`model/loopruns.py`, `free_run`, `state_nodes`). The reference's first edge goes where the pass's next
+(`benches/loopruns.py`, `free_run`, `state_nodes`). The reference's first edge goes where the pass's next
 divided edge falls, rescaled to the frequency at the new `vctrl`, less run A's mean error.
 
 **Result** (by hand at tt, `build/try/loop-tt`, 2026-12-22): run B started within 10.1 ps of run A's

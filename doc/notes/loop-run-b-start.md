@@ -42,7 +42,7 @@ point in the armed state, sets the slave as soon as the `.ic` lets go, and `dn` 
 reference edge resets both. In benches/pfd.sp and in run A both inputs start low, so the masters
 never matter there.
 
-**Fix.** The masters are cleared too (`rm`, `fm` low, `rmb`, `fmb` high; model/loopruns.py,
+**Fix.** The masters are cleared too (`rm`, `fm` low, `rmb`, `fmb` high; benches/loopruns.py,
 `PFD_CLEAR`): a cleared master arms only while its input is low, so the first flip-flop to set is the
 one a real rising edge sets. Run B at ss made again with it on the same run A (build/loop/runs/loop-ss-b2,
 run `transistor_held`): errors before the step within 3.2 ps of run A's mean, 20 clocks in every

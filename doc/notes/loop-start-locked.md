@@ -16,7 +16,7 @@ passes, whose ring started with `vring` at 0.7 `vdd` and was timed while that no
 (DR-40), so they read the core's ring fast and set vctrl 0.05 % low. The free passes were sized in
 nanoseconds for 5 GHz.
 
-**Fix** (`model/loopruns.py`).
+**Fix** (`benches/loopruns.py`).
 1. Two pre-runs of the front, three reference cycles each, with vctrl held at the lock point by a
    source and the divided clock an ideal one at N fref (`front_lock`, `front_pass`). The first,
    from the operating point, runs with no phase error and the second, from the first's state, 5 ps
@@ -40,7 +40,7 @@ nanoseconds for 5 GHz.
    scatters. At ff, from the start of item 4, two passes 0.7 mV apart gave 1.9 GHz/V against the
    fit's 5, vctrl landed 0.9 mV low, and run B drifted 16.9 ps over its four edges before the step,
    a start error of 17.9 ps against 20 (still `locked` = 1).
-6. N is a bench argument (`python3 model/measure.py loop --n 12`, 12..20, anything else refused). The
+6. N is a bench argument (`python3 benches/measure.py loop --n 12`, 12..20, anything else refused). The
    first free pass lasts 1 ns and 11 `clk_out` periods, the second a reference period and 10 periods,
    each bank drift run 15 periods. Run A's windows are counted in reference edges, as before.
 

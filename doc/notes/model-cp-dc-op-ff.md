@@ -12,7 +12,7 @@ twenty mismatch seeds), and with `.options noopiter` ngspice skips the plain New
 straight to gmin stepping, which here stalls on the bias's start-up node. The comment beside
 `noopiter` said the plain start fails on the pump's devices anyway; it no longer does.
 
-**Fix.** `operating_points` (model/modelbench.py) runs a deck with no nodeset that finds no operating
+**Fix.** `operating_points` (benches/modelbench.py) runs a deck with no nodeset that finds no operating
 point once more without `noopiter`, under the name `<name>_plain`; any other failure, and a second
 one, still fails the bench (tests/test_model.py). By hand, on the CI run's own deck at ff with the
 run's header and cells (ngspice 45, 2026-12-22): without `noopiter` it converges to iu0 = 15.930 uA,

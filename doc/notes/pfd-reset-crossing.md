@@ -29,7 +29,7 @@ current at 0.22 V is about 20 times less than at ss, 125 °C, and the starved ed
 gates; the bias divider, its capacitor and the starving device are gone (2 µA less from vdd).
 Reset pulse, full bench: 55.3 / 76.6 / 42.2 ps at tt / ss / ff; 66.0 and 59.3 ps at ss -40 °C
 (0.665 and 0.735 V); 52.8 ps at ff 125 °C 0.665 V (48.9 ps at 0.735 V); 68.7 and 45.8 ps with R
-and C crossed. Over 10 mismatch seeds (σ 10 mV on every device, `model/mismatch.py`, the first
+and C crossed. Over 10 mismatch seeds (σ 10 mV on every device, `benches/mismatch.py`, the first
 three cycles): 41.7..42.9 ps at ff and 76.1..78.0 ps at ss, against 39.8..66.7 ps at ff with the
 starved stage, whose cold subthreshold device carried σ 5.5 ps. The window's two ends are now the
 sign-off corners, with 3.4 ps (ss) and 2.2 ps (ff) to spare: plain gates spread 1.8:1 from ss to

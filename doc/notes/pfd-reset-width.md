@@ -1,7 +1,7 @@
 # pfd: reset pulse too long, and out of 40..80 ps at ss
 
 **Seen.** `benches/pfd.sp` (reset_ps, the overlap of up and dn with ref and fb in phase), run by hand
-with the corner headers of `model/corners.py`:
+with the corner headers of `benches/corners.py`:
 
 | starving device (`Nnc3`) | vb (divider ratio) | tt | ss | ff |
 |---|---|---|---|---|

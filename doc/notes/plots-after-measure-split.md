@@ -1,9 +1,9 @@
-# plots: `make plots` failed after model/measure.py was split
+# plots: `make plots` failed after benches/measure.py was split
 
-**Seen.** `python3 model/plots.py build/runs doc` (the `plots` target) stopped with
+**Seen.** `python3 doc/tools/plots.py build/runs doc` (the `plots` target) stopped with
 `AttributeError: module 'measure' has no attribute 'WINDOW'` as soon as it had read the vco table.
 
-**Cause.** Commit 64a8ecd split `model/measure.py` into `spice.py` (runs and readers), `ring.py` and
+**Cause.** Commit 64a8ecd split `benches/measure.py` into `spice.py` (runs and readers), `ring.py` and
 `loopruns.py`; `plots.py` still took `WINDOW`, `cubic_through`, `cubic`, `wrdata`, `rises` and
 `phase_errors` from `measure`, which keeps only the benches' entry. No test imported `plots.py`, so
 nothing ran it after the split; the plots in `doc/` then were those drawn before it.

@@ -10,7 +10,7 @@ do at 1e-16.
 failing at 19.609 GHz, both ratios passing at 19.055 and 8.795 GHz), with `co`'s edges within 0.4 ps.
 
 **Fix.** The runs take gear at 1e-16, and a run that stops short is made again at 1e-18
-(`model/ring.py`, `DIV_OPTIONS`), as in the half bench.
+(`benches/ring.py`, `DIV_OPTIONS`), as in the half bench.
 
 **Result.** `signoff sim signoff/ocaclk7.toml vco --corner tt` on the working tree: the twelve runs in
 79 s, the same bisection and `div_fmax_ghz` 19.0552 (116.65 % headroom), no run made again.

@@ -64,7 +64,7 @@ resistor).
 
 **Why not kept.** With the leg merged beside the other changes of the day (the pump's hold amplifier
 off pbias, Cpb 3 pF, the PFD's reset path: the cells of commit b36a3b9), the `model` bench by `make
-tables`' own commands (`python3 model/measure.py model --corner C --dir build/tables/model-C`, cores
+tables`' own commands (`python3 benches/measure.py model --corner C --dir build/tables/model-C`, cores
 1..3, 2026-12-22) and `vcomm` at ss with every wire load doubled (`signoff sim signoff/ocaclk7.toml
 vcomm --corner ss -D wire=wire2`) gave, against the same cells with the former fine leg (4dc76ba's
 cells with Cpb 3 pF: `signoff sim ... model` at tt and ff, make tables' command at ss, the same day;

@@ -1,6 +1,6 @@
 # Ring: under mismatch at ff the slowest band rises above 3.0 GHz
 
-**Seen.** The `vcomm` bench by hand at ff (`model/measure.py vcomm --corner ff`; every transistor
+**Seen.** The `vcomm` bench by hand at ff (`benches/measure.py vcomm --corner ff`; every transistor
 of the bias, ring and buffer with its own 10 mV-sigma offset, fixed seeds): seed 7 put the slowest
 band at vctrl = 0.20 V at 3.267 GHz, against the row `range_low_mismatch` (≤ 3.0 GHz) and the
 matched 2.67 GHz; the fastest band at 0.45 V moved from 10.33 to 10.94 GHz in the same seed. The

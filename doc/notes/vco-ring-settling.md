@@ -1,6 +1,6 @@
 # Ring runs: the ring was timed before its supply node settled
 
-**Seen.** Every run of the ring alone (`model/ring.py`, `ring_deck`: the `vco` bench's band table and
+**Seen.** Every run of the ring alone (`benches/ring.py`, `ring_deck`: the `vco` bench's band table and
 top, the `vcomm` seeds, the `model` bench's hold and lock points and temperature runs, the searches and
 fits of the `loop` and `pump` benches, `model/supply.py`) let one period go after its start and timed
 the next four. The periods still grew over the first five to ten, so the runs read the ring fast. Run
@@ -36,7 +36,7 @@ than 0.08 %. The ISF free run starts at the level its bench's fit measured. The 
 
 **Check.** One point a corner, band 0 at 0.20 V, run for 60 ns from the operating point's start and
 timed over its last eight periods, against the new band table (`make ring-check`, that is
-`python3 model/ringcheck.py --corner C --table build/tables/vco-C/vco_table.csv --dir build/ringcheck-C`,
+`python3 benches/ringcheck.py --corner C --table build/tables/vco-C/vco_table.csv --dir build/ringcheck-C`,
 on commit 7670122 with the tables of ba20b3e, 2026-12-23):
 
 | Corner | Table (GHz) | 60 ns run, last 8 periods (GHz) | Table against it | Periods 2 to 5 of the same run (old timing) |
@@ -62,7 +62,7 @@ every bench that times the ring, and was not done.
 
 The datasheet's section on supply noise still gives the figures before.
 
-**Cost.** Side by side on the same machine at tt (`python3 model/measure.py vco`), the `vco` bench's
+**Cost.** Side by side on the same machine at tt (`python3 benches/measure.py vco`), the `vco` bench's
 ring runs took 284 s of wall time against 259 s before (the whole bench 372 s of user time against
 352 s): band 0 and the top are run twice, once from the operating point and once from the level,
 and every later band once. The runs of the tables took 290 / 268 / 370 s of ring runs at tt / ss /

@@ -5,7 +5,7 @@ check of the seeds' short start read 49.80 % on the matched netlist against 50.0
 0.25 % it allows. The block's duty was not what failed: the check holds the seeds' short runs to the
 matched netlist's settled duty, which the bench takes from a 32-period run of ring, buffer and first
 divider and the exponential settling that Aitken's extrapolation adds to it (`settled` in
-`model/duty.py`).
+`benches/duty.py`).
 
 **Cause.** With every wire load doubled the buffer's coupling settles more slowly, and 32 periods
 leave the extrapolation short of the settled duty and of the coupling capacitors' settled voltages

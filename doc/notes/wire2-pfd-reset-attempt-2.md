@@ -35,7 +35,7 @@ Runs on 2026-12-22, this section in the working tree of 655d2a3 (not committed),
 doubled loads over the shortest end at the stated loads. That figure is 2.15, and the window allows
 2.0, so no gate load fits: the scale that brings 91.8 ps to 80 ps takes 42.7 ps to 37.2 ps. Stage
 times from scratch decks show why (the bench's first 7 ns with every node's crossing, headers from
-`model/corners.py`, run by hand the same day, not kept). The delay is now a pmos rising edge into
+`benches/corners.py`, run by hand the same day, not kept). The delay is now a pmos rising edge into
 n+p gates with a slow input, and it spreads 37.0 / 21.7 = 1.70 from ss, 125 °C to ff, −40 °C at the
 stated loads. The `rstb` driver, now fed by that slow edge, spreads 13.1 / 7.1 ps. The flip-flop's
 q and qb edges and the NAND spread more than 2:1 and still carry their wire loads. The pump bench

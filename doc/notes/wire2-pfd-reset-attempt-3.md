@@ -16,7 +16,7 @@ under 2.0; attempt 2 left it at 2.15.
   5 ps at ss instead of 10, and that part of the pulse spread 2:1 from ss to ff.
 
 The NAND's input fins and pull-ups are as they were, so the `rq` and `fq` loads do not change.
-Sizing came from scratch decks (the bench's first 7 ns, headers from `model/corners.py`, not kept).
+Sizing came from scratch decks (the bench's first 7 ns, headers from `benches/corners.py`, not kept).
 With 70 fins of load, the longest-doubled over shortest-stated ratio was 1.58 with these sizes,
 1.66 with the old 3-fin lvt reset pull-ups, and 1.64 with lvt for every device of the reset section
 (NAND pull-ups 2 fins). 80 fins of load set the
@@ -47,7 +47,7 @@ temperature ends, 655d2a3 → f9905f3:
 - Linearity: ≤ 0.14 → ≤ 0.17 ps.
 - Power: 2.9..4.4 → 3.1..5.2 µW.
 
-Scratch, not kept: mismatch seeds 1..10 (σ 10 mV on every device, `model/mismatch.py`, the bench's
+Scratch, not kept: mismatch seeds 1..10 (σ 10 mV on every device, `benches/mismatch.py`, the bench's
 first 7 ns) gave 44.6..48.2 ps at ff, −40 °C, stated loads, and 68.3..75.4 ps at ss, 125 °C, doubled
 loads.
 
