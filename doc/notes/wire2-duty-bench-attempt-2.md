@@ -36,7 +36,7 @@ the long run as well moved the short start's duty by -0.005 % (with the new gate
 (with the old ones).
 
 **Fix.** `duty_bench` reads each capacitor's voltage at the instants where outp - outn rises through
-its own value at the ring's start (`at_phase` in `model/duty.py`), and extrapolates it over the run
+its own value at the ring's start (`at_phase` in `benches/duty.py`), and extrapolates it over the run
 as before (`settled`). At the start the ring's two outputs sit within 0.5 mV of the long run at
 those instants, so the remaining error is about 0.05 mV on a gate. The seeds keep their own trip
 levels plus the matched offset. The bench makes no more runs and no run is longer, and the 0.25 %
