@@ -118,11 +118,11 @@ function; *medium* spends a margin or hides a fault from the benches.
        shorter settling run, one free-running pass, mismatch on DC operating points, short
        faults.
      - The README's run-time table, both runs measured in one sitting.
-     - Open, missed: the clean-clone CI run of 1470c75 took 129.9 CPU-minutes against 130.6 for
-       677cc0c's sign-off beside it on 2 pinned cores each (99.5 %; 2539cfc beside both 79.9 %),
-       after DR-40 to DR-45 added 25.6; def5331 had taken 127.3 against 156.4 on 4 cores (81.4 %), b3849aa (the half-rate output,
+     - Open, missed: the clean-clone CI run of 70f3568 took 142.6 CPU-minutes against 148.2 for
+       677cc0c's sign-off beside it on 2 pinned cores each (96.2 %; 2539cfc beside both 77.2 %);
+       1470c75 had taken 129.9 against 130.6 (99.5 %), after DR-40 to DR-45 added 25.6; def5331 had taken 127.3 against 156.4 on 4 cores (81.4 %), b3849aa (the half-rate output,
        ``mmd_slow``, five faults) had taken 166.8 against 175.5 (95.0 %), 954818c, before the
-       half-rate output, 100.1 against 152.5 (65.6 %). Ten attempts in
+       half-rate output, 100.1 against 152.5 (65.6 %). Eleven attempts in
        ``doc/notes/cpu-half-rate-output.md``; ``signoff/pending``, ``dr13-cpu``.
    * - DR-14
      - Run B starts in an arbitrary PFD state at ss and ff; ``lock`` fails there.
@@ -365,8 +365,10 @@ function; *medium* spends a margin or hides a fault from the benches.
      - Run A and run B at every corner with the settled tables and with doubled wire loads.
      - Built, met: static error 2.008 / 2.860 / 0.031 ps at tt / ss / ff, drift at most 0.018 ps over
        the 12 edges, run B started within 6.1 ps; with every wire load doubled locked at tt and ff
-       (2.413 and 1.027 ps) (``loop`` bench by ``signoff sim``, branch loopeq). The bench's CPU fell
-       8 % at tt (768 against 837 CPU-seconds), not the 30 % asked (DR-44).
+       (2.413 and 1.027 ps) (``loop`` bench by ``signoff sim``, branch loopeq). Run B's second free
+       pass now starts from the first's state; in the clean-clone CI run of 70f3568 run B started
+       within 0.44 / 1.33 / 0.60 ps of run A's static error at tt / ss / ff and 0.89 ps at N = 12
+       (``doc/notes/loop-bench-cpu.md``).
    * - DR-42
      - The ``half`` bench fails its operating point at ss, 0.735 V, −40 °C and never enters the
        retiming flop's window.
@@ -386,7 +388,7 @@ function; *medium* spends a margin or hides a fault from the benches.
        leg held off), the rising path still ``div2``'s; the ``duty`` bench prints σ.
      - The ``duty`` bench (σ printed) and a case deck with the edge's device shifted 30 mV.
      - Built; the spread barely moved: σ of ``clk_out``'s duty 0.99 % over 60 seeds at ss (1.07 %
-       before; 1.13 % over the bench's 20 seeds in the CI run of 1470c75), 3σ 47.26..53.23 %, so the plan's ±3 % is still missed (``signoff/pending``,
+       before; 1.13 % over the bench's 20 seeds in the CI run of 70f3568), 3σ 47.26..53.23 %, so the plan's ±3 % is still missed (``signoff/pending``,
        ``clkout-duty-3sigma``); the rest of the spread is ``clkbuf``'s and ``halfbuf``'s offsets. The
        case deck ``clkdly_fall_vt`` moves the duty +0.51 / −0.45 % at ss (+0.91 / −0.74 before); skew
        0.69 / 0.63 / 0.69 ps (``doc/notes/clkdly-ratioed-fall.md``).
@@ -396,9 +398,12 @@ function; *medium* spends a margin or hides a fault from the benches.
      - medium
      - New minutes from the loop bench's start (DR-41), not from tolerances.
      - Both on 2 pinned cores at each review (README, run times).
-     - Open, missed: on 2 pinned cores each, 1470c75 took 129.9 CPU-minutes and 1:07:53, 2539cfc
-       104.3 and 54:42, 677cc0c 130.6 and 1:13:23, side by side (README, run times); the loop bench
-       started in lock saved 8 % by ``signoff sim`` at tt and nothing in the side-by-side runs.
+     - Open, missed after three recorded attempts (``signoff/pending``, ``dr44-loop-cpu``): on 2
+       pinned cores each, side by side, 70f3568 took 142.6 CPU-minutes and 1:14:34, 2539cfc 114.4
+       and 1:00:10, 677cc0c 148.2 and 1:23:31 (96.2 %; README, run times). The loop bench took
+       12.1 / 9.8 / 14.3 minutes at tt / ss / ff against 2539cfc's 12.5 / 10.3 / 15.0 beside it
+       (3 to 5 % less). Runs A and B, whose lengths DR-17 and the specification fix, are 68 to 71 % of
+       the bench, so 30 % is out of reach by starts and lengths (``doc/notes/loop-bench-cpu.md``).
    * - DR-45
      - The loop bench works only near N = 20: at N = 12 and 15 at ss run B's first free pass is
        too short and the bench stops.

@@ -81,3 +81,9 @@ DR-45: the `loop12` bench at ss (9.8 minutes), the settled ring's second runs in
 running level from the first point instead of measuring it on a first run from the operating point, one
 locked pre-run instead of two, and the `vcomm` seeds from the matched ring's level.
 
+
+**Attempt 11, kept.** The loop bench's second free pass starts from the first's state and lasts only to
+the divided edge it needs, and run B's front comes from one pre-run started from run A's locked front
+(doc/notes/loop-bench-cpu.md). Side by side on 2 pinned cores each (2026-12-24), the clean-clone CI run
+of 70f3568 took 142.6 CPU-minutes against 148.2 for 677cc0c (96.2 %) and 114.4 for 2539cfc. The machine
+ran slower that day (2539cfc 114.4 against 104.3 the day before), and the share moved from 99.5 to 96.2 %.

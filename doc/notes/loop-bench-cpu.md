@@ -40,7 +40,10 @@ branch cpu44, the four at once on 8 cores, 2026-12-24):
 | ff | 899 | 814 | 139 to 98 | 0.22 to 0.60 |
 | ss, N = 12 | 586 | 577 | 95 to 77 | 1.46 to 0.89 |
 
-Every corner locked, with the same run A. The side-by-side CI run gives the cut that counts (README,
-run times). The first free pass's operating point (36 s at tt and ff) is left. It needs dynamic gmin
+Every corner locked, with the same run A. In the side-by-side clean-clone CI runs on 2 pinned cores
+each (2026-12-24), 70f3568 took 12.1 / 9.8 / 14.3 minutes at tt / ss / ff and 11.6 at N = 12, against
+12.5 / 10.3 / 15.0 for 2539cfc beside it: 3 to 5 % less, where 30 % was asked. Those minutes include
+the contention of the benches that signoff runs side by side on the 2 cores (run B at tt 348 s there
+against 318 by `signoff sim`). The first free pass's operating point (36 s at tt and ff) is left. It needs dynamic gmin
 stepping on the output stage's and divider's floating stack nodes. Holding the front at a locked state
 through it made it slower and failed at tt (58 s).
