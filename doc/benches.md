@@ -46,11 +46,13 @@ its figures come from the run that reached its end.
   once the error has settled there (a line through them moves by at most 0.5 ps, else the bench fails;
   the drift is printed as `spe_drift_ps`, and every edge before the step is printed;
   `doc/notes/loop-run-a-static-error.md`). **Run B:** the whole transistor core: two free-running
-  passes (pump off, 2 ps largest step; the first, for the ring's frequency alone, 11 `clk_out` periods
-  after its first nanosecond) to bring the core's own ring to N fref, then ten reference cycles started
-  in lock from the second pass's state of the ring, buffer and divider 1 ns before a divided edge and
-  the front's locked state at that vctrl and run A's static error, with the same step
-  (`doc/notes/loop-run-b-divider-edge.md`). The band bank's off units start at their settled offsets
+  passes (pump off, 2 ps largest step) to bring the core's own ring to N fref. The first, from the
+  operating point with the divider held, lasts 11 `clk_out` periods after its first nanosecond; the
+  second starts from the first's state at its end, front included, and lasts to the divided edge that
+  the first places past its 2 ns of settling. Then ten reference cycles start in lock from the second
+  pass's state of the ring, buffer and divider 1 ns before that edge, and the front's state from one
+  locked pre-run at that vctrl and run A's static error, started from run A's locked front, with the
+  same step (`doc/notes/loop-run-b-divider-edge.md`, `doc/notes/loop-bench-cpu.md`). The band bank's off units start at their settled offsets
   from their ring nodes, found by three runs of the ring alone, 15 periods each
   (`doc/notes/loop-run-b-bank-drift.md`). `locked` needs run A to settle (±5 ps, vctrl still) and to
   take back at least 75 % of the step, run B to start within 20 ps of run A's static error, count N in
