@@ -9,10 +9,10 @@ from spice import ROOT, WINDOW, Failed, emit, merge_parallel, wrdata
 import mismatch
 import ring
 
-# This stage feeds vref from an ideal source; the bias's own vref comes later. 0.45 V is 0.75 of
-# the chosen vreg of 0.600 V (the cell's divider).
-VREF = 0.45
-VREG_NOMINAL = 0.600
+# This stage feeds vref from an ideal source; the bias's own vref comes later. 0.4425 V is 0.75 of
+# the chosen vreg of 0.590 V (the cell's divider).
+VREF = 0.4425
+VREG_NOMINAL = 0.590
 # The ring's load range: the fastest and slowest band at both window edges. hold parks vctrl at
 # the window's middle, inside this range.
 LOAD_POINTS = [(0, WINDOW[0]), (0, WINDOW[1]), (15, WINDOW[0]), (15, WINDOW[1])]
@@ -151,6 +151,14 @@ def dropout_point(vdd, vreg, share=DROPOUT_SHARE):
     return float(supply - floor)
 
 
+def columns(path, count):
+    """wrdata's columns of a run (spice.wrdata), Failed where the file is missing or garbled."""
+    try:
+        return wrdata(path, count)
+    except (OSError, ValueError) as error:
+        raise Failed(f"{path.name}: {error}") from None
+
+
 def load_points(runner):
     """[(code, vctrl, vring)] of LOAD_POINTS: vring's running level from the ring's own runs at this
     corner (benches/ring.py, started at their running level and refused unsettled)."""
@@ -265,9 +273,8 @@ def vreg_bench(runner):
 
     body, vectors = ac_deck(points, vsg, merged, probed(merged), vpb)
     log = runner.run("vreg_ac", body)
-    columns = wrdata(runner.dir / "vreg_ac.txt", len(vectors))
-    freq = columns[0]
-    data = dict(zip(vectors, columns[1]))
+    freq, values = columns(runner.dir / "vreg_ac.txt", len(vectors))
+    data = dict(zip(vectors, values))
 
     def vector(name):
         return data[f"{name}r"] + 1j * data[f"{name}i"]
@@ -311,7 +318,7 @@ def vreg_bench(runner):
     emit("fc_max_mhz", max(crossings) / 1e6, "greatest")
     emit("zout_5mhz_ohm", max(z5), "output impedance at 5 MHz, greatest over the load points")
     peak = max(zpeak)
-    emit("zout_peak_ohm", peak[0], f"its peak, at {peak[1] / 1e6:.1f} MHz")
+    emit("zout_peak_ohm", peak[0], f"its peak, at {peak[1] / 1e6:.3g} MHz")
     emit("kv_cost_pct", max(kv_cost), "the fine leg's current through |Z| at 5 MHz, as a share of Kv (legs' dI/dvreg times |Z|)")
     for j, f in enumerate(PSR_AT):
         name = "dc" if f < 1e4 else f"{f / 1e6:.0f}mhz"
@@ -324,7 +331,7 @@ def vreg_bench(runner):
     body = START_BODY.format(vref=VREF, legs=LEGS, cell=merged, vctrl=heaviest[1], vsg=vsg, rring=rring,
                              options=".options method=gear chgtol=1e-18")
     runner.run("vreg_start", body)
-    t, (v,) = wrdata(runner.dir / "vreg_start.txt", 1)
+    t, (v,) = columns(runner.dir / "vreg_start.txt", 1)
     settle, final = settle_time(t, v, 20e-9)
     emit("start_ns", settle * 1e9, f"en's rise to vreg within 1 % of its final {final:.4f} V, largest load")
 
@@ -338,10 +345,9 @@ def vreg_bench(runner):
         names.append(f"vreg_mm{seed}")
         cells.append(renamed(sample, f"vreg_mm{seed}"))
     runner.run("vreg_dc", "\n".join(cells) + "\n" + dc_deck(names, vsg, heaviest, runner.vdd))
-    columns = wrdata(runner.dir / "vreg_dc.txt", len(names))
-    supply = columns[0]
-    for k in range(len(names)):
-        samples.append((columns[1][k][0], dropout_point(supply, columns[1][k])))
+    supply, levels_of = columns(runner.dir / "vreg_dc.txt", len(names))
+    for level in levels_of:
+        samples.append((level[0], dropout_point(supply, level)))
     levels = np.array([level for level, _ in samples[1:]])
     emit("vreg_v", samples[0][0], "vreg at the largest load, no mismatch")
     emit("dropout_mv", samples[0][1] * 1e3, "vdd - vreg where vreg falls 1 % out of regulation, largest load, no mismatch")

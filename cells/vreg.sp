@@ -1,26 +1,26 @@
 * ocaclk7 vreg: low-dropout regulator of the ring's legs, a PMOS pass device from vdd under a
-* single-stage error amplifier. The amplifier compares a divided copy of vreg (0.75 of it) with
-* vref, so the pair's tail keeps room at ss with vreg near vdd; the decoupling capacitor on vreg
-* sets the loop's dominant pole. en low turns the amplifier off, the pass device off and pulls
-* vreg to vss. The pair and its loads are banks of separate instances, one offset each, averaged.
+* single-stage error amplifier. The amplifier compares 0.75 of vreg with vref, so the pair's tail
+* keeps room at ss with vreg near vdd; the decoupling capacitor on vreg is the loop's dominant pole.
+* en low turns the amplifier and the pass device off and pulls vreg to vss. The pair and its loads
+* are banks of separate instances, one offset each, averaged.
 .subckt vreg en vref vreg vdd vss
 
 * enable
-Nie enb en vss vss nmos_lvt nfin=1 l=40n $ static inverter: enb = not en
+Nie enb en vss vss nmos_lvt nfin=1 l=40n $ static inverter, enb = not en
 Nip enb en vdd vdd pmos_lvt nfin=1 l=40n
 Nopg gp en vdd vdd pmos_lvt nfin=2 l=20n $ pass gate to vdd while en is low
-Noff vreg enb vss vss nmos_lvt nfin=4 l=20n $ vreg to vss while en is low; 4 fins empty the decoupling capacitor in about 1 us
+Noff vreg enb vss vss nmos_lvt nfin=4 l=20n $ empties the decoupling capacitor within about 1 us once en falls
 
 * feedback divider
-Rfa vreg fb {100k*rscale} $ 0.75 of vreg: the pair's common mode near 0.45 V leaves its tail 0.15 V at ss
-Rfb fb vss {300k*rscale} $ 1.5 uA; the same rscale on both keeps the ratio
+Rfa vreg fb {100k*rscale} $ 0.75 of vreg: at a common mode near 0.44 V the tail keeps ~0.2 V at ss
+Rfb fb vss {300k*rscale} $ 1.5 uA; both on rscale, so the ratio holds over corners
 
-* tail: a resistor, switched by en (the cell has no bias input)
-Nten ts en vss vss nmos_lvt nfin=8 l=20n $ wide switch: its drop stays under 10 mV
-Rt tail ts {4k*rscale} $ ~40 uA at tt with the tail near 0.17 V
+* tail, a resistor switched by en (the cell has no bias input)
+Nten ts en vss vss nmos_lvt nfin=8 l=20n $ wide: its drop stays under 10 mV
+Rt tail ts {2k*rscale} $ ~80 uA: keeps the pass gate's pole above the crossover at ff, -40 C
 
-* input pair: vfb on the diode side, vref on the output side (the pass device inverts)
-Nfb0 d1 fb tail vss nmos_lvt nfin=2 l=40n $ 16 units a side, ~1.2 uA each: near weak inversion, high gm/I
+* input pair: vfb on the diode side, vref on the output side, since the pass device inverts
+Nfb0 d1 fb tail vss nmos_lvt nfin=2 l=40n $ 16 units a side near weak inversion, high gm/I
 Nfb1 d1 fb tail vss nmos_lvt nfin=2 l=40n
 Nfb2 d1 fb tail vss nmos_lvt nfin=2 l=40n
 Nfb3 d1 fb tail vss nmos_lvt nfin=2 l=40n
@@ -53,8 +53,8 @@ Nrf13 gp vref tail vss nmos_lvt nfin=2 l=40n
 Nrf14 gp vref tail vss nmos_lvt nfin=2 l=40n
 Nrf15 gp vref tail vss nmos_lvt nfin=2 l=40n
 
-* mirror load: slvt for a low Vsg, so the diode side leaves the pair's drain its room
-Nld0 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n $ 8 units a side: their offsets reach the input divided by gm_p/gm_n ~0.5
+* mirror load, referenced to vdd so the pass gate follows vdd above the crossover
+Nld0 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n $ slvt: a low Vsg leaves the pair's drain its room; 8 units a side
 Nld1 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n
 Nld2 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n
 Nld3 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n
@@ -72,10 +72,11 @@ Nlo6 gp d1 vdd vdd pmos_slvt nfin=2 l=40n
 Nlo7 gp d1 vdd vdd pmos_slvt nfin=2 l=40n
 
 * pass device
-Npass vreg gp vdd vdd pmos_slvt nfin=4 l=20n m=120 $ 480 fins: 1 mA at ~60 mV across it with Vsg ~0.35 V at ss
+Npass vreg gp vdd vdd pmos_lvt nfin=4 l=20n m=240 $ 960 fins: deep weak inversion at 0.6 mA, where gm/gds is best with ~70 mV across it at ss
 
 * decoupling
-Cdec vreg vss {100p*cscale} $ dominant pole of the loop; sets PSR above the crossover
+Cdec vreg cesr {150p*cscale} $ dominant pole; sets the rejection from 30 MHz up
+Resr cesr vss {6*rscale} $ series zero near 180 MHz: phase back at the crossover, 330..420 MHz cold
 
 * wire loads
 Cw_enb enb vss {0.15f*wlscale*cscale}
@@ -84,4 +85,5 @@ Cw_fb fb vss {0.15f*wlscale*cscale}
 Cw_ts ts vss {0.15f*wlscale*cscale}
 Cw_tail tail vss {0.15f*wlscale*cscale}
 Cw_d1 d1 vss {0.15f*wlscale*cscale}
+Cw_cesr cesr vss {0.15f*wlscale*cscale}
 .ends vreg
