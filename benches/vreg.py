@@ -332,6 +332,10 @@ def vreg_bench(runner):
                              options=".options method=gear chgtol=1e-18")
     runner.run("vreg_start", body)
     t, (v,) = columns(runner.dir / "vreg_start.txt", 1)
+    off = v[t < 19e-9]
+    if len(off) == 0:
+        raise Failed("the start-up run holds no point before en rises")
+    emit("vreg_off_mv", 1e3 * float(np.abs(off).max()), "vreg while en is low, largest magnitude")
     settle, final = settle_time(t, v, 20e-9)
     emit("start_ns", settle * 1e9, f"en's rise to vreg within 1 % of its final {final:.4f} V, largest load")
 
