@@ -12,12 +12,12 @@ Nopg gp en vdd vdd pmos_lvt nfin=2 l=20n $ pass gate to vdd while en is low
 Noff vreg enb vss vss nmos_lvt nfin=4 l=20n $ empties the decoupling capacitor within about 1 us once en falls
 
 * feedback divider
-Rfa vreg fb {100k*rscale} $ 0.75 of vreg: at a common mode near 0.44 V the tail keeps ~0.2 V at ss
+Rfa vreg fb {100k*rscale} $ 0.75 of vreg: a common mode near 0.44 V leaves the tail its room at ss
 Rfb fb vss {300k*rscale} $ 1.5 uA; both on rscale, so the ratio holds over corners
 
 * tail, a resistor switched by en (the cell has no bias input)
 Nten ts en vss vss nmos_lvt nfin=8 l=20n $ wide: its drop stays under 10 mV
-Rt tail ts {2k*rscale} $ ~80 uA: keeps the pass gate's pole above the crossover at ff, -40 C
+Rt tail ts {2k*rscale} $ 55..90 uA over corners: keeps the pass gate's pole above the crossover at ff, -40 C
 
 * input pair: vfb on the diode side, vref on the output side, since the pass device inverts
 Nfb0 d1 fb tail vss nmos_lvt nfin=2 l=40n $ 16 units a side near weak inversion, high gm/I

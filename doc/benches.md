@@ -94,6 +94,15 @@ its figures come from the run that reached its end.
   then that frequency from a 200 Ω source with 20 ps edges (`clk_out`'s driver, `halfbuf`'s last stage) into the 20 fF tree
   and the divider, the program bits stepped through N = 12..20 in one transient; three divided
   periods counted at each N. `mmd_wrong_periods` counts those that are not N clocks long or missing.
+- **`vreg`** (every corner, −40 and 125 °C): the ring supply regulator (`cells/vreg.sp`, which
+  the bench includes until the library lists it) with `vref` from an ideal source. Its load is copies
+  of the ring's legs on `vreg`, the fixed leg's gate held at the bias's Vsg under the rail, their
+  drains into `vring` held at the running level that the bench's ring runs measure (fastest and
+  slowest band, `vctrl` 0.20 and 0.45 V). At each load point: the loop gain by voltage injection where
+  `vreg` enters the divider, the output impedance, the rejection of `vdd` and the quiescent power, from
+  one `.ac`; then start-up from `en` at the largest load (the ring as its resistance and 1 pF), and a
+  falling-`vdd` sweep of the nominal cell and 20 mismatch seeds for the dropout (1 % fall) and
+  σ(`vreg`). `pm_min_deg` is the least margin over the load points.
 - **`flow`** (no corners): `rtl/ocaclk7_ctrl.sv` through the stock OpenROAD flow on asap7
   (`flow/config.mk`, `flow/constraints.sdc`, run by `flow/run.py` in the run's folder): synthesis with
   `read_slang`, floorplan, placement, clock tree, routing and the final report at the slow and fast
