@@ -20,56 +20,104 @@ Nten ts en vss vss nmos_lvt nfin=8 l=20n $ wide: its drop stays under 10 mV
 Rt tail ts {2k*rscale} $ 55..90 uA over corners: keeps the pass gate's pole above the crossover at ff, -40 C
 
 * input pair: vfb on the diode side, vref on the output side, since the pass device inverts
-Nfb0 d1 fb tail vss nmos_lvt nfin=2 l=40n $ 16 units a side near weak inversion, high gm/I
-Nfb1 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb2 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb3 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb4 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb5 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb6 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb7 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb8 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb9 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb10 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb11 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb12 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb13 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb14 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nfb15 d1 fb tail vss nmos_lvt nfin=2 l=40n
-Nrf0 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf1 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf2 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf3 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf4 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf5 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf6 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf7 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf8 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf9 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf10 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf11 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf12 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf13 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf14 gp vref tail vss nmos_lvt nfin=2 l=40n
-Nrf15 gp vref tail vss nmos_lvt nfin=2 l=40n
+Nfb0 d1 fb tail vss nmos_lvt nfin=1 l=40n $ 32 one-fin units a side near weak inversion; an offset does not shrink with size here, so more units, not wider ones
+Nfb1 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb2 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb3 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb4 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb5 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb6 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb7 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb8 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb9 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb10 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb11 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb12 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb13 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb14 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb15 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb16 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb17 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb18 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb19 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb20 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb21 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb22 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb23 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb24 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb25 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb26 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb27 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb28 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb29 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb30 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nfb31 d1 fb tail vss nmos_lvt nfin=1 l=40n
+Nrf0 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf1 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf2 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf3 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf4 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf5 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf6 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf7 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf8 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf9 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf10 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf11 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf12 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf13 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf14 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf15 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf16 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf17 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf18 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf19 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf20 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf21 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf22 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf23 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf24 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf25 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf26 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf27 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf28 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf29 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf30 gp vref tail vss nmos_lvt nfin=1 l=40n
+Nrf31 gp vref tail vss nmos_lvt nfin=1 l=40n
 
 * mirror load, referenced to vdd so the pass gate follows vdd above the crossover
-Nld0 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n $ slvt: a low Vsg leaves the pair's drain its room; 8 units a side
-Nld1 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nld2 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nld3 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nld4 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nld5 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nld6 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nld7 d1 d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nlo0 gp d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nlo1 gp d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nlo2 gp d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nlo3 gp d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nlo4 gp d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nlo5 gp d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nlo6 gp d1 vdd vdd pmos_slvt nfin=2 l=40n
-Nlo7 gp d1 vdd vdd pmos_slvt nfin=2 l=40n
+Nld0 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n $ slvt: a low Vsg leaves the pair's drain its room; 16 one-fin units a side
+Nld1 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld2 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld3 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld4 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld5 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld6 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld7 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld8 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld9 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld10 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld11 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld12 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld13 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld14 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nld15 d1 d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo0 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo1 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo2 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo3 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo4 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo5 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo6 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo7 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo8 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo9 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo10 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo11 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo12 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo13 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo14 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
+Nlo15 gp d1 vdd vdd pmos_slvt nfin=1 l=40n
 
 * pass device
 Npass vreg gp vdd vdd pmos_lvt nfin=4 l=20n m=240 $ 960 fins: deep weak inversion at 0.6 mA, where gm/gds is best with ~70 mV across it at ss
