@@ -1,9 +1,9 @@
 # vreg: the first cut of the ring supply regulator
 
 The regulator (`cells/vreg.sp`) is a PMOS pass device from `vdd` under a single-stage error
-amplifier. The amplifier is a five-transistor OTA: an `nmos_lvt` pair (16 units a side) and an
-`pmos_slvt` mirror load (8 units a side) on `vdd`, with a switched 2 kΩ tail. It compares 0.75 of
-`vreg` (a 100k/300k divider) with `vref`. The feedback side sits on the mirror's diode, so the pass
+amplifier. The amplifier is a five-transistor OTA: an `nmos_lvt` pair (32 one-fin units a
+side) and a `pmos_slvt` mirror load (16 one-fin units a side) on `vdd`, with a switched 2 kΩ tail.
+It compares 0.75 of `vreg` (a 100k/300k divider) with `vref`. The feedback side sits on the mirror's diode, so the pass
 device's inversion closes the loop negative. Its output drives the gate of the pass device
 (`pmos_lvt`, 960 fins, l = 20 nm), which runs in deep weak inversion, where its gm/gds is best at a
 small drop. The mirror load ties the gate to `vdd` above the crossover. 150 pF on `vreg` is the
@@ -32,8 +32,9 @@ drain voltage.
 
 ## Figures
 
-`signoff sim signoff/ocaclk7.toml vreg --corner C --at temp=T --out build/sim-vreg-C-T` on
-commit ea11354, 45..58 s of wall time each. The figures are worst over the four load points.
+`signoff sim signoff/ocaclk7.toml vreg --corner C --at temp=T --out build/simf-vreg-C-T` on
+commit 6c56e08, two at a time on four cores, 43..95 s of wall time each. The figures are worst over
+the four load points.
 
 | Figure | tt −40 | tt 125 | ss −40 | ss 125 | ff −40 | ff 125 |
 |---|---|---|---|---|---|---|
@@ -43,20 +44,26 @@ commit ea11354, 45..58 s of wall time each. The figures are worst over the four 
 | \|Z\| peak (Ω) | 7.00 | 12.05 | 7.97 | 14.94 | 6.29 | 9.33 |
 | Kv cost of \|Z\| at 5 MHz (%) | 0.25 | 1.41 | 0.34 | 1.70 | 0.22 | 1.30 |
 | PSR at DC / 10 / 100 MHz (dB) | 53.5 / 52.6 / 38.8 | 38.9 / 39.0 / 42.4 | 45.7 / 45.6 / 41.2 | 29.1 / 29.1 / 32.1 | 56.6 / 55.1 / 39.6 | 46.3 / 46.3 / 46.5 |
-| PSR, least to 100 MHz (dB) | 38.8 | 38.9 | 41.2 | 29.07 | 39.6 | 46.3 |
+| PSR, least to 100 MHz (dB) | 38.80 | 38.94 | 41.24 | 29.07 | 39.62 | 46.28 |
 | quiescent (µW) | 41.0 | 49.7 | 30.8 | 37.4 | 55.1 | 66.3 |
-| start-up to 1 % (ns) | 4.3 | 6.4 | 7.9 | 12.1 | 3.5 | 3.3 |
+| start-up to 1 % (ns) | 4.3 | 6.4 | 7.9 | 12.1 | 3.5 | 3.4 |
 | `vreg` at the largest load (V) | 0.5899 | 0.5937 | 0.5898 | 0.5928 | 0.5900 | 0.5939 |
-| dropout, 1 % fall (mV) | 13.1 | 28.8 | 12.9 | 27.1 | 13.5 | 29.5 |
-| σ(`vreg`), 20 seeds (mV) | 4.42 | 4.15 | 4.40 | 4.03 | 4.45 | 4.20 |
+| dropout, 1 % fall (mV) | 13.1 | 28.8 | 12.8 | 27.1 | 13.5 | 29.5 |
+| σ(`vreg`), 20 seeds (mV) | 5.39 | 4.65 | 5.33 | 4.51 | 5.44 | 4.74 |
+| legs' current from `vreg` (mA) | 0.49..0.69 | 0.52..0.70 | 0.40..0.56 | 0.42..0.57 | 0.61..0.87 | 0.65..0.88 |
+| legs' current on `vdd` today (mA) | 0.53..0.77 | 0.56..0.80 | 0.43..0.63 | 0.45..0.64 | 0.67..0.98 | 0.71..1.02 |
 
 The Kv cost is |Z(5 MHz)| times the legs' dI/d`vreg`, the share of the fine leg's current that
-comes back through the rail (DR-39). The seeds' mean sits 3.6..4.0 mV below the nominal at every
-corner. The draws themselves do that. Over these 20 seeds the pair's two sides differ on average by
-1.7 mV and the loads' by 2.0 mV, and at ff, −40 °C a run with offsets on the pair alone or on the
-loads alone moves the mean by −2.2 and −1.7 mV. `vreg` while `en` is low stays under 4.8 mV (ff, 125 °C,
-the pass device's leakage). A by-hand run at tt, 25 °C (`python3 benches/measure.py vreg --corner tt
---dir build/runs/vreg-tt`) gave a margin of 69.37°, PSR of at least 41.96 dB and 3.72 Ω.
+comes back through the rail (DR-39). `vreg` while `en` is low stays under 4.8 mV (ff, 125 °C, the
+pass device's leakage). A by-hand run at tt, 25 °C (`python3 benches/measure.py vreg --corner tt
+--dir build/runs/vreg-tt`, on ea11354, whose nominal figures equal 6c56e08's) gave a margin of
+69.37°, PSR of at least 41.96 dB and 3.72 Ω.
+
+Twenty seeds estimate σ(`vreg`) only to about ±16 %. Over 100 seeds at the largest load, from DC
+operating points (decks built like the bench's, outside the project), the one-fin units give 3.96 mV
+at ss, 125 °C and 4.35 mV at ff, −40 °C. The two-fin units of ea11354 (16 and 8 a side, the same
+fins and the same nominal figures to five digits) gave 5.58 and 6.22 mV there, although their
+first 20 seeds read 4.03 and 4.45 mV.
 
 ## Headroom at ss, 0.665 V (DR-35)
 
@@ -64,30 +71,32 @@ the pass device's leakage). A by-hand run at tt, 25 °C (`python3 benches/measur
 |---|---|---|
 | `vdd` − `vring`, fastest band, 0.45 V | 179.9 mV | 203.0 mV |
 | 4·VT | 80.4 mV | 137.2 mV |
-| dropout (1 % fall) + 3σ | 12.9 + 13.2 mV | 27.1 + 12.1 mV |
-| left under DR-35's sum | 73.4 mV | 26.6 mV |
+| dropout (1 % fall) + 3σ (20 seeds) | 12.8 + 16.0 mV | 27.1 + 13.5 mV |
+| left under DR-35's sum | 70.7 mV | 25.2 mV |
 | across the legs at `vreg` as built | 104.7 mV | 130.8 mV |
-| the same with `vreg` 3σ low | 91.5 mV | 118.7 mV |
+| the same with `vreg` 3σ low | 88.7 mV | 117.3 mV |
 
 DR-35's sum fits with the 1 % dropout, but that dropout is not what the supply rejection needs.
 At ss, 125 °C the rejection needs about 64 mV across the pass device for 26 dB. A copy of the bench
-with `vref` raised by 3σ (0.4516 V, `vreg` 0.6045 V, 60.5 mV across the pass device, run in a copy
-of the worktree by `signoff sim ... --corner ss --at temp=125`) gave 24.96 dB. With the legs at
+with `vref` raised to 0.4516 V (`vreg` 0.6045 V, 60.5 mV across the pass device, `signoff sim ...
+--corner ss --at temp=125` in a copy of the worktree at ea11354) gave 24.96 dB. With the legs at
 4·VT after a 3σ low offset and the pass device at 64 mV after a 3σ high one, `vdd` − `vring` would
-have to be about 225 mV. The present ring leaves 203 mV, so ss, 125 °C is about 22 mV short. At the
+have to be about 228 mV. The present ring leaves 203 mV, so ss, 125 °C is about 25 mV short. At the
 level as built, the legs there hold 6 mV under 4·VT before any offset.
 
 ## Found while sizing
 
 Without the series resistor the cell had a margin of 13.4° at tt, −40 °C (`signoff sim` on an
-uncommitted state between dc8861d and ebc18cf: ebc18cf's cell with 150 pF straight to `vss`). Cold, the pass device's gm/gds and the
-pair's gm/I rise together, the DC loop gain reached 50 dB and the crossover 207..230 MHz, above the
-pole at the pass device's gate. The 6 Ω resistor alone, with nothing else changed, gave 63.96°
-there. A tail of 1 kΩ with 4 Ω gave 59.67° at 60 µW and was not kept.
+uncommitted state between dc8861d and ebc18cf, whose cell had 150 pF straight to `vss`). Cold, the
+pass device's gm/gds and the pair's gm/I rise together, so the loop gain rises (PSR 53.5 dB at DC)
+and the crossover reached 207..230 MHz, above the pole at the pass device's gate. The 6 Ω resistor alone, with nothing else changed, gave 63.96°
+there (ebc18cf). A tail of 1 kΩ with 4 Ω gave 59.67° at 60 µW and was not kept. Doubling the
+pair and loads (64 and 32 one-fin units a side) raised the gain (PSR 31.0 dB at ss, 125 °C) and the
+cold crossover with it, to 46.4° at ff, −40 °C (49.7° with 8 Ω), and was not kept.
 
 ## Not met or not done
 
-- PSR at 3σ high `vreg` offset, ss, 125 °C: 24.96 dB against 26 dB. Together with the legs'
+- PSR with `vreg` 12 mV high (under 3σ), ss, 125 °C: 24.96 dB against 26 dB. Together with the legs'
   headroom it needs the ring's devices to gain fins (more current at the same `vring`), as DR-35 says,
   or a second gain stage so that the rejection holds at a smaller drop.
 - The decoupling is 150 pF. At the area estimate's 11 fF/µm² that is about 13 600 µm², four times the
