@@ -10,9 +10,8 @@ import mismatch
 import ring
 
 # This stage feeds vref from an ideal source; the bias's own vref comes later. 0.4425 V is 0.75 of
-# the chosen vreg of 0.590 V (the cell's divider).
+# the chosen vreg of 0.590 V (the cell's divider), set by the rejection at ss, 125 C.
 VREF = 0.4425
-VREG_NOMINAL = 0.590
 # The ring's load range: the fastest and slowest band at both window edges. hold parks vctrl at
 # the window's middle, inside this range.
 LOAD_POINTS = [(0, WINDOW[0]), (0, WINDOW[1]), (15, WINDOW[0]), (15, WINDOW[1])]
@@ -180,7 +179,7 @@ def load_points(runner):
 
 def instance(name, kind, cell, point, vsg, supply="vdd"):
     """One regulator with its own copy of the legs at one load point: kind probe (loop gain), psr (its
-    own supply source, ac 1), z (an ac current into vreg) or dc (as it runs)."""
+    own supply source, ac 1) or z (an ac current into vreg)."""
     _, vctrl, vring = point
     lines = [f"vvc_{name} vctrl_{name} 0 {vctrl}", f"vr_{name} vring_{name} 0 {vring:.5f}"]
     if kind == "psr":
@@ -194,7 +193,7 @@ def instance(name, kind, cell, point, vsg, supply="vdd"):
     return "\n".join(lines)
 
 
-def ac_deck(points, vsg, cell, probe, vpb):
+def ac_deck(points, vsg, cell, probe):
     body = [f"* vref: an ideal source at {VREF} V for this stage", LEGS, cell, probe,
             "vsup vdd 0 {vdd}", "ven en 0 {vdd}", f"vref vref 0 {VREF}"]
     for k, point in enumerate(points):
@@ -271,7 +270,7 @@ def vreg_bench(runner):
     vsg = runner.vdd - vpb
     points = load_points(runner)
 
-    body, vectors = ac_deck(points, vsg, merged, probed(merged), vpb)
+    body, vectors = ac_deck(points, vsg, merged, probed(merged))
     log = runner.run("vreg_ac", body)
     freq, values = columns(runner.dir / "vreg_ac.txt", len(vectors))
     data = dict(zip(vectors, values))
