@@ -18,6 +18,7 @@ sys.path[:0] = [str(pathlib.Path(__file__).resolve().parents[1] / folder) for fo
 
 import numpy as np  # noqa: E402
 
+import mismatch  # noqa: E402
 import ring  # noqa: E402
 from spice import BANDS, WINDOW, Failed, Runner, merge_parallel  # noqa: E402
 
@@ -48,6 +49,7 @@ CANDIDATES = {
     "fins2b": dict(fins=2.0, cap=(10.2, 8.2), bank=1.185),
     "fins2b-fix80": dict(fins=2.0, cap=(10.2, 8.2), bank=1.185, fix="nfin=4 l=80n"),
     "fins2b-r8k": dict(fins=2.0, cap=(10.2, 8.2), bank=1.185, rdeg="8k"),
+    "fins2d-r8k": dict(fins=2.0, cap=(8.8, 6.8), bank=1.113, rdeg="8k"),
     "fins2b-legs2": dict(fins=2.0, cap=(10.2, 8.2), bank=1.185, fix="nfin=4 l=40n", mirror="nfin=8 l=40n"),
 }
 
@@ -130,7 +132,7 @@ def with_currents(deck):
     return "\n".join(out)
 
 
-def point(runner, code, vctrl, vpb, extra, guess):
+def point(runner, code, vctrl, vpb, extra, guess, cells=None, tag="hr"):
     """(f, {measured}) of one settled ring point; the last run of ring_pairs is the one kept."""
     logs = []
     plain_run = runner.run
@@ -142,7 +144,8 @@ def point(runner, code, vctrl, vpb, extra, guess):
     plain_deck = ring.ring_deck
     runner.run, ring.ring_deck = run, lambda *args, **kwargs: with_currents(plain_deck(*args, **kwargs))
     try:
-        f = ring.ring_pairs(runner, [(code, vctrl)], f"hr_b{code}_{vctrl:.3f}", vpb=vpb, guess=guess, extra=extra)[0]
+        f = ring.ring_pairs(runner, [(code, vctrl)], f"{tag}_b{code}_{vctrl:.3f}", cells=cells, vpb=vpb, guess=guess,
+                           extra=extra)[0]
     finally:
         runner.run, ring.ring_deck = plain_run, plain_deck
     values = runner.values(logs[-1], [f"{name}0" for name in MEASURED] + ["f0"])
@@ -193,7 +196,8 @@ def main(argv=None):
     parser.add_argument("--drop", type=float, default=0.0, help="vdd - vlegs (V)")
     parser.add_argument("--gate", type=float, default=0.0,
                         help="added to pbias (V): a fixed leg of another density biased to the same current")
-    parser.add_argument("--points", default="top", help="top, ends, kv or legs (DC, the legs alone)")
+    parser.add_argument("--points", default="top", help="top, ends, kv, legs (DC, the legs alone) or vco (the whole vco bench)")
+    parser.add_argument("--seeds", type=int, default=0, help="the fastest band at 0.45 V on mismatch seeds 1..N")
     args = parser.parse_args(argv)
     runner = Runner(argparse.Namespace(corner=args.corner, dir=args.dir, wire=None))
     header = runner.header.read_text()
@@ -219,6 +223,29 @@ def main(argv=None):
     print(f"pbias_v = {vpb:.6g}")
     vpb += args.gate - args.drop
 
+    if args.seeds:
+        full = text[:start] + cell + text[end:]
+        lefts = []
+        for seed in range(1, args.seeds + 1):
+            sample, _ = mismatch.apply(full, seed)
+            path = runner.dir / f"cells_mm{seed}.spice"
+            path.write_text(sample)
+            plain = runner.header.read_text()
+            runner.header.write_text(plain.replace(f".param legdrop={args.drop}", ".param legdrop=0"))
+            seed_vpb = ring.bias_point(runner, cells=path, name=f"bias_op_mm{seed}")
+            runner.header.write_text(plain)
+            f, m = point(runner, 0, WINDOW[1], seed_vpb + args.gate - args.drop, f".temp {celsius:g}", 5e9, path, f"mm{seed}")
+            lefts.append(headroom_left(runner.vdd, m["vrg"], celsius))
+            print(f"seed {seed} f_ghz={f / 1e9:.4f} vring={m['vrg']:.4f} left_mv={1e3 * lefts[-1]:.1f} "
+                  f"ifix_ua={1e6 * m['ifx']:.1f} ipm_ua={1e6 * m['ipm']:.1f}", flush=True)
+        worst = int(np.argmin(lefts))
+        print(f"seeds least left_mv={1e3 * lefts[worst]:.1f} (seed {worst + 1}) sigma_mv={1e3 * np.std(lefts, ddof=1):.1f}")
+        return 0
+    if args.points == "vco":
+        if args.drop or args.gate:
+            raise Failed("the vco bench runs the legs on vdd (no --drop, no --gate)")
+        ring.vco_bench(runner)
+        return 0
     if args.points == "legs":
         legs_dc(runner, cell, vpb, WINDOW[1], args.drop)
         return 0
