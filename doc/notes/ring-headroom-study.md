@@ -10,8 +10,8 @@ decoder raises as the code rises).
 
 Today's ring misses the sum by 9.2 mV at ss, 125 °C. Twice the fins in the ring's stage, with the
 fixed node capacitors and the band bank moved to keep the range, and `Rdeg` raised from 7 kΩ to 8 kΩ,
-leaves 62 mV at 125 °C and 79 mV at −40 °C at the same leg current, with Kv/f nearer DR-3's
-0.8 /V than today at every corner run. That candidate (`fins2d-r8k`, below) is the recommendation.
+leaves 62 mV at 125 °C and 79 mV at −40 °C at the same leg current. Its Kv/f at 0.20 V is lower than
+today's by 0.02..0.08 /V at every point run, and at 0.45 V it stays within 0.06 /V of today's. That candidate (`fins2d-r8k`, below) is the recommendation.
 
 ## How the figures were made
 
@@ -43,7 +43,7 @@ taskset -c 0-3 python3 benches/headroom.py CAND --corner ss --points vco --dir b
 `--points kv` runs code 0 and code 15 at four `vctrl` points across 0.20..0.45 V, and Kv/f at each
 edge comes from the cubic through them, as in the `vco` bench. The corners are the locked table's
 (ss 0.665 V, tt 0.70 V 25 °C, ff 0.735 V), with `--temp` replacing the header's temperature. A
-corner point takes 1 to 2 minutes of one core.
+`--points kv` run takes 1 to 2 minutes of one core.
 
 ## Today's ring
 
@@ -57,7 +57,7 @@ corner point takes 1 to 2 minutes of one core.
 | ss, 125 °C, rail at vdd − 75 mV | 216 | +3.4 | 320 + 231 | 5.432 | 425 |
 | ss, −40 °C, rail at vdd − 75 mV | 188 | +33.1 | 364 + 191 | 5.445 | 418 |
 
-The ss figures at both temperatures agree with the `vco` bench's top of 5.8486 GHz at ss. The legs
+The ss, 125 °C top agrees with the `vco` bench's 5.8486 GHz in the CI run of 1470c75. The legs
 hold 0.18..0.20 V at ss, more than the 0.12..0.155 V that DR-35 quotes, which came from an older lvt
 ring (the same figure is traced in `vco-kvf-attempt-3.md`). Hot is the binding end because 4·VT
 grows faster than the legs' voltage does. On the rail the fastest band at ss falls by 7 % (5.85 to
@@ -133,7 +133,7 @@ over all 16 bands) to 0.01 /V, so code 0 and code 15 hold the extremes of Kv/f t
 
 What the candidates show:
 
-- Every 1.5 times the stage's fins takes about 41 mV off `vring` hot and 32 mV cold at the same leg
+- One and a half times the stage's fins take about 41 mV off `vring` hot and 32 mV cold at the same leg
   current, and twice the fins about 67 and 52 mV. The current rises by 4..5 % as the legs gain Vds.
 - More fins with the capacitors unchanged (fins2) slows the fastest band, 5.29 GHz at ss, −40 °C
   and 5.06 GHz on the rail, under the architecture's 5.4 GHz target.
@@ -152,15 +152,79 @@ What the candidates show:
 
 ## Mismatch
 
-`fins2b-r8k` on the rail at `vdd` − 75 mV, ss, 125 °C, seeds 1..10 (every transistor of the bias,
-ring and buffer at σ = 10 mV, `mismatch.apply`, the bias's operating point taken for each seed):
-the least headroom left is 58.6 mV (seed 7), σ 5.4 mV over the ten, and the fastest band at 0.45 V
-spans 5.24..5.63 GHz. The architecture's headroom row asks ≥ 0 mV (target ≥ 20 mV) on 20 seeds; the
-20-seed `vcomm` run and the seeds at −40 °C were not made.
+Seeds 1..10 on the rail at `vdd` − 75 mV, ss (every transistor of the bias, ring and buffer at
+σ = 10 mV, `mismatch.apply`, the bias's operating point taken for each seed, `--seeds 10`):
+
+| Candidate, temperature | Least left (mV) | σ of left (mV) | Fastest band at 0.45 V, least..greatest (GHz) | its σ |
+|---|---|---|---|---|
+| today, −40 °C | 24.5 (seed 7) | 5.9 | **4.980** (seed 8)..5.480 | 2.57 % |
+| fins2b-r8k, 125 °C | 58.6 (seed 7) | 5.4 | 5.244 (seed 8)..5.631 | 2.11 % |
+| fins2d-r8k, 125 °C | 58.5 (seed 7) | 5.4 | 5.508 (seed 8)..5.916 | 2.10 % |
+| fins2d-r8k, −40 °C | 73.7 (seed 7) | 6.3 | **4.816** (seed 8)..5.713 | 4.81 % |
+| fins2d-r8k, −40 °C, legs on `vdd` | SEEDVDD |
+
+The headroom holds under mismatch with room to spare (the architecture's row asks ≥ 0 mV, target
+≥ 20 mV, over 20 seeds). The range does not: on the rail at ss, −40 °C the fastest band of seed 8
+falls under the 5.0 GHz limit for today's ring and for the candidate alike, and the candidate
+spreads twice as much there, because its frequency follows the legs' current more closely (the same
+cause as its higher Kv/f). The range at the cold end of ss on the rail under mismatch is therefore
+an open item of the rail's design, whichever ring is used: it wants more top margin cold (a larger
+bias current cold, set with the CTAT share, or a smaller code-0 total with a wider bank), not more
+headroom. The 20-seed `vcomm` run was not made.
 
 ## Recommendation
 
-FILL
+`fins2d-r8k`, on vdd as today until the rail exists and on `vreg` after:
+
+| Device or element | Today | Recommended |
+|---|---|---|
+| `vco_stage` `Nna`/`Nnb` (nmos_rvt, l=20n) | nfin=72 | nfin=144 |
+| `vco_stage` `Npa`/`Npb` (pmos_rvt, l=20n) | nfin=88 | nfin=176 |
+| `vco_stage` cross pair `Nx*` (rvt, l=20n) | nfin=22 | nfin=44 |
+| `Cf1*`, `Cf2*` / `Cf3*` | 14.0 / 12.0 fF | 8.8 / 6.8 fF |
+| `vco_bank` units `Cu1..Cu15` and switches `Ns1..Ns15` | 2.939..10.743 fF, nfin 11..43 | ×1.113: 3.271..11.957 fF, nfin 12..48 |
+| `Rdeg` | 7k | 8k |
+| legs, bias, decoder | as today | as today |
+
+Its figures (tables above, and the `vco` bench at ss, `--points vco`, which ran in 6 minutes):
+
+- The DR-35 sum fits with 61.8 mV left at ss, 125 °C and 78.5 mV at −40 °C with the legs on `vdd`,
+  and 66.8 / 81.9 mV on a rail at `vdd` − 75 mV. Over seeds 1..10 on that rail the least left is
+  58.5 mV at 125 °C and 73.7 mV at −40 °C (seed 7 both), against the architecture's target of 20 mV.
+- Range: the fastest band at 0.45 V is 6.18 GHz at ss, 125 °C and 5.94 GHz at −40 °C (today 5.85 at
+  both), 5.93 / 5.69 GHz on the rail. The slowest band at 0.20 V is 2.39 GHz at ff, −40 °C and
+  2.68 GHz at ff, 125 °C (today 2.46 / 2.64). The `vco` bench at ss gives 1.243..6.182 GHz, 62.5 %
+  least overlap (codes 5, 6), 9.74 % largest step, the ring's top 6.82 GHz and the first divider's
+  headroom 110.5 % over it (14.35 GHz). VCOFF
+- Kv/f: 0.96..1.00 /V at 0.20 V and 0.77..0.80 /V at 0.45 V at ss, 125 °C (the `vco` bench over all
+  bands: 0.959..0.999 and 0.767..0.803), against today's 0.99..1.02 and 0.71..0.74. The low edge still
+  sits above DR-3's 0.92 /V at every point but ss, −40 °C, as today's does.
+- Current and power are today's: 374 + 242 µA at the top at ss, 125 °C (today 355 + 257), 472 µW
+  (469), and 597 µW at tt (609).
+
+What it costs:
+
+- Twice the stage's fins (1224 to 2448 in the three stages) and 11 % more bank capacitance; the
+  fixed capacitors shrink by 5.2 fF a node. Each bank unit's inner net keeps its wire load.
+- The fastest band moves with temperature where today's is flat (5.94 GHz cold, 6.18 GHz hot at ss),
+  so the bias's CTAT share (DR-6, DR-20) must be set again on this ring, and the temperature-end
+  range rows run again.
+- The ring swings to 0.39..0.43 V at ss where today's reaches 0.46..0.49 V, into clkbuf's AC-coupled
+  receivers: the `duty` and `half` benches must be run on it. Noise was not read. The charge a node
+  swings (C·`vring`) is about the same as today's, which points to the same noise at the same power,
+  but that is an estimate, not a run.
+- Under mismatch the fastest band spreads twice as much as today's at ss, −40 °C on the rail
+  (σ 4.8 % against 2.6 %), and seed 8 falls to 4.82 GHz (today's ring 4.98 GHz), under the 5.0 GHz
+  limit (section "Mismatch").
+
+Wider legs at half the gate density (`fins2b-legs2`) are worth taking when the gate bias is remade
+on `vreg`: they cost area only, lower the legs' conductance at 4·VT by a quarter and take a quarter
+off the fastest band's drop across the rail (3.3 % against 4.3 % at ss, 125 °C). Longer legs
+(`fins2b-fix80`) give nothing in this kit. A lower threshold flavour was not needed and was not run.
+
+`cells/vco.sp` is not changed on this branch: the bias's temperature share, `duty`, `half`,
+`vcomm`, `startup` and the loop have not been run on the new ring, and the rail does not exist.
+The candidate is `CANDIDATES["fins2d-r8k"]` in `benches/headroom.py`.
 
 ## Not run
 
