@@ -50,16 +50,21 @@ CANDIDATES = {
     "fins2b-fix80": dict(fins=2.0, cap=(10.2, 8.2), bank=1.185, fix="nfin=4 l=80n"),
     "fins2b-r8k": dict(fins=2.0, cap=(10.2, 8.2), bank=1.185, rdeg="8k"),
     "fins2d-r8k": dict(fins=2.0, cap=(8.8, 6.8), bank=1.113, rdeg="8k"),
+    "fins2d-r8k-split": dict(fins=2.0, cap=(8.8, 6.8), bank=1.113, rdeg="8k", split=2),
     "fins2b-legs2": dict(fins=2.0, cap=(10.2, 8.2), bank=1.185, fix="nfin=4 l=40n", mirror="nfin=8 l=40n"),
 }
 
 
-def stage_fins(text, scale):
+def stage_fins(text, scale, split=1):
+    """The stage's fins scaled; with split, each device as that many equal instances, each with its
+    own offset in a mismatch run (a device of twice the area averages its offset as two do)."""
     def scaled(match):
-        return f"nfin={max(1, round(int(match.group(1)) * scale))}"
+        return f"nfin={max(1, round(int(match.group(1)) * scale / split))}"
     head, rest = text.split(".subckt vco_stage", 1)
     body, tail = rest.split(".ends vco_stage", 1)
     body = re.sub(r"nfin=(\d+)", scaled, body)
+    if split > 1:
+        body = re.sub(r"(?m)^(N\w+)( .*)$", lambda m: "\n".join(f"{m.group(1)}{k}{m.group(2)}" for k in range(split)), body)
     return head + ".subckt vco_stage" + body + ".ends vco_stage" + tail
 
 
@@ -98,7 +103,7 @@ def bank_scale(text, scale):
 
 def candidate_cell(text, spec):
     """The vco cell's text edited to a candidate; fails where an edit found nothing to change."""
-    out = leg_rail(stage_fins(fixed_caps(text, *spec["cap"]), spec["fins"]))
+    out = leg_rail(stage_fins(fixed_caps(text, *spec["cap"]), spec["fins"], spec.get("split", 1)))
     out = bank_scale(out, spec.get("bank", 1.0))
     out = leg_size(out, spec.get("fix"), spec.get("mirror"))
     if "rdeg" in spec:

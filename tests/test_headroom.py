@@ -66,3 +66,12 @@ def test_ring_deck_gains_the_leg_currents():
     assert deck.index("meas tran vrg0") < deck.index("let f0 =")
     printed = next(line for line in deck.split("\n") if line.startswith("print f0"))
     assert printed.endswith("ifx0 ipm0 ipd0 isup0 vrg0")
+
+
+def test_split_stage_devices_merge_back_to_the_scaled_device():
+    cell = headroom.candidate_cell(VCO, dict(fins=2.0, cap=(14.0, 12.0), split=2))
+    stage = cell.split(".subckt vco_stage", 1)[1].split(".ends vco_stage", 1)[0]
+    assert "Nna0 oa ia vss vss nmos_rvt nfin=72" in stage and "Nna1 oa ia vss vss nmos_rvt nfin=72" in stage
+    assert stage.count("\nN") == 16
+    merged, _, _ = spice.merge_parallel(cell)
+    assert "Npa0 oa ia vring vdd pmos_rvt nfin=88 l=20n m=2" in merged

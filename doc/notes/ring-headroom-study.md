@@ -10,8 +10,11 @@ decoder raises as the code rises).
 
 Today's ring misses the sum by 9.2 mV at ss, 125 °C. Twice the fins in the ring's stage, with the
 fixed node capacitors and the band bank moved to keep the range, and `Rdeg` raised from 7 kΩ to 8 kΩ,
-leaves 62 mV at 125 °C and 79 mV at −40 °C at the same leg current. Its Kv/f at 0.20 V is lower than
-today's by 0.02..0.08 /V at every point run, and at 0.45 V it stays within 0.06 /V of today's. That candidate (`fins2d-r8k`, below) is the recommendation.
+leaves 62 mV at 125 °C and 79 mV at −40 °C at the same leg current. Its Kv/f at 0.20 V is lower
+than today's by 0.02..0.08 /V at every point run, and at 0.45 V it stays within 0.06 /V of today's.
+That candidate, with each doubled stage device drawn as two of today's (`fins2d-r8k-split`, below),
+is the recommendation. The range's top at the cold end of ss under mismatch stays thin on the rail,
+for today's ring and for this one.
 
 ## How the figures were made
 
@@ -92,6 +95,7 @@ own devices, so the stage is where the headroom is won.
 | fins2b | stage fins ×2; fixed caps 10.2 / 8.2 fF; bank ×1.185 |
 | fins2b-r8k | fins2b with `Rdeg` 8k |
 | fins2d-r8k | stage fins ×2; fixed caps 8.8 / 6.8 fF; bank ×1.113; `Rdeg` 8k |
+| fins2d-r8k-split | fins2d-r8k with each stage device as two instances of today's size |
 | fins2b-legs2 | fins2b with the legs of the table above (`--gate 0.052` at 125 °C, 0.036 at −40 °C, each the shift that gives today's fixed-leg current at 0.25 V) |
 
 The bank is scaled as a whole (each unit's capacitance and its switch's fins), so the steps keep
@@ -152,53 +156,65 @@ What the candidates show:
 
 ## Mismatch
 
-Seeds 1..10 on the rail at `vdd` − 75 mV, ss (every transistor of the bias, ring and buffer at
-σ = 10 mV, `mismatch.apply`, the bias's operating point taken for each seed, `--seeds 10`):
+Seeds 1..10 at ss (every transistor line of the bias, ring and buffer at σ = 10 mV,
+`mismatch.apply`, the bias's operating point taken for each seed, `--seeds 10`), on the rail at
+`vdd` − 75 mV unless the row says otherwise:
 
 | Candidate, temperature | Least left (mV) | σ of left (mV) | Fastest band at 0.45 V, least..greatest (GHz) | its σ |
 |---|---|---|---|---|
+| today, −40 °C, legs on `vdd` | 13.8 (seed 7) | 7.0 | 5.345 (seed 8)..5.987 | 3.13 % |
 | today, −40 °C | 24.5 (seed 7) | 5.9 | **4.980** (seed 8)..5.480 | 2.57 % |
 | fins2b-r8k, 125 °C | 58.6 (seed 7) | 5.4 | 5.244 (seed 8)..5.631 | 2.11 % |
 | fins2d-r8k, 125 °C | 58.5 (seed 7) | 5.4 | 5.508 (seed 8)..5.916 | 2.10 % |
+| fins2d-r8k, −40 °C, legs on `vdd` | 69.6 (seed 7) | 6.6 | 5.042 (seed 8)..6.008 | 4.90 % |
 | fins2d-r8k, −40 °C | 73.7 (seed 7) | 6.3 | **4.816** (seed 8)..5.713 | 4.81 % |
-| fins2d-r8k, −40 °C, legs on `vdd` | SEEDVDD |
+| fins2d-r8k-split, −40 °C | 72.1 (seed 7) | 5.1 | 5.111 (seed 1)..5.859 | 3.63 % |
 
 The headroom holds under mismatch with room to spare (the architecture's row asks ≥ 0 mV, target
-≥ 20 mV, over 20 seeds). The range does not: on the rail at ss, −40 °C the fastest band of seed 8
-falls under the 5.0 GHz limit for today's ring and for the candidate alike, and the candidate
-spreads twice as much there, because its frequency follows the legs' current more closely (the same
-cause as its higher Kv/f). The range at the cold end of ss on the rail under mismatch is therefore
-an open item of the rail's design, whichever ring is used: it wants more top margin cold (a larger
-bias current cold, set with the CTAT share, or a smaller code-0 total with a wider bank), not more
-headroom. The 20-seed `vcomm` run was not made.
+≥ 20 mV, over 20 seeds). The range is tighter: on the rail at ss, −40 °C, seed 8's fastest band
+falls under the 5.0 GHz limit for today's ring as well as for fins2d-r8k. fins2d-r8k spreads more
+there (σ 4.8 % against 2.6 %) because its stage runs at a lower `vring`, so a threshold offset is a
+larger share of the devices' overdrive. `mismatch.apply` gives every transistor line the same
+10 mV, so a device of twice the fins drawn as one line keeps today's offset, where its area would
+halve the offset's variance. Drawn as two instances of today's size (`fins2d-r8k-split`, the same
+circuit at every corner: its nominal figures equal fins2d-r8k's to 1 MHz), the spread falls to
+3.6 % and the least seed is 5.11 GHz (seed 1, whose deficit is the bias's: its fixed leg carries
+352 µA against 394 µA). The cold end of ss on the rail under mismatch is thin for every ring, and it
+wants more top margin cold (a larger bias current cold, set with the CTAT share), not more headroom.
+The 20-seed `vcomm` run was not made.
 
 ## Recommendation
 
-`fins2d-r8k`, on vdd as today until the rail exists and on `vreg` after:
+`fins2d-r8k`, with every stage device drawn as two instances of today's size
+(`fins2d-r8k-split`), on `vdd` as today until the rail exists and on `vreg` after:
 
 | Device or element | Today | Recommended |
 |---|---|---|
-| `vco_stage` `Nna`/`Nnb` (nmos_rvt, l=20n) | nfin=72 | nfin=144 |
-| `vco_stage` `Npa`/`Npb` (pmos_rvt, l=20n) | nfin=88 | nfin=176 |
-| `vco_stage` cross pair `Nx*` (rvt, l=20n) | nfin=22 | nfin=44 |
+| `vco_stage` `Nna`/`Nnb` (nmos_rvt, l=20n) | nfin=72 | two of nfin=72 |
+| `vco_stage` `Npa`/`Npb` (pmos_rvt, l=20n) | nfin=88 | two of nfin=88 |
+| `vco_stage` cross pair `Nx*` (rvt, l=20n) | nfin=22 | two of nfin=22 |
 | `Cf1*`, `Cf2*` / `Cf3*` | 14.0 / 12.0 fF | 8.8 / 6.8 fF |
 | `vco_bank` units `Cu1..Cu15` and switches `Ns1..Ns15` | 2.939..10.743 fF, nfin 11..43 | ×1.113: 3.271..11.957 fF, nfin 12..48 |
 | `Rdeg` | 7k | 8k |
 | legs, bias, decoder | as today | as today |
 
-Its figures (tables above, and the `vco` bench at ss, `--points vco`, which ran in 6 minutes):
+Its figures (tables above, and the whole `vco` bench at ss and ff, `--points vco`):
 
 - The DR-35 sum fits with 61.8 mV left at ss, 125 °C and 78.5 mV at −40 °C with the legs on `vdd`,
   and 66.8 / 81.9 mV on a rail at `vdd` − 75 mV. Over seeds 1..10 on that rail the least left is
-  58.5 mV at 125 °C and 73.7 mV at −40 °C (seed 7 both), against the architecture's target of 20 mV.
+  58.5 mV at 125 °C (one instance a device) and 72.1 mV at −40 °C (two), seed 7 both, against the
+  architecture's target of 20 mV.
 - Range: the fastest band at 0.45 V is 6.18 GHz at ss, 125 °C and 5.94 GHz at −40 °C (today 5.85 at
   both), 5.93 / 5.69 GHz on the rail. The slowest band at 0.20 V is 2.39 GHz at ff, −40 °C and
   2.68 GHz at ff, 125 °C (today 2.46 / 2.64). The `vco` bench at ss gives 1.243..6.182 GHz, 62.5 %
   least overlap (codes 5, 6), 9.74 % largest step, the ring's top 6.82 GHz and the first divider's
-  headroom 110.5 % over it (14.35 GHz). VCOFF
+  headroom 110.5 % over it (14.35 GHz). At ff (7 minutes) it gives 2.392..9.374 GHz, 70.9 % least overlap
+  (codes 14, 15), 8.69 % largest step, the ring's top 11.01 GHz and the divider at the bench's ceiling
+  of 150 % over it. Today's `vco` bench in the CI run of 1470c75 gave 61.6 % / 9.80 % at ss and
+  71.3 % / 8.98 % at ff.
 - Kv/f: 0.96..1.00 /V at 0.20 V and 0.77..0.80 /V at 0.45 V at ss, 125 °C (the `vco` bench over all
   bands: 0.959..0.999 and 0.767..0.803), against today's 0.99..1.02 and 0.71..0.74. The low edge still
-  sits above DR-3's 0.92 /V at every point but ss, −40 °C, as today's does.
+  sits above DR-3's 0.92 /V at every point (least 0.93 /V, ss, −40 °C), as today's does (least 0.98 /V).
 - Current and power are today's: 374 + 242 µA at the top at ss, 125 °C (today 355 + 257), 472 µW
   (469), and 597 µW at tt (609).
 
@@ -213,9 +229,9 @@ What it costs:
   receivers: the `duty` and `half` benches must be run on it. Noise was not read. The charge a node
   swings (C·`vring`) is about the same as today's, which points to the same noise at the same power,
   but that is an estimate, not a run.
-- Under mismatch the fastest band spreads twice as much as today's at ss, −40 °C on the rail
-  (σ 4.8 % against 2.6 %), and seed 8 falls to 4.82 GHz (today's ring 4.98 GHz), under the 5.0 GHz
-  limit (section "Mismatch").
+- Under mismatch at ss, −40 °C on the rail the fastest band spreads more than today's (σ 3.6 %
+  against 2.6 % with the devices split, 4.8 % without), though its least seed (5.11 GHz) stays
+  above the 5.0 GHz limit where today's (4.98 GHz) does not (section "Mismatch").
 
 Wider legs at half the gate density (`fins2b-legs2`) are worth taking when the gate bias is remade
 on `vreg`: they cost area only, lower the legs' conductance at 4·VT by a quarter and take a quarter
@@ -224,10 +240,10 @@ off the fastest band's drop across the rail (3.3 % against 4.3 % at ss, 125 °C)
 
 `cells/vco.sp` is not changed on this branch: the bias's temperature share, `duty`, `half`,
 `vcomm`, `startup` and the loop have not been run on the new ring, and the rail does not exist.
-The candidate is `CANDIDATES["fins2d-r8k"]` in `benches/headroom.py`.
+The candidate is `CANDIDATES["fins2d-r8k-split"]` in `benches/headroom.py`.
 
 ## Not run
 
-The `vco` bench at tt and ff, `vcomm` on 20 seeds, `duty`, `half`, `startup`, `loop` and the noise
+The `vco` bench at tt, `vcomm` on 20 seeds, `duty`, `half`, `startup`, `loop` and the noise
 and jitter estimate were not run on any candidate, and no regulator exists yet: the rail is an
-ideal source. Noise was not read.
+ideal source.
