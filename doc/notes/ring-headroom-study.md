@@ -18,8 +18,8 @@ for today's ring and for this one.
 
 ## How the figures were made
 
-Every figure comes from `benches/headroom.py` on branch `headroom20` (from main 70f3568),
-2026-12-24. It writes a copy of `cells/vco.sp` edited to a named candidate into the run folder and
+Every figure comes from `benches/headroom.py` as committed on branch `headroom20` (from main
+70f3568), run on 2026-12-24. It writes a copy of `cells/vco.sp` edited to a named candidate into the run folder and
 leaves `cells/vco.sp` alone. In every copy the legs sit on their own rail `vlegs`, each leg through
 a 0 V source that reads its current. The ring points are `ring.ring_pairs` as the `vco` bench runs
 them: `pbias` held at the corner's transistor bias operating point, the ring started at its running
@@ -168,6 +168,7 @@ Seeds 1..10 at ss (every transistor line of the bias, ring and buffer at σ = 10
 | fins2d-r8k, 125 °C | 58.5 (seed 7) | 5.4 | 5.508 (seed 8)..5.916 | 2.10 % |
 | fins2d-r8k, −40 °C, legs on `vdd` | 69.6 (seed 7) | 6.6 | 5.042 (seed 8)..6.008 | 4.90 % |
 | fins2d-r8k, −40 °C | 73.7 (seed 7) | 6.3 | **4.816** (seed 8)..5.713 | 4.81 % |
+| fins2d-r8k-split, 125 °C | 57.9 (seed 7) | 4.5 | 5.630 (seed 1)..5.996 | 2.14 % |
 | fins2d-r8k-split, −40 °C | 72.1 (seed 7) | 5.1 | 5.111 (seed 1)..5.859 | 3.63 % |
 
 The headroom holds under mismatch with room to spare (the architecture's row asks ≥ 0 mV, target
@@ -198,20 +199,21 @@ The 20-seed `vcomm` run was not made.
 | `Rdeg` | 7k | 8k |
 | legs, bias, decoder | as today | as today |
 
-Its figures (tables above, and the whole `vco` bench at ss and ff, `--points vco`):
+Its figures (tables above, and the whole `vco` bench at ss, tt and ff on fins2d-r8k, `--points vco`):
 
 - The DR-35 sum fits with 61.8 mV left at ss, 125 °C and 78.5 mV at −40 °C with the legs on `vdd`,
   and 66.8 / 81.9 mV on a rail at `vdd` − 75 mV. Over seeds 1..10 on that rail the least left is
-  58.5 mV at 125 °C (one instance a device) and 72.1 mV at −40 °C (two), seed 7 both, against the
-  architecture's target of 20 mV.
+  57.9 mV at 125 °C and 72.1 mV at −40 °C (seed 7 both), against the architecture's target of 20 mV,
+  and the fastest band's least seed is 5.63 GHz hot and 5.11 GHz cold.
 - Range: the fastest band at 0.45 V is 6.18 GHz at ss, 125 °C and 5.94 GHz at −40 °C (today 5.85 at
   both), 5.93 / 5.69 GHz on the rail. The slowest band at 0.20 V is 2.39 GHz at ff, −40 °C and
   2.68 GHz at ff, 125 °C (today 2.46 / 2.64). The `vco` bench at ss gives 1.243..6.182 GHz, 62.5 %
   least overlap (codes 5, 6), 9.74 % largest step, the ring's top 6.82 GHz and the first divider's
-  headroom 110.5 % over it (14.35 GHz). At ff (7 minutes) it gives 2.392..9.374 GHz, 70.9 % least overlap
-  (codes 14, 15), 8.69 % largest step, the ring's top 11.01 GHz and the divider at the bench's ceiling
-  of 150 % over it. Today's `vco` bench in the CI run of 1470c75 gave 61.6 % / 9.80 % at ss and
-  71.3 % / 8.98 % at ff.
+  headroom 110.5 % over it (14.35 GHz), in 6 minutes. At ff (7 minutes) it gives 2.392..9.374 GHz,
+  70.9 % least overlap (codes 14, 15), 8.69 % largest step, the ring's top 11.01 GHz and the divider
+  at the bench's ceiling of 150 % over it. At tt (6 minutes) it gives 1.658..7.468 GHz, 67.3 %
+  (codes 14, 15), 9.29 %, the top 8.52 GHz and the divider at its ceiling. Today's `vco` bench in the CI run of 1470c75 gave
+  overlap and step 61.6 % / 9.80 % at ss, 67.6 % / 9.49 % at tt and 71.3 % / 8.98 % at ff.
 - Kv/f: 0.96..1.00 /V at 0.20 V and 0.77..0.80 /V at 0.45 V at ss, 125 °C (the `vco` bench over all
   bands: 0.959..0.999 and 0.767..0.803), against today's 0.99..1.02 and 0.71..0.74. The low edge still
   sits above DR-3's 0.92 /V at every point (least 0.93 /V, ss, −40 °C), as today's does (least 0.98 /V).
@@ -227,8 +229,8 @@ What it costs:
   range rows run again.
 - The ring swings to 0.39..0.43 V at ss where today's reaches 0.46..0.49 V, into clkbuf's AC-coupled
   receivers: the `duty` and `half` benches must be run on it. Noise was not read. The charge a node
-  swings (C·`vring`) is about the same as today's, which points to the same noise at the same power,
-  but that is an estimate, not a run.
+  swings (C·`vring`, about 13.3 fC against 14.1 fC at ss, 125 °C) is within 6 % of today's, which
+  points to about the same noise at the same power, but that is an estimate, not a run.
 - Under mismatch at ss, −40 °C on the rail the fastest band spreads more than today's (σ 3.6 %
   against 2.6 % with the devices split, 4.8 % without), though its least seed (5.11 GHz) stays
   above the 5.0 GHz limit where today's (4.98 GHz) does not (section "Mismatch").
@@ -244,6 +246,6 @@ The candidate is `CANDIDATES["fins2d-r8k-split"]` in `benches/headroom.py`.
 
 ## Not run
 
-The `vco` bench at tt, `vcomm` on 20 seeds, `duty`, `half`, `startup`, `loop` and the noise
-and jitter estimate were not run on any candidate, and no regulator exists yet: the rail is an
-ideal source.
+`vcomm` on 20 seeds, `duty`, `half`, `startup`, `loop` and the noise and jitter estimate were not
+run on any candidate, nor the bias's temperature trim. No regulator exists yet, so the rail is an
+ideal source, and the fixed leg's gate on it is `pbias` moved down by the drop.
