@@ -41,7 +41,6 @@ def headroom_left(vdd, vring, celsius, dropout=DROPOUT, sigma=SIGMA_VREG):
 # candidates: stage fin scale, fixed node caps (fF, inner and outp/outn), leg edits
 CANDIDATES = {
     "today": dict(fins=1.0, cap=(14.0, 12.0)),
-    "fins15": dict(fins=1.5, cap=(14.0, 12.0)),
     "fins2": dict(fins=2.0, cap=(14.0, 12.0)),
     "fins15c": dict(fins=1.5, cap=(9.3, 7.3)),
     "fins2c": dict(fins=2.0, cap=(4.6, 2.6)),
