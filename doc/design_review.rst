@@ -309,7 +309,11 @@ function; *medium* spends a margin or hides a fault from the benches.
      - Dropout + 3σ(``vreg``) + 4·VT under ``vdd`` − ``vring`` at that point and both temperature
        ends; fins before a lower threshold flavour.
      - The headroom row on the ``vcomm`` seeds.
-     - Open: planned with the regulated supply.
+     - Open, studied: today's ring holds 203 / 180 mV (``vdd`` − ``vring``) at ss, 0.665 V, 125 /
+       −40 °C, 9.2 mV short of a 60 mV dropout, 15 mV of 3σ and 4·VT at 125 °C; the ring stage's
+       fins doubled with the bank and fixed capacitors moved and ``Rdeg`` 8k leave 61.8 / 78.5 mV
+       (``doc/notes/ring-headroom-study.md``, ``benches/headroom.py``, on an ideal rail). Not yet
+       in ``cells/vco.sp``: its ``vcomm``, ``duty``, ``half``, ``loop`` and noise runs are not made.
    * - DR-36
      - An unfiltered ``vref`` caps the rejection at 20 dB and carries the bias's noise to the ring.
      - high
@@ -329,7 +333,10 @@ function; *medium* spends a margin or hides a fault from the benches.
      - high
      - The pair, its loads and ``vref``'s element as banks of separate instances (σ near 5 mV).
      - Dropout, leg voltage and PSR on the 20 ``vcomm`` seeds at ss from DC points.
-     - Open: planned with the regulated supply.
+     - Built in the regulator (``cells/vreg.sp``: 32 one-fin pair units and 16 load units a
+       side): σ(``vreg``) 4.5..5.4 mV over 20 seeds and 3.96 / 4.35 mV over 100 at ss, 125 °C and
+       ff, −40 °C (``vreg`` bench and by hand, ``doc/notes/vreg-first-cut.md``); the ``vcomm``
+       seeds' headroom row is not built.
    * - DR-39
      - A static ``supply`` bench counts the regulator's rejection twice and sees no delay pushing.
      - medium
@@ -337,7 +344,9 @@ function; *medium* spends a margin or hides a fault from the benches.
        ``clk_out``'s edge shift, each folded through its own path; ``vreg``'s output impedance in
        ``loop.py``'s ring.
      - The ``supply`` bench; the closed-loop tone run at review.
-     - Open: planned with the regulated supply.
+     - Open: the ``vreg`` bench gives the output impedance at 5 MHz (1.6..14.9 Ω, at most 1.7 %
+       of Kv through the fine leg's current) on copies of today's legs; the ``supply`` bench and
+       ``loop.py``'s ring with it are not built.
    * - DR-40
      - The ring's frequency runs time it inside its start transient (``vring`` 7..35 mV high); the
        table reads band 0 at 0.20 V +2.9 % fast at ss, the supply pushing 1.6× high.
