@@ -16,4 +16,5 @@ measured figures are here. Budgets are the architecture's; each figure names the
 | `div2` | `clk en half vdd vss` | static; toggles at ≥ 1.2 × the ring's top; whole pulses only, parked low with `en` low; ≤ 0.15 mW at 5 GHz tt | toggles at 10.5 GHz at ss and 17 GHz at ff (1.65 and 1.37 × the ring's top of the CI run of 954818c; by hand, `ring.divides` from ideal edges); 7.3 µW at 5 GHz tt (by hand, `div2` on its own supply in the `half` deck); with `clk_half`'s `halfbuf`, 60.1 µA (42.1 µW) at 5 GHz and 36.1 µA at 3 GHz, tt (`half` bench, `signoff sim` on ed92ba2 of branch hdoc); with its clock stopped at ff, 125 °C, `half` held high for 19 ns and cleared 2.13 ns after `en` falls (`make case-div2_stopped CORNER=ff`); shortest pulse of `clk_half` 99.7 / 99.9 / 99.6 % of a `clk_out` period at tt / ss / ff (`half` bench, `signoff sim` on the working tree of branch half); duty 49.22..50.70 % at ss under mismatch (`duty` bench, the same) |
 | `clkdly` | `clk out vdd vss` | a copy of `div2`'s clock-to-`half` path for the rising edge; a driven, unratioed falling edge; `clk_out` duty unmoved | `clk_half` after `clk_out` at their trees 0.69 / 0.63 / 0.69 ps at most at tt / ss / ff, N = 20 and 12 (`half` bench by `signoff sim`, branch clkdly43); `clk_out` duty σ 0.99 % over 60 seeds at ss (1.07 % with the ratioed fall), Nup's threshold ±30 mV moves it +0.51 / −0.45 % (`make case-clkdly_fall_vt CORNER=ss`; `doc/notes/clkdly-ratioed-fall.md`); input charge 0.325 fC an edge at tt |
 | `halfbuf` | `in out vdd vss` | one for each 20 fF tree (`clk_out`, `clk_half`) | `clk_out` under mismatch 48.36..52.97 % at ss (`duty` bench, the same; 48.71..51.73 % before the half-rate output) |
+| `vreg` | `en vref vreg vdd vss` | PSR ≥ 26 dB DC..100 MHz at the lock point's load; loop phase margin ≥ 45° over the ring's load range; σ(`vreg`) ≤ 5 mV; ≤ 100 µW; its output impedance ≤ 3 % of Kv through the fine leg (DR-35 to DR-39) | not yet in the core: on copies of today's legs (0.40..0.88 mA) and an ideal `vref` at 0.4425 V, `vreg` 0.590 V; least phase margin 56.3° (ff, −40 °C) .. 96.6°; PSR at least 29.07 dB (ss, 125 °C), 24.96 dB there with `vreg` 3σ high; |Z| at 5 MHz 1.6..14.9 Ω (at most 1.7 % of Kv); quiescent 31..66 µW; start-up 3.3..12.1 ns; σ(`vreg`) 4.5..5.4 mV over 20 seeds (`vreg` bench by `signoff sim` at tt, ss, ff and −40 / 125 °C, branch vreg20, `doc/notes/vreg-first-cut.md`) |
 | `mmd` (level) | `clk p0..p3 ext fb vdd vss` | N = 8..15 (ext low), 16..31 | counts N for N = 12..20 at ss, -40 °C, 0.665 V (`tests/cases/mmd_count.sp`); from band 15 at hold's level (2.82 / 3.03 GHz) at ff, 125 °C, 0.665 / 0.735 V, every N of 12..20 right with the keepers, N = 15 read as 11 at 0.665 V without them (`mmd_slow`, by hand, `doc/notes/div-keepers-ff-hot.md`); with them also N = 12..20 at the ss corner from 5 GHz, clk→fb 33.7 ps (`make case-mmd_count CORNER=ss`, 2026-12-23) |
