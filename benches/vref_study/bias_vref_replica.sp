@@ -294,7 +294,7 @@ Nqr vsum pcc sqr vdd pmos_slvt nfin=1 l=40n m=7
 Rqr vdd sqr {40k*12/7*rscale}
 * Rref: the element, ground-referenced; both shares are ~1/rscale, so I*Rref holds over corners
 Rref vsum vss {138k*rscale}
-* Rfl, Cfl: pole 133 kHz at tt, 212 kHz at ff (rscale*cscale 0.64); 3 pF keeps kT/C at 37 uV rms
+* Rfl, Cfl: pole 133 kHz at tt, 207 kHz at ff (rscale*cscale 0.64); 3 pF keeps kT/C at 37 uV rms
 Rfl vsum vref {400k*rscale}
 Cfl vref vss {3p*cscale}
 * hold bypass of Rfl, a transmission gate as the ring's bias filter has (its inverter below)
