@@ -53,7 +53,7 @@ about 70 s (`startup`) or 3 to 5 min (`startup-low`).
 | filter pole (kHz) | 132.6 | 92.1 | 207.2 | ≤ 300 |
 | `nbias` within 1 % after `en` (ns) | 11.3 | 12.3 | 9.1 | |
 | `vref` at the first search window, `hold` high (mV) | 204.3 | 169.0 | 267.1 | near the level (DR-15) |
-| `vref` within 1 %, `hold` low (µs) | 7.18 | 9.55 | FF_LOW | |
+| `vref` within 1 %, `hold` low (µs) | 7.25 | 9.55 | 4.72 | |
 | `vref` move after `hold` falls at 2 µs (mV) | 1.97 | 2.84 | 0.18 | |
 
 The corner temperatures are 25 °C (tt), 125 °C (ss) and −40 °C (ff). The `vdd` − 10 mV moves are of
