@@ -35,7 +35,7 @@ the cell would hold them as separate units, as the rest of the bias does.
 
 ## Figures
 
-Commands (branch `vref20`, by hand, one thread a run): `python3 benches/vref_study.py C dc --dir
+Commands (branch `vref20` at f1f09e3, by hand, one thread a run): `python3 benches/vref_study.py C dc --dir
 build/vref-study`, the same with `ac`, `startup` (`en` at 20 ns, `hold` high until 2 µs) and
 `startup-low` (`hold` low throughout), for C = tt, ss, ff at the corner's own supply. The dc figure
 sweeps −40..125 °C in 5 °C steps at `vdd` and `vdd` ± 10 mV. Each run took 1 to 5 s (dc, ac),
