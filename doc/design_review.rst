@@ -320,14 +320,19 @@ function; *medium* spends a margin or hides a fault from the benches.
      - ``vref`` filtered to ``vss`` with its pole ≤ 300 kHz, bypassed while ``hold`` is high; its
        noise and the amplifier's in the budget.
      - The ``supply`` bench with the real bias; the budget's lines from ``.noise``.
-     - Open: planned with the regulated supply.
+     - Open, studied: a ``vref`` branch of 6 PTAT and 7 CTAT units into 138 kΩ, filtered by 400 kΩ
+       and 3 pF (pole 92..207 kHz) with a ``hold`` bypass, moves +1.38 / +4.57 / +0.59 mV for 10 mV of
+       ``vdd`` at tt / ss / ff against 0.1, because the bias core's own current moves 0.11..0.71 %;
+       with ``hold`` high it still reaches only 169..267 mV by the first search window
+       (``doc/notes/vref-study.md``). Not in ``cells/bias.sp``.
    * - DR-37
      - A PTAT ``vref`` moves the ring 3.4 % over 20 °C after the search.
      - high
      - ``vref`` from the bias's PTAT and CTAT shares summed flat; ``vreg`` within 7 mV over 20 °C.
      - The ``model`` bench's drift rows and the temperature-end range rows with ``vreg`` on
        transistors.
-     - Open: planned with the regulated supply.
+     - Open, studied: the same branch moves at most 2.43 / 3.97 / 2.23 mV over 20 °C at tt / ss /
+       ff, inside the 5.2 mV that 7 mV of ``vreg`` allows (``doc/notes/vref-study.md``).
    * - DR-38
      - A single-pair error amplifier gives σ ≈ 14 mV on ``vreg``, which the headroom sum misses.
      - high
