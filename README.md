@@ -160,6 +160,7 @@ by `taskset` to 2 cores of its own on this 8-core machine, four side by side on 
 | `.ci/run` of 677cc0c, the reference | 2 | 148.2 min (8870.1 s user + 23.7 s system) | 1:23:31 | |
 | `.ci/run` of 1470c75, 2026-12-24, beside 2539cfc and 677cc0c | 2 | 129.9 min | 1:07:53 | 99.5 % |
 | `.ci/run` of 9dd02f4 (the regulator's bench added), alone | 8 | 145.6 min (8637.1 s user + 99.7 s system) | 28:23 | |
+| `.ci/run` of 9fbf1c2 (vref's study script and tests added; values equal to 9dd02f4's), alone | 8 | 132.8 min (7881.0 s user + 89.7 s system) | 25:27 | |
 
 The same machine ran slower than on the day before: 2539cfc took 114.4 CPU-minutes against 104.3 beside
 1470c75. The references' own `.ci/run` now ends on the lock check, since the locked limits gained rows,
