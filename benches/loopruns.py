@@ -553,7 +553,8 @@ def bank_probe_ns(n):
     return BANK_PROBE_PERIODS * ring_period(n) * 1e9
 
 
-STATE_BEFORE_EDGE = 1.0e-9  # run B starts from the free pass's state this long before its second divided edge
+STATE_BEFORE_EDGE = 1.0e-9  # run B starts from the free pass's state this long before the divided edge it uses
+EARLIEST_EDGE = FREE_SETTLE_NS * 1e-9 + STATE_BEFORE_EDGE  # a pass started from a state: the first edge it may use
 
 
 def state_nodes(runner):
@@ -578,8 +579,12 @@ def core_front_nodes(runner):
 def split_state(state):
     """(ring, buffer and divider part, front part) of a pass's state: the front's keys as core_run takes
     them (xfront.node, pbias); None for a part that is empty."""
-    front = {key[len("xcore."):]: volts for key, volts in state.items() if key.startswith("xcore.xfront.") or key == "xcore.pbias"}
-    ring = {key: volts for key, volts in state.items() if not (key.startswith("xcore.xfront.") or key == "xcore.pbias")}
+    front, ring = {}, {}
+    for key, volts in state.items():
+        if key.startswith("xcore.xfront.") or key == "xcore.pbias":
+            front[key[len("xcore."):]] = volts
+        else:
+            ring[key] = volts
     return ring or None, front or None
 
 
@@ -613,7 +618,7 @@ def free_pass(runner, code, icode, v, name, cp_en=0, stop_ns=None, offsets=None,
     edges = edges[edges > 0.5e-9]
     if at_end:
         return f, edges, t[-1], state_at(runner, name, nodes, t[-1]), done
-    usable = edges[edges >= FREE_SETTLE_NS * 1e-9 + STATE_BEFORE_EDGE] if start else edges[1:]
+    usable = edges[edges >= EARLIEST_EDGE] if start else edges[1:]
     longer = stop_ns + 1e9 / FREF
     if len(usable) < 1 and again:
         print(f"run {done} gave {len(edges)} divided edge(s) in {stop_ns:.3g} ns; again, {longer:.3g} ns long")
@@ -638,7 +643,7 @@ def second_pass_ns(edges, f, end, n):
         return free_ns(n)
     period = check_n(n) / f
     following = edges[-1] + period * np.floor((end - edges[-1]) / period + 1.0) - end
-    while following < FREE_SETTLE_NS * 1e-9 + STATE_BEFORE_EDGE:
+    while following < EARLIEST_EDGE:
         following += period
     return max(first_pass_ns(n), following * 1e9 + EDGE_MARGIN_NS)
 
