@@ -9,7 +9,7 @@ run them in ngspice and print figures.
 Under signoff the corner comes from its header and netlist (benches/spice.py); by hand, --corner and
 --dir write the same kind of header. Figures are printed as `name = number`; a failed run exits
 non-zero. Each bench lives in a module of its own (BENCHES below): ring.py (vco, vcomm), loopruns.py
-(loop), modelbench.py (model), pump.py (pump), duty.py (duty), startup.py (startup), half.py (half), vreg.py (vreg).
+(loop), modelbench.py (model), pump.py (pump), duty.py (duty), startup.py (startup), half.py (half), vreg.py (vreg), supplybench.py (supply).
 """
 
 import argparse
@@ -35,6 +35,7 @@ BENCHES = {
     "mmd_slow": ("mmdslow", "mmd_slow_bench"),
     "half": ("half", "half_bench"),
     "vreg": ("vreg", "vreg_bench"),
+    "supply": ("supplybench", "supply_bench"),
 }
 
 

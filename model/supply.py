@@ -49,6 +49,58 @@ def jitter_s(pushing, p, rms=RMS, band=BAND, f0=F_TARGET, points=4001):
     return math.sqrt(variance) / (2 * math.pi * f0)
 
 
+def step_to_response(times, values, f):
+    """The frequency response (complex, per volt) at f of a path whose response to a unit supply step is
+    read as `values` at `times` after the step (s, increasing, the last ones settled): with g its settled
+    value, H = g + s * integral of (g(t) - g) e^(-st) dt, g(t) held at its first reading back to the step
+    and joined between readings by straight lines."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 4 or not np.all(np.isfinite(times)) \
+            or not np.all(np.isfinite(values)) or times[0] < 0 or np.any(np.diff(times) <= 0):
+        raise Failed("step response: increasing times from the step on and finite values, four or more")
+    f = np.asarray(f, dtype=float)
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise Failed("step response: positive frequencies")
+    settled = values[-1]
+    grid = np.concatenate([[0.0], times]) if times[0] > 0 else times
+    part = np.interp(grid, times, values) - settled
+    s = 2j * np.pi * f.reshape(-1, 1)
+    integral = np.trapezoid(part * np.exp(-s * grid), grid, axis=1)
+    return (settled + s[:, 0] * integral).reshape(f.shape)
+
+
+def joined_pushing(f, fast, settled, static, pole):
+    """The ring's supply-to-frequency response (Hz/V): the step's fast paths (fast, whose own settled value
+    is `settled`) and the rest of the static pushing through the slow path's pole (Hz), so that it is the
+    static pushing at DC and the step's response above the pole, nothing counted twice."""
+    if not (math.isfinite(settled) and math.isfinite(static) and math.isfinite(pole) and pole > 0):
+        raise Failed(f"joined pushing: settled {settled}, static {static}, pole {pole}")
+    return np.asarray(fast) + (static - settled) / (1 + 1j * np.asarray(f, dtype=float) / pole)
+
+
+def output_phase(p, f, pushing, delay, f0=F_TARGET):
+    """Output phase (rad) per volt of supply at f: the ring's frequency response (Hz/V) through the loop
+    as frequency, and clk_out's delay response (s/V) as a phase inside the loop (the divider is clocked
+    from clk_out), through the ring's own high-pass; a later edge is a phase lag."""
+    return (np.asarray(pushing) * loop.sampled_fm_to_output(p, f)
+            - 2 * np.pi * f0 * np.asarray(delay) * loop.sampled_ring_to_output(p, f))
+
+
+def folded_jitter_s(p, pushing, delay, rms=RMS, band=BAND, f0=F_TARGET, points=4001):
+    """rms jitter (s) at f0 from white supply noise of `rms` volts over `band`, with pushing(f) (Hz/V) and
+    delay(f) (s/V) functions of frequency returning complex responses."""
+    if not (0 < band[0] < band[1] and rms > 0 and f0 > 0):
+        raise Failed(f"supply jitter: needs 0 < f1 < f2, rms > 0 and f0 > 0, not {rms}, {band}, {f0}")
+    f = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
+    k, d = np.asarray(pushing(f)), np.asarray(delay(f))
+    if k.shape != f.shape or d.shape != f.shape or not np.all(np.isfinite(k)) or not np.all(np.isfinite(d)):
+        raise Failed("supply jitter: the responses are not finite at every frequency")
+    density = rms ** 2 / (band[1] - band[0])
+    phase = density * np.abs(output_phase(p, f, k, d, f0)) ** 2
+    variance = np.trapezoid(phase * f, np.log(f))
+    return math.sqrt(variance) / (2 * math.pi * f0)
+
+
 def open_loop_jitter_s(pushing, rms=RMS, band=BAND, f0=F_TARGET):
     """The same with no loop: the integral of 1/f^2 in closed form."""
     variance = pushing ** 2 * rms ** 2 / (band[1] - band[0]) * (1 / band[0] - 1 / band[1])
@@ -76,12 +128,12 @@ def at_supply(runner, vdd, tag):
     return other
 
 
-def corner_figures(runner):
-    """{band, vctrl, kv, icp, r, c1, c2, f_low, f_high, pushing, jitter} at N = 20's lock point."""
+def lock_loop(runner):
+    """(band, vctrl, Kv, pump code, loop) at N = 20's lock point as the search finds it: the pump's
+    current at the table's code there, the filter from the netlist."""
     import icp_table
     import modelbench
     import pump
-    import ring
 
     r, c1, c2 = modelbench.filter_values(runner.cells.read_text(), modelbench.corner_scales(runner))
     band, v_lock, kv, _ = pump.lock_point(runner, N * FREF)
@@ -89,6 +141,15 @@ def corner_figures(runner):
     code = table[(N, band)]
     op = pump.front_op(runner, code, v_lock)
     icp = 0.5 * (op["iu"] + op["id"])
+    return band, v_lock, kv, code, loop.Loop(icp=icp, r=r, c1=c1, c2=c2, kv=kv, n=N)
+
+
+def corner_figures(runner):
+    """{band, vctrl, kv, icp, r, c1, c2, f_low, f_high, pushing, jitter} at N = 20's lock point."""
+    import ring
+
+    band, v_lock, kv, code, p = lock_loop(runner)
+    icp, r, c1, c2 = p.icp, p.r, p.c1, p.c2
     vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(ring.bias_point(runner))
     # in the noise band pbf rides on vdd through Cpb, so the fixed leg's gate keeps its drive
     found = {}
@@ -98,7 +159,6 @@ def corner_figures(runner):
         found[tag] = ring.ring_pairs(moved, [(band, v_lock)], f"supply_ring_{tag}", guess=0.85 * N * FREF,
                                      vpb=vpb + sign * SPAN)[0]
     kp = pushing(found["low"], found["high"], runner.vdd - SPAN, runner.vdd + SPAN)
-    p = loop.Loop(icp=icp, r=r, c1=c1, c2=c2, kv=kv, n=N)
     return {"band": band, "vctrl": v_lock, "kv": kv, "code": code, "icp": icp, "r": r, "c1": c1, "c2": c2,
             "f_low": found["low"], "f_high": found["high"], "pushing": kp, "bw": loop.bandwidth(p),
             "jitter": jitter_s(kp, p), "open": open_loop_jitter_s(kp)}
