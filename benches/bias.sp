@@ -7,7 +7,7 @@
 * ---- x1: enable step
 vs1 vdd1 0 {vdd}
 ven1 en1 0 pwl(0 0 20n 0 20.025n {vdd})
-x1 en1 pbias1 nbias1 vdd1 0 bias
+x1 en1 0 pbias1 nbias1 vref1 vdd1 0 bias
 cn1 nbias1 0 10f
 cp1 pbias1 0 10f
 vtn1 dn1 0 {vdd/2}
@@ -18,7 +18,7 @@ Ntp1 dp1 pbias1 sp1 sp1 pmos_lvt nfin=2 l=40n
 
 * ---- x2: supply ramp with en high
 vs2 vdd2 0 pwl(0 0 20n 0 30n {vdd})
-x2 vdd2 pbias2 nbias2 vdd2 0 bias
+x2 vdd2 0 pbias2 nbias2 vref2 vdd2 0 bias
 cn2 nbias2 0 10f
 cp2 pbias2 0 10f
 vtn2 dn2 0 {vdd/2}
@@ -26,7 +26,7 @@ Ntn2 dn2 nbias2 0 0 nmos_lvt nfin=2 l=40n
 
 * ---- x3: stopped
 vs3 vdd3 0 {vdd}
-x3 0 pbias3 nbias3 vdd3 0 bias
+x3 0 0 pbias3 nbias3 vref3 vdd3 0 bias
 
 .options method=trap
 .control

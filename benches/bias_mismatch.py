@@ -50,7 +50,7 @@ def diode(name):
 BENCH = """\
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xdut en pbias nbias vdd 0 bias
+xdut en 0 pbias nbias vref vdd 0 bias
 * offset-free test mirrors, saturated at vdd/2, 10 fF of gate load on each output
 vtn dn 0 {vdd/2}
 vtp dp 0 {vdd/2}

@@ -243,7 +243,7 @@ def dc_deck(pumps, ring=None, hold_code=None, nodeset=None, dump=False):
     ngspice's plain start, which goes on to gmin and source stepping by itself where it fails.
     dump prints every node of the operating point (for the next deck's nodeset)."""
     first = "[0]" if ring is not None else ""   # a sweep's values are vectors: the pumps' are its first point
-    lines = ["vsup vdd 0 {vdd}", "ven en 0 {vdd}", "xbias en pbias nbias vdd 0 bias", "von on 0 {vdd}", "voff off 0 0"]
+    lines = ["vsup vdd 0 {vdd}", "ven en 0 {vdd}", "xbias en 0 pbias nbias vref vdd 0 bias", "von on 0 {vdd}", "voff off 0 0"]
     prints = []
     for k, (code, v) in enumerate(pumps):
         if not 0 <= int(code) <= 63:
@@ -520,7 +520,7 @@ def block_timing(runner, text, scales):
 BYPASS_AC = """
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en pbias nbias vdd 0 bias
+xbias en 0 pbias nbias vref vdd 0 bias
 vvc vctrl 0 0.325
 vb0 b0 0 0
 vb1 b1 0 0
@@ -549,7 +549,7 @@ def bypass_tau(runner):
 BIAS_START = """
 vsup vdd 0 {vdd}
 ven en 0 PULSE(0 {vdd} 1n 20p 20p 1 2)
-xbias en pbias nbias vdd 0 bias
+xbias en 0 pbias nbias vref vdd 0 bias
 * the pump's and ring's mirror gates as loads
 Cpl pbias 0 {0.5f*wlscale*cscale}
 Cnl nbias 0 {0.5f*wlscale*cscale}

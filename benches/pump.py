@@ -22,7 +22,7 @@ from spice import F_TARGET, FREF, ICP_CODE, OPTIONS, V_MID, WINDOW, Failed, emit
 FRONT = """
 vsup vdd 0 {{vdd}}
 vben ben 0 {{vdd}}
-xbias ben pbias nbias vdd 0 bias
+xbias ben hold pbias nbias vref vdd 0 bias
 vup up 0 {{{up}*vdd}}
 vupb upb 0 {{{upb}*vdd}}
 vdn dn 0 {{{dn}*vdd}}
@@ -69,7 +69,7 @@ def front_op(runner, code, v, cells=None, name=None):
     body = f"""
 vsup vdd 0 {{vdd}}
 vben ben 0 {{vdd}}
-xbias ben pbias nbias vdd 0 bias
+xbias ben 0 pbias nbias vref vdd 0 bias
 von on 0 {{vdd}}
 voff off 0 0
 {code_lines(code)}

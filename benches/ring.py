@@ -15,7 +15,7 @@ import outstage
 BIAS_BODY = """
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en pbias nbias vdd 0 bias
+xbias en 0 pbias nbias vref vdd 0 bias
 vvc vctrl 0 0.325
 vb0 b0 0 0
 vb1 b1 0 0

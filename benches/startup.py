@@ -28,7 +28,7 @@ CIRCUIT = """
 vsup vdd 0 {{vdd}}
 ven en 0 {en}
 vhold hold 0 {{vdd}}
-xbias en pbias nbias vdd 0 bias
+xbias en hold pbias nbias vref vdd 0 bias
 * pump off (cp_en low), hold high: A3 parks vctrl
 vup up 0 0
 vupb upb 0 {{vdd}}

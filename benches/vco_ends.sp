@@ -5,7 +5,7 @@
 * point leaves vring some 30 mV above its running level, and it settles on Cdec with tau 0.22..0.35 ns.
 * A ring whose timed periods still spread by more than 0.08 % prints no figure.
 vsup vdd 0 {vdd}
-xbias vdd pbias_b nbias vdd 0 bias
+xbias vdd 0 pbias_b nbias vref vdd 0 bias
 Cnb nbias 0 10f
 vpb pbias 0 0.35
 vvc vctrl 0 0.2

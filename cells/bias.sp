@@ -8,7 +8,7 @@
 * offset averages too; the ring's fixed leg mirrors it with no degeneration (no headroom at ss).
 * Comments sit on the line above each device: benches/mismatch.py appends delvtrand= to device lines.
 
-.subckt bias en pbias nbias vdd vss
+.subckt bias en hold pbias nbias vref vdd vss
 
 * ---- core, branch A. PA: 18 separate pmos_lvt nfin=1 l=40n units (one offset each, averaged); the same units as PB, 1:1
 Npa0 ng pg spa vdd pmos_lvt nfin=1 l=40n
@@ -258,6 +258,37 @@ Nex x enb vss vss nmos_lvt nfin=1 l=40n
 Ndet x ng vss vss nmos_lvt nfin=1 l=40n
 * Nsu: start-up link from pg to ng while x is high; 1 fin
 Nsu pg x ng vss nmos_lvt nfin=1 l=40n
+* ---- vref: PTAT and CTAT copies summed into a ground-referenced resistor, then filtered to vss
+* PR: 6 separate units as PB, the PTAT share (1.44 uA at tt)
+Npr0 vsum pg spr vdd pmos_lvt nfin=1 l=40n
+Npr1 vsum pg spr vdd pmos_lvt nfin=1 l=40n
+Npr2 vsum pg spr vdd pmos_lvt nfin=1 l=40n
+Npr3 vsum pg spr vdd pmos_lvt nfin=1 l=40n
+Npr4 vsum pg spr vdd pmos_lvt nfin=1 l=40n
+Npr5 vsum pg spr vdd pmos_lvt nfin=1 l=40n
+* Rpr: the same source drop as Rpb
+Rpr vdd spr {120k*rscale}
+* QR: 7 separate units as QB, the CTAT share (1.76 uA at tt); 6:7 flattens vref over -40..125 C
+Nqr0 vsum pcc sqr vdd pmos_slvt nfin=1 l=40n
+Nqr1 vsum pcc sqr vdd pmos_slvt nfin=1 l=40n
+Nqr2 vsum pcc sqr vdd pmos_slvt nfin=1 l=40n
+Nqr3 vsum pcc sqr vdd pmos_slvt nfin=1 l=40n
+Nqr4 vsum pcc sqr vdd pmos_slvt nfin=1 l=40n
+Nqr5 vsum pcc sqr vdd pmos_slvt nfin=1 l=40n
+Nqr6 vsum pcc sqr vdd pmos_slvt nfin=1 l=40n
+* Rqr: the same source drop as Rqb
+Rqr vdd sqr {68.57k*rscale}
+* Rref: both shares go as 1/rscale, so their sum on Rref holds over corners
+Rref vsum vss {138k*rscale}
+* Rfl, Cfl: pole 133 kHz at tt, under 300 kHz at ff; 3 pF keeps kT/C at 37 uV rms
+Rfl vsum vref {400k*rscale}
+Cfl vref vss {3p*cscale}
+* Nbyn, Nbyp: bypass Rfl while hold is high, as the ring's bias filter does
+Nbyn vsum hold vref vss nmos_lvt nfin=4 l=20n
+Nbyp vsum holdb vref vdd pmos_lvt nfin=4 l=20n
+* Nhbn, Nhbp: holdb = not hold
+Nhbn holdb hold vss vss nmos_lvt nfin=2 l=20n
+Nhbp holdb hold vdd vdd pmos_lvt nfin=2 l=20n
 * ---- core decoupling
 * Cng, Cpg: 20 fF on the core gates: a floor under the start-up snap (too fast to integrate with wire
 * capacitance alone, doc/notes/bias-reenable-ff.md) and a filter of the core's noise
@@ -284,4 +315,9 @@ Cw_sno sno vss {0.15f*wlscale*cscale}
 Cw_enb enb vss {0.15f*wlscale*cscale}
 Cw_x x vss {0.15f*wlscale*cscale}
 Cw_sw sw vss {0.15f*wlscale*cscale}
+Cw_vsum vsum vss {0.15f*wlscale*cscale}
+Cw_spr spr vss {0.15f*wlscale*cscale}
+Cw_sqr sqr vss {0.15f*wlscale*cscale}
+Cw_holdb holdb vss {0.15f*wlscale*cscale}
+Cw_vref vref vss {0.15f*wlscale*cscale}
 .ends bias

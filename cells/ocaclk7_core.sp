@@ -4,7 +4,7 @@
 * ocaclk7_core closes it on the transistor ring, buffer, half-rate output and divider, so both runs
 * share one netlist.
 .subckt ocaclk7_front ref_in fb i0 i1 i2 i3 i4 i5 cp_en hold bias_en vctrl pbias vdd vss
-xbias bias_en pbias nbias vdd vss bias
+xbias bias_en hold pbias nbias vref vdd vss bias
 xpfd ref_in fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb i0 i1 i2 i3 i4 i5 cp_en hold vctrl pbias nbias vdd vss cp
 xlpf vctrl vss lpf
@@ -16,6 +16,7 @@ Cw_dn dn vss {0.5f*wlscale*cscale}
 Cw_dnb dnb vss {0.5f*wlscale*cscale}
 Cw_pbias pbias vss {0.5f*wlscale*cscale}
 Cw_nbias nbias vss {0.5f*wlscale*cscale}
+Cw_vref vref vss {0.5f*wlscale*cscale}
 Cw_i0 i0 vss {0.5f*wlscale*cscale}
 Cw_i1 i1 vss {0.5f*wlscale*cscale}
 Cw_i2 i2 vss {0.5f*wlscale*cscale}

@@ -318,7 +318,7 @@ def held_deck(code, vctrl, vpb, points, with_bias=False):
     holds = ["xvco.vring"] + list(RING_NODES)
     lines = [RING.format(vpb=vpb, vctrl=vctrl, bands=bands(code))]
     if with_bias:
-        lines[0] = lines[0].replace(f"vpb pbias 0 {vpb:.6f}", "ven en 0 {vdd}\nxbias en pbias nbias vdd 0 bias")
+        lines[0] = lines[0].replace(f"vpb pbias 0 {vpb:.6f}", "ven en 0 {vdd}\nxbias en 0 pbias nbias vref vdd 0 bias")
     for k, node in enumerate(holds):
         lines.append(f"vh{k} {node} 0 {points[0][node]:.6f}")
     lines += ["hso so 0 vh1 1", "hsr sr 0 vh0 1", "iin 0 sn dc 0 ac 1", "rin sn 0 1", ".options rshunt=1e9", ".control",

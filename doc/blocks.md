@@ -6,7 +6,7 @@ measured figures are here. Budgets are the architecture's; each figure names the
 
 | Cell | Ports | Budget | Measured |
 |---|---|---|---|
-| `bias` | `en pbias nbias vdd vss` | ≤ 50 µW; up in < 100 ns from 0 V; f at a fixed code within ±1.5 % over any 20 °C (DR-6, DR-20) | I_REF 3.14 / 4.01 / 5.20 µA at ss / tt / ff (both shares end on ideal resistors, so it goes as 1/rscale); 20.8 / 26.0 / 33.5 µW; up from `en` in 12.3 / 11.5 / 9.3 ns, from a 10 ns supply ramp in 18.4 / 18.1 / 16.0 ns (`bias` bench, `signoff sim`); pbias σ under mismatch 3.4 / 3.8 / 3.9 % (`benches/bias_mismatch.py`, 20 seeds); ring drift over 20 °C at most +1.46 % (ff, code 15, 0.20 V; `doc/crossings.md`) |
+| `bias` | `en hold pbias nbias vref vdd vss` | ≤ 50 µW; up in < 100 ns from 0 V; f at a fixed code within ±1.5 % over any 20 °C (DR-6, DR-20) | I_REF 3.14 / 4.01 / 5.20 µA at ss / tt / ff (both shares end on ideal resistors, so it goes as 1/rscale); 20.8 / 26.0 / 33.5 µW; up from `en` in 12.3 / 11.5 / 9.3 ns, from a 10 ns supply ramp in 18.4 / 18.1 / 16.0 ns (`bias` bench, `signoff sim`); pbias σ under mismatch 3.4 / 3.8 / 3.9 % (`benches/bias_mismatch.py`, 20 seeds); ring drift over 20 °C at most +1.46 % (ff, code 15, 0.20 V; `doc/crossings.md`) |
 | `pfd` | `ref fb up upb dn dnb vdd vss` | reset pulse 40..80 ps; `ref`→`up` and `fb`→`dn` matched within 5 ps | reset pulse 64.0 / 60.7 ps at ss, 125 / -40 °C and 46.9 / 49.2 ps at ff, -40 / 125 °C (`pfd` bench, CI run of 954818c), 52.0 / 54.7 ps at tt, -40 / 125 °C; 72.7 ps at most with every wire load doubled; skew at most 0.09 ps (`pfd` bench by hand, `doc/notes/wire2-pfd-reset-attempt-3.md`) |
 | `cp` | `up upb dn dnb i0..i5 en hold vctrl pbias nbias vdd vss` | up/dn mismatch ≤ 3 % over 0.20..0.45 V; off leakage ≤ 20 nA; ≤ 80 µW | worst up/dn 0.63 / 0.10 / 0.11 % at ss / tt / ff; leakage 2.35 / 0.024 / 0.036 nA; 42.8 / 44.0 / 46.0 µW; code 22 gives 23.2 / 22.7 / 22.6 µA; hold level 0.3066 / 0.3217 / 0.3378 V, σ 5.1 / 4.8 / 4.8 mV under mismatch (`model` bench, CI run of 954818c, 20 seeds); Icp at code 22 under mismatch 15.6..20.2 / 18.6..25.7 / 23.0..33.5 µA |
 | `lpf` | `vctrl vss` | R 8 kΩ, C1 22 pF, C2 0.44 pF, each × rscale or cscale | ideal parts |

@@ -8,7 +8,7 @@ corner; the tt copy that the `logic` bench uses is `tb/ocaclk7_params_tt.svh`. T
 
 | File | Module | Ports | Equation |
 |---|---|---|---|
-| `bias.sv` | `rnm_bias` | `en` → `ibias` (over its settled value) | first order after `en`, τ = `BIAS_START_S`/3 (95 % at `BIAS_START_S`) |
+| `bias.sv` | `rnm_bias` | `en` → `ibias`, `vref` (each over its settled value) | first order after `en`, τ = `BIAS_START_S`/3 (95 % at `BIAS_START_S`); `vref` follows `ibias`, as with `hold` high and its filter precharged |
 | `pfd.sv` | `rnm_pfd` | `ref_clk fb_clk` → `up dn` | two flip-flops set by the rising edges, reset by their AND after `PFD_RESET_S`; an edge during the reset is lost |
 | `cp.sv` | `rnm_cp` | `up dn i[5:0] en hold vctrl ibias` → `icp park vpark` | Icp = code × `ICP_LSB` × ibias, up/dn in the ratio `ICP_UPDN_RATIO` about that mean; off within 50 mV of a rail; `hold`: pump off, vctrl parked at `V_HOLD` |
 | `lpf.sv` | `rnm_lpf` | `icp park vpark` → `vctrl` | R + C1 with C2 across, solved exactly at each change of the current (charge grows as I·t, the difference of the capacitors' voltages relaxes to I·R·C1/(C1+C2) with τ = R·C1·C2/(C1+C2)); parked: C2 at the level, C1 follows through R; sampled every 50 ps between events |
