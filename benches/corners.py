@@ -18,7 +18,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ocaclk7.limits.toml"
-LEAVES = ["bias", "pfd", "cp", "lpf", "vco", "div23", "clkbuf", "div2", "clkdly", "halfbuf"]
+LEAVES = ["bias", "pfd", "cp", "lpf", "vco", "vreg", "div23", "clkbuf", "div2", "clkdly", "halfbuf"]
 
 
 def corner(name):

@@ -40,11 +40,13 @@ DUTY_OPTIONS = (".options method=gear chgtol=1e-16", SETTLE_OPTIONS)
 
 DECK = """
 vsup vdd 0 {{vdd}}
-* pbias held at the seed's bias operating point (ring.bias_point)
-vpb pbias 0 {vpb:.6f}
+* nbias and vref held at the seed's bias operating point (ring.bias_point)
+vnb nbias 0 {bias.nbias:.6f}
+vref vref 0 {bias.vref:.6f}
+xreg vdd vref vreg vdd 0 vreg
 vvc vctrl 0 {vctrl:.6f}
 {bands}
-xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
+xvco vctrl b0 b1 b2 b3 0 nbias vreg outp outn vdd 0 vco
 Cwp outp 0 {{0.5f*wlscale*cscale}}
 Cwn outn 0 {{0.5f*wlscale*cscale}}
 * the output stage, div2 started toggling with half_en high (benches/outstage.py)
@@ -137,9 +139,9 @@ def settled(series, first=8, width=3):
 
 
 def bias_and_trips(runner, cells, name):
-    """pbias (ring.bias_point) and the clkbuf receivers' trip levels: the same operating point, in
+    """The bias point (ring.bias_point) and the clkbuf receivers' trip levels: the same operating point, in
     which each AC-coupled gate sits at its own inverter's trip (Rf carries no DC)."""
-    vpb = ring.bias_point(runner, cells=cells, name=name)
+    bias = ring.bias_point(runner, cells=cells, name=name)
     log = (runner.dir / f"{name}.log").read_text()
     found = {}
     for node in ("xbuf.ga", "xbuf.gb"):
@@ -147,10 +149,10 @@ def bias_and_trips(runner, cells, name):
         if not match:
             raise Failed(f"the operating point {name} printed no {node}")
         found[node] = float(match[-1])
-    return vpb, found
+    return bias, found
 
 
-def run(runner, name, band, vctrl, vpb, gates, periods, cells=None):
+def run(runner, name, band, vctrl, bias, gates, periods, cells=None):
     """One ring + clkbuf + div23 transient of `periods` periods at 5 GHz; gates: {node: volts} that the
     receivers' gates start at (None: left to the operating point)."""
     parts = subcircuits(runner.cells.read_text())
@@ -158,7 +160,7 @@ def run(runner, name, band, vctrl, vpb, gates, periods, cells=None):
                      for cell in ("xdiv", "xnext"))
     receivers = ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in gates.items()) if gates else ""
     bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(band)))
-    body = DECK.format(vpb=vpb, vctrl=vctrl, bands=bands, start=ring.ring_start(band, runner.vdd), receivers=receivers,
+    body = DECK.format(bias=bias, vctrl=vctrl, bands=bands, start=ring.ring_start(band, runner.vdd), receivers=receivers,
                        hold=hold, options="OPTIONS", step=STEP, stop=periods / F_TARGET, name=name,
                        stage=outstage.stage(), enable=outstage.half_en(edges=(), start_high=True),
                        running=outstage.start(runner.vdd, toggling=True))
@@ -177,8 +179,8 @@ def duty_bench(runner, seeds=SEEDS):
     # the matched run from the operating point, LONG_PERIODS long; each coupling capacitor's voltage
     # (ring phase less receiver gate) at the instants outp - outn rises through its value at the ring's
     # start, against the receiver's trip level (its gate's operating point)
-    vpb, trips = bias_and_trips(runner, None, "duty_bias_op")
-    t, (clk, outp, outn, ga, gb, _) = run(runner, "duty_long", band, v_lock, vpb, None, LONG_PERIODS)
+    bias, trips = bias_and_trips(runner, None, "duty_bias_op")
+    t, (clk, outp, outn, ga, gb, _) = run(runner, "duty_long", band, v_lock, bias, None, LONG_PERIODS)
     start = ring.start_levels(band, runner.vdd)
     # read at the start's own phase, not at the zero crossing: a gate follows only 0.89 of the ring's
     # move at ss with doubled wire loads (Cc against the gate and its wire), so a capacitor's voltage
@@ -194,7 +196,7 @@ def duty_bench(runner, seeds=SEEDS):
     settled_duty = settled(long_duty)
     emit("duty_matched_pct", settled_duty, f"matched netlist, settled (run duty_long: {long_duty[-1]:.3f} % at its last period, "
                                            "the rest of its exponential settling added)")
-    short = run(runner, "duty_short0", band, v_lock, vpb, {n: trips[n] + offset[n] for n in offset}, SKIP + READ + TAIL)
+    short = run(runner, "duty_short0", band, v_lock, bias, {n: trips[n] + offset[n] for n in offset}, SKIP + READ + TAIL)
     check = duties(short[0], short[1][0], runner.vdd / 2, start=SKIP / F_TARGET)[:READ]
     emit("duty_short_matched_pct", float(np.mean(check)), "matched netlist, the seeds' short start (run duty_short0)")
     if abs(np.mean(check) - settled_duty) > 0.25:
@@ -203,8 +205,8 @@ def duty_bench(runner, seeds=SEEDS):
     per_seed, per_seed_half = {}, {}
     for seed in range(1, seeds + 1):
         cells = pump.seed_cells(runner, seed)
-        vpb_s, trips_s = bias_and_trips(runner, cells, f"duty_bias_op_mm{seed}")
-        t, (clk, *_, half) = run(runner, f"duty_mm{seed}", band, v_lock, vpb_s,
+        bias_s, trips_s = bias_and_trips(runner, cells, f"duty_bias_op_mm{seed}")
+        t, (clk, *_, half) = run(runner, f"duty_mm{seed}", band, v_lock, bias_s,
                                  {n: trips_s[n] + offset[n] for n in offset}, SKIP + READ + TAIL, cells=cells)
         per_seed[seed] = duties(t, clk, runner.vdd / 2, start=SKIP / F_TARGET)[:READ]
         per_seed_half[seed] = duties(t, half, runner.vdd / 2, start=SKIP / F_TARGET)

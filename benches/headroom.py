@@ -3,9 +3,10 @@ candidate copy of cells/vco.sp, from settled ring runs at a few points.
 
     python3 benches/headroom.py CANDIDATE --corner ss [--temp -40] [--drop 0.075] --dir build/headroom/...
 
-A candidate is a named set of edits of the vco cell (CANDIDATES). Every leg (Nfix, Npd, Npm, Cpb)
-sits on its own rail vlegs; with --drop it sits at vdd - drop, and pbias moves down with it, as the
-fixed leg's gate bias remade on vreg would.
+A candidate is a named set of edits of the vco cell as built (CANDIDATES). Every leg (Nfix, Npd, Npm,
+the gate's diode Npr and Cpb) sits on its own rail vlegs, each leg through a 0 V source that reads its
+current. vlegs is the regulator's output, or with --drop an ideal rail at vdd - drop; the fixed leg's
+gate is made on the same rail, so it follows.
 """
 
 import argparse
@@ -38,19 +39,11 @@ def headroom_left(vdd, vring, celsius, dropout=DROPOUT, sigma=SIGMA_VREG):
     return vdd - vring - dropout - 3 * sigma - 4 * thermal_voltage(celsius)
 
 
-# candidates: stage fin scale, fixed node caps (fF, inner and outp/outn), leg edits
+# candidates: stage fin scale, fixed node caps (fF, inner and outp/outn), leg edits. The study's own
+# candidates were edits of the ring before it moved onto vreg (doc/notes/ring-headroom-study.md); the
+# built ring is its fins2d-r8k-split.
 CANDIDATES = {
-    "today": dict(fins=1.0, cap=(14.0, 12.0)),
-    "fins2": dict(fins=2.0, cap=(14.0, 12.0)),
-    "fins15c": dict(fins=1.5, cap=(9.3, 7.3)),
-    "fins2c": dict(fins=2.0, cap=(4.6, 2.6)),
-    "fins15b": dict(fins=1.5, cap=(14.0, 12.0), bank=1.14),
-    "fins2b": dict(fins=2.0, cap=(10.2, 8.2), bank=1.185),
-    "fins2b-fix80": dict(fins=2.0, cap=(10.2, 8.2), bank=1.185, fix="nfin=4 l=80n"),
-    "fins2b-r8k": dict(fins=2.0, cap=(10.2, 8.2), bank=1.185, rdeg="8k"),
-    "fins2d-r8k": dict(fins=2.0, cap=(8.8, 6.8), bank=1.113, rdeg="8k"),
-    "fins2d-r8k-split": dict(fins=2.0, cap=(8.8, 6.8), bank=1.113, rdeg="8k", split=2),
-    "fins2b-legs2": dict(fins=2.0, cap=(10.2, 8.2), bank=1.185, fix="nfin=4 l=40n", mirror="nfin=8 l=40n"),
+    "built": dict(fins=1.0, cap=(8.8, 6.8)),
 }
 
 
@@ -72,13 +65,16 @@ def fixed_caps(text, inner, outer):
     return re.sub(r"(?m)^(Cf3[ab] \S+ vss )\{[0-9.]+f\*cscale\}", rf"\g<1>{{{outer:.3f}f*cscale}}", text)
 
 
-def leg_rail(text):
-    """Legs and the bias filter's capacitor on vlegs, each leg through its own 0 V source (its current)."""
-    text = re.sub(r"(?m)^(Nfix\d+ vring pbf) vdd vdd", r"\1 vfx vfx", text)
-    text = re.sub(r"(?m)^(Npm\d+ vring dfine) vdd vdd", r"\1 vpm vpm", text)
-    text = re.sub(r"(?m)^(Npd\d+ dfine dfine) vdd vdd", r"\1 vpd vpd", text)
-    text = re.sub(r"(?m)^Cpb pbf vdd", "Cpb pbf vlegs", text)
-    rail = ("Vlegs vlegs vss {vdd-legdrop}\nVfx vlegs vfx 0\nVpm vlegs vpm 0\nVpd vlegs vpd 0\n"
+def leg_rail(text, ideal=False):
+    """Legs, the gate's diode and the bias filter's capacitor on vlegs, each leg through its own 0 V
+    source (its current); vlegs is vreg, or with ideal a rail at vdd - legdrop."""
+    text = re.sub(r"(?m)^(Nfix\d+ vring pbf) vreg vreg", r"\1 vfx vfx", text)
+    text = re.sub(r"(?m)^(Npm\d+ vring dfine) vreg vreg", r"\1 vpm vpm", text)
+    text = re.sub(r"(?m)^(Npd\d+ dfine dfine) vreg vreg", r"\1 vpd vpd", text)
+    text = re.sub(r"(?m)^(Npr\d+ pbr pbr) vreg vreg", r"\1 vlegs vlegs", text)
+    text = re.sub(r"(?m)^Cpb pbf vreg", "Cpb pbf vlegs", text)
+    source = "Vlegs vlegs vss {vdd-legdrop}" if ideal else "Vlegs vlegs vreg 0"
+    rail = (f"{source}\nVfx vlegs vfx 0\nVpm vlegs vpm 0\nVpd vlegs vpd 0\n"
             "Cw_vlegs vlegs vss {0.15f*wlscale*cscale}\n")
     return text.replace("Cdec vring vss", rail + "Cdec vring vss", 1)
 
@@ -100,19 +96,20 @@ def bank_scale(text, scale):
     return head + ".subckt vco_bank" + body + ".ends vco_bank" + tail
 
 
-def candidate_cell(text, spec):
+def candidate_cell(text, spec, ideal=False):
     """The vco cell's text edited to a candidate; fails where an edit found nothing to change."""
-    out = leg_rail(stage_fins(fixed_caps(text, *spec["cap"]), spec["fins"], spec.get("split", 1)))
+    out = leg_rail(stage_fins(fixed_caps(text, *spec["cap"]), spec["fins"], spec.get("split", 1)), ideal)
     out = bank_scale(out, spec.get("bank", 1.0))
     out = leg_size(out, spec.get("fix"), spec.get("mirror"))
     if "rdeg" in spec:
         out = re.sub(r"(?m)^Rdeg sfine vss \{[0-9.]+k\*rscale\}", f"Rdeg sfine vss {{{spec['rdeg']}*rscale}}", out)
-    if out.count("vfx vfx") != 12 or out.count("vpm vpm") != 12 or out.count("vpd vpd") != 6:
+    if (out.count("vfx vfx") != 12 or out.count("vpm vpm") != 12 or out.count("vpd vpd") != 6
+            or len(re.findall(r"(?m)^Npr\d+ pbr pbr vlegs vlegs", out)) != 32):
         raise Failed("candidate_cell: the legs were not all moved onto vlegs")
     return out
 
 
-MEASURED = ("ifx", "ipm", "ipd", "isup", "vrg")
+MEASURED = ("ifx", "ipm", "ipd", "isup", "vrg", "vlg")
 
 
 def with_currents(deck):
@@ -126,7 +123,7 @@ def with_currents(deck):
             span = f"from=$&t{k}_0 to=$&t{k}_{ring.CYCLES}"
             out += [f"meas tran ifx{k} avg i(v.xvco.vfx) {span}", f"meas tran ipm{k} avg i(v.xvco.vpm) {span}",
                     f"meas tran ipd{k} avg i(v.xvco.vpd) {span}", f"meas tran isup{k} avg i(vsup) {span}",
-                    f"meas tran vrg{k} avg v(xvco.vring) {span}"]
+                    f"meas tran vrg{k} avg v(xvco.vring) {span}", f"meas tran vlg{k} avg v(xvco.vlegs) {span}"]
             out.append(line)
             continue
         if line.startswith("print f"):
@@ -136,7 +133,7 @@ def with_currents(deck):
     return "\n".join(out)
 
 
-def point(runner, code, vctrl, vpb, extra, guess, cells=None, tag="hr"):
+def point(runner, code, vctrl, bias, extra, guess, cells=None, tag="hr"):
     """(f, {measured}) of one settled ring point; the last run of ring_pairs is the one kept."""
     logs = []
     plain_run = runner.run
@@ -148,7 +145,7 @@ def point(runner, code, vctrl, vpb, extra, guess, cells=None, tag="hr"):
     plain_deck = ring.ring_deck
     runner.run, ring.ring_deck = run, lambda *args, **kwargs: with_currents(plain_deck(*args, **kwargs))
     try:
-        f = ring.ring_pairs(runner, [(code, vctrl)], f"{tag}_b{code}_{vctrl:.3f}", cells=cells, vpb=vpb, guess=guess,
+        f = ring.ring_pairs(runner, [(code, vctrl)], f"{tag}_b{code}_{vctrl:.3f}", cells=cells, bias=bias, guess=guess,
                            extra=extra)[0]
     finally:
         runner.run, ring.ring_deck = plain_run, plain_deck
@@ -159,27 +156,28 @@ def point(runner, code, vctrl, vpb, extra, guess, cells=None, tag="hr"):
 
 
 LEGS_BODY = """
-.subckt legs vring pbf vctrl vss
+.subckt legs vring nbias vctrl vss
 {lines}
 .ends legs
 vvr vring 0 0.4
-vpb pbf 0 {vpb:.6f}
+vnb nbias 0 {nbias:.6f}
 vvc vctrl 0 {vctrl}
-xlegs vring pbf vctrl 0 legs
+xlegs vring nbias vctrl 0 legs
 .dc vvr {low:.4f} {high:.4f} 0.005
 .control
 run
 wrdata legs_dc.txt i(v.xlegs.vfx) i(v.xlegs.vpm)
 .endc
 """
-LEG_LINES = re.compile(r"(?m)^(Nfix|Ngm|Rdeg|Npd|Npm|Vlegs|Vfx|Vpm|Vpd)\S* .*$")
+LEG_LINES = re.compile(r"(?m)^(Nnc|Npr|Rpb|Cpb|Nfix|Ngm|Rdeg|Npd|Npm|Vlegs|Vfx|Vpm|Vpd)\S* .*$")
 
 
-def legs_dc(runner, cell, vpb, vctrl, drop):
-    """The fixed leg's and the mirror's currents against their own Vds, on their rail alone (DC)."""
+def legs_dc(runner, cell, bias, vctrl, drop):
+    """The fixed leg's and the mirror's currents against their own Vds, on an ideal rail alone (DC);
+    cell is the candidate with that rail (candidate_cell's ideal)."""
     lines = "\n".join(match.group(0) for match in LEG_LINES.finditer(cell))
     rail = runner.vdd - drop
-    runner.run("legs_dc", LEGS_BODY.format(lines=lines, vpb=vpb, vctrl=vctrl, low=rail - 0.40, high=rail - 0.02))
+    runner.run("legs_dc", LEGS_BODY.format(lines=lines, nbias=bias.nbias, vctrl=vctrl, low=rail - 0.40, high=rail - 0.02))
     data = np.loadtxt(runner.dir / "legs_dc.txt")
     vds = rail - data[:, 0]
     fix, mirror = data[:, 1], data[:, 3]
@@ -197,9 +195,7 @@ def main(argv=None):
     parser.add_argument("--dir", required=True)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
-    parser.add_argument("--drop", type=float, default=0.0, help="vdd - vlegs (V)")
-    parser.add_argument("--gate", type=float, default=0.0,
-                        help="added to pbias (V): a fixed leg of another density biased to the same current")
+    parser.add_argument("--drop", type=float, help="vdd - vlegs (V) of an ideal rail in place of vreg")
     parser.add_argument("--points", default="top", help="top, ends, kv, legs (DC, the legs alone) or vco (the whole vco bench)")
     parser.add_argument("--seeds", type=int, default=0, help="the fastest band at 0.45 V on mismatch seeds 1..N")
     args = parser.parse_args(argv)
@@ -210,22 +206,16 @@ def main(argv=None):
     if args.vdd is not None:
         header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={args.vdd}", header)
         runner.vdd = args.vdd
-    runner.header.write_text(header + f".param legdrop={args.drop}\n")
+    ideal = args.drop is not None
+    runner.header.write_text(header + f".param legdrop={args.drop or 0.0}\n")
     celsius = float(re.search(r"(?m)^\.temp (\S+)", header).group(1))
 
     text = runner.cells.read_text()
     start, end = text.index(".subckt vco "), text.index(".ends vco_oai21")
-    cell = candidate_cell(text[start:end], CANDIDATES[args.candidate])
+    cell = candidate_cell(text[start:end], CANDIDATES[args.candidate], ideal)
     merged, _, _ = merge_parallel(text[:start] + cell + text[end:])
     runner.nominal.write_text(merged + "\n")
-
-    # bias operating point with the legs on vdd, then pbias moved down with the rail
-    plain = runner.header.read_text()
-    runner.header.write_text(plain.replace(f".param legdrop={args.drop}", ".param legdrop=0"))
-    vpb = ring.bias_point(runner)
-    runner.header.write_text(plain)
-    print(f"pbias_v = {vpb:.6g}")
-    vpb += args.gate - args.drop
+    bias = ring.bias_point(runner)
 
     if args.seeds:
         full = text[:start] + cell + text[end:]
@@ -234,24 +224,21 @@ def main(argv=None):
             sample, _ = mismatch.apply(full, seed)
             path = runner.dir / f"cells_mm{seed}.spice"
             path.write_text(sample)
-            plain = runner.header.read_text()
-            runner.header.write_text(plain.replace(f".param legdrop={args.drop}", ".param legdrop=0"))
-            seed_vpb = ring.bias_point(runner, cells=path, name=f"bias_op_mm{seed}")
-            runner.header.write_text(plain)
-            f, m = point(runner, 0, WINDOW[1], seed_vpb + args.gate - args.drop, f".temp {celsius:g}", 5e9, path, f"mm{seed}")
+            seed_bias = ring.bias_point(runner, cells=path, name=f"bias_op_mm{seed}")
+            f, m = point(runner, 0, WINDOW[1], seed_bias, f".temp {celsius:g}", 5e9, path, f"mm{seed}")
             lefts.append(headroom_left(runner.vdd, m["vrg"], celsius))
-            print(f"seed {seed} f_ghz={f / 1e9:.4f} vring={m['vrg']:.4f} left_mv={1e3 * lefts[-1]:.1f} "
+            print(f"seed {seed} f_ghz={f / 1e9:.4f} vring={m['vrg']:.4f} vlegs={m['vlg']:.4f} left_mv={1e3 * lefts[-1]:.1f} "
                   f"ifix_ua={1e6 * m['ifx']:.1f} ipm_ua={1e6 * m['ipm']:.1f}", flush=True)
         worst = int(np.argmin(lefts))
         print(f"seeds least left_mv={1e3 * lefts[worst]:.1f} (seed {worst + 1}) sigma_mv={1e3 * np.std(lefts, ddof=1):.1f}")
         return 0
     if args.points == "vco":
-        if args.drop or args.gate:
-            raise Failed("the vco bench runs the legs on vdd (no --drop, no --gate)")
+        if ideal:
+            raise Failed("the vco bench runs the legs on the regulator (no --drop)")
         ring.vco_bench(runner)
         return 0
     if args.points == "legs":
-        legs_dc(runner, cell, vpb, WINDOW[1], args.drop)
+        legs_dc(runner, candidate_cell(text[start:end], CANDIDATES[args.candidate], True), bias, WINDOW[1], args.drop or 0.0)
         return 0
     points = {"top": [(0, WINDOW[1])],
               "ends": [(0, WINDOW[1]), (BANDS - 1, WINDOW[0])],
@@ -259,10 +246,11 @@ def main(argv=None):
     extra = f".temp {celsius:g}"
     rows = []
     for code, vctrl in points:
-        f, m = point(runner, code, vctrl, vpb, extra, 6e9 if code == 0 else 1.5e9)
-        legs = runner.vdd - args.drop - m["vrg"]
+        f, m = point(runner, code, vctrl, bias, extra, 6e9 if code == 0 else 1.5e9)
+        legs = m["vlg"] - m["vrg"]
         left = headroom_left(runner.vdd, m["vrg"], celsius)
-        power = runner.vdd * (-m["isup"] + m["ifx"] + m["ipm"] + m["ipd"])
+        # through the regulator the legs' current is part of vsup's; an ideal rail's is counted at vdd
+        power = runner.vdd * (-m["isup"] + (m["ifx"] + m["ipm"] + m["ipd"] if ideal else 0.0))
         rows.append((code, vctrl, f, m["vrg"], legs, left, m["ifx"], m["ipm"], m["ipd"], power))
         print(f"point code={code} vctrl={vctrl:.4f} f_ghz={f / 1e9:.4f} vring={m['vrg']:.4f} vds_legs={legs:.4f} "
               f"left_mv={1e3 * left:.1f} ifix_ua={1e6 * m['ifx']:.1f} ipm_ua={1e6 * m['ipm']:.1f} "

@@ -143,11 +143,14 @@ def front_nodes(runner):
     return inner_nodes(parts, "ocaclk7_front", "xfront.")
 
 
+# the front's outputs into the core: the ring's current and the regulator's reference
+FRONT_PORTS = ("nbias", "vref")
+
 FRONT_LOCK = """
 vsup vdd 0 {{vdd}}
 {controls}
 {reference}
-xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl pbias vdd 0 ocaclk7_front
+xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl nbias vref vdd 0 ocaclk7_front
 xclk vctrl fb vdd 0 vcodiv_b f0={f:.6e} k1=0 k2=0 k3=0 vm={vm} n={n} fref={fref:.6e} ph0={ph0:.9f} cin=1f
 vheld vctrl 0 {v:.6f}
 .ic v(xfront.xlpf.vz)={v:.6f}
@@ -169,7 +172,7 @@ def front_pass(runner, v, icode, n, error, name, cp_en=1, start=None):
     the divided clock an ideal one at N fref, `error` after it. Returns (fb minus ref measured at its
     last edge, the charge the pump gives vctrl over the last cycle, {node: V} of the front 1 ns
     before its next edge, where run A starts). `start` is a front state to begin from."""
-    nodes = front_nodes(runner) + ["pbias"]
+    nodes = front_nodes(runner) + list(FRONT_PORTS)
     states = state_writes(name, nodes)
     begin = fine_ic(start or {}) + "\n" + pfd_reset("xfront.")
     stop = FIRST_EDGE + LOCK_CYCLES / FREF
@@ -228,7 +231,7 @@ def settling_run(runner, fit, v_start, icode, n=N_LOOP, step_edge=STEP_EDGE_A, s
 vsup vdd 0 {{vdd}}
 {controls(runner, 0, icode, n=n, cp_en=cp_en)}
 {reference(FIRST_EDGE, STEP_PS * 1e-12, step_edge)}
-xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl pbias vdd 0 ocaclk7_front
+xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl nbias vref vdd 0 ocaclk7_front
 xring vctrl fb vdd 0 vcodiv_b f0={fit[0]:.6e} k1={fit[1]:.6e} k2={fit[2]:.6e} k3={fit[3]:.6e} vm={V_MID} n={n} fref={FREF:.6e} ph0={divided_phase(lead):.9f} cin=1f
 {fine_ic(start)}
 {SETTLE_OPTIONS}
@@ -379,8 +382,9 @@ vsup vdd 0 {{vdd}}
 vref ref_in 0 0
 vfb fb 0 0
 vvc vctrl 0 {v:.6f}
-xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl pbias vdd 0 ocaclk7_front
-Cw_pbias_ring pbias 0 {{0.5f*wlscale*cscale}}
+xfront ref_in fb i0 i1 i2 i3 i4 i5 cpen hold ben vctrl nbias vref vdd 0 ocaclk7_front
+Cw_nbias_ring nbias 0 {{0.5f*wlscale*cscale}}
+Cw_vref_ring vref 0 {{0.5f*wlscale*cscale}}
 .options rshunt=1e9
 .op
 .control
@@ -392,8 +396,11 @@ RING_OP = """
 vsup vdd 0 {{vdd}}
 {controls}
 vvc vctrl 0 {v:.6f}
-vpb pbias 0 {pbias:.6f}
-xvco vctrl b0 b1 b2 b3 hold pbias outp outn vdd 0 vco
+vnb nbias 0 {nbias:.6f}
+vrf vref 0 {vref:.6f}
+xvreg vdd vref vreg vdd 0 vreg
+xvco vctrl b0 b1 b2 b3 hold nbias vreg outp outn vdd 0 vco
+Cw_vreg vreg 0 {{0.5f*wlscale*cscale}}
 Cw_outp outp 0 {{0.5f*wlscale*cscale}}
 Cw_outn outn 0 {{0.5f*wlscale*cscale}}
 {stage}
@@ -418,31 +425,31 @@ def set_running_vring(runner, v):
     on the runner for the free passes and the bank's drift runs. Started at 0.7 vdd, vring is still
     settling through a free pass's timed stretch, which reads the ring fast: at ss, band 0, run B then
     ran 0.05 % slow, 2 ps an edge (DR-40, doc/notes/loop-start-locked.md)."""
-    vpb = getattr(runner, "vpb", None)
-    runner.loop_vring = None if vpb is None else level_guess(runner, level_key(runner, None, vpb, 0), v)
+    bias = getattr(runner, "bias", None)
+    runner.loop_vring = None if bias is None else level_guess(runner, level_key(runner, None, bias, 0), v)
     return runner.loop_vring
 
 
 def joined_start(runner, code, icode, v, cp_en, name, state=None, offsets=None, n=N_LOOP):
     """.ic lines for every node of the core from the operating points of its two halves, solved
-    apart: the front (bias, pfd, cp, lpf) with vctrl held at v, and the ring and buffer with pbias at
-    the front's value. The halves meet only at gates and behind the ring's 1.5 MOhm bias filter, so
+    apart: the front (bias, pfd, cp, lpf) with vctrl held at v, and the regulator, ring and buffer with
+    nbias and vref at the front's values. The halves meet only at gates and behind the ring's 1.5 MOhm bias filter, so
     together they are the core's operating point but for the divider, which starts at 0 V
     (doc/notes/loop-core-op.md)."""
     front = node_voltages(runner.run(f"{name}_front_op", FRONT_OP.format(controls=controls(runner, code, icode, n=n, cp_en=cp_en), v=v),
                                      ["cells/ocaclk7_core.sp"]))
-    if "pbias" not in front:
-        raise Failed("the front's operating point printed no pbias")
+    if any(port not in front for port in FRONT_PORTS):
+        raise Failed("the front's operating point printed no nbias or vref")
     ring = node_voltages(runner.run(f"{name}_ring_op", RING_OP.format(controls=controls(runner, code, icode, n=n, cp_en=cp_en), v=v,
-                                                                         pbias=front["pbias"], stage=outstage.stage(clk_out="clk_out"),
+                                                                         nbias=front["nbias"], vref=front["vref"], stage=outstage.stage(clk_out="clk_out"),
                                                                          enable=outstage.half_en() + "\n" + outstage.guess(runner.vdd, hold=False))))
     values = {}
     for node, volts in front.items():
         if node.startswith("xfront."):
             values[f"xcore.{node}"] = volts
-    values["xcore.pbias"] = front["pbias"]
+    values.update({f"xcore.{port}": front[port] for port in FRONT_PORTS})
     for node, volts in ring.items():
-        if node.startswith(("xvco.", "xbuf.", "xdiv2.", "xdly.", "xoutb.", "xhalfb.")) or node in STAGE_NETS:
+        if node.startswith(("xvreg.", "xvco.", "xbuf.", "xdiv2.", "xdly.", "xoutb.", "xhalfb.")) or node in STAGE_NETS + ("vreg",):
             values[f"xcore.{node}"] = volts
     values["clk_out"], values["clk_half"] = ring["clk_out"], ring["clk_half"]
     values.update(state or start_levels(code, runner.vdd, "xcore.", offsets, running_vring(runner)))  # the ring inside its cycle
@@ -486,7 +493,7 @@ def core_run(runner, name, code, icode, v, reference_text, stop, cp_en=1, state=
     Given a `state` ({node: volts} of the ring, buffer and divider, from the free pass), the ring and
     divider start from it in place of the ring's snapshot and the divider's 0 V (run B); offsets are the
     bank's settled offsets for the snapshot (bank_offsets). Given a `front` (front_lock's state, xfront.
-    and pbias), the front is held at it through the operating point, the bias at its own operating point
+    nbias and vref), the front is held at it through the operating point, the bias at its own operating point
     and the PFD cleared over it. The whole state with uic, which spares the operating point, gave 6 of
     10 divided edges at N = 12, ss (doc/notes/loop-start-locked.md), so every start keeps it.
     The ring's snapshot holds vring at its running level where it is known (set_running_vring); the
@@ -561,10 +568,11 @@ def state_nodes(runner):
     """The nodes that hold the ring's, buffer's and divider's state in the core: their inner nodes and
     the nets between them (run B starts from the free pass's values of these)."""
     parts = subcircuits(runner.cells.read_text() + "\n" + (ROOT / "cells" / "mmd.sp").read_text())
-    for cell in ("vco", "clkbuf", "mmd") + tuple(STAGE_CELLS.values()):
+    for cell in ("vreg", "vco", "clkbuf", "mmd") + tuple(STAGE_CELLS.values()):
         if cell not in parts:
             raise Failed(f"the netlist has no {cell} subcircuit")
-    nodes = inner_nodes(parts, "vco", "xcore.xvco.") + inner_nodes(parts, "clkbuf", "xcore.xbuf.")
+    nodes = inner_nodes(parts, "vreg", "xcore.xvreg.") + ["xcore.vreg"]
+    nodes += inner_nodes(parts, "vco", "xcore.xvco.") + inner_nodes(parts, "clkbuf", "xcore.xbuf.")
     for instance, cell in STAGE_CELLS.items():
         nodes += inner_nodes(parts, cell, f"xcore.{instance}.")
     nodes += [f"xcore.{net}" for net in STAGE_NETS]
@@ -572,16 +580,16 @@ def state_nodes(runner):
 
 
 def core_front_nodes(runner):
-    """The front's nodes as they sit inside the core (xcore.xfront.node, xcore.pbias)."""
-    return [f"xcore.{node}" for node in front_nodes(runner) + ["pbias"]]
+    """The front's nodes as they sit inside the core (xcore.xfront.node, xcore.nbias, xcore.vref)."""
+    return [f"xcore.{node}" for node in front_nodes(runner) + list(FRONT_PORTS)]
 
 
 def split_state(state):
     """(ring, buffer and divider part, front part) of a pass's state: the front's keys as core_run takes
-    them (xfront.node, pbias); None for a part that is empty."""
+    them (xfront.node, nbias, vref); None for a part that is empty."""
     front, ring = {}, {}
     for key, volts in state.items():
-        if key.startswith("xcore.xfront.") or key == "xcore.pbias":
+        if key.startswith("xcore.xfront.") or key[len("xcore."):] in FRONT_PORTS:
             front[key[len("xcore."):]] = volts
         else:
             ring[key] = volts
@@ -724,8 +732,8 @@ def bank_drift(runner, code, v, offsets, name, n=N_LOOP):
     after the first."""
     units = list(range(code + 1, BANDS))
     bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
-    vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(bias_point(runner))
-    body = RING_BODY.format(vctrl=v, bands=bands, options=OPTIONS, vpb=vpb, hold=0, stage=outstage.ring_load(),
+    bias = runner.bias if runner.bias is not None else runner.set_bias(bias_point(runner))
+    body = RING_BODY.format(vctrl=v, bands=bands, options=OPTIONS, bias=bias, hold=0, stage=outstage.ring_load(),
                             start=ic_lines(start_levels(code, runner.vdd, offsets=offsets, vring=running_vring(runner))))
     body += f"""
 .tran STEP {bank_probe_ns(n):.4f}n 0 STEP

@@ -25,7 +25,7 @@ import icp_table
 import loop
 import mismatch
 import pump
-from ring import BIAS_BODY, cubic, cubic_slope, ring_pairs
+from ring import bias_point, cubic, cubic_slope, ring_pairs
 from icp_table import search
 from spice import BANDS, FREF, V_MID, WINDOW, Failed, code_bits, emit, node_voltages, wrdata
 
@@ -225,9 +225,8 @@ def band_fits(f_hold, v_hold, samples):
 def temp_shift(runner, code, v, temp, name, guess=2.5e9):
     """The ring's frequency (Hz) at (code, v) with the die at `temp`: the bias's operating point and the
     ring both at that temperature; the ring run as ring_pairs runs it, sized by guess."""
-    log = runner.run(f"{name}_bias", f".temp {temp:g}\n" + BIAS_BODY)
-    vpb = float(re.findall(r"(?im)^v\(pbias\)\s*=\s*([-+0-9.eE]+)", log)[-1])
-    return ring_pairs(runner, [(code, v)], f"{name}_ring", vpb=vpb, guesses=[guess], extra=f".temp {temp:g}")[0]
+    bias = bias_point(runner, name=f"{name}_bias", extra=f".temp {temp:g}")
+    return ring_pairs(runner, [(code, v)], f"{name}_ring", bias=bias, guesses=[guess], extra=f".temp {temp:g}")[0]
 
 
 # ---- DC operating points: the pump, hold's level and the ring's current, one bias --------------------
@@ -262,14 +261,16 @@ def dc_deck(pumps, ring=None, hold_code=None, nodeset=None, dump=False):
         prints += [f"let vhold = v(vh){first}", "print vhold"]
     if ring is not None:
         band, v_from, v_to = ring
-        lines += ["vsupr vddr 0 {vdd}", f"vvr vctrl 0 {v_from:.5f}", "vhr hold 0 0"]
+        lines += ["vsupr vddr 0 {vdd}", f"vvr vctrl 0 {v_from:.5f}", "vhr hold 0 0",
+                  "xregr vddr vref vregs vddr 0 vreg", "vmr vregs vregr 0"]
         lines += [f"vb{k} b{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(code_bits(band))]
-        lines += ["* the ring alone on its own supply: at its balanced DC point its current is that of its starving legs",
-                  "xvco vctrl b0 b1 b2 b3 hold pbias outp outn vddr 0 vco"]
+        lines += ["* the ring and its own regulator alone: at the ring's balanced DC point the current out of the",
+                  "* regulator is that of its starving legs (and the gate diode's, which vctrl does not move)",
+                  "xvco vctrl b0 b1 b2 b3 hold nbias vregr outp outn vddr 0 vco"]
         start = math.floor(v_from * 1e5) / 1e5   # as written in the deck: never above v_from
         steps = max(1, int(math.ceil((v_to - start) / SWEEP_STEP)))
         analysis = f"dc vvr {start:.5f} {start + steps * SWEEP_STEP:.5f} {SWEEP_STEP}"
-        prints += ["let iring = -vsupr#branch", "wrdata {wrdata} iring"]
+        prints += ["let iring = vmr#branch", "wrdata {wrdata} iring"]
     else:
         analysis = "op" + ("\nprint all" if dump else "")
     if nodeset:
@@ -521,19 +522,21 @@ BYPASS_AC = """
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 xbias en 0 pbias nbias vref vdd 0 bias
+xreg en vref vreg vdd 0 vreg
 vvc vctrl 0 0.325
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 {vdd}
 vhold hold 0 {vdd}
-* a small signal on pbias through a source in series: pbf follows it through the bypass and Cpb
-vac pbias pbs dc 0 ac 1
-xvco vctrl b0 b1 b2 b3 hold pbs outp outn vdd 0 vco
+* a small signal on nbias through a source in series: the diode on vreg follows it, and pbf follows the
+* diode through the bypass and Cpb
+vac nbias nbs dc 0 ac 1
+xvco vctrl b0 b1 b2 b3 hold nbs vreg outp outn vdd 0 vco
 .options rshunt=1e9
 .control
 ac dec 20 1e5 1e12
-let ratio = vm(xvco.pbf) / vm(pbs)
+let ratio = vm(xvco.pbf) / vm(xvco.pbr)
 meas ac f3 when ratio=0.70711 fall=1
 print f3
 .endc
@@ -541,7 +544,7 @@ print f3
 
 
 def bypass_tau(runner):
-    """hold's bypass of the bias filter: 1/(2 pi f3), f3 where pbf falls 3 dB from pbias (AC at the op)."""
+    """hold's bypass of the bias filter: 1/(2 pi f3), f3 where pbf falls 3 dB from the diode's node pbr (AC at the op)."""
     log = runner.run("bypass_ac", BYPASS_AC)
     return 1.0 / (2 * math.pi * runner.values(log, ["f3"])["f3"])
 
@@ -553,8 +556,9 @@ xbias en 0 pbias nbias vref vdd 0 bias
 * the pump's and ring's mirror gates as loads
 Cpl pbias 0 {0.5f*wlscale*cscale}
 Cnl nbias 0 {0.5f*wlscale*cscale}
-vmir pm 0 0
-Nmon pm pbias vdd vdd pmos_lvt nfin=2 l=40n
+* the ring's current comes from nbias: one copy of the interface diode reads it
+vmir vdd pm 0
+Nmon pm nbias 0 0 nmos_lvt nfin=2 l=40n
 .options rshunt=1e9 method=gear
 .tran 20p 200n 0 200p
 .control

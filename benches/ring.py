@@ -3,6 +3,7 @@ the first divider against the ring's top, and the band search that the loop star
 
 import math
 import re
+from typing import NamedTuple
 
 import numpy as np
 
@@ -16,44 +17,60 @@ BIAS_BODY = """
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 xbias en 0 pbias nbias vref vdd 0 bias
+xreg en vref vreg vdd 0 vreg
 vvc vctrl 0 0.325
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 {vdd}
-xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
+xvco vctrl b0 b1 b2 b3 0 nbias vreg outp outn vdd 0 vco
 xbuf outp outn clk vdd 0 clkbuf
 .options rshunt=1e9
 .op
 .control
 run
-print v(pbias)
+print v(nbias) v(vref) v(vreg) v(xvco.pbf)
 .endc
 """
 
 
-def bias_point(runner, cells=None, name="bias_op"):
-    """The bias cell's pbias at this corner, loaded by the ring (code 8, mid-window): an operating
-    point of the transistor bias, ring and buffer. The ring's frequency runs hold pbias there: the
-    bias reaches the ring's mirror through its RC of about 100 kHz (DR-8), so over a run of a few ns
-    the ring sees the bias's operating point, and the 145 transistors of the bias are spared the
-    transient's every step."""
-    log = runner.run(name, BIAS_BODY, cells=cells)
-    match = re.findall(r"(?im)^v\(pbias\)\s*=\s*([-+0-9.eE]+)", log)
-    if not match:
-        raise Failed("the bias's operating point printed no v(pbias)")
-    return float(match[-1])
+class Bias(NamedTuple):
+    """What the ring's decks hold at the bias's operating point: nbias (the fixed leg's current, made
+    again on vreg inside the vco) and vref (the regulator's reference)."""
+    nbias: float
+    vref: float
+
+
+def bias_point(runner, cells=None, name="bias_op", extra=""):
+    """The bias cell's nbias and vref at this corner, loaded by the regulator and the ring (code 8,
+    mid-window): an operating point of the transistor bias, regulator, ring and buffer. The ring's
+    frequency runs hold nbias and vref there: the bias reaches the fixed leg through its RC of about
+    100 kHz (DR-8), so over a run of a few ns the ring sees the bias's operating point, and the 145
+    transistors of the bias are spared the transient's every step. The regulator runs in every ring
+    deck, since its output follows the ring's load. extra goes ahead of the circuit (a .temp line)."""
+    log = runner.run(name, (extra + "\n" if extra else "") + BIAS_BODY, cells=cells)
+    found = {}
+    for node in ("nbias", "vref", "vreg", "xvco.pbf"):
+        match = re.findall(rf"(?im)^v\({re.escape(node)}\)\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise Failed(f"the bias's operating point printed no v({node})")
+        found[node] = float(match[-1])
+    print(f"bias point {name}: nbias {found['nbias']:.5f} V, vref {found['vref']:.5f} V, vreg {found['vreg']:.5f} V, "
+          f"fixed leg's gate {found['vreg'] - found['xvco.pbf']:.5f} V under vreg")
+    return Bias(found["nbias"], found["vref"])
 
 
 RING_BODY = """
 vsup vdd 0 {{vdd}}
-* pbias held at the transistor bias's operating point (see bias_point)
-vpb pbias 0 {vpb:.6f}
+* nbias and vref held at the transistor bias's operating point (see bias_point)
+vnb nbias 0 {bias.nbias:.6f}
+vref vref 0 {bias.vref:.6f}
+xreg vdd vref vreg vdd 0 vreg
 vvc vctrl 0 {vctrl}
 {bands}
 * hold low as in lock; high as in the band search, where its switch bypasses the bias filter's Rpb
 vhold hold 0 {{{hold}*vdd}}
-xvco vctrl b0 b1 b2 b3 hold pbias outp outn vdd 0 vco
+xvco vctrl b0 b1 b2 b3 hold nbias vreg outp outn vdd 0 vco
 Cwp outp 0 {{0.5f*wlscale*cscale}}
 Cwn outn 0 {{0.5f*wlscale*cscale}}
 * clkbuf into the output stage's clock pins (outstage.ring_load)
@@ -112,7 +129,7 @@ def ring_start(code, vdd, prefix="", vring=None):
     return ic_lines(start_levels(code, vdd, prefix, vring=vring))
 
 
-def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0, starts=None, extra="", late=0.0):
+def ring_deck(pairs, guesses, vdd, bias, largest=STEPS[0], hold=0, starts=None, extra="", late=0.0):
     """One ngspice run that measures the ring at each (band code, vctrl) of pairs, in turn; every pair
     has the same code (the start's .ic depends on it).
 
@@ -136,7 +153,7 @@ def ring_deck(pairs, guesses, vdd, vpb, largest=STEPS[0], hold=0, starts=None, e
         start = f".param vring_start={starts[0]:.5f}\n" + "\n".join(".ic " + " ".join(ic[k:k + 8]) for k in range(0, len(ic), 8))
     else:
         start = ring_start(code, vdd)
-    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS, vpb=vpb, start=start, hold=int(hold),
+    body = RING_BODY.format(vctrl=pairs[0][1], bands=bands, options=OPTIONS, bias=bias, start=start, hold=int(hold),
                             stage=outstage.ring_load())
     control = [".control", "set noaskquit"]
     for k, ((_, v), guess) in enumerate(zip(pairs, guesses)):
@@ -175,9 +192,9 @@ def next_start(means):
     return c
 
 
-def level_key(runner, cells, vpb, hold=0, extra=""):
+def level_key(runner, cells, bias, hold=0, extra=""):
     """What a ring run's running vring rests on, besides vctrl and the code (which moves it by under 0.1 mV)."""
-    return (str(cells or ""), round(vpb, 6), int(hold), round(runner.vdd, 6), extra)
+    return (str(cells or ""), (round(bias.nbias, 6), round(bias.vref, 6)), int(hold), round(runner.vdd, 6), extra)
 
 
 def level_guess(runner, key, v):
@@ -196,14 +213,14 @@ def level_guess(runner, key, v):
     return x0 + (x1 - x0) * (v - v0) / (v1 - v0)
 
 
-def timed_runs(runner, group, low, starts, tag, cells, vpb, hold, extra, late=0.0):
+def timed_runs(runner, group, low, starts, tag, cells, bias, hold, extra, late=0.0):
     """[(f, periods, vring means)] of one ring run of `group`, down the ladder of STEPS: a run stopped
     short is made again at the next step, one too short for its cycles also twice as long."""
     scale = 1.0
     for attempt, largest in enumerate(STEPS):
         rung = tag if attempt == 0 else f"{tag}_{largest * 1e12:.0f}p"
         try:
-            log = runner.run(rung, ring_deck(group, [g * scale for g in low], runner.vdd, vpb, largest, hold, starts, extra, late),
+            log = runner.run(rung, ring_deck(group, [g * scale for g in low], runner.vdd, bias, largest, hold, starts, extra, late),
                              cells=cells)
             names = [f"f{k}" for k in range(len(group))]
             names += [f"t{k}_{j}" for k in range(len(group)) for j in range(CYCLES + 1)]
@@ -222,7 +239,7 @@ def timed_runs(runner, group, low, starts, tag, cells, vpb, hold, extra, late=0.
             print(f"ring run {rung} {why}; again at {STEPS[attempt + 1] * 1e12:.0f} ps" + ("" if stopped else ", twice as long"))
 
 
-def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=None, hold=0, extra=""):
+def ring_pairs(runner, pairs, name, cells=None, guess=2e9, bias=None, guesses=None, hold=0, extra=""):
     """The ring's frequency (Hz) at each (code, vctrl) pair: one run for each run of pairs with the same
     code. A guess of each point's lowest frequency (guesses, one a pair, or guess for all) sizes its
     run (timed_runs: the ladder of steps and lengths).
@@ -230,17 +247,17 @@ def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=Non
     it (level_guess), or from the operating point where none has. A point whose timed periods spread by
     more than SETTLED is run again from the running level its run measured (next_start), and the last
     of STARTS runs also lets LATE go before it times; one still unsettled then fails the bench.
-    pbias is held at vpb, by default the corner's bias operating point (bias_point); hold is low (in
-    lock) or high (the band search: Rpb bypassed, so pbf sits at pbias, without the drop that the
+    nbias and vref are held at bias, by default the corner's bias operating point (bias_point); hold is low (in
+    lock) or high (the band search: Rpb bypassed, so pbf sits at the diode's level, without the drop that the
     filter node's leakage makes across Rpb in lock)."""
-    if vpb is None:
-        vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(bias_point(runner))
+    if bias is None:
+        bias = runner.bias if runner.bias is not None else runner.set_bias(bias_point(runner))
     guesses = [guess] * len(pairs) if guesses is None else list(guesses)
     if len(guesses) != len(pairs):
         raise Failed("ring_pairs: one guess a pair")
     if getattr(runner, "ring_levels", None) is None:
         runner.ring_levels = {}
-    key = level_key(runner, cells, vpb, hold, extra)
+    key = level_key(runner, cells, bias, hold, extra)
     found, start = [None] * len(pairs), 0
     while start < len(pairs):
         end = start
@@ -254,7 +271,7 @@ def ring_pairs(runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=Non
             rung = tag if attempt == 0 else f"{tag}_s{attempt}"
             late = LATE if attempt == STARTS - 1 else 0.0
             runs = timed_runs(runner, [pairs[i] for i in todo], [guesses[i] for i in todo], [levels[i] for i in todo],
-                              rung, cells, vpb, hold, extra, late)
+                              rung, cells, bias, hold, extra, late)
             left = []
             for i, (f, periods, means) in zip(todo, runs):
                 spread = settled_spread(periods)
@@ -460,8 +477,8 @@ def vco_mismatch(runner, seeds=20):
             raise Failed("the netlist has no transistor to give an offset to")
         path = runner.dir / f"cells_mm{seed}.spice"
         path.write_text(sample)
-        vpb = bias_point(runner, cells=path, name=f"bias_op_mm{seed}")
-        found.append(ring_pairs(runner, ends, f"ring_mm{seed}", cells=path, vpb=vpb, guesses=list(0.7 * nominal)))
+        bias = bias_point(runner, cells=path, name=f"bias_op_mm{seed}")
+        found.append(ring_pairs(runner, ends, f"ring_mm{seed}", cells=path, bias=bias, guesses=list(0.7 * nominal)))
     emit("mm_devices", count, "transistors given an offset in each sample")
     for values, key in zip(np.array(found).T, which):
         _, prefix, what, tail, pick = RANGE_ENDS[key]

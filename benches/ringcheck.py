@@ -37,8 +37,8 @@ def settled_run(runner, code, volts, name="ring_settled"):
     """The ring's mean period over its last TIMED periods of a STOP_NS run started as the operating
     point leaves it (vring above its running level), and every period of the run (s)."""
     bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
-    vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(ring.bias_point(runner))
-    body = ring.RING_BODY.format(vctrl=volts, bands=bands, options=OPTIONS, vpb=vpb, hold=0, stage=outstage.ring_load(),
+    bias = runner.bias if runner.bias is not None else runner.set_bias(ring.bias_point(runner))
+    body = ring.RING_BODY.format(vctrl=volts, bands=bands, options=OPTIONS, bias=bias, hold=0, stage=outstage.ring_load(),
                                  start=ring.ring_start(code, runner.vdd))
     body += f"""
 .tran {STEP} {STOP_NS}n 0 {STEP}

@@ -115,12 +115,12 @@ class Runner:
         self.nominal.write_text(f"* {self.cells.name} with parallel identical transistors merged (benches/spice.py, "
                                 f"merge_parallel): {before} transistor lines written as {after}\n" + text + "\n")
         self.seconds = {}
-        self.vpb = None
+        self.bias = None
 
-    def set_vpb(self, value):
-        """The corner's bias operating point, once found, for every ring run of this bench."""
-        self.vpb = value
-        emit("pbias_v", value, "the transistor bias's operating point, loaded by the ring")
+    def set_bias(self, value):
+        """The corner's bias operating point (ring.Bias), once found, for every ring run of this bench."""
+        self.bias = value
+        emit("nbias_v", value.nbias, "the transistor bias's operating point, loaded by the regulator and the ring")
         return value
 
     def deck(self, name, body, includes=(), cells=None):

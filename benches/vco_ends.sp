@@ -1,19 +1,22 @@
 * vco_ends: the ring's two range ends from the transistor bias, for the crossings kept as rows
-* The bias runs only to its operating point: its pbias is then copied onto the source that feeds the
-* ring (over a few ns the ring sees the bias's operating point through its 1.5 us filter). The slowest
+* The bias runs only to its operating point: its nbias and vref are then copied onto the sources that
+* feed the ring and its regulator (over a few ns the ring sees the bias's operating point through its
+* 1.5 us filter). The slowest
 * band is timed at vctrl = 0.20 V and the fastest at 0.45 V, four periods from 2.5 ns on: the operating
 * point leaves vring some 30 mV above its running level, and it settles on Cdec with tau 0.22..0.35 ns.
 * A ring whose timed periods still spread by more than 0.08 % prints no figure.
 vsup vdd 0 {vdd}
-xbias vdd 0 pbias_b nbias vref vdd 0 bias
-Cnb nbias 0 10f
-vpb pbias 0 0.35
+xbias vdd 0 pbias_b nbias_b vref_b vdd 0 bias
+Cnb nbias_b 0 10f
+vnb nbias 0 0.31
+vrf vref 0 0.44
+xreg vdd vref vreg vdd 0 vreg
 vvc vctrl 0 0.2
 vb0 b0 0 {vdd}
 vb1 b1 0 {vdd}
 vb2 b2 0 {vdd}
 vb3 b3 0 {vdd}
-xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
+xvco vctrl b0 b1 b2 b3 0 nbias vreg outp outn vdd 0 vco
 xbuf outp outn clk_local vdd 0 clkbuf
 Cwp outp 0 {0.5f*wlscale*cscale}
 Cwn outn 0 {0.5f*wlscale*cscale}
@@ -40,11 +43,15 @@ Cstage clk_local 0 1.1f
 .control
 set num_threads=1
 op
-let vpbias = v(pbias_b)
-alter vpb dc = $&vpbias
+let vnbias = v(nbias_b)
+let vvref = v(vref_b)
+alter vnb dc = $&vnbias
+alter vrf dc = $&vvref
 * each figure is kept in a variable: a vector lives only in the plot that made it
-let pbias_mv = vpbias*1e3
-set pbias_mv = "$&pbias_mv"
+let nbias_mv = vnbias*1e3
+set nbias_mv = "$&nbias_mv"
+let vref_mv = vvref*1e3
+set vref_mv = "$&vref_mv"
 * slowest band (code 15) at the window's bottom: 8 ns after the settling hold 6 periods down to 0.75 GHz
 tran 2p 10.5n 0 2p
 let vd = v(outp) - v(outn)
@@ -83,7 +90,8 @@ let periods[2] = tc4 - tc3
 let periods[3] = td - tc4
 let spread_high = (vecmax(periods) - vecmin(periods))/mean(periods)
 let f_high_ghz = 4/(td-tc)/1e9
-echo "pbias_mv = $pbias_mv"
+echo "nbias_mv = $nbias_mv"
+echo "vref_mv = $vref_mv"
 echo "spread_low = $spread_low"
 echo "spread_high = $&spread_high"
 if $spread_low > 8e-4

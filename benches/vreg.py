@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from spice import ROOT, WINDOW, Failed, emit, merge_parallel, wrdata
+from spice import WINDOW, Failed, emit, merge_parallel, wrdata
 import mismatch
 import ring
 
@@ -22,17 +22,23 @@ SEEDS = 20
 SETTLE_SHARE = 0.01
 DROPOUT_SHARE = 0.01
 
-# Copies of the ring's legs (cells/vco.sp: Nfix, Ngm, Rdeg, Npd, Npm) on their own supply node. The
-# fixed leg's gate is held vsg under that node, as a diode on the rail would hold it, so the legs
-# stay current sources whatever the rail; the drains go into vring, held at its running level.
+# Copies of the ring's legs (cells/vco.sp: the fixed leg's gate made again on the rail by Nnc and Npr
+# with its filter, Nfix, Ngm, Rdeg, Npd, Npm) on their own supply node, fed from nbias held at the
+# bias's operating point, so the legs stay current sources whatever the rail; the drains go into
+# vring, held at its running level.
 LEGS = """
-.subckt vreg_legs vctrl vring vsrc vss vsg=0.3
-Vfg vsrc lg {vsg}
+.subckt vreg_legs vctrl vring vsrc vss vnb=0.3
+Vnb nbl vss {vnb}
+Nnc pbr nbl vss vss nmos_lvt nfin=2 l=40n m=16
+Npr pbr pbr vsrc vsrc pmos_lvt nfin=1 l=40n m=32
+Rpb pbr lg {1.5meg*rscale}
+Cpb lg vsrc {3p*cscale}
 Nfix vring lg vsrc vsrc pmos_lvt nfin=2 l=40n m=120
 Ngm dfine vctrl sfine vss nmos_slvt nfin=4 l=40n m=16
-Rdeg sfine vss {7k*rscale}
+Rdeg sfine vss {8k*rscale}
 Npd dfine dfine vsrc vsrc pmos_slvt nfin=4 l=40n m=6
 Npm vring dfine vsrc vsrc pmos_slvt nfin=4 l=40n m=48
+Cw_pbr pbr vss {0.15f*wlscale*cscale}
 Cw_lg lg vss {0.15f*wlscale*cscale}
 Cw_dfine dfine vss {0.15f*wlscale*cscale}
 Cw_sfine sfine vss {0.15f*wlscale*cscale}
@@ -41,15 +47,11 @@ Cw_sfine sfine vss {0.15f*wlscale*cscale}
 
 
 def cell_text(runner):
-    """The vreg subcircuit: from the netlist where the library holds it, else cells/vreg.sp."""
-    text = runner.cells.read_text()
-    found = re.search(r"(?ims)^\.subckt\s+vreg\s.*?^\.ends\s+vreg\b[^\n]*", text)
-    if found:
-        return found.group(0)
-    path = ROOT / "cells" / "vreg.sp"
-    if not path.exists():
-        raise Failed("cells/vreg.sp is missing")
-    return path.read_text()
+    """The vreg subcircuit as the library's netlist holds it."""
+    found = re.search(r"(?ims)^\.subckt\s+vreg\s.*?^\.ends\s+vreg\b[^\n]*", runner.cells.read_text())
+    if not found:
+        raise Failed("the netlist holds no vreg cell (signoff's [library] and the bench's cell list name it)")
+    return found.group(0)
 
 
 def renamed(text, name):
@@ -161,8 +163,8 @@ def columns(path, count):
 def load_points(runner):
     """[(code, vctrl, vring)] of LOAD_POINTS: vring's running level from the ring's own runs at this
     corner (benches/ring.py, started at their running level and refused unsettled)."""
-    vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(ring.bias_point(runner))
-    key = ring.level_key(runner, None, vpb)
+    bias = runner.bias if runner.bias is not None else runner.set_bias(ring.bias_point(runner))
+    key = ring.level_key(runner, None, bias)
     found = []
     for code in sorted({c for c, _ in LOAD_POINTS}):
         pairs = [(c, v) for c, v in LOAD_POINTS if c == code]
@@ -172,12 +174,12 @@ def load_points(runner):
         for (c, v), f in zip(pairs, freqs):
             if v not in levels:
                 raise Failed(f"the ring run at band {c}, vctrl {v} V left no vring level")
-            emit(f"ring_f_b{c}_{v * 1000:.0f}mv_ghz", f / 1e9, f"the ring on vdd, band {c}, vctrl {v} V")
+            emit(f"ring_f_b{c}_{v * 1000:.0f}mv_ghz", f / 1e9, f"the ring on vreg, band {c}, vctrl {v} V")
             found.append((c, v, levels[v]))
     return [point for code_v in LOAD_POINTS for point in found if point[:2] == code_v]
 
 
-def instance(name, kind, cell, point, vsg, supply="vdd"):
+def instance(name, kind, cell, point, vnb, supply="vdd"):
     """One regulator with its own copy of the legs at one load point: kind probe (loop gain), psr (its
     own supply source, ac 1) or z (an ac current into vreg)."""
     _, vctrl, vring = point
@@ -189,20 +191,20 @@ def instance(name, kind, cell, point, vsg, supply="vdd"):
     if kind == "z":
         lines.append(f"iz_{name} 0 reg_{name} dc 0 ac 1")
     lines.append(f"vm_{name} reg_{name} src_{name} 0")
-    lines.append(f"xl_{name} vctrl_{name} vring_{name} src_{name} 0 vreg_legs vsg={vsg:.5f}")
+    lines.append(f"xl_{name} vctrl_{name} vring_{name} src_{name} 0 vreg_legs vnb={vnb:.5f}")
     return "\n".join(lines)
 
 
-def ac_deck(points, vsg, cell, probe):
+def ac_deck(points, vnb, cell, probe):
     body = [f"* vref: an ideal source at {VREF} V for this stage", LEGS, cell, probe,
             "vsup vdd 0 {vdd}", "ven en 0 {vdd}", f"vref vref 0 {VREF}"]
     for k, point in enumerate(points):
-        body += [instance(f"t{k}", "probe", "vreg_probe", point, vsg),
-                 instance(f"p{k}", "psr", "vreg", point, vsg),
-                 instance(f"z{k}", "z", "vreg", point, vsg)]
+        body += [instance(f"t{k}", "probe", "vreg_probe", point, vnb),
+                 instance(f"p{k}", "psr", "vreg", point, vnb),
+                 instance(f"z{k}", "z", "vreg", point, vnb)]
         _, vctrl, vring = point
         body += [f"vvc_n{k} vctrl_n{k} 0 {vctrl}", f"vr_n{k} vring_n{k} 0 {vring:.5f}",
-                 f"vsn{k} vsn{k} 0 {{vdd}}", f"xl_n{k} vctrl_n{k} vring_n{k} vsn{k} 0 vreg_legs vsg={vsg:.5f}"]
+                 f"vsn{k} vsn{k} 0 {{vdd}}", f"xl_n{k} vctrl_n{k} vring_n{k} vsn{k} 0 vreg_legs vnb={vnb:.5f}"]
     body += [".options rshunt=1e9", ".control", "set noaskquit", "op"]
     for k in range(len(points)):
         body += [f"print {vector}" for vector in (f"v(reg_z{k})", f"i(vm_z{k})", f"i(vsn{k})", f"i(vdd_p{k})", f"i(vm_p{k})")]
@@ -228,7 +230,7 @@ vref vref 0 {vref}
 vvc vctrl 0 {vctrl}
 xreg en vref reg vdd 0 vreg
 vm reg src 0
-xl vctrl vring src 0 vreg_legs vsg={vsg:.5f}
+xl vctrl vring src 0 vreg_legs vnb={vnb:.5f}
 * the ring as its large-signal resistance and its decoupling: a held vring would drive the legs
 * backwards while vreg is still low
 Rring vring 0 {rring:.2f}
@@ -245,13 +247,13 @@ quit
 """
 
 
-def dc_deck(cells, vsg, point, vdd):
+def dc_deck(cells, vnb, point, vdd):
     """Each cell of `cells` (names) with its own legs at `point`, on one supply swept down from vdd."""
     _, vctrl, vring = point
     body = [LEGS, "vsup vdd 0 {vdd}", "ven en 0 {vdd}", f"vref vref 0 {VREF}", f"vvc vctrl 0 {vctrl}",
             f"vr vring 0 {vring:.5f}"]
     for k, name in enumerate(cells):
-        body += [f"x{k} en vref reg{k} vdd 0 {name}", f"xl{k} vctrl vring reg{k} 0 vreg_legs vsg={vsg:.5f}"]
+        body += [f"x{k} en vref reg{k} vdd 0 {name}", f"xl{k} vctrl vring reg{k} 0 vreg_legs vnb={vnb:.5f}"]
     body += [".options rshunt=1e9", ".control", "set noaskquit",
              f"dc vsup {vdd:.4f} {vdd - 0.2:.4f} -0.001",
              "wrdata vreg_dc.txt " + " ".join(f"v(reg{k})" for k in range(len(cells))), "quit", ".endc"]
@@ -266,11 +268,12 @@ def vreg_bench(runner):
           f"the load is copies of the ring's legs into vring held at its running level")
     text = cell_text(runner)
     merged, _, _ = merge_parallel(text)
-    vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(ring.bias_point(runner))
-    vsg = runner.vdd - vpb
+    # the library's netlist already holds vreg itself: the decks add only the probed copy and the seeds
+    bias = runner.bias if runner.bias is not None else runner.set_bias(ring.bias_point(runner))
+    vnb = bias.nbias
     points = load_points(runner)
 
-    body, vectors = ac_deck(points, vsg, merged, probed(merged))
+    body, vectors = ac_deck(points, vnb, "", probed(merged))
     log = runner.run("vreg_ac", body)
     freq, values = columns(runner.dir / "vreg_ac.txt", len(vectors))
     data = dict(zip(vectors, values))
@@ -304,11 +307,11 @@ def vreg_bench(runner):
         loads_now.append(i_now)
         quiescent.append(runner.vdd * (i_sup - i_psr_load))
         print(f"load band {code}, vctrl {vctrl} V, vring {vring:.4f} V: vreg {vreg_level:.4f} V, legs {i_load * 1e3:.3f} mA "
-              f"(on vdd today {i_now * 1e3:.3f} mA), crossover {fc / 1e6:.1f} MHz, margin {pm:.1f} deg, "
+              f"(from vdd {i_now * 1e3:.3f} mA), crossover {fc / 1e6:.1f} MHz, margin {pm:.1f} deg, "
               f"|Z| {z5[-1]:.2f} Ohm at 5 MHz, PSR {psr[-1][-1]:.1f} dB worst to 100 MHz")
     emit("vref_v", VREF, "ideal source, this stage")
-    emit("load_now_min_ma", min(loads_now) * 1e3, "the legs' current on vdd today, least over the load points")
-    emit("load_now_max_ma", max(loads_now) * 1e3, "the legs' current on vdd today, greatest")
+    emit("load_now_min_ma", min(loads_now) * 1e3, "the same legs' current from vdd, least over the load points")
+    emit("load_now_max_ma", max(loads_now) * 1e3, "the same legs' current from vdd, greatest")
     emit("load_min_ma", min(loads) * 1e3, "the legs' current from vreg, least")
     emit("load_max_ma", max(loads) * 1e3, "the legs' current from vreg, greatest")
     pm_min, worst = least(margins)
@@ -327,7 +330,7 @@ def vreg_bench(runner):
 
     heaviest = points[int(np.argmax(loads))]
     rring = heaviest[2] / max(loads)
-    body = START_BODY.format(vref=VREF, legs=LEGS, cell=merged, vctrl=heaviest[1], vsg=vsg, rring=rring,
+    body = START_BODY.format(vref=VREF, legs=LEGS, cell="", vctrl=heaviest[1], vnb=vnb, rring=rring,
                              options=".options method=gear chgtol=1e-18")
     runner.run("vreg_start", body)
     t, (v,) = columns(runner.dir / "vreg_start.txt", 1)
@@ -340,14 +343,14 @@ def vreg_bench(runner):
 
     samples = []
     names = ["vreg"]
-    cells = [merged]
+    cells = [""]
     for seed in range(1, SEEDS + 1):
         sample, count = mismatch.apply(text, seed)
         if count == 0:
             raise Failed("the vreg cell has no transistor to give an offset to")
         names.append(f"vreg_mm{seed}")
         cells.append(renamed(sample, f"vreg_mm{seed}"))
-    runner.run("vreg_dc", "\n".join(cells) + "\n" + dc_deck(names, vsg, heaviest, runner.vdd))
+    runner.run("vreg_dc", "\n".join(cells) + "\n" + dc_deck(names, vnb, heaviest, runner.vdd))
     supply, levels_of = columns(runner.dir / "vreg_dc.txt", len(names))
     for level in levels_of:
         samples.append((level[0], dropout_point(supply, level)))

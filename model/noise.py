@@ -33,15 +33,18 @@ Sources, each as its single-sideband phase noise L(f) at the output (rad^2/Hz / 
   1/f^3 corner is where S_dphi reaches twice its value at 100 MHz. The kit's model cards set no
   flicker coefficients, so the ring's flicker (its 1/f^3 part and corner) rests on BSIM-CMG's defaults.
   Gamma(x) = g(x) q_max, q_max = C_node V_swing (C_node from an AC solve at the same held points).
-- Rpb, the bias filter's own resistor: 4kTR in series with pbias, into vring through Cpb and the
-  fixed leg (the AC transfer from pbias), taken out of vring's .noise and printed as a line of its own.
+- Rpb, the bias filter's own resistor: 4kTR in series with the gate diode's node pbr on vreg, into
+  vring through Cpb and the fixed leg (the AC transfer from pbr's voltage), taken out of vring's
+  .noise and printed as a line of its own.
 - filter resistor: 4kTR through the loop's transfer; free-running, L = 2kTR (Kv/f)^2.
 - pump: its noise current into vctrl with both halves on (.noise), times the share of the reference
   period both are on in lock, through (2 pi N / Icp) Gc/(1+G*).
 - reference (-150 dBc/Hz floor), PFD and divider (-160 dBc/Hz each at 250 MHz): assumed floors,
   not simulated, through N Gc/(1+G*).
-- bias (DR-8): the bias cell's noise voltage at pbias (.noise of bias and ring) into vring's current
-  through Rpb-Cpb and the fixed leg's gain (an AC solve), as a frequency modulation through the loop.
+- bias (DR-8): the bias cell's noise voltage at nbias (.noise of bias and ring) into vring's current
+  through the gate's copies on vreg, Rpb-Cpb and the fixed leg's gain (an AC solve), as a frequency
+  modulation through the loop. The regulator runs in every deck with an ideal vref, so its own noise
+  reaches vring through the legs and is part of the ring's line.
 Jitter: sigma_t = sqrt(2 int L df) / (2 pi f0) from 100 kHz to 100 MHz.
 Every source is folded through the sampled loop (loop.sampled_*: G* the loop seen at the reference
 edges, Gc the pump's charges as their mean current), whose peaking near 20 MHz the transistor core
@@ -250,13 +253,15 @@ def corner_1f3(f, s_dphi, s_white):
 RING = """
 vsup vdd 0 {{vdd}}
 vbuf vddb 0 {{vdd}}
-vpb pbias 0 {vpb:.6f}
+vnb nbias 0 {bias.nbias:.6f}
+vref vref 0 {bias.vref:.6f}
+xreg vdd vref vreg vdd 0 vreg
 vvc vctrl 0 {vctrl:.6f}
 {bands}
-xvco vctrl b0 b1 b2 b3 0 pbias outp outn vdd 0 vco
+xvco vctrl b0 b1 b2 b3 0 nbias vreg outp outn vdd 0 vco
 Cwp outp 0 {{0.5f*wlscale*cscale}}
 Cwn outn 0 {{0.5f*wlscale*cscale}}
-* the buffer on a supply of its own, so that vsup is the ring's power
+* the buffer on a supply of its own, so that vsup is the ring's and its regulator's power
 """ + outstage.ring_load(vdd="vddb").replace("{", "{{").replace("}", "}}") + "\n"
 
 
@@ -264,17 +269,17 @@ def bands(code):
     return "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(code_bits(code)))
 
 
-def started(code, vctrl, vpb, vdd, vring=None):
+def started(code, vctrl, bias, vdd, vring=None):
     """The ring with its buffer, started inside its cycle as the ring bench starts it: the bank's off
     units then need no nanoseconds to charge, and with vring at its running level (where the ring
     bench's runs give it) the period is settled from the first periods, else within about 1.2 ns."""
     from ring import ring_start
-    return RING.format(vpb=vpb, vctrl=vctrl, bands=bands(code)) + ring_start(code, vdd, vring=vring) + "\n"
+    return RING.format(bias=bias, vctrl=vctrl, bands=bands(code)) + ring_start(code, vdd, vring=vring) + "\n"
 
 
-def free_deck(code, vctrl, vpb, vdd, name="noise_isf_free", vring=None):
+def free_deck(code, vctrl, bias, vdd, name="noise_isf_free", vring=None):
     """The ISF run's start alone, up to its first kick, for the settled period; written to name.txt."""
-    return started(code, vctrl, vpb, vdd, vring) + f"""
+    return started(code, vctrl, bias, vdd, vring) + f"""
 .options rshunt=1e9
 {OPTIONS}
 .tran {STEP} {START_S:.6e} 0 {STEP}
@@ -285,7 +290,7 @@ wrdata {name}.txt v(outp) v(outn)
 """
 
 
-def isf_deck(code, vctrl, vpb, vdd, period, name="noise_isf", vring=None):
+def isf_deck(code, vctrl, bias, vdd, period, name="noise_isf", vring=None):
     """The ISF transient: the ring started inside its cycle, then KICKS triangular charge kicks of
     alternating sign into outp, KICK_SPACING periods and a 1/KICKS period apart; written to name.txt."""
     kicks = [START_S + k * (KICK_SPACING + 1.0 / KICKS) * period for k in range(KICKS)]
@@ -296,7 +301,7 @@ def isf_deck(code, vctrl, vpb, vdd, period, name="noise_isf", vring=None):
         pwl += [f"{tk:.6e} 0", f"{tk + KICK_WIDTH / 2:.6e} {sign * peak:.6e}", f"{tk + KICK_WIDTH:.6e} 0"]
     stop = kicks[-1] + (KICK_SPACING + 0.5) * period
     saves = " ".join(f"v({node})" for node in RING_NODES + ("xvco.vring",))
-    body = started(code, vctrl, vpb, vdd, vring) + f"""
+    body = started(code, vctrl, bias, vdd, vring) + f"""
 * the ISF's kicks into outp: {KICK_Q * 1e15:g} fC each, signs alternating
 ikick 0 outp PWL({' '.join(pwl)})
 .options rshunt=1e9
@@ -310,22 +315,23 @@ wrdata {name}.txt {saves} i(vsup)
     return body, np.array(kicks), np.array(signs, float)
 
 
-def held_deck(code, vctrl, vpb, points, with_bias=False):
+def held_deck(code, vctrl, bias, points, with_bias=False):
     """The ring with its six nodes and vring held at each point's voltages: per point, .noise of the
     short-circuit current into outp and into vring (a 1 Ohm CCVS across each holding source), and the
-    AC current into outp (its capacitance). With with_bias the bias cell drives pbias instead, at the
-    first point only, and .noise gives the voltage noise at pbias."""
+    AC current into outp (its capacitance). With with_bias the bias cell drives nbias instead, at the
+    first point only, and .noise gives the voltage noise at nbias."""
     holds = ["xvco.vring"] + list(RING_NODES)
-    lines = [RING.format(vpb=vpb, vctrl=vctrl, bands=bands(code))]
+    lines = [RING.format(bias=bias, vctrl=vctrl, bands=bands(code))]
     if with_bias:
-        lines[0] = lines[0].replace(f"vpb pbias 0 {vpb:.6f}", "ven en 0 {vdd}\nxbias en 0 pbias nbias vref vdd 0 bias")
+        lines[0] = lines[0].replace(f"vnb nbias 0 {bias.nbias:.6f}\nvref vref 0 {bias.vref:.6f}",
+                                    "ven en 0 {vdd}\nxbias en 0 pbias nbias vref vdd 0 bias")
     for k, node in enumerate(holds):
         lines.append(f"vh{k} {node} 0 {points[0][node]:.6f}")
     lines += ["hso so 0 vh1 1", "hsr sr 0 vh0 1", "iin 0 sn dc 0 ac 1", "rin sn 0 1", ".options rshunt=1e9", ".control",
               "set noaskquit"]
     if with_bias:
-        lines += ["op", "print v(pbias) v(nbias)", f"noise v(pbias) iin {NOISE_GRID}", "setplot previous",
-                  "wrdata bias_pbias.txt onoise_spectrum"]
+        lines += ["op", "print v(pbias) v(nbias)", f"noise v(nbias) iin {NOISE_GRID}", "setplot previous",
+                  "wrdata bias_nbias.txt onoise_spectrum"]
         return "\n".join(lines) + "\n.endc\n"
     for j, point in enumerate(points):
         lines += [f"alter vh{k} dc={point[node]:.6f}" for k, node in enumerate(holds)]
@@ -335,9 +341,10 @@ def held_deck(code, vctrl, vpb, points, with_bias=False):
         # i(vh1) runs from outp through the source: a capacitive node draws -j w C
         lines += ["alter vh1 ac=1", "ac lin 1 1e9 1e9", f"let c_node_{j} = -imag(i(vh1)) / (2 * pi * 1e9)",
                   f"print c_node_{j}", "alter vh1 ac=0"]
-    # back to the first point: pbias's path into vring (AC) and the fine leg's slope (two operating points)
+    # back to the first point: nbias's path into vring and pbr's voltage on it (AC), and the fine leg's
+    # slope (two operating points)
     lines += [f"alter vh{k} dc={points[0][node]:.6f}" for k, node in enumerate(holds)]
-    lines += ["alter vpb ac=1", f"ac {NOISE_GRID}", "wrdata pbias_to_vring.txt i(vh0)", "alter vpb ac=0",
+    lines += ["alter vnb ac=1", f"ac {NOISE_GRID}", "wrdata nbias_to_vring.txt i(vh0) v(xvco.pbr)", "alter vnb ac=0",
               f"alter vvc dc={vctrl + 0.005:.6f}", "op", "let i_hi = i(vh0)", "print i_hi",
               f"alter vvc dc={vctrl - 0.005:.6f}", "op", "let i_lo = i(vh0)", "print i_lo"]
     return "\n".join(lines) + "\n.endc\n"
@@ -436,18 +443,18 @@ def filter_resistor(runner):
     return float(line.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[line.group(2) and line.group(2).lower()] * float(scale[-1])
 
 
-def ring_noise(runner, code, vctrl, vpb, kv):
+def ring_noise(runner, code, vctrl, bias, kv):
     """The ring's free-running phase noise: its ISF, the held points' .noise, Hajimiri's relation."""
     from ring import level_guess, level_key
-    vring = level_guess(runner, level_key(runner, None, vpb), vctrl)
-    runner.run("noise_isf_free", free_deck(code, vctrl, vpb, runner.vdd, vring=vring))
+    vring = level_guess(runner, level_key(runner, None, bias), vctrl)
+    runner.run("noise_isf_free", free_deck(code, vctrl, bias, runner.vdd, vring=vring))
     t, columns = wrdata(runner.dir / "noise_isf_free.txt", 2)
     period = settled_period(t, columns[0] - columns[1], START_S)
     if abs(1 / period - F0) > 0.03 * F0:
         raise Failed(f"the ring runs at {1e-9 / period:.3f} GHz in band {code} at vctrl {vctrl:.4f} V, not near 5 GHz")
 
     names = list(RING_NODES) + ["xvco.vring"]
-    body, kicks, signs = isf_deck(code, vctrl, vpb, runner.vdd, period, vring=vring)
+    body, kicks, signs = isf_deck(code, vctrl, bias, runner.vdd, period, vring=vring)
     runner.run("noise_isf", body)
     t, columns = wrdata(runner.dir / "noise_isf.txt", len(names) + 1)
     wave = dict(zip(names, columns[:-1]))
@@ -476,7 +483,7 @@ def ring_noise(runner, code, vctrl, vpb, kv):
     swing = float(wave["outp"][span].max() - wave["outp"][span].min())
 
     rpb = filter_resistor(runner)
-    log = sparse_only(runner.run("noise_held", held_deck(code, vctrl, vpb, points)), "noise_held")
+    log = sparse_only(runner.run("noise_held", held_deck(code, vctrl, bias, points)), "noise_held")
     c_node = np.array([printed(log, f"c_node_{j}") for j in range(POINTS)])
     if not np.all(c_node > 0):
         raise Failed(f"outp's capacitance came out {c_node} F at the held points")
@@ -486,9 +493,10 @@ def ring_noise(runner, code, vctrl, vpb, kv):
     f, _ = read_spectrum(runner.dir / "held_outp_0.txt")
     s_node = np.array([read_spectrum(runner.dir / f"held_outp_{j}.txt")[1] ** 2 for j in range(POINTS)])
     s_vring = np.array([read_spectrum(runner.dir / f"held_vring_{j}.txt")[1] ** 2 for j in range(POINTS)])
-    # Rpb's own 4kTR sits in series with pbias: it reaches vring as pbias does (the AC transfer y),
-    # and is taken out of vring's noise here to stand as a line of its own
-    fy, y = pbias_to_vring(runner)
+    # Rpb's own 4kTR sits in series with the diode's node pbr, whose impedance is far below Rpb's: it
+    # reaches vring as pbr's voltage does (the AC transfer y), and is taken out of vring's noise here to
+    # stand as a line of its own
+    fy, _, y = bias_to_vring(runner)
     if len(fy) != len(f) or not np.allclose(fy, f, rtol=1e-6):
         raise Failed("the AC and .noise grids differ")
     s_rpb = 4 * K_BOLTZMANN * (corner_temp(runner) + 273.15) * rpb * y ** 2
@@ -511,32 +519,37 @@ def ring_noise(runner, code, vctrl, vpb, kv):
             "s_rpb_phi": dw_di ** 2 * s_rpb, "rpb": rpb}
 
 
-def pbias_to_vring(runner):
-    """|dI(vring)/dV(pbias)| over the .noise grid (A/V): Rpb-Cpb and the fixed leg's gain (AC solve)."""
-    data = np.loadtxt(runner.dir / "pbias_to_vring.txt")
-    if data.ndim != 2 or data.shape[1] < 3:
-        raise Failed("pbias_to_vring.txt holds no complex transfer")
-    return data[:, 0], np.hypot(data[:, 1], data[:, 2])
+def bias_to_vring(runner):
+    """(f, |dI(vring)/dV(nbias)|, |dI(vring)/dV(pbr)|) over the .noise grid (A/V): the gate's copies on
+    vreg, Rpb-Cpb and the fixed leg's gain, from nbias and from the diode's node (AC solve)."""
+    data = np.loadtxt(runner.dir / "nbias_to_vring.txt")
+    if data.ndim != 2 or data.shape[1] < 6:
+        raise Failed("nbias_to_vring.txt holds no complex transfers")
+    current = data[:, 1] + 1j * data[:, 2]
+    node = data[:, 4] + 1j * data[:, 5]
+    if not np.all(np.abs(node) > 0):
+        raise Failed("pbr does not follow nbias in the AC solve")
+    return data[:, 0], np.abs(current), np.abs(current / node)
 
 
 def jitter_budget(runner, loop_params):
     """The jitter budget at 5 GHz at the runner's corner; prints each figure and returns them."""
     loop_model, p, params = unpack(loop_params)
     code, vctrl, p, how = lock_point(runner, p, params)
-    vpb = runner.vpb
-    if vpb is None:
+    bias = runner.bias
+    if bias is None:
         from ring import bias_point
-        vpb = runner.set_vpb(bias_point(runner))
+        bias = runner.set_bias(bias_point(runner))
     temp = corner_temp(runner)
     print(f"jitter budget at 5 GHz, corner {runner.corner}: an estimate (model/noise.py); band {code}, vctrl {vctrl:.4f} V ({how})")
 
     print("flicker: the kit's model cards set no flicker coefficients, so every flicker figure below rests on "
           "BSIM-CMG's defaults (make flicker runs them ten times larger)")
-    ring = ring_noise(runner, code, vctrl, vpb, p.kv)
-    fz, yz = pbias_to_vring(runner)
-    log = sparse_only(runner.run("noise_bias", held_deck(code, vctrl, vpb, ring["points"][:1], with_bias=True)), "noise_bias")
+    ring = ring_noise(runner, code, vctrl, bias, p.kv)
+    fz, yz, _ = bias_to_vring(runner)
+    log = sparse_only(runner.run("noise_bias", held_deck(code, vctrl, bias, ring["points"][:1], with_bias=True)), "noise_bias")
     pbias, nbias = printed(log, "v(pbias)"), printed(log, "v(nbias)")
-    fb, vb = read_spectrum(runner.dir / "bias_pbias.txt")
+    fb, vb = read_spectrum(runner.dir / "bias_nbias.txt")
     icode = int(round(params.get("icode", p.icp / 1e-6)))
     if not 0 < icode < 64:
         raise Failed(f"pump code {icode} out of 1..63")
@@ -596,7 +609,7 @@ def jitter_budget(runner, loop_params):
         "jitter_div_ps": f"divider floor {DIV_FLOOR_DBC:g} dBc/Hz at 250 MHz (assumed, not simulated)",
         "jitter_pump_ps": f"pump (.noise, both halves on) times {reset * 1e12:g} ps a reference period",
         "jitter_r_ps": "filter resistor, 4kTR through the loop (2kTR (Kv/dw)^2 free-running)",
-        "jitter_bias_ps": "bias cell's noise at pbias through Rpb-Cpb into the fixed leg (DR-8)",
+        "jitter_bias_ps": "bias cell's noise at nbias through the gate's copies on vreg and Rpb-Cpb into the fixed leg (DR-8)",
         "jitter_rpb_ps": "the bias filter's own resistor Rpb, 4kTR through Cpb into the fixed leg",
         "fom_ring_dbc": "the ring's figure of merit, its 1/f^2 part, ring power only",
         "fom_pll_db": "10 log(sigma_t^2 P/1 mW), " + ("the PLL's power" if "pll_power_w" in params else "ring power only (the PLL's was not given)"),

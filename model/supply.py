@@ -89,14 +89,14 @@ def corner_figures(runner):
     code = table[(N, band)]
     op = pump.front_op(runner, code, v_lock)
     icp = 0.5 * (op["iu"] + op["id"])
-    vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(ring.bias_point(runner))
-    # in the noise band pbf rides on vdd through Cpb, so the fixed leg's gate keeps its drive
+    bias = runner.bias if runner.bias is not None else runner.set_bias(ring.bias_point(runner))
+    # nbias and vref are ground-referenced and held: the supply reaches the ring through the regulator
     found = {}
     for sign, tag in ((-1, "low"), (1, "high")):
         vdd = runner.vdd + sign * SPAN
         moved = at_supply(runner, vdd, tag)
         found[tag] = ring.ring_pairs(moved, [(band, v_lock)], f"supply_ring_{tag}", guess=0.85 * N * FREF,
-                                     vpb=vpb + sign * SPAN)[0]
+                                     bias=bias)[0]
     kp = pushing(found["low"], found["high"], runner.vdd - SPAN, runner.vdd + SPAN)
     p = loop.Loop(icp=icp, r=r, c1=c1, c2=c2, kv=kv, n=N)
     return {"band": band, "vctrl": v_lock, "kv": kv, "code": code, "icp": icp, "r": r, "c1": c1, "c2": c2,

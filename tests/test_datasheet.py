@@ -68,7 +68,7 @@ def fake_run(root):
         model = figures(["jitter_ring_ps", "jitter_r_ps", "jitter_rpb_ps", "jitter_bias_ps", "jitter_pump_ps", "jitter_ref_ps",
                          "jitter_pfd_ps", "jitter_div_ps", "jitter_inband_ps", "l_ring_free_1mhz_dbc", "corner_1f3_mhz",
                          "fom_ring_dbc", "p_ring_mw", "fom_pll_db", "r_kohm", "c1_pf", "c2_pf", "bw_min_mhz", "bw_max_mhz",
-                         "pm_min_deg", "bw_mm_min_mhz", "bw_mm_max_mhz", "drift_margin_mv", "pbias_v", "v_hold_v"],
+                         "pm_min_deg", "bw_mm_min_mhz", "bw_mm_max_mhz", "drift_margin_mv", "nbias_v", "v_hold_v"],
                         jitter_ps=2.0, lock_us=2.9, window_margin_mv=(40.0, f"at {c}: N = 13, less 3 sigma of hold's level"))
         if c != "ff":
             model["drift_cold_pct"] = (-0.5, "ring at band 3, die 20 C colder")
@@ -94,7 +94,7 @@ def fake_run(root):
             ["f_high_mm_sigma_pct", "f_low_mm_sigma_pct"], f_high_mm_min_ghz=(5.1, "least of 20 seeds (seed 7)"),
             f_low_mm_max_ghz=(2.5, "greatest of 20 seeds (seed 3)"))))
         for temp in (-40, 125):
-            write(spec / "vco_ends" / f"{c}_temp_{temp}" / "run.log", "pbias_mv = 300.0\nf_low_ghz = 2.0\nf_high_ghz = 6.0\n")
+            write(spec / "vco_ends" / f"{c}_temp_{temp}" / "run.log", "nbias_mv = 300.0\nf_low_ghz = 2.0\nf_high_ghz = 6.0\n")
             write(spec / "pfd" / f"{c}_temp_{temp}" / "run.log", "reset_ps            =  5.0e+01\nskew_ps = -1e-02\n")
     write(spec / "duty" / "ss" / "command.log", log(figures(
         ["band", "v_lock", "duty_matched_pct"], duty_min_pct=(48.0, "least (seed 18)"), duty_max_pct=(52.0, "greatest (seed 1)"),

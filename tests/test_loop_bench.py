@@ -13,6 +13,7 @@ sys.path[:0] = [str(ROOT / folder) for folder in ("model", "benches")]
 
 import corners  # noqa: E402
 import loopruns  # noqa: E402
+import ring  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -196,10 +197,10 @@ def test_run_b_holds_the_front_at_its_locked_state(monkeypatch, tmp_path):
     class Runner:
         vdd = 0.7
         dir = tmp_path
-    front = {"xfront.xcp.xc": 0.256789, "pbias": 0.366, "xfront.xpfd.rq": 0.7}
+    front = {"xfront.xcp.xc": 0.256789, "nbias": 0.311, "vref": 0.44, "xfront.xpfd.rq": 0.7}
     loopruns.core_run(Runner, "transistor", 4, 18, 0.3366, "", 4e-8, state={"xcore.xvco.r1p": 0.1}, front=front)
     body = decks[0]
-    assert "v(xcore.xfront.xcp.xc)=0.256789" in body and "v(xcore.pbias)=0.366000" in body
+    assert "v(xcore.xfront.xcp.xc)=0.256789" in body and "v(xcore.nbias)=0.311000" in body
     assert " uic" not in body and ".tran STEP 4.0000e-08 0 STEP\n" in body
     assert body.index("v(xcore.xfront.xpfd.rq)=0.700000") < body.index("v(xcore.xfront.xpfd.rq)={0*vdd}")  # cleared after
     assert "v(vctrl)=0.336600" in body and "v(xcore.xvco.r1p)=0.1000" in body
@@ -209,14 +210,14 @@ def test_running_vring_comes_from_the_fit_runs_at_the_preset():
     # The fit's settled runs at 0.25 and 0.35 V ended with vring at 0.470 and 0.490 V: the ring's starts
     # take 0.480 V at 0.30 V; with no settled run, or none of that bias, they keep 0.7 vdd (None).
     class Runner:
-        vdd, vpb = 0.7, 0.36
-    Runner.ring_levels = {loopruns.level_key(Runner, None, 0.36, 0): [(0.25, 0.470), (0.35, 0.490)]}
+        vdd, bias = 0.7, ring.Bias(0.31, 0.44)
+    Runner.ring_levels = {loopruns.level_key(Runner, None, ring.Bias(0.31, 0.44), 0): [(0.25, 0.470), (0.35, 0.490)]}
     assert loopruns.set_running_vring(Runner, 0.30) == pytest.approx(0.480)
     assert loopruns.running_vring(Runner) == pytest.approx(0.480)
     assert set(loopruns.start_levels(3, 0.7, "xcore.", vring=0.48)) >= {"xcore.xvco.vring"}
 
     class Bare:
-        vdd, vpb = 0.7, 0.36
+        vdd, bias = 0.7, ring.Bias(0.31, 0.44)
     assert loopruns.set_running_vring(Bare, 0.30) is None and loopruns.running_vring(Bare) is None
 
 

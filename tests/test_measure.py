@@ -104,7 +104,7 @@ def ring_answer(k, f, start, settle=0.3e-9, pull=1.0):
 class FakeRingRunner:
     """Answers ring decks with each pair's frequency (from a settled start, or from a vring start that
     settles where `settle` is given); the first `fail` runs stop short, or with `why` fail in another way."""
-    vdd, vpb = 0.7, 0.36
+    vdd, bias = 0.7, ring.Bias(0.31, 0.44)
 
     def __init__(self, table, fail=0, why="doAnalyses: TRAN:  Timestep too small; time = 1.2e-09", settle=None):
         self.table, self.fail, self.why, self.runs, self.settle = table, fail, why, [], settle
@@ -161,24 +161,24 @@ def test_ring_pairs_runs_longer_when_too_short():
 
 
 def test_ring_deck_times_four_cycles_after_one():
-    deck = ring.ring_deck([(2, 0.3)], [5e9], 0.7, 0.36)
+    deck = ring.ring_deck([(2, 0.3)], [5e9], 0.7, ring.Bias(0.31, 0.44))
     assert "rise=2" in deck and "rise=6" in deck and "4/(t0_4-t0_0)" in deck
     assert "ikp" not in deck and ".ic v(outp)=" in deck and "vring_start" not in deck
     with pytest.raises(spice.Failed):
-        ring.ring_deck([(2, 0.3), (3, 0.3)], [5e9, 5e9], 0.7, 0.36)
+        ring.ring_deck([(2, 0.3), (3, 0.3)], [5e9, 5e9], 0.7, ring.Bias(0.31, 0.44))
 
 
 def test_ring_deck_starts_vring_where_given():
-    deck = ring.ring_deck([(13, 0.2), (13, 0.45)], [5e9, 6e9], 0.7, 0.36, starts=[0.44, 0.47])
+    deck = ring.ring_deck([(13, 0.2), (13, 0.45)], [5e9, 6e9], 0.7, ring.Bias(0.31, 0.44), starts=[0.44, 0.47])
     assert ".param vring_start=0.44000" in deck and "v(xvco.vring)={1.0000*vring_start}" in deck
     assert "v(xvco.r1p)={1.0000*vring_start}" in deck and "v(xvco.xk1a.x14)={1.0000*vring_start}" in deck
     assert deck.index("alterparam vring_start=0.47000") < deck.index("reset") < deck.index("alter vvc dc=0.45")
-    late = ring.ring_deck([(13, 0.2)], [5e9], 0.7, 0.36, starts=[0.44], late=2.5e-9)
+    late = ring.ring_deck([(13, 0.2)], [5e9], 0.7, ring.Bias(0.31, 0.44), starts=[0.44], late=2.5e-9)
     assert "rise=1 td=2.5000e-09" in late and "rise=5 td=2.5000e-09" in late
     assert float(re.search(r"tran \S+ (\S+)", late).group(1)) == pytest.approx(2.5e-9 + 6.5 / 5e9)
     assert "avg v(xvco.vring) from=$&t1_3 to=$&t1_4" in deck and "quit" in deck
     with pytest.raises(spice.Failed):
-        ring.ring_deck([(2, 0.3), (2, 0.4)], [5e9, 5e9], 0.7, 0.36, starts=[0.44, None])
+        ring.ring_deck([(2, 0.3), (2, 0.4)], [5e9, 5e9], 0.7, ring.Bias(0.31, 0.44), starts=[0.44, None])
 
 
 # periods (ps) and vring's means (mV) over the four timed periods, tt, band 0, 0.20 V (by hand, 2026-12-23):
@@ -367,7 +367,7 @@ def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch, tmp_p
     # the state handed on is the second pass's ring, a nanosecond before that edge, without the front.
     fit = np.array([5e9, 4.8e9, 0, 0])
     nodes = ["xcore.xvco.a", "fb", "clk_out"]
-    front = ["xcore.xfront.xcp.dump", "xcore.pbias"]
+    front = ["xcore.xfront.xcp.dump", "xcore.nbias", "xcore.vref"]
 
     def core(v):
         return 0.9935 * 5e9 + 1.2 * 4.8e9 * (v - spice.V_MID)
@@ -378,11 +378,11 @@ def test_free_run_moves_vctrl_towards_the_reference_frequency(monkeypatch, tmp_p
         clk = 0.35 + 0.35 * np.sin(2 * np.pi * f_ring * t)
         shift = 3.2e-9 if begun else 0.0
         fb = 0.35 + 0.35 * np.sin(2 * np.pi * (t + shift - 1.3e-9) * f_ring / spice.N_LOOP)
-        assert f"wrdata {name}_state0.txt v(xcore.xvco.a) v(fb) v(clk_out) v(xcore.xfront.xcp.dump) v(xcore.pbias)" in extra
+        assert f"wrdata {name}_state0.txt v(xcore.xvco.a) v(fb) v(clk_out) v(xcore.xfront.xcp.dump) v(xcore.nbias) v(xcore.vref)" in extra
         assert begun == (name == "free2")
         stops.append(stop)
         marker = 1e9 * t if name == "free2" else 0 * t
-        return t, fb, clk, np.column_stack([t, marker, t, fb, t, clk, t, 0.33 + 0 * t, t, 0.36 + 0 * t])
+        return t, fb, clk, np.column_stack([t, marker, t, fb, t, clk, t, 0.33 + 0 * t, t, 0.31 + 0 * t, t, 0.44 + 0 * t])
 
     stops = []
     runner = fake_core(monkeypatch, tmp_path, nodes, wave, front)
@@ -411,9 +411,10 @@ def test_the_second_pass_reaches_the_edge_after_its_settling():
 
 
 def test_a_pass_state_splits_into_ring_and_front():
-    ring, front = loopruns.split_state({"xcore.xvco.r1p": 0.1, "fb": 0.7, "xcore.xfront.xcp.dump": 0.33, "xcore.pbias": 0.36})
+    ring, front = loopruns.split_state({"xcore.xvco.r1p": 0.1, "fb": 0.7, "xcore.xfront.xcp.dump": 0.33, "xcore.nbias": 0.31,
+                                          "xcore.vref": 0.44})
     assert ring == {"xcore.xvco.r1p": 0.1, "fb": 0.7}
-    assert front == {"xfront.xcp.dump": 0.33, "pbias": 0.36}
+    assert front == {"xfront.xcp.dump": 0.33, "nbias": 0.31, "vref": 0.44}
     assert loopruns.split_state({}) == (None, None)
 
 
@@ -488,7 +489,7 @@ def test_bank_drift_reads_each_units_drift_against_its_ring_node(monkeypatch, tm
         return ""
 
     runner = runner_in(tmp_path)
-    runner.vpb = 0.36
+    runner.bias = ring.Bias(0.31, 0.44)
     runner.run = fake_run
     drift = loopruns.bank_drift(runner, 13, 0.33, {14: -0.02, 15: 0.01}, "probe")
     assert set(drift) == {14, 15}
@@ -737,7 +738,7 @@ def test_vco_and_vcomm_benches_run_on_made_up_rings(monkeypatch, tmp_path, capsy
         return np.array([f(code, v) for v in points])
 
     class Runner:
-        vdd, dir, vpb, seconds = 0.7, tmp_path, 0.36, {}
+        vdd, dir, bias, seconds = 0.7, tmp_path, ring.Bias(0.31, 0.44), {}
         cells = tmp_path / "cells.spice"
 
     monkeypatch.setattr(ring, "ring_sweep", sweep)
@@ -751,8 +752,8 @@ def test_vco_and_vcomm_benches_run_on_made_up_rings(monkeypatch, tmp_path, capsy
     assert 84 < headroom <= 90
 
     Runner.cells.write_text("Nm1 d g s vss nmos_lvt nfin=2 l=40n\n")
-    monkeypatch.setattr(ring, "bias_point", lambda runner, cells=None, name="": 0.36)
-    monkeypatch.setattr(ring, "ring_pairs", lambda runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=None:
+    monkeypatch.setattr(ring, "bias_point", lambda runner, cells=None, name="": ring.Bias(0.31, 0.44))
+    monkeypatch.setattr(ring, "ring_pairs", lambda runner, pairs, name, cells=None, guess=2e9, bias=None, guesses=None:
                         np.array([f(c, v) * (1 + 0.01 * (hash(name) % 7 - 3)) for c, v in pairs]))
     ring.vco_mismatch(Runner, seeds=4)
     out = capsys.readouterr().out

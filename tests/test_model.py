@@ -433,9 +433,9 @@ class FakeRunner:
         self.header = folder / "header.spice"
         self.cells = folder / "cells.spice"
         self.header.write_text(".temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
-        self.cells.write_text(LPF + ".subckt vco a b\nRpb pbias pbf {1.5meg*rscale}\nCpb pbf vdd {1p*cscale}\n"
+        self.cells.write_text(LPF + ".subckt vco a b\nRpb pbr pbf {1.5meg*rscale}\nCpb pbf vreg {1p*cscale}\n"
                               "Nm1 d g s vss nmos_lvt nfin=2 l=20n\n.ends vco\n")
-        self.corner, self.vdd, self.seconds, self.vpb = "tt", 0.7, {}, 0.36
+        self.corner, self.vdd, self.seconds, self.bias = "tt", 0.7, {}, None
 
 
 def test_model_bench_on_fakes_prints_its_rows_and_fails_on_what_is_missing(tmp_path, monkeypatch, capsys):
@@ -450,7 +450,7 @@ def test_model_bench_on_fakes_prints_its_rows_and_fails_on_what_is_missing(tmp_p
     monkeypatch.setattr(icp_table, "OUT", svh)
     monkeypatch.setattr(modelbench.pump, "hold_level", lambda runner, cells=None, name=None: 0.325)
     monkeypatch.setattr(modelbench, "operating_points", fake_points)
-    monkeypatch.setattr(modelbench, "ring_pairs", lambda runner, pairs, name, cells=None, guess=2e9, vpb=None, guesses=None:
+    monkeypatch.setattr(modelbench, "ring_pairs", lambda runner, pairs, name, cells=None, guess=2e9, bias=None, guesses=None:
                         np.array([fake_ring(c, v) for c, v in pairs]))
     monkeypatch.setattr(modelbench, "temp_shift", lambda runner, code, v, temp, name, guess=2.5e9:
                         fake_ring(code, v) * (1 + 0.0005 * (temp - 25)))

@@ -483,7 +483,7 @@ def startup_section(run):
     start = lambda c: run.log("startup", c)  # noqa: E731
     model = lambda c: run.log("model", c)  # noqa: E731
     rows = [
-        corner_row("pbias, the bias's operating point (loaded by the ring)", "V", SCHEMATIC, "model", lambda c: fixed(model(c)["pbias_v"], 4)),
+        corner_row("nbias, the bias's operating point (loaded by the regulator and the ring)", "V", SCHEMATIC, "model", lambda c: fixed(model(c)["nbias_v"], 4)),
         corner_row("hold's level of vctrl, where the search counts (DC)", "V", SCHEMATIC, "model", lambda c: fixed(model(c)["v_hold_v"], 4)),
         corner_row("vctrl at the first search window (288 ns after bias_en); final", "mV", SCHEMATIC, "startup",
                    lambda c: f"{fixed(start(c)['vctrl_window_mv'], 1)}; {fixed(start(c)['vctrl_final_mv'], 1)}"),
@@ -498,9 +498,9 @@ def temperature_section(run):
     rows = []
     for corner, temp in ENDS:
         ends, pfd = run.end("vco_ends", corner, temp), run.end("pfd", corner, temp)
-        rows.append([f"{corner}, {temp} °C", fixed(ends["pbias_mv"], 1), fixed(ends["f_low_ghz"], 3), fixed(ends["f_high_ghz"], 3),
+        rows.append([f"{corner}, {temp} °C", fixed(ends["nbias_mv"], 1), fixed(ends["f_low_ghz"], 3), fixed(ends["f_high_ghz"], 3),
                      fixed(pfd["reset_ps"], 1), fixed(pfd["skew_ps"], 3)])
-    return table(["Corner, temperature", "pbias (mV)", "slowest band, 0.20 V (GHz)", "fastest band, 0.45 V (GHz)",
+    return table(["Corner, temperature", "nbias (mV)", "slowest band, 0.20 V (GHz)", "fastest band, 0.45 V (GHz)",
                   "PFD reset pulse (ps)", "PFD skew, up less dn (ps)"], rows)
 
 
