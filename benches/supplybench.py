@@ -38,20 +38,24 @@ STEP_OPTIONS = (".options method=gear chgtol=1e-18\n.tran 4e-12 {stop:.4e} 0 4e-
 
 def circuit(code, vctrl, supply_line, stage=True):
     """The instance lines of every supply bench deck, the one place that names the blocks' ports: the bias
-    (enabled from vdd, as the logic's high follows its supply), the ring at band `code` and vctrl held,
-    hold low as in lock, and either the whole output stage with clk_out's first div23 as in the core
-    (stage) or clkbuf's receivers alone as the vco bench loads the ring. Returns (lines, slow), slow the
-    node expression through which the bias's supply dependence reaches the ring's legs (its filter)."""
+    (enabled from vdd, as the logic's high follows its supply, hold low as in lock), the regulator from
+    the bias's vref, the ring on it at band `code` with vctrl held, and either the whole output stage with
+    clk_out's first div23 as in the core (stage) or clkbuf's receivers alone as the vco bench loads the
+    ring. Returns (lines, slow), slow the node expressions through which the bias's own supply dependence
+    reaches the ring's legs, each behind its filter: vref's and the fixed leg's gate."""
     bands = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" if value else f"vb{bit} b{bit} 0 0"
                       for bit, value in enumerate(code_bits(code)))
     lines = [supply_line,
-             "xbias vdd pbias nbias vdd 0 bias",
+             "vhold hold 0 0",
+             "xbias vdd hold pbias nbias vref vdd 0 bias",
              "Cw_pbias pbias 0 {0.5f*wlscale*cscale}",
              "Cw_nbias nbias 0 {0.5f*wlscale*cscale}",
+             "Cw_vref vref 0 {0.5f*wlscale*cscale}",
+             "xvreg vdd vref vreg vdd 0 vreg",
+             "Cw_vreg vreg 0 {0.5f*wlscale*cscale}",
              f"vvc vctrl 0 {vctrl:.6f}",
              bands,
-             "vhold hold 0 0",
-             "xvco vctrl b0 b1 b2 b3 hold pbias outp outn vdd 0 vco",
+             "xvco vctrl b0 b1 b2 b3 hold nbias vreg outp outn vdd 0 vco",
              "Cwp outp 0 {0.5f*wlscale*cscale}",
              "Cwn outn 0 {0.5f*wlscale*cscale}"]
     if stage:
@@ -62,7 +66,7 @@ def circuit(code, vctrl, supply_line, stage=True):
                   "xnext co vdd 0 mo2 co2 vdd 0 div23"]
     else:
         lines.append(outstage.ring_load())
-    return "\n".join(lines), "v(vdd)-v(xvco.pbf)"
+    return "\n".join(lines), ("v(vref)", "v(vreg)-v(xvco.pbf)")
 
 
 STATIC_BODY = """
@@ -210,20 +214,26 @@ AC_BODY = """
 .ac dec 20 1k 1g
 .control
 run
-let slow = {slow}
-wrdata {name}.txt mag(slow)
+{lets}
+wrdata {name}.txt {columns}
 quit
 .endc
 """
 
 
 def slow_pole(runner, code, vctrl, name="supply_slow_ac"):
-    """The pole (Hz) of the slow path (circuit's slow expression): where its transfer from vdd falls to
-    1/sqrt(2) of its value at 1 kHz, from .ac at the lock point's operating point."""
+    """The pole (Hz) of the slow paths (circuit's slow expressions), each where its transfer from vdd
+    falls to 1/sqrt(2) of its value at 1 kHz, from .ac at the lock point's operating point: the highest
+    of them, which lets the most of the bias's share into the loop's band. Returns (pole, {expression: pole})."""
     lines, slow = circuit(code, vctrl, "vsup vdd 0 dc {vdd} ac 1", stage=False)
-    runner.run(name, AC_BODY.format(circuit=lines, slow=slow, name=name))
+    lets = "\n".join(f"let slow{k} = {expression}" for k, expression in enumerate(slow))
+    columns = " ".join(f"mag(slow{k})" for k in range(len(slow)))
+    runner.run(name, AC_BODY.format(circuit=lines, lets=lets, columns=columns, name=name))
     data = np.loadtxt(runner.dir / f"{name}.txt")
-    return pole_of(data[:, 0], data[:, 1])
+    if data.ndim != 2 or data.shape[1] != 2 * len(slow):
+        raise Failed(f"{name}: the .ac run wrote not the {len(slow)} transfers asked for")
+    poles = {expression: pole_of(data[:, 0], data[:, 2 * k + 1]) for k, expression in enumerate(slow)}
+    return max(poles.values()), poles
 
 
 def pole_of(f, magnitude):
@@ -316,28 +326,29 @@ def supply_bench(runner):
     band, v_lock, kv, code, p = supply.lock_loop(runner)
     emit("band", band, "the band the search keeps for 5 GHz")
     emit("v_lock", v_lock, "vctrl at 5 GHz in that band, V, held")
-    vpb = runner.vpb if runner.vpb is not None else runner.set_vpb(ring.bias_point(runner))
+    bias = runner.bias if runner.bias is not None else runner.set_bias(ring.bias_point(runner))
 
     # static pushing, bias on transistors, each supply from its own operating point
     found, held = {}, {}
     for sign, tag in ((-1, "low"), (1, "high")):
         moved = supply.at_supply(runner, runner.vdd + sign * SPAN, tag)
         found[tag], _ = static_frequency(moved, band, v_lock, 0.85 * F_TARGET, f"supply_static_{tag}")
-        # pbias held at vpb -+ 10 mV, as DR-34's runs had it: the bias's own share is the difference
+        # nbias and vref held at the bias's operating point (model/supply.py): the bias's own share is the difference
         held[tag] = ring.ring_pairs(moved, [(band, v_lock)], f"supply_held_{tag}", guess=0.85 * F_TARGET,
-                                    vpb=vpb + sign * SPAN)[0]
+                                    bias=bias)[0]
     static = supply.pushing(found["low"], found["high"], runner.vdd - SPAN, runner.vdd + SPAN)
     emit("f_low_ghz", found["low"] / 1e9, f"vdd {runner.vdd - SPAN:.3f} V, bias on transistors, settled")
     emit("f_high_ghz", found["high"] / 1e9, f"vdd {runner.vdd + SPAN:.3f} V")
     emit("push_pct_per_v", 100 * abs(static) / F_TARGET, f"static pushing {static / 1e9:.4f} GHz/V, as a share of 5 GHz")
     held_push = supply.pushing(held["low"], held["high"], runner.vdd - SPAN, runner.vdd + SPAN)
-    emit("push_held_pct_per_v", 100 * held_push / F_TARGET, "the same with pbias held at its operating point -+ 10 mV")
+    emit("push_held_pct_per_v", 100 * held_push / F_TARGET, "the same with nbias and vref held at the bias's operating point")
 
-    pole = slow_pole(runner, band, v_lock)
-    emit("slow_pole_khz", pole / 1e3, "the bias's filter, through which the rest of the static pushing reaches the ring")
+    pole, poles = slow_pole(runner, band, v_lock)
+    emit("slow_pole_khz", pole / 1e3, "the highest of the bias's filters (" + ", ".join(
+        f"{expression} {value / 1e3:.1f} kHz" for expression, value in poles.items()) + ")")
 
     # the step: vring at its running level, the bank's off units at their settled offsets
-    key = ring.level_key(runner, None, vpb, 0, "")
+    key = ring.level_key(runner, None, bias, 0, "")
     vring = ring.level_guess(runner, key, v_lock)
     offsets = loopruns.bank_offsets(runner, band, v_lock)
     period = 1.0 / F_TARGET
