@@ -20,8 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches")]
 import corners  # noqa: E402
 
-CELLS = {False: ROOT / "benches" / "vref_study" / "bias_vref.sp",
-         True: ROOT / "benches" / "vref_study" / "bias_vref_replica.sp"}
+CELL = ROOT / "cells" / "bias.sp"
 EN_AT = 20e-9
 HOLD_FALL = 2e-6
 SEARCH_AT = 256e-9
@@ -30,6 +29,9 @@ SUPPLY_STEP = 0.01
 WINDOW_C = 20.0
 ERRORS = re.compile(r"(?im)^\s*error\b|aborted|no such vector|timestep too small")
 
+NODESET = (".nodeset v(xdut.ng)=0.3 v(xdut.pg)=0.29 v(xdut.x)=0 v(xdut.m2d)=0.3 v(xdut.qd0)=0.3 "
+           "v(xdut.pcc)=0.35 v(xdut.a1m)=0.42 v(xdut.a2m)=0.42 v(xdut.a1t)=0.07 v(xdut.a2t)=0.07")
+
 BENCH = """* vref study, corner {corner}
 .include header.spice
 .include cell.spice
@@ -37,7 +39,7 @@ vdd vdd 0 {supply}
 ven en 0 {en}
 vhold hold 0 {hold}
 xdut en hold pbias nbias vref vdd 0 bias
-.nodeset v(xdut.ng)=0.3 v(xdut.pg)=0.29 v(xdut.x)=0
+{nodeset}
 * consumers' unit mirrors at vdd/2 on both outputs
 Ntn dn nbias 0 0 nmos_lvt nfin=2 l=40n
 vtn dn 0 0.35
@@ -95,7 +97,7 @@ def pole(freqs, gain):
     return float(np.exp(np.interp(1 / np.sqrt(2), y[::-1], x[::-1])))
 
 
-def run(folder, name, deck):
+def run(folder, name, deck, data=True):
     (folder / f"{name}.cir").write_text(deck)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, env=env,
@@ -104,45 +106,61 @@ def run(folder, name, deck):
     (folder / f"{name}.log").write_text(log)
     if done.returncode or ERRORS.search(log):
         raise Failed(f"{name}: ngspice failed, see {folder / name}.log")
+    if not data:
+        return None
     data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
     if data.size == 0:
         raise Failed(f"{name}: no data")
     return data
 
 
+def supply_move(level, up, down):
+    """The larger of the two moves, |up - level| and |down - level|, over the sweep (signed, the worst)."""
+    level, up, down = (np.asarray(x, float) for x in (level, up, down))
+    if level.size == 0 or not (level.shape == up.shape == down.shape) or not np.all(np.isfinite([level, up, down])):
+        raise Failed("supply sweep is empty or garbled")
+    moves = np.concatenate([up - level, down - level])
+    return float(moves[np.argmax(np.abs(moves))])
+
+
 def dc(folder, corner, vdd, rscale):
     sweeps = {}
     for step in (-SUPPLY_STEP, 0.0, SUPPLY_STEP):
         name = f"dc{step:+.3f}"
-        control = (f"dc temp -40 125 5\n"
-                   f"let icore = (v(vdd)-v(xdut.spb))/(40e3*{rscale})\n"
-                   f"let iptat = (v(vdd)-v(xdut.spr))/(120e3*{rscale})\n"
-                   f"let ictat = (v(vdd)-v(xdut.sqr))/({40e3 * 12 / 7}*{rscale})\n"
-                   f"let power = -i(vdd)*v(vdd)\n"
-                   f"wrdata {name}.txt v(vref) icore iptat ictat power")
-        deck = BENCH.format(corner=corner, supply=vdd + step, en=vdd + step, hold=0, control=control)
-        sweeps[step] = run(folder, name, deck)
+        # each half starts at 25 C, where the operating point is found most easily
+        control = []
+        for half, sweep in (("cold", "25 -40 -5"), ("hot", "25 125 5")):
+            control += [f"dc temp {sweep}", f"let ind = v(xdut.snd)/(15e3*{rscale})", "let inb = -i(vtn)",
+                        "let power = -i(vdd)*v(vdd)", f"wrdata {name}_{half}.txt v(vref) ind inb power"]
+        deck = BENCH.format(corner=corner, supply=vdd + step, en=vdd + step, hold=0, control="\n".join(control),
+                            nodeset=NODESET)
+        run(folder, name, deck, data=False)
+        cold, hot = (np.loadtxt(folder / f"{name}_{half}.txt", ndmin=2) for half in ("cold", "hot"))
+        sweeps[step] = np.vstack([cold[:0:-1], hot])
     temps = sweeps[0.0][:, 0]
-    level = sweeps[0.0][:, 1]
+    level, up, down = (sweeps[s] for s in (0.0, SUPPLY_STEP, -SUPPLY_STEP))
     for temp in (-40, 25, 125):
         k = int(np.argmin(np.abs(temps - temp)))
-        row = sweeps[0.0][k]
-        up = sweeps[SUPPLY_STEP][k]
-        down = sweeps[-SUPPLY_STEP][k]
-        print(f"vref_mv_{temp} = {row[1] * 1e3:.2f}")
-        print(f"vref_supply_mv_{temp} = {(up[1] - row[1]) * 1e3:+.3f} {(down[1] - row[1]) * 1e3:+.3f}")
-        print(f"core_supply_pct_{temp} = {(up[3] / row[3] - 1) * 100:+.3f}")
-        print(f"ptat_supply_pct_{temp} = {(up[5] / row[5] - 1) * 100:+.3f}")
-        print(f"ctat_supply_pct_{temp} = {(up[7] / row[7] - 1) * 100:+.3f}")
-        print(f"shares_ua_{temp} = {row[5] * 1e6:.3f} {row[7] * 1e6:.3f}")
-        print(f"bias_power_uw_{temp} = {row[9] * 1e6:.2f}")
-    print(f"vref_20c_mv = {worst_window(temps, level) * 1e3:.2f}")
-    print(f"vref_span_mv = {np.ptp(level) * 1e3:.2f}")
+        print(f"vref_mv_{temp} = {level[k, 1] * 1e3:.2f}")
+        print(f"vref_supply_mv_{temp} = {(up[k, 1] - level[k, 1]) * 1e3:+.4f} {(down[k, 1] - level[k, 1]) * 1e3:+.4f}")
+        for col, label in ((3, "nd"), (5, "nbias")):
+            print(f"{label}_ua_{temp} = {level[k, col] * 1e6:.4f}")
+            print(f"{label}_supply_pct_{temp} = {(up[k, col] / level[k, col] - 1) * 100:+.4f} "
+                  f"{(down[k, col] / level[k, col] - 1) * 100:+.4f}")
+        print(f"bias_power_uw_{temp} = {level[k, 7] * 1e6:.2f}")
+    print(f"vref_supply_mv = {supply_move(level[:, 1], up[:, 1], down[:, 1]) * 1e3:+.4f}")
+    for col, label in ((3, "nd"), (5, "nbias")):
+        move = supply_move(np.ones_like(temps), up[:, col] / level[:, col], down[:, col] / level[:, col])
+        print(f"{label}_supply_pct = {move * 100:+.4f}")
+    print(f"vref_20c_mv = {worst_window(temps, level[:, 1]) * 1e3:.2f}")
+    print(f"vref_span_mv = {np.ptp(level[:, 1]) * 1e3:.2f}")
+    np.savetxt(folder / "dc.txt", np.column_stack([temps, level[:, 1], level[:, 3], level[:, 5], level[:, 7]]),
+               header="temp vref ind inb power")
 
 
 def ac(folder, corner, vdd):
     control = "alter vdd ac=1\nac dec 40 1k 100meg\nwrdata ac.txt v(vref) v(xdut.vsum)"
-    data = run(folder, "ac", BENCH.format(corner=corner, supply=vdd, en=vdd, hold=0, control=control))
+    data = run(folder, "ac", BENCH.format(corner=corner, supply=vdd, en=vdd, hold=0, control=control, nodeset=NODESET))
     freqs = data[:, 0]
     vref = np.hypot(data[:, 1], data[:, 2])
     vsum = np.hypot(data[:, 4], data[:, 5])
@@ -156,7 +174,7 @@ def startup(folder, corner, vdd, held, replica):
     name = "startup" if held else "startup_low"
     control = f"tran 0.05n {stop} 0 0.1n\nwrdata {name}.txt v(vref) v(nbias)"
     en = f"pwl(0 0 {EN_AT} 0 {EN_AT + 0.1e-9} {vdd})"
-    data = run(folder, name, BENCH.format(corner=corner, supply=vdd, en=en, hold=hold, control=control))
+    data = run(folder, name, BENCH.format(corner=corner, supply=vdd, en=en, hold=hold, control=control, nodeset=""))
     times, vref, nbias = data[:, 0], data[:, 1], data[:, 3]
     print(f"nbias_settle_ns = {settle_time(times, nbias, EN_AT) * 1e9:.1f}")
     print(f"vref_final_mv = {vref[-1] * 1e3:.2f}")
@@ -176,10 +194,11 @@ def main():
     parser.add_argument("corner")
     parser.add_argument("figure", choices=["dc", "ac", "startup", "startup-low"])
     parser.add_argument("--dir", required=True)
-    parser.add_argument("--replica", action="store_true")
+    parser.add_argument("--cell", default=str(CELL), help="the bias netlist (default cells/bias.sp)")
+    parser.add_argument("--replica", action="store_true", help="hold high until 6 us, for a cell whose start is slow")
     args = parser.parse_args()
     folder = corners.write(args.corner, pathlib.Path(args.dir) / f"{args.corner}-{args.figure}")
-    (folder / "cell.spice").write_text(CELLS[args.replica].read_text())
+    (folder / "cell.spice").write_text(pathlib.Path(args.cell).read_text())
     entry = corners.corner(args.corner)
     vdd = entry["vdd"]
     rscale = entry["params"]["rscale"]

@@ -6,6 +6,12 @@
 * Every current is ~1/rscale (both shares end on an ideal resistor), so Icp*R holds over corners.
 * pbias is a bank of 8 one-fin diodes at 16 uA (2 uA a fin, the density the consumers assume), so its
 * offset averages too; the ring's fixed leg mirrors it with no degeneration (no headroom at ss).
+* Two amplifiers keep the currents off vdd. A1 holds M2's drain at M1's, so PA and PB see the same
+* drain voltage and the core current no longer follows vdd. A2 holds CB's drain (qd0) at ng, so QB
+* stops being a diode. Every PMOS reference then has its drain near ng, ground-referenced, as its
+* copies have, and a copy's current moves with vdd only as much as its reference's does.
+* vref is the PTAT and CTAT shares summed on Rref, filtered to vss, with the filter bypassed while hold
+* is high. The small Cfl lets vref settle within the band search's first window.
 * Comments sit on the line above each device: benches/mismatch.py appends delvtrand= to device lines.
 
 .subckt bias en hold pbias nbias vref vdd vss
@@ -48,46 +54,46 @@ Nm1_12 ng ng vss vss nmos_lvt nfin=1 l=320n
 Nm1_13 ng ng vss vss nmos_lvt nfin=1 l=320n
 Nm1_14 ng ng vss vss nmos_lvt nfin=1 l=320n
 Nm1_15 ng ng vss vss nmos_lvt nfin=1 l=320n
-* ---- core, branch B. PB: 18 separate pmos_lvt nfin=1 l=40n diode units; the PMOS reference of every PTAT copy
-Npb0 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb1 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb2 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb3 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb4 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb5 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb6 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb7 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb8 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb9 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb10 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb11 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb12 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb13 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb14 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb15 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb16 pg pg spb vdd pmos_lvt nfin=1 l=40n
-Npb17 pg pg spb vdd pmos_lvt nfin=1 l=40n
+* ---- core, branch B. PB: 18 separate pmos_lvt nfin=1 l=40n units into m2d, held at ng by A1; the PMOS reference of every PTAT copy
+Npb0 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb1 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb2 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb3 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb4 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb5 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb6 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb7 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb8 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb9 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb10 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb11 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb12 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb13 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb14 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb15 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb16 m2d pg spb vdd pmos_lvt nfin=1 l=40n
+Npb17 m2d pg spb vdd pmos_lvt nfin=1 l=40n
 * Rpb: 40k, as Rpa
 Rpb vdd spb {40k*rscale}
 * M2: 16 separate nmos_lvt nfin=16 l=40n units, deep weak inversion; K = 256 fins at l=40n against 16 at l=320n
-Nm2_0 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_1 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_2 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_3 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_4 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_5 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_6 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_7 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_8 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_9 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_10 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_11 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_12 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_13 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_14 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-Nm2_15 pg ng sn2 vss nmos_lvt nfin=16 l=40n
-* Rgm: the constant-gm resistor, I = (Vgs1 - Vgs2)/Rgm; 33k sets 4.5 uA in the core at tt
-Rgm sn2 vss {33k*rscale}
+Nm2_0 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_1 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_2 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_3 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_4 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_5 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_6 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_7 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_8 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_9 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_10 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_11 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_12 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_13 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_14 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+Nm2_15 m2d ng sn2 vss nmos_lvt nfin=16 l=40n
+* Rgm: the constant-gm resistor, I = (Vgs1 - Vgs2)/Rgm; 31k keeps the outputs' level and temperature shape with M2's drain at ng
+Rgm sn2 vss {31.0k*rscale}
 * ---- PTAT share into nbias. PO: 4 separate units as PB, 4/18 of the core current
 Npo0 nbias pg spo vdd pmos_lvt nfin=1 l=40n
 Npo1 nbias pg spo vdd pmos_lvt nfin=1 l=40n
@@ -127,25 +133,25 @@ Nca12 cd cg vss vss nmos_lvt nfin=1 l=40n
 Nca13 cd cg vss vss nmos_lvt nfin=1 l=40n
 Nca14 cd cg vss vss nmos_lvt nfin=1 l=40n
 Nca15 cd cg vss vss nmos_lvt nfin=1 l=40n
-* CB: the follower that puts Vgs(CA) across Rc; slvt for headroom; its offset only moves cd, one device
-Ncb pcc cd cg vss nmos_slvt nfin=4 l=40n
-* Rc: I_C = Vgs(CA)/Rc, -0.2 %/C
-Rc cg vss {63k*rscale}
+* CB: the follower that puts Vgs(CA) across Rc; slvt, 32 fins keep cd low so PQ keeps its drain room at ss; its offset only moves cd, one device
+Ncb qd0 cd cg vss nmos_slvt nfin=32 l=40n
+* Rc: I_C = Vgs(CA)/Rc, -0.2 %/C; 65k with Rgm sets the PTAT:CTAT mix
+Rc cg vss {65.0k*rscale}
 * Cc: holds cd, the follower loop's one high-impedance node (dominant pole)
 Ccd cd vss {20f*cscale}
-* QB: 12 separate pmos_slvt nfin=1 l=40n diode units carrying I_C; slvt and a small source drop leave CB its drain headroom cold
-Nqb0 pcc pcc sqb vdd pmos_slvt nfin=1 l=40n
-Nqb1 pcc pcc sqb vdd pmos_slvt nfin=1 l=40n
-Nqb2 pcc pcc sqb vdd pmos_slvt nfin=1 l=40n
-Nqb3 pcc pcc sqb vdd pmos_slvt nfin=1 l=40n
-Nqb4 pcc pcc sqb vdd pmos_slvt nfin=1 l=40n
-Nqb5 pcc pcc sqb vdd pmos_slvt nfin=1 l=40n
-Nqb6 pcc pcc sqb vdd pmos_slvt nfin=1 l=40n
-Nqb7 pcc pcc sqb vdd pmos_slvt nfin=1 l=40n
-Nqb8 pcc pcc sqb vdd pmos_slvt nfin=1 l=40n
-Nqb9 pcc pcc sqb vdd pmos_slvt nfin=1 l=40n
-Nqb10 pcc pcc sqb vdd pmos_slvt nfin=1 l=40n
-Nqb11 pcc pcc sqb vdd pmos_slvt nfin=1 l=40n
+* QB: 12 separate pmos_slvt nfin=1 l=40n units carrying I_C into qd0, held at ng by A2; slvt and a small source drop leave the copies room cold
+Nqb0 qd0 pcc sqb vdd pmos_slvt nfin=1 l=40n
+Nqb1 qd0 pcc sqb vdd pmos_slvt nfin=1 l=40n
+Nqb2 qd0 pcc sqb vdd pmos_slvt nfin=1 l=40n
+Nqb3 qd0 pcc sqb vdd pmos_slvt nfin=1 l=40n
+Nqb4 qd0 pcc sqb vdd pmos_slvt nfin=1 l=40n
+Nqb5 qd0 pcc sqb vdd pmos_slvt nfin=1 l=40n
+Nqb6 qd0 pcc sqb vdd pmos_slvt nfin=1 l=40n
+Nqb7 qd0 pcc sqb vdd pmos_slvt nfin=1 l=40n
+Nqb8 qd0 pcc sqb vdd pmos_slvt nfin=1 l=40n
+Nqb9 qd0 pcc sqb vdd pmos_slvt nfin=1 l=40n
+Nqb10 qd0 pcc sqb vdd pmos_slvt nfin=1 l=40n
+Nqb11 qd0 pcc sqb vdd pmos_slvt nfin=1 l=40n
 * Rqb: ~0.12 V at I_C: less than the core's 0.18 V, for CB's headroom at -40 C
 Rqb vdd sqb {40k*rscale}
 * QN: I_C into nbias, units as QB, 1:1
@@ -198,8 +204,8 @@ Nnd12 nd nd snd vss nmos_lvt nfin=2 l=160n
 Nnd13 nd nd snd vss nmos_lvt nfin=2 l=160n
 Nnd14 nd nd snd vss nmos_lvt nfin=2 l=160n
 Nnd15 nd nd snd vss nmos_lvt nfin=2 l=160n
-* Rnd: 37k, ~0.15 V at I_REF: divides the ND/NO offset error by ~4
-Rnd snd vss {37k*rscale}
+* Rnd: 15k, ~0.06 V at I_REF: brings nd near ng, so PC and QD copy at their references' drain voltage; divides the ND/NO offset error by ~2
+Rnd snd vss {15k*rscale}
 * NO: 16 separate nmos_lvt nfin=8 l=160n units, 4x ND's fins: 4 x I_REF into the pbias bank
 Nno0 pbias nd sno vss nmos_lvt nfin=8 l=160n
 Nno1 pbias nd sno vss nmos_lvt nfin=8 l=160n
@@ -217,8 +223,8 @@ Nno12 pbias nd sno vss nmos_lvt nfin=8 l=160n
 Nno13 pbias nd sno vss nmos_lvt nfin=8 l=160n
 Nno14 pbias nd sno vss nmos_lvt nfin=8 l=160n
 Nno15 pbias nd sno vss nmos_lvt nfin=8 l=160n
-* Rno: 37k/4, the same drop as Rnd at four times the current
-Rno sno vss {9.25k*rscale}
+* Rno: 15k/4, the same drop as Rnd at four times the current
+Rno sno vss {3.75k*rscale}
 * PBD: the pbias diode, 8 separate pmos_lvt nfin=1 l=40n units at 2 uA a fin (the density of one nfin=2 diode at I_REF); undegenerated like the ring's fixed leg
 Npbd0 pbias pbias vdd vdd pmos_lvt nfin=1 l=40n
 Npbd1 pbias pbias vdd vdd pmos_lvt nfin=1 l=40n
@@ -242,6 +248,10 @@ Nend nd enb vss vss nmos_lvt nfin=1 l=40n
 Necd cd enb vss vss nmos_lvt nfin=1 l=40n
 * Nepc: pulls pcc to vdd when en is low (QB, QN, QD off)
 Nepc pcc en vdd vdd pmos_lvt nfin=1 l=40n
+* Nem2, Neqd: pull A1's and A2's held nodes to vss when en is low (no node floats in the stopped state,
+* and both amplifiers start by turning their PMOS on)
+Nem2 m2d enb vss vss nmos_lvt nfin=1 l=40n
+Neqd qd0 enb vss vss nmos_lvt nfin=1 l=40n
 * Nenb: pulls nbias to vss when en is low
 Nenb nbias enb vss vss nmos_lvt nfin=1 l=40n
 * Nepb: pulls pbias to vdd when en is low
@@ -279,16 +289,48 @@ Nqr6 vsum pcc sqr vdd pmos_slvt nfin=1 l=40n
 * Rqr: the same source drop as Rqb
 Rqr vdd sqr {68.57k*rscale}
 * Rref: both shares go as 1/rscale, so their sum on Rref holds over corners
-Rref vsum vss {138k*rscale}
-* Rfl, Cfl: pole 133 kHz at tt, under 300 kHz at ff; 3 pF keeps kT/C at 37 uV rms
-Rfl vsum vref {400k*rscale}
-Cfl vref vss {3p*cscale}
+Rref vsum vss {137.2k*rscale}
+* Rfl, Cfl: pole 159 kHz at tt, 249 kHz at ff; Rref*Cfl is 49 ns at ss, so vref settles in the first search window with hold high;
+* kT/C of 0.25 pF is 129 uV rms
+Rfl vsum vref {4Meg*rscale}
+Cfl vref vss {0.25p*cscale}
 * Nbyn, Nbyp: bypass Rfl while hold is high, as the ring's bias filter does
 Nbyn vsum hold vref vss nmos_lvt nfin=4 l=20n
 Nbyp vsum holdb vref vdd pmos_lvt nfin=4 l=20n
 * Nhbn, Nhbp: holdb = not hold
 Nhbn holdb hold vss vss nmos_lvt nfin=2 l=20n
 Nhbp holdb hold vdd vdd pmos_lvt nfin=2 l=20n
+* ---- A1 and A2: one-stage amplifiers, nmos_lvt pair on a tail mirrored from ng, pmos_lvt mirror load
+* A1: m2d against ng, out pg. Tail: 4 units as M1, 1.1 uA at tt
+Na1t0 a1t ng vss vss nmos_lvt nfin=1 l=320n
+Na1t1 a1t ng vss vss nmos_lvt nfin=1 l=320n
+Na1t2 a1t ng vss vss nmos_lvt nfin=1 l=320n
+Na1t3 a1t ng vss vss nmos_lvt nfin=1 l=320n
+* pair: nfin=2, the diode side on the held node; its offset moves the held drain, which the copies see only through DIBL
+Na1a a1m m2d a1t vss nmos_lvt nfin=2 l=40n
+Na1b pg ng a1t vss nmos_lvt nfin=2 l=40n
+* load mirror
+Na1la a1m a1m vdd vdd pmos_lvt nfin=1 l=40n
+Na1lb pg a1m vdd vdd pmos_lvt nfin=1 l=40n
+* A2: qd0 against ng, out pcc. Tail: 4 units as M1, 1.1 uA at tt
+Na2t0 a2t ng vss vss nmos_lvt nfin=1 l=320n
+Na2t1 a2t ng vss vss nmos_lvt nfin=1 l=320n
+Na2t2 a2t ng vss vss nmos_lvt nfin=1 l=320n
+Na2t3 a2t ng vss vss nmos_lvt nfin=1 l=320n
+* pair: nfin=2, the diode side on the held node; its offset moves the held drain, which the copies see only through DIBL
+Na2a a2m qd0 a2t vss nmos_lvt nfin=2 l=40n
+Na2b pcc ng a2t vss nmos_lvt nfin=2 l=40n
+* load mirror
+Na2la a2m a2m vdd vdd pmos_lvt nfin=1 l=40n
+Na2lb pcc a2m vdd vdd pmos_lvt nfin=1 l=40n
+* Cpcc: A2's output pole, as Cpg is A1's
+Cpcc pcc vdd {20f*cscale}
+Cw_m2d m2d vss {0.15f*wlscale*cscale}
+Cw_qd0 qd0 vss {0.15f*wlscale*cscale}
+Cw_a1t a1t vss {0.15f*wlscale*cscale}
+Cw_a1m a1m vss {0.15f*wlscale*cscale}
+Cw_a2t a2t vss {0.15f*wlscale*cscale}
+Cw_a2m a2m vss {0.15f*wlscale*cscale}
 * ---- core decoupling
 * Cng, Cpg: 20 fF on the core gates: a floor under the start-up snap (too fast to integrate with wire
 * capacitance alone, doc/notes/bias-reenable-ff.md) and a filter of the core's noise
