@@ -1,10 +1,12 @@
-"""The vref study: the bias copy with a vref output (benches/vref_study/) at one corner, by hand.
+"""vref and the supply rejection of the bias (cells/bias.sp, or a study copy by --cell) at one corner, by hand.
 
-    python3 benches/vref_study.py CORNER FIGURE --dir build/vref-study [--replica]
+    python3 benches/vref_study.py CORNER FIGURE --dir build/vref-study [--cell FILE] [--replica]
 
-FIGURE is dc (level over -40..125 C, worst move over 20 C, move for vdd +-10 mV), ac (the filter's
-pole and vref/vdd at 1 kHz), startup (en at 20 ns with hold high until 2 us) or startup-low (hold
-low throughout). Each ngspice run is checked; a run that aborts or a missing figure raises.
+FIGURE is dc (vref's level over -40..125 C and its worst move over 20 C, and the moves of vref and of the
+currents into nd and nbias for vdd +-10 mV, each from its own operating point), ac (the filter's pole and
+vref/vdd at 1 kHz), startup (en at 20 ns with hold high until 2 us) or startup-low (hold low throughout).
+--replica lengthens the held start for the first study's replica copy. Each ngspice run is checked; a run
+that aborts or a missing figure raises.
 """
 
 import argparse
@@ -195,7 +197,7 @@ def main():
     parser.add_argument("figure", choices=["dc", "ac", "startup", "startup-low"])
     parser.add_argument("--dir", required=True)
     parser.add_argument("--cell", default=str(CELL), help="the bias netlist (default cells/bias.sp)")
-    parser.add_argument("--replica", action="store_true", help="hold high until 6 us, for a cell whose start is slow")
+    parser.add_argument("--replica", action="store_true", help="an 8 us held run, for the first study's replica copy")
     args = parser.parse_args()
     folder = corners.write(args.corner, pathlib.Path(args.dir) / f"{args.corner}-{args.figure}")
     (folder / "cell.spice").write_text(pathlib.Path(args.cell).read_text())

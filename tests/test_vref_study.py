@@ -69,3 +69,27 @@ def test_pole_missing_from_the_sweep_fails():
     freqs = np.logspace(3, 5, 41)
     with pytest.raises(vref_study.Failed):
         vref_study.pole(freqs, 1 / np.abs(1 + 1j * freqs / 1e7))
+
+
+def test_supply_move_picks_the_larger_move_with_its_sign():
+    level = np.array([0.440, 0.441, 0.442])
+    up = level + np.array([1e-4, 2e-4, 1e-4])
+    down = level - np.array([1e-4, 3e-4, 1e-4])
+    assert vref_study.supply_move(level, up, down) == pytest.approx(-3e-4)
+    assert vref_study.supply_move(level, down, up) == pytest.approx(-3e-4)
+    assert vref_study.supply_move(level[::-1], up[::-1], down[::-1]) == pytest.approx(-3e-4)
+
+
+def test_supply_move_of_a_rising_worst_in_either_order():
+    level = np.ones(4)
+    up = level * (1 + np.array([2e-4, 5e-4, 1e-4, 0.0]))
+    down = level * (1 - np.array([2e-4, 1e-4, 1e-4, 0.0]))
+    assert vref_study.supply_move(level, up, down) == pytest.approx(5e-4)
+    assert vref_study.supply_move(level, down, up) == pytest.approx(5e-4)
+
+
+@pytest.mark.parametrize("level, up, down", [([], [], []), ([0.44, 0.44], [0.44], [0.44, 0.44]),
+                                             ([0.44], [np.nan], [0.44])])
+def test_supply_move_of_garbage_fails(level, up, down):
+    with pytest.raises(vref_study.Failed):
+        vref_study.supply_move(level, up, down)

@@ -67,6 +67,8 @@ temperature, because both shares and the element follow `rscale`. The worst move
 
 ## What is not met
 
+The cell's later attempts at the supply budget are in doc/notes/bias-supply-attempt-1.md to -3.md.
+
 **Supply.** At its corner temperature `vref` moves 1.38 (tt), 4.57 (ss) and 0.59 mV (ff) for
 10 mV of `vdd`, 6 to 46 times the 0.1 mV budget. Carried onto `vreg` (× 4/3), this alone limits the
 rail's low-frequency rejection to about 15 dB at tt and 4 dB at ss, 125 °C, against 26 dB. The
