@@ -21,9 +21,11 @@ from spice import F_TARGET, OPTIONS, Failed, code_bits, emit, finer, inner_nodes
 N = 20
 SPAN = supply.SPAN
 STEP_EDGE = 10e-12
-PRE_PERIODS = 60       # let go before the step: clkbuf's coupling (Rf Cc 2.4 ns at tt) settles
+# let go before the step: clkbuf's coupling (Rf Cc 2.4 ns at tt) and the regulator's start; at ss on
+# the regulated ring the frequency still fell 0.25 MHz over periods 40..60 (about 4 ns a time constant)
+PRE_PERIODS = 120
 FLAT_PERIODS = 20      # the last periods before the step, which must be flat
-POST_PERIODS = 80      # after the step: the delay settles within about 30
+POST_PERIODS = 120     # after the step: the delay settles within about 15 periods, the frequency within 60 at tt
 TAIL_PERIODS = 20      # the last periods after the step, whose mean is the settled response
 # pre-step and tail spread allowed, as a share of the step's own settled move, with a floor each for a
 # move near zero (the frequency as a share of f, the delay in s)
@@ -253,14 +255,19 @@ def pole_of(f, magnitude):
 
 
 def flat_check(values, scale, floor, what):
-    """The mean of a window of readings; Failed where the means of its halves differ by more than
-    FLAT_SHARE of `scale` (the step's settled move) or `floor`, whichever is larger."""
+    """The mean of a window of readings; Failed where the means of its halves differ by more than the
+    largest of FLAT_SHARE of `scale` (the step's settled move), `floor` and three standard errors of
+    that difference. The readings of a gear run scatter by about 1e-4 of f period to period at a 4 ps
+    step, which a move of a few hundred kHz does not outgrow, so a window is refused for a trend beyond
+    its own scatter."""
     values = np.asarray(values, float)
     if len(values) < 4 or not np.all(np.isfinite(values)):
         raise Failed(f"supply step: too few readings for {what}")
     half = len(values) // 2
-    drift = abs(values[half:].mean() - values[:half].mean())
-    allowed = max(FLAT_SHARE * abs(scale), floor)
+    first, second = values[:half], values[half:]
+    drift = abs(second.mean() - first.mean())
+    error = math.sqrt(first.var(ddof=1) / len(first) + second.var(ddof=1) / len(second))
+    allowed = max(FLAT_SHARE * abs(scale), floor, 3 * error)
     if drift > allowed:
         raise Failed(f"supply step: {what} drifts by {drift:.4g} across its window ({allowed:.4g} allowed)")
     return float(values.mean()), drift

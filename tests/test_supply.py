@@ -116,3 +116,123 @@ def test_counts_take_a_stopped_output_as_wrong_and_refuse_garbled_runs():
         mmdslow.counts(t, bad, fb, 0.35, plan)
     with pytest.raises(Failed):
         mmdslow.counts(t, np.zeros_like(clk), fb, 0.35, plan)
+
+
+# ---- the supply bench's readings and the fold (benches/supplybench.py, model/supply.py) ----------
+
+import supplybench  # noqa: E402
+
+F0, DF, T_STEP, VDD = 5e9, 25e6, 30 / 5e9, 0.7
+
+
+def ring_phase(t, f0=F0, df=DF, t_step=T_STEP):
+    """Cycles of a ring at f0 that runs df faster from t_step on, phase-continuous."""
+    return f0 * t + df * np.clip(t - t_step, 0.0, None)
+
+
+def stepped_record(df=DF, delay_step=-2e-12, drift=0.0):
+    """A ring, clk_local, dly_local and clk_out 20 ps apart each, clk_out's own stage `delay_step` faster
+    after the step, vdd 10 mV up over 10 ps; drift: a ramp of the ring's frequency before the step."""
+    t = np.arange(0.0, 70 / F0, 0.5e-12)
+    vdd = VDD + 0.01 * np.clip((t - T_STEP) / 10e-12, 0.0, 1.0)
+    phase = ring_phase(t, df=df) + 0.5 * drift * F0 * (t - T_STEP) ** 2 * (t < T_STEP)
+    difference = 0.3 * np.sin(2 * np.pi * phase)
+
+    def node(delay):
+        return vdd / 2 * (1 + np.sin(2 * np.pi * np.interp(t - delay, t, phase)))
+
+    last = 20e-12 + delay_step * (t > T_STEP)
+    clk = vdd / 2 * (1 + np.sin(2 * np.pi * np.interp(t - 40e-12 - last, t, phase)))
+    return t, vdd, difference, node(20e-12), node(40e-12), clk
+
+
+def test_periods_read_a_known_frequency_step():
+    t = np.arange(0.0, 60 / F0, 0.5e-12)
+    middles, freqs = supplybench.periods(t, np.sin(2 * np.pi * ring_phase(t)))
+    assert np.allclose(freqs[middles < T_STEP - 1 / F0], F0, rtol=1e-6)
+    assert np.allclose(freqs[middles > T_STEP + 1 / F0], F0 + DF, rtol=1e-6)
+
+
+def test_step_response_gives_the_frequency_and_delay_per_volt():
+    found = supplybench.step_response(*stepped_record(), T_STEP)
+    assert found["f"]["settled"] == pytest.approx(DF / 0.01, rel=1e-3)
+    assert found["f"]["pre"] == pytest.approx(F0, rel=1e-6)
+    assert found["d"]["pre"] == pytest.approx(60e-12, abs=5e-15)
+    assert found["d"]["settled"] == pytest.approx(-2e-12 / 0.01, rel=1e-2)
+    # the other sign of both
+    found = supplybench.step_response(*stepped_record(df=-DF, delay_step=2e-12), T_STEP)
+    assert found["f"]["settled"] == pytest.approx(-DF / 0.01, rel=1e-3)
+    assert found["d"]["settled"] == pytest.approx(2e-12 / 0.01, rel=1e-2)
+
+
+def test_step_response_refuses_a_drifting_start_and_a_garbled_record():
+    with pytest.raises(Failed, match="pre-step frequency"):
+        supplybench.step_response(*stepped_record(drift=2.5e5), T_STEP)
+    t, vdd, difference, local, dly, clk = stepped_record()
+    difference[100] = np.nan
+    with pytest.raises(Failed):
+        supplybench.step_response(t, vdd, difference, local, dly, clk, T_STEP)
+    with pytest.raises(Failed):
+        supplybench.step_response(t[:4000], vdd[:4000], difference[:4000], local[:4000], dly[:4000], clk[:4000], T_STEP)
+
+
+def test_chain_delays_walk_back_through_each_stage():
+    period = 200e-12
+    ring_edges = np.arange(10) * period / 2
+    local, dly = ring_edges + 15e-12, ring_edges + 35e-12
+    out = ring_edges[::2] + 60e-12
+    edges, delays = supplybench.chain_delays(out, [dly, local, ring_edges], period)
+    assert np.allclose(delays, 60e-12) and np.allclose(edges, out)
+    # a stage slower than 0.45 of a period cannot be told from the one before it
+    with pytest.raises(Failed):
+        supplybench.chain_delays(ring_edges[::2] + 95e-12, [ring_edges], period)
+
+
+def test_pole_of_a_single_pole_and_the_highest_of_two():
+    f = np.logspace(3, 9, 241)
+    assert supplybench.pole_of(f, 1 / np.abs(1 + 1j * f / 35e3)) == pytest.approx(35e3, rel=1e-2)
+    assert supplybench.pole_of(f, 3 / np.abs(1 + 1j * f / 133e3)) == pytest.approx(133e3, rel=1e-2)
+    with pytest.raises(Failed):
+        supplybench.pole_of(f, np.ones_like(f))
+    with pytest.raises(Failed):
+        supplybench.pole_of(f, np.full_like(f, np.nan))
+
+
+def test_step_to_response_of_a_first_order_step():
+    tau = 2e-9
+    t = np.linspace(0.05e-9, 40e-9, 2000)
+    h = supply.step_to_response(t, 2e9 * (1 - np.exp(-t / tau)), np.array([1e3, 1 / (2 * np.pi * tau), 1e9]))
+    assert h[0] == pytest.approx(2e9, rel=1e-3)
+    assert abs(h[1]) == pytest.approx(2e9 / math.sqrt(2), rel=1e-2)
+    flat = supply.step_to_response(t, np.full_like(t, 1.5e9), np.array([1e5, 1e8]))
+    assert np.allclose(flat, 1.5e9)
+    with pytest.raises(Failed):
+        supply.step_to_response(t[::-1], np.ones_like(t), np.array([1e6]))
+
+
+def test_joined_pushing_is_static_at_dc_and_the_step_above_the_pole():
+    f = np.array([1e-3, 1e8])
+    joined = supply.joined_pushing(f, np.array([1.8e9, 1.8e9]), 1.8e9, 2.65e9, 35e3)
+    assert joined[0] == pytest.approx(2.65e9, rel=1e-6)
+    assert abs(joined[1]) == pytest.approx(1.8e9, rel=1e-3)
+
+
+def test_fold_of_a_flat_pushing_is_the_model_jitter():
+    flat = supply.folded_jitter_s(CLOSED, lambda f: np.full(np.shape(f), 2.75e9, complex),
+                                  lambda f: np.zeros(np.shape(f), complex))
+    assert flat == pytest.approx(supply.jitter_s(2.75e9, CLOSED), rel=1e-9)
+
+
+def test_fold_takes_the_delay_through_the_ring_high_pass():
+    delay = -100e-12
+    f = np.logspace(5, 8, 4001)
+    density = 1e-6 / (1e8 - 1e5)
+    phase = (2 * np.pi * 5e9 * delay) ** 2 * density * np.abs(loop.sampled_ring_to_output(CLOSED, f)) ** 2
+    expected = math.sqrt(np.trapezoid(phase * f, np.log(f))) / (2 * math.pi * 5e9)
+    got = supply.folded_jitter_s(CLOSED, lambda f: np.zeros(np.shape(f), complex),
+                                 lambda f: np.full(np.shape(f), delay, complex))
+    assert got == pytest.approx(expected, rel=1e-9)
+    # 100 ps/V is about 0.1 ps per mV rms, nearly all of it above the loop's bandwidth
+    assert 0.08e-12 < got < 0.12e-12
+    with pytest.raises(Failed):
+        supply.folded_jitter_s(CLOSED, lambda f: np.full(np.shape(f), np.nan), lambda f: np.zeros(np.shape(f)))
