@@ -202,6 +202,8 @@ def main(argv=None):
                         help="added to pbias (V): a fixed leg of another density biased to the same current")
     parser.add_argument("--points", default="top", help="top, ends, kv, legs (DC, the legs alone) or vco (the whole vco bench)")
     parser.add_argument("--seeds", type=int, default=0, help="the fastest band at 0.45 V on mismatch seeds 1..N")
+    parser.add_argument("--at", action="append", default=[], metavar="CODE:VCTRL",
+                        help="a ring point of its own in place of --points (repeatable)")
     args = parser.parse_args(argv)
     runner = Runner(argparse.Namespace(corner=args.corner, dir=args.dir, wire=None))
     header = runner.header.read_text()
@@ -256,10 +258,12 @@ def main(argv=None):
     points = {"top": [(0, WINDOW[1])],
               "ends": [(0, WINDOW[1]), (BANDS - 1, WINDOW[0])],
               "kv": [(code, v) for code in (0, BANDS - 1) for v in np.linspace(WINDOW[0], WINDOW[1], 4)]}[args.points]
+    if args.at:
+        points = [(int(code), float(v)) for code, v in (item.split(":") for item in args.at)]
     extra = f".temp {celsius:g}"
     rows = []
     for code, vctrl in points:
-        f, m = point(runner, code, vctrl, vpb, extra, 6e9 if code == 0 else 1.5e9)
+        f, m = point(runner, code, vctrl, vpb, extra, 2.5e9 if args.at else 6e9 if code == 0 else 1.5e9)
         legs = runner.vdd - args.drop - m["vrg"]
         left = headroom_left(runner.vdd, m["vrg"], celsius)
         power = runner.vdd * (-m["isup"] + m["ifx"] + m["ipm"] + m["ipd"])

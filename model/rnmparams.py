@@ -26,6 +26,16 @@ Keys and their meaning in the models (rnm/):
   bypass_tau_s         the same with hold's switch across Rpb (s)
   bias_start_s         the bias from en to 95 % of its settled current (s)
   fine_drift_pct_per_20c  the ring's frequency change at a fixed code and vctrl over 20 C (%)
+and the rail's keys (RAIL below), each taken from m where it is there, else from RAIL:
+  vref_level           the bias's vref, settled (V)
+  vref_tau_s           vref's filter (s)
+  vref_bypass_tau_s    the same with hold's bypass (s)
+  vreg_gain            vreg over vref, the regulator's divider
+  vreg_start_s         the regulator from en to within 1 % of its level (s)
+  vreg_off_tau_s       vreg's fall to 1/e of its level after en falls (s)
+  rail_push_per_v      d ln f / d vreg of the ring at the rail's level (1/V)
+  rail_bend_per_v2     the ring's rate over its rate at the level is 1 - push d - bend d^2, d the rail's
+                       deficit below its level (V), and zero where that falls to zero
 Extra keys in m are ignored; a missing key, a band table of the wrong shape or a value that is not a
 finite number fails (ValueError).
 """
@@ -41,6 +51,21 @@ SCALARS = ["vdd", "fref", "v_mid", "v_hold", "icp_lsb", "icp_updn_ratio", "r", "
            "pfd_reset_s", "bias_tau_s", "bypass_tau_s", "bias_start_s", "fine_drift_pct_per_20c"]
 KEYS = ["corner", "window", "band_fit"] + SCALARS
 POSITIVE = set(SCALARS) - {"fine_drift_pct_per_20c"}
+
+# The rail's numbers, until the model bench measures the bias's vref and the regulator in the core.
+# vref_bypass_tau_s is not a measurement: the architecture asks for vref's filter bypassed as the
+# ring's bias filter is, so it takes that bypass's figure (BYPASS_TAU_S at tt). The vref study's
+# first branch gives 414 ns there, which the logic bench's rail check refuses.
+RAIL = dict(
+    vref_level=0.4425,           # benches/vreg.py's ideal vref, 0.75 of a 0.590 V rail
+    vref_tau_s=1.200e-6,         # the vref study's 400k and 3p at tt, pole 132.6 kHz
+    vref_bypass_tau_s=6.138e-9,  # BYPASS_TAU_S of the model bench at tt
+    vreg_gain=4.0 / 3.0,         # cells/vreg.sp, Rfa 100k over Rfb 300k
+    vreg_start_s=5.017e-9,       # the vreg bench at tt: start_ns
+    vreg_off_tau_s=91e-9,        # cells/vreg.sp at tt with the vreg bench's start-up load, en falling
+    rail_push_per_v=1.100,       # today's ring on a rail at tt, N = 20's lock point, 0.580..0.600 V
+    rail_bend_per_v2=8.89,       # the same ring, fitted over 0.35..0.60 V (within 2.3 % of its rate)
+)
 
 
 def _number(key, value):
@@ -66,6 +91,10 @@ def check(m):
     values = {"corner": corner}
     for key in SCALARS:
         values[key] = _number(key, m[key])
+    for key, default in RAIL.items():
+        values[key] = _number(key, m.get(key, default))
+        if values[key] <= 0:
+            raise ValueError(f"rnmparams: {key} = {values[key]!r} must be positive")
     window = list(m["window"])
     if len(window) != 2:
         raise ValueError("rnmparams: window must be (lo, hi)")
@@ -109,6 +138,14 @@ def text(m, source=None):
         f"  localparam real BYPASS_TAU_S = {v['bypass_tau_s']:.9e};    // s, hold's switch across Rpb",
         f"  localparam real BIAS_START_S = {v['bias_start_s']:.9e};    // s, en to 95 % of the bias current",
         f"  localparam real FINE_DRIFT_PCT_PER_20C = {v['fine_drift_pct_per_20c']:.9e};  // %",
+        f"  localparam real VREF_LEVEL = {v['vref_level']:.9e};      // V",
+        f"  localparam real VREF_TAU_S = {v['vref_tau_s']:.9e};      // s, vref's filter",
+        f"  localparam real VREF_BYPASS_TAU_S = {v['vref_bypass_tau_s']:.9e};  // s, hold's bypass of it",
+        f"  localparam real VREG_GAIN = {v['vreg_gain']:.9e};       // vreg / vref",
+        f"  localparam real VREG_START_S = {v['vreg_start_s']:.9e};    // s, en to 1 % of vreg's level",
+        f"  localparam real VREG_OFF_TAU_S = {v['vreg_off_tau_s']:.9e};  // s, vreg's fall after en",
+        f"  localparam real RAIL_PUSH_PER_V = {v['rail_push_per_v']:.9e};  // 1/V, the ring's d ln f / d vreg",
+        f"  localparam real RAIL_BEND_PER_V2 = {v['rail_bend_per_v2']:.9e};  // 1/V^2",
         "",
         "  // The ring's frequency (Hz) of band `code` as f0 + k1 x + k2 x^2 + k3 x^3, x = vctrl - V_MID.",
         "  function automatic real band_fit(input int code, input int k);",
@@ -148,7 +185,7 @@ def read(path):
     if not found:
         raise ValueError(f"{path}: no CORNER")
     out["corner"] = found.group(1)
-    for key in SCALARS + ["window_lo", "window_hi"]:
+    for key in SCALARS + list(RAIL) + ["window_lo", "window_hi"]:
         found = re.search(rf"localparam real {key.upper()} = {NUMBER};", body)
         if not found:
             raise ValueError(f"{path}: no {key.upper()}")

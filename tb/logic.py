@@ -45,6 +45,16 @@ def reach_cases(params):
             ("N = 20 just inside the fastest band", 20, (1 + INSIDE) * 20 * p["fref"] / f_fast, False)]
 
 
+def rail(result):
+    """The cold start's rail against its first search window, in words."""
+    lead = result.get("rail_lead_ns")
+    if not isinstance(lead, float):
+        raise Failed(f"a cold start printed no rail_lead_ns: {result}")
+    if lead >= 0:
+        return f"vreg within 1 % {lead:.0f} ns before the first search window"
+    return f"vreg not within 1 % until {-lead:.0f} ns after the first search window opened"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
@@ -70,7 +80,7 @@ def main():
         for n in range(12, 21):
             r, notes = run(sim, "cold", n=n)
             show(f"cold start N = {n:2d}: lock {r['lock_us']:.3f} us, vctrl {r['vctrl_v']:.4f} V, band {int(r['band'])}, "
-                 f"icode {int(r['icode'])}", r, notes)
+                 f"icode {int(r['icode'])}, {rail(r)}", r, notes)
         for label, n, scale, beyond in reach_cases(args.params):
             r, notes = run(sim, "reach", n=n, scale=f"{scale:.6f}", fail=int(beyond))
             if beyond:
@@ -113,7 +123,7 @@ def main():
         vvp = build_icarus(args.params, workdir, args.include)
         r, notes = run(vvp, "cold", n=16)
         show(f"Icarus: cold start N = 16: lock {r['lock_us']:.3f} us, vctrl {r['vctrl_v']:.4f} V, "
-             f"band {int(r['band'])}", r, notes)
+             f"band {int(r['band'])}, {rail(r)}", r, notes)
     except (Failed, OSError, subprocess.SubprocessError) as error:
         print(f"logic.py: FAILED: {error}", file=sys.stderr)
         return 1

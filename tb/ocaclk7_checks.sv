@@ -4,6 +4,7 @@
 //  1. Once locked after the band search, the fine control stays inside its window.
 //  2. The search is binary, MSB first, over a fixed counting window; the code never wraps; at its
 //     end cal_fail is high exactly when N is out of reach (expect_fail, from the bench).
+// And the ring's rail: vreg within 1 % of its level before the search's first window opens (DR-15).
 // A search is the stretch of hold high with bias_en high; it is judged when hold falls (the band
 // found) or cal_fail rises. Each violation is printed and counted in `errors`.
 module ocaclk7_checks
@@ -16,14 +17,25 @@ module ocaclk7_checks
   input logic       lock,
   input logic       cal_fail,
   input real        vctrl,         // the ring's fine control
+  input real        vreg,          // the ring's rail
   input logic       expect_fail,   // the bench's N is beyond the ring's reach
   input logic       searching_ok,  // low while the bench overrides the band (no search to judge)
   output int        errors,
-  output int        searches       // searches judged
+  output int        searches,      // searches judged
+  output real       rail_lead_ns   // least over them of the first window's opening less the rail's arrival
 );
   localparam int MAXT = 16;
+  localparam int WINDOW_CYCLES = 32;  // the search's counting window
+  // The Gray count reaches the logic through two flops on ref_clk's falling edge, so a window's
+  // first counted fb edges can come up to two cycles before the code that opened it.
+  localparam int COUNT_LAG = 2;
+  localparam real RAIL_LEVEL = VREG_GAIN * VREF_LEVEL;
+  localparam real RAIL_SHARE = 0.01;
+  localparam real TREF_NS = 1e9 / FREF;
   int   cycle;                 // reference cycles since the start
   int   t_code[MAXT];          // when each code of this search appeared
+  int   r_code[MAXT];          // rail_since at that cycle
+  int   rail_since;            // the cycle from which vreg has stayed within 1 % of its level, or -1
   logic [3:0] c_code[MAXT];    // the codes, in order
   int   nt;
   logic [3:0] band_prev;
@@ -36,6 +48,8 @@ module ocaclk7_checks
     nt = 0;
     in_search = 1'b0;
     band_prev = 4'd0;
+    rail_since = -1;
+    rail_lead_ns = 1e9;
   end
 
   // ---- invariant 1: the fine control inside its window while locked ---------------------------
@@ -53,6 +67,9 @@ module ocaclk7_checks
   // at an end stop from a neighbouring code.
   always @(posedge ref_clk) begin
     cycle++;
+    if (vreg >= (1.0 - RAIL_SHARE) * RAIL_LEVEL && vreg <= (1.0 + RAIL_SHARE) * RAIL_LEVEL) begin
+      if (rail_since < 0) rail_since = cycle;
+    end else rail_since = -1;
     if (band !== band_prev && !$isunknown(band) && !$isunknown(band_prev)) begin
       assert ((band > band_prev ? band - band_prev : band_prev - band) <= 8)
       else begin
@@ -61,6 +78,7 @@ module ocaclk7_checks
       end
       if (in_search && nt < MAXT) begin
         t_code[nt] = cycle;
+        r_code[nt] = rail_since;
         c_code[nt] = band;
         nt++;
       end
@@ -87,7 +105,8 @@ module ocaclk7_checks
   // each keeping the bits its step decided; their spacing is the fixed window; then the lower and
   // upper brackets (one apart) and the band kept, one of them; or cal_fail at an end stop.
   task automatic judge(input logic failed);
-    int i2, k;
+    int i2, k, opened, arrived;
+    real lead;
     logic [3:0] c2, c3, c4, lo, kept;
     searches++;
     assert (failed == expect_fail)
@@ -103,6 +122,14 @@ module ocaclk7_checks
       if (!(failed && nt == 0)) fail($sformatf("no binary steps seen (%0d codes)", nt));
       return;
     end
+    // the rail: c2 closes the first window, so that window opened WINDOW_CYCLES before it; a rail
+    // not yet up then is timed by when it came up after, or by now
+    opened = t_code[i2] - WINDOW_CYCLES - COUNT_LAG;
+    arrived = r_code[i2] >= 0 ? r_code[i2] : (rail_since >= 0 ? rail_since : cycle);
+    lead = (opened - arrived) * TREF_NS;
+    if (lead < rail_lead_ns) rail_lead_ns = lead;
+    if (r_code[i2] < 0 || r_code[i2] > opened)
+      fail($sformatf("vreg not within 1 %% of %.4f V before the first window (%.1f ns late)", RAIL_LEVEL, -lead));
     c2 = c_code[i2];
     c3 = c_code[i2 + 1];
     c4 = c_code[i2 + 2];

@@ -1,5 +1,5 @@
 // ocaclk7_params: the real-number models' parameters at corner tt.
-// GENERATED FILE, do not edit: written by model/rnmparams.py from the model bench at tt (python3 benches/measure.py model --corner tt, run by make tables' commands on 2026-12-23 on the ring runs of commit afe7b90, vring started at its running level; run folder build/tables/model-tt).
+// GENERATED FILE, do not edit: written by model/rnmparams.py from the model bench at tt (python3 benches/measure.py model --corner tt, run by make tables' commands on 2026-12-23 on the ring runs of commit afe7b90, vring started at its running level; run folder build/tables/model-tt); the rail's numbers from rnmparams.RAIL.
 `ifndef OCACLK7_PARAMS_SVH
 `define OCACLK7_PARAMS_SVH
 `timescale 1ns / 1fs
@@ -21,6 +21,14 @@ package ocaclk7_params;
   localparam real BYPASS_TAU_S = 6.137935276e-09;    // s, hold's switch across Rpb
   localparam real BIAS_START_S = 1.146533000e-08;    // s, en to 95 % of the bias current
   localparam real FINE_DRIFT_PCT_PER_20C = 4.021417444e-01;  // %
+  localparam real VREF_LEVEL = 4.425000000e-01;      // V
+  localparam real VREF_TAU_S = 1.200000000e-06;      // s, vref's filter
+  localparam real VREF_BYPASS_TAU_S = 6.138000000e-09;  // s, hold's bypass of it
+  localparam real VREG_GAIN = 1.333333333e+00;       // vreg / vref
+  localparam real VREG_START_S = 5.017000000e-09;    // s, en to 1 % of vreg's level
+  localparam real VREG_OFF_TAU_S = 9.100000000e-08;  // s, vreg's fall after en
+  localparam real RAIL_PUSH_PER_V = 1.100000000e+00;  // 1/V, the ring's d ln f / d vreg
+  localparam real RAIL_BEND_PER_V2 = 8.890000000e+00;  // 1/V^2
 
   // The ring's frequency (Hz) of band `code` as f0 + k1 x + k2 x^2 + k3 x^3, x = vctrl - V_MID.
   function automatic real band_fit(input int code, input int k);

@@ -22,7 +22,7 @@ module ocaclk7_tb;
   logic [5:0] icode;
   logic ext, cp_en, hold, bias_en, half_en, lock, lol, cal_fail;
   logic ref_pfd, ref_ctl, fb, fb_seen, clk, clk_half, up, dn, park;
-  real ibias, icp, vpark, vctrl, vctrl_vco, outp, outn, dtemp;
+  real ibias, vref, vreg, icp, vpark, vctrl, vctrl_vco, outp, outn, dtemp;
   logic fb_gate;  // low: the divided clock is absent
   logic pin;  // high: the ring's vctrl is pinned at v_pin (the steady-error case)
   real v_pin;
@@ -33,20 +33,22 @@ module ocaclk7_tb;
   ocaclk7_ctrl ctrl (
       .ref_clk(ref_ctl), .fb_clk(fb_seen), .rst_n, .wr_en, .wr_addr, .wr_data,
       .band, .icode, .p, .ext, .cp_en, .hold, .bias_en, .half_en, .lock, .lol, .cal_fail);
-  rnm_bias bias (.en(bias_en), .ibias);
+  rnm_bias bias (.en(bias_en), .hold, .ibias, .vref);
+  rnm_vreg reg0 (.en(bias_en), .vref, .vreg);
   rnm_pfd pfd (.ref_clk(ref_pfd), .fb_clk(fb_seen), .up, .dn);
   rnm_cp cp (.up, .dn, .i(icode), .en(cp_en), .hold, .vctrl, .ibias, .icp, .park, .vpark);
   rnm_lpf lpf (.icp, .park, .vpark, .vctrl);
-  rnm_vco vco (.vctrl(vctrl_vco), .b(band), .hold, .ibias, .band_scale, .dtemp, .outp, .outn);
+  rnm_vco vco (.vctrl(vctrl_vco), .b(band), .hold, .ibias, .vreg, .band_scale, .dtemp, .outp, .outn);
   rnm_clkbuf clkbuf (.inp(outp), .inn(outn), .out(clk));
   rnm_mmd mmd (.clk, .p, .ext, .fb);
   rnm_div2 div2 (.clk, .en(half_en), .half(clk_half));
 
   int chk_errors, searches;
   logic expect_fail, searching_ok;
+  real rail_lead_ns;
   ocaclk7_checks checks (
-      .ref_clk(ref_ctl), .band, .hold, .bias_en, .lock, .cal_fail, .vctrl(vctrl_vco), .expect_fail,
-      .searching_ok, .errors(chk_errors), .searches);
+      .ref_clk(ref_ctl), .band, .hold, .bias_en, .lock, .cal_fail, .vctrl(vctrl_vco), .vreg, .expect_fail,
+      .searching_ok, .errors(chk_errors), .searches, .rail_lead_ns);
 
   // ---- the reference: one source, to the PFD and to the logic, each after its own delay --------
   logic ref_src;
@@ -208,8 +210,8 @@ module ocaclk7_tb;
     check(t_lock > 0.0, "locked");
     check(t_lock > 0.0 && t_lock <= COLD_LOCK_US, $sformatf("lock within %.1f us (%.3f us)", COLD_LOCK_US, t_lock));
     if (lock === 1'b1) check_locked(n_set, "at the end");
-    $display("result case=cold n=%0d lock_us=%.4f vctrl_v=%.4f band=%0d cal_fail=%0d icode=%0d fails=%0d",
-             n_set, t_lock, vctrl, band, cal_fail, icode, fails + chk_errors);
+    $display("result case=cold n=%0d lock_us=%.4f vctrl_v=%.4f band=%0d cal_fail=%0d icode=%0d rail_lead_ns=%.1f fails=%0d",
+             n_set, t_lock, vctrl, band, cal_fail, icode, rail_lead_ns, fails + chk_errors);
   endtask
 
   // reach: N at the band table times band_scale; beyond reach, cal_fail rises and every flag holds

@@ -27,13 +27,13 @@ module rnm_unit_tb;
   always @(negedge dn_p) dn_w = $realtime - t_dn_rise;
 
   // ---- vco, clkbuf, mmd ----------------------------------------------------------------------
-  real vctrl_v, ibias_v, scale_v, dtemp_v, outp, outn;
+  real vctrl_v, ibias_v, vreg_v, scale_v, dtemp_v, outp, outn;
   logic [3:0] b_v;
   logic hold_v, clk, fb;
   logic [3:0] p_m;
   logic ext_m;
-  rnm_vco vco (.vctrl(vctrl_v), .b(b_v), .hold(hold_v), .ibias(ibias_v), .band_scale(scale_v), .dtemp(dtemp_v),
-               .outp, .outn);
+  rnm_vco vco (.vctrl(vctrl_v), .b(b_v), .hold(hold_v), .ibias(ibias_v), .vreg(vreg_v), .band_scale(scale_v),
+               .dtemp(dtemp_v), .outp, .outn);
   rnm_clkbuf buf0 (.inp(outp), .inn(outn), .out(clk));
   rnm_mmd mmd (.clk, .p(p_m), .ext(ext_m), .fb);
 
@@ -105,10 +105,11 @@ module rnm_unit_tb;
     run_d = 1'b0;
   end
 
-  // ---- bias ------------------------------------------------------------------------------------
-  logic en_b;
-  real ibias_b;
-  rnm_bias bias (.en(en_b), .ibias(ibias_b));
+  // ---- bias, vreg ------------------------------------------------------------------------------
+  logic en_b, hold_b, en_r;
+  real ibias_b, vref_b, vref_r, vreg_r;
+  rnm_bias bias (.en(en_b), .hold(hold_b), .ibias(ibias_b), .vref(vref_b));
+  rnm_vreg reg0 (.en(en_r), .vref(vref_r), .vreg(vreg_r));
 
   // The clock's frequency over `cycles` rising edges, Hz.
   task automatic clk_freq(input int cycles, output real f);
@@ -196,6 +197,7 @@ module rnm_unit_tb;
     // vco: band 3 at 0.30 V and below the window at 0.10 V, bias settled, hold high; then a scale
     vctrl_v = 0.30;
     ibias_v = 1.0;
+    vreg_v = VREG_GAIN * VREF_LEVEL;
     scale_v = 1.0;
     dtemp_v = 0.0;
     b_v = 4'd3;
@@ -236,6 +238,25 @@ module rnm_unit_tb;
     fb_period(edges);
     fb_period(edges);
     $display("unit mmd_p5_ext0 = %0d", edges);
+    // the rail 50 mV low, 20 mV high, then far too low for the ring to run
+    hold_v = 1'b1;
+    vreg_v = VREG_GAIN * VREF_LEVEL - 0.05;
+    #50;
+    clk_freq(100, f);
+    $display("unit vco_rail_low_hz = %.6e", f);
+    vreg_v = VREG_GAIN * VREF_LEVEL + 0.02;
+    #10;
+    clk_freq(100, f);
+    $display("unit vco_rail_high_hz = %.6e", f);
+    vreg_v = VREG_GAIN * VREF_LEVEL - 0.4;
+    #10;
+    edges = 0;
+    fork
+      forever @(posedge clk) edges++;
+      #100;
+    join_any
+    disable fork;
+    $display("unit vco_rail_starved_edges = %0d", edges);
   end
 
   initial begin
@@ -245,9 +266,31 @@ module rnm_unit_tb;
   end
 
   initial begin
+    // the bias from en with hold high, then hold low and en low: vref through its filter
     en_b = 1'b0;
+    hold_b = 1'b1;
     #100 en_b = 1'b1;
     #(BIAS_START_S * 1e9);
     $display("unit bias_at_start = %.6f", ibias_b);
+    #(200 - BIAS_START_S * 1e9);
+    $display("unit bias_vref_hold_v = %.6f", vref_b);
+    hold_b = 1'b0;
+    en_b = 1'b0;
+    #(VREF_TAU_S * 1e9);
+    $display("unit bias_vref_tau_v = %.6f", vref_b);
+  end
+
+  initial begin
+    // vreg from en with vref held, then en low
+    en_r = 1'b0;
+    vref_r = 0.45;
+    #50.05 en_r = 1'b1;
+    #(VREG_START_S * 1e9);
+    $display("unit vreg_at_start_v = %.6f", vreg_r);
+    #(200 - VREG_START_S * 1e9);
+    $display("unit vreg_on_v = %.6f", vreg_r);
+    en_r = 1'b0;
+    #(VREG_OFF_TAU_S * 1e9);
+    $display("unit vreg_off_tau_v = %.6f", vreg_r);
   end
 endmodule

@@ -24,7 +24,8 @@ def known():
                 band_fit=[[8e9 / 1.08 ** code, 6e9 / 1.08 ** code, 1e8, -1.5e9] for code in range(16)],
                 v_hold=0.31, icp_lsb=1.1e-6, icp_updn_ratio=1.04, r=8e3, c1=22e-12, c2=0.44e-12,
                 pfd_reset_s=60e-12, bias_tau_s=1.5e-6, bypass_tau_s=3e-9, bias_start_s=90e-9,
-                fine_drift_pct_per_20c=-1.2)
+                fine_drift_pct_per_20c=-1.2, vref_level=0.45, vref_tau_s=0.5e-6, vref_bypass_tau_s=8e-9,
+                vreg_gain=1.3, vreg_start_s=6e-9, vreg_off_tau_s=80e-9, rail_push_per_v=1.2, rail_bend_per_v2=9.0)
 
 
 # ---- the parameter file ------------------------------------------------------------------------
@@ -34,7 +35,7 @@ def test_params_round_trip(tmp_path):
     path = rnmparams.write(tmp_path / "ocaclk7_params.svh", m, source="a test")
     got = rnmparams.read(path)
     assert got["corner"] == "tt"
-    for key in rnmparams.SCALARS:
+    for key in rnmparams.SCALARS + list(rnmparams.RAIL):
         assert got[key] == pytest.approx(m[key], rel=1e-8), key
     assert got["window"] == pytest.approx(m["window"])
     for row_got, row in zip(got["band_fit"], m["band_fit"]):
@@ -60,11 +61,21 @@ def test_params_missing_key_fails(tmp_path, key):
     assert not (tmp_path / "p.svh").exists()
 
 
+def test_params_rail_defaults_where_not_measured(tmp_path):
+    m = known()
+    for key in rnmparams.RAIL:
+        del m[key]
+    got = rnmparams.read(rnmparams.write(tmp_path / "p.svh", m))
+    for key, value in rnmparams.RAIL.items():
+        assert got[key] == pytest.approx(value, rel=1e-8), key
+    assert got["vreg_gain"] * got["vref_level"] == pytest.approx(0.590, abs=1e-6)
+
+
 @pytest.mark.parametrize("change", [
     {"vdd": float("nan")}, {"r": -8e3}, {"c1": "22p"}, {"window": (0.2,)}, {"v_mid": 0.5},
     {"band_fit": [[1e9, 0, 0, 0]] * 15}, {"band_fit": [[1e9, 0, 0]] * 16},
     {"band_fit": [[1e9 * (1 + code), 0, 0, 0] for code in range(16)]},  # code 0 slowest: reversed
-    {"corner": "t t"}])
+    {"corner": "t t"}, {"vreg_start_s": 0.0}, {"vref_level": float("inf")}, {"rail_push_per_v": "fast"}])
 def test_params_bad_value_fails(tmp_path, change):
     m = known()
     m.update(change)
@@ -232,6 +243,42 @@ def test_unit_vco_fixed_leg(unit):
     assert got["vco_leg_tau_hz"] == pytest.approx(f * (0.05 + 0.95 * (1 - math.exp(-1))), rel=5e-3)
 
 
+def rail_share(m, deficit):
+    return 1 - m["rail_push_per_v"] * deficit - m["rail_bend_per_v2"] * deficit ** 2
+
+
+def test_unit_vco_rail(unit):
+    m, got = unit
+    f = cubic(m["band_fit"][3], 0.30)
+    assert rail_share(m, 0.05) == pytest.approx(0.9175)
+    assert got["vco_rail_low_hz"] == pytest.approx(f * rail_share(m, 0.05), rel=1e-3)
+    assert got["vco_rail_high_hz"] == pytest.approx(f * (1 + m["rail_push_per_v"] * 0.02), rel=1e-3)
+    assert got["vco_rail_starved_edges"] == 0
+
+
+def test_unit_vreg(unit):
+    m, got = unit
+    level = m["vreg_gain"] * 0.45
+    assert got["vreg_at_start_v"] == pytest.approx(0.99 * level, abs=2e-4 * level)  # 1 % short at VREG_START_S
+    assert got["vreg_on_v"] == pytest.approx(level, rel=1e-6)
+    assert got["vreg_off_tau_v"] == pytest.approx(level / math.e, rel=2e-3)
+
+
+def test_unit_bias_vref(unit):
+    m, got = unit
+    level, tau_b, tau_h, tau_v = m["vref_level"], m["bias_start_s"] / 3, m["vref_bypass_tau_s"], m["vref_tau_s"]
+    # en with hold high: the bias current rises with tau_b, vref follows it through the bypass, tau_h
+    t = 200e-9
+    i0 = 1 - math.exp(-t / tau_b)
+    v0 = level * (1 - (tau_h * math.exp(-t / tau_h) - tau_b * math.exp(-t / tau_b)) / (tau_h - tau_b))
+    assert got["bias_vref_hold_v"] == pytest.approx(v0, rel=2e-4)
+    # then en and hold low together: the current falls with tau_b, vref follows through tau_v
+    b = level * i0 * tau_b / (tau_b - tau_v)
+    expected = (v0 - b) * math.exp(-1) + b * math.exp(-tau_v / tau_b)
+    assert got["bias_vref_tau_v"] == pytest.approx(expected, rel=5e-3)
+    assert got["bias_vref_tau_v"] == pytest.approx(level / math.e, rel=0.08)
+
+
 def test_unit_mmd_and_bias(unit):
     _, got = unit
     assert got["mmd_p4_ext1"] == 20
@@ -283,10 +330,12 @@ def checks(tmp_path_factory):
                     str(ROOT / "tb" / "ocaclk7_checks.sv"), str(ROOT / "tests" / "cases" / "checks_stimulus.sv")],
                    check=True, capture_output=True, text=True, timeout=60)
 
-    def run_case(case):
+    def run_case(case, lead=False):
         done = subprocess.run(["vvp", "-n", str(vvp), f"+case={case}"], capture_output=True, text=True, timeout=60)
         found = [line.split() for line in done.stdout.splitlines() if line.startswith("errors = ")]
         assert done.returncode == 0 and len(found) == 1, done.stdout + done.stderr
+        if lead:
+            return int(found[0][2]), float(found[0][8])
         return int(found[0][2]), int(found[0][5])
     return run_case
 
@@ -300,3 +349,41 @@ def test_checks_sound_search_passes(checks, case):
 def test_checks_broken_invariant_caught(checks, case):
     errors, searches = checks(case)
     assert errors >= 1 and searches == 1
+
+
+def test_checks_rail_up_one_cycle_before_the_window_passes(checks):
+    # the first window opens 6 cycles after the search starts; the rail within 1 % one cycle before
+    assert checks("railjust", lead=True) == (0, pytest.approx(4.0))
+
+
+@pytest.mark.parametrize("case,lead", [("raillate", -4.0), ("raildip", -64.0), ("raillow", None)])
+def test_checks_rail_not_up_at_the_first_window_caught(checks, case, lead):
+    errors, got = checks(case, lead=True)
+    assert errors == 1
+    assert got < 0 if lead is None else got == pytest.approx(lead)
+
+
+# ---- the closed bench on a slow rail ------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def cold_on(tmp_path_factory):
+    """A cold start at N = 20 in Icarus on the tt parameters with some of them changed."""
+    def run(**change):
+        folder = tmp_path_factory.mktemp("cold")
+        m = dict(rnmparams.read(ROOT / "tb" / "ocaclk7_params_tt.svh"), **change)
+        sim = rnmrun.build_icarus(rnmparams.write(folder / "p.svh", m), folder)
+        return rnmrun.run(sim, "cold", n=20, early=1, stop_us=8.0)
+    return run
+
+
+def test_cold_start_rail_up_before_the_first_window(cold_on):
+    result, notes = cold_on()
+    assert result["fails"] == 0, notes
+    assert 200.0 < result["rail_lead_ns"] < 288.0  # the first window opens 288 ns after bias_en
+
+
+def test_cold_start_on_the_vref_studys_bypass_is_caught(cold_on):
+    # the vref study's first branch: with hold high vref still charges through Rref Cfl, 414 ns at tt
+    result, notes = cold_on(vref_bypass_tau_s=414e-9)
+    assert result["fails"] >= 1 and result["rail_lead_ns"] < 0
+    assert any("vreg not within 1 %" in note for note in notes)

@@ -1,6 +1,7 @@
 `timescale 1ns / 1fs
 // checks_stimulus: tb/ocaclk7_checks.sv driven by hand-made pin sequences, one a run (+case=NAME):
-// a sound search, and searches or locks that break an invariant, for tests/test_rnm.py. Prints
+// a sound search, and searches or locks that break an invariant or start on a rail not yet up (the
+// first window opens 6 cycles after 1000 appears), for tests/test_rnm.py. Prints
 // `errors = N searches = M`.
 module checks_stimulus;
   import ocaclk7_params::*;
@@ -8,14 +9,14 @@ module checks_stimulus;
   logic ref_clk = 1'b0;
   logic [3:0] band;
   logic hold, bias_en, lock, cal_fail, expect_fail;
-  real vctrl;
+  real vctrl, vreg, rail_lead_ns;
   int errors, searches;
   string tcase;
 
   always #2 ref_clk = ~ref_clk;
 
-  ocaclk7_checks dut (.ref_clk, .band, .hold, .bias_en, .lock, .cal_fail, .vctrl, .expect_fail,
-                      .searching_ok(1'b1), .errors, .searches);
+  ocaclk7_checks dut (.ref_clk, .band, .hold, .bias_en, .lock, .cal_fail, .vctrl, .vreg, .expect_fail,
+                      .searching_ok(1'b1), .errors, .searches, .rail_lead_ns);
 
   task automatic cycles(input int k);
     repeat (k) @(negedge ref_clk);
@@ -42,8 +43,19 @@ module checks_stimulus;
     cycles(4);
   endtask
 
+  // the rail reaches `level` times its level `at` cycles on
+  task automatic rail(input int at, input real level);
+    cycles(at);
+    vreg = level * VREG_GAIN * VREF_LEVEL;
+  endtask
+
+  task automatic good_search();
+    search(4'b0100, 4'b0110, 4'b0111, 4'd6, 4'd7, 40, 40, 1'b0);
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", tcase)) tcase = "good";
+    vreg = (tcase.substr(0, 3) == "rail") ? 0.0 : VREG_GAIN * VREF_LEVEL;
     band = 4'd8;
     hold = 1'b1;
     bias_en = 1'b0;
@@ -66,14 +78,34 @@ module checks_stimulus;
     end else if (tcase == "failgood") begin
       expect_fail = 1'b1;
       search(4'b0100, 4'b0010, 4'b0001, 4'd0, 4'd0, 40, 40, 1'b1);
-    end else if (tcase == "window") begin
+    end else if (tcase == "railjust") fork
+      good_search();
+      rail(5, 0.995);
+    join
+    else if (tcase == "raillate") fork
+      good_search();
+      rail(7, 1.0);
+    join
+    else if (tcase == "raillow") fork
+      good_search();
+      rail(1, 0.985);
+    join
+    else if (tcase == "raildip") fork
+      good_search();
+      begin
+        rail(1, 1.0);
+        rail(20, 0.98);
+        rail(1, 1.0);
+      end
+    join
+    else if (tcase == "window") begin
       search(4'b0100, 4'b0110, 4'b0111, 4'd6, 4'd7, 40, 40, 1'b0);
       lock = 1'b1;
       vctrl = WINDOW_HI + 0.01;
       cycles(3);
     end
     cycles(4);
-    $display("errors = %0d searches = %0d", errors, searches);
+    $display("errors = %0d searches = %0d rail_lead_ns = %.1f", errors, searches, rail_lead_ns);
     $finish;
   end
 endmodule
