@@ -34,8 +34,18 @@ with an error phi_n / (1 + G*), which the charges take back through Gc, so the o
 much peaking near 20 MHz). These are the transfers' baseband parts: what a source holds within the
 band of a multiple of fref folds back through Gc / (1 + G*) and is left out.
 
-A loop is a Loop(icp, r, c1, c2, kv, n, fref); every function raises Failed on a value that is not
-a finite positive number.
+The ring's legs draw their current from vreg. A volt of vctrl takes gi more from the rail (vreg
+held), which moves vreg by -gi Z(s), Z being the regulator's output impedance with the legs as its
+load, and the ring's frequency by -push gi Z(s), push its Hz per volt of vreg (vctrl held). The ring
+then turns vctrl into frequency with
+
+    Kv(s) = Kv - gi push Z(s),
+
+the continuous loop's ring gain (ring_gain). The sampled loop, whose state has no place for Z(s),
+takes |Kv(s)| at the continuous loop's crossover as its constant Kv (sampled_kv).
+
+A loop is a Loop(icp, r, c1, c2, kv, n, fref, rail), rail a Rail or None (the ring on a stiff
+supply); every function raises Failed on a value that is not a finite positive number.
 """
 
 import dataclasses
@@ -55,6 +65,37 @@ F_LOW, F_HIGH = 1e3, 1e10  # the search range (Hz) for crossover and bandwidth
 
 
 @dataclasses.dataclass(frozen=True)
+class Rail:
+    freq: tuple     # Hz, rising: where z is known
+    z: tuple        # Ohm, complex: vreg's output impedance with the legs as its load
+    gi: float       # A/V: the legs' current from vreg per volt of vctrl, vreg held
+    push: float     # Hz/V: the ring's frequency per volt of vreg, vctrl held
+
+    def __post_init__(self):
+        freq = np.asarray(self.freq, dtype=float)
+        z = np.asarray(self.z, dtype=complex)
+        if freq.ndim != 1 or freq.shape != z.shape or len(freq) < 2 or not np.all(np.isfinite(freq)) \
+                or not np.all(np.isfinite(z)) or freq[0] <= 0 or not np.all(np.diff(freq) > 0):
+            raise Failed("rail: an impedance at two or more rising, positive frequencies, every value finite")
+        for name in ("gi", "push"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \
+                    or not math.isfinite(value) or value < 0:
+                raise Failed(f"rail parameter {name} = {value!r} is not a finite number of at least 0")
+        object.__setattr__(self, "freq", tuple(freq))
+        object.__setattr__(self, "z", tuple(z))
+
+    def impedance(self, f):
+        """Z at f (Ohm, complex): its real and imaginary parts linear in log f between the points
+        given, and the end values beyond them."""
+        f = np.asarray(f, dtype=float)
+        freq = np.asarray(self.freq)
+        z = np.asarray(self.z)
+        x = np.log(np.clip(f, freq[0], freq[-1]))
+        return np.interp(x, np.log(freq), z.real) + 1j * np.interp(x, np.log(freq), z.imag)
+
+
+@dataclasses.dataclass(frozen=True)
 class Loop:
     icp: float      # pump current, A
     r: float        # filter resistor, Ohm
@@ -63,13 +104,30 @@ class Loop:
     kv: float       # ring gain at the lock point, Hz/V
     n: float        # division ratio
     fref: float = FREF
+    rail: Rail = None
 
     def __post_init__(self):
+        if self.rail is not None and not isinstance(self.rail, Rail):
+            raise Failed(f"loop rail {self.rail!r} is not a Rail")
         for field in dataclasses.fields(self):
+            if field.name == "rail":
+                continue
             value = getattr(self, field.name)
             if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \
                     or not math.isfinite(value) or value <= 0:
                 raise Failed(f"loop parameter {field.name} = {value!r} is not a finite positive number")
+
+
+def ring_gain(p, f):
+    """Kv(j 2 pi f) (Hz/V, complex): Kv less what the fine leg's current through vreg's impedance takes."""
+    if p.rail is None:
+        return np.full(np.shape(f), complex(p.kv))
+    return p.kv - p.rail.gi * p.rail.push * p.rail.impedance(f)
+
+
+def kv_loss(p, f):
+    """1 - |Kv(j 2 pi f)| / Kv: the share of the ring's gain that the rail takes at f."""
+    return 1.0 - np.abs(ring_gain(p, f)) / p.kv
 
 
 def filter_impedance(p, f):
@@ -82,14 +140,16 @@ def filter_impedance(p, f):
 def open_loop(p, f):
     """G(j 2 pi f): pump, filter, ring, divider and the sampling delay."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    return (p.icp / (2 * np.pi)) * filter_impedance(p, f) * (2 * np.pi * p.kv / s) / p.n * np.exp(-s / (2 * p.fref))
+    return (p.icp / (2 * np.pi)) * filter_impedance(p, f) * (2 * np.pi * ring_gain(p, f) / s) / p.n * np.exp(-s / (2 * p.fref))
 
 
 def open_loop_phase_deg(p, f):
-    """arg G in degrees, unwrapped as its equation: two integrators, the zero, the ripple pole, the delay."""
+    """arg G in degrees, unwrapped as its equation: two integrators, the zero, the ripple pole, the delay,
+    and the rail's turn of the ring gain."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
     cs = p.c1 * p.c2 / (p.c1 + p.c2)
-    return np.degrees(-np.pi + np.arctan(w * p.r * p.c1) - np.arctan(w * p.r * cs) - w / (2 * p.fref))
+    return np.degrees(-np.pi + np.arctan(w * p.r * p.c1) - np.arctan(w * p.r * cs) - w / (2 * p.fref)
+                      + np.angle(ring_gain(p, f)))
 
 
 def closed_loop(p, f):
@@ -124,7 +184,7 @@ def fm_to_output(p, f):
 
 def tune_to_output(p, f):
     """A voltage at the tuning port vctrl (V) to output phase (rad): Kv (2 pi / s) / (1 + G)."""
-    return p.kv * fm_to_output(p, f)
+    return ring_gain(p, f) * fm_to_output(p, f)
 
 
 def resistor_to_output(p, f):
@@ -178,6 +238,13 @@ def figures(p):
 
 # ---- The sampled loop ---------------------------------------------------------------------------
 
+def sampled_kv(p):
+    """The sampled loop's constant Kv: Kv, or with a rail |Kv(j 2 pi fc)| at the continuous loop's crossover."""
+    if p.rail is None:
+        return p.kv
+    return float(np.abs(ring_gain(p, crossover(p))))
+
+
 def state_matrices(p):
     """(A, kick, out) of the loop between reference edges, x = (v1, v2, d): v1 on C1, v2 = vctrl on C2
     (deviations from the lock point, V), d the divided edge's time shift (s, later is positive).
@@ -186,7 +253,7 @@ def state_matrices(p):
     (e = fb minus ref, s; a late fb gives up current), x += kick e; d = out x."""
     a = np.array([[-1 / (p.r * p.c1), 1 / (p.r * p.c1), 0.0],
                   [1 / (p.r * p.c2), -1 / (p.r * p.c2), 0.0],
-                  [0.0, -p.kv / (p.n * p.fref), 0.0]])
+                  [0.0, -sampled_kv(p) / (p.n * p.fref), 0.0]])
     return a, np.array([0.0, p.icp / p.c2, 0.0]), np.array([0.0, 0.0, 1.0])
 
 
@@ -268,7 +335,7 @@ def sampled_fm_to_output(p, f):
 
 def sampled_tune_to_output(p, f):
     """A voltage at vctrl (V) to output phase (rad): Kv (2 pi / s) (1 - Gc / (1 + G*))."""
-    return p.kv * sampled_fm_to_output(p, f)
+    return sampled_kv(p) * sampled_fm_to_output(p, f)
 
 
 def sampled_resistor_to_output(p, f):
