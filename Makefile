@@ -8,7 +8,7 @@ CORNERS = tt ss ff
 
 SOURCE ?= make tables, build/tables
 
-.PHONY: all deps tables ring-check test vco vcomm vco_ends startup loop model pump duty logic flow loop-full signoff pending plots clean case-% wire2 area flicker supply half half-plot
+.PHONY: all deps tables ring-check rail test vco vcomm vco_ends startup loop model pump duty logic flow loop-full signoff pending plots clean case-% wire2 area flicker supply half half-plot
 
 all: test
 
@@ -79,6 +79,25 @@ ring-check:
 # at N = 20 (model/supply.py), at tt, ss and ff; about 3 CPU-minutes, recorded in doc/datasheet.md.
 supply:
 	$(PYTHON) model/supply.py --corners $(CORNERS) --dir build/supply --out build/supply/table.md
+
+# The ring on its rail at N = 20's lock point of each corner (band, vctrl and Icp of the CI run of
+# 9dd02f4), with the legs' rail at 0.590 V and 10 mV either side, and the regulator's .ac and .noise at
+# that load: Kv's loss to vreg's impedance (model/railkv.py) and the regulator's own noise through the
+# loop (model/railnoise.py); about 6 CPU-minutes, recorded in doc/notes/vreg-models.md.
+rail:
+	set -e; for c in $(CORNERS); do \
+	  case $$c in tt) b=4; v=0.3366; d=0.110; i=17.56e-6;; ss) b=0; v=0.2657; d=0.075; i=18.85e-6;; \
+	    ff) b=8; v=0.3075; d=0.145; i=15.76e-6;; esac; \
+	  o=build/rail/$$c; mkdir -p $$o; \
+	  $(PYTHON) benches/measure.py vreg --corner $$c --dir $$o/vreg > $$o/vreg.txt; \
+	  $(PYTHON) benches/headroom.py today --corner $$c --drop $$d --at $$b:$$(awk "BEGIN{print $$v - 0.01}") \
+	    --at $$b:$$(awk "BEGIN{print $$v + 0.01}") --dir $$o/kv > $$o/kv.txt; \
+	  for s in -0.01 0.01; do $(PYTHON) benches/headroom.py today --corner $$c --drop $$(awk "BEGIN{print $$d + $$s}") \
+	    --at $$b:$$v --dir $$o/push$$s > $$o/push$$s.txt; done; \
+	  $(PYTHON) model/railkv.py --corner $$c --ac $$o/vreg/vreg_ac.txt --kv $$o/kv.txt \
+	    --push $$o/push0.01.txt $$o/push-0.01.txt --icp $$i | tee $$o/railkv.txt; \
+	  $(PYTHON) model/railnoise.py --corner $$c --dir $$o/noise --ac $$o/vreg/vreg_ac.txt --kv $$o/kv.txt \
+	    --push $$o/push0.01.txt $$o/push-0.01.txt --icp $$i | tee $$o/railnoise.txt; done
 
 # The area estimate (doc/area.md, generated, never gated): devices, metal capacitors and the logic's cells.
 area:

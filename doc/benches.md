@@ -124,6 +124,7 @@ lock test must read 0 (DR-17). Crossings of the specification's ranges, run outs
 |---|---|---:|---|
 | `make tables` | the `vco` and `model` benches at tt, ss and ff, then `model/icp_table.py`: the pump table and end stops (`rtl/ocaclk7_tables.svh`), the logic bench's tt parameters and `fb_clk`'s period in `flow/constraints.sdc`; after any change to the ring, bias or pump | about 35 min | the generated files |
 | `make ring-check` | band 0 at 0.20 V timed over 60 ns at tt, ss and ff against the `vco` bench's table | about 5 min | `doc/notes/vco-ring-settling.md` |
+| `make rail` | the `vreg` bench, today's ring on a rail at 0.590 V at N = 20's lock point and 10 mV either side, then the ring's gain lost to vreg's impedance (`model/railkv.py`) and the regulator's own noise through the loop (`model/railnoise.py`), at tt, ss and ff | about 6 min | `doc/notes/vreg-models.md` |
 | `make supply` | the ring's pushing at 5 GHz and the jitter per mV rms of white supply noise through the loop at tt, ss and ff (`model/supply.py`) | about 3 min | `doc/datasheet.md`, section 5 |
 | `make flicker` | the `model` bench at ss and tt with the flicker coefficients ten times BSIM-CMG's defaults | about 10 min | `doc/flicker.md` |
 | `make wire2` | the whole sign-off with every wire load doubled | about 110 min | `doc/wire-loads.md` |
