@@ -57,7 +57,11 @@ window (passes, 4 ns early), one cycle after it (fails, 4 ns late), a rail held 
 `failures = 0` and `reset_unknowns = 0`. Every cold start has `vreg` within 1 % 248 to 252 ns before
 the first window. The bands and the locked vctrl equal those of main's bench at 905a80d (run the same
 way), and the lock times move by at most 28 ns (2.506 to 2.658 µs against 2.506 to 2.650 µs), since
-the ring now starts on a rail still rising.
+the ring now starts on a rail still rising. The `model` bench at tt (`signoff sim
+signoff/ocaclk7.toml model --corner tt` on fee821d, 4.2 minutes) meets every row it measures, with
+`hop_lock` not measured as `signoff/pending` says. Its `cold_lock` is 2.658 µs, against 2.654 µs for
+main's models on the same parameter file, and its jitter estimate of 3.5876 ps equals that of the CI
+run of 9dd02f4, since its loop has no rail yet. The model bench was not run at ss or ff.
 
 With `VREF_BYPASS_TAU_S` at the vref study's 414 ns (its first branch, where the bypass leaves `Cfl`
 on `Rref`), the check fails. `vreg` comes within 1 % about 1.6 µs after the first window opens. At
