@@ -20,6 +20,9 @@ PSR_BAND = 100e6
 Z_AT = 5e6
 SEEDS = 20
 SETTLE_SHARE = 0.01
+# vreg's nominal level as a .nodeset of the ac deck's outputs: a hint to the operating point alone,
+# which failed without it at tt, -40 C with twelve regulators in one deck
+NODESET_V = 0.590
 DROPOUT_SHARE = 0.01
 
 # Copies of the ring's legs (cells/vco.sp: Nfix, Ngm, Rdeg, Npd, Npm) on their own supply node. The
@@ -62,11 +65,13 @@ def renamed(text, name):
 
 
 def probed(text):
-    """The cell with a voltage-injection probe where vreg enters its divider: vreg's side is low
-    impedance, the divider's high, so the probe reads the loop gain as -v(vreg)/v(vfbt)."""
-    text, count = re.subn(r"(?im)^(Rfa\s+)vreg(\s+fb\b)", r"Vprobe vfbt vreg dc 0 ac 1\n\g<1>vfbt\g<2>", renamed(text, "vreg_probe"))
-    if count != 1:
-        raise Failed("the vreg cell has no divider line `Rfa vreg fb` for the loop probe")
+    """The cell with a voltage-injection probe between the divider's tap fb and the pair's gates on it.
+    The tap is low impedance against the gates at every frequency, and the divider's capacitors do not
+    bypass the probe there, so it reads the loop gain as -v(fb)/v(vfbt)."""
+    text, count = re.subn(r"(?im)^(N\w+\s+\S+\s+)fb(\s)", r"\g<1>vfbt\g<2>", renamed(text, "vreg_probe"))
+    if count == 0:
+        raise Failed("the vreg cell has no transistor gate on fb for the loop probe")
+    text = re.sub(r"(?im)^(\.subckt\s+vreg_probe\b[^\n]*\n)", r"\g<1>Vprobe vfbt fb dc 0 ac 1\n", text)
     return text
 
 
@@ -203,13 +208,14 @@ def ac_deck(points, vsg, cell, probe):
         _, vctrl, vring = point
         body += [f"vvc_n{k} vctrl_n{k} 0 {vctrl}", f"vr_n{k} vring_n{k} 0 {vring:.5f}",
                  f"vsn{k} vsn{k} 0 {{vdd}}", f"xl_n{k} vctrl_n{k} vring_n{k} vsn{k} 0 vreg_legs vsg={vsg:.5f}"]
+    body.append(".nodeset " + " ".join(f"v(reg_{kind}{k})={NODESET_V}" for k in range(len(points)) for kind in "tpz"))
     body += [".options rshunt=1e9", ".control", "set noaskquit", "op"]
     for k in range(len(points)):
         body += [f"print {vector}" for vector in (f"v(reg_z{k})", f"i(vm_z{k})", f"i(vsn{k})", f"i(vdd_p{k})", f"i(vm_p{k})")]
     body += ["ac dec 40 1e3 1e10"]
     vectors = []
     for k in range(len(points)):
-        body += [f"let t{k} = -v(reg_t{k})/v(xt{k}.vfbt)", f"let g{k} = i(vm_z{k})/v(reg_z{k})"]
+        body += [f"let t{k} = -v(xt{k}.fb)/v(xt{k}.vfbt)", f"let g{k} = i(vm_z{k})/v(reg_z{k})"]
         for name, vector in ((f"t{k}", f"t{k}"), (f"p{k}", f"v(reg_p{k})"), (f"z{k}", f"v(reg_z{k})"), (f"g{k}", f"g{k}")):
             body += [f"let {name}r = real({vector})", f"let {name}i = imag({vector})"]
             vectors += [f"{name}r", f"{name}i"]

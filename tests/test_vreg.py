@@ -133,12 +133,15 @@ def test_dropout_needs_a_fall_out_of_regulation():
         vreg.dropout_point(vdd[::-1], np.minimum(0.59, vdd[::-1] - 0.03))
 
 
-def test_probe_goes_where_vreg_enters_the_divider():
+def test_probe_goes_between_the_tap_and_the_pair():
     text = (ROOT / "cells" / "vreg.sp").read_text()
     probed = vreg.probed(text)
-    assert ".subckt vreg_probe en vref vreg vdd vss" in probed
-    assert "Vprobe vfbt vreg dc 0 ac 1" in probed and "\nRfa vfbt fb " in probed
+    assert ".subckt vreg_probe en vref vreg vdd vss\nVprobe vfbt fb dc 0 ac 1\n" in probed
+    assert "\nRfa vreg fb " in probed and "\nCfa vreg fb " in probed and "\nCfb fb vss " in probed
+    gates = [line for line in probed.split("\n") if line.startswith("Nfb")]
+    assert gates and all(line.split()[2] == "vfbt" for line in gates)
+    assert all(line.split()[2] == "vref" for line in probed.split("\n") if line.startswith("Nrf"))
     with pytest.raises(spice.Failed):
-        vreg.probed(text.replace("Rfa vreg fb", "Rfa vreg fbx"))
+        vreg.probed(text.replace(" fb tail ", " fbx tail "))
     with pytest.raises(spice.Failed):
         vreg.probed(text.replace(".subckt vreg ", ".subckt other "))
