@@ -87,7 +87,7 @@ Cwn outn 0 {{0.5f*wlscale*cscale}}
 # 3's outputs crossing, stage 1 high/low, stage 2 low/high (outp -> r1p -> r2p -> outp inverts).
 SNAPSHOT = {"outp": 0.45, "outn": 0.55, "xvco.r1p": 1.0, "xvco.r1n": 0.0, "xvco.r2p": 0.0, "xvco.r2n": 1.0}
 BANK = {"xvco.r1p": "xk1a", "xvco.r1n": "xk1b", "xvco.r2p": "xk2a", "xvco.r2n": "xk2b", "outp": "xk3a", "outn": "xk3b"}
-VRING_OF_VDD = 0.7  # vring / vdd, about (0.48 V at tt); the operating point solves vring itself
+VRING_OF_VDD = 0.57  # vring / vdd, about (0.40 V at tt, the doubled stage on vreg); the operating point solves vring itself
 SKIP = 1           # periods let go after the start
 CYCLES = 4         # periods timed a point: a noiseless run needs no averaging
 # A ring run is refused while its timed periods still spread by more than this share of their mean.

@@ -24,20 +24,20 @@ Cwn outn 0 {0.5f*wlscale*cscale}
 Cw_clk_local clk_local 0 {0.5f*wlscale*cscale}
 Cstage clk_local 0 1.1f
 * each ring starts inside its cycle (as benches/ring.py starts it): its six nodes where a running ring has
-* them as outp - outn rises through zero (vring ~0.49 V), and every bank unit's switch node at its ring
+* them as outp - outn rises through zero (vring ~0.40 V), and every bank unit's switch node at its ring
 * node's level, so an off unit's capacitor starts uncharged as it runs (from 0 V it pumps up over ns)
-.ic v(outp)=0.22 v(outn)=0.27 v(xvco.r1p)=0.49 v(xvco.r1n)=0.0 v(xvco.r2p)=0.0 v(xvco.r2n)=0.49 v(xvco.xk1a.x1)=0.49 v(xvco.xk1a.x2)=0.49
-.ic v(xvco.xk1a.x3)=0.49 v(xvco.xk1a.x4)=0.49 v(xvco.xk1a.x5)=0.49 v(xvco.xk1a.x6)=0.49 v(xvco.xk1a.x7)=0.49 v(xvco.xk1a.x8)=0.49 v(xvco.xk1a.x9)=0.49 v(xvco.xk1a.x10)=0.49
-.ic v(xvco.xk1a.x11)=0.49 v(xvco.xk1a.x12)=0.49 v(xvco.xk1a.x13)=0.49 v(xvco.xk1a.x14)=0.49 v(xvco.xk1a.x15)=0.49 v(xvco.xk1b.x1)=0.0 v(xvco.xk1b.x2)=0.0 v(xvco.xk1b.x3)=0.0
+.ic v(outp)=0.18 v(outn)=0.22 v(xvco.r1p)=0.40 v(xvco.r1n)=0.0 v(xvco.r2p)=0.0 v(xvco.r2n)=0.40 v(xvco.xk1a.x1)=0.40 v(xvco.xk1a.x2)=0.40
+.ic v(xvco.xk1a.x3)=0.40 v(xvco.xk1a.x4)=0.40 v(xvco.xk1a.x5)=0.40 v(xvco.xk1a.x6)=0.40 v(xvco.xk1a.x7)=0.40 v(xvco.xk1a.x8)=0.40 v(xvco.xk1a.x9)=0.40 v(xvco.xk1a.x10)=0.40
+.ic v(xvco.xk1a.x11)=0.40 v(xvco.xk1a.x12)=0.40 v(xvco.xk1a.x13)=0.40 v(xvco.xk1a.x14)=0.40 v(xvco.xk1a.x15)=0.40 v(xvco.xk1b.x1)=0.0 v(xvco.xk1b.x2)=0.0 v(xvco.xk1b.x3)=0.0
 .ic v(xvco.xk1b.x4)=0.0 v(xvco.xk1b.x5)=0.0 v(xvco.xk1b.x6)=0.0 v(xvco.xk1b.x7)=0.0 v(xvco.xk1b.x8)=0.0 v(xvco.xk1b.x9)=0.0 v(xvco.xk1b.x10)=0.0 v(xvco.xk1b.x11)=0.0
 .ic v(xvco.xk1b.x12)=0.0 v(xvco.xk1b.x13)=0.0 v(xvco.xk1b.x14)=0.0 v(xvco.xk1b.x15)=0.0 v(xvco.xk2a.x1)=0.0 v(xvco.xk2a.x2)=0.0 v(xvco.xk2a.x3)=0.0 v(xvco.xk2a.x4)=0.0
 .ic v(xvco.xk2a.x5)=0.0 v(xvco.xk2a.x6)=0.0 v(xvco.xk2a.x7)=0.0 v(xvco.xk2a.x8)=0.0 v(xvco.xk2a.x9)=0.0 v(xvco.xk2a.x10)=0.0 v(xvco.xk2a.x11)=0.0 v(xvco.xk2a.x12)=0.0
-.ic v(xvco.xk2a.x13)=0.0 v(xvco.xk2a.x14)=0.0 v(xvco.xk2a.x15)=0.0 v(xvco.xk2b.x1)=0.49 v(xvco.xk2b.x2)=0.49 v(xvco.xk2b.x3)=0.49 v(xvco.xk2b.x4)=0.49 v(xvco.xk2b.x5)=0.49
-.ic v(xvco.xk2b.x6)=0.49 v(xvco.xk2b.x7)=0.49 v(xvco.xk2b.x8)=0.49 v(xvco.xk2b.x9)=0.49 v(xvco.xk2b.x10)=0.49 v(xvco.xk2b.x11)=0.49 v(xvco.xk2b.x12)=0.49 v(xvco.xk2b.x13)=0.49
-.ic v(xvco.xk2b.x14)=0.49 v(xvco.xk2b.x15)=0.49 v(xvco.xk3a.x1)=0.22 v(xvco.xk3a.x2)=0.22 v(xvco.xk3a.x3)=0.22 v(xvco.xk3a.x4)=0.22 v(xvco.xk3a.x5)=0.22 v(xvco.xk3a.x6)=0.22
-.ic v(xvco.xk3a.x7)=0.22 v(xvco.xk3a.x8)=0.22 v(xvco.xk3a.x9)=0.22 v(xvco.xk3a.x10)=0.22 v(xvco.xk3a.x11)=0.22 v(xvco.xk3a.x12)=0.22 v(xvco.xk3a.x13)=0.22 v(xvco.xk3a.x14)=0.22
-.ic v(xvco.xk3a.x15)=0.22 v(xvco.xk3b.x1)=0.27 v(xvco.xk3b.x2)=0.27 v(xvco.xk3b.x3)=0.27 v(xvco.xk3b.x4)=0.27 v(xvco.xk3b.x5)=0.27 v(xvco.xk3b.x6)=0.27 v(xvco.xk3b.x7)=0.27
-.ic v(xvco.xk3b.x8)=0.27 v(xvco.xk3b.x9)=0.27 v(xvco.xk3b.x10)=0.27 v(xvco.xk3b.x11)=0.27 v(xvco.xk3b.x12)=0.27 v(xvco.xk3b.x13)=0.27 v(xvco.xk3b.x14)=0.27 v(xvco.xk3b.x15)=0.27
+.ic v(xvco.xk2a.x13)=0.0 v(xvco.xk2a.x14)=0.0 v(xvco.xk2a.x15)=0.0 v(xvco.xk2b.x1)=0.40 v(xvco.xk2b.x2)=0.40 v(xvco.xk2b.x3)=0.40 v(xvco.xk2b.x4)=0.40 v(xvco.xk2b.x5)=0.40
+.ic v(xvco.xk2b.x6)=0.40 v(xvco.xk2b.x7)=0.40 v(xvco.xk2b.x8)=0.40 v(xvco.xk2b.x9)=0.40 v(xvco.xk2b.x10)=0.40 v(xvco.xk2b.x11)=0.40 v(xvco.xk2b.x12)=0.40 v(xvco.xk2b.x13)=0.40
+.ic v(xvco.xk2b.x14)=0.40 v(xvco.xk2b.x15)=0.40 v(xvco.xk3a.x1)=0.18 v(xvco.xk3a.x2)=0.18 v(xvco.xk3a.x3)=0.18 v(xvco.xk3a.x4)=0.18 v(xvco.xk3a.x5)=0.18 v(xvco.xk3a.x6)=0.18
+.ic v(xvco.xk3a.x7)=0.18 v(xvco.xk3a.x8)=0.18 v(xvco.xk3a.x9)=0.18 v(xvco.xk3a.x10)=0.18 v(xvco.xk3a.x11)=0.18 v(xvco.xk3a.x12)=0.18 v(xvco.xk3a.x13)=0.18 v(xvco.xk3a.x14)=0.18
+.ic v(xvco.xk3a.x15)=0.18 v(xvco.xk3b.x1)=0.22 v(xvco.xk3b.x2)=0.22 v(xvco.xk3b.x3)=0.22 v(xvco.xk3b.x4)=0.22 v(xvco.xk3b.x5)=0.22 v(xvco.xk3b.x6)=0.22 v(xvco.xk3b.x7)=0.22
+.ic v(xvco.xk3b.x8)=0.22 v(xvco.xk3b.x9)=0.22 v(xvco.xk3b.x10)=0.22 v(xvco.xk3b.x11)=0.22 v(xvco.xk3b.x12)=0.22 v(xvco.xk3b.x13)=0.22 v(xvco.xk3b.x14)=0.22 v(xvco.xk3b.x15)=0.22
 * 1 GOhm from every node: the ring's balanced DC point needs it at ff (doc/notes/vco-dc-point.md)
 .options rshunt=1e9 method=trap chgtol=1e-18
 .control
