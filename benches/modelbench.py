@@ -275,10 +275,11 @@ def dc_deck(pumps, ring=None, hold_code=None, nodeset=None, dump=False):
     if nodeset:
         found = [f"v({node})={volts:.6g}" for node, volts in nodeset.items()]
         lines += [".nodeset " + " ".join(found[k:k + 8]) for k in range(0, len(found), 8)]
-    # 1 GOhm from every node only with the ring (its balanced DC point needs it, doc/notes/vco-dc-point.md);
-    # the pump's decks are pump.py's, without it
-    options = [".options rshunt=1e9"] if ring is not None else []
-    return "\n".join(lines + options + [".control", analysis] + prints + [".endc"])
+    # a shunt on every node: the ring's balanced DC point needs 1 GOhm (doc/notes/vco-dc-point.md); the
+    # pumps' stacked switches left Newton a singular matrix at ss, -40 C without one, and 10 GOhm moves
+    # Icp by 0.03 % (doc/notes/model-bandwidth-cold.md)
+    shunt = "1e9" if ring is not None else "1e10"
+    return "\n".join(lines + [f".options rshunt={shunt}", ".control", analysis] + prints + [".endc"])
 
 
 def operating_points(runner, pumps, ring=None, hold_code=None, cells=None, name="dc_points", nodeset=None, dump=False):

@@ -589,6 +589,8 @@ def test_dc_deck_starts_from_a_nodeset_or_from_ngspices_plain_start():
     assert ".nodeset v(xu0.a)=0.31 v(pbias)=0.36" in started and "noopiter" not in started
     swept = modelbench.dc_deck([], ring=(3, 0.276, 0.298))
     assert "dc vvr 0.27600 0.29800 0.002" in swept and "noopiter" not in swept
+    # the ring's sweep on 1 GOhm shunts, the pumps on 10 GOhm
+    assert ".options rshunt=1e9\n" in swept and ".options rshunt=1e10\n" in plain and ".options rshunt=1e10\n" in started
     assert "dc vvr 0.27617 0.29817 0.002" in modelbench.dc_deck([], ring=(3, 0.276174, 0.298162))
     with pytest.raises(spice.Failed):
         modelbench.dc_deck([(64, 0.3)])
