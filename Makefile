@@ -56,17 +56,21 @@ case-%:
 
 # The pump table and end stops of the logic (rtl/ocaclk7_tables.svh, generated, committed) and fb_clk's
 # period in flow/constraints.sdc (its generated lines): the vco bench at tt, ss and ff (the band tables,
-# the ring's top) and the model bench's parameter files at tt, ss and ff (hold's level, the pump unit),
-# on today's cells. The model benches read the table they regenerate only for their loop figures, not for
-# the parameters used here. About 35 CPU-minutes; rerun after any change to the ring, bias or pump.
+# the ring's top), the model bench's parameter files at tt, ss and ff (hold's level, the pump unit) and at
+# each corner's temperature and supply ends (the loop gains the table must serve), on today's cells. The
+# model benches read the table they regenerate only for their loop figures, not for the parameters used
+# here. About 90 CPU-minutes; rerun after any change to the ring, bias or pump.
+ENDS = $(foreach c,$(CORNERS),$(foreach t,-40.0 125.0,$(foreach v,0.665 0.735,build/tables/model-ends-$(c)/spec/model/$(c)_temp_$(t)_vdd_$(v)/ocaclk7_params.svh)))
 tables:
 	for c in $(CORNERS); do mkdir -p build/tables/vco-$$c && \
 	  $(PYTHON) benches/measure.py vco --corner $$c --dir build/tables/vco-$$c > build/tables/vco-$$c/figures.txt || exit 1; done
 	for c in $(CORNERS); do $(PYTHON) benches/measure.py model --corner $$c --dir build/tables/model-$$c > build/tables-model-$$c.txt || exit 1; done
+	for c in $(CORNERS); do signoff sim signoff/ocaclk7.toml model --corner $$c --at temp=-40,125 --at vdd=0.665,0.735 \
+	  --out build/tables/model-ends-$$c > build/tables-model-ends-$$c.txt || exit 1; done
 	$(PYTHON) model/icp_table.py --vco tt=build/tables/vco-tt --vco ss=build/tables/vco-ss --vco ff=build/tables/vco-ff \
 	  --tt-params build/tables/model-tt/ocaclk7_params.svh \
 	  --corner-params build/tables/model-ss/ocaclk7_params.svh --corner-params build/tables/model-ff/ocaclk7_params.svh \
-	  --source "$(SOURCE)"
+	  $(foreach f,$(ENDS),--crossing-params $(f)) --source "$(SOURCE)"
 
 # The band table against a ring left to settle: band 0 at 0.20 V of each corner's table (make tables)
 # run again for 60 ns (benches/ringcheck.py); about 2 CPU-minutes a corner, recorded in

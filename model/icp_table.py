@@ -1,25 +1,29 @@
 """The pump's table of N and found band and the band search's end stops, for the logic, and the
 period at which the flow times fb_clk: writes rtl/ocaclk7_tables.svh and the fb_clk lines of
-flow/constraints.sdc from the vco bench's runs at tt, ss and ff.
+flow/constraints.sdc from the vco bench's runs at tt, ss and ff and the model bench's parameter files.
 
     python3 model/icp_table.py --vco tt=DIR --vco ss=DIR --vco ff=DIR --source "RUN"
                                [--tt-params P | --v-hold V --icp-lsb A] [--corner-params P ...]
-                               [--out PATH] [--sdc PATH] [--stops-only]
+                               [--crossing-params P ...] [--out PATH] [--sdc PATH] [--stops-only]
 
 Each DIR is a vco bench's run folder (benches/measure.py vco --dir DIR) holding its header.spice, which
 names the corner, its vco_table.csv and figures.txt, the bench's printed figures. A vco_table.csv has
 a header, then for each band code 0..15 its frequency (Hz) at four vctrl points across the window
-(columns named f_at_<v>V_hz); each band becomes the cubic of ring.cubic_through. The pump table is
-made from tt's; --stops-only keeps the pump table already in --out and rewrites its end stops alone.
+(columns named f_at_<v>V_hz); each band becomes the cubic of ring.cubic_through. --stops-only keeps
+the pump table already in --out and rewrites its end stops alone.
 
 The loop gain Icp R (Kv/f) fref has no N in it (DR-18), so each entry follows the ring's Kv/f at that
-N's lock point in that band, never Icp prop. to N: the code is the one whose bandwidth by loop.py's
-equations (R, C1, C2 at their tt values) comes nearest the 8 MHz aim with a phase margin of at least 60
-degrees (DR-10). The two bands of tt's final count for N take tt's Kv/f at N's lock point. The other
-bands are kept for N only at other corners, and the band's offset from tt's tells them apart: with the
-model bench's parameter files of ss and ff, the band each corner keeps for N takes that corner's loop
-gain a code unit (Kv/f times its pump unit) at its lock point, and the bands between take it
-interpolated; with tt alone, a band takes tt's Kv/f at N's lock point, or at the window edge nearest.
+N's lock point in that band, never Icp prop. to N (DR-10). A table of N and band tells the corners apart
+only by the band each keeps, and the band hardly tells a hot die from a cold one, so every entry serves
+each condition whose search ends on that band or beside it: tt from the vco bench's band table at its hold
+level and pump unit, ss and ff (--corner-params) and every corner at both temperature and supply ends
+(--crossing-params) from the model bench's parameter files. Each condition gives the band its loop gain
+a code unit, Kv/f at N's lock point times the pump's unit. A corner between its ends keeps the bands
+between theirs, so each band in that span takes the corner's whole range of gains; bands that no corner
+keeps take the gains of the bands beside them, interpolated in the band code. The code then centres the
+bandwidth by loop.py's equations over that range of gains and R and C at +-20 % between the
+specification's 4 and 12 MHz on a log scale, with a phase margin of at least 60 degrees
+(doc/notes/model-bandwidth-cold.md).
 
 End stops (DR-7), judged on the 128-cycle count of fb edges at hold's level of vctrl, c = 128 f(v_hold) /
 (N f_ref): N is within code 0's reach while f(0.45 V) >= N f_ref, i.e. c >= 128 f0(v_hold) / f0(0.45 V);
@@ -34,6 +38,7 @@ count's skew uses the same period.
 """
 
 import argparse
+import functools
 import math
 import pathlib
 import re
@@ -50,10 +55,11 @@ import loop  # noqa: E402
 import markers  # noqa: E402
 
 N_RANGE = range(12, 21)
-BW_AIM = 8e6          # the specification's aim; target 5..10 MHz, limits 4..12
+BW_LIMITS = (4e6, 12e6)   # the specification's limits; each code centres the bandwidth between them on a log scale
 PM_MIN = 60.0         # our target (the row's limit is 55)
 CODES = range(1, 64)  # the pump DAC's 6 bits; code 0 is no pump
 R, C1, C2 = 8e3, 22e-12, 0.44e-12   # cells/lpf.sp at tt
+RC_BOX = ((0.8, 0.8), (0.8, 1.2), (1.2, 0.8), (1.2, 1.2))   # R and C against nominal: the crossed extremes and the corners' own
 ICP_LSB = 1e-6        # the DAC's unit (architecture); the pump bench measures it
 SEARCH_W = 32         # the search's binary steps' window (DR-2)
 COUNT_WINDOW = 128    # the search's final count (DR-2)
@@ -101,33 +107,45 @@ def lock_point(fit, target):
     return 0.5 * (low + high)
 
 
-def icp_for_aim(kvf, n, r=R, c1=C1, c2=C2, aim=BW_AIM):
-    """The pump current (A) whose loop, by loop.py's equations, has its -3 dB bandwidth at the aim for a
-    ring of this Kv/f (1/V) locked at n f_ref, with these R, C1 and C2."""
-    def bw(icp):
-        return loop.figures(loop.Loop(icp=icp, r=r, c1=c1, c2=c2, kv=kvf * n * FREF, n=n))["bw_hz"]
+def spread(code, gains, n):
+    """(least -3 dB bandwidth, greatest, least phase margin) of the loop at this pump code over the loop
+    gains a code unit (Kv/f times the pump's unit, A/V) and R and C over RC_BOX. The loop sees Icp Kv alone,
+    so Icp carries code x gain and Kv is N f_ref."""
+    found = [loop.figures(loop.Loop(icp=code * gain, r=R * rs, c1=C1 * cs, c2=C2 * cs, kv=n * FREF, n=n))
+             for gain in gains for rs, cs in RC_BOX]
+    return min(f["bw_hz"] for f in found), max(f["bw_hz"] for f in found), min(f["pm_deg"] for f in found)
 
-    return math.exp(brentq(lambda x: math.log(bw(math.exp(x)) / aim), math.log(1e-9), math.log(1e-3), xtol=1e-6))
+
+def margin(low, high):
+    """The smaller distance, on a log scale, of a bandwidth range from the limits."""
+    return min(math.log(low / BW_LIMITS[0]), math.log(BW_LIMITS[1] / high))
 
 
-def pick_code(kvf, n, icp_lsb=ICP_LSB, r=R, c1=C1, c2=C2, aim=BW_AIM, pm_min=PM_MIN):
-    """(code, bandwidth Hz, phase margin deg): the pump code whose loop comes nearest the aim with
-    at least pm_min of margin, for a ring of this Kv/f (1/V) locked at n f_ref. The loop depends on
-    Icp and Kv only through Icp Kv / N = Icp (Kv/f) f_ref, so the current that meets the aim is solved
-    once and the two codes beside it are judged."""
-    def at(icp):
-        return loop.figures(loop.Loop(icp=icp, r=r, c1=c1, c2=c2, kv=kvf * n * FREF, n=n))
+@functools.lru_cache(maxsize=None)
+def pick_code(gains, n):
+    """(code, least bandwidth, greatest, least phase margin): the pump code whose bandwidth range over the
+    gains (least, greatest) and RC_BOX lies in the middle of the limits on a log scale, of the two codes
+    beside that middle the one with the wider margin, with at least PM_MIN of phase margin."""
+    def balance(code):
+        low, high, _ = spread(code, gains, n)
+        return math.log(low * high / (BW_LIMITS[0] * BW_LIMITS[1]))
 
-    icp_aim = icp_for_aim(kvf, n, r, c1, c2, aim)
+    low_end, high_end = CODES[0] / 2, CODES[-1] + 1
+    if balance(low_end) >= 0:
+        middle = low_end
+    elif balance(high_end) <= 0:
+        middle = high_end
+    else:
+        middle = brentq(balance, low_end, high_end, xtol=1e-3)
     best = None
-    for code in sorted({max(CODES[0], min(CODES[-1], c)) for c in (math.floor(icp_aim / icp_lsb), math.ceil(icp_aim / icp_lsb))}):
-        got = at(code * icp_lsb)
-        score = abs(math.log(got["bw_hz"] / aim))
-        if got["pm_deg"] >= pm_min and (best is None or score < best[0]):
-            best = (score, code, got["bw_hz"], got["pm_deg"])
+    for code in sorted({min(max(c, CODES[0]), CODES[-1]) for c in (math.floor(middle), math.ceil(middle))}):
+        low, high, pm = spread(code, gains, n)
+        if pm >= PM_MIN and (best is None or margin(low, high) > margin(*best[1:3])):
+            best = (code, low, high, pm)
     if best is None:
-        raise Failed(f"no pump code near {icp_aim * 1e6:.1f} uA gives {pm_min} degrees of margin at Kv/f {kvf:.3f} /V, N = {n}")
-    return best[1:]
+        raise Failed(f"no pump code near {middle:.1f} gives {PM_MIN:g} degrees of margin at N = {n} over loop gains "
+                     f"{gains[0] * 1e6:.3f}..{gains[1] * 1e6:.3f} uA/V a code")
+    return best
 
 
 def counts(f, n, window):
@@ -167,37 +185,46 @@ def kvf_at_lock(fit, n):
     return kvf, v
 
 
-def entries(points, table, icp_lsb=ICP_LSB, corners=(), v_hold=V_HOLD_TT):
-    """{(n, band): (code, kvf, v_lock, bw, pm)} for every N of 12..20 and every band.
+def gains_by_band(conditions, n):
+    """{band: [loop gain a code unit, A/V]} at N over conditions, each (corner, band cubics, hold's level,
+    pump unit). A condition's gains are Kv/f at N's lock point (or at the window edge nearest) times its
+    pump unit, in both bands of its final pair, since its search may keep either. A corner between its
+    temperature and supply ends keeps the bands between theirs at gains between theirs, so every band
+    from the least to the greatest that a corner's conditions give takes that corner's least and greatest."""
+    spans = {}
+    for corner, fits, v_hold, icp_lsb in conditions:
+        bands, gains = spans.setdefault(corner, ([], []))
+        for band in bracket([cubic(fit, v_hold) for fit in fits], n):
+            bands.append(band)
+            gains.append(kvf_at_lock(fits[band], n)[0] * icp_lsb)
+    found = {}
+    for bands, gains in spans.values():
+        for band in range(min(bands), max(bands) + 1):
+            found.setdefault(band, []).extend([min(gains), max(gains)])
+    return found
 
-    tt's search may keep either band of its final pair for N (their 128-cycle counts can differ by a
-    count or two from the model's), so both take tt's Kv/f at N's lock point. With tt alone, every
-    other band takes tt's Kv/f at N's lock point too, or at the window edge nearest to it. corners, a
-    sequence of (band cubics, v_hold, icp_lsb) of other corners (the model bench's parameter files at
-    ss and ff), set the bands that tt does not keep: the band a corner's search keeps for N carries
-    that corner's loop gain a code unit, its Kv/f times its measured pump unit, at its lock point; the
-    bands between take that gain interpolated in the band code, and bands beyond the farthest corner
-    keep its. kvf is then the Kv/f that, with tt's pump unit, gives that gain. Every code aims at tt's
-    R and C: the filter's parts spread apart from the transistors (the rows cross them at every
-    corner), so a corner's own R and C are not the die's (doc/notes/model-icp-table-corners.md)."""
-    fits = [cubic_through(points, row) for row in table]
+
+def band_gains(found):
+    """(least, greatest) loop gain of every band: its own where a condition keeps it, else both interpolated
+    in the band code between the kept bands beside it, or the outermost kept band's beyond them."""
+    if not found:
+        raise Failed("no condition to take the loop gains from")
+    kept = sorted(found)
+    least = [min(found[band]) for band in kept]
+    greatest = [max(found[band]) for band in kept]
+    return [(float(np.interp(band, kept, least)), float(np.interp(band, kept, greatest))) for band in range(BANDS)]
+
+
+def entries(conditions):
+    """{(n, band): (code, least bandwidth, greatest, least phase margin, least gain, greatest gain)} for every
+    N of 12..20 and every band, from conditions, each (corner, band cubics, hold's level, pump unit): tt's
+    and the other corners' and their temperature and supply ends (the model bench's parameter files). Every code
+    aims at the nominal R and C with both spread by 20 % either way: the filter's parts spread apart from
+    the transistors (doc/notes/model-icp-table-corners.md)."""
     found = {}
     for n in N_RANGE:
-        pair = bracket([cubic(fit, v_hold) for fit in fits], n)
-        anchors = {band: kvf_at_lock(fits[band], n)[0] * icp_lsb for band in pair}
-        for corner_fits, corner_hold, corner_lsb in corners:
-            band = search([cubic(fit, corner_hold) for fit in corner_fits], n)[0]
-            if band not in pair:
-                anchors[band] = kvf_at_lock(corner_fits[band], n)[0] * corner_lsb
-        keys = sorted(anchors)
-        for band, fit in enumerate(fits):
-            kvf_tt, v = kvf_at_lock(fit, n)
-            if band in pair or not corners:
-                kvf = kvf_tt
-            else:
-                kvf = float(np.interp(band, keys, [anchors[k] for k in keys])) / icp_lsb
-            code, bw, pm = pick_code(kvf, n, icp_lsb)
-            found[(n, band)] = (code, kvf, v, bw, pm)
+        for band, gains in enumerate(band_gains(gains_by_band(conditions, n))):
+            found[(n, band)] = (*pick_code(gains, n), *gains)
     return found
 
 
@@ -287,15 +314,18 @@ def replace_stops(body, fast_min, slow_max, notes):
     return STOPS.sub(lambda _: "\n".join(stops_lines(fast_min, slow_max, notes)), body)
 
 
-def svh(found, fast_min, slow_max, source, v_hold, icp_lsb, notes=()):
+def svh(found, fast_min, slow_max, source, v_hold, notes=()):
     lines = [
         "// GENERATED FILE, do not edit: written by model/icp_table.py (committed with it); rerun it to change this file.",
         f"// Source: {source}.",
-        f"// Pump table of N and found band (DR-10, DR-18): each code sets Icp = code x {icp_lsb * 1e6:.4g} uA (tt) so that the",
-        "// loop's -3 dB bandwidth by model/loop.py, at the ring's Kv/f at N's lock point in that band (for a band",
-        "// tt does not keep for N, the gain a code unit of the corner that keeps it, as an equivalent Kv/f), comes nearest",
-        f"// {BW_AIM / 1e6:g} MHz with at least {PM_MIN:g} degrees of margin. End stops (DR-7) on the 128-cycle count at hold's",
-        f"// level ({v_hold:.4f} V at tt): below REACH_FAST_MIN at code 0, or above REACH_SLOW_MAX at code 15, N is out of reach.",
+        "// Pump table of N and found band (DR-10, DR-18). An entry's loop gain a code unit is the ring's Kv/f at N's lock",
+        "// point in that band times the pump's unit, at every condition whose search ends on that band or beside it:",
+        "// tt, ss and ff and each at both temperature and supply ends. Every band between two that a corner keeps takes",
+        "// that corner's whole range of gains, and bands no corner keeps take their neighbours'.",
+        f"// Its code centres the loop's -3 dB bandwidth by model/loop.py over those gains and R and C at +-20 % between",
+        f"// {BW_LIMITS[0] / 1e6:g} and {BW_LIMITS[1] / 1e6:g} MHz on a log scale, with at least {PM_MIN:g} degrees of margin. End stops (DR-7) on the",
+        f"// 128-cycle count at hold's level ({v_hold:.4f} V at tt): below REACH_FAST_MIN at code 0, or above REACH_SLOW_MAX",
+        "// at code 15, N is out of reach.",
         "",
         *stops_lines(fast_min, slow_max, notes),
         "",
@@ -303,8 +333,9 @@ def svh(found, fast_min, slow_max, source, v_hold, icp_lsb, notes=()):
         "  logic [5:0] code;",
         "  case ({n, band})",
     ]
-    for (n, band), (code, kvf, v, bw, pm) in sorted(found.items()):
-        lines.append(f"    {{5'd{n}, 4'd{band}}}: code = 6'd{code};  // Kv/f {kvf:.3f} /V at {v:.3f} V: {bw / 1e6:.2f} MHz, {pm:.1f} deg")
+    for (n, band), (code, low, high, pm, least, greatest) in sorted(found.items()):
+        lines.append(f"    {{5'd{n}, 4'd{band}}}: code = 6'd{code};  // gain {least * 1e6:.3f}..{greatest * 1e6:.3f} uA/V a code: "
+                     f"{low / 1e6:.2f}..{high / 1e6:.2f} MHz, {pm:.1f} deg")
     middle = found[(16, BANDS // 2)][0]
     lines += [f"    default: code = 6'd{middle};  // N outside 12..20 is refused by the register block",
               "  endcase",
@@ -335,29 +366,36 @@ def read_svh_text(body, path):
     return found, reach["REACH_FAST_MIN"], reach["REACH_SLOW_MAX"]
 
 
+def read_params(path):
+    """The model bench's parameter file at path (rnmparams.read); Failed where it can't be read."""
+    import rnmparams
+
+    try:
+        return rnmparams.read(path)
+    except (OSError, ValueError) as error:
+        raise Failed(f"{path}: {error}") from None
+
+
+def condition(m):
+    """(corner, band cubics, hold's level, pump unit) of a parameter file's values."""
+    return m["corner"], [np.array(row) for row in m["band_fit"]], m["v_hold"], m["icp_lsb"]
+
+
 def hold_levels(tt_params, corner_params, v_hold, icp_lsb):
     """({corner: hold's level in V}, tt's pump unit in A, [(band cubics, hold level, pump unit)] of the
     other corners) from the model bench's parameter files; without tt's file, v_hold and icp_lsb."""
-    import rnmparams
-
-    def read(path):
-        try:
-            return rnmparams.read(path)
-        except (OSError, ValueError) as error:
-            raise Failed(f"{path}: {error}") from None
-
     levels, others = {"tt": v_hold}, []
     if tt_params:
-        m = read(tt_params)
+        m = read_params(tt_params)
         if m["corner"] != "tt":
             raise Failed(f"{tt_params} is of corner {m['corner']}, not tt")
         levels["tt"], icp_lsb = m["v_hold"], m["icp_lsb"]
     for path in corner_params:
-        m = read(path)
+        m = read_params(path)
         if m["corner"] in levels:
             raise Failed(f"{path}: a second parameter file of corner {m['corner']}")
         levels[m["corner"]] = m["v_hold"]
-        others.append(([np.array(row) for row in m["band_fit"]], m["v_hold"], m["icp_lsb"]))
+        others.append(condition(m))
     return levels, icp_lsb, others
 
 
@@ -383,6 +421,8 @@ def main():
                         "(in place of --v-hold and --icp-lsb)")
     parser.add_argument("--corner-params", action="append", default=[],
                         help="the model bench's ocaclk7_params.svh at another corner (ss, ff): its band cubics and hold level")
+    parser.add_argument("--crossing-params", action="append", default=[],
+                        help="the model bench's ocaclk7_params.svh at a corner's temperature and supply end: its loop gains")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--sdc", default=str(SDC), help="the constraints whose fb_clk lines are rewritten")
     parser.add_argument("--stops-only", action="store_true", help="keep the pump table in --out, rewrite its end stops")
@@ -414,11 +454,13 @@ def main():
             summary = "pump table kept"
         else:
             points, table, _ = runs["tt"]
-            found = entries(points, table, icp_lsb, others, levels["tt"])
-            text = svh(found, fast_min, slow_max, args.source, levels["tt"], icp_lsb, notes)
-            bws = [entry[3] for entry in found.values()]
+            tt = ("tt", [cubic_through(points, row) for row in table], levels["tt"], icp_lsb)
+            found = entries([tt, *others, *(condition(read_params(path)) for path in args.crossing_params)])
+            text = svh(found, fast_min, slow_max, args.source, levels["tt"], notes)
             summary = (f"codes {min(e[0] for e in found.values())}..{max(e[0] for e in found.values())}, "
-                       f"bandwidth {min(bws) / 1e6:.2f}..{max(bws) / 1e6:.2f} MHz")
+                       f"bandwidth {min(e[1] for e in found.values()) / 1e6:.2f}.."
+                       f"{max(e[2] for e in found.values()) / 1e6:.2f} MHz, least margin "
+                       f"{100 * (math.exp(min(margin(e[1], e[2]) for e in found.values())) - 1):.1f} %")
         sdc = pathlib.Path(args.sdc)
         if not sdc.is_file():
             raise Failed(f"no constraints at {sdc}")

@@ -1,5 +1,5 @@
 // ocaclk7_params: the real-number models' parameters at corner tt.
-// GENERATED FILE, do not edit: written by model/rnmparams.py from the model bench at tt (python3 benches/measure.py model --corner tt, run by make tables' commands on 2026-12-23 on the ring runs of commit afe7b90, vring started at its running level; run folder build/tables/model-tt).
+// GENERATED FILE, do not edit: written by model/rnmparams.py from the model bench at tt (signoff sim signoff/ocaclk7.toml model --corner tt on the cells of commit 60f36c1 with the pump table that make tables wrote on them, 2026-12-25; run folder build/v2/model-tt).
 `ifndef OCACLK7_PARAMS_SVH
 `define OCACLK7_PARAMS_SVH
 `timescale 1ns / 1fs
@@ -11,8 +11,8 @@ package ocaclk7_params;
   localparam real WINDOW_HI = 4.500000000e-01;       // V
   localparam real V_MID = 3.250000000e-01;           // V, centre of the band cubics
   localparam real V_HOLD = 3.217055087e-01;          // V, hold's level of vctrl
-  localparam real ICP_LSB = 1.032855808e-06;         // A a code unit, mean of up and down
-  localparam real ICP_UPDN_RATIO = 9.993222909e-01;  // i_up / i_dn
+  localparam real ICP_LSB = 1.033063306e-06;         // A a code unit, mean of up and down
+  localparam real ICP_UPDN_RATIO = 9.992911296e-01;  // i_up / i_dn
   localparam real R = 8.000000000e+03;               // Ohm
   localparam real C1 = 2.200000000e-11;              // F
   localparam real C2 = 4.400000000e-13;              // F

@@ -96,6 +96,10 @@ def fake_run(root):
         for temp in (-40, 125):
             write(spec / "vco_ends" / f"{c}_temp_{temp}" / "run.log", "pbias_mv = 300.0\nf_low_ghz = 2.0\nf_high_ghz = 6.0\n")
             write(spec / "pfd" / f"{c}_temp_{temp}" / "run.log", "reset_ps            =  5.0e+01\nskew_ps = -1e-02\n")
+    for c, temp, vdd in datasheet.LOOP_ENDS:
+        write(spec / "model" / f"{c}_temp_{temp}_vdd_{vdd}" / "command.log", log(figures(
+            ["pm_min_deg"], bw_min_mhz=(4.5 if c == "ff" else 6.0, "N = 15, R -20%, C +20% of nominal"),
+            bw_max_mhz=(10.4 if vdd == 0.665 else 9.0, "N = 14, corner"), bw_mm_min_mhz=5.25, bw_mm_max_mhz=11.75)))
     write(spec / "duty" / "ss" / "command.log", log(figures(
         ["band", "v_lock", "duty_matched_pct"], duty_min_pct=(48.0, "least (seed 18)"), duty_max_pct=(52.0, "greatest (seed 1)"),
         half_min_pct=(49.1, "least of clk_half (seed 4)"), half_max_pct=(50.9, "greatest of clk_half (seed 11)"))))
@@ -140,6 +144,9 @@ def test_known_answer_from_a_fake_run(tmp_path):
     assert "| not run | 49.10 (seed 4) | not run | % |" in row(text, "**Least** period's duty of `clk_half`")
     assert "| not run | 50.90 (seed 11) | not run | % |" in row(text, "**Greatest** period's duty of `clk_half`")
     assert row(text, "ss, -40 °C") == "| ss, -40 °C | 300.0 | 2.000 | 6.000 | 50.0 | -0.010 |"
+    assert row(text, "ss at -40 °C, 0.665 V") == ("| ss at -40 °C, 0.665 V | 6.00 (N = 15, R -20%, C +20% of nominal) | "
+                                                "10.40 (N = 14, corner) | 1.5 | 5.25..11.75 |")
+    assert row(text, "ff at 125 °C, 0.735 V").startswith("| ff at 125 °C, 0.735 V | 4.50 (N = 15, R -20%, C +20% of nominal) | 9.00 ")
     # a second run over its own output gives the same file
     assert datasheet.main([str(run), "--run", RUN, "--datasheet", str(path)]) == 0
     assert path.read_text() == text
@@ -150,6 +157,8 @@ def test_known_answer_from_a_fake_run(tmp_path):
     (lambda run: __import__("shutil").rmtree(run / "spec" / "vcomm"), "spec/vcomm/ss"),
     (lambda run: (run / "report.json").unlink(), "report.json"),
     (lambda run: drop_line(run / "spec" / "pump" / "ff" / "command.log", "spur_dbc"), "spec/pump/ff/command.log has no figure spur_dbc"),
+    (lambda run: drop_line(run / "spec" / "model" / "ss_temp_-40_vdd_0.735" / "command.log", "bw_max_mhz"),
+     "spec/model/ss_temp_-40_vdd_0.735/command.log has no figure bw_max_mhz"),
     (lambda run: drop_line(run / "spec" / "model" / "ss" / "command.log", "N = 15: real"), "N = 15"),
     (lambda run: drop_line(run / "spec" / "half" / "ss" / "command.log", "half_ua_n12"), "spec/half/ss/command.log has no figure half_ua_n12"),
     (lambda run: drop_line(run / "spec" / "half" / "tt" / "command.log", "skew_ps"), "spec/half/tt/command.log has no figure skew_ps"),

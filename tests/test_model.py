@@ -158,16 +158,52 @@ def band_csv(path, kvf=0.9, step=1.08, top=8.0e9):
     return path
 
 
+def tt_condition(points, table, v_hold=0.325, icp_lsb=1e-6, corner="tt"):
+    return corner, [icp_table.cubic_through(points, row) for row in table], v_hold, icp_lsb
+
+
 def test_icp_table_holds_the_bandwidth_with_no_n_in_it(tmp_path):
     points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv"))
-    found = icp_table.entries(points, table)
+    found = icp_table.entries([tt_condition(points, table)])
     codes = {entry[0] for entry in found.values()}
     assert max(codes) - min(codes) <= 1   # Kv/f flat over bands: the same code for every N, not prop. to N
-    assert all(5e6 <= entry[3] <= 10e6 and entry[4] >= 60 for entry in found.values())
+    assert all(4.6e6 <= entry[1] and entry[2] <= 10.4e6 and entry[3] >= 60 for entry in found.values())
     # half the Kv/f asks for about twice the current
     _, table2 = icp_table.read_band_table(band_csv(tmp_path / "t2.csv", kvf=0.45))
-    found2 = icp_table.entries(points, table2)
+    found2 = icp_table.entries([tt_condition(points, table2)])
     assert found2[(20, 8)][0] == pytest.approx(2 * found[(20, 8)][0], rel=0.1)
+
+
+@pytest.mark.parametrize("gains", [(0.9e-6, 0.9e-6), (0.7e-6, 1.0e-6), (1.2e-6, 1.6e-6)])
+def test_icp_table_code_centres_the_bandwidth_between_the_limits(gains):
+    code, low, high, pm = icp_table.pick_code(gains, 16)
+    assert (low, high, pm) == icp_table.spread(code, gains, 16)
+    # the two codes beside the chosen one each leave a narrower margin
+    for other in (code - 1, code + 1):
+        assert icp_table.margin(*icp_table.spread(other, gains, 16)[:2]) < icp_table.margin(low, high)
+    # a code step moves the bandwidth by about 1/code, so the two margins differ by less than two steps
+    assert abs(math.log(low / 4e6) - math.log(12e6 / high)) < 2.5 / code
+    assert pm >= 60
+
+
+def test_icp_table_spread_takes_the_worst_of_gains_and_of_r_and_c():
+    low, high, _ = icp_table.spread(15, (0.8e-6, 1.1e-6), 16)
+    corners = [loop.figures(loop.Loop(icp=15 * g, r=8e3 * rs, c1=22e-12 * cs, c2=0.44e-12 * cs, kv=16 * 250e6, n=16))["bw_hz"]
+               for g in (0.8e-6, 1.1e-6) for rs, cs in icp_table.RC_BOX]
+    assert (low, high) == (min(corners), max(corners))
+    # R up with C down widens the band, R down with C up narrows it
+    assert icp_table.spread(15, (1e-6, 1e-6), 16)[1] > icp_table.spread(15, (1e-6, 1e-6), 16)[0] * 1.3
+
+
+@pytest.mark.parametrize("low,high,expected", [(5e6, 9e6, math.log(5 / 4)), (6e6, 11e6, math.log(12 / 11)),
+                                               (4e6, 6e6, 0.0), (3e6, 8e6, math.log(3 / 4))])
+def test_icp_table_margin_is_the_nearer_limit_on_a_log_scale(low, high, expected):
+    assert icp_table.margin(low, high) == pytest.approx(expected)
+
+
+def test_icp_table_refuses_no_conditions():
+    with pytest.raises(spice.Failed):
+        icp_table.band_gains({})
 
 
 def test_icp_table_reach_counts(tmp_path):
@@ -239,9 +275,13 @@ SDC_TEXT = ("create_clock -name ref_clk -period 4000 [get_ports ref_clk]\n" + ic
             + "\nset fb_period 1\n" + icp_table.SDC_END + "\nset_max_delay $fb_period\n")
 
 
-def params_files(tmp_path, fits, holds):
+def params_files(tmp_path, fits, holds, speeds=None):
+    """Parameter files of corners with these hold levels, each with the band cubics fits sped up by its
+    share in speeds (1 where not given)."""
     import rnmparams
-    return {corner: rnmparams.write(tmp_path / f"{corner}.svh", dict(rnmparams.DESIGN, band_fit=fits, v_hold=hold, corner=corner))
+    speeds = speeds or {}
+    return {corner: rnmparams.write(tmp_path / f"{corner}.svh", dict(rnmparams.DESIGN, v_hold=hold, corner=corner,
+                                                                    band_fit=[[speeds.get(corner, 1.0) * k for k in row] for row in fits]))
             for corner, hold in holds.items()}
 
 
@@ -300,8 +340,8 @@ def test_icp_table_refuses_a_missing_corner_or_marker(tmp_path, monkeypatch, dro
 
 def test_icp_table_file_is_marked_generated_and_covers_every_entry(tmp_path):
     points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv"))
-    found = icp_table.entries(points, table)
-    text = icp_table.svh(found, 116, 141, "a test table", 0.325, 1e-6)
+    found = icp_table.entries([tt_condition(points, table)])
+    text = icp_table.svh(found, 116, 141, "a test table", 0.325)
     assert text.startswith("// GENERATED FILE")
     assert text.count("4'd") == 9 * 16
     assert "function automatic logic [5:0] icp_table(input logic [4:0] n, input logic [3:0] band);" in text
@@ -444,9 +484,9 @@ def test_model_bench_on_fakes_prints_its_rows_and_fails_on_what_is_missing(tmp_p
     monkeypatch.delenv("SIGNOFF_CSCALE", raising=False)
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv", kvf=0.9, top=8.5e9))
-    found = icp_table.entries(points, table)
+    found = icp_table.entries([tt_condition(points, table)])
     svh = tmp_path / "tables.svh"
-    svh.write_text(icp_table.svh(found, 116, 141, "fake", 0.325, 1e-6))
+    svh.write_text(icp_table.svh(found, 116, 141, "fake", 0.325))
     monkeypatch.setattr(icp_table, "OUT", svh)
     monkeypatch.setattr(modelbench.pump, "hold_level", lambda runner, cells=None, name=None: 0.325)
     monkeypatch.setattr(modelbench, "operating_points", fake_points)
@@ -484,9 +524,10 @@ def test_icp_table_follows_a_corner_with_lower_kv_over_f(tmp_path):
     # ss's ring 20 % slower with half the Kv/f: N's band there is three codes faster, and its entry asks
     # for about twice tt's current; bands between take codes between
     points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv", kvf=0.9))
-    ss = [np.array(ring_fit(0.8 * 8.0e9 / 1.08 ** code, 0.45)) for code in range(16)]
-    plain = icp_table.entries(points, table, v_hold=0.325)
-    found = icp_table.entries(points, table, corners=[(ss, 0.325, 1e-6)], v_hold=0.325)
+    tt = tt_condition(points, table)
+    ss = ("ss", [np.array(ring_fit(0.8 * 8.0e9 / 1.08 ** code, 0.45)) for code in range(16)], 0.325, 1e-6)
+    plain = icp_table.entries([tt])
+    found = icp_table.entries([tt, ss])
     home = icp_table.search([8.0e9 / 1.08 ** c for c in range(16)], 20)[0]
     away = icp_table.search([0.8 * 8.0e9 / 1.08 ** c for c in range(16)], 20)[0]
     assert away == home - 3
@@ -494,11 +535,35 @@ def test_icp_table_follows_a_corner_with_lower_kv_over_f(tmp_path):
     assert found[(20, away)][0] == pytest.approx(2 * plain[(20, home)][0], rel=0.12)
     pair = icp_table.bracket([8.0e9 / 1.08 ** c for c in range(16)], 20)
     assert home in pair and all(found[(20, b)][0] == plain[(20, b)][0] for b in pair)   # tt may keep either
-    assert plain[(20, home)][0] < found[(20, away + 1)][0] < found[(20, away)][0]
-    assert found[(20, home + 2)][0] == found[(20, max(pair))][0]   # the slow side keeps tt's, no ff given
+    ss_pair = icp_table.bracket([0.8 * 8.0e9 / 1.08 ** c for c in range(16)], 20)
+    assert len({found[(20, band)][0] for band in ss_pair}) == 1   # both bands of ss's pair
+    assert found[(20, home + 3)][0] == found[(20, max(pair))][0]   # the slow side keeps tt's, no ff given
     # a corner whose pump unit is 20 % low asks for 1/0.8 more codes still
-    low_unit = icp_table.entries(points, table, corners=[(ss, 0.325, 0.8e-6)], v_hold=0.325)
+    low_unit = icp_table.entries([tt, (*ss[:3], 0.8e-6)])
     assert low_unit[(20, away)][0] == pytest.approx(found[(20, away)][0] / 0.8, abs=1)
+
+
+def test_icp_table_serves_a_corner_over_its_temperature_ends(tmp_path):
+    # ss cold: the ring 8 % faster (two bands slower for N) with Kv/f 20 % up. Every band from the cold
+    # end's to the hot end's takes both gains, and its code serves both inside the limits; alone, either
+    # end's code would leave the other outside its share of the margin
+    points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv", kvf=0.9))
+    tt = tt_condition(points, table)
+    hot = ("ss", [np.array(ring_fit(0.8 * 8.0e9 / 1.08 ** code, 0.45)) for code in range(16)], 0.325, 1e-6)
+    cold = ("ss", [np.array(ring_fit(0.8 * 1.08 ** 2 * 8.0e9 / 1.08 ** code, 0.54)) for code in range(16)], 0.325, 1e-6)
+    both = icp_table.entries([tt, hot, cold])
+    hot_band = icp_table.search([0.8 * 8.0e9 / 1.08 ** c for c in range(16)], 20)[0]
+    cold_band = icp_table.search([0.8 * 1.08 ** 2 * 8.0e9 / 1.08 ** c for c in range(16)], 20)[0]
+    assert cold_band == hot_band + 2
+    code, low, high, _, least, greatest = both[(20, hot_band)]
+    assert greatest / least == pytest.approx(0.54 / 0.45, rel=0.05)
+    # every band of the corner's span serves both ends (the coldest also tt's pair)
+    assert all(both[(20, band)][4] == least and both[(20, band)][5] >= greatest for band in range(hot_band, cold_band + 1))
+    assert 4e6 * 1.1 < low and high < 12e6 / 1.1
+    assert icp_table.entries([tt, hot])[(20, hot_band)][0] > code > icp_table.entries([tt, cold])[(20, cold_band)][0]
+    # the same two ends given as two corners keep their own bands apart
+    apart = icp_table.entries([tt, hot, ("ff", *cold[1:])])
+    assert apart[(20, hot_band)][0] > code > apart[(20, cold_band)][0]
 
 
 def ring_fit(f_mid, kvf):
@@ -510,7 +575,7 @@ def ring_fit(f_mid, kvf):
 
 def test_read_svh_refuses_a_partial_table(tmp_path):
     points, table = icp_table.read_band_table(band_csv(tmp_path / "t.csv"))
-    text = icp_table.svh(icp_table.entries(points, table), 116, 141, "test", 0.325, 1e-6)
+    text = icp_table.svh(icp_table.entries([tt_condition(points, table)]), 116, 141, "test", 0.325)
     whole = tmp_path / "whole.svh"
     whole.write_text(text)
     found, fast_min, slow_max = icp_table.read_svh(whole)
@@ -633,7 +698,8 @@ def test_icp_table_takes_holds_level_and_pump_unit_from_the_tt_parameters(tmp_pa
     import rnmparams
     runs = {c: vco_run(tmp_path / c, c) for c in ("tt", "ss", "ff")}
     fits = rnmparams.band_fit_from_table(runs["tt"] / "vco_table.csv")
-    params = params_files(tmp_path, fits, {"ss": 0.325, "ff": 0.325})
+    # ss's and ff's rings far from tt's, so that N = 20's band at tt is tt's alone
+    params = params_files(tmp_path, fits, {"ss": 0.325, "ff": 0.325}, {"ss": 0.6, "ff": 1.6})
     params["tt"] = rnmparams.write(tmp_path / "tt.svh", dict(rnmparams.DESIGN, band_fit=fits, v_hold=0.33, icp_lsb=0.5e-6))
     (tmp_path / "c.sdc").write_text(SDC_TEXT)
     monkeypatch.setattr(sys, "argv", generator_args(tmp_path, runs, params))
@@ -644,10 +710,34 @@ def test_icp_table_takes_holds_level_and_pump_unit_from_the_tt_parameters(tmp_pa
                                                     "--out", str(tmp_path / "full.svh")))
     assert icp_table.main() == 0
     full = icp_table.read_svh(tmp_path / "full.svh")[0]
-    assert half[(20, 8)] == pytest.approx(2 * full[(20, 8)], abs=1)   # half the unit, twice the code
+    points, table = icp_table.read_band_table(runs["tt"] / "vco_table.csv")
+    home = icp_table.search([icp_table.cubic(icp_table.cubic_through(points, row), 0.33) for row in table], 20)[0]
+    assert half[(20, home)] == pytest.approx(2 * full[(20, home)], abs=1)   # half the unit, twice the code
     params["tt"] = rnmparams.write(tmp_path / "x.svh", dict(rnmparams.DESIGN, band_fit=fits, corner="ss"))
     monkeypatch.setattr(sys, "argv", generator_args(tmp_path, runs, params))
     assert icp_table.main() == 1   # a file of another corner is refused
+
+
+def test_icp_table_takes_the_temperature_and_supply_ends(tmp_path, monkeypatch):
+    import rnmparams
+    runs = {c: vco_run(tmp_path / c, c) for c in ("tt", "ss", "ff")}
+    fits = rnmparams.band_fit_from_table(runs["tt"] / "vco_table.csv")
+    params = params_files(tmp_path, fits, {"tt": 0.325, "ss": 0.325, "ff": 0.325}, {"ss": 0.6, "ff": 1.6})
+    (tmp_path / "c.sdc").write_text(SDC_TEXT)
+    monkeypatch.setattr(sys, "argv", generator_args(tmp_path, runs, params))
+    assert icp_table.main() == 0
+    alone = icp_table.read_svh(tmp_path / "tables.svh")[0]
+    # tt's cold end: the same bands with 40 % more pump a code, so the bands tt keeps ask for fewer codes
+    cold = rnmparams.write(tmp_path / "cold.svh", dict(rnmparams.DESIGN, band_fit=fits, v_hold=0.325, icp_lsb=1.4e-6))
+    monkeypatch.setattr(sys, "argv", generator_args(tmp_path, runs, params, "--crossing-params", str(cold)))
+    assert icp_table.main() == 0
+    served = icp_table.read_svh(tmp_path / "tables.svh")[0]
+    points, table = icp_table.read_band_table(runs["tt"] / "vco_table.csv")
+    home = icp_table.search([icp_table.cubic(icp_table.cubic_through(points, row), 0.325) for row in table], 20)[0]
+    assert served[(20, home)] < alone[(20, home)]
+    assert served[(20, 0)] == alone[(20, 0)]   # ss's bands, far from tt's, keep their codes
+    monkeypatch.setattr(sys, "argv", generator_args(tmp_path, runs, params, "--crossing-params", str(tmp_path / "none.svh")))
+    assert icp_table.main() == 1
 
 
 # ---- results_table.py ------------------------------------------------------------------------------

@@ -44,6 +44,8 @@ N_RANGE = range(12, 21)
 BENCH_CORNERS = {"vco": CORNERS, "vcomm": ("ss", "ff"), "duty": ("ss",), "model": CORNERS, "loop": CORNERS,
                  "pump": CORNERS, "startup": CORNERS, "half": CORNERS, "logic": ("tt",)}
 ENDS = (("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125))
+# The model bench's runs at the temperature and supply ends that the bandwidth rows name.
+LOOP_ENDS = (("ss", -40, 0.665), ("ss", -40, 0.735), ("ff", 125, 0.665), ("ff", 125, 0.735))
 SCHEMATIC, MODEL = "schematic", "model"
 
 
@@ -456,6 +458,19 @@ def extremes_section(run):
     return table(CORNER_HEADER, rows)
 
 
+def loop_ends_section(run):
+    rows = []
+    for corner, temp, vdd in LOOP_ENDS:
+        model = run.log("model", f"{corner}_temp_{temp}_vdd_{vdd}")
+        rows.append([f"{corner} at {temp} °C, {vdd} V",
+                     f"{fixed(model['bw_min_mhz'], 2)} ({model.note('bw_min_mhz')})",
+                     f"{fixed(model['bw_max_mhz'], 2)} ({model.note('bw_max_mhz')})",
+                     fixed(model["pm_min_deg"], 1),
+                     span(model["bw_mm_min_mhz"], model["bw_mm_max_mhz"], 2)])
+    return table(["Condition", "Least -3 dB (MHz)", "Greatest -3 dB (MHz)", "Least margin (°)",
+                  "Under mismatch, N = 12 and 20 (MHz)"], rows)
+
+
 def loop_section(run):
     loop = lambda c: run.log("loop", c)  # noqa: E731
     model = lambda c: run.log("model", c)  # noqa: E731
@@ -554,6 +569,9 @@ SECTIONS = [
      "its table gives, the ring's Kv/f at that N's lock point and the corner's R and C.", bandwidth_section),
     ("Loop bandwidth: the R and C extremes and mismatch", "**Model**, over N = 12..20 with R and C each moved ±20 % against each "
      "other, and at N = 12 and 20 over 20 mismatch seeds of the pump and ring (each seed's DC operating points).", extremes_section),
+    ("Loop bandwidth at the temperature and supply ends", "**Model**, as above, with every block measured at slow transistors "
+     "and -40 °C, where the loop gain is highest, and at fast transistors and 125 °C, where it is lowest, at both supply ends "
+     "(R and C at the corner's own ±20 %, and crossed).", loop_ends_section),
     ("Lock, static phase error and step response", "The `loop` bench's two runs at N = 20 (DR-11): run A, the settling run "
      "(bias, PFD, pump and filter on transistors; ring, buffer and divider behavioural, fitted at the corner), with a 100 ps "
      "reference step; run B, ten reference cycles with every block on transistors, started in lock, with the same step. The "

@@ -4,8 +4,8 @@ ocaclk7 is a 3.0 to 5.0 GHz integer-N fabric-clock PLL for the network-on-chip o
 the ASAP7 FinFET kit at 0.7 V ±5 %, -40 to 125 °C. A 250 MHz reference (through a real 50 Ω source)
 is multiplied by N = 12..20 in 250 MHz steps. The oscillator is a three-stage pseudo-differential
 ring whose process and temperature spread is taken by a 4-bit switched-capacitor band bank, found
-at start-up by a binary search; a linear, lightly starved fine control then closes an 8 MHz loop
-with a small, steady gain. A second output, `clk_half`, runs at half the rate for the slower domains
+at start-up by a binary search; a linear, lightly starved fine control then closes a loop of about
+7 MHz with a small, steady gain. A second output, `clk_half`, runs at half the rate for the slower domains
 of the network-on-chip while control bit 4 is set; its rising edges meet those of `clk_out` at their
 20 fF trees. The IP is pre-layout: hand-written SPICE on the kit's predictive
 models, with ideal resistors and capacitors that spread ±20 % over corners and a stated wire load on

@@ -60,7 +60,8 @@ its figures come from the run that reached its end.
   over the same edges and move the integrating capacitor at least half as far (DR-17). `step_err_pct`
   compares run A's error, edge by edge, with `model/loop.py`'s response to the same step at the
   corner's measured Kv, Icp, R and C.
-- **`model`** (every corner): the ring at `hold`'s level and at every N's lock point, the pump's
+- **`model`** (every corner, and for the bandwidth rows also ss at −40 °C and ff at 125 °C, each at
+  0.665 and 0.735 V): the ring at `hold`'s level and at every N's lock point, the pump's
   current and hold level (DC operating points), R and C from the netlist; writes the real-number
   models' parameters, runs the real logic's cold start at every N around them (Icarus), then
   `model/loop.py` at every N with the band the logic kept and the table's pump code, at the corner's
@@ -122,7 +123,7 @@ lock test must read 0 (DR-17). Crossings of the specification's ranges, run outs
 
 | Target | What it runs | CPU time | Results in |
 |---|---|---:|---|
-| `make tables` | the `vco` and `model` benches at tt, ss and ff, then `model/icp_table.py`: the pump table and end stops (`rtl/ocaclk7_tables.svh`), the logic bench's tt parameters and `fb_clk`'s period in `flow/constraints.sdc`; after any change to the ring, bias or pump | about 35 min | the generated files |
+| `make tables` | the `vco` bench at tt, ss and ff and the `model` bench at tt, ss and ff and at each one's −40 and 125 °C with 0.665 and 0.735 V, then `model/icp_table.py`: the pump table and end stops (`rtl/ocaclk7_tables.svh`), the logic bench's tt parameters and `fb_clk`'s period in `flow/constraints.sdc`; after any change to the ring, bias or pump | about 90 min | the generated files |
 | `make ring-check` | band 0 at 0.20 V timed over 60 ns at tt, ss and ff against the `vco` bench's table | about 5 min | `doc/notes/vco-ring-settling.md` |
 | `make supply` | the ring's pushing at 5 GHz and the jitter per mV rms of white supply noise through the loop at tt, ss and ff (`model/supply.py`) | about 3 min | `doc/datasheet.md`, section 5 |
 | `make flicker` | the `model` bench at ss and tt with the flicker coefficients ten times BSIM-CMG's defaults | about 10 min | `doc/flicker.md` |
@@ -132,5 +133,7 @@ lock test must read 0 (DR-17). Crossings of the specification's ranges, run outs
 | `make flow` | the logic's flow alone, on one core | about 5 min | `build/sim-flow` |
 | `make case-NAME CORNER=X` | a deck of `tests/cases/` after the corner's header | seconds to 10 min | the note that names the case |
 
-The last `make tables` ran on the settled ring runs (commit ba20b3e, 2026-12-23): the ring's top
-8.759 / 6.371 / 12.307 GHz at tt / ss / ff, `fb_clk` 975.0 ps.
+The last `make tables` ran on the cells of commit 60f36c1 (2026-12-25), with its runs made side by
+side on 8 cores: the ring's top 8.759 / 6.371 / 12.307 GHz at tt / ss / ff, `fb_clk` 975.0 ps, pump codes
+12 to 19, and by the table's own equations a bandwidth of 4.61 to 10.59 MHz over every condition and
+R and C at ±20 % (13.3 % from the nearer limit at worst).

@@ -5,8 +5,9 @@ FinFET kit at 0.7 V ±5 % and -40 to 125 °C. It multiplies a 250 MHz reference 
 3.0..5.0 GHz in 250 MHz steps and drives a 20 fF clock tree. The oscillator is a three-stage
 pseudo-differential ring whose process and temperature spread is taken by a 4-bit switched-capacitor
 band bank, chosen at start-up by a binary search against the reference; a linear, lightly starved
-fine control then closes a charge-pump loop, its bandwidth set near 8 MHz by a pump current the control
-logic sets from N and the band. The IP is pre-layout: hand-written SPICE on the kit's predictive
+fine control then closes a charge-pump loop of about 7 MHz (4.7 to 10.4 MHz over every corner, its
+temperature and supply ends and R and C at ±20 %), its pump current set by the control logic from N and
+the band. The IP is pre-layout: hand-written SPICE on the kit's predictive
 models with ideal resistors and capacitors that spread ±20 % over corners and a stated wire load on
 every net, and synthesisable SystemVerilog control logic. Every electrical figure below names its
 bench, its corner and the run that made it, and is marked **schematic** (a transistor simulation)

@@ -27,3 +27,30 @@ rises by 22 % and the bandwidth at the corner's R and C from 10.27 to 13.12 MHz.
 at 10.2 to 10.5 MHz at 125 C, which left too little room for the cold end. The same runs at ss, 125 C
 and 0.735 V and at tt, -40 C (11.52 MHz at 0.735 V, met) were made by `signoff sim ... model --corner ss`
 and `--corner tt`, which run each process corner at its four temperature and supply ends.
+
+**Fix.** A table of N and band can serve a hot and a cold die alike only if each entry is set for
+every condition that keeps it. `model/icp_table.py` now takes the `model` bench's parameter files at
+tt, ss and ff and at each one's -40 and 125 C with 0.665 and 0.735 V (`make tables`). For each N, a
+condition gives its loop gain a code unit (Kv/f at N's lock point times its pump unit) to both bands
+of its final pair. Every band between the least and the greatest that one process corner's conditions
+give takes that corner's whole range of gains, since a die between the ends keeps a band between
+theirs. Bands no corner keeps take their neighbours' ranges, interpolated. The code then centres the
+bandwidth, over that range and R and C at +-20 %, between 4 and 12 MHz on a log scale (the plan's
+7 MHz nominal), with at least 60 degrees of margin, in place of the old aim of 8 MHz at tt's R and C.
+Taking only the bands each condition keeps left single-condition entries set at one gain (code 22 at
+N = 15, band 5, beside 18 and 14), which a die at 25 C would reach at other gains; the spans by corner
+gave a smooth table (ss 18 to 19, tt 15 to 16, ff 12 to 13) with 13.3 % from the nearer limit at worst,
+4.61 to 10.59 MHz by the table's equations.
+
+With the new table (`make tables` on 60f36c1, then `signoff sim ... model --corner tt`, `ss` and `ff`,
+each at its nominal point and four ends, 15 runs, 2026-12-25) the bandwidth is 4.70 to 10.40 MHz over
+every N, condition and crossed R and C, the phase margin at least 63.2 degrees, and the rows are met:
+`bandwidth_high_cold` 10.40 MHz (ss, -40 C, 0.665 V), `bandwidth_low_hot` 4.80 MHz (ff, 125 C,
+0.735 V), `bandwidth_low` 4.70 MHz (ss), `bandwidth_high` 9.91 MHz (ff). Under mismatch at the
+sign-off corners 5.36 to 8.95 MHz (was 5.36 to 11.29). Lower codes at ss and tt cost jitter: 3.93 ps at
+ss (was 3.58, limit 5) and 3.85 ps at tt (was 3.59, stretch 4). Cold lock is at most 2.99 us.
+
+**Left.** The mismatch rows judge only the sign-off corners. At ss, -40 C, 0.735 V the greatest
+bandwidth over the 20 seeds is 12.05 MHz (seed 16, N = 12), listed in `signoff/pending` as
+`bandwidth-mm-cold`; at 0.665 V it is 11.51 MHz. The table's 13 % margin does not hold a mismatch
+spread of the loop gain of about 15 % on top of the coldest end.
