@@ -571,7 +571,8 @@ SECTIONS = [
      "other, and at N = 12 and 20 over 20 mismatch seeds of the pump and ring (each seed's DC operating points).", extremes_section),
     ("Loop bandwidth at the temperature and supply ends", "**Model**, as above, with every block measured at slow transistors "
      "and -40 °C, where the loop gain is highest, and at fast transistors and 125 °C, where it is lowest, at both supply ends "
-     "(R and C at the corner's own ±20 %, and crossed).", loop_ends_section),
+     "(R and C at the corner's own values and crossed at ±20 %). No row holds the mismatch column at these ends "
+     "(`signoff/pending`, `bandwidth-mm-cold`).", loop_ends_section),
     ("Lock, static phase error and step response", "The `loop` bench's two runs at N = 20 (DR-11): run A, the settling run "
      "(bias, PFD, pump and filter on transistors; ring, buffer and divider behavioural, fitted at the corner), with a 100 ps "
      "reference step; run B, ten reference cycles with every block on transistors, started in lock, with the same step. The "
