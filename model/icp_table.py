@@ -112,7 +112,7 @@ def spread(code, gains, n):
     gains a code unit (Kv/f times the pump's unit, A/V) and R and C over RC_BOX. The loop sees Icp Kv alone,
     so Icp carries code x gain and Kv is N f_ref."""
     found = [loop.figures(loop.Loop(icp=code * gain, r=R * rs, c1=C1 * cs, c2=C2 * cs, kv=n * FREF, n=n))
-             for gain in gains for rs, cs in RC_BOX]
+             for gain in set(gains) for rs, cs in RC_BOX]
     return min(f["bw_hz"] for f in found), max(f["bw_hz"] for f in found), min(f["pm_deg"] for f in found)
 
 
@@ -382,8 +382,8 @@ def condition(m):
 
 
 def hold_levels(tt_params, corner_params, v_hold, icp_lsb):
-    """({corner: hold's level in V}, tt's pump unit in A, [(band cubics, hold level, pump unit)] of the
-    other corners) from the model bench's parameter files; without tt's file, v_hold and icp_lsb."""
+    """({corner: hold's level in V}, tt's pump unit in A, [(corner, band cubics, hold level, pump unit)] of
+    the other corners) from the model bench's parameter files; without tt's file, v_hold and icp_lsb."""
     levels, others = {"tt": v_hold}, []
     if tt_params:
         m = read_params(tt_params)
